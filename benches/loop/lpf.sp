@@ -1,0 +1,14 @@
+* loop filter transimpedance from pump current to vctrl
+
+iin 0 vcp dc 0 ac 1
+Xlpf vcp vctrl 0 lpf
+rdc vcp 0 1e12
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 40 10k 1g
+let zre = real(v(vctrl))
+let zim = imag(v(vctrl))
+wrdata lpf.txt zre zim
+.endc

@@ -1,0 +1,77 @@
+* tsuqa whole loop on transistors from a phase error
+* Parameters set by tsuqa.loop: tref ref_delay tstop frc_on fsel0_on fsel1_on
+* band0..band3 code0..code4 pbit0..pbit3 sbit0 sbit1 vstart
+
+* supplies
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* reference, 0 / vdd square through 50 ohm with 50 ps edges
+vref refsrc 0 pulse(0 {vdd} {ref_delay} 50p 50p {tref/2-50p} {tref})
+rref refsrc ref 50
+
+* preset logic outputs, static CMOS levels
+vpd pd 0 0
+vb0 b0 0 {vdd*band0}
+vb1 b1 0 {vdd*band1}
+vb2 b2 0 {vdd*band2}
+vb3 b3 0 {vdd*band3}
+vi0 icp0 0 {vdd*code0}
+vi1 icp1 0 {vdd*code1}
+vi2 icp2 0 {vdd*code2}
+vi3 icp3 0 {vdd*code3}
+vi4 icp4 0 {vdd*code4}
+vfrc frc 0 {vdd*frc_on}
+vfs0 fsel0 0 {vdd*fsel0_on}
+vfs1 fsel1 0 {vdd*fsel1_on}
+vp0 p0 0 {vdd*pbit0}
+vp1 p1 0 {vdd*pbit1}
+vp2 p2 0 {vdd*pbit2}
+vp3 p3 0 {vdd*pbit3}
+vs0 s0 0 {vdd*sbit0}
+vs1 s1 0 {vdd*sbit1}
+vgate gate 0 {vdd}
+vclr clr 0 0
+
+Xcore vdd vss ref pd b0 b1 b2 b3 icp0 icp1 icp2 icp3 icp4 frc fsel0 fsel1
++ p0 p1 p2 p3 s0 s1 gate clr clk lo hi
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 oip oin oqp oqn tsuqa_core
+
+* logic inputs on clk, lo, hi and the fcnt bits
+Xlclk clk vss cparasitic c=20f
+Xllo lo vss cparasitic c=5f
+Xlhi hi vss cparasitic c=5f
+Xlq0 q0 vss cparasitic c=5f
+Xlq1 q1 vss cparasitic c=5f
+Xlq2 q2 vss cparasitic c=5f
+Xlq3 q3 vss cparasitic c=5f
+Xlq4 q4 vss cparasitic c=5f
+Xlq5 q5 vss cparasitic c=5f
+Xlq6 q6 vss cparasitic c=5f
+Xlq7 q7 vss cparasitic c=5f
+Xlq8 q8 vss cparasitic c=5f
+Xlq9 q9 vss cparasitic c=5f
+Xlq10 q10 vss cparasitic c=5f
+Xlq11 q11 vss cparasitic c=5f
+Xlq12 q12 vss cparasitic c=5f
+Xlq13 q13 vss cparasitic c=5f
+
+* lane clock spine, one line a phase
+Xsip oip fip vss spine
+Xsin oin fin vss spine
+Xsqp oqp fqp vss spine
+Xsqn oqn fqn vss spine
+
+* filter preset and a small tank imbalance to start the oscillator
+.ic v(xcore.vcp)={vstart} v(xcore.vctrl)={vstart} v(xcore.tkp)={vdd/2+0.05} v(xcore.tkn)={vdd/2-0.05}
+
+.save v(xcore.refb) v(xcore.div) v(xcore.vctrl) v(xcore.vcp) v(xcore.tkp) v(xcore.tkn) i(vdd)
+
+.tran 1p {tstop} 0 1p
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata loop.txt v(xcore.refb) v(xcore.div) v(xcore.vctrl) v(xcore.vcp) v(xcore.tkp) v(xcore.tkn) i(vdd)
+.endc

@@ -1,0 +1,1 @@
+"""tsuqa benches' own measurement and run scripts."""
