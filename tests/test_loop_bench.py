@@ -4,13 +4,21 @@ import pytest
 from tsuqa import loop
 
 
+def square(period, delay, time, vdd=1.2, edge=50e-12):
+    phase = np.mod(time - delay, period)
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - period / 2) / edge, 0, 1)
+    return vdd * (rise - fall) * (time >= delay)
+
+
 def test_preset_bits_are_lsb_first():
-    preset, params = loop.preset_params("tt")
-    code = sum(params[f"code{k}"] << k for k in range(5))
-    band = sum(params[f"band{k}"] << k for k in range(4))
-    assert code == preset["code"]
-    assert band == preset["band"]
-    assert 2 * preset["p"] + preset["s"] == 16
+    for corner in ("tt", "slow", "fast"):
+        preset, params = loop.preset_params(corner)
+        code = sum(params[f"code{k}"] << k for k in range(5))
+        band = sum(params[f"band{k}"] << k for k in range(4))
+        assert code == preset["code"]
+        assert band == preset["band"]
+        assert 2 * preset["p"] + preset["s"] == 16
 
 
 def test_unknown_corner_is_refused():
@@ -24,6 +32,17 @@ def test_kvco_at_a_quadratic():
     assert loop.kvco_at(v, f, 0.6) == pytest.approx(250e6, rel=1e-6)
     assert loop.kvco_at(v, f, 0.7) == pytest.approx(230e6, rel=1e-6)
     assert loop.kvco_at(v, -f, 0.6) < 0
+
+
+def test_v_for_finds_the_one_root_inside():
+    v = [0.372, 0.6, 0.81]
+    f = [6.38e9, 6.43e9, 6.47e9]
+    v_hit = loop.v_for(v, f, 6.4e9)
+    assert 0.372 < v_hit < 0.6
+    coeff = np.polyfit(v, f, 2)
+    assert np.polyval(coeff, v_hit) == pytest.approx(6.4e9, rel=1e-9)
+    with pytest.raises(loop.BenchError):
+        loop.v_for(v, f, 6.6e9)
 
 
 def test_tank_frequency_of_a_sine():
@@ -40,6 +59,38 @@ def test_tank_that_never_runs_is_refused():
             "v(xcore.tkn)": np.full(time.size, 0.6)}
     with pytest.raises(loop.BenchError):
         loop.tank_frequency(wave, 1e-9)
+
+
+def test_snapshot_after_both_edges_in_either_order():
+    time = np.arange(0, 30e-9, 1e-12)
+    for ref_delay, div_delay in ((1.0e-9, 2.0e-9), (2.0e-9, 1.0e-9)):
+        refb = square(5e-9, ref_delay, time)
+        div = square(5e-9, div_delay, time)
+        t_snap, lead = loop.snapshot_time(time, refb, div, 0.6)
+        later = max(ref_delay, div_delay) + 25e-12
+        assert np.mod(t_snap - later, 5e-9) == pytest.approx(0.35e-9, abs=2e-12)
+        assert lead == pytest.approx(5e-9 - 0.35e-9 - (later - div_delay - 25e-12), abs=2e-12)
+
+
+def test_snapshot_needs_edges():
+    time = np.arange(0, 10e-9, 1e-12)
+    with pytest.raises(loop.BenchError):
+        loop.snapshot_time(time, np.zeros(time.size), np.zeros(time.size), 0.6)
+
+
+def test_ic_lines_override_only_filter_nodes():
+    voltages = {"xcore.vcp": 0.6, "xcore.vctrl": 0.6, "xcore.xlpf.nz": 0.6,
+                "xcore.xlpf.xr1a.dt": 0.01, "xcore.tkp": 0.7}
+    text = " ".join(loop.ic_lines(voltages, 0.66))
+    assert "v(xcore.vcp)=0.66" in text and "v(xcore.xlpf.nz)=0.66" in text
+    assert "v(xcore.xlpf.xr1a.dt)=0.01" in text and "v(xcore.tkp)=0.7" in text
+
+
+def test_node_voltages_skip_currents_and_internal_nodes():
+    names = ["time", "xcore.vcp", "vdd#branch", "xcore.xm1.n#dint", "v(xcore.tkp)"]
+    kinds = ["time", "voltage", "current", "voltage", "voltage"]
+    values = loop.node_voltages(names, kinds, [1e-9, 0.6, 1e-3, 0.2, 0.7])
+    assert values == {"xcore.vcp": 0.6, "xcore.tkp": 0.7}
 
 
 def test_read_icp_needs_both_currents():

@@ -1,4 +1,4 @@
-"""Whole-loop transistor bench: force runs, the lock run from a phase error, figures.
+"""Whole-loop transistor bench: warm-up, force runs, the lock run from a phase error.
 
 Run by signoff as a command bench from the project root, with SIGNOFF_HEADER,
 SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_VDD set.
@@ -14,6 +14,7 @@ import numpy as np
 
 from tsuqa import edges
 from tsuqa.loopgain import margins
+from tsuqa.rawfile import read_raw
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "loop"
@@ -21,22 +22,28 @@ OSDI = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.t
 
 F_REF = 200e6
 T_REF = 1 / F_REF
+F_TARGET = 6.4e9
 N_VCO = 32
 CYCLES = 45
 LAST = 8
-START_OFFSET = 150e-12
-FORCE_RUN = 12e-9
+START_OFFSET = 130e-12
+T_WARM = 110e-9
+T_KEEP = 12e-9
+T_FORCE = 8e-9
+SOURCE_DELAY = 2e-9
 
-# Preset codes a corner: the band that puts 6.4 GHz nearest mid-range in the osc
+# Preset codes a corner: the band that holds 6.4 GHz nearest mid-range in the osc
 # bench at that corner, pump code 24 (Icp = 25 I_u), M = 16 as P = 8, S = 0.
 PRESETS = {
-    "tt": {"band": 8, "code": 24, "p": 8, "s": 0},
-    "slow": {"band": 8, "code": 24, "p": 8, "s": 0},
-    "fast": {"band": 8, "code": 24, "p": 8, "s": 0},
+    "tt": {"band": 6, "code": 24, "p": 8, "s": 0},
+    "slow": {"band": 6, "code": 24, "p": 8, "s": 0},
+    "fast": {"band": 4, "code": 24, "p": 8, "s": 0},
 }
 
-FSEL = {"mid": (0, 0), "lo": (1, 0), "hi": (0, 1)}
+FSEL = {"lo": (1, 0), "mid": (0, 0), "hi": (0, 1)}
 VR_RATIO = {"lo": 0.31, "mid": 0.50, "hi": 0.675}
+PROBES = ["v(xcore.refb)", "v(xcore.div)", "v(xcore.vctrl)", "v(xcore.vcp)",
+          "v(xcore.tkp)", "v(xcore.tkn)", "i(vdd)"]
 
 
 class BenchError(Exception):
@@ -61,25 +68,32 @@ def preset_params(corner):
 
 
 def write_spiceinit(folder):
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
     lines += [f"osdi {OSDI / name}" for name in
               ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def compose(folder, name, body, params, header, netlist):
-    """Write folder/NAME.sp: kit header, cells, core, bench body, with its parameters."""
+def compose(folder, name, params, tail, header, netlist):
+    """Write folder/NAME.sp: kit header, cells, core, the loop circuit and the run's tail."""
     lines = [f"* tsuqa loop bench: {name}",
              f".include {header}",
              f".include {netlist}",
              f".include {ROOT / 'ip' / 'tsuqa_core.sp'}",
              f".include {ROOT / 'benches' / 'lib' / 'spine.sp'}"]
-    lines += [f".param {key}={value!r}" if isinstance(value, float) else f".param {key}={value}"
-              for key, value in params.items()]
-    lines += [(BENCH / body).read_text(), ".end"]
+    lines += [f".param {key}={value!r}" for key, value in params.items()]
+    lines += [(BENCH / "main.sp").read_text()] + tail + [".end"]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
+
+
+def probe_tail(ic_lines, tstop, output, tstart=0.0, maxstep=1e-12):
+    return ic_lines + [
+        ".save " + " ".join(PROBES),
+        f".tran 1p {tstop!r} {tstart!r} {maxstep!r} uic",
+        ".control", "set wr_singlescale", "set wr_vecnames", "run",
+        f"wrdata {output} " + " ".join(PROBES), ".endc"]
 
 
 def run_ngspice(folder, deck):
@@ -90,15 +104,52 @@ def run_ngspice(folder, deck):
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                                 stdout=out, stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"{deck.name}: ngspice exit {result.returncode}, see {log}")
-    for line in text.splitlines():
+    for line in log.read_text(errors="replace").splitlines():
         lowered = line.lower()
         if lowered.startswith("error") or "simulation interrupted" in lowered \
                 or "timestep too small" in lowered:
             raise BenchError(f"{deck.name}: {line.strip()}")
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def snapshot_time(time, refb, div, level, settle=0.35e-9, lead=0.5e-9):
+    """A time when the PFD is idle: both edges of a cycle are in and the next
+    feedback edge is at least `lead` away. The latest such time is taken."""
+    ref_rise = edges.crossings(time, refb, level)
+    div_rise = edges.crossings(time, div, level)
+    if ref_rise.size < 2 or div_rise.size < 2:
+        raise BenchError("the warm-up shows too few reference or feedback edges")
+    for k in range(div_rise.size - 2, -1, -1):
+        near = ref_rise[np.abs(ref_rise - div_rise[k]).argmin()]
+        t_snap = max(near, div_rise[k]) + settle
+        nxt = div_rise[div_rise > t_snap]
+        if nxt.size and nxt[0] - t_snap >= lead and t_snap < time[-1]:
+            return t_snap, nxt[0] - t_snap
+    raise BenchError("no idle PFD interval in the warm-up")
+
+
+def node_voltages(names, kinds, row):
+    """Node voltages of one raw-file row, skipping currents and device-internal nodes."""
+    values = {}
+    for name, kind, value in zip(names, kinds, row):
+        if kind != "voltage" or "#" in name:
+            continue
+        node = name[2:-1] if name.startswith("v(") else name
+        values[node] = float(value)
+    return values
+
+
+def ic_lines(voltages, filter_level):
+    """.ic lines from a snapshot, with every loop filter node set to one level."""
+    entries = []
+    for node, value in voltages.items():
+        if node in ("xcore.vcp", "xcore.vctrl") or (
+                node.startswith("xcore.xlpf.") and not node.endswith(".dt")):
+            value = filter_level
+        entries.append(f"v({node})={value:.9g}")
+    return [".ic " + " ".join(entries[k:k + 6]) for k in range(0, len(entries), 6)]
 
 
 def tank_frequency(wave, t_from):
@@ -112,9 +163,21 @@ def tank_frequency(wave, t_from):
 
 
 def kvco_at(v_points, f_points, v_lock):
-    """Local gain at the locked control voltage from a quadratic through three points."""
+    """Local gain at a control voltage from a quadratic through three points."""
     coeff = np.polyfit(v_points, f_points, 2)
     return float(np.polyval(np.polyder(coeff), v_lock))
+
+
+def v_for(v_points, f_points, f_target):
+    """Control voltage of a target frequency, inside the span of the points."""
+    coeff = np.polyfit(v_points, f_points, 2)
+    coeff[-1] -= f_target
+    roots = [r.real for r in np.roots(coeff) if abs(r.imag) < 1e-12]
+    inside = [r for r in roots if min(v_points) <= r <= max(v_points)]
+    if len(inside) != 1:
+        raise BenchError(f"{f_target / 1e9:.3f} GHz is not reached once between the force "
+                         f"levels ({np.round(np.array(f_points) / 1e9, 4)} GHz)")
+    return inside[0]
 
 
 def read_icp(log_text):
@@ -135,6 +198,15 @@ def mean_over(time, value, t0, t1):
     return float(np.trapezoid(value[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
 
 
+def aux_deck(folder, name, params, header, netlist):
+    lines = [f"* tsuqa loop bench: {name}", f".include {header}", f".include {netlist}"]
+    lines += [f".param {key}={value!r}" for key, value in params.items()]
+    lines += [(BENCH / f"{name}.sp").read_text(), ".end"]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
 def main():
     try:
         header = os.environ["SIGNOFF_HEADER"]
@@ -147,42 +219,66 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     preset, codes = preset_params(corner)
-    cpu_total = 0.0
+    base = dict(codes, tref=T_REF, ref_delay=SOURCE_DELAY, frc_on=1, fsel0_on=0, fsel1_on=0)
+    cpu = {}
 
-    # force runs: pump off, vcp on each ladder level
+    # node names, from a run of one step
+    tail = [".tran 1p 2p 0 1p uic", ".control", "run", "write names.raw", ".endc"]
+    cpu["names"] = run_ngspice(folder, compose(folder, "names", base, tail, header, netlist))
+    names, kinds, _ = read_raw(folder / "names.raw")
+
+    # Warm-up from rest with the force on vr_mid; only its last T_KEEP is stored. Every
+    # node starts at 0 V but the filter (capacitor plates too), and the tank and the
+    # quadrature outputs start unbalanced, because a symmetric start stays symmetric.
+    start = node_voltages(names, kinds, np.zeros(len(names)))
+    start = {node: 0.0 for node in start if node.startswith("xcore.xlpf.")
+             or node in ("xcore.vcp", "xcore.vctrl")}
+    start.update({"xcore.tkp": vdd / 2 + 0.05, "xcore.tkn": vdd / 2 - 0.05,
+                  "xcore.ip": vdd - 0.1, "xcore.in": vdd - 0.4,
+                  "xcore.qp": vdd - 0.4, "xcore.qn": vdd - 0.1,
+                  "xcore.prp": vdd - 0.1, "xcore.prn": vdd - 0.4})
+    tail = ic_lines(start, VR_RATIO["mid"] * vdd) + [
+        f".tran 5p {T_WARM!r} {T_WARM - T_KEEP!r} 5p uic",
+        ".control", "run", "write warm.raw", ".endc"]
+    cpu["warm"] = run_ngspice(folder, compose(folder, "warm", base, tail, header, netlist))
+    names, kinds, data = read_raw(folder / "warm.raw")
+    column = {name: k for k, name in enumerate(names)}
+    time = data[:, 0]
+    try:
+        refb = data[:, column.get("xcore.refb", column.get("v(xcore.refb)"))]
+        div = data[:, column.get("xcore.div", column.get("v(xcore.div)"))]
+    except TypeError:
+        raise BenchError("the warm-up raw file has no refb or div") from None
+    t_snap, first_div = snapshot_time(time, refb, div, vdd / 2)
+    row = int(np.searchsorted(time, t_snap))
+    first_div -= time[row] - t_snap
+    snapshot = node_voltages(names, kinds, data[row])
+    ref_edges = edges.crossings(time, refb, vdd / 2)
+    source_edges = SOURCE_DELAY + 25e-12 + T_REF * np.arange(200)
+    ref_path = float(np.min([e - source_edges[source_edges < e].max() for e in ref_edges]))
+
+    # force runs on the three ladder levels, from the snapshot
     force = {}
     for level, (fs0, fs1) in FSEL.items():
-        params = dict(codes, tref=T_REF, ref_delay=2e-9, tstop=FORCE_RUN, frc_on=1,
-                      fsel0_on=fs0, fsel1_on=fs1, vstart=VR_RATIO[level] * vdd)
-        deck = compose(folder, f"force_{level}", "main.sp", params, header, netlist)
-        cpu_total += run_ngspice(folder, deck)
-        (folder / "loop.txt").rename(folder / f"force_{level}.txt")
+        params = dict(base, fsel0_on=fs0, fsel1_on=fs1)
+        tail = probe_tail(ic_lines(snapshot, VR_RATIO[level] * vdd), T_FORCE, f"force_{level}.txt")
+        deck = compose(folder, f"force_{level}", params, tail, header, netlist)
+        cpu[f"force_{level}"] = run_ngspice(folder, deck)
         wave = edges.read_wrdata(folder / f"force_{level}.txt")
-        force[level] = {
-            "f": tank_frequency(wave, FORCE_RUN / 2),
-            "v": mean_over(wave["time"], wave["v(xcore.vctrl)"], FORCE_RUN / 2, FORCE_RUN),
-            "wave": wave,
-        }
+        force[level] = {"f": tank_frequency(wave, T_FORCE / 3),
+                        "v": mean_over(wave["time"], wave["v(xcore.vctrl)"], T_FORCE / 3, T_FORCE)}
+    levels = ("lo", "mid", "hi")
+    v_points = [force[k]["v"] for k in levels]
+    f_points = [force[k]["f"] for k in levels]
+    v_preset = v_for(v_points, f_points, F_TARGET)
 
-    # first feedback edge and the reference path's delay, from the mid force run
-    wave = force["mid"]["wave"]
-    div_rise = edges.crossings(wave["time"], wave["v(xcore.div)"], vdd / 2)
-    refb_rise = edges.crossings(wave["time"], wave["v(xcore.refb)"], vdd / 2)
-    div_rise = div_rise[div_rise > 0.5e-9]
-    if div_rise.size < 2 or refb_rise.size < 1:
-        raise BenchError("no feedback or reference edges in the force run")
-    ref_path = refb_rise[0] - (2e-9 + 25e-12)
-    ref_delay = div_rise[0] + START_OFFSET - ref_path - 25e-12
-    if ref_delay <= 0:
-        raise BenchError("the first feedback edge comes too early to place the reference")
-
-    # lock run from the phase error
-    tstop = ref_delay + (CYCLES + 0.5) * T_REF
-    params = dict(codes, tref=T_REF, ref_delay=ref_delay, tstop=tstop, frc_on=0,
-                  fsel0_on=0, fsel1_on=0, vstart=VR_RATIO["mid"] * vdd)
-    deck = compose(folder, "lock", "main.sp", params, header, netlist)
-    cpu_lock = run_ngspice(folder, deck)
-    cpu_total += cpu_lock
+    # lock run: filter at the preset, pump released, reference edge placed after the
+    # next feedback edge so that the loop starts START_OFFSET off lock
+    ref_delay = first_div + START_OFFSET - ref_path - 25e-12
+    tstop = ref_delay + (CYCLES + 0.6) * T_REF
+    params = dict(base, frc_on=0, ref_delay=ref_delay)
+    tail = probe_tail(ic_lines(snapshot, v_preset), tstop, "loop.txt")
+    cpu["lock"] = run_ngspice(folder, compose(folder, "lock", params, tail, header, netlist))
     wave = edges.read_wrdata(folder / "loop.txt")
     time = wave["time"]
     refb_rise = edges.crossings(time, wave["v(xcore.refb)"], vdd / 2)
@@ -197,15 +293,13 @@ def main():
     v_lock = mean_over(time, wave["v(xcore.vctrl)"], t_last, time[-1])
 
     # loop gain from the measured pump, filter and oscillator
-    deck = compose(folder, "icp", "icp.sp", codes, header, netlist)
-    cpu_total += run_ngspice(folder, deck)
+    deck = aux_deck(folder, "icp", codes, header, netlist)
+    cpu["icp"] = run_ngspice(folder, deck)
     i_up, i_dn = read_icp(deck.with_suffix(".log").read_text())
     icp = (i_up + i_dn) / 2
-    deck = compose(folder, "lpf", "lpf.sp", {}, header, netlist)
-    cpu_total += run_ngspice(folder, deck)
+    cpu["lpf"] = run_ngspice(folder, aux_deck(folder, "lpf", {}, header, netlist))
     ztable = edges.read_wrdata(folder / "lpf.txt")
-    levels = ("lo", "mid", "hi")
-    kvco = kvco_at([force[k]["v"] for k in levels], [force[k]["f"] for k in levels], v_lock)
+    kvco = kvco_at(v_points, f_points, v_lock)
     fc, pm, f3db, peaking = margins(ztable["time"], ztable["zre"] + 1j * ztable["zim"],
                                     icp, kvco, N_VCO, T_REF)
 
@@ -213,8 +307,9 @@ def main():
         "lock_err_ps": lock_err * 1e12,
         "start_err_ps": start_err * 1e12,
         "power_mw": power * 1e3,
-        "cpu_s": cpu_lock,
-        "cpu_total_s": cpu_total,
+        "cpu_s": sum(cpu.values()),
+        "cpu_lock_s": cpu["lock"],
+        "vctrl_preset_v": v_preset,
         "vctrl_lock_v": v_lock,
         "kvco_mhz_v": kvco / 1e6,
         "icp_ua": icp * 1e6,

@@ -1,6 +1,6 @@
 * tsuqa whole loop on transistors from a phase error
-* Parameters set by tsuqa.loop: tref ref_delay tstop frc_on fsel0_on fsel1_on
-* band0..band3 code0..code4 pbit0..pbit3 sbit0 sbit1 vstart
+* Parameters, initial conditions, .tran and .control come from tsuqa.loop:
+* tref ref_delay frc_on fsel0_on fsel1_on band0..band3 code0..code4 pbit0..pbit3 sbit0 sbit1
 
 * supplies
 vdd vdd 0 {vdd}
@@ -61,17 +61,3 @@ Xsip oip fip vss spine
 Xsin oin fin vss spine
 Xsqp oqp fqp vss spine
 Xsqn oqn fqn vss spine
-
-* filter preset and a small tank imbalance to start the oscillator
-.ic v(xcore.vcp)={vstart} v(xcore.vctrl)={vstart} v(xcore.tkp)={vdd/2+0.05} v(xcore.tkn)={vdd/2-0.05}
-
-.save v(xcore.refb) v(xcore.div) v(xcore.vctrl) v(xcore.vcp) v(xcore.tkp) v(xcore.tkn) i(vdd)
-
-.tran 1p {tstop} 0 1p
-
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata loop.txt v(xcore.refb) v(xcore.div) v(xcore.vctrl) v(xcore.vcp) v(xcore.tkp) v(xcore.tkn) i(vdd)
-.endc

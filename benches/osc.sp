@@ -1,0 +1,200 @@
+* tsuqa osc bench: tuning curves of the oscillator with its qdiv load, 16 bands x 6 vctrl
+.include benches/lib/spine.sp
+.param vc=0.6 bit0=0 bit1=0 bit2=0 bit3=0 kick=2m
+
+* supplies and controls
+vsup vdd 0 {vdd}
+vct vctrl 0 {vc}
+vb0 b0 0 {bit0*vdd}
+vb1 b1 0 {bit1*vdd}
+vb2 b2 0 {bit2*vdd}
+vb3 b3 0 {bit3*vdd}
+
+* bias currents
+ivco vdd ib_vco 50u
+iqdiv vdd ib_qdiv 50u
+ibufi vdd ib_buf1 50u
+ibufq vdd ib_buf2 50u
+ifb vdd ib_fb 50u
+idum vdd ib_dum 50u
+
+* oscillator and its loads, supplied apart to read the vco current
+vmv vdd vddv 0
+Xvco vddv 0 vctrl ib_vco b0 b1 b2 b3 tkp tkn vco
+Xcoil tkp tkn 0 coil
+Xqdiv vdd 0 tkp tkn ib_qdiv ip in qp qn qdiv
+Xbufi vdd 0 ip in ib_buf1 sip sin cmlbuf
+Xbufq vdd 0 qp qn ib_buf2 sqp sqn cmlbuf
+Xbuffb vdd 0 ip in ib_fb fbp fbn cmlbuf
+Xbufdum vdd 0 qp qn ib_dum dmp dmn cmlbuf
+Xs1 sip far_ip 0 spine
+Xs2 sin far_in 0 spine
+Xs3 sqp far_qp 0 spine
+Xs4 sqn far_qn 0 spine
+
+* pre23 clock input on fb, the same on the dummy
+cfbp fbp 0 30f
+cfbn fbn 0 30f
+cdmp dmp 0 30f
+cdmn dmn 0 30f
+
+* A short differential current pulse starts the tank from its operating point, so
+* each point needs only 0.7 ns to settle. Two periods are timed, an even number,
+* because qdiv loads the tank differently on alternate cycles.
+ikick tkp tkn pulse(0 {kick} 10p 10p 10p 30p 1)
+
+.options method=trap
+
+.control
+let nband = 16
+let nv = 6
+let vlist = vector(6)*0.1 + 0.35
+let ftab = vector(96)*0
+let itab = vector(96)*0
+let nfail = 0
+echo "band vctrl_v f_ghz" > osc_tuning.txt
+
+* tuning sweep
+let band = 0
+while band < nband
+  let c0 = band - 2*floor(band/2)
+  let c1 = floor(band/2) - 2*floor(band/4)
+  let c2 = floor(band/4) - 2*floor(band/8)
+  let c3 = floor(band/8) - 2*floor(band/16)
+  alterparam bit0 = $&c0
+  alterparam bit1 = $&c1
+  alterparam bit2 = $&c2
+  alterparam bit3 = $&c3
+  let iv = 0
+  while iv < nv
+    let vnow = vlist[iv]
+    alterparam vc = $&vnow
+    reset
+    tran 1p 1.22n 0 1p
+    let vd = v(tkp) - v(tkn)
+    let tper = -1
+    meas tran tper trig vd val=0 rise=1 td=0.7n targ vd val=0 rise=3 td=0.7n
+    let ivco = 0
+    meas tran ivco avg i(vmv) from=0.7n to=1.22n
+    let fnow = 0
+    if tper > 0
+      let fnow = 2e-9/tper
+    end
+    set fstr = "$&fnow"
+    set bstr = "$&band"
+    set vstr = "$&vnow"
+    set istr = "$&iv"
+    set cstr = "$&ivco"
+    setplot const
+    if $fstr > 0
+      let ftab[$bstr*6 + $istr] = $fstr
+      let itab[$bstr*6 + $istr] = $cstr
+    else
+      let nfail = nfail + 1
+    end
+    echo "$bstr $vstr $fstr" >> osc_tuning.txt
+    destroy all
+    let iv = iv + 1
+  end
+  let band = band + 1
+end
+
+* band figures
+let fmin = vector(16)
+let fmax = vector(16)
+let span = vector(16)
+let k = 0
+while k < nband
+  let fmin[k] = ftab[6*k]
+  let fmax[k] = ftab[6*k + 5]
+  let span[k] = fmax[k] - fmin[k]
+  let k = k + 1
+end
+let f_low = ftab[0]
+let f_high = ftab[0]
+let k = 0
+while k < 96
+  if ftab[k] < f_low
+    let f_low = ftab[k]
+  end
+  if ftab[k] > f_high
+    let f_high = ftab[k]
+  end
+  let k = k + 1
+end
+
+* Band k + 1 lies below band k, so their overlap is judged against band k + 1.
+let ovl_min = 1e3
+let k = 0
+while k < nband - 1
+  let lower = k + 1
+  let ovl = 100*(fmax[lower] - fmin[k])/span[lower]
+  if ovl < ovl_min
+    let ovl_min = ovl
+  end
+  let k = k + 1
+end
+let kv_min = 2e3*span[0]
+let kv_max = 2e3*span[0]
+let sp_min = 1e3*span[0]
+let k = 0
+while k < nband
+  if 2e3*span[k] < kv_min
+    let kv_min = 2e3*span[k]
+  end
+  if 2e3*span[k] > kv_max
+    let kv_max = 2e3*span[k]
+  end
+  if 1e3*span[k] < sp_min
+    let sp_min = 1e3*span[k]
+  end
+  let k = k + 1
+end
+
+* The band nearest mid-range at 6.4 GHz, and its local gain there
+let hit_band = -1
+let hit_v = 0
+let hit_kv = 0
+let k = 0
+while k < nband
+  let j = 0
+  while j < nv - 1
+    let fa = ftab[6*k + j]
+    let fb = ftab[6*k + j + 1]
+    if (fa <= 6.4) & (fb > 6.4)
+      let vx = vlist[j] + (6.4 - fa)/(fb - fa)*0.1
+      if (hit_band < 0) | (abs(vx - 0.6) < abs(hit_v - 0.6))
+        let hit_band = k
+        let hit_v = vx
+        let hit_kv = 1e4*(fb - fa)
+      end
+    end
+    let j = j + 1
+  end
+  let k = k + 1
+end
+
+* A failed point voids the figures.
+if nfail > 0
+  let f_low = 99
+  let f_high = 0
+  let ovl_min = -99
+  let kv_min = -999
+end
+
+let ivco_ma = 1e3*mean(itab)
+let ivco_max_ma = 1e3*maximum(itab)
+echo "osc_failed_points = $&nfail"
+echo "f_low_ghz = $&f_low"
+echo "f_high_ghz = $&f_high"
+echo "overlap_min_pct = $&ovl_min"
+echo "kvco_min_mhz_v = $&kv_min"
+echo "kvco_max_mhz_v = $&kv_max"
+echo "span_min_mhz = $&sp_min"
+echo "ivco_ma = $&ivco_ma"
+echo "ivco_max_ma = $&ivco_max_ma"
+echo "band_6g4 = $&hit_band"
+echo "vctrl_6g4_v = $&hit_v"
+echo "kvco_6g4_mhz_v = $&hit_kv"
+.endc
+.end

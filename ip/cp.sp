@@ -1,0 +1,150 @@
+* cp: cascode current-steering charge pump with replica buffer, 5-bit code and force
+.subckt cp vdd vss up upb dn dnb ib icp0 icp1 icp2 icp3 icp4 frc fsel0 fsel1 vr_lo vr_mid vr_hi vcp
+
+* reference diode, 24 uA in
+Xmd ib ib vss vss sg13_lv_nmos w=10.4u l=0.5u ng=4 ; 1.73 units, makes up for its larger Vds
+
+* cascode gate bias
+Xmcn1 vcasn pb vdd vdd sg13_lv_pmos w=16u l=0.3u ng=4 ; one PMOS unit, 12 uA
+Xmcn2 vcasn vcasn rcn vss sg13_lv_nmos w=3.75u l=0.2u ng=1 ; cascode density at full code
+Xrcn1 rcn rcn1 vss rppd w=1u l=6.7u ; 6 units, 0.15 V of source headroom
+Xrcn2 rcn1 rcn2 vss rppd w=1u l=6.7u
+Xrcn3 rcn2 rcn3 vss rppd w=1u l=6.7u
+Xrcn4 rcn3 rcn4 vss rppd w=1u l=6.7u
+Xrcn5 rcn4 rcn5 vss rppd w=1u l=6.7u
+Xrcn6 rcn5 vss vss rppd w=1u l=6.7u
+Xmcp1 vcasp ib vss vss sg13_lv_nmos w=6u l=0.5u ng=2 ; one NMOS unit, 12 uA
+Xmcp2 vcasp vcasp rcp vdd sg13_lv_pmos w=7.5u l=0.13u ng=2 ; cascode density at full code, 5 units above
+Xrcp1 vdd rcp1 vss rppd w=1u l=6.7u
+Xrcp2 rcp1 rcp2 vss rppd w=1u l=6.7u
+Xrcp3 rcp2 rcp3 vss rppd w=1u l=6.7u
+Xrcp4 rcp3 rcp4 vss rppd w=1u l=6.7u
+Xrcp5 rcp4 rcp vss rppd w=1u l=6.7u
+
+* PMOS reference, cascoded like the output so that up matches dn
+Xmpr1 pry ib vss vss sg13_lv_nmos w=6u l=0.5u ng=2 ; one NMOS unit
+Xmpr2 pb vcasn pry vss sg13_lv_nmos w=3.75u l=0.2u ng=1
+Xmpr3 pb vcasp ppy vdd sg13_lv_pmos w=7.5u l=0.13u ng=2
+Xmpr4 ppy pb vdd vdd sg13_lv_pmos w=16u l=0.3u ng=4 ; one PMOS unit, gm/ID 18
+
+* pump off while forced
+Xfi frc frcb vdd vss cp_inv
+Xfn1 ib frcb nbl vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xfn2 nbl frc vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xfp1 pb frc pbl vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Xfp2 pbl frcb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Xcnb nbl vss cap_cmim w=15u l=15u ; holds the gate lines against drain kickback
+Xcpb pbl vdd cap_cmim w=15u l=15u
+
+* code switches
+Xb0 icp0 nbl pbl nb0 pb0 vdd vss cp_bit
+Xb1 icp1 nbl pbl nb1 pb1 vdd vss cp_bit
+Xb2 icp2 nbl pbl nb2 pb2 vdd vss cp_bit
+Xb3 icp3 nbl pbl nb3 pb3 vdd vss cp_bit
+Xb4 icp4 nbl pbl nb4 pb4 vdd vss cp_bit
+
+* NMOS sources, unit w=6u l=0.5u for 12 uA at gm/ID 18
+Xns nsd nbl vss vss sg13_lv_nmos w=6u l=0.5u ng=2
+Xn0 nsd nb0 vss vss sg13_lv_nmos w=6u l=0.5u ng=2
+Xn1 nsd nb1 vss vss sg13_lv_nmos w=12u l=0.5u ng=4
+Xn2 nsd nb2 vss vss sg13_lv_nmos w=24u l=0.5u ng=8
+Xn3 nsd nb3 vss vss sg13_lv_nmos w=48u l=0.5u ng=16
+Xn4 nsd nb4 vss vss sg13_lv_nmos w=96u l=0.5u ng=32
+Xnc ncd vcasn nsd vss sg13_lv_nmos w=120u l=0.2u ng=20 ; gm/ID 18 at 384 uA
+
+* PMOS sources, unit w=16u l=0.3u for 12 uA at gm/ID 18
+Xps psd pbl vdd vdd sg13_lv_pmos w=16u l=0.3u ng=4
+Xp0 psd pb0 vdd vdd sg13_lv_pmos w=16u l=0.3u ng=4
+Xp1 psd pb1 vdd vdd sg13_lv_pmos w=32u l=0.3u ng=8
+Xp2 psd pb2 vdd vdd sg13_lv_pmos w=64u l=0.3u ng=16
+Xp3 psd pb3 vdd vdd sg13_lv_pmos w=128u l=0.3u ng=32
+Xp4 psd pb4 vdd vdd sg13_lv_pmos w=256u l=0.3u ng=64
+Xpc pcd vcasp psd vdd sg13_lv_pmos w=240u l=0.13u ng=40 ; gm/ID 18 at 384 uA
+
+* steering switches
+Xsn1 vcp dn ncd vss sg13_lv_nmos w=10u l=0.13u ng=4 ; 40 mV at 384 uA
+Xsn2 vrep dnb ncd vss sg13_lv_nmos w=10u l=0.13u ng=4
+Xsp1 vcp upb pcd vdd sg13_lv_pmos w=20u l=0.13u ng=8
+Xsp2 vrep up pcd vdd sg13_lv_pmos w=20u l=0.13u ng=8
+
+* replica buffer, vrep follows vcp
+Xbuf vcp vrep ib pb vcasn vcasp vdd vss cp_buf
+Xcrep vrep vss cap_cmim w=36u l=36u ; 2 pF, dominant pole of the buffer
+
+* force select: 00 mid, 01 lo, 1x hi
+Xs0i fsel0 f0b vdd vss cp_inv
+Xs1i fsel1 f1b vdd vss cp_inv
+Xshn frc fsel1 shb vdd vss cp_nand2
+Xshi shb sh vdd vss cp_inv
+Xsln frc f1b fsel0 slb vdd vss cp_nand3
+Xsli slb sl vdd vss cp_inv
+Xsmn frc f1b f0b smb vdd vss cp_nand3
+Xsmi smb sm vdd vss cp_inv
+Xtgh vr_hi vcp sh shb vdd vss cp_tg
+Xtgl vr_lo vcp sl slb vdd vss cp_tg
+Xtgm vr_mid vcp sm smb vdd vss cp_tg
+
+* wiring
+Xw1 vcp vss cparasitic c=20f
+Xw2 vrep vss cparasitic c=10f
+Xw3 ncd vss cparasitic c=5f
+Xw4 pcd vss cparasitic c=5f
+Xw5 up vss cparasitic c=3f
+Xw6 upb vss cparasitic c=3f
+Xw7 dn vss cparasitic c=3f
+Xw8 dnb vss cparasitic c=3f
+.ends cp
+
+* bit cell: gate lines follow the bias lines when the bit is set, else held off
+.subckt cp_bit bit nbl pbl nbk pbk vdd vss
+Xi bit bitb vdd vss cp_inv
+Xn1 nbl bit nbk vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xn2 nbk bitb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xp1 pbl bitb pbk vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Xp2 pbk bit vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+.ends cp_bit
+
+* rail-to-rail folded-cascode follower, complementary input pairs
+.subckt cp_buf inp out ib pb vcasn vcasp vdd vss
+Xta tn ib vss vss sg13_lv_nmos w=18u l=0.5u ng=6 ; 36 uA tail
+Xa1 fa inp tn vss sg13_lv_nmos w=30u l=0.5u ng=6 ; gm/ID 24, low offset
+Xa2 fb out tn vss sg13_lv_nmos w=30u l=0.5u ng=6
+Xtb tp pb vdd vdd sg13_lv_pmos w=48u l=0.3u ng=12 ; 36 uA tail
+Xb1 ga inp tp vdd sg13_lv_pmos w=60u l=0.5u ng=12 ; gm/ID 20
+Xb2 gb out tp vdd sg13_lv_pmos w=60u l=0.5u ng=12
+Xpa fa pb vdd vdd sg13_lv_pmos w=60u l=0.3u ng=15 ; 45 uA top sources
+Xpb fb pb vdd vdd sg13_lv_pmos w=60u l=0.3u ng=15
+Xqa oa vcasp fa vdd sg13_lv_pmos w=28u l=0.13u ng=7
+Xqb out vcasp fb vdd sg13_lv_pmos w=28u l=0.13u ng=7
+Xra oa vcasn ga vss sg13_lv_nmos w=14u l=0.2u ng=4
+Xrb out vcasn gb vss sg13_lv_nmos w=14u l=0.2u ng=4
+Xma ga oa vss vss sg13_lv_nmos w=24u l=0.5u ng=8 ; low-voltage cascode mirror
+Xmb gb oa vss vss sg13_lv_nmos w=24u l=0.5u ng=8
+.ends cp_buf
+
+.subckt cp_inv a y vdd vss
+Xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; static control, minimum
+Xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+.ends cp_inv
+
+.subckt cp_nand2 a b y vdd vss
+Xn1 y a n1 vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xn2 n1 b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xp1 y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Xp2 y b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+.ends cp_nand2
+
+.subckt cp_nand3 a b c y vdd vss
+Xn1 y a n1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+Xn2 n1 b n2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+Xn3 n2 c vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+Xp1 y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Xp2 y b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Xp3 y c vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+.ends cp_nand3
+
+* transmission gate, on while en = 1
+.subckt cp_tg a b en enb vdd vss
+Xn a en b vss sg13_lv_nmos w=4u l=0.13u ng=2 ; about 1 kohm with the PMOS at mid-rail
+Xp a enb b vdd sg13_lv_pmos w=8u l=0.13u ng=4
+.ends cp_tg

@@ -1,0 +1,36 @@
+* lpf: third-order passive loop filter, rppd and cap_cmim
+.subckt lpf vcp vctrl vss
+
+* R1, four rppd units (w=1u l=6.7u) matched to the pump reference in bias
+Xr1a vcp r1a vss rppd w=1u l=6.7u ; R1 7.2 kohm, zero at f_c / 6.4
+Xr1b r1a r1b vss rppd w=1u l=6.7u
+Xr1c r1b r1c vss rppd w=1u l=6.7u
+Xr1d r1c nz vss rppd w=1u l=6.7u
+
+* C1, twelve 4.5 pF plates
+Xc1a nz vss cap_cmim w=55u l=55u ; C1 55 pF, 40 x C2
+Xc1b nz vss cap_cmim w=55u l=55u
+Xc1c nz vss cap_cmim w=55u l=55u
+Xc1d nz vss cap_cmim w=55u l=55u
+Xc1e nz vss cap_cmim w=55u l=55u
+Xc1f nz vss cap_cmim w=55u l=55u
+Xc1g nz vss cap_cmim w=55u l=55u
+Xc1h nz vss cap_cmim w=55u l=55u
+Xc1i nz vss cap_cmim w=55u l=55u
+Xc1j nz vss cap_cmim w=55u l=55u
+Xc1k nz vss cap_cmim w=55u l=55u
+Xc1l nz vss cap_cmim w=55u l=55u
+
+* C2 at the pump output
+Xc2 vcp vss cap_cmim w=30u l=30u ; C2 1.36 pF, pole at 6.4 f_c
+
+* R3-C3 pole near 50 MHz
+Xr3a vcp r3a vss rppd w=1u l=11.3u ; R3 6 kohm
+Xr3b r3a vctrl vss rppd w=1u l=11.3u
+Xc3 vctrl vss cap_cmim w=14u l=14u ; 0.3 pF, varactor adds about 0.2 pF
+
+* wiring
+Xwcp vcp vss cparasitic c=20f
+Xwnz nz vss cparasitic c=30f
+Xwct vctrl vss cparasitic c=15f
+.ends lpf

@@ -1,0 +1,79 @@
+* tsuqa 2-bit swallow counter, TSPC
+* The remaining swallow count is held as a thermometer code t2 t1 t0 that shifts down each
+* period, so mc is t0 itself and reaches pre23 through one inverter after its flip-flop.
+
+* TSPC flip-flop, q = not d after the rising edge
+.subckt scnt_dff vdd vss ck d q
+Xm1 a d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1      $ 2 x min
+Xm2 x ck a vdd sg13_lv_pmos w=1u l=0.13u ng=1       $ 2 x min
+Xm3 x d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    $ min
+Xm4 y ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     $ precharge
+Xm5 y x b vss sg13_lv_nmos w=1.5u l=0.13u ng=1      $ evaluates ahead of stage 3, shallow q glitch
+Xm6 b ck vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1   $ evaluates ahead of stage 3, shallow q glitch
+Xm7 q y vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1      $ 2 x min
+Xm8 q ck c vss sg13_lv_nmos w=1u l=0.13u ng=1       $ 2 in series, fall as fast as rise
+Xm9 c y vss vss sg13_lv_nmos w=1u l=0.13u ng=1      $ 2 in series, fall as fast as rise
+.ends scnt_dff
+
+* the same, sized up for the mc path
+.subckt scnt_dffx vdd vss ck d q
+Xm1 a d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1      $ 2 x min
+Xm2 x ck a vdd sg13_lv_pmos w=1u l=0.13u ng=1       $ 2 x min
+Xm3 x d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    $ min
+Xm4 y ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     $ precharge
+Xm5 y x b vss sg13_lv_nmos w=2u l=0.13u ng=1        $ mc path, evaluates ahead of stage 3
+Xm6 b ck vss vss sg13_lv_nmos w=2u l=0.13u ng=1     $ mc path, evaluates ahead of stage 3
+Xm7 q y vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2      $ mc path, drives the mc inverter
+Xm8 q ck c vss sg13_lv_nmos w=2u l=0.13u ng=1       $ mc path, 2 in series
+Xm9 c y vss vss sg13_lv_nmos w=2u l=0.13u ng=1      $ mc path, 2 in series
+.ends scnt_dffx
+
+* z = not (a b + c)
+.subckt scnt_aoi21 vdd vss a b c z
+Xmp1 m a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1     $ 2 in series
+Xmp2 m b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1     $ 2 in series
+Xmp3 z c m vdd sg13_lv_pmos w=2u l=0.13u ng=1       $ 2 in series
+Xmn1 z a n vss sg13_lv_nmos w=1u l=0.13u ng=1       $ 2 in series
+Xmn2 n b vss vss sg13_lv_nmos w=1u l=0.13u ng=1     $ 2 in series
+Xmn3 z c vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ min
+.ends scnt_aoi21
+
+.subckt scnt vdd vss ck tc s0 s1 mc
+
+* t0 next = t1 + tc (s0 + s1), stored inverted as t0b
+Xp1 m t1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1      $ 2 in series
+Xp2 e0 tc m vdd sg13_lv_pmos w=2u l=0.13u ng=1       $ 2 in series
+Xp3 k s0 m vdd sg13_lv_pmos w=3u l=0.13u ng=1        $ 3 in series
+Xp4 e0 s1 k vdd sg13_lv_pmos w=3u l=0.13u ng=1       $ 3 in series
+Xn1 e0 t1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ min
+Xn2 e0 tc n vss sg13_lv_nmos w=1u l=0.13u ng=1       $ 2 in series
+Xn3 n s0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1      $ 2 in series
+Xn4 n s1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1      $ 2 in series
+Xe1 d0 e0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     $ 2:1
+Xe2 d0 e0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ min
+
+* t1 next = t2 + tc s1, inverted
+Xd1 vdd vss tc s1 t2 d1 scnt_aoi21
+
+* t2 next = tc s0 s1, inverted
+Xq1 d2 tc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     $ 2 x min
+Xq2 d2 s0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     $ 2 x min
+Xq3 d2 s1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     $ 2 x min
+Xq4 d2 tc r1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1    $ 3 in series
+Xq5 r1 s0 r2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1    $ 3 in series
+Xq6 r2 s1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1   $ 3 in series
+
+* thermometer register
+Xf0 vdd vss ck d0 t0b scnt_dffx
+Xf1 vdd vss ck d1 t1 scnt_dff
+Xf2 vdd vss ck d2 t2 scnt_dff
+
+* mc driver, keeps the dynamic t0b node away from pre23's switching sources
+Xbp mc t0b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3    $ 30 fF of pre23 gates and wire
+Xbn mc t0b vss vss sg13_lv_nmos w=3u l=0.13u ng=2    $ 30 fF of pre23 gates and wire
+
+* wire loads
+Xwck ck vss cparasitic c=5f
+Xwmc mc vss cparasitic c=8f
+Xwt0 t0b vss cparasitic c=1f
+.ends scnt
