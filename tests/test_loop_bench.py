@@ -78,12 +78,16 @@ def test_snapshot_needs_edges():
         loop.snapshot_time(time, np.zeros(time.size), np.zeros(time.size), 0.6)
 
 
-def test_ic_lines_override_only_filter_nodes():
+def test_ic_lines_hold_core_nodes_and_set_the_filter():
     voltages = {"xcore.vcp": 0.6, "xcore.vctrl": 0.6, "xcore.xlpf.nz": 0.6,
-                "xcore.xlpf.xr1a.dt": 0.01, "xcore.tkp": 0.7}
+                "xcore.xlpf.xr1a.dt": 0.01, "xcore.ip": 0.9, "xcore.tkp": 0.7,
+                "xcore.xcoil.mid": 0.7, "ref": 1.2}
     text = " ".join(loop.ic_lines(voltages, 0.66))
     assert "v(xcore.vcp)=0.66" in text and "v(xcore.xlpf.nz)=0.66" in text
-    assert "v(xcore.xlpf.xr1a.dt)=0.01" in text and "v(xcore.tkp)=0.7" in text
+    assert "v(xcore.xlpf.xr1a.dt)=0.01" in text and "v(xcore.ip)=0.9" in text
+    assert "tkp" not in text and "xcoil" not in text and "v(ref)" not in text
+    text = " ".join(loop.ic_lines(voltages, 0.66, tank=(0.64, 0.56)))
+    assert "v(xcore.tkp)=0.64" in text and "v(xcore.tkn)=0.56" in text
 
 
 def test_node_voltages_skip_currents_and_internal_nodes():

@@ -30,6 +30,7 @@ START_OFFSET = 130e-12
 T_WARM = 110e-9
 T_KEEP = 12e-9
 T_FORCE = 8e-9
+T_FIRST = 6e-9
 SOURCE_DELAY = 2e-9
 
 # Preset codes a corner: the band that holds 6.4 GHz nearest mid-range in the osc
@@ -88,10 +89,11 @@ def compose(folder, name, params, tail, header, netlist):
     return deck
 
 
-def probe_tail(ic_lines, tstop, output, tstart=0.0, maxstep=1e-12):
+def probe_tail(ic_lines, tstop, output):
+    """From an operating point held at the .ic values, a 1 ps transient of the probes."""
     return ic_lines + [
         ".save " + " ".join(PROBES),
-        f".tran 1p {tstop!r} {tstart!r} {maxstep!r} uic",
+        f".tran 1p {tstop!r} 0 1p",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
         f"wrdata {output} " + " ".join(PROBES), ".endc"]
 
@@ -141,14 +143,27 @@ def node_voltages(names, kinds, row):
     return values
 
 
-def ic_lines(voltages, filter_level):
-    """.ic lines from a snapshot, with every loop filter node set to one level."""
+TANK = ("xcore.tkp", "xcore.tkn")
+
+
+def ic_lines(voltages, filter_level, tank=None):
+    """.ic lines that hold the core's nodes at a snapshot during the operating point.
+
+    Every loop filter node is set to one level. The tank and the coil are left to the
+    operating point but for `tank` (tkp, tkn), whose small difference puts the coil's
+    current near its peak, so the oscillator restarts at its own amplitude. Nodes outside
+    the core are driven by the bench's sources and are left free.
+    """
     entries = []
     for node, value in voltages.items():
+        if not node.startswith("xcore.") or node in TANK or node.startswith("xcore.xcoil."):
+            continue
         if node in ("xcore.vcp", "xcore.vctrl") or (
                 node.startswith("xcore.xlpf.") and not node.endswith(".dt")):
             value = filter_level
         entries.append(f"v({node})={value:.9g}")
+    if tank is not None:
+        entries += [f"v({node})={value:.9g}" for node, value in zip(TANK, tank)]
     return [".ic " + " ".join(entries[k:k + 6]) for k in range(0, len(entries), 6)]
 
 
@@ -231,13 +246,16 @@ def main():
     # node starts at 0 V but the filter (capacitor plates too), and the tank and the
     # quadrature outputs start unbalanced, because a symmetric start stays symmetric.
     start = node_voltages(names, kinds, np.zeros(len(names)))
-    start = {node: 0.0 for node in start if node.startswith("xcore.xlpf.")
-             or node in ("xcore.vcp", "xcore.vctrl")}
+    start = {node: 0.0 for node in start if node.startswith("xcore.xlpf.")}
     start.update({"xcore.tkp": vdd / 2 + 0.05, "xcore.tkn": vdd / 2 - 0.05,
                   "xcore.ip": vdd - 0.1, "xcore.in": vdd - 0.4,
                   "xcore.qp": vdd - 0.4, "xcore.qn": vdd - 0.1,
                   "xcore.prp": vdd - 0.1, "xcore.prn": vdd - 0.4})
-    tail = ic_lines(start, VR_RATIO["mid"] * vdd) + [
+    for node in start:
+        if node.startswith("xcore.xlpf.") or node in ("xcore.vcp", "xcore.vctrl"):
+            start[node] = VR_RATIO["mid"] * vdd
+    entries = [f"v({node})={value:.9g}" for node, value in start.items()]
+    tail = [".ic " + " ".join(entries[k:k + 6]) for k in range(0, len(entries), 6)] + [
         f".tran 5p {T_WARM!r} {T_WARM - T_KEEP!r} 5p uic",
         ".control", "run", "write warm.raw", ".endc"]
     cpu["warm"] = run_ngspice(folder, compose(folder, "warm", base, tail, header, netlist))
@@ -249,10 +267,13 @@ def main():
         div = data[:, column.get("xcore.div", column.get("v(xcore.div)"))]
     except TypeError:
         raise BenchError("the warm-up raw file has no refb or div") from None
-    t_snap, first_div = snapshot_time(time, refb, div, vdd / 2)
+    t_snap, _ = snapshot_time(time, refb, div, vdd / 2)
     row = int(np.searchsorted(time, t_snap))
-    first_div -= time[row] - t_snap
     snapshot = node_voltages(names, kinds, data[row])
+    swing = data[:, column["v(xcore.xcoil.mid)"]] - data[:, column["v(xcore.tkn)"]]
+    mode = (snapshot["xcore.tkp"] + snapshot["xcore.tkn"]) / 2
+    kick = float(np.max(np.abs(swing))) / 2
+    tank = (mode + kick, mode - kick)
     ref_edges = edges.crossings(time, refb, vdd / 2)
     source_edges = SOURCE_DELAY + 25e-12 + T_REF * np.arange(200)
     ref_path = float(np.min([e - source_edges[source_edges < e].max() for e in ref_edges]))
@@ -261,7 +282,8 @@ def main():
     force = {}
     for level, (fs0, fs1) in FSEL.items():
         params = dict(base, fsel0_on=fs0, fsel1_on=fs1)
-        tail = probe_tail(ic_lines(snapshot, VR_RATIO[level] * vdd), T_FORCE, f"force_{level}.txt")
+        tail = probe_tail(ic_lines(snapshot, VR_RATIO[level] * vdd, tank), T_FORCE,
+                          f"force_{level}.txt")
         deck = compose(folder, f"force_{level}", params, tail, header, netlist)
         cpu[f"force_{level}"] = run_ngspice(folder, deck)
         wave = edges.read_wrdata(folder / f"force_{level}.txt")
@@ -272,12 +294,23 @@ def main():
     f_points = [force[k]["f"] for k in levels]
     v_preset = v_for(v_points, f_points, F_TARGET)
 
-    # lock run: filter at the preset, pump released, reference edge placed after the
-    # next feedback edge so that the loop starts START_OFFSET off lock
-    ref_delay = first_div + START_OFFSET - ref_path - 25e-12
+    # The lock run starts from the snapshot with the filter at the preset and the pump
+    # released. A run without reference finds the first feedback edge; the run is the
+    # same as the lock run up to there. The reference edge is then placed START_OFFSET
+    # after it at the PFD, so the loop starts that far off lock.
+    params = dict(base, frc_on=0, ref_delay=1.0)
+    lock_ic = ic_lines(snapshot, v_preset, tank)
+    tail = probe_tail(lock_ic, T_FIRST, "first.txt")
+    cpu["first"] = run_ngspice(folder, compose(folder, "first", params, tail, header, netlist))
+    wave = edges.read_wrdata(folder / "first.txt")
+    div_rise = edges.crossings(wave["time"], wave["v(xcore.div)"], vdd / 2)
+    div_rise = div_rise[div_rise > 0.3e-9]
+    if div_rise.size == 0:
+        raise BenchError("no feedback edge in the first run")
+    ref_delay = div_rise[0] + START_OFFSET - ref_path - 25e-12
     tstop = ref_delay + (CYCLES + 0.6) * T_REF
     params = dict(base, frc_on=0, ref_delay=ref_delay)
-    tail = probe_tail(ic_lines(snapshot, v_preset), tstop, "loop.txt")
+    tail = probe_tail(lock_ic, tstop, "loop.txt")
     cpu["lock"] = run_ngspice(folder, compose(folder, "lock", params, tail, header, netlist))
     wave = edges.read_wrdata(folder / "loop.txt")
     time = wave["time"]

@@ -30,23 +30,24 @@ Xd4 ib_buf2 ib_buf2 vss vss sg13_lv_nmos w=2u l=0.5u
 Xd5 ib_fb ib_fb vss vss sg13_lv_nmos w=2u l=0.5u
 Xd6 ib_dum ib_dum vss vss sg13_lv_nmos w=2u l=0.5u
 
-* vcp held at vr_mid
+* vcp held at vr_mid; current into the holding source is positive while up is on
 bhold vmid 0 v=v(vr_mid)
 vhold vcp vmid 0
 
+.csparam vddc={vdd}
+
 .control
 op
-let vddv = v(vdd)
-alter vup dc = $&vddv
+alter vup dc = $&vddc
 alter vupb dc = 0
 op
-let i_up = -i(vhold)
+let i_up = i(vhold)
+echo "icp_up_a = $&i_up"
 alter vup dc = 0
-alter vupb dc = $&vddv
-alter vdn dc = $&vddv
+alter vupb dc = $&vddc
+alter vdn dc = $&vddc
 alter vdnb dc = 0
 op
-let i_dn = i(vhold)
-echo "icp_up_a = $&i_up"
+let i_dn = -i(vhold)
 echo "icp_dn_a = $&i_dn"
 .endc

@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working
+concrete cases by hand calculation. A second review of the plan added the cases DR-9 to
+DR-11. The table keeps each finding with its failing case, its severity, the fix (or the
+reason for none), the test or run that covers it and its status now. A status names
+what was run; "open" means the fix or its covering test is not built yet, and every open
+item stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 26 26 20 14
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+     - Status
+   * - DR-1
+     - blocker
+     - C1/C2 = 12 with the R3-C3 pole at 4 to 5 f_c gives 42 to 45 deg of phase margin
+       and 2.7 to 3.1 dB of peaking at typical.
+     - lpf to f_c ~ 2.6 MHz, C1/C2 = 40 (zero at f_c / 6.4), R3-C3 pole near 50 MHz
+       (about 20 f_c), C3 counting the varactor.
+     - loop bench: pm_deg, peaking_db, fc_mhz and f3db_mhz computed from the filter's
+       own AC response with the Kvco and Icp measured in the same run. The model's sweep
+       over gain x0.8 to x1.25 and M = 14 to 16 is not built.
+     - circuit fixed; model sweep open
+   * - DR-2
+     - blocker
+     - A beta-multiplier pump current makes Icp R1 vary x0.6 to x1.56 over corners, so
+       the trimmed bandwidth misses at slow and fast.
+     - bias makes ib_cp = k vdd / R_ref with R_ref six units of the same rppd (w = 1 um,
+       l = 6.7 um) as R1, and the pump has a 5-bit code.
+     - pfdcp bench prints icp_r1_v and icp_ua at code 24 at every corner. Model
+       bandwidth rows are not built.
+     - circuit fixed; model rows open
+   * - DR-3
+     - blocker
+     - CML levels turn on both halves of a tail-less prescaler, rsil against a
+       beta-multiplier tail spreads the swing 0.5x to 1.8x, and the qdiv tail sits near
+       0 V under a vdd/2 tank common mode.
+     - Swing-regulated tails (0.1 vdd across an rsil replica in bias), the feedback
+       buffer AC-coupled into pre23's clock gates, the tank AC-coupled into qdiv's clock
+       gates at 0.83 vdd.
+     - div bench prints ck_low_v and the output count per 64 input cycles at M = 14, 15
+       and 16; qdiv bench prints tail_vds_min_v and swing_mv.
+     - fixed; see the div and qdiv rows of the README
+   * - DR-4
+     - blocker
+     - From 200 ps the loop is still 43 to 61 ps off after 45 cycles, and a 3 ps step
+       lowers the LC frequency by 0.12 %.
+     - The loop run starts 130 ps off lock with the filter at one preset voltage, runs
+       45 reference cycles at a 1 ps maximum step (osc bench too), and prints its CPU
+       seconds.
+     - loop bench: start_err_ps, lock_err_ps, cpu_s. The two-run form is not needed at
+       typical; benches/scaffold.sp is its settling run, not yet fitted a corner.
+     - fixed at typical
+   * - DR-5
+     - blocker
+     - A frequency-only lock detector passes a loop that slips once every 3.2 us with
+       vctrl at the rail.
+     - vwin compares vcp with vr_lo and vr_hi with hysteresis; lock needs vcp inside and
+       four windows within one count, and a slip sets lol.
+     - vwin is built and runs in the loop deck. The lock detector and its cocotb sweep
+       are not built.
+     - open (logic)
+   * - DR-6
+     - major
+     - The binary band search keeps the highest fast code, so the loop can lock at
+       vctrl 0.19 to 0.25 V.
+     - Keep the trial counts and take the nearer of the last two codes; count 0000 when
+       it is the result; rows vctrl_low and vctrl_high.
+     - cocotb sweep across two band steps, model rows vctrl_low and vctrl_high: not built.
+     - open (logic, model)
+   * - DR-7
+     - major
+     - A varactor with its gate at vctrl makes Kvco negative, and a flat tank divides by
+       zero in the trim.
+     - Varactor gates on the tank side with their other terminal at vctrl, so frequency
+       rises with vctrl. The gain window and the divide-free trim are logic.
+     - osc bench prints kvco_min_mhz_v, positive at every corner. cocotb cases with
+       Kvco 0, -200 and +600 MHz/V: not built.
+     - circuit fixed; logic open
+   * - DR-8
+     - major
+     - Typical coverage of 5.95 to 6.85 GHz misses 6.24 to 6.56 GHz at +-10 % C.
+     - Coverage at typical of at least 5.85 to 6.95 GHz, bands of at least 100 MHz.
+     - osc bench at tt, slow and fast (osc_low, osc_high, osc_overlap) and
+       span_min_mhz.
+     - coverage met; span_min_mhz is 94 MHz at fast, under the 100 MHz target
+   * - DR-9
+     - major
+     - A calibration that ends near the edge of the window leaves little control range
+       for temperature drift after lock, so the loop can leave the window as the die
+       warms and lol opens the loop under a running PHY.
+     - Budget the drift over the full temperature range, accept only bands with that
+       margin, and add a run that calibrates cold and ends hot.
+     - osc bench at tt from -40 to 105 C: band 5 at vctrl 0.55 V moves from 6.417 to
+       6.461 GHz, +44 MHz or about 0.16 V of control range at 270 MHz/V, upwards with
+       temperature. The case holds. Band acceptance and the cold-to-hot run are logic
+       and model work.
+     - open (listed)
+   * - DR-10
+     - major
+     - Summing gated fcnt windows sums their one-count errors, so a locked loop can read
+       as unlocked or slip.
+     - Keep the gate open, read a settled snapshot of fcnt captured in its own clock
+       domain, and judge lock and slips from differences to the first snapshot; bench
+       fcnt across all gate phases.
+     - fcnt is built with a synchronised gate and runs in the loop deck. It also loses
+       its count after 10 us at 105 C, because its TSPC stages are dynamic. The snapshot
+       scheme, the static upper stages and the lock detector are not built.
+     - open (listed)
+   * - DR-11
+     - major
+     - The trim code K0 M / dcount omits P, so the loop gain is 14 % high at M = 14 and
+       15 and the bandwidth reaches about 6.3 MHz.
+     - code = round(K0 M P / dcount) - 1, and the logic bench checks that the trimmed
+       Icp Kvco / N is equal for M = 14, 15 and 16.
+     - logic and its bench: not built.
+     - open (listed)
