@@ -1,7 +1,10 @@
 * tsuqa scaffold loop: transistor bias, refbuf, pfd, cp and lpf around a behavioural oscillator and divider
-* The behavioural part is bench only, fitted to the osc bench: f = f0 + kvco (vctrl - v0).
-.param tref=5n n=32 f0=6.4g v0=0.6 kvco=250meg
-.param ref_delay=2n t_first=1.85n tstop={ref_delay+45.5*tref}
+* The behavioural part is bench only: f = f0 + kvco (vctrl - v0), with the chord gain of
+* the loop bench's force runs at typical.
+.param tref=5n n=32 f0=6.4g v0=0.6 kvco=320meg
+* The first feedback edge comes about 130 ps after the first refb edge (refbuf takes
+* about 55 ps), so the loop starts with the feedback late.
+.param ref_delay=2n t_first=2.21n tstop={ref_delay+45.5*tref}
 
 * supplies
 vdd vdd 0 {vdd}

@@ -101,3 +101,24 @@ run that showed it is named where it was a bench.
      - The bench warms up from rest with the force on and unbalanced tank and divider
        outputs, sets every filter node (capacitor plates too), and starts the lock run
        from that state.
+   * - loop bench
+     - ngspice with the kit's OSDI devices does not honour .ic under uic for nodes on
+       those devices (an inverter output set to 1.2 V started at 2.0 V), because the
+       devices' inner nodes start at 0 V. Force runs started that way from a warm-up
+       snapshot drew 54 mA and lost the force.
+     - The snapshot's node voltages hold the operating point (.ic without uic), which
+       makes the inner nodes consistent; the tank is left free but for a small
+       difference that starts the coil near its peak current.
+   * - loop bench
+     - Started with the feedback 130 ps early, the scaffold loop was still 33 ps off
+       after 45 cycles: the slow tail of the step response (zero at f_c / 6.4) has the
+       same sign as the pump's static phase error of about 20 ps, and they add.
+     - The lock run starts with the feedback 130 ps late; the scaffold then ends at
+       11.8 ps (scaffold bench, typical).
+   * - loop bench
+     - In the loop the oscillator ran about 70 MHz above the osc bench at the same
+       band (band 6 gave 6.399 GHz at vr_lo in the force run), so the preset band put
+       6.4 GHz at the bottom of the control range.
+     - The preset band is one above the osc bench's 6.4 GHz band at every corner. The
+       cause (the bias block's currents against the bench's ideal 50 uA, and pre23 as
+       the feedback buffer's load) is not yet separated.

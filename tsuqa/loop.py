@@ -26,19 +26,21 @@ F_TARGET = 6.4e9
 N_VCO = 32
 CYCLES = 45
 LAST = 8
-START_OFFSET = 130e-12
+START_LAG = 130e-12
 T_WARM = 110e-9
 T_KEEP = 12e-9
 T_FORCE = 8e-9
 T_FIRST = 6e-9
 SOURCE_DELAY = 2e-9
 
-# Preset codes a corner: the band that holds 6.4 GHz nearest mid-range in the osc
-# bench at that corner, pump code 24 (Icp = 25 I_u), M = 16 as P = 8, S = 0.
+# Preset codes a corner: pump code 24 (Icp = 25 I_u), M = 16 as P = 8, S = 0, and the
+# band one above the osc bench's 6.4 GHz band at that corner (6 at tt and slow, 4 at
+# fast), because in the loop, on the bias block's currents and with pre23 as the
+# feedback buffer's load, the oscillator runs about 70 MHz higher (tt force runs).
 PRESETS = {
-    "tt": {"band": 6, "code": 24, "p": 8, "s": 0},
-    "slow": {"band": 6, "code": 24, "p": 8, "s": 0},
-    "fast": {"band": 4, "code": 24, "p": 8, "s": 0},
+    "tt": {"band": 7, "code": 24, "p": 8, "s": 0},
+    "slow": {"band": 7, "code": 24, "p": 8, "s": 0},
+    "fast": {"band": 5, "code": 24, "p": 8, "s": 0},
 }
 
 FSEL = {"lo": (1, 0), "mid": (0, 0), "hi": (0, 1)}
@@ -296,8 +298,11 @@ def main():
 
     # The lock run starts from the snapshot with the filter at the preset and the pump
     # released. A run without reference finds the first feedback edge; the run is the
-    # same as the lock run up to there. The reference edge is then placed START_OFFSET
-    # after it at the PFD, so the loop starts that far off lock.
+    # same as the lock run up to there. The first reference edge is placed START_LAG
+    # before it at the PFD, so the loop starts with the feedback that far late. The lag
+    # is chosen late, not early, because the loop's slow tail after the step then has
+    # the opposite sign to the pump's static phase error (feedback late) and the two
+    # do not add up.
     params = dict(base, frc_on=0, ref_delay=1.0)
     lock_ic = ic_lines(snapshot, v_preset, tank)
     tail = probe_tail(lock_ic, T_FIRST, "first.txt")
@@ -307,7 +312,9 @@ def main():
     div_rise = div_rise[div_rise > 0.3e-9]
     if div_rise.size == 0:
         raise BenchError("no feedback edge in the first run")
-    ref_delay = div_rise[0] + START_OFFSET - ref_path - 25e-12
+    ref_delay = div_rise[0] - START_LAG - ref_path - 25e-12
+    if ref_delay <= 0:
+        raise BenchError("the first feedback edge comes too early to place the reference")
     tstop = ref_delay + (CYCLES + 0.6) * T_REF
     params = dict(base, frc_on=0, ref_delay=ref_delay)
     tail = probe_tail(lock_ic, tstop, "loop.txt")

@@ -15,7 +15,10 @@ from tsuqa import edges  # noqa: E402
 def read_tuning(path):
     """Rows of band, vctrl (V), frequency (GHz) from the osc bench's table."""
     try:
-        table = np.loadtxt(path, ndmin=2)
+        with open(path) as handle:
+            first = handle.readline().split()
+        header = 1 if first and first[0] == "band" else 0
+        table = np.loadtxt(path, ndmin=2, skiprows=header)
     except (OSError, ValueError) as error:
         raise edges.MeasureError(f"{path}: {error}") from error
     if table.shape[1] != 3 or table.shape[0] < 2:
@@ -32,7 +35,7 @@ def tuning(run_folder, png):
     ax.axhspan(6.24, 6.56, color="0.85", zorder=0)
     ax.set_xlabel("vctrl (V)")
     ax.set_ylabel("f_vco (GHz)")
-    ax.set_title("Oscillator tuning, 16 bands (schematic, osc bench)", fontsize=9)
+    ax.set_title("Oscillator tuning, 16 bands, typical (schematic, osc bench)", fontsize=9)
     ax.legend(fontsize=5, ncol=4, title="band", title_fontsize=6)
     fig.tight_layout()
     fig.savefig(png)
