@@ -106,3 +106,22 @@ def test_read_icp_needs_both_currents():
 def test_mean_over_a_ramp():
     time = np.linspace(0, 1, 1001)
     assert loop.mean_over(time, 2 * time, 0.5, 1.0) == pytest.approx(1.5, rel=1e-6)
+
+
+def test_param_lines_write_plain_numbers():
+    lines = loop.param_lines({"ref_delay": np.float64(2.296e-9), "band0": 1, "vdd_half": 0.6})
+    assert lines == [".param ref_delay=2.296e-09", ".param band0=1", ".param vdd_half=0.6"]
+
+
+def test_inputs_must_hold_models_and_every_block(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text(".lib models.lib mos_tt\n")
+    netlist.write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in loop.CELLS))
+    loop.check_inputs(header, netlist)
+    netlist.write_text(".subckt vco a b\n.ends\n")
+    with pytest.raises(loop.BenchError):
+        loop.check_inputs(header, netlist)
+    header.write_text("* nothing\n")
+    with pytest.raises(loop.BenchError):
+        loop.check_inputs(header, tmp_path / "none.spice")

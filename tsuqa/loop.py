@@ -31,6 +31,14 @@ T_WARM = 110e-9
 T_KEEP = 12e-9
 T_FORCE = 8e-9
 T_FIRST = 6e-9
+T_REWARM = 16e-9
+KICK = 0.04
+
+
+def unbalanced(vdd):
+    """Divider outputs set apart at a start, because a symmetric start stays symmetric."""
+    return {"xcore.ip": vdd - 0.1, "xcore.in": vdd - 0.4, "xcore.qp": vdd - 0.4,
+            "xcore.qn": vdd - 0.1, "xcore.prp": vdd - 0.1, "xcore.prn": vdd - 0.4}
 SOURCE_DELAY = 2e-9
 
 # Preset codes a corner: pump code 24 (Icp = 25 I_u), M = 16 as P = 8, S = 0, and the
@@ -70,11 +78,39 @@ def preset_params(corner):
     return preset, params
 
 
+CELLS = ("bias", "refbuf", "pfd", "cp", "lpf", "vwin", "vco", "coil", "qdiv", "cmlbuf",
+         "pre23", "c2c", "pcnt", "scnt", "fcnt")
+
+
+def check_inputs(header, netlist):
+    """The corner's header must load models, and the netlist must hold every block."""
+    try:
+        header_text = header.read_text()
+        netlist_text = netlist.read_text().lower()
+    except OSError as error:
+        raise BenchError(f"can't read the sign-off inputs: {error}") from None
+    if ".lib" not in header_text:
+        raise BenchError(f"{header} loads no models")
+    missing = [cell for cell in CELLS if f".subckt {cell} " not in netlist_text]
+    if missing:
+        raise BenchError(f"{netlist} lacks {', '.join(missing)}")
+
+
 def write_spiceinit(folder):
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
     lines += [f"osdi {OSDI / name}" for name in
               ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def param_lines(params):
+    """.param lines; numbers are written plainly, whatever their Python type."""
+    lines = []
+    for key, value in params.items():
+        text = str(int(value)) if float(value).is_integer() and abs(value) < 1e6 \
+            else f"{float(value):.12g}"
+        lines.append(f".param {key}={text}")
+    return lines
 
 
 def compose(folder, name, params, tail, header, netlist):
@@ -84,7 +120,7 @@ def compose(folder, name, params, tail, header, netlist):
              f".include {netlist}",
              f".include {ROOT / 'ip' / 'tsuqa_core.sp'}",
              f".include {ROOT / 'benches' / 'lib' / 'spine.sp'}"]
-    lines += [f".param {key}={value!r}" for key, value in params.items()]
+    lines += param_lines(params)
     lines += [(BENCH / "main.sp").read_text()] + tail + [".end"]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -95,7 +131,7 @@ def probe_tail(ic_lines, tstop, output):
     """From an operating point held at the .ic values, a 1 ps transient of the probes."""
     return ic_lines + [
         ".save " + " ".join(PROBES),
-        f".tran 1p {tstop!r} 0 1p",
+        f".tran 1p {float(tstop):.12g} 0 1p",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
         f"wrdata {output} " + " ".join(PROBES), ".endc"]
 
@@ -217,7 +253,7 @@ def mean_over(time, value, t0, t1):
 
 def aux_deck(folder, name, params, header, netlist):
     lines = [f"* tsuqa loop bench: {name}", f".include {header}", f".include {netlist}"]
-    lines += [f".param {key}={value!r}" for key, value in params.items()]
+    lines += param_lines(params)
     lines += [(BENCH / f"{name}.sp").read_text(), ".end"]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -233,6 +269,7 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
         raise BenchError(f"{missing} is not set: run this bench through signoff") from None
+    check_inputs(pathlib.Path(header), pathlib.Path(netlist))
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     preset, codes = preset_params(corner)
@@ -249,10 +286,8 @@ def main():
     # quadrature outputs start unbalanced, because a symmetric start stays symmetric.
     start = node_voltages(names, kinds, np.zeros(len(names)))
     start = {node: 0.0 for node in start if node.startswith("xcore.xlpf.")}
-    start.update({"xcore.tkp": vdd / 2 + 0.05, "xcore.tkn": vdd / 2 - 0.05,
-                  "xcore.ip": vdd - 0.1, "xcore.in": vdd - 0.4,
-                  "xcore.qp": vdd - 0.4, "xcore.qn": vdd - 0.1,
-                  "xcore.prp": vdd - 0.1, "xcore.prn": vdd - 0.4})
+    start.update({"xcore.tkp": vdd / 2 + 0.05, "xcore.tkn": vdd / 2 - 0.05})
+    start.update(unbalanced(vdd))
     for node in start:
         if node.startswith("xcore.xlpf.") or node in ("xcore.vcp", "xcore.vctrl"):
             start[node] = VR_RATIO["mid"] * vdd
@@ -261,13 +296,29 @@ def main():
         f".tran 5p {T_WARM!r} {T_WARM - T_KEEP!r} 5p uic",
         ".control", "run", "write warm.raw", ".endc"]
     cpu["warm"] = run_ngspice(folder, compose(folder, "warm", base, tail, header, netlist))
+
+    # Second warm-up from the first one's last state, held at its operating point. At
+    # the slow corner the tank's start-up imbalance has died away before the bias is up,
+    # so the tank and the divider outputs are unbalanced again here.
     names, kinds, data = read_raw(folder / "warm.raw")
+    column = {name: k for k, name in enumerate(names)}
+    late = node_voltages(names, kinds, data[-1])
+    mode = (late["xcore.tkp"] + late["xcore.tkn"]) / 2
+    swing = data[:, column["v(xcore.xcoil.mid)"]] - data[:, column["v(xcore.tkn)"]]
+    kick = max(float(np.max(np.abs(swing))) / 2, KICK)
+    late.update(unbalanced(vdd))
+    tail = ic_lines(late, VR_RATIO["mid"] * vdd, (mode + kick, mode - kick)) + [
+        f".tran 5p {T_REWARM!r} {T_REWARM - T_KEEP!r} 5p",
+        ".control", "run", "write rewarm.raw", ".endc"]
+    cpu["rewarm"] = run_ngspice(folder, compose(folder, "rewarm", base, tail, header, netlist))
+
+    names, kinds, data = read_raw(folder / "rewarm.raw")
     column = {name: k for k, name in enumerate(names)}
     time = data[:, 0]
     try:
-        refb = data[:, column.get("xcore.refb", column.get("v(xcore.refb)"))]
-        div = data[:, column.get("xcore.div", column.get("v(xcore.div)"))]
-    except TypeError:
+        refb = data[:, column["v(xcore.refb)"]]
+        div = data[:, column["v(xcore.div)"]]
+    except KeyError:
         raise BenchError("the warm-up raw file has no refb or div") from None
     t_snap, _ = snapshot_time(time, refb, div, vdd / 2)
     row = int(np.searchsorted(time, t_snap))
