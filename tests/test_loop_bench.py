@@ -72,6 +72,16 @@ def test_snapshot_after_both_edges_in_either_order():
         assert lead == pytest.approx(5e-9 - 0.35e-9 - (later - div_delay - 25e-12), abs=2e-12)
 
 
+def test_snapshot_skips_a_busy_pfd():
+    time = np.arange(0, 30e-9, 1e-12)
+    refb = square(5e-9, 1.0e-9, time)
+    div = square(5e-9, 2.0e-9, time)
+    free, _ = loop.snapshot_time(time, refb, div, 0.6)
+    busy = np.where(np.abs(time - free) < 0.2e-9, 1.2, 0.0)
+    t_snap, _ = loop.snapshot_time(time, refb, div, 0.6, busy=busy)
+    assert t_snap == pytest.approx(free - 5e-9, abs=2e-12)
+
+
 def test_snapshot_needs_edges():
     time = np.arange(0, 10e-9, 1e-12)
     with pytest.raises(loop.BenchError):

@@ -31,7 +31,7 @@ T_WARM = 110e-9
 T_KEEP = 12e-9
 T_FORCE = 8e-9
 T_FIRST = 6e-9
-T_REWARM = 16e-9
+T_REWARM = 60e-9
 KICK = 0.04
 
 
@@ -154,9 +154,10 @@ def run_ngspice(folder, deck):
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
-def snapshot_time(time, refb, div, level, settle=0.35e-9, lead=0.5e-9):
-    """A time when the PFD is idle: both edges of a cycle are in and the next
-    feedback edge is at least `lead` away. The latest such time is taken."""
+def snapshot_time(time, refb, div, level, settle=0.35e-9, lead=0.5e-9, busy=None):
+    """A time when the PFD is idle: both edges of a cycle are in, the next feedback
+    edge is at least `lead` away, and `busy` (the larger of up and dn) is low. The
+    latest such time is taken."""
     ref_rise = edges.crossings(time, refb, level)
     div_rise = edges.crossings(time, div, level)
     if ref_rise.size < 2 or div_rise.size < 2:
@@ -165,8 +166,11 @@ def snapshot_time(time, refb, div, level, settle=0.35e-9, lead=0.5e-9):
         near = ref_rise[np.abs(ref_rise - div_rise[k]).argmin()]
         t_snap = max(near, div_rise[k]) + settle
         nxt = div_rise[div_rise > t_snap]
-        if nxt.size and nxt[0] - t_snap >= lead and t_snap < time[-1]:
-            return t_snap, nxt[0] - t_snap
+        if not (nxt.size and nxt[0] - t_snap >= lead and t_snap < time[-1]):
+            continue
+        if busy is not None and np.interp(t_snap, time, busy) > level / 5:
+            continue
+        return t_snap, nxt[0] - t_snap
     raise BenchError("no idle PFD interval in the warm-up")
 
 
@@ -299,7 +303,10 @@ def main():
 
     # Second warm-up from the first one's last state, held at its operating point. At
     # the slow corner the tank's start-up imbalance has died away before the bias is up,
-    # so the tank and the divider outputs are unbalanced again here.
+    # so the tank and the divider outputs are unbalanced again here. The pump is
+    # released for it: the force cuts the pump's bias lines, which then take tens of ns
+    # to recover, and that recovery must not fall into the lock run. The filter is set
+    # to its preset again when the later runs start from this one's state.
     names, kinds, data = read_raw(folder / "warm.raw")
     column = {name: k for k, name in enumerate(names)}
     late = node_voltages(names, kinds, data[-1])
@@ -310,7 +317,8 @@ def main():
     tail = ic_lines(late, VR_RATIO["mid"] * vdd, (mode + kick, mode - kick)) + [
         f".tran 5p {T_REWARM!r} {T_REWARM - T_KEEP!r} 5p",
         ".control", "run", "write rewarm.raw", ".endc"]
-    cpu["rewarm"] = run_ngspice(folder, compose(folder, "rewarm", base, tail, header, netlist))
+    cpu["rewarm"] = run_ngspice(folder, compose(folder, "rewarm", dict(base, frc_on=0), tail,
+                                                 header, netlist))
 
     names, kinds, data = read_raw(folder / "rewarm.raw")
     column = {name: k for k, name in enumerate(names)}
@@ -320,7 +328,8 @@ def main():
         div = data[:, column["v(xcore.div)"]]
     except KeyError:
         raise BenchError("the warm-up raw file has no refb or div") from None
-    t_snap, _ = snapshot_time(time, refb, div, vdd / 2)
+    busy = np.maximum(data[:, column["v(xcore.up)"]], data[:, column["v(xcore.dn)"]])
+    t_snap, _ = snapshot_time(time, refb, div, vdd / 2, busy=busy)
     row = int(np.searchsorted(time, t_snap))
     snapshot = node_voltages(names, kinds, data[row])
     swing = data[:, column["v(xcore.xcoil.mid)"]] - data[:, column["v(xcore.tkn)"]]
