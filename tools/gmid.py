@@ -11,6 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from tsuqa.edges import crossings  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
@@ -214,18 +217,6 @@ def mos_table(data, device, lengths=LENGTHS_UM, width_um=WIDTH_UM):
             np.abs(op["vth"]),
         ]))
     return np.vstack(blocks)
-
-
-def crossings(time, signal, level, rising):
-    """Times at which signal crosses level in one direction, linearly interpolated."""
-    above = signal >= level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    v0, v1 = signal[index], signal[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
 
 
 def edge_delays(time, cause, effect, level, cause_rising, window, start=0.0):
