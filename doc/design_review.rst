@@ -55,9 +55,10 @@ item stands in signoff/pending.
      - The loop run starts 130 ps off lock with the filter at one preset voltage, runs
        45 reference cycles at a 1 ps maximum step (osc bench too), and prints its CPU
        seconds.
-     - loop bench: start_err_ps, lock_err_ps, cpu_s. The two-run form is not needed at
-       typical; benches/scaffold.sp is its settling run, not yet fitted a corner.
-     - fixed at typical
+     - loop bench: start_err_ps, lock_err_ps, cpu_s. benches/scaffold.sp, with a
+       behavioural oscillator and divider, ends 11.8 ps off from a 130 ps late start at
+       typical; it is the settling run of the two-run form, not yet fitted a corner.
+     - start, step and CPU record in place; lock_tt open (see signoff/pending)
    * - DR-5
      - blocker
      - A frequency-only lock detector passes a loop that slips once every 3.2 us with

@@ -122,3 +122,24 @@ run that showed it is named where it was a bench.
      - The preset band is one above the osc bench's 6.4 GHz band at every corner. The
        cause (the bias block's currents against the bench's ideal 50 uA, and pre23 as
        the feedback buffer's load) is not yet separated.
+   * - cp, loop bench
+     - The first whole transistor lock run at typical did not lock: from 130 ps the
+       error grew to 2107 ps in 45 cycles while vctrl fell from 0.638 to 0.586 V. The
+       force cuts the pump's bias lines (nbl to 0 V, pbl to vdd), the run started from a
+       forced warm-up, and after the release nbl had only reached 0.12 V of its level
+       1.5 ns later, so the two halves of the pump came up at different rates. The
+       oscillator also settled about 45 MHz below the tuning that the force runs gave
+       at the same vctrl; that cause is not separated yet.
+     - The bench's second warm-up now runs with the pump released, so the lock run
+       starts with the bias lines settled. In the design, holding the pump's sources
+       biased during the force and steering their current to the replica instead would
+       remove the slow release (not done).
+   * - loop bench, slow corner
+     - At slow the counters got no clock in the loop: c2c's output swung only from 1.15
+       down to 0.46 V, so pcnt never counted, with the bias block's regulated CML
+       currents (about 34 uA at slow against the div bench's fixed 50 uA).
+     - Open (lock_corners and lock_start are pending at slow).
+   * - loop bench
+     - A NumPy float written with repr() into a .param line ("np.float64(2.3e-09)")
+       stopped the lock run at its first line.
+     - Parameters are written as plain numbers by one function, with a test.
