@@ -61,31 +61,42 @@ def test_tank_that_never_runs_is_refused():
         loop.tank_frequency(wave, 1e-9)
 
 
-def test_snapshot_after_both_edges_in_either_order():
+def pfd_busy(time, ref_delay, div_delay, reset=0.15e-9):
+    """up or dn of an ideal tri-state PFD: high from the earlier edge to the later one."""
+    busy = np.zeros(time.size)
+    for k in range(-1, 8):
+        first = min(ref_delay, div_delay) + k * 5e-9
+        last = max(ref_delay, div_delay) + k * 5e-9 + reset
+        busy[(time >= first) & (time < last)] = 1.2
+    return busy
+
+
+def test_snapshot_after_the_reset_in_either_order():
     time = np.arange(0, 30e-9, 1e-12)
-    for ref_delay, div_delay in ((1.0e-9, 2.0e-9), (2.0e-9, 1.0e-9)):
+    for ref_delay, div_delay in ((1.0e-9, 4.4e-9), (4.4e-9, 1.0e-9), (1.0e-9, 1.2e-9)):
         refb = square(5e-9, ref_delay, time)
         div = square(5e-9, div_delay, time)
-        t_snap, lead = loop.snapshot_time(time, refb, div, 0.6)
-        later = max(ref_delay, div_delay) + 25e-12
-        assert np.mod(t_snap - later, 5e-9) == pytest.approx(0.35e-9, abs=2e-12)
-        assert lead == pytest.approx(5e-9 - 0.35e-9 - (later - div_delay - 25e-12), abs=2e-12)
+        busy = pfd_busy(time, ref_delay + 25e-12, div_delay + 25e-12)
+        t_snap, lead = loop.snapshot_time(time, refb, div, 0.6, busy)
+        assert np.interp(t_snap, time, busy) == 0
+        assert np.mod(t_snap - max(ref_delay, div_delay) - 25e-12, 5e-9) == \
+            pytest.approx(0.25e-9, abs=3e-12)
+        assert 0.5e-9 <= lead < 5e-9
 
 
-def test_snapshot_skips_a_busy_pfd():
+def test_snapshot_needs_an_idle_pfd():
     time = np.arange(0, 30e-9, 1e-12)
     refb = square(5e-9, 1.0e-9, time)
     div = square(5e-9, 2.0e-9, time)
-    free, _ = loop.snapshot_time(time, refb, div, 0.6)
-    busy = np.where(np.abs(time - free) < 0.2e-9, 1.2, 0.0)
-    t_snap, _ = loop.snapshot_time(time, refb, div, 0.6, busy=busy)
-    assert t_snap == pytest.approx(free - 5e-9, abs=2e-12)
+    with pytest.raises(loop.BenchError):
+        loop.snapshot_time(time, refb, div, 0.6, np.full(time.size, 1.2))
 
 
 def test_snapshot_needs_edges():
     time = np.arange(0, 10e-9, 1e-12)
     with pytest.raises(loop.BenchError):
-        loop.snapshot_time(time, np.zeros(time.size), np.zeros(time.size), 0.6)
+        loop.snapshot_time(time, np.zeros(time.size), np.zeros(time.size), 0.6,
+                           np.zeros(time.size))
 
 
 def test_ic_lines_hold_core_nodes_and_set_the_filter():

@@ -31,7 +31,7 @@ T_WARM = 110e-9
 T_KEEP = 12e-9
 T_FORCE = 8e-9
 T_FIRST = 6e-9
-T_REWARM = 60e-9
+T_REWARM = 30e-9
 KICK = 0.04
 
 
@@ -154,23 +154,28 @@ def run_ngspice(folder, deck):
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
-def snapshot_time(time, refb, div, level, settle=0.35e-9, lead=0.5e-9, busy=None):
-    """A time when the PFD is idle: both edges of a cycle are in, the next feedback
-    edge is at least `lead` away, and `busy` (the larger of up and dn) is low. The
-    latest such time is taken."""
+def snapshot_time(time, refb, div, level, busy, settle=0.1e-9, lead=0.5e-9):
+    """A time when the PFD is idle: its reset has just ended, up and dn (`busy`, the
+    larger of the two) stay low for `lead` afterwards, and no edge of refb or div
+    comes within it. The latest such time is taken."""
     ref_rise = edges.crossings(time, refb, level)
     div_rise = edges.crossings(time, div, level)
     if ref_rise.size < 2 or div_rise.size < 2:
         raise BenchError("the warm-up shows too few reference or feedback edges")
-    for k in range(div_rise.size - 2, -1, -1):
-        near = ref_rise[np.abs(ref_rise - div_rise[k]).argmin()]
-        t_snap = max(near, div_rise[k]) + settle
+    ends = edges.crossings(time, busy, level, rising=False)
+    for end in ends[::-1]:
+        t_snap = end + settle
+        window = (time >= end + settle / 2) & (time <= t_snap + lead)
+        if t_snap + lead > time[-1] or not window.any():
+            continue
+        if np.max(busy[window]) > level / 5:
+            continue
+        if np.any((ref_rise > t_snap) & (ref_rise < t_snap + lead)) or \
+                np.any((div_rise > t_snap) & (div_rise < t_snap + lead)):
+            continue
         nxt = div_rise[div_rise > t_snap]
-        if not (nxt.size and nxt[0] - t_snap >= lead and t_snap < time[-1]):
-            continue
-        if busy is not None and np.interp(t_snap, time, busy) > level / 5:
-            continue
-        return t_snap, nxt[0] - t_snap
+        if nxt.size:
+            return t_snap, nxt[0] - t_snap
     raise BenchError("no idle PFD interval in the warm-up")
 
 
