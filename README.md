@@ -27,12 +27,49 @@ registers) is not built yet. In the loop bench its outputs are preset static cod
 
 ## Results
 
-Each figure is the worst over the corners that the row holds at, from the run named
-beside it. All are from schematics (no block is drawn yet); the loop figures are from
-the whole transistor loop. The table is written by `tools/results.py` from the values
-of the last `signoff run` in CI; rows without a bench yet say "not built".
+Each figure is the worst over the corners (and mismatch samples) that the row holds
+at, from the run named beside it. All are from schematics, because no block is drawn
+yet. The table was written by `tools/results.py` from a `signoff run` of the osc, pfdcp
+and qdiv benches on the circuits of this version. The loop bench's rows have no figure
+from a completed run yet: the one typical lock run on transistors that completed (with
+an earlier warm-up of the bench) did not lock, and its error grew from 130 ps to
+2107 ps in 45 reference cycles (see doc/failures.rst). The model, logic and flow rows
+are not built. Every row that is not met stands in signoff/pending with its reason.
 
 <!-- results: written by tools/results.py -->
+| Row | Limit | Figure | Run | Status |
+|---|---|---|---|---|
+| osc_low | <= 6.24 GHz | 5.724 GHz | osc, tt, schematic | met |
+| osc_high | >= 6.56 GHz | 6.803 GHz | osc, fast, schematic | met |
+| osc_overlap | >= 30 % | 32.84 % | osc, slow, schematic | met |
+| lock_time | <= 20 us | none | model | not built |
+| bw_low | >= 3 MHz | none | model | not built |
+| bw_high | <= 6 MHz | none | model | not built |
+| peaking | <= 1.5 dB | none | model | not built |
+| rj | <= 1.5 ps | none | model | not built |
+| rj_stretch | <= 1.2 ps | none | model | not built (stretch) |
+| vctrl_low | >= 0.35 V | none | model | not built |
+| vctrl_high | <= 0.85 V | none | model | not built |
+| spur | <= -40 dBc | -92.68 dBc | pfdcp, fast, schematic | met |
+| spur_stretch | <= -45 dBc | -92.68 dBc | pfdcp, fast, schematic | met (stretch) |
+| spe | <= 30 ps | 20.15 ps | pfdcp, slow, schematic | met |
+| spe_mismatch | <= 30 ps | 35.15 ps | pfdcp, tt sample 6, schematic | missed |
+| quad_spacing | <= 3 deg | 2.11 deg | qdiv, tt sample 24, schematic | met |
+| quad_duty | 47 to 53 % | 49.55 % | qdiv, tt sample 11, schematic | met |
+| quad_spacing_corners | <= 3 deg | 0.191 deg | qdiv, tt, schematic | met |
+| quad_duty_corners | 47 to 53 % | 49.64 % | qdiv, slow, schematic | met |
+| lock_tt | <= 30 ps | none | loop | no figure |
+| lock_corners | <= 30 ps | none | loop | no figure |
+| lock_start | >= 100 ps | none | loop | no figure |
+| power | <= 40 mW | none | loop | no figure |
+| model_agree | <= 20 % | none | loop | no figure |
+| logic_failed | <= 0 | none | logic | not built |
+| logic_cases | >= 8 | none | logic | not built |
+| logic_calfail | >= 1 | none | logic | not built |
+| logic_reset | <= 0 | none | logic | not built |
+| flow_drc | <= 0 | none | flow | not built |
+| flow_setup | >= 0 ns | none | flow | not built |
+| flow_hold | >= 0 ns | none | flow | not built |
 <!-- end of results -->
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While rows of the
