@@ -38,3 +38,8 @@ def test_lockpost_figures_of_a_known_pair(tmp_path):
     values = lockpost.figures(path, 1.2)
     assert values["start_err_ps"] == pytest.approx(150, abs=2)
     assert values["lock_err_ps"] == pytest.approx(20, abs=2)
+
+
+def test_scaffold_plot_needs_its_waveform(tmp_path):
+    with pytest.raises(edges.MeasureError):
+        plots.scaffold(tmp_path, tmp_path / "x.png")

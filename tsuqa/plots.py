@@ -41,24 +41,41 @@ def tuning(run_folder, png):
     fig.savefig(png)
 
 
-def lock(run_folder, png):
+def lock(run_folder, png, title="Lock from a phase error, transistor loop, typical"):
     folder = pathlib.Path(run_folder)
     wave = edges.read_wrdata(folder / "loop.txt")
     errors = np.loadtxt(folder / "lock_errors.txt", ndmin=2)
+    vctrl = wave["v(xcore.vctrl)"]
+    lock_plot(wave["time"], vctrl, errors[:, 0], errors[:, 1], png, title)
+
+
+def scaffold(run_folder, png):
+    """The scaffold bench's lock transient (behavioural oscillator and divider)."""
+    wave = edges.read_wrdata(pathlib.Path(run_folder) / "scaffold.txt")
+    refb = edges.crossings(wave["time"], wave["v(refb)"], 0.6)
+    refb = refb[refb > 1e-9]
+    div = edges.crossings(wave["time"], wave["v(div)"], 0.6)
+    errors = edges.phase_errors(refb, div, 5e-9)
+    lock_plot(wave["time"], wave["v(vctrl)"], refb, errors, png,
+              "Lock from 130 ps late, scaffold (behavioural oscillator), typical")
+
+
+def lock_plot(time, vctrl, t_ref, errors, png, title):
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.4), dpi=110, sharex=True)
-    step = max(1, wave["time"].size // 20000)
-    top.plot(wave["time"][::step] * 1e9, wave["v(xcore.vctrl)"][::step], lw=0.8)
+    step = max(1, time.size // 20000)
+    top.plot(time[::step] * 1e9, vctrl[::step], lw=0.8)
     top.set_ylabel("vctrl (V)")
-    bottom.plot(errors[:, 0] * 1e9, errors[:, 1] * 1e12, marker=".", lw=0.8)
+    bottom.plot(t_ref * 1e9, errors * 1e12, marker=".", lw=0.8)
     bottom.axhspan(-30, 30, color="0.85", zorder=0)
     bottom.set_ylabel("div - ref (ps)")
     bottom.set_xlabel("time (ns)")
-    top.set_title("Lock from a phase error, transistor loop, typical", fontsize=9)
+    top.set_title(title, fontsize=9)
     fig.tight_layout()
     fig.savefig(png)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4 or sys.argv[1] not in ("tuning", "lock"):
-        sys.exit("usage: python -m tsuqa.plots tuning|lock RUN_FOLDER PNG")
-    {"tuning": tuning, "lock": lock}[sys.argv[1]](sys.argv[2], sys.argv[3])
+    kinds = {"tuning": tuning, "lock": lock, "scaffold": scaffold}
+    if len(sys.argv) != 4 or sys.argv[1] not in kinds:
+        sys.exit("usage: python -m tsuqa.plots tuning|lock|scaffold RUN_FOLDER PNG")
+    kinds[sys.argv[1]](sys.argv[2], sys.argv[3])

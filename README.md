@@ -85,7 +85,7 @@ installed on this machine; Python packages come from PyPI into `.venv`.
 |---|---|
 | `make lock` | all set-up, then the whole transistor loop at typical from a phase error, and the plot `doc/plots/lock_tt.png` |
 | `make test` | all set-up, then the unit tests and `signoff run signoff/tsuqa.toml`, and prints signoff/pending (this is what `.ci/run` calls) |
-| `make plots` | the tuning-curve plot from the last osc bench run at typical |
+| `make plots` | the tuning-curve plot and the scaffold's lock transient from the last osc and scaffold runs at typical |
 | `make tables` | gm/ID and delay tables of the kit's sg13_lv devices into build/tables |
 
 Benches are run one at a time while designing with
