@@ -91,18 +91,15 @@ def sweep_deck(device, corner, data_file):
     vectors = ["v(g)", "v(d)"] + [f"{instance(device, i)}[{p}]"
                                   for i in range(len(LENGTHS_UM)) for p in OP_PARAMS]
     stop = sign * vdd
-    lines += [
-        ".control",
-        "save " + " ".join(vectors),
-        f"dc Vg {sign * VGS_START:.4f} {stop:.4f} {sign * VGS_STEP:.4f}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {data_file} " + " ".join(vectors),
-        ".endc",
-        ".end",
-        "",
-    ]
+    lines += control(f"dc Vg {sign * VGS_START:.4f} {stop:.4f} {sign * VGS_STEP:.4f}",
+                     data_file, vectors)
     return "\n".join(lines), vectors
+
+
+def control(analysis, data_file, vectors):
+    """The deck's end: one analysis, and its vectors written to a wrdata file."""
+    return [".control", "save " + " ".join(vectors), analysis, "set wr_singlescale",
+            "set wr_vecnames", f"wrdata {data_file} " + " ".join(vectors), ".endc", ".end", ""]
 
 
 def inverter(name, a, y, size):
@@ -147,18 +144,7 @@ def delay_deck(corner, data_file):
     lines += inverter("l", "q", "ql", 4)
 
     vectors = ["v(f1)", "v(f2)", "v(ck)", "v(d)", "v(q)"]
-    lines += [
-        "",
-        ".control",
-        "save " + " ".join(vectors),
-        "tran 1p 8n 0 1p",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {data_file} " + " ".join(vectors),
-        ".endc",
-        ".end",
-        "",
-    ]
+    lines += [""] + control("tran 1p 8n 0 1p", data_file, vectors)
     return "\n".join(lines), vectors
 
 
