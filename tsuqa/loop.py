@@ -34,11 +34,6 @@ T_FIRST = 6e-9
 T_REWARM = 30e-9
 KICK = 0.04
 
-
-def unbalanced(vdd):
-    """Divider outputs set apart at a start, because a symmetric start stays symmetric."""
-    return {"xcore.ip": vdd - 0.1, "xcore.in": vdd - 0.4, "xcore.qp": vdd - 0.4,
-            "xcore.qn": vdd - 0.1, "xcore.prp": vdd - 0.1, "xcore.prn": vdd - 0.4}
 SOURCE_DELAY = 2e-9
 
 # Preset codes a corner: pump code 24 (Icp = 25 I_u), M = 16 as P = 8, S = 0, and the
@@ -55,6 +50,12 @@ FSEL = {"lo": (1, 0), "mid": (0, 0), "hi": (0, 1)}
 VR_RATIO = {"lo": 0.31, "mid": 0.50, "hi": 0.675}
 PROBES = ["v(xcore.refb)", "v(xcore.div)", "v(xcore.vctrl)", "v(xcore.vcp)",
           "v(xcore.tkp)", "v(xcore.tkn)", "i(vdd)"]
+
+
+def unbalanced(vdd):
+    """Divider outputs set apart at a start, because a symmetric start stays symmetric."""
+    return {"xcore.ip": vdd - 0.1, "xcore.in": vdd - 0.4, "xcore.qp": vdd - 0.4,
+            "xcore.qn": vdd - 0.1, "xcore.prp": vdd - 0.1, "xcore.prn": vdd - 0.4}
 
 
 class BenchError(Exception):
