@@ -76,6 +76,24 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While rows 
 specification are still pending (signoff/pending lists each with its reason), CI ends
 with `SIGNOFF OPEN`.
 
+## The loop bench
+
+The loop bench (`python3 -m tsuqa.loop`, run by signoff at each corner) simulates the
+whole core with the spine loads and preset logic codes. ngspice finds no operating point
+for the whole loop, and under `uic` it does not honour initial conditions on the kit's
+OSDI devices, so the bench starts in steps. A warm-up from rest (110 ns, pump forced
+onto vr_mid) brings up the bias, the oscillator and the dividers. A second warm-up
+starts from that state held at its operating point, with the pump released, and a
+moment when the PFD is idle is taken as the snapshot. Three force runs from the snapshot
+measure the oscillator on vr_lo, vr_mid and vr_hi, which gives the preset vctrl for
+6.4 GHz and the local Kvco. The lock run then starts from the snapshot with every filter
+node at that preset, and its first reference edge 130 ps before the feedback edge (found
+by a short run without reference), so the loop starts with the feedback 130 ps late.
+It runs 45 reference cycles at a 1 ps maximum step and prints the lock error over the
+last 8 edges, the start error, supply power, CPU seconds, and the phase margin,
+peaking, f_c and f_3dB computed from the filter's own AC response with the measured Kvco
+and pump current. The lock run alone takes about an hour of CPU at typical.
+
 ## Running it
 
 The project needs `signoff`, ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`, as
