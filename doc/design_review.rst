@@ -47,7 +47,9 @@ item stands in signoff/pending.
        gates at 0.83 vdd.
      - div bench prints ck_low_v and the output count per 64 input cycles at M = 14, 15
        and 16; qdiv bench prints tail_vds_min_v and swing_mv.
-     - fixed; see the div and qdiv rows of the README
+     - fixed on the schematic: ck_low_v 0.39, 0.35 and 0.44 V and division by exactly
+       14, 15 and 16 at tt, slow and fast (div bench); tail V_DS at least 0.22 V
+       (qdiv bench)
    * - DR-4
      - blocker
      - From 200 ps the loop is still 43 to 61 ps off after 45 cycles, and a 3 ps step
