@@ -49,7 +49,8 @@ item stands in signoff/pending.
        and 16; qdiv bench prints tail_vds_min_v and swing_mv.
      - fixed on the schematic: ck_low_v 0.39, 0.35 and 0.44 V and division by exactly
        14, 15 and 16 at tt, slow and fast (div bench); tail V_DS at least 0.22 V
-       (qdiv bench)
+       (qdiv bench). In the whole loop at slow, with the bias block's currents, c2c's
+       output only falls to 0.46 V and the counters get no clock (open).
    * - DR-4
      - blocker
      - From 200 ps the loop is still 43 to 61 ps off after 45 cycles, and a 3 ps step
