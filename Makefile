@@ -34,7 +34,7 @@ lock: setup
 
 plots: setup
 	python -m tsuqa.plots tuning build/signoff/tsuqa.sim.osc/spec/osc/tt doc/plots/tuning_tt.png
-	python -m tsuqa.plots scaffold build/signoff/tsuqa.sim.scaffold/spec/scaffold/tt doc/plots/lock_scaffold_tt.png
+	python -m tsuqa.plots settling build/signoff/tsuqa.sim.loop/spec/loop/tt doc/plots/lock_settling_tt.png
 
 clean:
 	rm -rf build

@@ -3,7 +3,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from tsuqa import edges, lockpost, plots
+from tsuqa import edges, plots
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
@@ -20,26 +20,20 @@ def test_read_tuning_rejects_bad_tables(name):
         plots.read_tuning(CASES / name)
 
 
-def test_lockpost_figures_of_a_known_pair(tmp_path):
-    time = np.arange(0, 60e-9, 2e-12)
-
-    def square(delay):
-        phase = np.mod(time - delay, 5e-9)
-        return 1.2 * ((phase < 2.5e-9) & (time >= delay))
-
-    late = np.where(np.arange(12) < 3, 150e-12, 20e-12)
-    div = np.zeros(time.size)
-    for k, shift in enumerate(late):
-        start = 1e-9 + k * 5e-9 + shift
-        div[(time >= start) & (time < start + 2.5e-9)] = 1.2
-    path = tmp_path / "scaffold.txt"
-    np.savetxt(path, np.column_stack([time, square(1e-9), div]),
-               header="time v(refb) v(div)", comments=" ")
-    values = lockpost.figures(path, 1.2)
-    assert values["start_err_ps"] == pytest.approx(150, abs=2)
-    assert values["lock_err_ps"] == pytest.approx(20, abs=2)
+def test_lock_plot_of_a_settling_run(tmp_path):
+    time = np.arange(0, 20e-9, 1e-11)
+    np.savetxt(tmp_path / "settle.txt", np.column_stack([time, 0.6 + 0 * time]),
+               header="time v(vctrl)", comments=" ")
+    np.savetxt(tmp_path / "settle_errors.txt", [[2e-9, 1.3e-10], [7e-9, 9e-11]])
+    plots.lock(tmp_path, tmp_path / "settle.png", "settling")
+    assert (tmp_path / "settle.png").stat().st_size > 1000
 
 
-def test_scaffold_plot_needs_its_waveform(tmp_path):
+@pytest.mark.parametrize("run", ["lock", "settling"])
+def test_lock_plot_needs_its_waveform_and_errors(tmp_path, run):
     with pytest.raises(edges.MeasureError):
-        plots.scaffold(tmp_path, tmp_path / "x.png")
+        plots.lock(tmp_path, tmp_path / "x.png", run)
+    (tmp_path / plots.RUNS[run][0]).write_text("time v(other)\n0 1\n1e-9 1\n")
+    (tmp_path / plots.RUNS[run][1]).write_text("1e-9 1e-10\n")
+    with pytest.raises(edges.MeasureError):
+        plots.lock(tmp_path, tmp_path / "x.png", run)

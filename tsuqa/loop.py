@@ -1,4 +1,4 @@
-"""Whole-loop transistor bench: warm-up, force runs, the lock run from a phase error.
+"""Whole-loop bench: warm-up, force runs, the transistor and settling runs from a phase error.
 
 Run by signoff as a command bench from the project root, with SIGNOFF_HEADER,
 SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_VDD set.
@@ -12,7 +12,7 @@ import sys
 
 import numpy as np
 
-from tsuqa import edges
+from tsuqa import edges, lockcheck
 from tsuqa.loopgain import margins
 from tsuqa.rawfile import read_raw
 
@@ -25,12 +25,16 @@ T_REF = 1 / F_REF
 F_TARGET = 6.4e9
 N_VCO = 32
 CYCLES = 45
+SHORT_CYCLES = 10
 LAST = 8
+ERROR_FLOOR = 30e-12
 START_LAG = 130e-12
 T_WARM = 110e-9
 T_KEEP = 12e-9
-T_FORCE = 8e-9
+T_FORCE = 10e-9
+T_SETTLED = 5e-9
 T_FIRST = 6e-9
+T_SETTLE_FIRST = 2.5e-9
 T_REWARM = 30e-9
 KICK = 0.04
 
@@ -49,7 +53,13 @@ PRESETS = {
 FSEL = {"lo": (1, 0), "mid": (0, 0), "hi": (0, 1)}
 VR_RATIO = {"lo": 0.31, "mid": 0.50, "hi": 0.675}
 PROBES = ["v(xcore.refb)", "v(xcore.div)", "v(xcore.vctrl)", "v(xcore.vcp)",
-          "v(xcore.tkp)", "v(xcore.tkn)", "i(vdd)"]
+          "v(xcore.xlpf.nz)", "v(xcore.up)", "v(xcore.dn)", "v(xcore.tkp)", "v(xcore.tkn)",
+          "i(vdd)"]
+
+# The whole 45-cycle transistor run is made at typical. Elsewhere it would take over
+# 30 minutes, so there the settling run gives the lock figures and a ten-cycle
+# transistor run from the same start gives the count and sign checks.
+WHOLE_RUN = ("tt",)
 
 
 def unbalanced(vdd):
@@ -270,21 +280,9 @@ def aux_deck(folder, name, params, header, netlist):
     return deck
 
 
-def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        raise BenchError(f"{missing} is not set: run this bench through signoff") from None
-    check_inputs(pathlib.Path(header), pathlib.Path(netlist))
-    folder.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(folder)
-    preset, codes = preset_params(corner)
-    base = dict(codes, tref=T_REF, ref_delay=SOURCE_DELAY, frc_on=1, fsel0_on=0, fsel1_on=0)
-    cpu = {}
+def warm_up(folder, base, vdd, header, netlist, cpu):
+    """Two warm-ups from rest; returns the snapshot, the tank's restart levels and the
+    reference path's delay."""
 
     # node names, from a run of one step
     tail = [".tran 1p 2p 0 1p uic", ".control", "run", "write names.raw", ".endc"]
@@ -310,9 +308,8 @@ def main():
     # Second warm-up from the first one's last state, held at its operating point. At
     # the slow corner the tank's start-up imbalance has died away before the bias is up,
     # so the tank and the divider outputs are unbalanced again here. The pump is
-    # released for it: the force cuts the pump's bias lines, which then take tens of ns
-    # to recover, and that recovery must not fall into the lock run. The filter is set
-    # to its preset again when the later runs start from this one's state.
+    # released for it, so that the lock run starts from a pump that has run. The filter
+    # is set to its preset again when the later runs start from this one's state.
     names, kinds, data = read_raw(folder / "warm.raw")
     column = {name: k for k, name in enumerate(names)}
     late = node_voltages(names, kinds, data[-1])
@@ -345,8 +342,11 @@ def main():
     ref_edges = edges.crossings(time, refb, vdd / 2)
     source_edges = SOURCE_DELAY + 25e-12 + T_REF * np.arange(200)
     ref_path = float(np.min([e - source_edges[source_edges < e].max() for e in ref_edges]))
+    return snapshot, tank, ref_path
 
-    # force runs on the three ladder levels, from the snapshot
+
+def force_runs(folder, base, snapshot, tank, vdd, header, netlist, cpu):
+    """The oscillator on the three ladder levels, timed once it has settled."""
     force = {}
     for level, (fs0, fs1) in FSEL.items():
         params = dict(base, fsel0_on=fs0, fsel1_on=fs1)
@@ -355,66 +355,191 @@ def main():
         deck = compose(folder, f"force_{level}", params, tail, header, netlist)
         cpu[f"force_{level}"] = run_ngspice(folder, deck)
         wave = edges.read_wrdata(folder / f"force_{level}.txt")
-        force[level] = {"f": tank_frequency(wave, T_FORCE / 3),
-                        "v": mean_over(wave["time"], wave["v(xcore.vctrl)"], T_FORCE / 3, T_FORCE)}
-    levels = ("lo", "mid", "hi")
-    v_points = [force[k]["v"] for k in levels]
-    f_points = [force[k]["f"] for k in levels]
-    v_preset = v_for(v_points, f_points, F_TARGET)
+        force[level] = {"f": tank_frequency(wave, T_SETTLED),
+                        "v": mean_over(wave["time"], wave["v(xcore.vctrl)"], T_SETTLED,
+                                       T_FORCE)}
+    return ([force[k]["v"] for k in ("lo", "mid", "hi")],
+            [force[k]["f"] for k in ("lo", "mid", "hi")])
 
-    # The lock run starts from the snapshot with the filter at the preset and the pump
-    # released. A run without reference finds the first feedback edge; the run is the
-    # same as the lock run up to there. The first reference edge is placed START_LAG
-    # before it at the PFD, so the loop starts with the feedback that far late. The lag
-    # is chosen late, not early, because the loop's slow tail after the step then has
-    # the opposite sign to the pump's static phase error (feedback late) and the two
-    # do not add up.
-    params = dict(base, frc_on=0, ref_delay=1.0)
-    lock_ic = ic_lines(snapshot, v_preset, tank)
-    tail = probe_tail(lock_ic, T_FIRST, "first.txt")
-    cpu["first"] = run_ngspice(folder, compose(folder, "first", params, tail, header, netlist))
-    wave = edges.read_wrdata(folder / "first.txt")
-    div_rise = edges.crossings(wave["time"], wave["v(xcore.div)"], vdd / 2)
-    div_rise = div_rise[div_rise > 0.3e-9]
-    if div_rise.size == 0:
-        raise BenchError("no feedback edge in the first run")
-    ref_delay = div_rise[0] - START_LAG - ref_path - 25e-12
+
+def reference_delay(first_div, ref_path):
+    """Source delay that puts the first reference edge START_LAG before the first
+    feedback edge at the PFD (the source's edge reaches mid-swing 25 ps in)."""
+    ref_delay = first_div - START_LAG - ref_path - 25e-12
     if ref_delay <= 0:
         raise BenchError("the first feedback edge comes too early to place the reference")
-    tstop = ref_delay + (CYCLES + 0.6) * T_REF
-    params = dict(base, frc_on=0, ref_delay=ref_delay)
-    tail = probe_tail(lock_ic, tstop, "loop.txt")
-    cpu["lock"] = run_ngspice(folder, compose(folder, "lock", params, tail, header, netlist))
-    wave = edges.read_wrdata(folder / "loop.txt")
+    return ref_delay
+
+
+def first_feedback_edge(wave, column, level, after=0.3e-9):
+    div_rise = edges.crossings(wave["time"], wave[column], level)
+    div_rise = div_rise[div_rise > after]
+    if div_rise.size == 0:
+        raise BenchError("no feedback edge in the first run")
+    return float(div_rise[0])
+
+
+def transistor_checks(wave, ref_delay, vdd, caps, cycles):
+    """Edge errors, feedback counts, wrong-sign cycles and the pump current seen in the
+    first cycle of a transistor run."""
     time = wave["time"]
     refb_rise = edges.crossings(time, wave["v(xcore.refb)"], vdd / 2)
     refb_rise = refb_rise[refb_rise > ref_delay]
     div_rise = edges.crossings(time, wave["v(xcore.div)"], vdd / 2)
+    if refb_rise.size < cycles:
+        raise BenchError(f"{refb_rise.size} reference edges in a run of {cycles} cycles")
     errors = edges.phase_errors(refb_rise, div_rise, T_REF)
-    start_err, lock_err = edges.lock_figures(errors, LAST)
-    np.savetxt(folder / "lock_errors.txt", np.column_stack([refb_rise, errors]),
-               header="t_ref_s error_s")
-    t_last = refb_rise[-LAST - 1]
-    power = vdd * -mean_over(time, wave["i(vdd)"], t_last, time[-1])
-    v_lock = mean_over(time, wave["v(xcore.vctrl)"], t_last, time[-1])
 
-    # loop gain from the measured pump, filter and oscillator
+    counts = lockcheck.feedback_counts(time, wave["v(xcore.tkp)"] - wave["v(xcore.tkn)"],
+                                       div_rise)
+    charge = lockcheck.filter_charge(wave, caps, filter_column)
+    charges, quiet = lockcheck.cycle_charges(time, charge, refb_rise, div_rise)
+    wrong = lockcheck.wrong_sign_cycles(errors, charges, ERROR_FLOOR)
+    up = lockcheck.high_time(time, wave["v(xcore.up)"], vdd / 2, quiet[0], quiet[1])
+    dn = lockcheck.high_time(time, wave["v(xcore.dn)"], vdd / 2, quiet[0], quiet[1])
+    icp_seen = lockcheck.pump_current(charges[0], up, dn)
+    return {"refb": refb_rise, "errors": errors, "count_err": int(np.sum(counts != N_VCO)),
+            "counts": counts, "wrong_sign_cycles": wrong, "charges": charges,
+            "icp_seen": icp_seen}
+
+
+def filter_column(node):
+    """The lock run's column of a filter node; the filter's ports keep their names in
+    the core."""
+    if node in ("vcp", "vctrl"):
+        return f"v(xcore.{node})"
+    return f"v(xcore.xlpf.{node})"
+
+
+def settling_run(folder, codes, fit, v_preset, ref_path, vdd, header, netlist, cpu):
+    """The settling run: transistor pump path around the oscillator and divider fitted
+    to this corner's force runs, from the same start as the transistor run."""
+    k2, k1, f0 = fit
+    params = dict(codes, tref=T_REF, n=N_VCO, f0=f0, k1=k1, k2=k2, v0=v_preset)
+    phase0 = N_VCO - f0 * T_SETTLE_FIRST
+    start = [f".ic v(ph)={phase0:.9g} v(vcp)={v_preset:.9g} v(vctrl)={v_preset:.9g} "
+             f"v(xlpf.nz)={v_preset:.9g}"]
+    saved = ["v(refb)", "v(div)", "v(vctrl)", "v(vcp)"]
+
+    def deck(name, ref_delay, tstop):
+        lines = [f"* tsuqa loop bench: {name}", f".include {header}", f".include {netlist}"]
+        lines += param_lines(dict(params, ref_delay=ref_delay))
+        lines += [(BENCH / "scaffold.sp").read_text()] + start + [
+            ".save " + " ".join(saved), f".tran 2p {float(tstop):.12g} 0 2p",
+            ".control", "set wr_singlescale", "set wr_vecnames", "run",
+            f"wrdata {name}.txt " + " ".join(saved), ".endc", ".end"]
+        path = folder / f"{name}.sp"
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+    cpu["settle_first"] = run_ngspice(folder, deck("settle_first", 1.0, T_SETTLE_FIRST + 1e-9))
+    first = first_feedback_edge(edges.read_wrdata(folder / "settle_first.txt"), "v(div)",
+                                vdd / 2)
+    ref_delay = reference_delay(first, ref_path)
+    cpu["settle"] = run_ngspice(folder, deck("settle", ref_delay,
+                                             ref_delay + (CYCLES + 0.6) * T_REF))
+    wave = edges.read_wrdata(folder / "settle.txt")
+    refb_rise = edges.crossings(wave["time"], wave["v(refb)"], vdd / 2)
+    refb_rise = refb_rise[refb_rise > ref_delay]
+    div_rise = edges.crossings(wave["time"], wave["v(div)"], vdd / 2)
+    errors = edges.phase_errors(refb_rise, div_rise, T_REF)
+    np.savetxt(folder / "settle_errors.txt", np.column_stack([refb_rise, errors]),
+               header="t_ref_s error_s")
+    start_err, lock_err = edges.lock_figures(errors, LAST)
+    v_end = mean_over(wave["time"], wave["v(vctrl)"], refb_rise[-LAST - 1], wave["time"][-1])
+    return start_err, lock_err, v_end
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        corner = os.environ["SIGNOFF_CORNER"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set: run this bench through signoff") from None
+    check_inputs(pathlib.Path(header), pathlib.Path(netlist))
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    preset, codes = preset_params(corner)
+    base = dict(codes, tref=T_REF, ref_delay=SOURCE_DELAY, frc_on=1, fsel0_on=0, fsel1_on=0)
+    whole = corner in WHOLE_RUN
+    cycles = CYCLES if whole else SHORT_CYCLES
+    cpu = {}
+
+    snapshot, tank, ref_path = warm_up(folder, base, vdd, header, netlist, cpu)
+    v_points, f_points = force_runs(folder, base, snapshot, tank, vdd, header, netlist, cpu)
+    v_preset = v_for(v_points, f_points, F_TARGET)
+
+    # pump current at the operating point, and the filter's transimpedance and capacitors
     deck = aux_deck(folder, "icp", codes, header, netlist)
     cpu["icp"] = run_ngspice(folder, deck)
     i_up, i_dn = read_icp(deck.with_suffix(".log").read_text())
     icp = (i_up + i_dn) / 2
     cpu["lpf"] = run_ngspice(folder, aux_deck(folder, "lpf", {}, header, netlist))
     ztable = edges.read_wrdata(folder / "lpf.txt")
+    try:
+        shown = (folder / "lpf_caps.txt").read_text()
+        netlist_text = pathlib.Path(netlist).read_text()
+    except OSError as error:
+        raise BenchError(f"can't read the filter's capacitors: {error}") from None
+    caps, _ = lockcheck.filter_node_caps(netlist_text, lockcheck.shown_capacitances(shown),
+                                         "xlpf")
+
+    # The transistor run starts from the snapshot with the filter at the preset and the
+    # pump released. A run without reference finds the first feedback edge; the run is
+    # the same as the transistor run up to there. The first reference edge is placed
+    # START_LAG before it at the PFD, so the loop starts with the feedback that far
+    # late. The lag is chosen late, not early, because the loop's slow tail after the
+    # step then has the opposite sign to the pump's static phase error (feedback late)
+    # and the two do not add up.
+    params = dict(base, frc_on=0, ref_delay=1.0)
+    lock_ic = ic_lines(snapshot, v_preset, tank)
+    tail = probe_tail(lock_ic, T_FIRST, "first.txt")
+    cpu["first"] = run_ngspice(folder, compose(folder, "first", params, tail, header, netlist))
+    first = first_feedback_edge(edges.read_wrdata(folder / "first.txt"), "v(xcore.div)",
+                                vdd / 2)
+    ref_delay = reference_delay(first, ref_path)
+    tstop = ref_delay + (cycles + 0.6) * T_REF
+    params = dict(base, frc_on=0, ref_delay=ref_delay)
+    tail = probe_tail(lock_ic, tstop, "loop.txt")
+    cpu["lock"] = run_ngspice(folder, compose(folder, "lock", params, tail, header, netlist))
+    wave = edges.read_wrdata(folder / "loop.txt")
+    checks = transistor_checks(wave, ref_delay, vdd, caps, cycles)
+    np.savetxt(folder / "lock_errors.txt", np.column_stack([checks["refb"], checks["errors"]]),
+               header="t_ref_s error_s")
+    time = wave["time"]
+    t_last = checks["refb"][-LAST - 1]
+    power = vdd * -mean_over(time, wave["i(vdd)"], t_last, time[-1])
+    v_end = mean_over(time, wave["v(xcore.vctrl)"], t_last, time[-1])
+    tr_start, tr_lock = edges.lock_figures(checks["errors"], LAST)
+
+    # settling run on the fitted oscillator, every corner
+    fit = np.polyfit(np.array(v_points) - v_preset, f_points, 2)
+    settle_start, settle_lock, settle_v = settling_run(
+        folder, codes, fit, v_preset, ref_path, vdd, header, netlist, cpu)
+
+    # Where the whole transistor run is made it gives the lock figures, elsewhere the
+    # settling run does, and the loop gain is taken where each ends.
+    v_lock = v_end if whole else settle_v
     kvco = kvco_at(v_points, f_points, v_lock)
     fc, pm, f3db, peaking = margins(ztable["time"], ztable["zre"] + 1j * ztable["zim"],
                                     icp, kvco, N_VCO, T_REF)
 
     figures = {
-        "lock_err_ps": lock_err * 1e12,
-        "start_err_ps": start_err * 1e12,
+        "lock_err_ps": (tr_lock if whole else settle_lock) * 1e12,
+        "start_err_ps": (tr_start if whole else settle_start) * 1e12,
+        "lock_from_transistors": int(whole),
+        "transistor_cycles": cycles,
+        "transistor_start_err_ps": tr_start * 1e12,
+        "transistor_end_err_ps": tr_lock * 1e12,
+        "settling_start_err_ps": settle_start * 1e12,
+        "settling_lock_err_ps": settle_lock * 1e12,
+        "count_err": checks["count_err"],
+        "wrong_sign_cycles": checks["wrong_sign_cycles"],
+        "icp_seen_ua": checks["icp_seen"] * 1e6,
         "power_mw": power * 1e3,
-        "cpu_s": sum(cpu.values()),
-        "cpu_lock_s": cpu["lock"],
         "vctrl_preset_v": v_preset,
         "vctrl_lock_v": v_lock,
         "kvco_mhz_v": kvco / 1e6,
@@ -425,9 +550,12 @@ def main():
         "f3db_mhz": f3db / 1e6,
         "peaking_db": peaking,
         "band": preset["band"],
+        "cpu_s": sum(cpu.values()),
     }
-    for level in levels:
-        figures[f"f_{level}_ghz"] = force[level]["f"] / 1e9
+    for level, f in zip(("lo", "mid", "hi"), f_points):
+        figures[f"f_{level}_ghz"] = f / 1e9
+    for run, seconds in cpu.items():
+        figures[f"cpu_{run}_s"] = seconds
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -41,23 +41,26 @@ def tuning(run_folder, png):
     fig.savefig(png)
 
 
-def lock(run_folder, png, title="Lock from a phase error, transistor loop, typical"):
+RUNS = {
+    "lock": ("loop.txt", "lock_errors.txt", "v(xcore.vctrl)",
+             "Lock from a phase error, transistor loop, typical"),
+    "settling": ("settle.txt", "settle_errors.txt", "v(vctrl)",
+                 "Lock from a phase error, settling run (fitted oscillator), typical"),
+}
+
+
+def lock(run_folder, png, run="lock"):
+    """A loop bench run's lock transient: vctrl and the edge errors it saved."""
+    wave_file, errors_file, column, title = RUNS[run]
     folder = pathlib.Path(run_folder)
-    wave = edges.read_wrdata(folder / "loop.txt")
-    errors = np.loadtxt(folder / "lock_errors.txt", ndmin=2)
-    vctrl = wave["v(xcore.vctrl)"]
-    lock_plot(wave["time"], vctrl, errors[:, 0], errors[:, 1], png, title)
-
-
-def scaffold(run_folder, png):
-    """The scaffold bench's lock transient (behavioural oscillator and divider)."""
-    wave = edges.read_wrdata(pathlib.Path(run_folder) / "scaffold.txt")
-    refb = edges.crossings(wave["time"], wave["v(refb)"], 0.6)
-    refb = refb[refb > 1e-9]
-    div = edges.crossings(wave["time"], wave["v(div)"], 0.6)
-    errors = edges.phase_errors(refb, div, 5e-9)
-    lock_plot(wave["time"], wave["v(vctrl)"], refb, errors, png,
-              "Lock from 130 ps late, scaffold (behavioural oscillator), typical")
+    wave = edges.read_wrdata(folder / wave_file)
+    try:
+        errors = np.loadtxt(folder / errors_file, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise edges.MeasureError(f"{folder / errors_file}: {error}") from error
+    if errors.shape[1] != 2 or column not in wave:
+        raise edges.MeasureError(f"{folder}: no edge errors or no {column}")
+    lock_plot(wave["time"], wave[column], errors[:, 0], errors[:, 1], png, title)
 
 
 def lock_plot(time, vctrl, t_ref, errors, png, title):
@@ -75,7 +78,9 @@ def lock_plot(time, vctrl, t_ref, errors, png, title):
 
 
 if __name__ == "__main__":
-    kinds = {"tuning": tuning, "lock": lock, "scaffold": scaffold}
-    if len(sys.argv) != 4 or sys.argv[1] not in kinds:
-        sys.exit("usage: python -m tsuqa.plots tuning|lock|scaffold RUN_FOLDER PNG")
-    kinds[sys.argv[1]](sys.argv[2], sys.argv[3])
+    if len(sys.argv) != 4 or sys.argv[1] not in ("tuning", *RUNS):
+        sys.exit("usage: python -m tsuqa.plots tuning|lock|settling RUN_FOLDER PNG")
+    if sys.argv[1] == "tuning":
+        tuning(sys.argv[2], sys.argv[3])
+    else:
+        lock(sys.argv[2], sys.argv[3], sys.argv[1])
