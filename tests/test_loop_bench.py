@@ -146,3 +146,15 @@ def test_inputs_must_hold_models_and_every_block(tmp_path):
     header.write_text("* nothing\n")
     with pytest.raises(loop.BenchError):
         loop.check_inputs(header, tmp_path / "none.spice")
+
+
+def test_settling_ic_holds_the_shared_blocks_only():
+    snapshot = {"xcore.xpfd.xsu.b": 1.2, "xcore.up": 0.0, "xcore.vcp": 0.63,
+                "xcore.xlpf.nz": 0.63, "xcore.xvco.gt": 0.5, "xcore.tkp": 0.7,
+                "xcore.ib_vco": 0.6, "xcore.div": 1.2, "ref": 1.2}
+    text = " ".join(loop.settling_ic(snapshot, 0.61, 16.0))
+    assert "v(xpfd.xsu.b)=1.2" in text and "v(up)=0" in text
+    assert "v(vcp)=0.61" in text and "v(xlpf.nz)=0.61" in text
+    assert "v(ph)=16" in text
+    for absent in ("xcore", "xvco", "tkp", "ib_vco", "v(div)", "v(ref)"):
+        assert absent not in text

@@ -411,14 +411,34 @@ def filter_column(node):
     return f"v(xcore.xlpf.{node})"
 
 
-def settling_run(folder, codes, fit, v_preset, ref_path, vdd, header, netlist, cpu):
+SETTLING_BLOCKS = ("xbias.", "xrefbuf.", "xpfd.", "xcp.", "xlpf.", "xvwin.")
+SETTLING_NETS = ("up", "upb", "dn", "dnb", "ib_cp", "vr_lo", "vr_mid", "vr_hi", "refb", "clk",
+                 "vcp", "vctrl", "lo", "hi")
+
+
+def settling_ic(snapshot, filter_level, phase0):
+    """.ic lines that start the settling run's transistor blocks where the transistor
+    run starts: the snapshot's nodes of the blocks that both runs share, with the filter
+    at its preset. Left to the operating point, the PFD lands half set and the pump
+    drives vcp hundreds of mV before the first edge."""
+    held = {}
+    for node, value in snapshot.items():
+        if not node.startswith("xcore."):
+            continue
+        local = node[len("xcore."):]
+        if local.startswith(SETTLING_BLOCKS) or local in SETTLING_NETS:
+            held["xcore." + local] = value
+    lines = ic_lines(held, filter_level)
+    return [line.replace("v(xcore.", "v(") for line in lines] + [f".ic v(ph)={phase0:.9g}"]
+
+
+def settling_run(folder, codes, fit, v_preset, snapshot, ref_path, vdd, header, netlist,
+                 cpu):
     """The settling run: transistor pump path around the oscillator and divider fitted
     to this corner's force runs, from the same start as the transistor run."""
     k2, k1, f0 = fit
     params = dict(codes, tref=T_REF, n=N_VCO, f0=f0, k1=k1, k2=k2, v0=v_preset)
-    phase0 = N_VCO - f0 * T_SETTLE_FIRST
-    start = [f".ic v(ph)={phase0:.9g} v(vcp)={v_preset:.9g} v(vctrl)={v_preset:.9g} "
-             f"v(xlpf.nz)={v_preset:.9g}"]
+    start = settling_ic(snapshot, v_preset, N_VCO - f0 * T_SETTLE_FIRST)
     saved = ["v(refb)", "v(div)", "v(vctrl)", "v(vcp)"]
 
     def deck(name, ref_delay, tstop):
@@ -518,7 +538,7 @@ def main():
     # settling run on the fitted oscillator, every corner
     fit = np.polyfit(np.array(v_points) - v_preset, f_points, 2)
     settle_start, settle_lock, settle_v = settling_run(
-        folder, codes, fit, v_preset, ref_path, vdd, header, netlist, cpu)
+        folder, codes, fit, v_preset, snapshot, ref_path, vdd, header, netlist, cpu)
 
     # Where the whole transistor run is made it gives the lock figures, elsewhere the
     # settling run does, and the loop gain is taken where each ends.
