@@ -1,6 +1,6 @@
 * tsuqa osc bench: tuning curves of the oscillator with its qdiv load, 16 bands x 6 vctrl
 .include benches/lib/spine.sp
-.param vc=0.6 bit0=0 bit1=0 bit2=0 bit3=0 kick=2m
+.param vc=0.6 bit0=0 bit1=0 bit2=0 bit3=0 kick=2m ipush=0
 
 * supplies and controls
 vsup vdd 0 {vdd}
@@ -10,13 +10,14 @@ vb1 b1 0 {bit1*vdd}
 vb2 b2 0 {bit2*vdd}
 vb3 b3 0 {bit3*vdd}
 
-* bias currents
-ivco vdd ib_vco 50u
-iqdiv vdd ib_qdiv 50u
-ibufi vdd ib_buf1 50u
-ibufq vdd ib_buf2 50u
-ifb vdd ib_fb 50u
-idum vdd ib_dum 50u
+* bias block, with the pump's input as the load of ib_cp
+vpd pd 0 0
+Xbias vdd 0 pd ib_cp ib_vco_b ib_qdiv ib_buf1 ib_buf2 ib_fb ib_dum vr_lo vr_mid vr_hi bias
+Xlcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+
+* tail reference meter, and the pushing runs' extra current
+vmi ib_vco_b ib_vco 0
+ipush vdd ib_vco {ipush}
 
 * oscillator and its loads, supplied apart to read the vco current
 vmv vdd vddv 0
@@ -182,6 +183,91 @@ if nfail > 0
   let kv_min = -999
 end
 
+* Settling: band 7 at vctrl 0.6 V, timed in the sweep's window and 50 ns later
+alterparam bit0 = 1
+alterparam bit1 = 1
+alterparam bit2 = 1
+alterparam bit3 = 0
+alterparam vc = 0.6
+reset
+op
+let i_now = i(vmi)
+set tstr = "$&i_now"
+setplot const
+let i_tail = $tstr
+destroy all
+tran 1p 51.22n 0 1p
+let vd = v(tkp) - v(tkn)
+let ta = -1
+let tb = -1
+meas tran ta trig vd val=0 rise=1 td=0.7n targ vd val=0 rise=3 td=0.7n
+meas tran tb trig vd val=0 rise=1 td=50.7n targ vd val=0 rise=3 td=50.7n
+let s_now = 99e3
+if (ta > 0) & (tb > 0)
+  let s_now = 2e-6/tb - 2e-6/ta
+end
+set sstr = "$&s_now"
+setplot const
+let settle = $sstr
+destroy all
+
+* Pushing: the tail reference 5 % up and down, timed after 20 ns
+let f_push = vector(2)
+let k = 0
+while k < 2
+  let di = 0.05*i_tail*(2*k - 1)
+  alterparam ipush = $&di
+  reset
+  tran 1p 20.52n 0 1p
+  let vd = v(tkp) - v(tkn)
+  let tp = -1
+  meas tran tp trig vd val=0 rise=1 td=20n targ vd val=0 rise=3 td=20n
+  set pstr = "$&tp"
+  set kstr = "$&k"
+  setplot const
+  let f_push[$kstr] = 0
+  if $pstr > 0
+    let f_push[$kstr] = 2e-6/$pstr
+  end
+  destroy all
+  let k = k + 1
+end
+let push = (f_push[1] - f_push[0])/10
+if (f_push[0] = 0) | (f_push[1] = 0)
+  let push = 99e3
+end
+
+* Drift: the same point at -40 and 105 C, with the bias block's currents at each. The
+* option takes effect without a reset, so these runs come last.
+alterparam ipush = 0
+reset
+let f_temp = vector(2)
+let k = 0
+while k < 2
+  if k = 0
+    option temp=-40
+  else
+    option temp=105
+  end
+  tran 1p 20.52n 0 1p
+  let vd = v(tkp) - v(tkn)
+  let tp = -1
+  meas tran tp trig vd val=0 rise=1 td=20n targ vd val=0 rise=3 td=20n
+  set pstr = "$&tp"
+  set kstr = "$&k"
+  setplot const
+  let f_temp[$kstr] = 0
+  if $pstr > 0
+    let f_temp[$kstr] = 2e-6/$pstr
+  end
+  destroy all
+  let k = k + 1
+end
+let drift = f_temp[1] - f_temp[0]
+if (f_temp[0] = 0) | (f_temp[1] = 0)
+  let drift = 99e3
+end
+
 let ivco_ma = 1e3*mean(itab)
 let ivco_max_ma = 1e3*maximum(itab)
 echo "osc_failed_points = $&nfail"
@@ -196,5 +282,8 @@ echo "ivco_max_ma = $&ivco_max_ma"
 echo "band_6g4 = $&hit_band"
 echo "vctrl_6g4_v = $&hit_v"
 echo "kvco_6g4_mhz_v = $&hit_kv"
+echo "settle_mhz = $&settle"
+echo "pushing_mhz_pct = $&push"
+echo "drift_mhz = $&drift"
 .endc
 .end

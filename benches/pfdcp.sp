@@ -1,7 +1,7 @@
 * pfdcp: static phase error and reference spur of refbuf, pfd, cp and lpf
 * Kvco is the top of the oscillator's budget (320 MHz/V), the worst case for the spur.
 .param kvco=320meg ndiv=32 fref=200e6 tref={1/fref} t0=0.5n
-.param vset=0.6 toff=0 dstep=20p kloop=0 tsw=1
+.param vset=0.6 toff=0 dstep=20p kloop=0 tsw=1 swon=1 frcon=0 trel=1
 .csparam kvco={kvco}
 .csparam tref={tref}
 .csparam t0={t0}
@@ -24,7 +24,8 @@ Vc1 icp1 0 0
 Vc2 icp2 0 0
 Vc3 icp3 0 {vdd}
 Vc4 icp4 0 {vdd}
-Vfrc frc 0 0
+* force on vr_mid until trel in the release run
+Vfrc frc 0 pwl(0 {vdd*frcon} {trel} {vdd*frcon} {trel+50p} 0)
 Vfs0 fsel0 0 0
 Vfs1 fsel1 0 0
 
@@ -51,7 +52,7 @@ Vim vcp vf 0
 Sforce vf vs swc 0 swforce
 .model swforce sw vt=0.5 vh=0.1 ron=1m roff=1e13
 Vs vs 0 {vset}
-Vsw swc 0 pwl(0 1 {tsw} 1 {tsw+10p} 0)
+Vsw swc 0 pwl(0 {swon} {tsw} {swon} {tsw+10p} 0)
 
 * behavioural oscillator and divider
 * Phase is in divider cycles. The loop term is off until the force opens, so that the
@@ -97,6 +98,10 @@ let points[4] = 0.85
 let spe_max = -1
 let spe_worst = 0
 let toff_worst = 0
+let toff_mid = 0
+let shift = 1e30
+let t_rel = t0 + 2.5*tref
+let t_shift = t_rel + 100e-9
 let v_worst = -1
 let icp_mid = -1
 let r1 = -1
@@ -175,6 +180,9 @@ while k < 5
     let v_worst = vp
     let toff_worst = toff_a + spe - skew_a
   end
+  if k = 2
+    let toff_mid = toff_a + spe - skew_a
+  end
   let toff_a = toff_a + spe - skew_a - 10e-12
   let k = k + 1
 end
@@ -214,6 +222,34 @@ if failed = 0
   end
 end
 
+* force release in lock
+* The pump is forced onto vr_mid for two cycles with the PFD running at the zero-charge
+* offset of the 0.6 V point, and the loop open, so vcp's drift after the release is the
+* pump's own recovery.
+if failed = 0
+  alterparam vset = 0.6
+  alterparam toff = $&toff_mid
+  alterparam dstep = 0
+  alterparam kloop = 0
+  alterparam swon = 0
+  alterparam frcon = 1
+  alterparam trel = $&t_rel
+  reset
+
+  * A 10 ps step gives the shift of a 5 ps step within 0.03 mV, in half the time.
+  tran 10p $&t_shift 0 10p
+  let v_rel = 1e30
+  let v_end = 1e30
+  meas tran v_rel find v(vcp) at=$&t_rel
+  meas tran v_end find v(vcp) at=$&t_shift
+  if v_rel > 1e3 or v_end > 1e3
+    echo pfdcp: release measurement failed
+    let failed = 1
+  else
+    let shift = v_end - v_rel
+  end
+end
+
 if failed = 0
   let spe_ps = spe_max*1e12
   let spe_signed_ps = spe_worst*1e12
@@ -229,6 +265,8 @@ if failed = 0
   echo icp_ua = $&icp_ua
   echo r1_kohm = $&r1_kohm
   echo icp_r1_v = $&icp_r1_v
+  let release_shift_mv = shift*1e3
+  echo release_shift_mv = $&release_shift_mv
 end
 .endc
 .end

@@ -13,7 +13,7 @@ Xmb3 nb pb vdd vdd sg13_lv_pmos w=22u l=1u ng=2 ; gm/ID 15 at 10 uA
 Xmb4 pb pb vdd vdd sg13_lv_pmos w=22u l=1u ng=2
 
 * start-up, off once nb carries current
-Xms1 su vss vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ; weak pull-up
+Xms1 su vss vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 ; weak pull-up, lifts su within 10 ns
 Xms2 su nb vss vss sg13_lv_nmos w=16u l=1u ng=2 ; pulls su low when running
 Xms3 pb su sx vss sg13_lv_nmos w=2u l=0.5u ng=1 ; kicks pb down at power-up
 Xms4 sx pdb vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ; no kick while pd = 1
@@ -61,7 +61,7 @@ Xrs4 xs3 vss vss rsil w=0.5u l=86u
 
 * outputs
 Xocp ib_cp gr vdd vdd sg13_lv_pmos w=30u l=1u ng=15 ; 15/7 x R_ref branch, 24 uA
-Xovco ib_vco pb vdd vdd sg13_lv_pmos w=110u l=1u ng=10 ; 5 x beta branch, 50 uA
+Xovco ib_vco gr vdd vdd sg13_lv_pmos w=64u l=1u ng=32 ; 32/7 x R_ref branch, 50 uA, flat over temperature
 Xoqd ib_qdiv gs vdd vdd sg13_lv_pmos w=56u l=1u ng=8 ; 2 x replica, 50 uA
 Xob1 ib_buf1 gs vdd vdd sg13_lv_pmos w=56u l=1u ng=8
 Xob2 ib_buf2 gs vdd vdd sg13_lv_pmos w=56u l=1u ng=8

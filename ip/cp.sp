@@ -5,7 +5,11 @@
 Xmd ib ib vss vss sg13_lv_nmos w=10.4u l=0.5u ng=4 ; 1.73 units, makes up for its larger Vds
 
 * cascode gate bias
-Xmcn1 vcasn pb vdd vdd sg13_lv_pmos w=16u l=0.3u ng=4 ; one PMOS unit, 12 uA
+* vcasn takes its current from ib through a mirror of its own. Fed from pb, it formed a
+* loop with the PMOS reference that rested at zero current after power-up.
+Xmcn3 pcn ib vss vss sg13_lv_nmos w=4.6u l=0.5u ng=2 ; 0.77 unit, as it sits at 0.6 V more Vds than the bank
+Xmcn4 pcn pcn vdd vdd sg13_lv_pmos w=16u l=0.3u ng=4 ; one PMOS unit
+Xmcn1 vcasn pcn vdd vdd sg13_lv_pmos w=16u l=0.3u ng=4
 Xmcn2 vcasn vcasn rcn vss sg13_lv_nmos w=3.75u l=0.2u ng=1 ; cascode density at full code
 Xrcn1 rcn rcn1 vss rppd w=1u l=6.7u ; 6 units, 0.15 V of source headroom
 Xrcn2 rcn1 rcn2 vss rppd w=1u l=6.7u
@@ -22,44 +26,52 @@ Xrcp4 rcp3 rcp4 vss rppd w=1u l=6.7u
 Xrcp5 rcp4 rcp vss rppd w=1u l=6.7u
 
 * PMOS reference, cascoded like the output so that up matches dn
-Xmpr1 pry ib vss vss sg13_lv_nmos w=6u l=0.5u ng=2 ; one NMOS unit
-Xmpr2 pb vcasn pry vss sg13_lv_nmos w=3.75u l=0.2u ng=1
-Xmpr3 pb vcasp ppy vdd sg13_lv_pmos w=7.5u l=0.13u ng=2
-Xmpr4 ppy pb vdd vdd sg13_lv_pmos w=16u l=0.3u ng=4 ; one PMOS unit, gm/ID 18
+Xmpr1 pry ib vss vss sg13_lv_nmos w=24u l=0.5u ng=8 ; four NMOS units, for matching and to slew pb
+Xmpr2 pb vcasn pry vss sg13_lv_nmos w=15u l=0.2u ng=4
+Xmpr3 pb vcasp ppy vdd sg13_lv_pmos w=30u l=0.13u ng=8
+Xmpr4 ppy pb vdd vdd sg13_lv_pmos w=64u l=0.3u ng=16 ; four PMOS units, gm/ID 18
 
-* pump off while forced
+* force drivers
 Xfi frc frcb vdd vss cp_inv
-Xfn1 ib frcb nbl vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xfn2 nbl frc vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xfp1 pb frc pbl vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xfp2 pbl frcb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xcnb nbl vss cap_cmim w=15u l=15u ; holds the gate lines against drain kickback
-Xcpb pbl vdd cap_cmim w=15u l=15u
+Xfd1 frcb frcs vdd vss cp_inv4
+Xfd2 frcs frcsb vdd vss cp_inv4
+
+* gate lines, biased at all times
+Xcnb ib vss cap_cmim w=15u l=15u ; holds the gate lines against drain kickback
+Xcpb pb vdd cap_cmim w=15u l=15u
 
 * code switches
-Xb0 icp0 nbl pbl nb0 pb0 vdd vss cp_bit
-Xb1 icp1 nbl pbl nb1 pb1 vdd vss cp_bit
-Xb2 icp2 nbl pbl nb2 pb2 vdd vss cp_bit
-Xb3 icp3 nbl pbl nb3 pb3 vdd vss cp_bit
-Xb4 icp4 nbl pbl nb4 pb4 vdd vss cp_bit
+Xb0 icp0 ib pb nb0 pb0 vdd vss cp_bit
+Xb1 icp1 ib pb nb1 pb1 vdd vss cp_bit
+Xb2 icp2 ib pb nb2 pb2 vdd vss cp_bit
+Xb3 icp3 ib pb nb3 pb3 vdd vss cp_bit
+Xb4 icp4 ib pb nb4 pb4 vdd vss cp_bit
 
 * NMOS sources, unit w=6u l=0.5u for 12 uA at gm/ID 18
-Xns nsd nbl vss vss sg13_lv_nmos w=6u l=0.5u ng=2
+Xns nsd ib vss vss sg13_lv_nmos w=6u l=0.5u ng=2
 Xn0 nsd nb0 vss vss sg13_lv_nmos w=6u l=0.5u ng=2
 Xn1 nsd nb1 vss vss sg13_lv_nmos w=12u l=0.5u ng=4
 Xn2 nsd nb2 vss vss sg13_lv_nmos w=24u l=0.5u ng=8
 Xn3 nsd nb3 vss vss sg13_lv_nmos w=48u l=0.5u ng=16
 Xn4 nsd nb4 vss vss sg13_lv_nmos w=96u l=0.5u ng=32
-Xnc ncd vcasn nsd vss sg13_lv_nmos w=120u l=0.2u ng=20 ; gm/ID 18 at 384 uA
+Xnc ncc vcasn nsd vss sg13_lv_nmos w=120u l=0.2u ng=20 ; gm/ID 18 at 384 uA
 
 * PMOS sources, unit w=16u l=0.3u for 12 uA at gm/ID 18
-Xps psd pbl vdd vdd sg13_lv_pmos w=16u l=0.3u ng=4
+Xps psd pb vdd vdd sg13_lv_pmos w=16u l=0.3u ng=4
 Xp0 psd pb0 vdd vdd sg13_lv_pmos w=16u l=0.3u ng=4
 Xp1 psd pb1 vdd vdd sg13_lv_pmos w=32u l=0.3u ng=8
 Xp2 psd pb2 vdd vdd sg13_lv_pmos w=64u l=0.3u ng=16
 Xp3 psd pb3 vdd vdd sg13_lv_pmos w=128u l=0.3u ng=32
 Xp4 psd pb4 vdd vdd sg13_lv_pmos w=256u l=0.3u ng=64
-Xpc pcd vcasp psd vdd sg13_lv_pmos w=240u l=0.13u ng=40 ; gm/ID 18 at 384 uA
+Xpc pcc vcasp psd vdd sg13_lv_pmos w=240u l=0.13u ng=40 ; gm/ID 18 at 384 uA
+
+* force steering
+* While forced, the sources keep running and their current goes to the replica, so
+* nothing is left to recharge at the release.
+Xnf ncc frcsb ncd vss sg13_lv_nmos w=20u l=0.13u ng=4 ; 15 mV at 384 uA
+Xnv vrep frcs ncc vss sg13_lv_nmos w=10u l=0.13u ng=2
+Xpf pcc frcs pcd vdd sg13_lv_pmos w=40u l=0.13u ng=8 ; 15 mV at 384 uA
+Xpv vrep frcsb pcc vdd sg13_lv_pmos w=20u l=0.13u ng=4
 
 * steering switches
 Xsn1 vcp dn ncd vss sg13_lv_nmos w=10u l=0.13u ng=4 ; 40 mV at 384 uA
@@ -89,6 +101,8 @@ Xw1 vcp vss cparasitic c=20f
 Xw2 vrep vss cparasitic c=10f
 Xw3 ncd vss cparasitic c=5f
 Xw4 pcd vss cparasitic c=5f
+Xw9 ncc vss cparasitic c=5f
+Xw10 pcc vss cparasitic c=5f
 Xw5 up vss cparasitic c=3f
 Xw6 upb vss cparasitic c=3f
 Xw7 dn vss cparasitic c=3f
@@ -126,6 +140,11 @@ Xmb gb oa vss vss sg13_lv_nmos w=24u l=0.5u ng=8
 Xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; static control, minimum
 Xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 .ends cp_inv
+
+.subckt cp_inv4 a y vdd vss
+Xn y a vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ; drives the steering gates
+Xp y a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+.ends cp_inv4
 
 .subckt cp_nand2 a b y vdd vss
 Xn1 y a n1 vss sg13_lv_nmos w=1u l=0.13u ng=1
