@@ -1,3 +1,4 @@
+import os
 import numpy as np
 import pytest
 
@@ -158,3 +159,26 @@ def test_settling_ic_holds_the_shared_blocks_only():
     assert "v(ph)=16" in text
     for absent in ("xcore", "xvco", "tkp", "ib_vco", "v(div)", "v(ref)"):
         assert absent not in text
+
+
+def fake_ngspice(folder, monkeypatch, code, text):
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\necho '{text}'\nexit {code}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    deck = folder / "deck.sp"
+    deck.write_text("* deck\n.end\n")
+    return deck
+
+
+def test_run_ngspice_returns_cpu_seconds(tmp_path, monkeypatch):
+    deck = fake_ngspice(tmp_path, monkeypatch, 0, "done")
+    assert 0 <= loop.run_ngspice(tmp_path, deck) < 5
+
+
+@pytest.mark.parametrize("code, text", [(1, "done"), (0, "Error: no such node"),
+                                        (0, "doAnalyses: TRAN:  Timestep too small")])
+def test_run_ngspice_failure_raises(tmp_path, monkeypatch, code, text):
+    deck = fake_ngspice(tmp_path, monkeypatch, code, text)
+    with pytest.raises(loop.BenchError):
+        loop.run_ngspice(tmp_path, deck)

@@ -4,9 +4,9 @@ Run by signoff as a command bench from the project root, with SIGNOFF_HEADER,
 SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_VDD set.
 """
 
+import concurrent.futures
 import os
 import pathlib
-import resource
 import subprocess
 import sys
 
@@ -41,13 +41,13 @@ KICK = 0.04
 SOURCE_DELAY = 2e-9
 
 # Preset codes a corner: pump code 24 (Icp = 25 I_u), M = 16 as P = 8, S = 0, and the
-# band one above the osc bench's 6.4 GHz band at that corner (6 at tt and slow, 4 at
-# fast), because in the loop, on the bias block's currents and with pre23 as the
-# feedback buffer's load, the oscillator runs about 70 MHz higher (tt force runs).
+# band whose force runs put 6.4 GHz nearest the middle of the control range. Near the
+# top of the range the oscillator's gain in the loop falls to almost nothing: band 7 at
+# typical put 6.4 GHz at 0.79 V, and the lock run held its 130 ps error for 45 cycles.
 PRESETS = {
-    "tt": {"band": 7, "code": 24, "p": 8, "s": 0},
+    "tt": {"band": 6, "code": 24, "p": 8, "s": 0},
     "slow": {"band": 7, "code": 24, "p": 8, "s": 0},
-    "fast": {"band": 5, "code": 24, "p": 8, "s": 0},
+    "fast": {"band": 4, "code": 24, "p": 8, "s": 0},
 }
 
 FSEL = {"lo": (1, 0), "mid": (0, 0), "hi": (0, 1)}
@@ -149,20 +149,21 @@ def probe_tail(ic_lines, tstop, output):
 
 def run_ngspice(folder, deck):
     """Run one deck in batch; return its CPU seconds. Any error is fatal."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = deck.with_suffix(".log")
     with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                                stdout=out, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if result.returncode != 0:
-        raise BenchError(f"{deck.name}: ngspice exit {result.returncode}, see {log}")
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
+                                   stdout=out, stderr=subprocess.STDOUT)
+        # wait4 gives this process's own CPU time, also while other runs go on beside it
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if process.returncode != 0:
+        raise BenchError(f"{deck.name}: ngspice exit {process.returncode}, see {log}")
     for line in log.read_text(errors="replace").splitlines():
         lowered = line.lower()
         if lowered.startswith("error") or "simulation interrupted" in lowered \
                 or "timestep too small" in lowered:
             raise BenchError(f"{deck.name}: {line.strip()}")
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return usage.ru_utime + usage.ru_stime
 
 
 def snapshot_time(time, refb, div, level, busy, settle=0.1e-9, lead=0.5e-9):
@@ -346,14 +347,21 @@ def warm_up(folder, base, vdd, header, netlist, cpu):
 
 
 def force_runs(folder, base, snapshot, tank, vdd, header, netlist, cpu):
-    """The oscillator on the three ladder levels, timed once it has settled."""
-    force = {}
+    """The oscillator on the three ladder levels, timed once it has settled. The three
+    runs are independent and go side by side."""
+    decks = {}
     for level, (fs0, fs1) in FSEL.items():
         params = dict(base, fsel0_on=fs0, fsel1_on=fs1)
         tail = probe_tail(ic_lines(snapshot, VR_RATIO[level] * vdd, tank), T_FORCE,
                           f"force_{level}.txt")
-        deck = compose(folder, f"force_{level}", params, tail, header, netlist)
-        cpu[f"force_{level}"] = run_ngspice(folder, deck)
+        decks[level] = compose(folder, f"force_{level}", params, tail, header, netlist)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        runs = {level: pool.submit(run_ngspice, folder, deck) for level, deck in decks.items()}
+        for level, run in runs.items():
+            cpu[f"force_{level}"] = run.result()
+
+    force = {}
+    for level in FSEL:
         wave = edges.read_wrdata(folder / f"force_{level}.txt")
         force[level] = {"f": tank_frequency(wave, T_SETTLED),
                         "v": mean_over(wave["time"], wave["v(xcore.vctrl)"], T_SETTLED,
@@ -445,7 +453,7 @@ def settling_run(folder, codes, fit, v_preset, snapshot, ref_path, vdd, header, 
         lines = [f"* tsuqa loop bench: {name}", f".include {header}", f".include {netlist}"]
         lines += param_lines(dict(params, ref_delay=ref_delay))
         lines += [(BENCH / "scaffold.sp").read_text()] + start + [
-            ".save " + " ".join(saved), f".tran 2p {float(tstop):.12g} 0 2p",
+            ".save " + " ".join(saved), f".tran 1p {float(tstop):.12g} 0 1p",
             ".control", "set wr_singlescale", "set wr_vecnames", "run",
             f"wrdata {name}.txt " + " ".join(saved), ".endc", ".end"]
         path = folder / f"{name}.sp"
@@ -535,14 +543,15 @@ def main():
     v_end = mean_over(time, wave["v(xcore.vctrl)"], t_last, time[-1])
     tr_start, tr_lock = edges.lock_figures(checks["errors"], LAST)
 
-    # settling run on the fitted oscillator, every corner
-    fit = np.polyfit(np.array(v_points) - v_preset, f_points, 2)
-    settle_start, settle_lock, settle_v = settling_run(
-        folder, codes, fit, v_preset, snapshot, ref_path, vdd, header, netlist, cpu)
-
     # Where the whole transistor run is made it gives the lock figures, elsewhere the
-    # settling run does, and the loop gain is taken where each ends.
-    v_lock = v_end if whole else settle_v
+    # settling run on the fitted oscillator does, and the loop gain is taken where each
+    # ends.
+    if whole:
+        v_lock = v_end
+    else:
+        fit = np.polyfit(np.array(v_points) - v_preset, f_points, 2)
+        settle_start, settle_lock, v_lock = settling_run(
+            folder, codes, fit, v_preset, snapshot, ref_path, vdd, header, netlist, cpu)
     kvco = kvco_at(v_points, f_points, v_lock)
     fc, pm, f3db, peaking = margins(ztable["time"], ztable["zre"] + 1j * ztable["zim"],
                                     icp, kvco, N_VCO, T_REF)
@@ -554,8 +563,6 @@ def main():
         "transistor_cycles": cycles,
         "transistor_start_err_ps": tr_start * 1e12,
         "transistor_end_err_ps": tr_lock * 1e12,
-        "settling_start_err_ps": settle_start * 1e12,
-        "settling_lock_err_ps": settle_lock * 1e12,
         "count_err": checks["count_err"],
         "wrong_sign_cycles": checks["wrong_sign_cycles"],
         "icp_seen_ua": checks["icp_seen"] * 1e6,
@@ -572,6 +579,9 @@ def main():
         "band": preset["band"],
         "cpu_s": sum(cpu.values()),
     }
+    if not whole:
+        figures["settling_start_err_ps"] = settle_start * 1e12
+        figures["settling_lock_err_ps"] = settle_lock * 1e12
     for level, f in zip(("lo", "mid", "hi"), f_points):
         figures[f"f_{level}_ghz"] = f / 1e9
     for run, seconds in cpu.items():
