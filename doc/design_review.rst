@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, working
 concrete cases by hand calculation. A second review of the plan added the cases DR-9 to
-DR-11. The table keeps each finding with its failing case, its severity, the fix (or the
+DR-11, and a review of the first whole transistor loop added DR-12 to DR-17. The table keeps each finding with its failing case, its severity, the fix (or the
 reason for none), the test or run that covers it and its status now. A status names
 what was run; "open" means the fix or its covering test is not built yet, and every open
 item stands in signoff/pending.
@@ -58,10 +58,10 @@ item stands in signoff/pending.
      - The loop run starts 130 ps off lock with the filter at one preset voltage, runs
        45 reference cycles at a 1 ps maximum step (osc bench too), and prints its CPU
        seconds.
-     - loop bench: start_err_ps, lock_err_ps, cpu_s. benches/scaffold.sp, with a
-       behavioural oscillator and divider, ends 11.8 ps off from a 130 ps late start at
-       typical; it is the settling run of the two-run form, not yet fitted a corner.
-     - start, step and CPU record in place; lock_tt open (see signoff/pending)
+     - loop bench: start_err_ps, lock_err_ps and the CPU seconds of every run
+       (cpu_s, cpu_lock_s and so on).
+     - start, step and CPU record in place; lock_tt missed (192.6 ps at typical, see
+       DR-12)
    * - DR-5
      - blocker
      - A frequency-only lock detector passes a loop that slips once every 3.2 us with
@@ -94,7 +94,7 @@ item stands in signoff/pending.
      - Coverage at typical of at least 5.85 to 6.95 GHz, bands of at least 100 MHz.
      - osc bench at tt, slow and fast (osc_low, osc_high, osc_overlap) and
        span_min_mhz.
-     - coverage met; span_min_mhz is 94 MHz at fast, under the 100 MHz target
+     - coverage met; span_min_mhz is 92.8 MHz at fast, under the 100 MHz target (open)
    * - DR-9
      - major
      - A calibration that ends near the edge of the window leaves little control range
@@ -102,10 +102,10 @@ item stands in signoff/pending.
        warms and lol opens the loop under a running PHY.
      - Budget the drift over the full temperature range, accept only bands with that
        margin, and add a run that calibrates cold and ends hot.
-     - osc bench at tt from -40 to 105 C: band 5 at vctrl 0.55 V moves from 6.417 to
-       6.461 GHz, +44 MHz or about 0.16 V of control range at 270 MHz/V, upwards with
-       temperature. The case holds. Band acceptance and the cold-to-hot run are logic
-       and model work.
+     - osc bench figure drift_mhz (band 7, vctrl 0.6 V, -40 to 105 C on the bias
+       block's currents): +37.6 MHz at tt, +21.3 MHz at slow and +48.1 MHz at fast, or
+       up to about 0.2 V of control range, upwards with temperature. Band acceptance
+       and the cold-to-hot run are logic and model work.
      - open (listed)
    * - DR-10
      - major
@@ -126,3 +126,71 @@ item stands in signoff/pending.
        Icp Kvco / N is equal for M = 14, 15 and 16.
      - logic and its bench: not built.
      - open (listed)
+   * - DR-12
+     - blocker
+     - After a start the oscillator's frequency rises about 36 MHz over 140 ns
+       (typical, band 7, vctrl 0.6 V), because the start pumps the tail gate and shifts
+       the varactor gates' mean, and both relax through large RC filters.
+     - Wanted: within 2 MHz in 5 ns of a start. A faster tail gate filter with a tail
+       decoupling cap made it worse (+55 MHz, the tail node's own shift then relaxes
+       slowly), and a low-impedance varactor bias with 2.5 kohm gate resistors still
+       took about 10 ns (see doc/failures.rst). The loop bench's force runs and lock run
+       start from a snapshot taken after 140 ns of running, so they time a settled
+       oscillator.
+     - osc bench figure settle_mhz (band 7, vctrl 0.6 V, its timing window against
+       50 ns later): 15.0 MHz at tt, 13.5 MHz at slow, 8.6 MHz at fast.
+     - open (listed)
+   * - DR-13
+     - major
+     - The tail mirrored the beta multiplier, 40 to 67 uA over temperature, and the
+       frequency moves about -4.8 MHz per uA, so about -100 MHz over temperature.
+     - ib_vco comes from the vdd / R_ref branch: 51.8 uA at typical, flat within
+       +-1.6 % from -40 to 105 C (bias operating point). The osc bench runs on the bias
+       block's currents.
+     - osc bench figures pushing_mhz_pct (tail reference +-5 %) and drift_mhz:
+       -2.36 MHz/% and +37.6 MHz at tt, -1.35 and +21.3 at slow, -2.75 and +48.1 at fast.
+     - tail fixed; drift at fast over the +-40 MHz target and AM-to-FM not lowered
+       (open)
+   * - DR-14
+     - blocker
+     - The div bench ran on an ideal 50 uA; in the slow loop the feedback buffer gets
+       35 uA, c2c's output falls only to 0.37 V and pcnt never counts.
+     - Every block bench on the bias block's currents, the div bench driven from the
+       tank, c2c's tail biased rather than gated from vdd.
+     - div bench at every corner from the bias block with each stage's swing; the loop
+       bench's count_err at slow.
+     - open (listed); the osc, pfdcp and power-up benches take the bias block's
+       currents
+   * - DR-15
+     - major
+     - The force pulled the pump's source gates to the rails, and their recharge after
+       the release moved vctrl about 15 mV.
+     - The sources stay biased while forced and their current is steered into the
+       replica by series switches.
+     - pfdcp bench figure release_shift_mv (vcp over 100 ns after the release):
+       -0.90 mV at tt, -0.78 mV at slow, -0.39 mV at fast.
+     - fixed
+   * - DR-16
+     - major
+     - The 45-cycle lock run takes about an hour of CPU at typical, so three whole runs
+       put CI near its limit.
+     - The whole transistor run at typical; at slow and fast the settling run (the
+       transistor refbuf, PFD, pump, filter and vwin with an oscillator and divider
+       fitted to the same bench's force runs) gives the lock rows, and ten reference
+       cycles on transistors from the same start give count_err and wrong_sign_cycles.
+       KLU can't be used, because it refuses the node holds of the runs' .ic lines;
+       the 2 ps step is not taken.
+     - loop bench: cpu_s and each run's CPU seconds, count_err, wrong_sign_cycles.
+     - fixed; the model comparison of the short run is not built
+   * - DR-17
+     - blocker
+     - The pump's self-biased loop (pb set vcasn's current, vcasn set pb's cascode)
+       rested at zero current after a start from rest, so in the loop run the pump
+       gave no current and the error grew to 1518 ps.
+     - vcasn takes its current from ib through a mirror of its own, and the PMOS
+       reference is four units wide; nothing in the pump biases itself.
+     - power-up bench (uic from 0 V, supply ramps of 1 ns and 1 us) at every corner:
+       up and down currents within 0.0001 % of their DC values by 200 ns, settled
+       within 39 to 66 ns. The loop bench prints icp_seen_ua, the current that the
+       first cycle's filter charge shows.
+     - fixed

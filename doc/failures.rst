@@ -74,10 +74,11 @@ run that showed it is named where it was a bench.
        in 1.5 ns.
      - A wider tail and NMOS pair.
    * - vco
-     - Kvco at slow is 448 MHz/V near 6.4 GHz, above the calibration's 400 MHz/V
+     - Kvco at slow was 448 MHz/V near 6.4 GHz, above the calibration's 400 MHz/V
        acceptance, because the smaller swing narrows the varactor's C-V step; at fast the
-       narrowest band is 94 MHz. Overlap is 28.4 % at tt and -40 C.
-     - Open: the varactor bias does not track the swing.
+       narrowest band was 94 MHz. Overlap was 28.4 % at tt and -40 C.
+     - With the tail from the vdd / R_ref branch (below) Kvco near 6.4 GHz is
+       372 MHz/V at slow; the narrowest band at fast is 92.8 MHz (open).
    * - qdiv
      - 214 ohm latch loads with 16/12 um pairs gave a latch gain under 1 (Vth near
        0.5 V at L = 0.13 um), and the ring settled to its symmetric state.
@@ -131,9 +132,9 @@ run that showed it is named where it was a bench.
        oscillator also settled about 45 MHz below the tuning that the force runs gave
        at the same vctrl; that cause is not separated yet.
      - The bench's second warm-up now runs with the pump released, so the lock run
-       starts with the bias lines settled. In the design, holding the pump's sources
-       biased during the force and steering their current to the replica instead would
-       remove the slow release (not done).
+       starts with the bias lines settled. The pump now keeps its sources biased while
+       forced and steers their current into the replica (release_shift_mv, pfdcp
+       bench).
    * - loop bench, slow corner
      - At slow the counters got no clock in the loop: c2c's output swung only from 1.15
        down to 0.46 V, so pcnt never counted, with the bias block's regulated CML
@@ -143,3 +144,66 @@ run that showed it is named where it was a bench.
      - A NumPy float written with repr() into a .param line ("np.float64(2.3e-09)")
        stopped the lock run at its first line.
      - Parameters are written as plain numbers by one function, with a test.
+   * - cp, loop bench
+     - The pump was dead in the lock run at every corner. Its cascode bias was a loop
+       (pb fed vcasn's diode through a PMOS unit, and vcasn gated the cascode of the
+       branch that pulls pb down) with a stable state at zero current, and a start
+       from rest lands there: pb at 1.126 V, vcasn at 0.21 V, and vcp fell about 30 mV
+       at every reference edge by charge sharing. The pfdcp bench solves an operating
+       point, which finds the biased state, so it never showed.
+     - vcasn takes its current from ib through a mirror of its own, so no line of the
+       pump biases itself. A power-up bench starts bias and pump from 0 V and from
+       supply ramps of 1 ns and 1 us at every corner.
+   * - loop bench
+     - The settling run started its transistor PFD from the operating point, which is
+       metastable with both halves half set, and vcp jumped to 0.97 V in the first
+       nanosecond.
+     - The settling run starts its transistor blocks and their nets from the snapshot
+       of the transistor warm-up.
+   * - loop bench
+     - KLU was tried for the lock run's speed (12 % on an oscillator deck), but ngspice
+       stops with "KLU mode cannot create a new element" on the node holds of the
+       runs' .ic lines.
+     - The loop bench stays on the default sparse solver.
+   * - vco, bias
+     - The tail mirrored the beta multiplier, 40.1, 51.6 and 66.8 uA at -40, 27 and
+       105 C, and the frequency moves about -4.8 MHz per uA of it.
+     - ib_vco comes from the vdd / R_ref branch: 51.8 uA at typical, 44.9 at slow and
+       60.6 at fast, flat within +-1.6 % over temperature at typical. The osc bench
+       gives drift_mhz of +37.6 MHz at tt, +21.3 at slow and +48.1 at fast (target
+       +-40 MHz, missed at fast).
+   * - vco
+     - After a start the frequency rises 15 MHz between the osc bench's window
+       (0.7 ns) and 50 ns later (tt, band 7, vctrl 0.6 V), because the start pumps the
+       tail gate about 8 mV and lifts the varactor gates' mean by about 35 mV, and both
+       relax through RC filters of 20 to 35 ns. A 1 kohm, 0.34 pF tail gate filter with
+       a 2 pF tail decoupling cap made it +55 MHz, because the tail node's own DC shift
+       then relaxed slowly. A low-impedance varactor bias (10 x lower divider) with
+       2.5 kohm gate resistors and the fast tail filter left +11 MHz from 0.7 to 30 ns
+       and about 10 ns of time constant, since the start's charge times the gate
+       resistance sets the error's area whatever the capacitor.
+     - Open. The loop bench's force and lock runs start from a snapshot taken after
+       140 ns of running, so they time a settled oscillator; the osc bench's tuning
+       curves do not.
+   * - cp, pfdcp bench
+     - spe_mismatch was 35.2 ps at typical (sample 6), from the up and down sources'
+       mismatch and the PFD's path skew.
+     - A four-unit PMOS reference: 27.1 ps at typical and 22.4 ps at fast (met), and
+       39.2 ps at slow (sample 9, 5 of 20 samples over 30 ps), where the 224 ps reset
+       pulse multiplies the current mismatch. Second attempt; the reset width is the
+       next lever.
+   * - loop bench, typical
+     - With band 7 the force runs put 6.4 GHz at 0.79 V, where the oscillator's gain in
+       the loop is almost nil: vctrl climbed from 0.79 to 0.86 V while the tank stayed
+       at 6.400 GHz, and the error held at 127 to 134 ps for 45 cycles.
+     - The preset bands put 6.4 GHz near the middle of the range (band 6 at typical,
+       0.460 V; band 4 at fast, 0.553 V).
+   * - loop bench, typical and fast
+     - Third lock attempt at typical, with the pump repaired: 192.6 ps after 45 cycles
+       from 130 ps. The pump works (count_err and wrong_sign_cycles 0, 204 uA seen in
+       the first cycle, vctrl 0.460 to 0.572 V), but the oscillator's frequency falls
+       after the lock run restarts the tank: at fast it fell from 6.403 to 6.391 GHz in
+       50 ns while vctrl rose 67 mV, and every force run loses about 7.5 MHz in its
+       first 9 ns. The error peaked at 203 ps at cycle 28. At fast the settling run,
+       whose fitted oscillator has no such drift, locks to 1.09 ps from the same start.
+     - Open: the oscillator must settle within 2 MHz in 5 ns of a start (DR-12).
