@@ -89,10 +89,20 @@ measure the oscillator on vr_lo, vr_mid and vr_hi, which gives the preset vctrl 
 6.4 GHz and the local Kvco. The lock run then starts from the snapshot with every filter
 node at that preset, and its first reference edge 130 ps before the feedback edge (found
 by a short run without reference), so the loop starts with the feedback 130 ps late.
-It runs 45 reference cycles at a 1 ps maximum step and prints the lock error over the
-last 8 edges, the start error, supply power, CPU seconds, and the phase margin,
-peaking, f_c and f_3dB computed from the filter's own AC response with the measured Kvco
-and pump current. The lock run alone takes about an hour of CPU at typical.
+Every run uses a 1 ps maximum step and prints its CPU seconds.
+
+At typical the lock run is the whole transistor loop for 45 reference cycles, and it
+gives lock_err_ps (the worst error over the last 8 edges), start_err_ps and power_mw. At
+slow and fast a 45-cycle run would take well over 30 minutes, so the bench uses the
+specification's two runs there. The settling run keeps the transistor refbuf, PFD,
+pump, filter and vwin, started from the same snapshot, and replaces the oscillator and
+divider by a behavioural pair fitted to that corner's three force runs; it gives the
+lock rows. The transistor lock run is cut to 10 reference cycles. Every transistor run
+also gives count_err (feedback periods against the reference's over the run),
+wrong_sign_cycles (cycles whose net pump charge, read from the filter's capacitors,
+opposes the phase error) and icp_seen_ua (the pump current that the first cycle's
+charge shows). The bench also prints the phase margin, peaking, f_c and f_3dB computed
+from the filter's own AC response with the Kvco and pump current that it measured.
 
 ## Running it
 
@@ -101,9 +111,9 @@ installed on this machine; Python packages come from PyPI into `.venv`.
 
 | command | what it does |
 |---|---|
-| `make lock` | all set-up, then the whole transistor loop at typical from a phase error, and the plot `doc/plots/lock_tt.png` |
+| `make lock` | all set-up, then the loop bench at typical (the whole transistor loop for 45 cycles from a 130 ps phase error), and its lock-transient plot `doc/plots/lock_tt.png` |
 | `make test` | all set-up, then the unit tests and `signoff run signoff/tsuqa.toml`, and prints signoff/pending (this is what `.ci/run` calls) |
-| `make plots` | the tuning-curve plot and the scaffold's lock transient from the last osc and scaffold runs at typical |
+| `make plots` | the tuning curves and the transistor and settling runs' lock transients from the last osc and loop runs at typical |
 | `make tables` | gm/ID and delay tables of the kit's sg13_lv devices into build/tables |
 
 Benches are run one at a time while designing with
@@ -114,7 +124,7 @@ Benches are run one at a time while designing with
 | folder | contents |
 |---|---|
 | ip/ | one subcircuit a block, and tsuqa_core.sp |
-| benches/ | plain ngspice decks: osc, pfdcp, qdiv, div, scaffold; loop/ holds the loop bench's decks; lib/spine.sp is the spine load |
+| benches/ | plain ngspice decks: osc, pfdcp, powerup, qdiv, div; loop/ holds the loop bench's decks, the settling run's among them; lib/spine.sp is the spine load |
 | tsuqa/ | the loop bench command and the measurement scripts |
 | tools/ | gm/ID and delay tables, the results table |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
