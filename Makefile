@@ -35,7 +35,6 @@ lock: setup
 plots: setup
 	python -m tsuqa.plots tuning build/signoff/tsuqa.sim.osc/spec/osc/tt doc/plots/tuning_tt.png
 	python -m tsuqa.plots lock build/signoff/tsuqa.sim.loop/spec/loop/tt doc/plots/lock_tt.png
-	python -m tsuqa.plots settling build/signoff/tsuqa.sim.loop/spec/loop/tt doc/plots/lock_settling_tt.png
 
 clean:
 	rm -rf build

@@ -94,7 +94,7 @@ item stands in signoff/pending.
      - Coverage at typical of at least 5.85 to 6.95 GHz, bands of at least 100 MHz.
      - osc bench at tt, slow and fast (osc_low, osc_high, osc_overlap) and
        span_min_mhz.
-     - coverage met; span_min_mhz is 92.8 MHz at fast, under the 100 MHz target (open)
+     - coverage met; span_min_mhz is 87.7 MHz at fast, under the 100 MHz target (open)
    * - DR-9
      - major
      - A calibration that ends near the edge of the window leaves little control range
@@ -103,8 +103,8 @@ item stands in signoff/pending.
      - Budget the drift over the full temperature range, accept only bands with that
        margin, and add a run that calibrates cold and ends hot.
      - osc bench figure drift_mhz (band 7, vctrl 0.6 V, -40 to 105 C on the bias
-       block's currents): +37.6 MHz at tt, +21.3 MHz at slow and +48.1 MHz at fast, or
-       up to about 0.2 V of control range, upwards with temperature. Band acceptance
+       block's currents): +37.6 MHz at tt, +11.0 MHz at slow and +53.1 MHz at fast, or
+       up to about 0.25 V of control range, upwards with temperature. Band acceptance
        and the cold-to-hot run are logic and model work.
      - open (listed)
    * - DR-10
@@ -138,7 +138,7 @@ item stands in signoff/pending.
        start from a snapshot taken after 140 ns of running, so they time a settled
        oscillator.
      - osc bench figure settle_mhz (band 7, vctrl 0.6 V, its timing window against
-       50 ns later): 15.0 MHz at tt, 13.5 MHz at slow, 8.6 MHz at fast.
+       50 ns later): 15.0 MHz at tt, 20.6 MHz at slow, 6.0 MHz at fast.
      - open (listed)
    * - DR-13
      - major
@@ -148,7 +148,7 @@ item stands in signoff/pending.
        +-1.6 % from -40 to 105 C (bias operating point). The osc bench runs on the bias
        block's currents.
      - osc bench figures pushing_mhz_pct (tail reference +-5 %) and drift_mhz:
-       -2.36 MHz/% and +37.6 MHz at tt, -1.35 and +21.3 at slow, -2.75 and +48.1 at fast.
+       -2.36 MHz/% and +37.6 MHz at tt, -1.10 and +11.0 at slow, -2.84 and +53.1 at fast.
      - tail fixed; drift at fast over the +-40 MHz target and AM-to-FM not lowered
        (open)
    * - DR-14

@@ -78,7 +78,7 @@ run that showed it is named where it was a bench.
        acceptance, because the smaller swing narrows the varactor's C-V step; at fast the
        narrowest band was 94 MHz. Overlap was 28.4 % at tt and -40 C.
      - With the tail from the vdd / R_ref branch (below) Kvco near 6.4 GHz is
-       372 MHz/V at slow; the narrowest band at fast is 92.8 MHz (open).
+       330 MHz/V at slow; the narrowest band at fast is 87.7 MHz (open).
    * - qdiv
      - 214 ohm latch loads with 16/12 um pairs gave a latch gain under 1 (Vth near
        0.5 V at L = 0.13 um), and the ring settled to its symmetric state.
@@ -170,7 +170,7 @@ run that showed it is named where it was a bench.
        105 C, and the frequency moves about -4.8 MHz per uA of it.
      - ib_vco comes from the vdd / R_ref branch: 51.8 uA at typical, 44.9 at slow and
        60.6 at fast, flat within +-1.6 % over temperature at typical. The osc bench
-       gives drift_mhz of +37.6 MHz at tt, +21.3 at slow and +48.1 at fast (target
+       gives drift_mhz of +37.6 MHz at tt, +11.0 at slow and +53.1 at fast (target
        +-40 MHz, missed at fast).
    * - vco
      - After a start the frequency rises 15 MHz between the osc bench's window
@@ -189,9 +189,9 @@ run that showed it is named where it was a bench.
      - spe_mismatch was 35.2 ps at typical (sample 6), from the up and down sources'
        mismatch and the PFD's path skew.
      - A four-unit PMOS reference: 27.1 ps at typical and 22.4 ps at fast (met), and
-       39.2 ps at slow (sample 9, 5 of 20 samples over 30 ps), where the 224 ps reset
-       pulse multiplies the current mismatch. Second attempt; the reset width is the
-       next lever.
+       39.2 ps at slow (sample 9, 5 of 20 samples over 30 ps, from signoff sim at slow;
+       the row's samples run at typical), where the reset pulse is longest (224 ps).
+       The reset width is the next lever.
    * - loop bench, typical
      - With band 7 the force runs put 6.4 GHz at 0.79 V, where the oscillator's gain in
        the loop is almost nil: vctrl climbed from 0.79 to 0.86 V while the tank stayed

@@ -29,19 +29,23 @@ registers) is not built yet. In the loop bench its outputs are preset static cod
 
 Each figure is the worst over the corners (and mismatch samples) that the row holds
 at, from the run named beside it. All are from schematics, because no block is drawn
-yet. The table was written by `tools/results.py` from a `signoff run` of the osc, pfdcp
-and qdiv benches on the circuits of this version. The loop bench's rows have no figure
-from a completed run yet: the one typical lock run on transistors that completed (with
-an earlier warm-up of the bench) did not lock, and its error grew from 130 ps to
-2107 ps in 45 reference cycles (see doc/failures.rst). The model, logic and flow rows
-are not built. Every row that is not met stands in signoff/pending with its reason.
+yet. The table was written by `tools/results.py` from a `signoff run` of this version
+(80 minutes on this machine). The typical lock run on transistors does not lock yet: from
+130 ps the error rises to 203 ps and is 178 ps at cycle 45, because the oscillator's
+frequency drifts down for tens of nanoseconds after the run restarts the tank (see
+doc/failures.rst and DR-12 in doc/design_review.rst). At fast the settling run locks to
+1.09 ps, and at slow the loop bench stops in its warm-up because the counters get no
+clock, so lock_corners, lock_start, loop_count and loop_sign have no figure over all
+three corners; count_err and wrong_sign_cycles are 0 at typical and fast. The model,
+logic and flow rows are not built. Every row that is not met stands in signoff/pending
+with its reason.
 
 <!-- results: written by tools/results.py -->
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| osc_low | <= 6.24 GHz | 5.724 GHz | osc, tt, schematic | met |
-| osc_high | >= 6.56 GHz | 6.803 GHz | osc, fast, schematic | met |
-| osc_overlap | >= 30 % | 32.84 % | osc, slow, schematic | met |
+| osc_low | <= 6.24 GHz | 5.718 GHz | osc, tt, schematic | met |
+| osc_high | >= 6.56 GHz | 6.726 GHz | osc, fast, schematic | met |
+| osc_overlap | >= 30 % | 30.88 % | osc, fast, schematic | met |
 | lock_time | <= 20 us | none | model | not built |
 | bw_low | >= 3 MHz | none | model | not built |
 | bw_high | <= 6 MHz | none | model | not built |
@@ -50,19 +54,21 @@ are not built. Every row that is not met stands in signoff/pending with its reas
 | rj_stretch | <= 1.2 ps | none | model | not built (stretch) |
 | vctrl_low | >= 0.35 V | none | model | not built |
 | vctrl_high | <= 0.85 V | none | model | not built |
-| spur | <= -40 dBc | -92.68 dBc | pfdcp, fast, schematic | met |
-| spur_stretch | <= -45 dBc | -92.68 dBc | pfdcp, fast, schematic | met (stretch) |
-| spe | <= 30 ps | 20.15 ps | pfdcp, slow, schematic | met |
-| spe_mismatch | <= 30 ps | 35.15 ps | pfdcp, tt sample 6, schematic | missed |
+| spur | <= -40 dBc | -93.54 dBc | pfdcp, fast, schematic | met |
+| spur_stretch | <= -45 dBc | -93.54 dBc | pfdcp, fast, schematic | met (stretch) |
+| spe | <= 30 ps | 23.15 ps | pfdcp, slow, schematic | met |
+| spe_mismatch | <= 30 ps | 27.05 ps | pfdcp, tt sample 9, schematic | met |
 | quad_spacing | <= 3 deg | 2.11 deg | qdiv, tt sample 24, schematic | met |
 | quad_duty | 47 to 53 % | 49.55 % | qdiv, tt sample 11, schematic | met |
 | quad_spacing_corners | <= 3 deg | 0.191 deg | qdiv, tt, schematic | met |
 | quad_duty_corners | 47 to 53 % | 49.64 % | qdiv, slow, schematic | met |
-| lock_tt | <= 30 ps | none | loop | no figure |
+| lock_tt | <= 30 ps | 192.6 ps | loop, tt, schematic | missed |
 | lock_corners | <= 30 ps | none | loop | no figure |
 | lock_start | >= 100 ps | none | loop | no figure |
-| power | <= 40 mW | none | loop | no figure |
+| power | <= 40 mW | 30.74 mW | loop, tt, schematic | met |
 | model_agree | <= 20 % | none | loop | no figure |
+| loop_count | <= 0 | none | loop | no figure |
+| loop_sign | <= 0 | none | loop | no figure |
 | logic_failed | <= 0 | none | logic | not built |
 | logic_cases | >= 8 | none | logic | not built |
 | logic_calfail | >= 1 | none | logic | not built |
@@ -113,7 +119,7 @@ installed on this machine; Python packages come from PyPI into `.venv`.
 |---|---|
 | `make lock` | all set-up, then the loop bench at typical (the whole transistor loop for 45 cycles from a 130 ps phase error), and its lock-transient plot `doc/plots/lock_tt.png` |
 | `make test` | all set-up, then the unit tests and `signoff run signoff/tsuqa.toml`, and prints signoff/pending (this is what `.ci/run` calls) |
-| `make plots` | the tuning curves and the transistor and settling runs' lock transients from the last osc and loop runs at typical |
+| `make plots` | the tuning curves and the transistor lock transient from the last osc and loop runs at typical |
 | `make tables` | gm/ID and delay tables of the kit's sg13_lv devices into build/tables |
 
 Benches are run one at a time while designing with
