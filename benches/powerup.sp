@@ -12,7 +12,7 @@ Vpd pd 0 0
 
 * bias, its other outputs into their blocks' diode loads
 Xbias vdd vss pd ib_cp ib_vco ib_qdiv ib_buf1 ib_buf2 ib_fb ib_dum vr_lo vr_mid vr_hi bias
-Xlvco ib_vco ib_vco vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+Xlvco ib_vco ib_vco vss vss sg13_lv_nmos w=8u l=0.5u ng=4
 Xlqd ib_qdiv ib_qdiv vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 Xlb1 ib_buf1 ib_buf1 vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 Xlb2 ib_buf2 ib_buf2 vss vss sg13_lv_nmos w=2u l=0.5u ng=1

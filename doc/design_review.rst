@@ -60,8 +60,7 @@ item stands in signoff/pending.
        seconds.
      - loop bench: start_err_ps, lock_err_ps and the CPU seconds of every run
        (cpu_s, cpu_lock_s and so on).
-     - start, step and CPU record in place; lock_tt missed (192.6 ps at typical, see
-       DR-12)
+     - fixed; lock_tt met (2.10 ps at typical after 45 cycles from 130 ps)
    * - DR-5
      - blocker
      - A frequency-only lock detector passes a loop that slips once every 3.2 us with
@@ -131,36 +130,38 @@ item stands in signoff/pending.
      - After a start the oscillator's frequency rises about 36 MHz over 140 ns
        (typical, band 7, vctrl 0.6 V), because the start pumps the tail gate and shifts
        the varactor gates' mean, and both relax through large RC filters.
-     - Wanted: within 2 MHz in 5 ns of a start. A faster tail gate filter with a tail
-       decoupling cap made it worse (+55 MHz, the tail node's own shift then relaxes
-       slowly), and a low-impedance varactor bias with 2.5 kohm gate resistors still
-       took about 10 ns (see doc/failures.rst). The loop bench's force runs and lock run
-       start from a snapshot taken after 140 ns of running, so they time a settled
-       oscillator.
-     - osc bench figure settle_mhz (band 7, vctrl 0.6 V, its timing window against
-       50 ns later): 15.0 MHz at tt, 20.6 MHz at slow, 6.0 MHz at fast.
-     - open (listed)
+     - The tail gate is now the node of a 250 uA diode (about 300 ohm, settled in about
+       1 ns), fed from ib through a 4:1 NMOS and a 1.25:1 PMOS mirror, and the varactor
+       gates go to vdd through 1 kohm each with no divider node, so their mean relaxes in
+       about 1.2 ns. The osc bench times each tuning point in the last 0.6 ns of a 2.5 ns
+       hold, one run a band with vctrl stepped, so its curves are settled.
+     - osc bench figure settle_mhz (band 7, vctrl 0.6 V, 5 ns after a start against
+       50 ns later): 1.11 MHz at tt, 3.18 MHz at slow, 0.73 MHz at fast.
+     - fixed at tt and fast; 3.18 MHz at slow, where the amplitude still grows between
+       5 and 8 ns (open, listed)
    * - DR-13
      - major
      - The tail mirrored the beta multiplier, 40 to 67 uA over temperature, and the
        frequency moves about -4.8 MHz per uA, so about -100 MHz over temperature.
      - ib_vco comes from the vdd / R_ref branch: 51.8 uA at typical, flat within
        +-1.6 % from -40 to 105 C (bias operating point). The osc bench runs on the bias
-       block's currents.
+       block's currents. With the varactor gates at vdd the AM-to-FM conversion fell.
      - osc bench figures pushing_mhz_pct (tail reference +-5 %) and drift_mhz:
-       -2.36 MHz/% and +37.6 MHz at tt, -1.10 and +11.0 at slow, -2.84 and +53.1 at fast.
-     - tail fixed; drift at fast over the +-40 MHz target and AM-to-FM not lowered
-       (open)
+       -1.78 MHz/% and +3.3 MHz at tt, +0.05 and -42.2 at slow, -2.34 and +28.0 at fast.
+     - fixed at tt and fast; drift at slow 2.2 MHz over the +-40 MHz target (open,
+       listed)
    * - DR-14
      - blocker
      - The div bench ran on an ideal 50 uA; in the slow loop the feedback buffer gets
        35 uA, c2c's output falls only to 0.37 V and pcnt never counts.
      - Every block bench on the bias block's currents, the div bench driven from the
-       tank, c2c's tail biased rather than gated from vdd.
-     - div bench at every corner from the bias block with each stage's swing; the loop
-       bench's count_err at slow.
-     - open (listed); the osc, pfdcp and power-up benches take the bias block's
-       currents
+       tank through qdiv and the feedback buffer. c2c takes its tail from its own
+       (vdd - V_GS) / R reference and AC-couples its output into an inverter held at
+       its trip point.
+     - div bench at every corner (each stage's swing, counts per 64 cycles at M = 14,
+       15 and 16, mc settling); the loop bench's count_err at slow.
+     - fixed: the chain divides right at every corner and the slow loop counts right
+       (count_err 0); mc settling at slow is listed
    * - DR-15
      - major
      - The force pulled the pump's source gates to the rails, and their recharge after

@@ -1,16 +1,41 @@
 * tsuqa CML to CMOS converter for the counter clock
 .subckt c2c vdd vss inp inn out
 
+* tail reference, (vdd - Vgs) / R
+Xrr vdd nr vss rppd w=0.5u l=30u                        $ 15.5 k, 43 uA at typical, 35 at slow, 54 at fast
+Xmr nr nr vss vss sg13_lv_nmos w=2u l=0.4u ng=1         $ 1:10 to the tail
+Xcr nr vss cap_cmim w=8u l=8u                           $ 95 fF, holds nr against tail kickback
+
 * mirror-loaded pair, x is inp inverted
 * The pull-down of x is the fast edge, so it makes the rising edge of out that the counters use.
-Xmt tail vdd vss vss sg13_lv_nmos w=6u l=0.4u ng=3      $ triode tail, 450 uA at the pre23 common mode
-Xm1 x inp tail vss sg13_lv_nmos w=4u l=0.13u ng=2       $ gm/ID 10 at 225 uA
-Xm2 d1 inn tail vss sg13_lv_nmos w=4u l=0.13u ng=2      $ gm/ID 10 at 225 uA
+Xmt tail nr vss vss sg13_lv_nmos w=20u l=0.4u ng=10     $ 380 uA at typical, 290 at slow, 500 at fast
+Xm1 x inp tail vss sg13_lv_nmos w=4u l=0.13u ng=2       $ gm/ID 6 at 190 uA, small load on pre23
+Xm2 d1 inn tail vss sg13_lv_nmos w=4u l=0.13u ng=2      $ gm/ID 6 at 190 uA, small load on pre23
 Xmd d1 d1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2        $ mirror diode
 Xmm x d1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2         $ mirror output
 Xwx x vss cparasitic c=1f
 
+* trip point replica
+Xrp vt vt vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1        $ copy of the first inverter, 22 uA
+Xrn vt vt vss vss sg13_lv_nmos w=1u l=0.13u ng=1        $ copy of the first inverter
+Xct vt vss cap_cmim w=8u l=8u                           $ 95 fF
+
+* coupling into the first inverter
+* At slow the low level of x stays above the trip point of an inverter, so x is AC-coupled
+* and the inverter's gate is held at its own trip point. The RC of 1.7 ns settles within the
+* first counter cycle, and one divide-by-3 cycle of pre23 moves g by a tenth of its swing.
+Xcc x g cap_cmim w=6u l=6u                              $ 55 fF, 5 x the input of the first inverter
+Xrb vt g vss rppd w=0.5u l=57u                          $ 30 k
+Xwg g vss cparasitic c=1f
+
+* inverter chain, fanout 2 then 4
+Xi3p y1 g vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1        $ small, to keep the coupling cap small
+Xi3n y1 g vss vss sg13_lv_nmos w=1u l=0.13u ng=1        $ small, to keep the coupling cap small
+Xi2p y2 y1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+Xi2n y2 y1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+Xwy y2 vss cparasitic c=1f
+
 * one inverter drives the counter clock
-Xi1p out x vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8      $ 75 fF of counter clocks, 60 ps edge at slow
-Xi1n out x vss vss sg13_lv_nmos w=8u l=0.13u ng=4       $ 75 fF of counter clocks, 60 ps edge at slow
+Xi1p out y2 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8      $ 75 fF of counter clocks, 60 ps edge at slow
+Xi1n out y2 vss vss sg13_lv_nmos w=8u l=0.13u ng=4       $ 75 fF of counter clocks, 60 ps edge at slow
 .ends c2c

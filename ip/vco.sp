@@ -1,12 +1,17 @@
 * 6.4 GHz complementary LC oscillator core, varactor and 4-bit bank
 .subckt vco vdd vss vctrl ib b0 b1 b2 b3 outp outn
 
-* tail mirror, 1:50 from ib
-* The tail gate is filtered by 10 kohm and 2 pF, which holds it still when the tail node
-* steps up at start-up and keeps bias noise out of the core.
-Xmb ib ib vss vss sg13_lv_nmos w=8u l=0.26u ng=4  $ gm/ID 14 at 50 uA, low V_DSAT for the tail
-Xrf ib gt vss rppd w=0.5u l=19u
-Xcf gt vss cap_cmim w=36u l=36u
+* tail mirror, 1:50 from ib in two steps
+* ib is mirrored 4:1 up into a PMOS diode and from there into the tail's own diode at
+* 250 uA, so that the tail gate is a low-impedance node (about 300 ohm). At a start the
+* tail node steps up about 150 mV and puts a charge on the tail gate through its C_gd;
+* at 300 ohm that charge is gone in about 1 ns, where a filtered or 50 uA gate held it
+* for tens of ns and the frequency drifted with it.
+Xmb ib ib vss vss sg13_lv_nmos w=8u l=0.5u ng=4  $ 50 uA diode, l = 0.5 um for the mirror's match
+Xmx pg ib vss vss sg13_lv_nmos w=32u l=0.5u ng=16  $ x4, 200 uA; V_DS near the diode's
+Xpg pg pg vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8  $ 200 uA diode, fast node (about 50 fF)
+Xps gt pg vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10  $ x1.25, 250 uA into the tail's diode
+Xmd gt gt vss vss sg13_lv_nmos w=40u l=0.26u ng=20  $ 1:10 with the tail, same length and density
 Xmt tail gt vss vss sg13_lv_nmos w=400u l=0.26u ng=200  $ 2.5 mA at 6 uA/um, saturated down to 0.15 V
 Xwt tail vss cparasitic c=10f
 
@@ -20,11 +25,12 @@ Xcfix outp outn cap_cmim w=7u l=7u
 Xwn outn vss cparasitic c=30f
 
 * varactor gate bias
-Xrvt vdd vb vss rppd w=0.5u l=10u
-Xrvb vb vss vss rppd w=0.5u l=70u
-Xcvb vb vss cap_cmim w=20u l=20u
-Xrgp gp vb vss rppd w=0.5u l=19u
-Xrgn gn vb vss rppd w=0.5u l=19u
+* The gates are held at vdd through 1 kohm, with no divider node between. At a start the
+* varactor's nonlinear charge shifts the gates' mean; it relaxes through 1 kohm and the
+* coupling cap in about 1.2 ns. The two resistors load the tank with 2 kohm differential,
+* against about 400 ohm of the coil's own loss.
+Xrgp gp vdd vss rppd w=0.5u l=2u  $ 1.04 kohm
+Xrgn gn vdd vss rppd w=0.5u l=2u  $ 1.04 kohm
 
 * AC-coupled varactor, gates on the tank side
 Xccp outp gp cap_cmim w=25u l=25u  $ 5 x the varactor's largest C

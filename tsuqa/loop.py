@@ -41,12 +41,11 @@ KICK = 0.04
 SOURCE_DELAY = 2e-9
 
 # Preset codes a corner: pump code 24 (Icp = 25 I_u), M = 16 as P = 8, S = 0, and the
-# band whose force runs put 6.4 GHz nearest the middle of the control range. Near the
-# top of the range the oscillator's gain in the loop falls to almost nothing: band 7 at
-# typical put 6.4 GHz at 0.79 V, and the lock run held its 130 ps error for 45 cycles.
+# band whose tuning curve in the osc bench puts 6.4 GHz nearest the middle of the control
+# range: band 6 at typical (0.65 V), band 6 at slow (0.55 V) and band 4 at fast (0.71 V).
 PRESETS = {
     "tt": {"band": 6, "code": 24, "p": 8, "s": 0},
-    "slow": {"band": 7, "code": 24, "p": 8, "s": 0},
+    "slow": {"band": 6, "code": 24, "p": 8, "s": 0},
     "fast": {"band": 4, "code": 24, "p": 8, "s": 0},
 }
 
@@ -547,18 +546,18 @@ def main():
     # settling run on the fitted oscillator does, and the loop gain is taken where each
     # ends.
     if whole:
-        v_lock = v_end
+        start_err, lock_err, v_lock = tr_start, tr_lock, v_end
     else:
         fit = np.polyfit(np.array(v_points) - v_preset, f_points, 2)
-        settle_start, settle_lock, v_lock = settling_run(
+        start_err, lock_err, v_lock = settling_run(
             folder, codes, fit, v_preset, snapshot, ref_path, vdd, header, netlist, cpu)
     kvco = kvco_at(v_points, f_points, v_lock)
     fc, pm, f3db, peaking = margins(ztable["time"], ztable["zre"] + 1j * ztable["zim"],
                                     icp, kvco, N_VCO, T_REF)
 
     figures = {
-        "lock_err_ps": (tr_lock if whole else settle_lock) * 1e12,
-        "start_err_ps": (tr_start if whole else settle_start) * 1e12,
+        "lock_err_ps": lock_err * 1e12,
+        "start_err_ps": start_err * 1e12,
         "lock_from_transistors": int(whole),
         "transistor_cycles": cycles,
         "transistor_start_err_ps": tr_start * 1e12,
@@ -579,9 +578,6 @@ def main():
         "band": preset["band"],
         "cpu_s": sum(cpu.values()),
     }
-    if not whole:
-        figures["settling_start_err_ps"] = settle_start * 1e12
-        figures["settling_lock_err_ps"] = settle_lock * 1e12
     for level, f in zip(("lo", "mid", "hi"), f_points):
         figures[f"f_{level}_ghz"] = f / 1e9
     for run, seconds in cpu.items():

@@ -29,14 +29,11 @@ registers) is not built yet. In the loop bench its outputs are preset static cod
 
 Each figure is the worst over the corners (and mismatch samples) that the row holds
 at, from the run named beside it. All are from schematics, because no block is drawn
-yet. The table was written by `tools/results.py` from a `signoff run` of this version
-(80 minutes on this machine). The typical lock run on transistors does not lock yet: from
-130 ps the error rises to 203 ps and is 178 ps at cycle 45, because the oscillator's
-frequency drifts down for tens of nanoseconds after the run restarts the tank (see
-doc/failures.rst and DR-12 in doc/design_review.rst). At fast the settling run locks to
-1.09 ps, and at slow the loop bench stops in its warm-up because the counters get no
-clock, so lock_corners, lock_start, loop_count and loop_sign have no figure over all
-three corners; count_err and wrong_sign_cycles are 0 at typical and fast. The model,
+yet. The table was written by `tools/results.py` from the `signoff run` of this version
+that `.ci/run` made on a clean clone. The typical lock run on transistors
+locks: from 130 ps the error falls to 2.1 ps over the last 8 of 45 reference cycles.
+At slow and fast the settling run locks to 12.9 and 5.3 ps, and the ten transistor
+cycles there count right with every cycle's pump charge of the right sign. The model,
 logic and flow rows are not built. Every row that is not met stands in signoff/pending
 with its reason.
 
