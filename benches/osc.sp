@@ -44,10 +44,10 @@ cdmp dmp 0 30f
 cdmn dmn 0 30f
 
 * A short differential current pulse starts the tank from its operating point near its
-* full swing. The oscillator settles within about 2 MHz in 1 ns of a start or a vctrl step
-* (its slowest node, the varactor gates' mean, relaxes in about 1.2 ns), so each level is
-* timed in the last 0.6 ns of its hold. Two periods are timed, an even number, because
-* qdiv loads the tank differently on alternate cycles.
+* full swing. Two nanoseconds after a vctrl step the frequency is within about 1.5 MHz
+* of its settled value at typical and slow (the varactor gates' mean relaxes in about
+* 1.2 ns), so each level is timed in the last 0.6 ns of its hold. Two periods are
+* timed, an even number, because qdiv loads the tank differently on alternate cycles.
 ikick tkp tkn pulse(0 {kick} 10p 10p 10p 30p 1)
 
 .options method=trap

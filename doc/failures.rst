@@ -220,4 +220,4 @@ run that showed it is named where it was a bench.
        whose fitted oscillator has no such drift, locks to 1.09 ps from the same start.
      - The oscillator now settles within about 1 MHz in 5 ns of a start at typical
        (see vco). The fourth attempt at typical locks: 2.10 ps after 45 cycles from
-       130 ps. The settling runs lock to 12.9 ps at slow and 5.3 ps at fast.
+       130 ps. The settling runs lock to 12.9 ps at slow and 5.1 ps at fast.

@@ -29,10 +29,11 @@ registers) is not built yet. In the loop bench its outputs are preset static cod
 
 Each figure is the worst over the corners (and mismatch samples) that the row holds
 at, from the run named beside it. All are from schematics, because no block is drawn
-yet. The table was written by `tools/results.py` from the `signoff run` of this version
-that `.ci/run` made on a clean clone. The typical lock run on transistors
+yet. The table was written by `tools/results.py` from the `signoff run` that `.ci/run` made
+on a clean clone of this version with an empty HOME (80 minutes of wall time on this
+machine, the spec group 4765 s). The typical lock run on transistors
 locks: from 130 ps the error falls to 2.1 ps over the last 8 of 45 reference cycles.
-At slow and fast the settling run locks to 12.9 and 5.3 ps, and the ten transistor
+At slow and fast the settling run locks to 12.9 and 5.1 ps, and the ten transistor
 cycles there count right with every cycle's pump charge of the right sign. The model,
 logic and flow rows are not built. Every row that is not met stands in signoff/pending
 with its reason.
@@ -40,9 +41,9 @@ with its reason.
 <!-- results: written by tools/results.py -->
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| osc_low | <= 6.24 GHz | 5.718 GHz | osc, tt, schematic | met |
-| osc_high | >= 6.56 GHz | 6.726 GHz | osc, fast, schematic | met |
-| osc_overlap | >= 30 % | 30.88 % | osc, fast, schematic | met |
+| osc_low | <= 6.24 GHz | 5.71 GHz | osc, tt, schematic | met |
+| osc_high | >= 6.56 GHz | 6.746 GHz | osc, fast, schematic | met |
+| osc_overlap | >= 30 % | 30.07 % | osc, fast, schematic | met |
 | lock_time | <= 20 us | none | model | not built |
 | bw_low | >= 3 MHz | none | model | not built |
 | bw_high | <= 6 MHz | none | model | not built |
@@ -59,13 +60,13 @@ with its reason.
 | quad_duty | 47 to 53 % | 49.55 % | qdiv, tt sample 11, schematic | met |
 | quad_spacing_corners | <= 3 deg | 0.191 deg | qdiv, tt, schematic | met |
 | quad_duty_corners | 47 to 53 % | 49.64 % | qdiv, slow, schematic | met |
-| lock_tt | <= 30 ps | 192.6 ps | loop, tt, schematic | missed |
-| lock_corners | <= 30 ps | none | loop | no figure |
-| lock_start | >= 100 ps | none | loop | no figure |
-| power | <= 40 mW | 30.74 mW | loop, tt, schematic | met |
+| lock_tt | <= 30 ps | 2.095 ps | loop, tt, schematic | met |
+| lock_corners | <= 30 ps | 12.85 ps | loop, slow, schematic | met |
+| lock_start | >= 100 ps | 130 ps | loop, slow, schematic | met |
+| power | <= 40 mW | 31.38 mW | loop, tt, schematic | met |
 | model_agree | <= 20 % | none | loop | no figure |
-| loop_count | <= 0 | none | loop | no figure |
-| loop_sign | <= 0 | none | loop | no figure |
+| loop_count | <= 0 | 0 | loop, tt, schematic | met |
+| loop_sign | <= 0 | 0 | loop, tt, schematic | met |
 | logic_failed | <= 0 | none | logic | not built |
 | logic_cases | >= 8 | none | logic | not built |
 | logic_calfail | >= 1 | none | logic | not built |
