@@ -221,3 +221,18 @@ run that showed it is named where it was a bench.
      - The oscillator now settles within about 1 MHz in 5 ns of a start at typical
        (see vco). The fourth attempt at typical locks: 2.10 ps after 45 cycles from
        130 ps. The settling runs lock to 12.9 ps at slow and 5.1 ps at fast.
+   * - osc bench
+     - The first stepped sweep timed each level from 0.5 ns before its step, and at
+       slow the lowest band's last level (5.7 GHz, three rising edges take 0.53 ns) ran
+       past the end of the run, so the measure failed and voided the figures. At lower
+       bands the window could also have reached over the next step.
+     - The window now starts 0.6 ns before the step, the first and third rising edges
+       are measured on their own, and a level whose third edge comes after its step
+       gives no value.
+   * - div bench
+     - With the tank, qdiv and the bias block in the deck a corner takes about
+       20 minutes, so the bench's 10-minute limit stopped it at slow. Once it ran, the
+       search for a fourth mc edge found none at slow (the run ends first), and the
+       failed measure voided the figures.
+     - The bench's limit is 30 minutes, and the mc edge searches (tr, tf), which are
+       guarded where they are used, are listed under its may_fail.
