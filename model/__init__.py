@@ -1,0 +1,1 @@
+"""tsuqa phase-domain model."""

@@ -1,0 +1,228 @@
+"""The tsuqa loop in the phase domain, stepped from one reference edge to the next."""
+
+import json
+import math
+import random
+
+import numpy as np
+from scipy.linalg import expm
+
+# The buffered force settles vcp and C1's node to its level with this time constant (1 mV
+# of a 0.44 V step in 300 ns). vctrl follows through R3-C3, which is 20 times faster.
+TAU_FORCE_S = 50e-9
+
+# fcnt's gate synchroniser takes effect this many pre23 edges after the gate moves
+GATE_SYNC_EDGES = 2
+
+FCNT_BITS = 14
+
+
+def load(path):
+    with open(path) as handle:
+        params = json.load(handle)
+    check(params)
+    return params
+
+
+def check(params):
+    for key in ("vdd", "vr", "bands", "icp_a", "lpf", "vwin", "t_bias_s"):
+        if key not in params:
+            raise ValueError(f"parameter file lacks {key}")
+    if len(params["bands"]) != 16:
+        raise ValueError("parameter file needs 16 bands")
+    if len(params["icp_a"]) != 32:
+        raise ValueError("parameter file needs 32 pump currents")
+    for band in params["bands"]:
+        v, f = band["v"], band["f_hz"]
+        if len(v) < 2 or len(v) != len(f) or any(b <= a for a, b in zip(v, v[1:])):
+            raise ValueError("every band needs two or more increasing vctrl points")
+    for level in ("lo", "mid", "hi"):
+        if not 0 < params["vr"][level] < params["vdd"]:
+            raise ValueError(f"force level {level} outside the supply")
+
+
+def frequency(band, v):
+    """Settled oscillator frequency of one band at vctrl v, extended by the end slopes."""
+    vs, fs = band["v"], band["f_hz"]
+    if v <= vs[0]:
+        return fs[0] + (v - vs[0]) * (fs[1] - fs[0]) / (vs[1] - vs[0])
+    if v >= vs[-1]:
+        return fs[-1] + (v - vs[-1]) * (fs[-1] - fs[-2]) / (vs[-1] - vs[-2])
+    return float(np.interp(v, vs, fs))
+
+
+def filter_matrix(lpf):
+    """dx/dt = A x for x = (vcp, C1's node, vctrl, integral of vctrl)."""
+    r1, c1, c2, r3, c3 = (lpf[k] for k in ("r1", "c1", "c2", "r3", "c3"))
+    return np.array([
+        [-1 / (r1 * c2) - 1 / (r3 * c2), 1 / (r1 * c2), 1 / (r3 * c2), 0.0],
+        [1 / (r1 * c1), -1 / (r1 * c1), 0.0, 0.0],
+        [1 / (r3 * c3), 0.0, -1 / (r3 * c3), 0.0],
+        [0.0, 0.0, 1.0, 0.0],
+    ])
+
+
+class Plant:
+    """Oscillator, dividers, fcnt, pump, filter and vwin around the ctrl logic.
+
+    Every call of step() is one reference period with the logic's outputs held static.
+    The pump charge of the period is the tri-state PFD's on-time times Icp(code), put on
+    C2 at the reference edge, and the filter is then advanced exactly by exp(A T).
+    """
+
+    def __init__(self, params, f_ref, seed=1):
+        self.params = params
+        self.f_ref = f_ref
+        self.period = 1.0 / f_ref
+        self.vr = params["vr"]
+        self.c2 = params["lpf"]["c2"]
+        self.step_matrix = expm(filter_matrix(params["lpf"]) * self.period)
+        self.force_decay = math.exp(-self.period / TAU_FORCE_S)
+        self.random = random.Random(seed)
+
+        self.t = 0.0
+        self.x = np.zeros(4)
+        self.phase = 0.0
+        self.next_feedback = None
+        self.pfd_state = 0
+        self.pulse_start = 0.0
+        self.last_error_s = 0.0
+        self.f_offset_hz = 0.0
+        self.last_f_hz = 0.0
+
+        self.count = 0
+        self.gate_open_from = None
+        self.gate_pending = None
+        self.last_gate = 0
+        self.last_clr = 0
+
+    # state read by the bench
+    @property
+    def vcp(self):
+        return float(self.x[0])
+
+    @property
+    def vctrl(self):
+        return float(self.x[2])
+
+    def divide_ratio(self, outputs):
+        return 2 * outputs["p"] + outputs["s"]
+
+    def oscillator_hz(self, outputs, v):
+        if outputs["pd"] or self.t < self.params["t_bias_s"]:
+            return 0.0
+        band = self.params["bands"][outputs["band"]]
+        return max(frequency(band, v) + self.f_offset_hz, 0.0)
+
+    def pulse_index(self, phase, outputs):
+        ratio = self.divide_ratio(outputs)
+        if ratio <= 0:
+            return 0
+        return math.floor(phase * outputs["p"] / (2 * ratio))
+
+    def step(self, outputs):
+        """Advance one reference period; return what the logic samples at its end."""
+        biased = not outputs["pd"] and self.t >= self.params["t_bias_s"]
+        n_vco = 2 * self.divide_ratio(outputs)
+
+        # oscillator over the period without this period's pump charge
+        free = self.step_matrix @ self.x
+        v_mean = (free[3] - self.x[3]) / self.period
+        f_free = self.oscillator_hz(outputs, v_mean)
+
+        # fcnt gate and clear, synchronised on its own clock
+        start_index = self.pulse_index(self.phase, outputs)
+        self.update_gate(outputs, start_index)
+
+        # tri-state PFD: reference edge now, feedback edges where the phase passes N
+        if self.next_feedback is None or n_vco <= 0:
+            self.next_feedback = (math.floor(self.phase / max(n_vco, 1)) + 1) * max(n_vco, 1)
+        on_time = self.pfd_period(f_free, n_vco)
+
+        if outputs["frc"] or not biased:
+            charge = 0.0
+        else:
+            charge = self.params["icp_a"][outputs["icp"]] * on_time
+
+        # filter: charge onto C2, then the exact step; the force holds vcp and C1's node
+        kicked = self.x.copy()
+        kicked[0] += charge / self.c2
+        new = self.step_matrix @ kicked
+        if outputs["frc"] and biased:
+            level = self.vr[("mid", "lo", "hi", "hi")[outputs["fsel"]]]
+            for node in (0, 1, 2):
+                new[node] = level + (self.x[node] - level) * self.force_decay
+            new[3] = self.x[3] + self.period * 0.5 * (new[2] + self.x[2])
+        v_mean = (new[3] - self.x[3]) / self.period
+        self.last_f_hz = self.oscillator_hz(outputs, v_mean)
+        self.phase += self.last_f_hz * self.period
+        self.x = new
+        self.t += self.period
+
+        return {
+            "lo": int(self.vcp < self.params["vwin"]["lo"]),
+            "hi": int(self.vcp > self.params["vwin"]["hi"]),
+            "q": self.read_fcnt(outputs),
+        }
+
+    def pfd_period(self, f_hz, n_vco):
+        """Signed up-minus-down time of the period starting at a reference edge.
+
+        The phase is taken linear over the period. last_error_s is the width of the last
+        pulse that ended (positive when the feedback edge came late).
+        """
+        if self.pfd_state == -1:
+            self.last_error_s = -(self.t - self.pulse_start)
+        if self.pfd_state == 0:
+            self.pulse_start = self.t
+        self.pfd_state = min(self.pfd_state + 1, 1)
+
+        on_time = 0.0
+        elapsed = 0.0
+        while f_hz > 0:
+            to_edge = max((self.next_feedback - self.phase) / f_hz, 0.0)
+            if to_edge >= self.period:
+                break
+            on_time += self.pfd_state * (to_edge - elapsed)
+            elapsed = to_edge
+            if self.pfd_state == 1:
+                self.last_error_s = self.t + to_edge - self.pulse_start
+            else:
+                self.pulse_start = self.t + to_edge
+            self.pfd_state = max(self.pfd_state - 1, -1)
+            self.next_feedback += n_vco
+        on_time += self.pfd_state * (self.period - elapsed)
+        return on_time
+
+    def update_gate(self, outputs, index):
+        if outputs["clr"]:
+            self.count = 0
+            self.gate_open_from = None
+            self.gate_pending = None
+        elif outputs["gate"] != self.last_gate or (self.last_clr and outputs["gate"]):
+            self.gate_pending = (outputs["gate"], index + GATE_SYNC_EDGES)
+        self.last_gate = outputs["gate"]
+        self.last_clr = outputs["clr"]
+
+    def settle_gate(self, index):
+        if self.gate_pending is None or index < self.gate_pending[1]:
+            return
+        level, at = self.gate_pending
+        self.gate_pending = None
+        if level and self.gate_open_from is None:
+            self.gate_open_from = at
+        elif not level and self.gate_open_from is not None:
+            self.count += at - self.gate_open_from
+            self.gate_open_from = None
+
+    def read_fcnt(self, outputs):
+        """fcnt's bits as the logic samples them; a running counter has a carry in flight."""
+        index = self.pulse_index(self.phase, outputs)
+        self.settle_gate(index)
+        wrap = (1 << FCNT_BITS) - 1
+        if self.gate_open_from is None:
+            return self.count & wrap
+        now = (self.count + index - self.gate_open_from) & wrap
+        before = (now - 1) & wrap
+        settled = (1 << self.random.randint(0, FCNT_BITS)) - 1
+        return (now & settled) | (before & ~settled & wrap)
