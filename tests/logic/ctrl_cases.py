@@ -1,0 +1,460 @@
+"""Self-checking cases of the ctrl logic closed around the phase-domain plant (cocotb)."""
+
+import copy
+import json
+import math
+import os
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, Timer
+
+from model.plant import Plant, frequency, load
+
+F_TARGET_HZ = 6.4e9
+RATIOS = {14: (7, 0), 15: (7, 1), 16: (8, 0)}
+W_K = 512
+
+A_CONTROL, A_M, A_STATUS, A_SELECT, A_COUNT_LO, A_COUNT_HI = 0, 1, 6, 7, 8, 9
+START_AUTO_RELOCK = 0b0111
+
+LOCK_TIME_LIMIT_S = 20e-6
+LOCK_ERROR_LIMIT_S = 30e-12
+VCTRL_RANGE_V = (0.35, 0.85)
+
+OUTPUTS = ("pd", "band", "icp", "frc", "fsel", "p", "s", "gate", "clr", "rdata")
+
+# benches whose clock runs, stopped when a case crashes
+RUNNING = []
+
+
+class Bench:
+    """One case: the clock at f_ref / 2, the plant stepped twice every clk cycle."""
+
+    def __init__(self, dut, params, f_ref, seed=1):
+        self.dut = dut
+        self.plant = Plant(params, f_ref, seed)
+        self.f_ref = f_ref
+        self.clk_ps = round(2e12 / f_ref)
+        self.cycle = 0
+        self.unknown = []
+        self.writes = []
+        self.status = 0
+        self.bus_addr = A_STATUS
+        self.outputs = {}
+        self.clock = None
+
+    async def start(self):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.addr.value = A_STATUS
+        dut.wdata.value = 0
+        dut.we.value = 0
+        dut.lo.value = 0
+        dut.hi.value = 0
+        dut.q.value = 0
+        self.clock = Clock(dut.clk, self.clk_ps, unit="ps", period_high=self.clk_ps // 2)
+        self.clock.start(start_high=False)
+        RUNNING.append(self)
+        await Timer(self.clk_ps * 3, unit="ps")
+        await FallingEdge(dut.clk)
+        dut.rst_n.value = 1
+        self.released_at = self.cycle
+        # the reset bridge holds the logic for two more edges, so the bus waits
+        await self.run(4)
+
+    def stop(self):
+        if self.clock is not None:
+            self.clock.stop()
+            self.clock = None
+        if self in RUNNING:
+            RUNNING.remove(self)
+
+    @property
+    def time_s(self):
+        return (self.cycle - self.released_at) * 2 / self.f_ref
+
+    def write(self, addr, data):
+        self.writes.append((addr, data))
+
+    def read_outputs(self):
+        values = {}
+        for name in OUTPUTS:
+            value = getattr(self.dut, name).value
+            if not value.is_resolvable:
+                self.unknown.append((self.cycle, name, str(value)))
+                values[name] = 0
+            else:
+                values[name] = int(value)
+        return values
+
+    async def step(self):
+        """One clk period: outputs read mid-period, the plant run to the next rising edge."""
+        await FallingEdge(self.dut.clk)
+        self.cycle += 1
+        out = self.read_outputs()
+        self.outputs = out
+        if self.bus_addr == A_STATUS:
+            self.status = out["rdata"]
+        for _ in range(2):
+            sample = self.plant.step(out)
+        self.dut.lo.value = sample["lo"]
+        self.dut.hi.value = sample["hi"]
+        self.dut.q.value = sample["q"]
+        if self.writes:
+            addr, data = self.writes.pop(0)
+            self.bus_addr = addr
+            self.dut.addr.value = addr
+            self.dut.wdata.value = data
+            self.dut.we.value = 1
+        else:
+            self.bus_addr = A_STATUS
+            self.dut.addr.value = A_STATUS
+            self.dut.we.value = 0
+
+    @property
+    def locked(self):
+        return self.status & 1
+
+    @property
+    def lol(self):
+        return (self.status >> 1) & 1
+
+    @property
+    def cal_done(self):
+        return (self.status >> 2) & 1
+
+    @property
+    def cal_fail(self):
+        return (self.status >> 3) & 1
+
+    async def run(self, cycles, until=None):
+        for _ in range(cycles):
+            await self.step()
+            if until is not None and until(self):
+                return True
+        return False
+
+    async def read_register(self, addr):
+        await self.run(1)
+        self.bus_addr = addr
+        self.dut.addr.value = addr
+        self.dut.we.value = 0
+        await FallingEdge(self.dut.clk)
+        self.cycle += 1
+        value = int(self.dut.rdata.value)
+        for _ in range(2):
+            sample = self.plant.step(self.read_outputs())
+        self.dut.lo.value = sample["lo"]
+        self.dut.hi.value = sample["hi"]
+        self.dut.q.value = sample["q"]
+        self.bus_addr = A_STATUS
+        self.dut.addr.value = A_STATUS
+        return value
+
+    async def read_count(self, select):
+        self.write(A_SELECT, select)
+        await self.run(2)
+        low = await self.read_register(A_COUNT_LO)
+        high = await self.read_register(A_COUNT_HI)
+        return (high << 8) | low
+
+    def cycles_for(self, seconds):
+        return int(math.ceil(seconds * self.f_ref / 2))
+
+
+def ratio(m):
+    return RATIOS[m]
+
+
+def reference_for(m, f_vco=F_TARGET_HZ):
+    return f_vco / (2 * m)
+
+
+def linear_bands(params, kvco_hz_v):
+    """Every band made a straight line of the given gain through its vr_mid frequency."""
+    changed = copy.deepcopy(params)
+    mid = params["vr"]["mid"]
+    for band in changed["bands"]:
+        f_mid = frequency(band, mid)
+        band["f_hz"] = [f_mid + kvco_hz_v * (v - mid) for v in band["v"]]
+    return changed
+
+
+def chord_gain(params, band):
+    lo, hi = params["vr"]["lo"], params["vr"]["hi"]
+    return (frequency(params["bands"][band], hi) - frequency(params["bands"][band], lo)) / (hi - lo)
+
+
+async def cold_start(bench, m, limit_s=60e-6):
+    bench.write(A_M, m)
+    bench.write(A_CONTROL, START_AUTO_RELOCK)
+    cycles = bench.cycles_for(limit_s)
+    await bench.run(cycles, until=lambda b: b.locked or b.cal_fail)
+    return bench.time_s
+
+
+def result(name, passed, **figures):
+    return {"name": name, "passed": bool(passed), **figures}
+
+
+def common_checks(bench, notes):
+    if bench.unknown:
+        notes.append(f"unknown outputs, first {bench.unknown[0]}")
+    return not bench.unknown
+
+
+async def case_cold(dut, name, params, m):
+    bench = Bench(dut, params, reference_for(m))
+    await bench.start()
+    notes = []
+    lock_time = await cold_start(bench, m)
+    locked_at = bench.locked
+    # hold lock for 2 us, then read the loop's state
+    await bench.run(bench.cycles_for(2e-6))
+    dcount = await bench.read_count(6)
+    error = bench.plant.last_error_s
+    vctrl = bench.plant.vctrl
+    out = bench.outputs
+    passed = common_checks(bench, notes)
+    if not locked_at or not bench.locked or bench.cal_fail or bench.lol:
+        passed = False
+        notes.append(f"locked {bench.locked} lol {bench.lol} cal_fail {bench.cal_fail}")
+    if lock_time > LOCK_TIME_LIMIT_S:
+        passed = False
+        notes.append(f"lock time {lock_time * 1e6:.2f} us")
+    if abs(error) > LOCK_ERROR_LIMIT_S:
+        passed = False
+        notes.append(f"phase error {error * 1e12:.1f} ps")
+    if not VCTRL_RANGE_V[0] <= vctrl <= VCTRL_RANGE_V[1]:
+        passed = False
+        notes.append(f"vctrl {vctrl:.3f} V")
+    if not passed:
+        counts = [await bench.read_count(select) for select in range(6)]
+        notes.append(f"trial counts {counts[:4]}, vr_lo and vr_hi counts {counts[4:]}")
+    bench.stop()
+    return result(name, passed, lock_time_s=lock_time if locked_at else None, vctrl_v=vctrl,
+                  band=out["band"], code=out["icp"], dcount=dcount, error_ps=error * 1e12,
+                  cal_fail=bench.cal_fail, locked=bench.locked, m=m, notes=notes)
+
+
+async def case_calfail(dut, name, params, m, f_ref, limit_s=80e-6):
+    """A reference the calibration can't serve: must end in cal_fail = 1 and locked = 0."""
+    bench = Bench(dut, params, f_ref)
+    await bench.start()
+    notes = []
+    await cold_start(bench, m, limit_s)
+    # cal_fail must hold with the loop open
+    await bench.run(bench.cycles_for(1e-6))
+    out = bench.outputs
+    passed = common_checks(bench, notes)
+    if not bench.cal_fail or bench.locked:
+        passed = False
+        notes.append(f"cal_fail {bench.cal_fail} locked {bench.locked}")
+    if not out["frc"] or out["fsel"] != 0:
+        passed = False
+        notes.append(f"force {out['frc']} fsel {out['fsel']} after cal_fail")
+    bench.stop()
+    return result(name, passed, cal_fail=bench.cal_fail, locked=bench.locked,
+                  time_s=bench.time_s, notes=notes)
+
+
+async def case_drift(dut, name, params, m, shift_hz, ramp_s=4e-6):
+    """Calibrate, lock, then move every tuning curve by the drift and hold lock."""
+    bench = Bench(dut, params, reference_for(m))
+    await bench.start()
+    notes = []
+    await cold_start(bench, m)
+    locked_at = bench.locked
+    vctrl_before = bench.plant.vctrl
+    steps = bench.cycles_for(ramp_s)
+    dropped = False
+    for index in range(steps):
+        bench.plant.f_offset_hz = shift_hz * (index + 1) / steps
+        await bench.step()
+        dropped = dropped or not bench.locked or bench.lol
+    await bench.run(bench.cycles_for(2e-6))
+    dropped = dropped or not bench.locked or bench.lol
+    passed = common_checks(bench, notes) and locked_at and not dropped
+    if not passed:
+        notes.append(f"locked at start {locked_at}, dropped {dropped}, "
+                     f"vctrl {vctrl_before:.3f} to {bench.plant.vctrl:.3f} V")
+    bench.stop()
+    return result(name, passed, vctrl_before_v=vctrl_before, vctrl_after_v=bench.plant.vctrl,
+                  band=bench.outputs["band"], notes=notes)
+
+
+async def case_slip(dut, name, params, m):
+    """One cycle slip after lock: fcnt sees P extra counts while the PFD sees none."""
+    bench = Bench(dut, params, reference_for(m))
+    await bench.start()
+    notes = []
+    await cold_start(bench, m)
+    locked_at = bench.locked
+    await bench.run(bench.cycles_for(1e-6))
+    n_vco = 2 * m
+    bench.plant.phase += n_vco
+    bench.plant.next_feedback += n_vco
+    flagged = await bench.run(bench.cycles_for(3e-6), until=lambda b: b.lol and not b.locked)
+    passed = common_checks(bench, notes) and locked_at and flagged
+    if not passed:
+        notes.append(f"locked at start {locked_at}, lol {bench.lol}, locked {bench.locked}")
+    bench.stop()
+    return result(name, passed, lol=bench.lol, notes=notes)
+
+
+async def case_reset(dut, name, params, m):
+    """Reset in the middle of the gain step, then a whole cold start."""
+    bench = Bench(dut, params, reference_for(m))
+    await bench.start()
+    notes = []
+    bench.write(A_M, m)
+    bench.write(A_CONTROL, START_AUTO_RELOCK)
+    await bench.run(bench.cycles_for(6e-6))
+    state_before = bench.status >> 4
+    dut.rst_n.value = 0
+    await Timer(1, unit="ps")
+    held = {n: getattr(dut, n).value for n in ("frc", "fsel", "gate", "clr", "rdata")}
+    await bench.run(3)
+    dut.rst_n.value = 1
+    bench.released_at = bench.cycle
+    known = all(v.is_resolvable for v in held.values())
+    reset_state = known and int(held["frc"]) == 1 and int(held["fsel"]) == 0 and int(held["gate"]) == 0
+    lock_time = await cold_start(bench, m)
+    passed = common_checks(bench, notes) and reset_state and bench.locked and state_before == 3
+    if not passed:
+        notes.append(f"state before reset {state_before}, held {held}, locked {bench.locked}")
+    bench.stop()
+    return result(name, passed, lock_time_s=lock_time, notes=notes)
+
+
+def trim_spread(cold):
+    """Trimmed Icp Kvco / N over M, and the spread that the code and count rounding allow."""
+    gains = [r["gain"] for r in cold]
+    allowed = max(1 / (r["code"] + 1) + 2 / r["dcount"] for r in cold)
+    return max(gains) / min(gains) - 1, allowed
+
+
+def corner_files():
+    folder = Path(os.environ.get("TSUQA_CASES_DIR", "tests/cases"))
+    return {c: load(folder / f"corner_{c}.json") for c in ("tt", "slow", "fast")}
+
+
+def past_the_end(params, m, counts, end):
+    """Reference whose target lies the given number of W_K counts past an end band."""
+    pulses = ratio(m)[0]
+    target = W_K * pulses
+    if end == "low":
+        f_edge = frequency(params["bands"][15], params["vr"]["lo"])
+        f_vco = f_edge * (1 - counts / target)
+    else:
+        f_edge = frequency(params["bands"][0], params["vr"]["hi"])
+        f_vco = f_edge * (1 + counts / target)
+    return reference_for(m, f_vco)
+
+
+async def run_cases(dut, selection):
+    fits = {}
+    if "params" in selection:
+        fits["given"] = load(selection["params"])
+    else:
+        fits = corner_files()
+    results = []
+
+    async def record(coroutine):
+        try:
+            results.append(await coroutine)
+        except Exception as error:  # a crashed case is a failed case
+            for bench in list(RUNNING):
+                bench.stop()
+            results.append(result(coroutine.__name__, False, notes=[repr(error)]))
+
+    if selection.get("only") == "coldstart":
+        for m in (14, 15, 16):
+            await record(case_cold(dut, f"cold_given_m{m}", fits["given"], m))
+        return results
+
+    for corner in ("tt", "slow", "fast"):
+        for m in (14, 15, 16):
+            await record(case_cold(dut, f"cold_{corner}_m{m}", fits[corner], m))
+
+    # DR-11: equal trimmed loop gain over M at typical
+    cold_tt = [r for r in results if r["name"].startswith("cold_tt_") and r["passed"]]
+    if len(cold_tt) == 3:
+        for r in cold_tt:
+            params = fits["tt"]
+            kvco = chord_gain(params, r["band"])
+            r["gain"] = params["icp_a"][r["code"]] * kvco / (2 * r["m"])
+        spread, allowed = trim_spread(cold_tt)
+        results.append(result("trim_equal_gain", spread <= allowed, spread_pct=100 * spread,
+                              allowed_pct=100 * allowed,
+                              gains=[r["gain"] for r in cold_tt], notes=[]))
+    else:
+        results.append(result("trim_equal_gain", False, notes=["a typical cold start failed"]))
+
+    # DR-5: references past each end band
+    for corner in ("tt", "slow", "fast"):
+        for end in ("low", "high"):
+            for counts in (1, 3):
+                f_ref = past_the_end(fits[corner], 16, counts, end)
+                await record(case_calfail(dut, f"reach_{corner}_{end}_{counts}", fits[corner],
+                                          16, f_ref))
+
+    # DR-6: the target swept across two band steps at typical
+    tt = fits["tt"]
+    mid = tt["vr"]["mid"]
+    f_from = frequency(tt["bands"][6], mid)
+    f_to = frequency(tt["bands"][4], mid)
+    for index in range(7):
+        f_vco = f_from + (f_to - f_from) * index / 6
+        await record(case_cold_at(dut, f"band_sweep_{index}", tt, 16, f_vco))
+
+    # DR-7: gains the trim must refuse
+    for kvco, label in ((0.0, "0"), (-200e6, "m200"), (600e6, "p600")):
+        await record(case_calfail(dut, f"kvco_{label}", linear_bands(tt, kvco), 16,
+                                  reference_for(16)))
+
+    # DR-9: calibrate cold, run hot, with the drift budget
+    await record(case_drift(dut, "drift_tt_up", fits["tt"], 16, 40e6))
+    await record(case_drift(dut, "drift_slow_down", fits["slow"], 15, -40e6))
+
+    # DR-5: a slip after lock
+    await record(case_slip(dut, "slip_after_lock", fits["tt"], 14))
+
+    await record(case_reset(dut, "reset_in_calibration", fits["tt"], 16))
+    return results
+
+
+async def case_cold_at(dut, name, params, m, f_vco):
+    r = await case_cold_ref(dut, name, params, m, reference_for(m, f_vco))
+    r["f_vco_hz"] = f_vco
+    return r
+
+
+async def case_cold_ref(dut, name, params, m, f_ref):
+    bench = Bench(dut, params, f_ref)
+    await bench.start()
+    notes = []
+    await cold_start(bench, m)
+    locked_at = bench.locked
+    await bench.run(bench.cycles_for(2e-6))
+    vctrl = bench.plant.vctrl
+    passed = common_checks(bench, notes) and locked_at and bench.locked and not bench.cal_fail
+    if not VCTRL_RANGE_V[0] <= vctrl <= VCTRL_RANGE_V[1]:
+        passed = False
+    if not passed:
+        notes.append(f"locked {bench.locked} cal_fail {bench.cal_fail} vctrl {vctrl:.3f} V")
+    bench.stop()
+    return result(name, passed, vctrl_v=vctrl, band=bench.outputs["band"], notes=notes)
+
+
+@cocotb.test()
+async def ctrl_cases(dut):
+    selection = json.loads(os.environ.get("TSUQA_LOGIC_SELECTION", "{}"))
+    results = await run_cases(dut, selection)
+    out = os.environ.get("TSUQA_LOGIC_RESULTS")
+    if out:
+        Path(out).write_text(json.dumps(results, indent=1, default=float) + "\n")
+    failed = [r["name"] for r in results if not r["passed"]]
+    dut._log.info("%d cases, %d failed: %s", len(results), len(failed), ", ".join(failed))
