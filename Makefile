@@ -5,7 +5,7 @@ VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/tsuqa.toml
 
-.PHONY: setup tables unit signoff test lock plots clean
+.PHONY: setup tables unit signoff test lock logic plots clean
 
 setup: $(VENV)/.ready
 
@@ -31,6 +31,10 @@ test: unit signoff
 lock: setup
 	signoff sim $(CONFIG) loop --corner tt
 	python -m tsuqa.plots lock build/signoff/tsuqa.sim.loop/spec/loop/tt doc/plots/lock_tt.png
+
+# ctrl logic: reset test and cocotb cases
+logic: setup
+	signoff sim $(CONFIG) logic --corner tt
 
 plots: setup
 	python -m tsuqa.plots tuning build/signoff/tsuqa.sim.osc/spec/osc/tt doc/plots/tuning_tt.png

@@ -1,7 +1,7 @@
 // tsuqa start-up sequencer, band search, bandwidth trim and lock detection.
 // After reset and the bias settling the loop is held open with vctrl forced to vr_mid.
 // A start runs a binary band search on fcnt counts, measures the gain between vr_lo and
-// vr_hi (stepping one band if the target lies outside or near an end of the range), sets
+// vr_hi (stepping one band once if the target lies outside that range), sets
 // the pump code from the gain and releases the loop. Lock and slips are judged from
 // differences of fcnt snapshots taken with the gate kept open, against the vwin window.
 module ctrl
@@ -53,12 +53,14 @@ module ctrl
   logic        cal_fail;
   logic [1:0]  relocks;
   logic [13:0] count_shown;
+  logic [3:0]  search;
+  logic        margin_short;
   state_t      state;
 
   ctrl_regs u_regs (
     .clk, .rst, .addr, .wdata, .we, .rdata,
     .start, .auto_cal, .relock_en, .pd_req, .m, .band_ovr, .pump_ovr, .count_sel,
-    .band, .icp, .locked, .lol, .cal_done, .cal_fail, .state, .relocks,
+    .band, .icp, .locked, .lol, .cal_done, .cal_fail, .state, .relocks, .margin_short, .search,
     .count(count_shown)
   );
 
@@ -126,9 +128,6 @@ module ctrl
   logic [13:0] count_lo;
   logic [13:0] count_hi;
   logic        retried;
-  logic [3:0]  first_band;
-  logic [13:0] first_lo;
-  logic [13:0] first_hi;
 
   logic [13:0] expected;
   logic        first_snap;
@@ -151,7 +150,6 @@ module ctrl
   // gain and reach on the band just measured and on the first one
   logic signed [16:0] dcount;
   logic signed [16:0] margin;
-  logic signed [16:0] first_margin;
   logic signed [21:0] dcount_x16;
   logic signed [21:0] margin_x16;
   logic               gain_ok;
@@ -170,7 +168,6 @@ module ctrl
 
   assign dcount       = $signed({3'b0, count_hi}) - $signed({3'b0, count_lo});
   assign margin       = reach_margin(count_lo, count_hi, target_gain);
-  assign first_margin = reach_margin(first_lo, first_hi, target_gain);
   assign dcount_shown = dcount[13:0];
   assign dcount_x16   = {dcount[16], dcount, 4'b0};
   assign margin_x16   = {margin[16], margin, 4'b0};
@@ -242,6 +239,7 @@ module ctrl
       fc_len        <= '0;
       div_start     <= 1'b0;
       code          <= '0;
+      search        <= '0;
       trial         <= '0;
       have_fast     <= 1'b0;
       have_slow     <= 1'b0;
@@ -253,9 +251,7 @@ module ctrl
       count_lo      <= '0;
       count_hi      <= '0;
       retried       <= 1'b0;
-      first_band    <= '0;
-      first_lo      <= '0;
-      first_hi      <= '0;
+      margin_short  <= 1'b0;
       expected      <= '0;
       first_snap    <= 1'b0;
       candidate     <= '0;
@@ -346,6 +342,7 @@ module ctrl
                 have_fast <= 1'b0;
                 have_slow <= 1'b0;
                 retried   <= 1'b0;
+                margin_short <= 1'b0;
                 timer     <= '0;
                 frc       <= 1'b1;
                 fsel      <= FSEL_MID;
@@ -418,8 +415,13 @@ module ctrl
               end
               default: begin
                 // the nearer of the two codes around the target
-                if (have_slow && slow_distance < fast_distance) band <= slow_code;
-                else band <= fast_code;
+                if (have_slow && slow_distance < fast_distance) begin
+                  band   <= slow_code;
+                  search <= slow_code;
+                end else begin
+                  band   <= fast_code;
+                  search <= fast_code;
+                end
                 timer <= '0;
                 step  <= '0;
                 fsel  <= FSEL_LO;
@@ -459,43 +461,19 @@ module ctrl
               default: begin
                 fsel  <= FSEL_MID;
                 timer <= '0;
-                if (!retried) begin
-                  if (!gain_ok) begin
-                    state <= S_FAIL;
-                  end else if (margin_ok) begin
-                    state <= S_TRIM;
-                    step  <= '0;
-                  end else if ((go_up && band == 4'd15) || (!go_up && band == 4'd0)) begin
-                    // end band: keep it only if the target is inside at all
-                    if (margin >= 0) begin
-                      state <= S_TRIM;
-                      step  <= '0;
-                    end else begin
-                      state <= S_FAIL;
-                    end
-                  end else begin
-                    retried    <= 1'b1;
-                    first_band <= band;
-                    first_lo   <= count_lo;
-                    first_hi   <= count_hi;
-                    band       <= go_up ? band + 4'd1 : band - 4'd1;
-                    fsel       <= FSEL_LO;
-                    step       <= '0;
-                  end
+                step  <= '0;
+                if (!gain_ok) begin
+                  state <= S_FAIL;
+                end else if (margin > 0) begin
+                  // the nearest band already has the most margin, so a short one is flagged
+                  margin_short <= !margin_ok;
+                  state        <= S_TRIM;
+                end else if (retried || (go_up && band == 4'd15) || (!go_up && band == 4'd0)) begin
+                  state <= S_FAIL;
                 end else begin
-                  // keep the band with the larger margin
-                  if (gain_ok && margin >= first_margin && margin >= 0) begin
-                    state <= S_TRIM;
-                    step  <= '0;
-                  end else if (first_margin >= 0) begin
-                    band     <= first_band;
-                    count_lo <= first_lo;
-                    count_hi <= first_hi;
-                    state    <= S_TRIM;
-                    step     <= '0;
-                  end else begin
-                    state <= S_FAIL;
-                  end
+                  retried <= 1'b1;
+                  band    <= go_up ? band + 4'd1 : band - 4'd1;
+                  fsel    <= FSEL_LO;
                 end
               end
             endcase

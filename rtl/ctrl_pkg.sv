@@ -24,7 +24,7 @@ package ctrl_pkg;
   parameter int T_BIAS = 128;
   parameter int T_FORCE = 40;
   parameter int T_BAND = 4;
-  parameter int T_LOOP = 200;
+  parameter int T_LOOP = 100;
   parameter int LOCK_TRIES = 24;
   parameter int RELOCKS = 2;
 

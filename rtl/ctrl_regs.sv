@@ -24,6 +24,8 @@ module ctrl_regs (
   input  logic        cal_fail,
   input  logic [3:0]  state,
   input  logic [1:0]  relocks,
+  input  logic        margin_short,
+  input  logic [3:0]  search,
   input  logic [13:0] count
 );
 
@@ -38,6 +40,7 @@ module ctrl_regs (
   localparam logic [3:0] A_COUNT_LO = 4'd8;
   localparam logic [3:0] A_COUNT_HI = 4'd9;
   localparam logic [3:0] A_RELOCKS  = 4'd10;
+  localparam logic [3:0] A_SEARCH   = 4'd11;
 
   // M below 8 would give P < 4, which pcnt can't load
   always_ff @(posedge clk or posedge rst) begin
@@ -82,7 +85,8 @@ module ctrl_regs (
       A_SELECT:   rdata = {5'd0, count_sel};
       A_COUNT_LO: rdata = count[7:0];
       A_COUNT_HI: rdata = {2'd0, count[13:8]};
-      A_RELOCKS:  rdata = {6'd0, relocks};
+      A_RELOCKS:  rdata = {5'd0, margin_short, relocks};
+      A_SEARCH:   rdata = {4'd0, search};
       default:    rdata = 8'd0;
     endcase
   end

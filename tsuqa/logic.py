@@ -62,7 +62,10 @@ def cocotb_cases(work, selection=None, cases_dir=ROOT / "tests" / "cases"):
     runner.test(test_module="ctrl_cases", hdl_toplevel="ctrl", build_dir=work / "sim",
                 test_dir=work, extra_env=env, seed=1, log_file=work / "cases.log")
     if not results_file.exists():
-        raise RuntimeError("the cocotb cases wrote no results")
+        log = (work / "cases.log").read_text(errors="replace").split("\n")
+        errors = [line.strip() for line in log if "Error" in line]
+        raise RuntimeError("the cocotb cases wrote no results"
+                           + (f": {errors[-1]}" if errors else ""))
     results = json.loads(results_file.read_text())
     if not results:
         raise RuntimeError("the cocotb cases ran no case")

@@ -16,7 +16,8 @@ F_TARGET_HZ = 6.4e9
 RATIOS = {14: (7, 0), 15: (7, 1), 16: (8, 0)}
 W_K = 512
 
-A_CONTROL, A_M, A_STATUS, A_SELECT, A_COUNT_LO, A_COUNT_HI = 0, 1, 6, 7, 8, 9
+A_CONTROL, A_M, A_STATUS, A_SELECT, A_COUNT_LO, A_COUNT_HI, A_SEARCH = 0, 1, 6, 7, 8, 9, 11
+W_B = 128
 START_AUTO_RELOCK = 0b0111
 
 LOCK_TIME_LIMIT_S = 20e-6
@@ -427,26 +428,33 @@ async def run_cases(dut, selection):
 
 
 async def case_cold_at(dut, name, params, m, f_vco):
-    r = await case_cold_ref(dut, name, params, m, reference_for(m, f_vco))
-    r["f_vco_hz"] = f_vco
-    return r
-
-
-async def case_cold_ref(dut, name, params, m, f_ref):
-    bench = Bench(dut, params, f_ref)
+    """Cold start at a given oscillator target; the band search must pick the nearer band."""
+    bench = Bench(dut, params, reference_for(m, f_vco))
     await bench.start()
     notes = []
     await cold_start(bench, m)
     locked_at = bench.locked
     await bench.run(bench.cycles_for(2e-6))
     vctrl = bench.plant.vctrl
+    search = await bench.read_register(A_SEARCH)
     passed = common_checks(bench, notes) and locked_at and bench.locked and not bench.cal_fail
+    if not passed:
+        notes.append(f"locked {bench.locked} cal_fail {bench.cal_fail}")
     if not VCTRL_RANGE_V[0] <= vctrl <= VCTRL_RANGE_V[1]:
         passed = False
-    if not passed:
-        notes.append(f"locked {bench.locked} cal_fail {bench.cal_fail} vctrl {vctrl:.3f} V")
+        notes.append(f"vctrl {vctrl:.3f} V")
+
+    # nearest band at vr_mid, within two counts of the search window
+    mid = params["vr"]["mid"]
+    distance = [abs(frequency(band, mid) - f_vco) for band in params["bands"]]
+    nearest = min(range(16), key=distance.__getitem__)
+    resolution = 2 * f_vco / (W_B * ratio(m)[0])
+    if distance[search] - distance[nearest] > resolution:
+        passed = False
+        notes.append(f"band search chose {search}, nearest is {nearest}")
     bench.stop()
-    return result(name, passed, vctrl_v=vctrl, band=bench.outputs["band"], notes=notes)
+    return result(name, passed, vctrl_v=vctrl, band=bench.outputs["band"], search=search,
+                  nearest=nearest, f_vco_hz=f_vco, notes=notes)
 
 
 @cocotb.test()
