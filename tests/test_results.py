@@ -26,7 +26,7 @@ def test_table_marks_met_missed_and_not_built():
     assert "31.2 ps" in rows["spe"] and rows["spe"].endswith("| missed |")
     assert "6.5 GHz" in rows["osc_high"] and "missed" in rows["osc_high"]
     assert "53.4 %" in rows["quad_duty"] and "missed" in rows["quad_duty"]
-    assert rows["logic_reset"].endswith("| not built |")
+    assert rows["flow_drc"].endswith("| not built |")
 
 
 def test_garbled_value_fails():

@@ -28,9 +28,9 @@ def parse_figure(text, name):
     return int(values[-1])
 
 
-def reset_test(work):
+def reset_test(work, sources=None):
     binary = work / "reset_test.vvp"
-    sources = [str(p) for p in rtl_sources()] + [str(BENCH_DIR / "reset_test.sv")]
+    sources = [str(p) for p in sources or rtl_sources()] + [str(BENCH_DIR / "reset_test.sv")]
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), *sources], check=True,
                    stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
     run = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True)

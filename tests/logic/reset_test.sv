@@ -3,7 +3,7 @@
 module reset_test;
 
   logic        clk = 1'b0;
-  logic        rst_n = 1'b1;
+  logic        rst_n;
   logic [3:0]  addr = 4'd6;
   logic [7:0]  wdata = 8'h00;
   logic        we = 1'b0;
@@ -38,10 +38,14 @@ module reset_test;
   endtask
 
   initial begin
+    // reset from power-up, with the clock running
     unknown = '0;
-    #12 rst_n = 1'b0;
+    rst_n = 1'b0;
     #1 check_outputs();
-    repeat (4) @(posedge clk) check_outputs();
+    repeat (4) begin
+      @(posedge clk);
+      #1 check_outputs();
+    end
     #2 rst_n = 1'b1;
 
     // every register address read back while the sequencer runs
