@@ -56,11 +56,14 @@ module ctrl
   logic [3:0]  search;
   logic        margin_short;
   state_t      state;
+  logic [3:0]  state_code;
+
+  assign state_code = state;
 
   ctrl_regs u_regs (
     .clk, .rst, .addr, .wdata, .we, .rdata,
     .start, .auto_cal, .relock_en, .pd_req, .m, .band_ovr, .pump_ovr, .count_sel,
-    .band, .icp, .locked, .lol, .cal_done, .cal_fail, .state, .relocks, .margin_short, .search,
+    .band, .icp, .locked, .lol, .cal_done, .cal_fail, .state(state_code), .relocks, .margin_short, .search,
     .count(count_shown)
   );
 

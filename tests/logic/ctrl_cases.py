@@ -16,9 +16,12 @@ F_TARGET_HZ = 6.4e9
 RATIOS = {14: (7, 0), 15: (7, 1), 16: (8, 0)}
 W_K = 512
 
-A_CONTROL, A_M, A_STATUS, A_SELECT, A_COUNT_LO, A_COUNT_HI, A_SEARCH = 0, 1, 6, 7, 8, 9, 11
+A_CONTROL, A_M, A_STATUS, A_SELECT, A_COUNT_LO, A_COUNT_HI = 0, 1, 6, 7, 8, 9
+A_RELOCKS, A_SEARCH = 10, 11
 W_B = 128
 START_AUTO_RELOCK = 0b0111
+AUTO_RELOCK_PD = 0b1110
+AUTO_RELOCK = 0b0110
 
 LOCK_TIME_LIMIT_S = 20e-6
 LOCK_ERROR_LIMIT_S = 30e-12
@@ -330,6 +333,59 @@ async def case_reset(dut, name, params, m):
     return result(name, passed, lock_time_s=lock_time, notes=notes)
 
 
+async def case_relock_limit(dut, name, params, m):
+    """A pump that gives no current: lock never comes, two relocks, then cal_fail."""
+    dead = copy.deepcopy(params)
+    dead["icp_a"] = [0.0] * 32
+    bench = Bench(dut, dead, reference_for(m))
+    await bench.start()
+    notes = []
+    await cold_start(bench, m, limit_s=120e-6)
+    relocks = await bench.read_register(A_RELOCKS) & 3
+    passed = common_checks(bench, notes) and bench.cal_fail and not bench.locked and relocks == 2
+    if not passed:
+        notes.append(f"cal_fail {bench.cal_fail} locked {bench.locked} relocks {relocks}")
+    bench.stop()
+    return result(name, passed, relocks=relocks, time_s=bench.time_s, notes=notes)
+
+
+async def case_hold(dut, name, params, m, hold_s=40e-6):
+    """Lock held long enough for the accumulated fcnt count to wrap three times."""
+    bench = Bench(dut, params, reference_for(m))
+    await bench.start()
+    notes = []
+    await cold_start(bench, m)
+    locked_at = bench.locked
+    dropped = await bench.run(bench.cycles_for(hold_s), until=lambda b: b.lol or not b.locked)
+    passed = common_checks(bench, notes) and locked_at and not dropped
+    if not passed:
+        notes.append(f"locked at start {locked_at}, lol {bench.lol}, locked {bench.locked}")
+    bench.stop()
+    return result(name, passed, notes=notes)
+
+
+async def case_power_down(dut, name, params, m):
+    """Power-down after lock opens the loop; a start after power-up locks again."""
+    bench = Bench(dut, params, reference_for(m))
+    await bench.start()
+    notes = []
+    await cold_start(bench, m)
+    locked_at = bench.locked
+    bench.write(A_CONTROL, AUTO_RELOCK_PD)
+    await bench.run(bench.cycles_for(1e-6))
+    out = bench.outputs
+    held = out["pd"] == 1 and out["frc"] == 1 and not bench.locked
+    bench.write(A_CONTROL, AUTO_RELOCK)
+    await bench.run(bench.cycles_for(2e-6))
+    bench.write(A_CONTROL, START_AUTO_RELOCK)
+    await bench.run(bench.cycles_for(30e-6), until=lambda b: b.locked or b.cal_fail)
+    passed = common_checks(bench, notes) and locked_at and held and bench.locked
+    if not passed:
+        notes.append(f"locked at start {locked_at}, held open {held}, locked {bench.locked}")
+    bench.stop()
+    return result(name, passed, notes=notes)
+
+
 def trim_spread(cold):
     """Trimmed Icp Kvco / N over M, and the spread that the code and count rounding allow."""
     gains = [r["gain"] for r in cold]
@@ -424,6 +480,11 @@ async def run_cases(dut, selection):
     await record(case_slip(dut, "slip_after_lock", fits["tt"], 14))
 
     await record(case_reset(dut, "reset_in_calibration", fits["tt"], 16))
+
+    # DR-5: two relocks at most; DR-10: the accumulated count wraps in lock
+    await record(case_relock_limit(dut, "relock_limit", fits["tt"], 16))
+    await record(case_hold(dut, "hold_lock_wrap", fits["fast"], 14))
+    await record(case_power_down(dut, "power_down", fits["tt"], 15))
     return results
 
 

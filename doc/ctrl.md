@@ -1,0 +1,146 @@
+# ctrl logic
+
+The ctrl logic starts the loop, calibrates it and watches the lock. It is plain
+synthesisable SystemVerilog in `rtl/`, one module a file, clocked by refbuf's clk at
+f_ref / 2 (100 to 114.3 MHz). Reset is asserted asynchronously and released on the second
+clk edge (`ctrl_reset`), and every flop has a reset value, so no output is ever X or Z.
+The constants that other code reads (K0, W_B, W_K and the count bounds) are in
+`rtl/ctrl_pkg.sv` and nowhere else.
+
+| file | module |
+|---|---|
+| ctrl_pkg.sv | constants and state codes |
+| ctrl.sv | sequencer, band search, gain and reach, trim, lock detection |
+| ctrl_fcnt.sv | fcnt gate, clear and snapshot reads |
+| ctrl_div.sv | restoring divider of the trim, one bit a cycle |
+| ctrl_regs.sv | register block |
+| ctrl_reset.sv | reset bridge |
+| ctrl_sync.sv | two-flop synchroniser of vwin's lo and hi |
+
+## Ports
+
+| port | dir | width | meaning |
+|---|---|---|---|
+| clk | in | 1 | f_ref / 2 from refbuf |
+| rst_n | in | 1 | reset, active low |
+| addr, wdata, we | in | 4, 8, 1 | register bus, sampled on clk |
+| rdata | out | 8 | register read, combinational from addr |
+| lo, hi | in | 1 | vwin: vcp below vr_lo, above vr_hi |
+| q | in | 14 | fcnt count |
+| pd | out | 1 | power-down of the analog blocks |
+| band | out | 4 | oscillator bank code (a higher code is a lower frequency) |
+| icp | out | 5 | pump code, Icp = I_u (code + 1) |
+| frc, fsel | out | 1, 2 | force on, level 00 vr_mid, 01 vr_lo, 1x vr_hi |
+| p, s | out | 4, 2 | pulse and swallow counts, M = 2P + S |
+| gate, clr | out | 1 | fcnt gate and clear |
+
+All outputs are static levels from flops. The gate is the only one that crosses into a
+GHz domain, and fcnt synchronises it on its own clock.
+
+## Calibration
+
+After reset the loop is open with vctrl forced to vr_mid, and the sequencer waits 128 clk
+cycles (1.1 to 1.3 us) for the bias. A write of start to the control register then runs
+the calibration. We count fcnt, which sees P pulses a reference cycle at lock, so a
+window of W reference cycles has the target count W P.
+
+1. Band search. A binary search over band<3:0> from the top bit, four windows of
+   W_B = 128 reference cycles with vctrl on vr_mid. A band that counts over 128 P keeps
+   its bit. We keep the counts of the last fast and the last slow code, which are always
+   the two codes either side of the target, and take the one nearer to 128 P. When every
+   trial is slow, code 0000 gets a window of its own. The result can be read back at
+   address 11.
+2. Gain and reach. vr_lo and then vr_hi are forced on the chosen band, each for
+   W_K = 512 reference cycles after a 40-cycle wait for the force. dcount is the
+   difference. A dcount outside 3.5 P to 14 P (Kvco 100 to 400 MHz/V at 1.2 V, because
+   the force step is 0.365 vdd) is cal_fail, and so is zero or a negative gain. If
+   512 P lies outside the two counts, the band is stepped once toward the target and
+   measured again. At an end band, or when the second band misses too, the result is
+   cal_fail.
+3. Trim. code = round(K0 M P / dcount) - 1, clipped to 0..31, with K0 = 12. The
+   divider is only started with a dcount inside the bounds, and it returns all ones for
+   a zero divisor, so the code is never X. With this rule Icp Kvco / N after trim is
+   I_u K0 f_vco / (2 ΔV W_K), the same for every M, and vdd cancels between I_u and ΔV.
+   K0 = 12 puts it near 2500 A/Vs at the tt pump unit of 15.2 uA, the middle of the
+   3 to 6 MHz window with the built filter.
+4. Release. The force is dropped and the pump takes over from vr_mid. After 100 clk
+   cycles the lock detector starts.
+
+A band whose target count lies less than the drift budget (40 MHz, 3.2 P counts) from
+either end is still used, because the band nearest to the target at vr_mid already has
+the most room. Such a band sets the margin_short flag (address 10, bit 2).
+
+A cold start at 6.4 GHz takes about 12 to 14 us from reset to locked. A second gain
+measurement adds 6 us.
+
+## Lock detection
+
+The detector clears fcnt once and then keeps its gate open. Every 64 reference cycles
+the gate is shut for three clk cycles, the frozen bits are read twice (the reads must
+agree), and the gate is opened again without a clear. A read of a running ripple
+counter can catch a carry half way, so we never read it open. Each window then counts
+exactly 64 open reference cycles, and the snapshot is compared with the first one plus
+64 P for every window since, in 14-bit arithmetic so that the wrap does no harm.
+
+- locked = 1 after four successive windows whose error stays within 1 count of the
+  error at their start, with lo and hi both low throughout.
+- After lock, a snapshot error that moves more than P / 2 from that base (a slip moves
+  it by P), lo or hi going high, or two reads that disagree set lol = 1 and locked = 0.
+- When lock does not come within 24 windows, lol is set too.
+- With relock enabled the sequence restarts at the band search, twice at most. The next
+  loss after that is cal_fail.
+
+cal_fail leaves the loop open, the force on vr_mid and locked = 0, until the next start.
+
+## Registers
+
+| addr | name | access | bits |
+|---|---|---|---|
+| 0 | control | rw | 0 start (reads 0), 1 auto, 2 relock, 3 pd; reset 0110 |
+| 1 | m | rw | M, 8 to 31; reset 16 |
+| 2 | band_ovr | rw | band used when auto = 0; reset 7 |
+| 3 | pump_ovr | rw | pump code used when auto = 0; reset 24 |
+| 4 | band | r | band output |
+| 5 | pump | r | icp output |
+| 6 | status | r | 0 locked, 1 lol, 2 cal_done, 3 cal_fail, 7:4 state |
+| 7 | count_sel | rw | 0 to 3 band trials, 4 vr_lo count, 5 vr_hi count, 6 dcount, 7 lock error |
+| 8, 9 | count | r | the selected count, low byte and bits 13:8 |
+| 10 | relocks | r | 1:0 relocks used, 2 margin_short |
+| 11 | search | r | band search result |
+
+With auto = 0 a start releases the loop directly on band_ovr and pump_ovr and runs the
+lock detector. The state codes are those of `ctrl_pkg.sv` (0 bias, 1 idle, 2 band
+search, 3 gain, 4 trim, 5 settle, 6 detect, 7 locked, 8 lost, 9 cal_fail).
+
+## Benches
+
+The reset test (`tests/logic/reset_test.sv`) runs on Icarus with every input driven. It
+holds reset from power-up for four clk edges, releases it, reads every register address
+over 400 cycles and prints `reset_unknown_outputs`, the number of output ports that were
+X or Z at any check.
+
+The cocotb cases (`tests/logic/ctrl_cases.py`) close ctrl around `model/plant.py` on
+Icarus, with the corner fits in `tests/cases/corner_*.json` written by `tools/fits.py`
+from osc and pfdcp bench runs. The plant is stepped twice every clk cycle with the
+outputs that the logic holds in that cycle, and its lo, hi and q are set before the next
+rising edge. A read of fcnt while its gate is open returns a carry in flight, as the
+ripple counter would. Every case checks that no output is ever unknown.
+
+| case | expectation |
+|---|---|
+| cold_{tt,slow,fast}_m{14,15,16} | locked, no lol or cal_fail, lock within 20 us, phase error under 30 ps and vctrl in 0.35 to 0.85 V after 2 us more |
+| trim_equal_gain | trimmed Icp Kvco / N of the three typical cold starts within 1 / (code + 1) + 2 / dcount (DR-11) |
+| reach_{corner}_{low,high}_{1,3} | a reference 1 or 3 W_K counts past band 15 at vr_lo or band 0 at vr_hi ends in cal_fail = 1, locked = 0, force on vr_mid (DR-5) |
+| band_sweep_0 to 6 | targets from band 6 to band 4 at vr_mid: locked, vctrl in range, search result the nearest band within two counts (DR-6) |
+| kvco_0, kvco_m200, kvco_p600 | every band a line of that gain: cal_fail (DR-7) |
+| drift_tt_up, drift_slow_down | lock, then every curve moved by +40 or -40 MHz over 4 us: lock holds (DR-9) |
+| slip_after_lock | one cycle slip after lock sets lol and clears locked (DR-5) |
+| reset_in_calibration | reset in the gain step puts the loop back on vr_mid, then a cold start locks |
+| relock_limit | a pump with no current: two relocks, then cal_fail |
+| hold_lock_wrap | 40 us of lock at M = 14, the accumulated count wrapping three times: no lol (DR-10) |
+| power_down | pd after lock opens the loop, a start after power-up locks again |
+
+`calfail_flagged` is 1 only when every reach case ends flagged.
+`python3 -m tsuqa.logic` runs both and prints the figures of the logic rows.
+`model/coldstart.py` runs the three cold starts on any parameter file for the model
+bench.
