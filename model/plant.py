@@ -115,10 +115,8 @@ class Plant:
         return max(frequency(band, v) + self.f_offset_hz, 0.0)
 
     def pulse_index(self, phase, outputs):
-        ratio = self.divide_ratio(outputs)
-        if ratio <= 0:
-            return 0
-        return math.floor(phase * outputs["p"] / (2 * ratio))
+        """pre23 output edges so far: P of them every N = 2 M oscillator cycles."""
+        return math.floor(phase * outputs["p"] / (2 * self.divide_ratio(outputs)))
 
     def step(self, outputs):
         """Advance one reference period; return what the logic samples at its end."""
@@ -135,8 +133,8 @@ class Plant:
         self.update_gate(outputs, start_index)
 
         # tri-state PFD: reference edge now, feedback edges where the phase passes N
-        if self.next_feedback is None or n_vco <= 0:
-            self.next_feedback = (math.floor(self.phase / max(n_vco, 1)) + 1) * max(n_vco, 1)
+        if self.next_feedback is None:
+            self.next_feedback = (math.floor(self.phase / n_vco) + 1) * n_vco
         on_time = self.pfd_period(f_free, n_vco)
 
         if outputs["frc"] or not biased:
