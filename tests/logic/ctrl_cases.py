@@ -445,8 +445,8 @@ async def run_cases(dut, selection):
             r["gain"] = params["icp_a"][r["code"]] * kvco / (2 * r["m"])
         spread, allowed = trim_spread(cold_tt)
         results.append(result("trim_equal_gain", spread <= allowed, spread_pct=100 * spread,
-                              allowed_pct=100 * allowed,
-                              gains=[r["gain"] for r in cold_tt], notes=[]))
+                              allowed_pct=100 * allowed, gains=[r["gain"] for r in cold_tt],
+                              notes=[f"spread {100 * spread:.1f} %, allowed {100 * allowed:.1f} %"]))
     else:
         results.append(result("trim_equal_gain", False, notes=["a typical cold start failed"]))
 
@@ -472,9 +472,12 @@ async def run_cases(dut, selection):
         await record(case_calfail(dut, f"kvco_{label}", linear_bands(tt, kvco), 16,
                                   reference_for(16)))
 
-    # DR-9: calibrate cold, run hot, with the drift budget
-    await record(case_drift(dut, "drift_tt_up", fits["tt"], 16, 40e6))
-    await record(case_drift(dut, "drift_slow_down", fits["slow"], 15, -40e6))
+    # DR-9: calibrate cold, run hot; the osc bench's drift over -40 to 105 C, or the
+    # 40 MHz budget where that is larger
+    await record(case_drift(dut, "drift_tt_cold_hot", fits["tt"], 16, 40e6))
+    await record(case_drift(dut, "drift_slow_cold_hot", fits["slow"], 15, -42.2e6))
+    await record(case_drift(dut, "drift_fast_cold_hot", fits["fast"], 14, 40e6))
+    await record(case_drift(dut, "drift_fast_hot_cold", fits["fast"], 16, -28.0e6))
 
     # DR-5: a slip after lock
     await record(case_slip(dut, "slip_after_lock", fits["tt"], 14))

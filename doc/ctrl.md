@@ -70,8 +70,9 @@ A band whose target count lies less than the drift budget (40 MHz, 3.2 P counts)
 either end is still used, because the band nearest to the target at vr_mid already has
 the most room. Such a band sets the margin_short flag (address 10, bit 2).
 
-A cold start at 6.4 GHz takes about 12 to 14 us from reset to locked. A second gain
-measurement adds 6 us.
+A cold start at 6.4 GHz takes 12.0, 12.9 and 13.7 us from reset to locked at M = 14, 15
+and 16. The time is counted in clk cycles, so it does not move with the corner. A second
+gain measurement adds 6 us.
 
 ## Lock detection
 
@@ -133,7 +134,7 @@ ripple counter would. Every case checks that no output is ever unknown.
 | reach_{corner}_{low,high}_{1,3} | a reference 1 or 3 W_K counts past band 15 at vr_lo or band 0 at vr_hi ends in cal_fail = 1, locked = 0, force on vr_mid (DR-5) |
 | band_sweep_0 to 6 | targets from band 6 to band 4 at vr_mid: locked, vctrl in range, search result the nearest band within two counts (DR-6) |
 | kvco_0, kvco_m200, kvco_p600 | every band a line of that gain: cal_fail (DR-7) |
-| drift_tt_up, drift_slow_down | lock, then every curve moved by +40 or -40 MHz over 4 us: lock holds (DR-9) |
+| drift_{tt,slow,fast}_cold_hot, drift_fast_hot_cold | lock, then every curve moved over 4 us by the osc bench's drift from -40 to 105 C (-42.2 MHz at slow, +28.0 MHz at fast, reversed for hot to cold) or by the 40 MHz budget where that is larger: lock holds (DR-9) |
 | slip_after_lock | one cycle slip after lock sets lol and clears locked (DR-5) |
 | reset_in_calibration | reset in the gain step puts the loop back on vr_mid, then a cold start locks |
 | relock_limit | a pump with no current: two relocks, then cal_fail |
