@@ -53,3 +53,21 @@ def test_reset_test_counts_an_unreset_output(tmp_path):
                                    "      clr        <= 1'b0;\n", 1))
     sources[3] = broken
     assert logic.reset_test(tmp_path, sources) == 1
+
+
+def test_cold_start_needs_its_parameter_file(tmp_path):
+    from model import coldstart
+    with pytest.raises(RuntimeError):
+        coldstart.coldstart(tmp_path / "missing.json", tmp_path)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def test_cold_start_locks_on_the_typical_fit(tmp_path):
+    from model import coldstart
+    runs = coldstart.coldstart("tests/cases/corner_tt.json", tmp_path)
+    assert sorted(runs) == [14, 15, 16]
+    for m, run in runs.items():
+        assert run["locked"] == 1 and run["cal_fail"] == 0
+        assert 5e-6 < run["lock_time_s"] < 20e-6
+        assert 0.35 < run["vctrl_v"] < 0.85
+    assert runs[14]["code"] < runs[16]["code"]

@@ -453,7 +453,7 @@ async def run_cases(dut, selection):
     # DR-5: references past each end band
     for corner in ("tt", "slow", "fast"):
         for end in ("low", "high"):
-            for counts in (1, 3):
+            for counts in (1, 3) if corner == "tt" else (1, 2, 3):
                 f_ref = past_the_end(fits[corner], 16, counts, end)
                 await record(case_calfail(dut, f"reach_{corner}_{end}_{counts}", fits[corner],
                                           16, f_ref))

@@ -131,7 +131,7 @@ ripple counter would. Every case checks that no output is ever unknown.
 |---|---|
 | cold_{tt,slow,fast}_m{14,15,16} | locked, no lol or cal_fail, lock within 20 us, phase error under 30 ps and vctrl in 0.35 to 0.85 V after 2 us more |
 | trim_equal_gain | trimmed Icp Kvco / N of the three typical cold starts within 1 / (code + 1) + 2 / dcount (DR-11) |
-| reach_{corner}_{low,high}_{1,3} | a reference 1 or 3 W_K counts past band 15 at vr_lo or band 0 at vr_hi ends in cal_fail = 1, locked = 0, force on vr_mid (DR-5) |
+| reach_{corner}_{low,high}_{1,2,3} | a reference 1, 2 or 3 W_K counts past band 15 at vr_lo or band 0 at vr_hi (2 at slow and fast only) ends in cal_fail = 1, locked = 0, force on vr_mid (DR-5) |
 | band_sweep_0 to 6 | targets from band 6 to band 4 at vr_mid: locked, vctrl in range, search result the nearest band within two counts (DR-6) |
 | kvco_0, kvco_m200, kvco_p600 | every band a line of that gain: cal_fail (DR-7) |
 | drift_{tt,slow,fast}_cold_hot, drift_fast_hot_cold | lock, then every curve moved over 4 us by the osc bench's drift from -40 to 105 C (-42.2 MHz at slow, +28.0 MHz at fast, reversed for hot to cold) or by the 40 MHz budget where that is larger: lock holds (DR-9) |
