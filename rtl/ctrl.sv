@@ -150,7 +150,7 @@ module ctrl
   assign slow_distance = ({2'b0, slow_count} > target_band) ? {2'b0, slow_count} - target_band
                                                            : target_band - {2'b0, slow_count};
 
-  // gain and reach on the band just measured and on the first one
+  // gain and reach of the band just measured
   logic signed [16:0] dcount;
   logic signed [16:0] margin;
   logic signed [21:0] dcount_x16;
