@@ -34,7 +34,8 @@ The constants that other code reads (K0, W_B, W_K and the count bounds) are in
 | p, s | out | 4, 2 | pulse and swallow counts, M = 2P + S |
 | gate, clr | out | 1 | fcnt gate and clear |
 
-All outputs are static levels from flops. The gate is the only one that crosses into a
+The bus ignores writes on the two clk edges after rst_n rises, while the reset bridge
+still holds the logic. All outputs are static levels from flops. The gate is the only one that crosses into a
 GHz domain, and fcnt synchronises it on its own clock.
 
 ## Calibration
@@ -142,6 +143,20 @@ ripple counter would. Every case checks that no output is ever unknown.
 | power_down | pd after lock opens the loop, a start after power-up locks again |
 
 `calfail_flagged` is 1 only when every reach case ends flagged.
+
+The corner fits are schematic figures. Each was made from one osc bench run and one
+pfdcp bench run at its corner, for example at slow:
+
+```
+signoff sim signoff/tsuqa.toml osc --corner slow --out build/signoff/osc-slow
+signoff sim signoff/tsuqa.toml pfdcp --corner slow --samples 0 --out build/signoff/pfdcp-slow
+python tools/fits.py slow build/signoff/osc-slow/spec/osc/slow/osc_tuning.txt \
+    --pfdcp build/signoff/pfdcp-slow/spec/pfdcp/slow/run.log --name "signoff sim osc --corner slow"
+```
+
+The pump unit is the pfdcp bench's icp at code 24 over 25 (15.2, 12.9 and 18.4 uA at
+tt, slow and fast). The filter comes from `ip/lpf.sp` at the corner's rppd and cap_cmim,
+with 0.2 pF of varactor on C3.
 `python3 -m tsuqa.logic` runs both and prints the figures of the logic rows.
 `model/coldstart.py` runs the three cold starts on any parameter file for the model
 bench.
