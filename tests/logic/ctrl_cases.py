@@ -289,6 +289,34 @@ async def case_drift(dut, name, params, m, shift_hz, ramp_s=4e-6):
                   band=bench.outputs["band"], notes=notes)
 
 
+async def case_out_of_window(dut, name, params, m, shift_hz, ramp_s=4e-6):
+    """Lock, then a drift that moves the lock point out of the vwin window: the counts stay
+    right, vwin must set lol, and the relock must find another band."""
+    bench = Bench(dut, params, reference_for(m))
+    await bench.start()
+    notes = []
+    await cold_start(bench, m)
+    locked_at = bench.locked
+    band_before = bench.outputs["band"]
+    steps = bench.cycles_for(ramp_s)
+    flagged = False
+    for index in range(steps):
+        bench.plant.f_offset_hz = shift_hz * (index + 1) / steps
+        await bench.step()
+        flagged = flagged or bool(bench.lol)
+    flagged = flagged or await bench.run(bench.cycles_for(2e-6), until=lambda b: b.lol)
+    await bench.run(bench.cycles_for(30e-6), until=lambda b: b.locked or b.cal_fail)
+    band_after = bench.outputs["band"]
+    passed = (common_checks(bench, notes) and locked_at and flagged and bench.locked
+              and band_after != band_before)
+    if not passed:
+        notes.append(f"locked at start {locked_at}, lol seen {flagged}, locked {bench.locked}, "
+                     f"band {band_before} to {band_after}")
+    bench.stop()
+    return result(name, passed, band_before=band_before, band_after=band_after,
+                  vctrl_v=bench.plant.vctrl, notes=notes)
+
+
 async def case_slip(dut, name, params, m):
     """One cycle slip after lock: fcnt sees P extra counts while the PFD sees none."""
     bench = Bench(dut, params, reference_for(m))
@@ -478,6 +506,9 @@ async def run_cases(dut, selection):
     await record(case_drift(dut, "drift_slow_cold_hot", fits["slow"], 15, -42.2e6))
     await record(case_drift(dut, "drift_fast_cold_hot", fits["fast"], 14, 40e6))
     await record(case_drift(dut, "drift_fast_hot_cold", fits["fast"], 16, -28.0e6))
+
+    # DR-5: the lock point leaves the window with the counts still right
+    await record(case_out_of_window(dut, "drift_out_of_window", fits["tt"], 16, 90e6))
 
     # DR-5: a slip after lock
     await record(case_slip(dut, "slip_after_lock", fits["tt"], 14))

@@ -136,6 +136,7 @@ ripple counter would. Every case checks that no output is ever unknown.
 | band_sweep_0 to 6 | targets from band 6 to band 4 at vr_mid: locked, vctrl in range, search result the nearest band within two counts (DR-6) |
 | kvco_0, kvco_m200, kvco_p600 | every band a line of that gain: cal_fail (DR-7) |
 | drift_{tt,slow,fast}_cold_hot, drift_fast_hot_cold | lock, then every curve moved over 4 us by the osc bench's drift from -40 to 105 C (-42.2 MHz at slow, +28.0 MHz at fast, reversed for hot to cold) or by the 40 MHz budget where that is larger: lock holds (DR-9) |
+| drift_out_of_window | lock on band 6 at typical, then +90 MHz over 4 us, which moves the lock point below vr_lo with the counts still right: lol is set and the relock locks on another band (DR-5) |
 | slip_after_lock | one cycle slip after lock sets lol and clears locked (DR-5) |
 | reset_in_calibration | reset in the gain step puts the loop back on vr_mid, then a cold start locks |
 | relock_limit | a pump with no current: two relocks, then cal_fail |
