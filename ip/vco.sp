@@ -1,19 +1,7 @@
-* 6.4 GHz complementary LC oscillator core, varactor and 4-bit bank
+* 6.4 GHz complementary LC oscillator core, two-section varactor and 4-bit bank
 .subckt vco vdd vss vctrl ib b0 b1 b2 b3 outp outn
 
-* tail mirror, 1:50 from ib in two steps
-* ib is mirrored 4:1 up into a PMOS diode and from there into the tail's own diode at
-* 250 uA, so that the tail gate is a low-impedance node (about 300 ohm). At a start the
-* tail node steps up about 150 mV and puts a charge on the tail gate through its C_gd;
-* at 300 ohm that charge is gone in about 1 ns, where a filtered or 50 uA gate held it
-* for tens of ns and the frequency drifted with it.
-Xmb ib ib vss vss sg13_lv_nmos w=8u l=0.5u ng=4  $ 50 uA diode, l = 0.5 um for the mirror's match
-Xmx pg ib vss vss sg13_lv_nmos w=32u l=0.5u ng=16  $ x4, 200 uA; V_DS near the diode's
-Xpg pg pg vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8  $ 200 uA diode, fast node (about 50 fF)
-Xps gt pg vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10  $ x1.25, 250 uA into the tail's diode
-Xmd gt gt vss vss sg13_lv_nmos w=40u l=0.26u ng=20  $ 1:10 with the tail, same length and density
-Xmt tail gt vss vss sg13_lv_nmos w=400u l=0.26u ng=200  $ 2.5 mA at 6 uA/um, saturated down to 0.15 V
-Xwt tail vss cparasitic c=10f
+Xtail vdd vss ib tail vco_tail
 
 * cross-coupled pairs
 Xmn1 outp outn tail vss sg13_lv_nmos w=96u l=0.13u ng=48  $ gm/ID 12 at 1.25 mA, low V_GS for the tail
@@ -24,32 +12,75 @@ Xwp outp vss cparasitic c=30f
 Xcfix outp outn cap_cmim w=7u l=7u
 Xwn outn vss cparasitic c=30f
 
-* varactor gate bias
-* The gates are held at vdd through 1 kohm, with no divider node between. At a start the
-* varactor's nonlinear charge shifts the gates' mean; it relaxes through 1 kohm and the
-* coupling cap in about 1.2 ns. The two resistors load the tank with 2 kohm differential,
-* against about 400 ohm of the coil's own loss.
-Xrgp gp vdd vss rppd w=0.5u l=2u  $ 1.04 kohm
-Xrgn gn vdd vss rppd w=0.5u l=2u  $ 1.04 kohm
+* varactor gate levels
+* Section a has its gates at vdd and section b at 0.71 vdd, so that their C-V steps
+* fall about 0.35 V apart in vctrl and the sum tunes nearly linearly. The ladder has
+* no capacitor, so the b gates relax through 1.5 kohm plus the tap's 1.2 kohm and no
+* slow node is left for a start to pump.
+Xla vdd vgb vss rppd w=1u l=6.6u  $ 1.75 kohm, 0.29 vdd
+Xlb vgb vss vss rppd w=1u l=16.1u  $ 4.2 kohm; 200 uA in the ladder
+Xrap gap vdd vss rppd w=0.5u l=2.6u  $ 1.5 kohm; the four load the tank with 1.5 kohm differential
+Xran gan vdd vss rppd w=0.5u l=2.6u
+Xrbp gbp vgb vss rppd w=0.5u l=2.6u
+Xrbn gbn vgb vss rppd w=0.5u l=2.6u
 
 * AC-coupled varactor, gates on the tank side
-Xccp outp gp cap_cmim w=25u l=25u  $ 5 x the varactor's largest C
-Xccn outn gn cap_cmim w=25u l=25u
-Xwgp gp vss cparasitic c=8f
-Xwgn gn vss cparasitic c=8f
-Xvp1 vctrl gp vctrl vss sg13_lv_nmos w=21.6u l=0.2u ng=12 rfmode=1
-Xvp2 vctrl gp vctrl vss sg13_lv_nmos w=21.6u l=0.2u ng=12 rfmode=1
-Xvp3 vctrl gp vctrl vss sg13_lv_nmos w=21.6u l=0.2u ng=12 rfmode=1
-Xvn1 vctrl gn vctrl vss sg13_lv_nmos w=21.6u l=0.2u ng=12 rfmode=1
-Xvn2 vctrl gn vctrl vss sg13_lv_nmos w=21.6u l=0.2u ng=12 rfmode=1
-Xvn3 vctrl gn vctrl vss sg13_lv_nmos w=21.6u l=0.2u ng=12 rfmode=1
+Xccap outp gap cap_cmim w=19.5u l=19.5u  $ 5 x the section's largest C
+Xccan outn gan cap_cmim w=19.5u l=19.5u
+Xccbp outp gbp cap_cmim w=15.6u l=15.6u
+Xccbn outn gbn cap_cmim w=15.6u l=15.6u
+Xwgap gap vss cparasitic c=5f
+Xwgan gan vss cparasitic c=5f
+Xwgbp gbp vss cparasitic c=4f
+Xwgbn gbn vss cparasitic c=4f
+Xvap vctrl gap vctrl vss sg13_lv_nmos w=39.6u l=0.2u ng=22 rfmode=1  $ 0.6 of the varactor
+Xvan vctrl gan vctrl vss sg13_lv_nmos w=39.6u l=0.2u ng=22 rfmode=1
+Xvbp vctrl gbp vctrl vss sg13_lv_nmos w=25.2u l=0.2u ng=14 rfmode=1  $ 0.4 of the varactor
+Xvbn vctrl gbn vctrl vss sg13_lv_nmos w=25.2u l=0.2u ng=14 rfmode=1
 
 * band bank, binary weights
-Xbit0 vdd vss b0 outp outn vco_bit side=5u wsw=8u nsw=4
-Xbit1 vdd vss b1 outp outn vco_bit side=7.07u wsw=16u nsw=8
-Xbit2 vdd vss b2 outp outn vco_bit side=10u wsw=32u nsw=16
-Xbit3 vdd vss b3 outp outn vco_bit side=14.14u wsw=64u nsw=32
+* The bank's step is 0.82 of the earlier one, because the linear varactor spans less at
+* fast and the bands must still overlap by 30 %.
+Xbit0 vdd vss b0 outp outn vco_bit side=4.53u wsw=8u nsw=4
+Xbit1 vdd vss b1 outp outn vco_bit side=6.4u wsw=16u nsw=8
+Xbit2 vdd vss b2 outp outn vco_bit side=9.06u wsw=32u nsw=16
+Xbit3 vdd vss b3 outp outn vco_bit side=12.8u wsw=64u nsw=32
 .ends vco
+
+* Tail mirror, 1:50 from ib in three steps, with the reference filtered on the way.
+.subckt vco_tail vdd vss ib tail
+
+* mirror chain
+Xmb ib ib vss vss sg13_lv_nmos w=8u l=0.5u ng=4  $ 50 uA diode, l = 0.5 um for the mirror's match
+Xmx pg ib vss vss sg13_lv_nmos w=32u l=0.5u ng=16  $ x4, 200 uA; V_DS near the diode's
+Xpg pg pg vdd vdd sg13_lv_pmos w=32u l=1u ng=16  $ 200 uA diode, l = 1 um against flicker
+Xps gt pf vdd vdd sg13_lv_pmos w=80u l=1u ng=40  $ x2.5, 500 uA into the tail's diode; its noise is not filtered
+Xmd gt gt vss vss sg13_lv_nmos w=80u l=0.26u ng=40  $ 1:5 with the tail, same length and density
+Xmt tail gt vss vss sg13_lv_nmos w=400u l=0.26u ng=200  $ 2.5 mA at 6 uA/um, saturated down to 0.15 V
+Xwt tail vss cparasitic c=10f
+
+* reference filter, 80 kHz
+* The filter sits on the PMOS diode, not on the 50 uA diode, because at a start from
+* rest that diode charges the 20 pF from milliamps where ib gives only 50 uA. The tail
+* gate stays on the 500 uA diode (about 150 ohm), so the start's step on the tail node
+* is gone from it in about 1 ns.
+Xrf pg pf vss rppd w=0.5u l=195u  $ 100 kohm
+Xcf1 pf vdd cap_cmim w=82u l=82u  $ 10 pF, to vdd like the gate it holds
+Xcf2 pf vdd cap_cmim w=82u l=82u  $ 10 pF
+
+* start-up bypass
+* A weak PMOS charges st for about 1 us after vdd comes up, and until then the
+* transmission gate shorts the filter resistor so that pf follows pg in tens of ns.
+* Once st is high both switch gates sit at a rail, far from any threshold.
+Xpt st vss vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1  $ about 1 uA, sets the bypass time
+Xct st vss cap_cmim w=30u l=30u  $ 1.35 pF
+Xi1p en st vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ static, minimum
+Xi1n en st vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ static, minimum
+Xi2p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ static, minimum
+Xi2n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ static, minimum
+Xsn pg en pf vss sg13_lv_nmos w=20u l=0.13u ng=4  $ about 150 ohm at 0.55 V of V_GS
+Xsp pg enb pf vdd sg13_lv_pmos w=20u l=0.13u ng=4  $ helps where the NMOS is weakest
+.ends vco_tail
 
 * One bank bit: a cap from each tank node and one switch between them. The switch
 * nodes are pulled to the inverted bit, so an open switch sits reverse biased at vdd.
