@@ -13,34 +13,35 @@ Xcfix outp outn cap_cmim w=7u l=7u
 Xwn outn vss cparasitic c=30f
 
 * varactor gate levels
-* Section a has its gates at vdd and section b at 0.71 vdd, so that their C-V steps
-* fall about 0.35 V apart in vctrl and the sum tunes nearly linearly. The ladder has
-* no capacitor, so the b gates relax through 1.5 kohm plus the tap's 1.2 kohm and no
-* slow node is left for a start to pump.
-Xla vdd vgb vss rppd w=1u l=6.6u  $ 1.75 kohm, 0.29 vdd
-Xlb vgb vss vss rppd w=1u l=16.1u  $ 4.2 kohm; 200 uA in the ladder
+* Section a has its gates at vdd and section b at 0.75 vdd, so that their C-V steps
+* fall about 0.3 V apart in vctrl and the sum tunes nearly linearly. Both use l = 0.35
+* um, whose C-V step sits higher in vctrl than at 0.2 um. The ladder has no capacitor,
+* so the b gates relax through 1.5 kohm plus the tap's 1.1 kohm and no slow node is
+* left for a start to pump.
+Xla vdd vgb vss rppd w=1u l=5.5u  $ 1.5 kohm, 0.25 vdd
+Xlb vgb vss vss rppd w=1u l=17.2u  $ 4.5 kohm; 200 uA in the ladder
 Xrap gap vdd vss rppd w=0.5u l=2.6u  $ 1.5 kohm; the four load the tank with 1.5 kohm differential
 Xran gan vdd vss rppd w=0.5u l=2.6u
 Xrbp gbp vgb vss rppd w=0.5u l=2.6u
 Xrbn gbn vgb vss rppd w=0.5u l=2.6u
 
 * AC-coupled varactor, gates on the tank side
-Xccap outp gap cap_cmim w=19.5u l=19.5u  $ 5 x the section's largest C
-Xccan outn gan cap_cmim w=19.5u l=19.5u
-Xccbp outp gbp cap_cmim w=15.6u l=15.6u
-Xccbn outn gbn cap_cmim w=15.6u l=15.6u
+Xccap outp gap cap_cmim w=14.6u l=14.6u  $ 5 x the section's largest C
+Xccan outn gan cap_cmim w=14.6u l=14.6u
+Xccbp outp gbp cap_cmim w=17.4u l=17.4u
+Xccbn outn gbn cap_cmim w=17.4u l=17.4u
 Xwgap gap vss cparasitic c=5f
 Xwgan gan vss cparasitic c=5f
 Xwgbp gbp vss cparasitic c=4f
 Xwgbn gbn vss cparasitic c=4f
-Xvap vctrl gap vctrl vss sg13_lv_nmos w=39.6u l=0.2u ng=22 rfmode=1  $ 0.6 of the varactor
-Xvan vctrl gan vctrl vss sg13_lv_nmos w=39.6u l=0.2u ng=22 rfmode=1
-Xvbp vctrl gbp vctrl vss sg13_lv_nmos w=25.2u l=0.2u ng=14 rfmode=1  $ 0.4 of the varactor
-Xvbn vctrl gbn vctrl vss sg13_lv_nmos w=25.2u l=0.2u ng=14 rfmode=1
+Xvap vctrl gap vctrl vss sg13_lv_nmos w=12.6u l=0.35u ng=7 rfmode=1  $ 0.4 of the varactor
+Xvan vctrl gan vctrl vss sg13_lv_nmos w=12.6u l=0.35u ng=7 rfmode=1
+Xvbp vctrl gbp vctrl vss sg13_lv_nmos w=18u l=0.35u ng=10 rfmode=1  $ 0.6 of the varactor
+Xvbn vctrl gbn vctrl vss sg13_lv_nmos w=18u l=0.35u ng=10 rfmode=1
 
 * band bank, binary weights
-* The bank's step is 0.82 of the earlier one, because the linear varactor spans less at
-* fast and the bands must still overlap by 30 %.
+* The step is held near 0.55 of the narrowest band's span at fast, so that adjacent
+* bands overlap by well over 30 % there.
 Xbit0 vdd vss b0 outp outn vco_bit side=4.53u wsw=8u nsw=4
 Xbit1 vdd vss b1 outp outn vco_bit side=6.4u wsw=16u nsw=8
 Xbit2 vdd vss b2 outp outn vco_bit side=9.06u wsw=32u nsw=16
