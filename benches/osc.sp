@@ -1,9 +1,12 @@
 * tsuqa osc bench: tuning curves of the oscillator with its qdiv load, 16 bands, vctrl ramped
 .include benches/lib/spine.sp
 .param vc=0.6 ramp=0 bit0=0 bit1=0 bit2=0 bit3=0 kick=8m ipush=0 vtr=0.2
+
+* maximum step of every run
 .csparam tmax=2p
 
 * supplies and controls
+* The ac value only names an input for .noise.
 vsup vdd 0 {vdd} ac 1
 * vctrl: vc plus, in the tuning sweep (ramp = 1), a rise of 0.55 V at 80 mV/ns after
 * 3 ns at the start, 0.3 ns at the top, the same fall back and 0.3 ns at the bottom

@@ -26,18 +26,20 @@ Xrbp gbp vgb vss rppd w=0.5u l=2.6u
 Xrbn gbn vgb vss rppd w=0.5u l=2.6u
 
 * AC-coupled varactor, gates on the tank side
-Xccap outp gap cap_cmim w=14.6u l=14.6u  $ 5 x the section's largest C
-Xccan outn gan cap_cmim w=14.6u l=14.6u
-Xccbp outp gbp cap_cmim w=17.4u l=17.4u
-Xccbn outn gbn cap_cmim w=17.4u l=17.4u
+* The coupling caps are only 3 x the varactor's largest C, so that the gates' mean,
+* which the start shifts, relaxes in under 1 ns. The series cap costs some range.
+Xccap outp gap cap_cmim w=11.7u l=11.7u  $ 3 x the section's largest C
+Xccan outn gan cap_cmim w=11.7u l=11.7u
+Xccbp outp gbp cap_cmim w=13.9u l=13.9u
+Xccbn outn gbn cap_cmim w=13.9u l=13.9u
 Xwgap gap vss cparasitic c=5f
 Xwgan gan vss cparasitic c=5f
 Xwgbp gbp vss cparasitic c=4f
 Xwgbn gbn vss cparasitic c=4f
-Xvap vctrl gap vctrl vss sg13_lv_nmos w=12.6u l=0.35u ng=7 rfmode=1  $ 0.4 of the varactor
-Xvan vctrl gan vctrl vss sg13_lv_nmos w=12.6u l=0.35u ng=7 rfmode=1
-Xvbp vctrl gbp vctrl vss sg13_lv_nmos w=18u l=0.35u ng=10 rfmode=1  $ 0.6 of the varactor
-Xvbn vctrl gbn vctrl vss sg13_lv_nmos w=18u l=0.35u ng=10 rfmode=1
+Xvap vctrl gap vctrl vss sg13_lv_nmos w=13.5u l=0.35u ng=7 rfmode=1  $ 0.4 of the varactor
+Xvan vctrl gan vctrl vss sg13_lv_nmos w=13.5u l=0.35u ng=7 rfmode=1
+Xvbp vctrl gbp vctrl vss sg13_lv_nmos w=19.2u l=0.35u ng=10 rfmode=1  $ 0.6 of the varactor
+Xvbn vctrl gbn vctrl vss sg13_lv_nmos w=19.2u l=0.35u ng=10 rfmode=1
 
 * band bank, binary weights
 * The step is held near 0.55 of the narrowest band's span at fast, so that adjacent
