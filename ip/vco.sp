@@ -1,6 +1,7 @@
 * 6.4 GHz complementary LC oscillator core, two-section varactor and 4-bit bank
 .subckt vco vdd vss vctrl ib b0 b1 b2 b3 outp outn
 
+* tail
 Xtail vdd vss ib tail vco_tail
 
 * cross-coupled pairs
@@ -26,17 +27,19 @@ Xrbp gbp vgb vss rppd w=0.5u l=2.6u
 Xrbn gbn vgb vss rppd w=0.5u l=2.6u
 
 * AC-coupled varactor, gates on the tank side
+* The varactor is an inversion-mode sg13_lv_nmos (rfmode=1, source and drain tied),
+* because the kit's accumulation-MOS varactor stops ngspice transients above 50 C.
 * The coupling caps are only 3 x the varactor's largest C, so that the gates' mean,
 * which the start shifts, relaxes in under 1 ns. The series cap costs some range.
-Xccap outp gap cap_cmim w=11.7u l=11.7u  $ 3 x the section's largest C
+Xccap outp gap cap_cmim w=11.7u l=11.7u  $ 3 x section a's largest C
 Xccan outn gan cap_cmim w=11.7u l=11.7u
-Xccbp outp gbp cap_cmim w=13.9u l=13.9u
+Xccbp outp gbp cap_cmim w=13.9u l=13.9u  $ 3 x section b's largest C
 Xccbn outn gbn cap_cmim w=13.9u l=13.9u
-Xwgap gap vss cparasitic c=5f
+Xwgap gap vss cparasitic c=5f  $ gate wiring, estimated
 Xwgan gan vss cparasitic c=5f
 Xwgbp gbp vss cparasitic c=4f
 Xwgbn gbn vss cparasitic c=4f
-Xvap vctrl gap vctrl vss sg13_lv_nmos w=13.5u l=0.35u ng=7 rfmode=1  $ 0.4 of the varactor
+Xvap vctrl gap vctrl vss sg13_lv_nmos w=13.5u l=0.35u ng=7 rfmode=1  $ 0.4 of the varactor; Kvco and span set the total
 Xvan vctrl gan vctrl vss sg13_lv_nmos w=13.5u l=0.35u ng=7 rfmode=1
 Xvbp vctrl gbp vctrl vss sg13_lv_nmos w=19.2u l=0.35u ng=10 rfmode=1  $ 0.6 of the varactor
 Xvbn vctrl gbn vctrl vss sg13_lv_nmos w=19.2u l=0.35u ng=10 rfmode=1

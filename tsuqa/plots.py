@@ -31,7 +31,7 @@ def tuning(run_folder, png):
     fig, ax = plt.subplots(figsize=(5, 3.6), dpi=110)
     for band in np.unique(table[:, 0]):
         rows = table[table[:, 0] == band]
-        ax.plot(rows[:, 1], rows[:, 2], marker=".", lw=1, label=f"{int(band)}")
+        ax.plot(rows[:, 1], rows[:, 2], marker=".", ms=3, lw=1, label=f"{int(band)}")
     ax.axhspan(6.24, 6.56, color="0.85", zorder=0)
     ax.set_xlabel("vctrl (V)")
     ax.set_ylabel("f_vco (GHz)")
