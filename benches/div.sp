@@ -1,13 +1,25 @@
 * tsuqa div bench: oscillator, qdiv, feedback cmlbuf, pre23, c2c, pcnt and scnt on the bias block at M = 14, 15 and 16
 
 * The deck has no other handle on the corner, so the band is picked from the supply. It is
-* the loop bench's preset, band 4 at the fast corner's 1.26 V and band 6 elsewhere.
-.param pset=7 sset=1 vc=0.6 band={vdd > 1.23 ? 4 : 6}
+* the loop bench's preset, band 4 at the fast corner's 1.26 V and band 6 elsewhere. At slow
+* (1.14 V) the run goes on at the top of the range, band 0 at vctrl 0.85 V, where the
+* calibration's band search and gain step run the chain fastest.
+.param band={vdd > 1.23 ? 4 : 6} top={vdd < 1.17 ? 1 : 0}
 .param bb0={band-2*floor(band/2)} bb1={floor(band/2)-2*floor(band/4)}
 .param bb2={floor(band/4)-2*floor(band/8)} bb3={floor(band/8)}
-.param pb0={pset-2*floor(pset/2)} pb1={floor(pset/2)-2*floor(pset/4)}
-.param pb2={floor(pset/4)-2*floor(pset/8)} pb3={floor(pset/8)}
-.param sb0={sset-2*floor(sset/2)} sb1={floor(sset/2)}
+
+* segment ends
+* One run steps through M = 14, 15 and 16, then again at the top of the range. Each
+* segment is long enough for one whole div period after its guard at the lowest frequency
+* of its band (6.3 GHz, and 6.6 GHz at the top).
+.param t1=13n t2=23.5n t3=34.6n t4=44.9n t5=54.9n t6=65.5n edge=50p
+.csparam seg1={t1}
+.csparam seg2={t2}
+.csparam seg3={t3}
+.csparam seg4={t4}
+.csparam seg5={t5}
+.csparam seg6={t6}
+.csparam topcorner={top}
 
 * supplies, one a block for power
 vdd vdd 0 {vdd}
@@ -25,12 +37,12 @@ Xlb1 ib_buf1 ib_buf1 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 Xlb2 ib_buf2 ib_buf2 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 Xldm ib_dum ib_dum 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 
-* oscillator and quadrature divider
-vct vctrl 0 {vc}
-vb0 b0 0 {vdd*bb0}
-vb1 b1 0 {vdd*bb1}
-vb2 b2 0 {vdd*bb2}
-vb3 b3 0 {vdd*bb3}
+* oscillator and quadrature divider, preset band then band 0
+vct vctrl 0 pwl(0 0.6 {t3} 0.6 {t3+edge} 0.85)
+vb0 b0 0 pwl(0 {vdd*bb0} {t3} {vdd*bb0} {t3+edge} 0)
+vb1 b1 0 pwl(0 {vdd*bb1} {t3} {vdd*bb1} {t3+edge} 0)
+vb2 b2 0 pwl(0 {vdd*bb2} {t3} {vdd*bb2} {t3+edge} 0)
+vb3 b3 0 pwl(0 {vdd*bb3} {t3} {vdd*bb3} {t3+edge} 0)
 Xvco vdd 0 vctrl ib_vco b0 b1 b2 b3 tkp tkn vco
 Xcoil tkp tkn 0 coil
 Xqdiv vdd 0 tkp tkn ib_qdiv ip in qp qn qdiv
@@ -58,211 +70,329 @@ Xc2c vdd_c2c 0 prp prn ck c2c
 Xpcnt vdd_pcnt 0 ck p0 p1 p2 p3 tc div pcnt
 Xscnt vdd_scnt 0 ck tc s0 s1 mc scnt
 
-* fcnt on ck and the PFD on div
-* fcnt is held in clear, because its running ripple stages stop the operating point from
-* converging. Its ck input is the same synchroniser and inverter gates either way.
+* fcnt's clock input stage on ck
+* fcnt is held in clear, as it must be for the operating point. Its ripple stages then sit
+* behind a clock gate that stays high and load ck with nothing, so only the synchroniser,
+* the clock inverter and the gate are placed, as in fcnt. The other 170 devices cost 40 %
+* of the run.
 vgate gate 0 {vdd}
 vclr clr 0 {vdd}
-Xfcnt vdd 0 ck gate clr q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 fcnt
+Xfs1 vdd 0 ck gate gb fcnt_dff
+Xfs2 vdd 0 ck gb clr en fcnt_dffc
+Xfi1p ckb ck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1     $ as fcnt Xi1p
+Xfi1n ckb ck 0 0 sg13_lv_nmos w=1u l=0.13u ng=1         $ as fcnt Xi1n
+Xfg1p gck ckb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1    $ as fcnt Xg1p
+Xfg2p gck en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1     $ as fcnt Xg2p
+Xfg1n gck ckb fm 0 sg13_lv_nmos w=2u l=0.13u ng=1       $ as fcnt Xg1n
+Xfg2n fm en 0 0 sg13_lv_nmos w=2u l=0.13u ng=1          $ as fcnt Xg2n
+Xfwck ck 0 cparasitic c=3f
+Xfwgck gck 0 cparasitic c=2f
+
+* PFD on div
 vrefb refb 0 0
 Xpfd vdd 0 refb div up upb dn dnb pfd
 
-* static P and S
-vp0 p0 0 {vdd*pb0}
-vp1 p1 0 {vdd*pb1}
-vp2 p2 0 {vdd*pb2}
-vp3 p3 0 {vdd*pb3}
-vs0 s0 0 {vdd*sb0}
-vs1 s1 0 {vdd*sb1}
+* P and S for M = 14, 15, 16, 14, 15, 16
+vp0 p0 0 pwl(0 {vdd} {t2} {vdd} {t2+edge} 0 {t3} 0 {t3+edge} {vdd} {t5} {vdd} {t5+edge} 0)
+vp1 p1 0 pwl(0 {vdd} {t2} {vdd} {t2+edge} 0 {t3} 0 {t3+edge} {vdd} {t5} {vdd} {t5+edge} 0)
+vp2 p2 0 pwl(0 {vdd} {t2} {vdd} {t2+edge} 0 {t3} 0 {t3+edge} {vdd} {t5} {vdd} {t5+edge} 0)
+vp3 p3 0 pwl(0 0 {t2} 0 {t2+edge} {vdd} {t3} {vdd} {t3+edge} 0 {t5} 0 {t5+edge} {vdd})
+vs0 s0 0 pwl(0 0 {t1} 0 {t1+edge} {vdd} {t2} {vdd} {t2+edge} 0 {t4} 0 {t4+edge} {vdd}
++ {t5} {vdd} {t5+edge} 0)
+vs1 s1 0 0
 
 * The 1 T shunt on every node is what lets the operating point converge.
 .options method=trap rshunt=1e12
-.tran 1p 27n 0 1p
 
 .control
 set wr_singlescale
-let ck_low = 10
+
+* segments: start, end, guard, M
+* P and S are sampled only at the load, so a div period counts for its segment once
+* it starts 0.6 ns after the codes move. The band step gets 1.5 ns for the tank.
+let nseg = 3
+let tstop = seg3
+if topcorner > 0
+  let nseg = 6
+  let tstop = seg6
+end
+let sa = vector(6)
+let sb = vector(6)
+let sg = vector(6)
+let sm = vector(6)
+let sa[0] = 3e-9
+let sb[0] = seg1
+let sg[0] = 0
+let sm[0] = 14
+let sa[1] = seg1
+let sb[1] = seg2
+let sg[1] = 0.6e-9
+let sm[1] = 15
+let sa[2] = seg2
+let sb[2] = seg3
+let sg[2] = 0.6e-9
+let sm[2] = 16
+let sa[3] = seg3
+let sb[3] = seg4
+let sg[3] = 1.5e-9
+let sm[3] = 14
+let sa[4] = seg4
+let sb[4] = seg5
+let sg[4] = 0.6e-9
+let sm[4] = 15
+let sa[5] = seg5
+let sb[5] = seg6
+let sg[5] = 0.6e-9
+let sm[5] = 16
+
+tran 2p $&tstop 0 2p
+
+let vh = v(vdd)[0]/2
+let v90 = 0.9*v(vdd)[0]
+let v10 = 0.1*v(vdd)[0]
+let din = v(fbp) - v(fbn)
+let dout = v(prp) - v(prn)
+
+let count_err = 0
+let top_count_err = 0
 let settle_worst = 0
+let settle_seen = 0
 let fb_min = 10
 let pre_min = 10
 let ckl_worst = -10
 let ckh_worst = 10
+let ck_low = 10
 let ftank = -1
+let ftop = -1
 let pw_buf = 0
 let pw_pre = 0
 let pw_c2c = 0
 let pw_cnt = 0
-let mlist = vector(3)
-let plist = vector(3)
-let slist = vector(3)
-let mlist[0] = 14
-let plist[0] = 7
-let slist[0] = 0
-let mlist[1] = 15
-let plist[1] = 7
-let slist[1] = 1
-let mlist[2] = 16
-let plist[2] = 8
-let slist[2] = 0
-let run = 0
-while run < 3
-  let pnow = plist[run]
-  let snow = slist[run]
-  let mnow = mlist[run]
-  alterparam pset = $&pnow
-  alterparam sset = $&snow
-  reset
-  tran 1p 27n 0 1p
-  let vh = v(vdd)[0]/2
-  let din = v(fbp) - v(fbn)
-  let dout = v(prp) - v(prn)
 
-  * settled window: div edges 2 to 4
-  let ta = -1
-  let tb = -1
-  meas tran ta when v(div)=$&vh rise=2
-  meas tran tb when v(div)=$&vh rise=4
-  let ratio = -1
-  let count64 = -1
-  if (ta > 0) & (tb > ta)
+let k = 0
+while k < nseg
+  let mnow = sm[k]
+  let tend = sb[k]
+  let tg = sa[k] + sg[k]
+  let periods = 0
+  let wrong = 0
+  let nin_sum = 0
+  let nout_sum = 0
+  let wa = -1
+  let wb = -1
 
-    * count input and pre23 output periods inside the window
+  * whole div periods inside the segment
+  let e = -1
+  let div_first = -1
+  meas tran div_first when v(div)=$&vh rise=1 td=$&tg
+  if div_first > tg
+    let e = div_first
+  end
+  while (e > 0) & (e < tend)
+    let f = -1
+    let tq = e + 0.2e-9
+    let div_next = -1
+    meas tran div_next when v(div)=$&vh rise=1 td=$&tq
+    if div_next > e
+      let f = div_next
+    end
+    if (f < 0) | (f > tend)
+      break
+    end
+
+    * input and pre23 output periods in this div period
     let nin = 0
-    let k = 1
-    let tk = 0
-    while (k < 400) & (tk < tb)
-      let tk = 1
-      meas tran tk when din=0 rise=$&k
-      if tk = 1
-        break
+    let tk = e
+    while tk < f
+      let tk = f + 1
+      let nth = nin + 1
+      let cross_in = -1
+      meas tran cross_in when din=0 rise=$&nth td=$&e
+      if cross_in > e
+        let tk = cross_in
       end
-      if (tk >= ta) & (tk < tb)
+      if tk < f
         let nin = nin + 1
       end
-      let k = k + 1
     end
     let nout = 0
-    let k = 1
-    let tk = 0
-    while (k < 400) & (tk < tb)
-      let tk = 1
-      meas tran tk when dout=0 rise=$&k
-      if tk = 1
-        break
+    let tk = e
+    while tk < f
+      let tk = f + 1
+      let nth = nout + 1
+      let cross_out = -1
+      meas tran cross_out when dout=0 rise=$&nth td=$&e
+      if cross_out > e
+        let tk = cross_out
       end
-      if (tk >= ta) & (tk < tb)
+      if tk < f
         let nout = nout + 1
       end
-      let k = k + 1
     end
-    let ratio = nin/2
-    if nin > 0
-      let count64 = 64*nout/nin
+    if nin <> mnow
+      let wrong = 1
     end
-    if mnow = 16
-      let ftank = 2*nin/(tb - ta)/1e9
+    let nin_sum = nin_sum + nin
+    let nout_sum = nout_sum + nout
+    let periods = periods + 1
+    if wa < 0
+      let wa = e
     end
-  end
+    let wb = f
 
-  * stage swings, over the last 10 ns when div has no edges
-  let wa = 17e-9
-  let wb = 27e-9
-  if (ta > 0) & (tb > ta)
-    let wa = ta
-    let wb = tb
-  end
-  meas tran fbpk max din from=$&wa to=$&wb
-  meas tran prpk max dout from=$&wa to=$&wb
-  meas tran ckl min v(ck) from=$&wa to=$&wb
-  meas tran ckh max v(ck) from=$&wa to=$&wb
-  if fbpk < fb_min
-    let fb_min = fbpk
-  end
-  if prpk < pre_min
-    let pre_min = prpk
-  end
-  if ckl > ckl_worst
-    let ckl_worst = ckl
-  end
-  if ckh < ckh_worst
-    let ckh_worst = ckh
-  end
-
-  * least clock gate voltage
-  let gl = 10
-  meas tran gl min v(xpre.gp) from=$&wa to=$&wb
-  let gln = 10
-  meas tran gln min v(xpre.gn) from=$&wa to=$&wb
-  if gln < gl
-    let gl = gln
-  end
-  if gl < ck_low
-    let ck_low = gl
-  end
-
-  * mc settling after the output edge that moves it
-  if (snow > 0) & (ta > 0)
-    let j = 1
-    while j < 5
+    * mc settling after the pre23 output edge that moves it
+    * The edge is the last pre23 rise less than 0.6 ns before mc's mid crossing. One
+    * further back than that gives no value, so a slower mc fails here.
+    if sm[k] = 15
       let tr = -1
+      let mc_rise = -1
+      meas tran mc_rise when v(mc)=$&vh rise=1 td=$&e
+      if (mc_rise > e) & (mc_rise < f)
+        let tr = mc_rise
+      end
       let tf = -1
-      let te = -1
-      meas tran tr when v(mc)=$&vh rise=$&j from=$&ta
-      meas tran tf when v(mc)=$&vh fall=$&j from=$&ta
-      let v90 = 0.9*v(vdd)[0]
-      let v10 = 0.1*v(vdd)[0]
+      let mc_fall = -1
+      meas tran mc_fall when v(mc)=$&vh fall=1 td=$&e
+      if (mc_fall > e) & (mc_fall < f)
+        let tf = mc_fall
+      end
       if tr > 0
         let tq = tr - 0.6e-9
-        meas tran te when dout=0 rise=1 td=$&tq
+        let te = -1
+        let mc_edge = -1
+        meas tran mc_edge when dout=0 rise=1 td=$&tq
+        if (mc_edge > tq) & (mc_edge < tr)
+          let te = mc_edge
+        end
         let ts = -1
-        meas tran ts when v(mc)=$&v90 rise=1 td=$&te
-        if (te > 0) & (ts > te) & (ts - te > settle_worst)
-          let settle_worst = ts - te
+        if te > 0
+          let mc_hi = -1
+          meas tran mc_hi when v(mc)=$&v90 rise=1 td=$&te
+          if mc_hi > tr
+            let ts = mc_hi
+          end
+        end
+        if ts > te
+          let settle_seen = settle_seen + 1
+          if ts - te > settle_worst
+            let settle_worst = ts - te
+          end
         end
       end
       if tf > 0
-        let te = -1
         let tq = tf - 0.6e-9
-        meas tran te when dout=0 rise=1 td=$&tq
+        let te = -1
+        let mc_edge = -1
+        meas tran mc_edge when dout=0 rise=1 td=$&tq
+        if (mc_edge > tq) & (mc_edge < tf)
+          let te = mc_edge
+        end
         let ts = -1
-        meas tran ts when v(mc)=$&v10 fall=1 td=$&te
-        if (te > 0) & (ts > te) & (ts - te > settle_worst)
-          let settle_worst = ts - te
+        if te > 0
+          let mc_lo = -1
+          meas tran mc_lo when v(mc)=$&v10 fall=1 td=$&te
+          if mc_lo > tf
+            let ts = mc_lo
+          end
+        end
+        if ts > te
+          let settle_seen = settle_seen + 1
+          if ts - te > settle_worst
+            let settle_worst = ts - te
+          end
         end
       end
-      let j = j + 1
+    end
+    let e = f
+  end
+
+  if periods < 1
+    let wrong = 1
+  end
+  if k < 3
+    let count_err = count_err + wrong
+  else
+    let top_count_err = top_count_err + wrong
+  end
+  let ratio = -1
+  let count64 = -1
+  if (periods > 0) & (nin_sum > 0)
+    let ratio = nin_sum/periods
+    let count64 = 64*nout_sum/nin_sum
+  end
+
+  * stage levels over the counted periods
+  if wb > wa
+    meas tran fbpk max din from=$&wa to=$&wb
+    meas tran prpk max dout from=$&wa to=$&wb
+    meas tran ckl min v(ck) from=$&wa to=$&wb
+    meas tran ckh max v(ck) from=$&wa to=$&wb
+    meas tran glp min v(xpre.gp) from=$&wa to=$&wb
+    meas tran gln min v(xpre.gn) from=$&wa to=$&wb
+    if fbpk < fb_min
+      let fb_min = fbpk
+    end
+    if prpk < pre_min
+      let pre_min = prpk
+    end
+    if ckl > ckl_worst
+      let ckl_worst = ckl
+    end
+    if ckh < ckh_worst
+      let ckh_worst = ckh
+    end
+    if glp < ck_low
+      let ck_low = glp
+    end
+    if gln < ck_low
+      let ck_low = gln
+    end
+    if (k = 2) & (nin_sum > 0)
+      let ftank = 2*nin_sum/(wb - wa)/1e9
+    end
+    if (k = 5) & (nin_sum > 0)
+      let ftop = 2*nin_sum/(wb - wa)/1e9
+    end
+
+    * block power at M = 16
+    if k = 2
+      meas tran ibuf avg i(vddbuf) from=$&wa to=$&wb
+      meas tran ipre avg i(vddpre) from=$&wa to=$&wb
+      meas tran ic2c avg i(vddc2c) from=$&wa to=$&wb
+      meas tran ipc avg i(vddpc) from=$&wa to=$&wb
+      meas tran isc avg i(vddsc) from=$&wa to=$&wb
+      let pw_buf = -ibuf*v(vdd)[0]*1e3
+      let pw_pre = -ipre*v(vdd)[0]*1e3
+      let pw_c2c = -ic2c*v(vdd)[0]*1e3
+      let pw_cnt = -(ipc + isc)*v(vdd)[0]*1e3
     end
   end
 
-  * block power at M = 16
-  if (mnow = 16) & (ta > 0)
-    meas tran ibuf avg i(vddbuf) from=$&ta to=$&tb
-    meas tran ipre avg i(vddpre) from=$&ta to=$&tb
-    meas tran ic2c avg i(vddc2c) from=$&ta to=$&tb
-    meas tran ipc avg i(vddpc) from=$&ta to=$&tb
-    meas tran isc avg i(vddsc) from=$&ta to=$&tb
-    let pw_buf = -ibuf*v(vdd)[0]*1e3
-    let pw_pre = -ipre*v(vdd)[0]*1e3
-    let pw_c2c = -ic2c*v(vdd)[0]*1e3
-    let pw_cnt = -(ipc + isc)*v(vdd)[0]*1e3
-  end
-
-  if mnow = 14
+  if k = 0
     echo "count64_m14 = $&count64"
     echo "ratio_m14 = $&ratio"
   end
-  if mnow = 15
+  if k = 1
     echo "count64_m15 = $&count64"
     echo "ratio_m15 = $&ratio"
   end
-  if mnow = 16
+  if k = 2
     echo "count64_m16 = $&count64"
     echo "ratio_m16 = $&ratio"
   end
-  let run = run + 1
+  if k = 3
+    echo "ratio_top_m14 = $&ratio"
+  end
+  if k = 4
+    echo "ratio_top_m15 = $&ratio"
+  end
+  if k = 5
+    echo "ratio_top_m16 = $&ratio"
+  end
+  let k = k + 1
 end
 
-* worst stage levels over the three runs, -1 where no window was found
+* worst levels, -1 where no period was counted
 if ck_low > 5
   let ck_low = -1
 end
@@ -272,21 +402,37 @@ end
 if pre_min > 5
   let pre_min = -1
 end
-if ckl_worst < -5
+* c2c swing as a share of the supply, with ringing past the rails not counted
+let swing_pct = -1
+if (ckl_worst > -5) & (ckh_worst < 5)
+  let swing_top = ckh_worst
+  if swing_top > v(vdd)[0]
+    let swing_top = v(vdd)[0]
+  end
+  let swing_bottom = ckl_worst
+  if swing_bottom < 0
+    let swing_bottom = 0
+  end
+  let swing_pct = 100*(swing_top - swing_bottom)/v(vdd)[0]
+else
   let ckl_worst = -1
-end
-if ckh_worst > 5
   let ckh_worst = -1
 end
-let settle_ps = settle_worst*1e12
-if settle_worst = 0
-  let settle_ps = -1
+let settle_ps = -1
+if settle_seen > 0
+  let settle_ps = settle_worst*1e12
+end
+echo "div_count_err = $&count_err"
+if topcorner > 0
+  echo "div_top_count_err = $&top_count_err"
+  echo "f_top_ghz = $&ftop"
 end
 echo "f_tank_ghz = $&ftank"
 echo "fb_swing_v = $&fb_min"
 echo "pre23_swing_v = $&pre_min"
 echo "c2c_low_v = $&ckl_worst"
 echo "c2c_high_v = $&ckh_worst"
+echo "c2c_swing_pct = $&swing_pct"
 echo "ck_low_v = $&ck_low"
 echo "mc_settle_ps = $&settle_ps"
 echo "p_fbbuf_mw = $&pw_buf"
