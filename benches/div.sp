@@ -2,8 +2,11 @@
 
 * The deck has no other handle on the corner, so the band is picked from the supply. It is
 * the loop bench's preset, band 4 at the fast corner's 1.26 V and band 6 elsewhere. At slow
-* (1.14 V) the run goes on at the top of the range, band 0 at vctrl 0.85 V, where the
-* calibration's band search and gain step run the chain fastest.
+* (1.14 V) the run goes on above the preset, where the calibration's band search and gain
+* step run the chain: band 0 at vctrl 0.85 V for M = 14, 15 and 16, then M = 15 at band 0
+* on vr_lo and bands 2 and 4 on vr_mid. The mc edges can land on either side of pre23's
+* sampling instant, and that instant moves with the input period, so one frequency is not
+* enough.
 .param band={vdd > 1.23 ? 4 : 6} top={vdd < 1.17 ? 1 : 0}
 .param bb0={band-2*floor(band/2)} bb1={floor(band/2)-2*floor(band/4)}
 .param bb2={floor(band/4)-2*floor(band/8)} bb3={floor(band/8)}
@@ -11,14 +14,18 @@
 * segment ends
 * One run steps through M = 14, 15 and 16, then again at the top of the range. Each
 * segment is long enough for one whole div period after its guard at the lowest frequency
-* of its band (6.3 GHz, and 6.6 GHz at the top).
-.param t1=13n t2=23.5n t3=34.6n t4=44.9n t5=54.9n t6=65.5n edge=50p
+* of its band (6.3 GHz, and 6.5 GHz above the preset).
+.param t1=13n t2=23.5n t3=34.6n t4=44.9n t5=54.9n t6=65.5n t7=76.5n t8=87.5n t9=98.5n
+.param edge=50p
 .csparam seg1={t1}
 .csparam seg2={t2}
 .csparam seg3={t3}
 .csparam seg4={t4}
 .csparam seg5={t5}
 .csparam seg6={t6}
+.csparam seg7={t7}
+.csparam seg8={t8}
+.csparam seg9={t9}
 .csparam topcorner={top}
 
 * supplies, one a block for power
@@ -37,11 +44,13 @@ Xlb1 ib_buf1 ib_buf1 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 Xlb2 ib_buf2 ib_buf2 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 Xldm ib_dum ib_dum 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 
-* oscillator and quadrature divider, preset band then band 0
-vct vctrl 0 pwl(0 0.6 {t3} 0.6 {t3+edge} 0.85)
+* oscillator and quadrature divider: preset band, then band 0, 0, 2 and 4
+vct vctrl 0 pwl(0 0.6 {t3} 0.6 {t3+edge} 0.85 {t6} 0.85 {t6+edge} {0.31*vdd}
++ {t7} {0.31*vdd} {t7+edge} {0.5*vdd})
 vb0 b0 0 pwl(0 {vdd*bb0} {t3} {vdd*bb0} {t3+edge} 0)
-vb1 b1 0 pwl(0 {vdd*bb1} {t3} {vdd*bb1} {t3+edge} 0)
-vb2 b2 0 pwl(0 {vdd*bb2} {t3} {vdd*bb2} {t3+edge} 0)
+vb1 b1 0 pwl(0 {vdd*bb1} {t3} {vdd*bb1} {t3+edge} 0 {t7} 0 {t7+edge} {vdd} {t8} {vdd}
++ {t8+edge} 0)
+vb2 b2 0 pwl(0 {vdd*bb2} {t3} {vdd*bb2} {t3+edge} 0 {t8} 0 {t8+edge} {vdd})
 vb3 b3 0 pwl(0 {vdd*bb3} {t3} {vdd*bb3} {t3+edge} 0)
 Xvco vdd 0 vctrl ib_vco b0 b1 b2 b3 tkp tkn vco
 Xcoil tkp tkn 0 coil
@@ -123,13 +132,17 @@ Xfcnt vdd 0 ck gate clr div_fcnt_input
 vrefb refb 0 0
 Xpfd vdd 0 refb div up upb dn dnb pfd
 
-* P and S for M = 14, 15, 16, 14, 15, 16
-vp0 p0 0 pwl(0 {vdd} {t2} {vdd} {t2+edge} 0 {t3} 0 {t3+edge} {vdd} {t5} {vdd} {t5+edge} 0)
-vp1 p1 0 pwl(0 {vdd} {t2} {vdd} {t2+edge} 0 {t3} 0 {t3+edge} {vdd} {t5} {vdd} {t5+edge} 0)
-vp2 p2 0 pwl(0 {vdd} {t2} {vdd} {t2+edge} 0 {t3} 0 {t3+edge} {vdd} {t5} {vdd} {t5+edge} 0)
-vp3 p3 0 pwl(0 0 {t2} 0 {t2+edge} {vdd} {t3} {vdd} {t3+edge} 0 {t5} 0 {t5+edge} {vdd})
+* P and S for M = 14, 15, 16, 14, 15, 16, 15, 15, 15
+vp0 p0 0 pwl(0 {vdd} {t2} {vdd} {t2+edge} 0 {t3} 0 {t3+edge} {vdd} {t5} {vdd} {t5+edge} 0
++ {t6} 0 {t6+edge} {vdd})
+vp1 p1 0 pwl(0 {vdd} {t2} {vdd} {t2+edge} 0 {t3} 0 {t3+edge} {vdd} {t5} {vdd} {t5+edge} 0
++ {t6} 0 {t6+edge} {vdd})
+vp2 p2 0 pwl(0 {vdd} {t2} {vdd} {t2+edge} 0 {t3} 0 {t3+edge} {vdd} {t5} {vdd} {t5+edge} 0
++ {t6} 0 {t6+edge} {vdd})
+vp3 p3 0 pwl(0 0 {t2} 0 {t2+edge} {vdd} {t3} {vdd} {t3+edge} 0 {t5} 0 {t5+edge} {vdd}
++ {t6} {vdd} {t6+edge} 0)
 vs0 s0 0 pwl(0 0 {t1} 0 {t1+edge} {vdd} {t2} {vdd} {t2+edge} 0 {t4} 0 {t4+edge} {vdd}
-+ {t5} {vdd} {t5+edge} 0)
++ {t5} {vdd} {t5+edge} 0 {t6} 0 {t6+edge} {vdd})
 vs1 s1 0 0
 
 * The 1 T shunt on every node is what lets the operating point converge.
@@ -144,13 +157,13 @@ set wr_singlescale
 let nseg = 3
 let tstop = seg3
 if topcorner > 0
-  let nseg = 6
-  let tstop = seg6
+  let nseg = 9
+  let tstop = seg9
 end
-let sa = vector(6)
-let sb = vector(6)
-let sg = vector(6)
-let sm = vector(6)
+let sa = vector(9)
+let sb = vector(9)
+let sg = vector(9)
+let sm = vector(9)
 let sa[0] = 3e-9
 let sb[0] = seg1
 let sg[0] = 0
@@ -175,6 +188,18 @@ let sa[5] = seg5
 let sb[5] = seg6
 let sg[5] = 0.6e-9
 let sm[5] = 16
+let sa[6] = seg6
+let sb[6] = seg7
+let sg[6] = 1.5e-9
+let sm[6] = 15
+let sa[7] = seg7
+let sb[7] = seg8
+let sg[7] = 1.5e-9
+let sm[7] = 15
+let sa[8] = seg8
+let sb[8] = seg9
+let sg[8] = 1.5e-9
+let sm[8] = 15
 
 tran 2p $&tstop 0 2p
 
@@ -195,6 +220,7 @@ let ckh_worst = 10
 let ck_low = 10
 let ftank = -1
 let ftop = -1
+let fsweep = vector(3)*0 - 1
 let pw_buf = 0
 let pw_pre = 0
 let pw_c2c = 0
@@ -384,6 +410,9 @@ while k < nseg
     if (k = 5) & (nin_sum > 0)
       let ftop = 2*nin_sum/(wb - wa)/1e9
     end
+    if (k > 5) & (nin_sum > 0)
+      let fsweep[k - 6] = 2*nin_sum/(wb - wa)/1e9
+    end
 
     * block power at M = 16
     if k = 2
@@ -419,6 +448,15 @@ while k < nseg
   end
   if k = 5
     echo "ratio_top_m16 = $&ratio"
+  end
+  if k = 6
+    echo "ratio_b0_lo_m15 = $&ratio"
+  end
+  if k = 7
+    echo "ratio_b2_mid_m15 = $&ratio"
+  end
+  if k = 8
+    echo "ratio_b4_mid_m15 = $&ratio"
   end
   let k = k + 1
 end
@@ -457,6 +495,12 @@ echo "div_count_err = $&count_err"
 if topcorner > 0
   echo "div_top_count_err = $&top_count_err"
   echo "f_top_ghz = $&ftop"
+  let fb0lo = fsweep[0]
+  let fb2mid = fsweep[1]
+  let fb4mid = fsweep[2]
+  echo "f_b0_lo_ghz = $&fb0lo"
+  echo "f_b2_mid_ghz = $&fb2mid"
+  echo "f_b4_mid_ghz = $&fb4mid"
 end
 echo "f_tank_ghz = $&ftank"
 echo "fb_swing_v = $&fb_min"
