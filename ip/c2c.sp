@@ -16,7 +16,7 @@ Xmm x d1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2         $ mirror output
 Xwx x vss cparasitic c=1f
 
 * trip point replica
-Xrp vt vt vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1        $ copy of the first inverter, 22 uA
+Xrp vt vt vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2        $ copy of the first inverter
 Xrn vt vt vss vss sg13_lv_nmos w=1u l=0.13u ng=1        $ copy of the first inverter
 Xct vt vss cap_cmim w=8u l=8u                           $ 95 fF
 
@@ -24,15 +24,17 @@ Xct vt vss cap_cmim w=8u l=8u                           $ 95 fF
 * At slow the low level of x stays above the trip point of an inverter, so x is AC-coupled
 * and the inverter's gate is held at its own trip point. The RC of 1.7 ns settles within the
 * first counter cycle, and one divide-by-3 cycle of pre23 moves g by a tenth of its swing.
-Xcc x g cap_cmim w=6u l=6u                              $ 55 fF, 5 x the input of the first inverter
+Xcc x g cap_cmim w=6u l=6u                              $ 55 fF against 5 um of inverter gate
 Xrb vt g vss rppd w=0.5u l=57u                          $ 30 k
 Xwg g vss cparasitic c=1f
 
-* inverter chain, fanout 2 then 4
-Xi3p y1 g vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1        $ small, to keep the coupling cap small
+* inverter chain, fanout 2 then 4, skewed for the rising edge of out
+* g falls only about 0.3 V below its trip point, so at slow a plain first inverter took
+* 90 ps to pull y1 up. Its PMOS and the NMOS of the next stage are doubled.
+Xi3p y1 g vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2        $ 4:1, pulls y1 up from a shallow low on g
 Xi3n y1 g vss vss sg13_lv_nmos w=1u l=0.13u ng=1        $ small, to keep the coupling cap small
 Xi2p y2 y1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-Xi2n y2 y1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+Xi2n y2 y1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2       $ 1:1, pulls y2 down for the rising edge of out
 Xwy y2 vss cparasitic c=1f
 
 * one inverter drives the counter clock

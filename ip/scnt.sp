@@ -20,12 +20,12 @@ Xm9 c y vss vss sg13_lv_nmos w=1u l=0.13u ng=1      $ 2 in series, fall as fast 
 Xm1 a d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1      $ 2 x min
 Xm2 x ck a vdd sg13_lv_pmos w=1u l=0.13u ng=1       $ 2 x min
 Xm3 x d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    $ min
-Xm4 y ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     $ precharge
-Xm5 y x b vss sg13_lv_nmos w=2u l=0.13u ng=1        $ mc path, evaluates ahead of stage 3
-Xm6 b ck vss vss sg13_lv_nmos w=2u l=0.13u ng=1     $ mc path, evaluates ahead of stage 3
-Xm7 q y vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2      $ mc path, drives the mc inverter
-Xm8 q ck c vss sg13_lv_nmos w=2u l=0.13u ng=1       $ mc path, 2 in series
-Xm9 c y vss vss sg13_lv_nmos w=2u l=0.13u ng=1      $ mc path, 2 in series
+Xm4 y ck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1     $ precharges the wider y node in a short low phase
+Xm5 y x b vss sg13_lv_nmos w=3u l=0.13u ng=2        $ mc path, pulls y down for the slow rise of q
+Xm6 b ck vss vss sg13_lv_nmos w=3u l=0.13u ng=2     $ mc path, pulls y down for the slow rise of q
+Xm7 q y vdd vdd sg13_lv_pmos w=5u l=0.13u ng=3      $ mc path, drives the 13 um mc driver
+Xm8 q ck c vss sg13_lv_nmos w=3u l=0.13u ng=2       $ mc path, 2 in series
+Xm9 c y vss vss sg13_lv_nmos w=3u l=0.13u ng=2      $ mc path, 2 in series
 .ends scnt_dffx
 
 * z = not (a b + c)
@@ -69,8 +69,8 @@ Xf1 vdd vss ck d1 t1 scnt_dff
 Xf2 vdd vss ck d2 t2 scnt_dff
 
 * mc driver, keeps the dynamic t0b node away from pre23's switching sources
-Xbp mc t0b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3    $ 30 fF of pre23 gates and wire
-Xbn mc t0b vss vss sg13_lv_nmos w=3u l=0.13u ng=2    $ 30 fF of pre23 gates and wire
+Xbp mc t0b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4    $ 30 fF of pre23 gates and wire
+Xbn mc t0b vss vss sg13_lv_nmos w=5u l=0.13u ng=3    $ 30 fF of pre23 gates and wire, falling mc is the late edge
 
 * wire loads
 Xwck ck vss cparasitic c=5f
