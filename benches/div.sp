@@ -14,8 +14,9 @@
 * segment ends
 * One run steps through M = 14, 15 and 16, then again at the top of the range. Each
 * segment is long enough for one whole div period after its guard at the lowest frequency
-* of its band (6.3 GHz, and 6.5 GHz above the preset).
-.param t1=13n t2=23.5n t3=34.6n t4=44.9n t5=54.9n t6=65.5n t7=76.5n t8=87.5n t9=98.5n
+* of its band (6.3 GHz, and 6.5 GHz above the preset). The first div edge can come as late
+* as 11 ns, after a count down from 15, so the first segment is the longest.
+.param t1=16.5n t2=27n t3=38.1n t4=48.4n t5=58.4n t6=69n t7=80n t8=91n t9=102n
 .param edge=50p
 .csparam seg1={t1}
 .csparam seg2={t2}
