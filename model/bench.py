@@ -1,0 +1,586 @@
+"""Model bench: block runs at the corner, the parameter file, bandwidth and jitter.
+
+Run by signoff as a command bench from the project root, with SIGNOFF_HEADER,
+SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_TEMP and SIGNOFF_VDD set.
+"""
+
+import concurrent.futures
+import json
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from model import loop, noise, tuning
+from model.spicedata import ctrl_constants, device_spectra, read_ascii_raw
+from tsuqa import edges
+from tsuqa.edges import MeasureError
+from tsuqa.loop import BenchError, check_inputs, param_lines, run_ngspice, write_spiceinit
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "model"
+BOLTZMANN = 1.380649e-23
+
+VR_RATIO = {"lo": 0.31, "mid": 0.50, "hi": 0.675}
+FINE_LEVELS = [round(0.30 + 0.05 * k, 3) for k in range(13)]
+T_FIRST = 3.0e-9
+T_HOLD = 1.6e-9
+T_WINDOW = 0.5e-9
+MAXSTEP = "2p"
+KICKS = 20
+KICK_CYCLES = 10
+KICK_CURRENT = 1e-3
+KICK_WIDTH = 20e-12
+KICK_EDGE = 5e-12
+PUSH = 0.05
+T_PUSH = 4.1e-9
+T_CODE = 40e-9
+NOISE_CODES = (0, 8, 16, 24, 31)
+T_CHAIN = 12e-9
+WORKERS = 2
+
+
+def bits(value, width, prefix):
+    return {f"{prefix}{k}": (value >> k) & 1 for k in range(width)}
+
+
+class Bench:
+    """The corner's inputs and run folder; each deck is written and run here."""
+
+    def __init__(self):
+        try:
+            self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+            self.corner = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+        except KeyError as missing:
+            raise BenchError(f"{missing} is not set: run this bench through signoff") from None
+        check_inputs(self.header, self.netlist)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        write_spiceinit(self.folder)
+        self.cpu = {}
+
+    def deck(self, name, body, params, lines, control):
+        text = [f"* tsuqa model bench: {name}", f".include {self.header}",
+                f".include {self.netlist}", f".include {ROOT / 'benches' / 'lib' / 'spine.sp'}"]
+        text += param_lines(params)
+        text += [(BENCH / body).read_text()] + lines
+        text += [".control", "set wr_singlescale", "set wr_vecnames"] + control
+        text += [".endc", ".end"]
+        path = self.folder / f"{name}.sp"
+        path.write_text("\n".join(text) + "\n")
+        return path
+
+    def run(self, decks):
+        """Run decks two at a time; CPU seconds are kept by deck name."""
+        with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            runs = {deck.stem: pool.submit(run_ngspice, self.folder, deck) for deck in decks}
+            for name, job in runs.items():
+                self.cpu[name] = job.result()
+
+    def path(self, name):
+        return self.folder / name
+
+
+# ---- decks ---------------------------------------------------------------------------
+
+def pwl(name, plus, minus, points):
+    body = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+    return [f"{name} {plus} {minus} pwl({body})"]
+
+
+def osc_loads():
+    return ["Xwfbp fbp 0 cparasitic c=30f", "Xwfbn fbn 0 cparasitic c=30f",
+            "Xwdmp dmp 0 cparasitic c=30f", "Xwdmn dmn 0 cparasitic c=30f",
+            "ikick tkp tkn pulse(0 8m 10p 10p 10p 30p 1)"]
+
+
+def tuning_deck(bench, name, bands, levels):
+    """One run a band, vctrl stepped through the levels; the tank is written per band."""
+    points, ends = tuning.staircase(levels, T_FIRST, T_HOLD)
+    control = []
+    for band in bands:
+        for key, value in bits(band, 4, "bit").items():
+            control.append(f"alterparam {key} = {value}")
+        control += ["reset", "save tkp tkn", f"tran {MAXSTEP} {ends[-1]:.6g} 0 {MAXSTEP}",
+                    f"wrdata {name}_band{band}.txt v(tkp) v(tkn)", "destroy all"]
+    params = dict(bits(0, 4, "bit"), ipush=0)
+    deck = bench.deck(name, "osc.sp", params, osc_loads() + pwl("vct", "vctrl", "0", points),
+                      control)
+    return deck, ends
+
+
+def kick_times(f0):
+    period = 1 / f0
+    return np.array([T_FIRST + k * KICK_CYCLES * period + k * period / KICKS
+                     for k in range(KICKS)])
+
+
+def isf_deck(bench, band, v_lock, f0):
+    points = [(0.0, 0.0)]
+    for t in kick_times(f0):
+        points += [(t, 0.0), (t + KICK_EDGE, KICK_CURRENT),
+                   (t + KICK_EDGE + KICK_WIDTH, KICK_CURRENT),
+                   (t + 2 * KICK_EDGE + KICK_WIDTH, 0.0)]
+    t_end = kick_times(f0)[-1] + 1.4e-9
+    lines = osc_loads() + [f"vct vctrl 0 {v_lock:.6g}"] + pwl("ikicks", "tkp", "tkn", points)
+    control = ["save tkp tkn", f"tran {MAXSTEP} {t_end:.6g} 0 {MAXSTEP}",
+               "wrdata isf.txt v(tkp) v(tkn)"]
+    return bench.deck("isf", "osc.sp", dict(bits(band, 4, "bit"), ipush=0), lines, control)
+
+
+def push_deck(bench, band, v_lock):
+    """The tail's reference current 5 % up, then 5 % down; each run starts from its own
+    operating point, so a slow filter on the tail's gate does not hide the step."""
+    control = ["op", "let i_ref = i(vmi)", "wrdata push_ref.txt i_ref",
+               f"let di_up = {PUSH}*i_ref", f"let di_dn = {-PUSH}*i_ref",
+               'set up_str = "$&di_up"', 'set dn_str = "$&di_dn"', "destroy all"]
+    for tag in ("up", "dn"):
+        control += [f"alterparam ipush = ${tag}_str", "reset", "save tkp tkn",
+                    f"tran {MAXSTEP} {T_PUSH:.6g} 0 {MAXSTEP}",
+                    f"wrdata push_{tag}.txt v(tkp) v(tkn)", "destroy all"]
+    lines = osc_loads() + [f"vct vctrl 0 {v_lock:.6g}"]
+    return bench.deck("push", "osc.sp", dict(bits(band, 4, "bit"), ipush=0), lines, control)
+
+
+def vco_noise_deck(bench, band, v_lock, f0):
+    span = f"lin 3 {0.99 * f0:.6g} {1.01 * f0:.6g}"
+    grid = "dec 5 1k 1g"
+    lines = osc_loads()[:4] + [f"vct vctrl 0 dc {v_lock:.6g} ac 0",
+                               "izk tkp tkn dc 0 ac 1", "hsup nsup 0 vmv 1",
+                               "hcoil ncoil 0 vcoil 1"]
+    control = ["op", "let i_vco = i(vmv)", "wrdata vco_op.txt i_vco", "destroy all",
+               f"ac {span}", "let zmag = mag(v(tkp) - v(tkn))", "wrdata vco_z.txt zmag",
+               "destroy all",
+               "alter izk acmag = 0", "alter vct acmag = 1", "ac lin 1 1meg 1meg",
+               "let c_var = -imag(i(vct))/(2*pi*1e6)", "wrdata vco_cvar.txt c_var",
+               "destroy all", "alter izk acmag = 1", "alter vct acmag = 0"]
+    runs = [("vco_hf", "v(tkp,tkn)", span), ("vco_lf", "v(ncoil)", grid),
+            ("vco_sup", "v(nsup)", grid), ("vco_gp", "v(xvco.gp)", grid),
+            ("vco_gn", "v(xvco.gn)", grid)]
+    for name, output, sweep in runs:
+        control += [f"noise {output} izk {sweep}", "setplot noise1",
+                    f"wrdata {name}.txt onoise_spectrum", "destroy all"]
+    return bench.deck("vco_noise", "osc.sp", dict(bits(band, 4, "bit"), ipush=0), lines,
+                      control)
+
+
+def pump_current_deck(bench, vhold):
+    """Every code in turn, up on for half of its hold and dn for the other half."""
+    edge = 50e-12
+    lines = []
+    for name, node, level in [(f"vi{b}", f"icp{b}", None) for b in range(5)] + \
+            [("vup", "up", "up"), ("vupb", "upb", "upb"), ("vdn", "dn", "dn"),
+             ("vdnb", "dnb", "dnb")]:
+        points = []
+        for code in range(loop.CODES):
+            t0 = code * T_CODE
+            if level is None:
+                on = [(code >> int(name[-1])) & 1] * 2
+            else:
+                on = {"up": [1, 0], "upb": [0, 1], "dn": [0, 1], "dnb": [1, 0]}[level]
+            for half, state in enumerate(on):
+                start = t0 + half * T_CODE / 2
+                points += [(start + edge, state * bench.vdd), (start + T_CODE / 2, state * bench.vdd)]
+        points.insert(0, (0.0, points[0][1]))
+        lines += pwl(name, node, "0", points)
+    t_stop = loop.CODES * T_CODE
+    control = [f"tran 20p {t_stop:.6g}", "let i_hold = i(vhold)",
+               "wrdata pump_current.txt i_hold", "destroy all", "op",
+               "wrdata pump_ladder.txt v(vr_lo) v(vr_mid) v(vr_hi)"]
+    return bench.deck("pump_current", "pump.sp", {"vhold": vhold}, lines, control)
+
+
+def pump_noise_deck(bench, code, vhold):
+    lines = [f"vi{b} icp{b} 0 {((code >> b) & 1) * bench.vdd:.6g}" for b in range(5)]
+    lines += [f"vup up 0 {bench.vdd}", "vupb upb 0 0", f"vdn dn 0 {bench.vdd}", "vdnb dnb 0 0"]
+    control = ["noise v(nmeter) vin dec 5 1k 1g", "setplot noise1",
+               f"wrdata pump_noise_{code}.txt onoise_spectrum"]
+    return bench.deck(f"pump_noise_{code}", "pump.sp", {"vhold": vhold}, lines, control)
+
+
+def lpf_deck(bench, f_probe=1e6):
+    control = [f"ac lin 1 {f_probe:g} {f_probe:g}",
+               "let i_tot = -i(vsrc)", "let i_r3 = v(vctrl)/1m", "let v_nz = v(xlpf.nz)",
+               "wrdata lpf_short.txt real(i_tot) imag(i_tot) real(i_r3) imag(i_r3) "
+               "real(v_nz) imag(v_nz)",
+               "destroy all", "alter rg = 1e12", f"ac lin 1 {f_probe:g} {f_probe:g}",
+               "wrdata lpf_open.txt real(v(vctrl)) imag(v(vctrl))", "destroy all",
+               "noise v(vctrln) iin dec 5 1k 1g 1", "setplot noise1", "set filetype=ascii",
+               "write lpf_noise.raw"]
+    return bench.deck("lpf", "lpf.sp", {}, [], control), f_probe
+
+
+def pfd_deck(bench, name, code, ref_delay, div_delay, t_ref, cycles):
+    params = dict(bits(code, 5, "code"), tref=t_ref, ref_delay=ref_delay, div_delay=div_delay)
+    t_stop = ref_delay + cycles * t_ref
+    control = [f"tran 1p {t_stop:.6g} 0 1p", "wrdata "
+               f"{name}.txt v(refsrc) v(dsrc) v(refb) v(div) v(up) v(dn)"]
+    return bench.deck(name, "pfd.sp", params, [], control)
+
+
+def chain_deck(bench, band, v_lock, m):
+    p, s = loop.MODES[m]
+    lines = [f"vct vctrl 0 {v_lock:.6g}", "Xwdmp dmp 0 cparasitic c=30f",
+             "Xwdmn dmn 0 cparasitic c=30f", "ikick tkp tkn pulse(0 8m 10p 10p 10p 30p 1)",
+             "Xpre vdd 0 fbp fbn mc prp prn pre23", "Xc2c vdd 0 prp prn ck c2c",
+             "Xpcnt vdd 0 ck p0 p1 p2 p3 tc div pcnt", "Xscnt vdd 0 ck tc s0 s1 mc scnt",
+             "Xwdiv div 0 cparasitic c=5f"]
+    lines += [f"vp{k} p{k} 0 {((p >> k) & 1) * bench.vdd:.6g}" for k in range(4)]
+    lines += [f"vs{k} s{k} 0 {((s >> k) & 1) * bench.vdd:.6g}" for k in range(2)]
+    control = ["save tkp tkn ip in fbp fbn prp prn ck div",
+               f"tran {MAXSTEP} {T_CHAIN:.6g} 0 {MAXSTEP}",
+               "wrdata chain.txt v(tkp) v(tkn) v(ip) v(in) v(fbp) v(fbn) v(prp) v(prn) "
+               "v(ck) v(div)"]
+    return bench.deck("chain", "osc.sp", dict(bits(band, 4, "bit"), ipush=0), lines, control)
+
+
+# ---- readers -------------------------------------------------------------------------
+
+def read_columns(path, count):
+    wave = edges.read_wrdata(path)
+    names = [k for k in wave if k != "time"]
+    if len(names) < count:
+        raise MeasureError(f"{path}: {len(names)} columns, expected {count}")
+    return wave
+
+
+def noise_table(path):
+    wave = edges.read_wrdata(path)
+    if "onoise_spectrum" not in wave:
+        raise MeasureError(f"{path}: no onoise_spectrum")
+    return wave["time"], wave["onoise_spectrum"] ** 2
+
+
+def pump_currents(bench, vhold):
+    wave = edges.read_wrdata(bench.path("pump_current.txt"))
+    time, current = wave["time"], wave["i_hold"]
+    up, dn = [], []
+    for code in range(loop.CODES):
+        t0 = code * T_CODE
+        for half, store, sign in ((0, up, 1), (1, dn, -1)):
+            end = t0 + (half + 1) * T_CODE / 2
+            keep = (time > end - 5e-9) & (time <= end)
+            if keep.sum() < 3:
+                raise MeasureError(f"too few points to read code {code}")
+            store.append(sign * float(np.mean(current[keep])))
+    up, dn = np.array(up), np.array(dn)
+    if np.any(up <= 0) or np.any(dn <= 0) or np.any(np.diff((up + dn) / 2) <= 0):
+        raise MeasureError("pump current is not positive and rising with the code")
+    ladder = edges.read_wrdata(bench.path("pump_ladder.txt"))
+    vr = {level: float(ladder[f"v(vr_{level})"][0]) for level in ("lo", "mid", "hi")}
+    return up, dn, vr
+
+
+def lpf_values(bench, f_probe):
+    omega = 2 * np.pi * f_probe
+    short = edges.read_wrdata(bench.path("lpf_short.txt"))
+    columns = [k for k in short if k != "time"]
+    if len(columns) != 6:
+        raise MeasureError("lpf_short.txt: expected six columns")
+    i_tot, i_r3, v_nz = (short[columns[2 * k]][0] + 1j * short[columns[2 * k + 1]][0]
+                         for k in range(3))
+    opened = edges.read_wrdata(bench.path("lpf_open.txt"))
+    columns = [k for k in opened if k != "time"]
+    if len(columns) != 2:
+        raise MeasureError("lpf_open.txt: expected two columns")
+    v_ctrl = opened[columns[0]][0] + 1j * opened[columns[1]][0]
+    return loop.filter_values(omega, i_tot, i_r3, v_nz, v_ctrl)
+
+
+def lpf_noise(bench):
+    names, data = read_ascii_raw(bench.path("lpf_noise.raw"))
+    freq = data[:, 0]
+    spectra = device_spectra(names, data)
+    groups = {"r1": 0.0, "r3": 0.0}
+    for device, density in spectra.items():
+        for group in groups:
+            if f"xlpfn.x{group}" in device:
+                groups[group] = groups[group] + density ** 2
+    if any(np.isscalar(v) for v in groups.values()):
+        raise MeasureError("no noise of R1 or R3 at vctrl")
+    return freq, groups
+
+
+def pfd_on_time(bench, code, t_ref):
+    """On-time of up and dn in lock: a first run finds the delays of both inputs, and a
+    second puts the feedback edge on the reference edge at the PFD."""
+    vdd = bench.vdd
+    ref_delay = 2e-9
+    first = pfd_deck(bench, "pfd_first", code, ref_delay, ref_delay + t_ref / 2, t_ref, 4)
+    bench.run([first])
+    wave = edges.read_wrdata(bench.path("pfd_first.txt"))
+    refb = edges.crossings(wave["time"], wave["v(refb)"], vdd / 2)
+    div = edges.crossings(wave["time"], wave["v(div)"], vdd / 2)
+    if refb.size < 2 or div.size < 2:
+        raise MeasureError("the PFD run shows too few reference or feedback edges")
+    div_path = div[0] - (ref_delay + t_ref / 2 + 25e-12)
+    div_delay = refb[1] - t_ref - div_path - 25e-12
+    second = pfd_deck(bench, "pfd_lock", code, ref_delay, div_delay, t_ref, 6)
+    bench.run([second])
+    wave = edges.read_wrdata(bench.path("pfd_lock.txt"))
+    widths = []
+    for column in ("v(up)", "v(dn)"):
+        rise = edges.crossings(wave["time"], wave[column], vdd / 2)
+        fall = edges.crossings(wave["time"], wave[column], vdd / 2, rising=False)
+        rise = rise[rise > ref_delay + 2 * t_ref]
+        pulses = [fall[fall > r][0] - r for r in rise if np.any(fall > r)]
+        if len(pulses) < 2:
+            raise MeasureError(f"{column} shows no pulses in lock")
+        widths.append(float(np.median(pulses)))
+    return float(np.mean(widths)), widths
+
+
+def chain_delay(bench):
+    """Oscillator edge to div, as the sum of each stage's delay from its input's last
+    transition (either way) to its output's rising edge."""
+    wave = edges.read_wrdata(bench.path("chain.txt"))
+    time = wave["time"]
+    stages = [(wave["v(tkp)"] - wave["v(tkn)"], 0.0), (wave["v(ip)"] - wave["v(in)"], 0.0),
+              (wave["v(fbp)"] - wave["v(fbn)"], 0.0), (wave["v(prp)"] - wave["v(prn)"], 0.0),
+              (wave["v(ck)"], bench.vdd / 2), (wave["v(div)"], bench.vdd / 2)]
+    div_rise = edges.crossings(time, stages[-1][0], stages[-1][1])
+    div_rise = div_rise[div_rise > 4e-9]
+    if div_rise.size == 0:
+        raise MeasureError("no feedback edge in the divider run")
+    total = 0.0
+    for (before, level_b), (after, level_a) in zip(stages[:-1], stages[1:]):
+        inputs = np.sort(np.concatenate([edges.crossings(time, before, level_b),
+                                         edges.crossings(time, before, level_b, rising=False)]))
+        outputs = edges.crossings(time, after, level_a)
+        outputs = outputs[outputs > 4e-9]
+        delays = [out - inputs[inputs < out][-1] for out in outputs if np.any(inputs < out)]
+        if not delays:
+            raise MeasureError("a divider stage shows no edge")
+        total += float(np.median(delays))
+    return total
+
+
+# ---- the model ------------------------------------------------------------------------
+
+def interpolate_code(code, table):
+    """A pump noise density at any code, linear between the codes run."""
+    codes = sorted(table)
+    return np.array([np.interp(code, codes, [table[c][k] for c in codes])
+                     for k in range(len(table[codes[0]]))])
+
+
+def jitter_split(params, case, spectra, freq):
+    """Phase PSD at the oscillator (rad^2/Hz) by source, each shaped by the closed loop."""
+    shape = loop.transfers(params, case, freq)
+    vco, icp, vctrl = (np.abs(shape[k]) ** 2 for k in ("vco", "icp", "vctrl"))
+    kvco = case["kvco"]
+    pump = interpolate_code(case["code"], spectra["pump_on"]) * spectra["duty"]
+    return {
+        "osc_devices": spectra["osc_free"] * vco,
+        "tail": noise.frequency_to_phase(freq, spectra["push_hz"] ** 2 * spectra["tail_rel"])
+        * vco,
+        "control": (spectra["r3"] + spectra["gate"]) * vctrl,
+        "pump_bias": pump * icp,
+        "filter_r1": spectra["r1"] * vctrl,
+        "kvco": kvco,
+    }
+
+
+LINES = [("osc_devices", "rj_osc_devices_ps"), ("tail", "rj_tail_ps"),
+         ("control", "rj_control_ps"), ("pump_bias", "rj_pump_bias_ps"),
+         ("filter_r1", "rj_filter_r1_ps")]
+
+
+def main():
+    bench = Bench()
+    vdd = bench.vdd
+    kT = BOLTZMANN * (bench.temp + 273.15)
+    try:
+        constants = ctrl_constants(pathlib.Path(os.environ.get("TSUQA_RTL", ROOT / "rtl"))
+                                   / "ctrl_pkg.sv")
+        missing_constants = None
+    except MeasureError as error:
+        constants, missing_constants = None, str(error)
+
+    # pump, filter and the tuning of every band at the force levels
+    vhold = VR_RATIO["mid"] * vdd
+    lpf, f_probe = lpf_deck(bench)
+    coarse_levels = [VR_RATIO[k] * vdd for k in ("lo", "mid", "hi")]
+    halves = [list(range(0, 8)), list(range(8, 16))]
+    coarse = [tuning_deck(bench, f"coarse{k}", bands, coarse_levels)
+              for k, bands in enumerate(halves)]
+    bench.run([pump_current_deck(bench, vhold), lpf] + [deck for deck, _ in coarse])
+    up, dn, vr = pump_currents(bench, vhold)
+    icp = (up + dn) / 2
+    lpf_vals = lpf_values(bench, f_probe)
+    coarse_f = {}
+    for k, bands in enumerate(halves):
+        ends = coarse[k][1]
+        for band in bands:
+            wave = edges.read_wrdata(bench.path(f"coarse{k}_band{band}.txt"))
+            coarse_f[band] = tuning.level_frequencies(
+                wave["time"], wave["v(tkp)"] - wave["v(tkn)"], ends, T_WINDOW)
+
+    # Bands whose reach at the force levels holds 6.4 GHz get the fine sweep. The
+    # nominal band, whose vr_mid frequency is nearest, gets the noise and ISF runs.
+    coarse_bands = [loop.Tuning(coarse_levels, coarse_f[b]) for b in range(16)]
+    chosen = loop.choosable_bands(coarse_bands, {"lo": coarse_levels[0],
+                                                 "hi": coarse_levels[2]})
+    nominal = min(chosen, key=lambda b: abs(coarse_f[b][1] - loop.F_TARGET))
+    v_guess = coarse_bands[nominal].vctrl_for(loop.F_TARGET)
+    split = [chosen[0::2], chosen[1::2]]
+    fine = {k: tuning_deck(bench, f"fine{k}", bands, FINE_LEVELS)
+            for k, bands in enumerate(split) if bands}
+    t_ref16 = 1 / loop.f_ref(16)
+    decks = [deck for deck, _ in fine.values()]
+    decks += [isf_deck(bench, nominal, v_guess, loop.F_TARGET),
+              push_deck(bench, nominal, v_guess),
+              vco_noise_deck(bench, nominal, v_guess, loop.F_TARGET),
+              chain_deck(bench, nominal, v_guess, 16)]
+    decks += [pump_noise_deck(bench, code, v_guess) for code in NOISE_CODES]
+    bench.run(decks)
+
+    bands_json = []
+    fine_f = {}
+    for k, (_, ends) in fine.items():
+        for band in split[k]:
+            wave = edges.read_wrdata(bench.path(f"fine{k}_band{band}.txt"))
+            fine_f[band] = tuning.level_frequencies(
+                wave["time"], wave["v(tkp)"] - wave["v(tkn)"], ends, T_WINDOW)
+    for band in range(16):
+        if band in fine_f:
+            bands_json.append({"v": FINE_LEVELS, "f_hz": [float(f) for f in fine_f[band]]})
+        else:
+            bands_json.append({"v": [round(v, 6) for v in coarse_levels],
+                               "f_hz": [float(f) for f in coarse_f[band]]})
+    t_on, widths = pfd_on_time(bench, 24, t_ref16)
+    t_div = chain_delay(bench)
+
+    # oscillator noise: ISF, pushing, tank noise and the tail's relative noise
+    wave = edges.read_wrdata(bench.path("isf.txt"))
+    charge = KICK_CURRENT * (KICK_WIDTH + KICK_EDGE)
+    phases, steps = noise.kick_response(wave["time"], wave["v(tkp)"] - wave["v(tkn)"],
+                                        kick_times(loop.F_TARGET) + KICK_EDGE, charge)
+    h_rms, h_dc = noise.isf_moments(phases, steps)
+    i_ref = float(edges.read_wrdata(bench.path("push_ref.txt"))["i_ref"][0])
+    f_push = {}
+    for tag in ("up", "dn"):
+        wave = edges.read_wrdata(bench.path(f"push_{tag}.txt"))
+        f_push[tag] = tuning.level_frequencies(wave["time"], wave["v(tkp)"] - wave["v(tkn)"],
+                                               [T_PUSH], 0.6e-9)[0]
+    push_hz = (f_push["up"] - f_push["dn"]) / (2 * PUSH)
+    i_vco = float(edges.read_wrdata(bench.path("vco_op.txt"))["i_vco"][0])
+    z_tank = edges.read_wrdata(bench.path("vco_z.txt"))["zmag"]
+    c_var = float(edges.read_wrdata(bench.path("vco_cvar.txt"))["c_var"][0])
+    _, hf = noise_table(bench.path("vco_hf.txt"))
+    white = float(np.mean(hf / z_tank ** 2))
+    freq, lf = noise_table(bench.path("vco_lf.txt"))
+    flicker = np.maximum(lf - lf[-1], 0.0)
+    _, sup = noise_table(bench.path("vco_sup.txt"))
+    _, gp = noise_table(bench.path("vco_gp.txt"))
+    _, gn = noise_table(bench.path("vco_gn.txt"))
+    lpf_freq, lpf_groups = lpf_noise(bench)
+    pump_on = {}
+    for code in NOISE_CODES:
+        f_pump, density = noise_table(bench.path(f"pump_noise_{code}.txt"))
+        pump_on[code] = density
+    for grid in (lpf_freq, f_pump):
+        if grid.size != freq.size or not np.allclose(grid, freq, rtol=1e-6):
+            raise MeasureError("the noise runs are not on one frequency grid")
+
+    params = {
+        "corner": bench.corner,
+        "vdd": vdd,
+        "source": f"model bench at {bench.corner}: schematic block runs of the osc, pump, "
+                  f"filter, PFD and divider decks in this folder",
+        "vr": vr,
+        "bands": bands_json,
+        "icp_a": [float(i) for i in icp],
+        "icp_up_a": [float(i) for i in up],
+        "icp_dn_a": [float(i) for i in dn],
+        "lpf": lpf_vals,
+        "vwin": {"lo": vr["lo"], "hi": vr["hi"]},
+        "t_bias_s": 1.0e-6,
+        "c_varactor_f": c_var,
+        "t_div_s": t_div,
+        "t_on_s": t_on,
+        "push_hz": push_hz,
+        "isf_rms_rad_per_c": h_rms,
+        "isf_dc_rad_per_c": h_dc,
+    }
+    (bench.folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
+
+    figures = {"cpu_s": sum(bench.cpu.values())}
+    for run, seconds in bench.cpu.items():
+        figures[f"cpu_{run}_s"] = seconds
+    figures.update({
+        "icp_code24_ua": icp[24] * 1e6, "r1_kohm": lpf_vals["r1"] / 1e3,
+        "c1_pf": lpf_vals["c1"] * 1e12, "c2_pf": lpf_vals["c2"] * 1e12,
+        "r3_kohm": lpf_vals["r3"] / 1e3, "c3_pf": lpf_vals["c3"] * 1e12,
+        "c_varactor_pf": c_var * 1e12, "t_div_ns": t_div * 1e9, "t_on_ps": t_on * 1e12,
+        "push_mhz_pct": push_hz / 1e6 / 100, "band_nominal": nominal,
+        "bands_choosable": len(chosen)})
+    for f_at in (1e5, 1e6, 1e7):
+        figures[f"tail_noise_ppm_{f_at / 1e6:g}mhz"] = 1e6 * float(
+            np.sqrt(np.exp(np.interp(np.log(f_at), np.log(freq), np.log(sup))))) / i_vco
+    if missing_constants:
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        raise BenchError(f"no trim constants, so no bandwidth or jitter: {missing_constants}")
+
+    # bandwidth after trim over every choosable band and M
+    full_bands = [loop.Tuning(b["v"], b["f_hz"]) for b in bands_json]
+    grid = np.geomspace(1e3, 1e9, 1200)
+    cases = [loop.loop_case(params, full_bands, band, m, constants["K0"], constants["W_K"],
+                            grid)
+             for band in chosen for m in loop.MODES]
+    extremes = loop.summary(cases)
+    figures["bw_min_mhz"] = extremes["bw_min"] / 1e6
+    figures["bw_max_mhz"] = extremes["bw_max"] / 1e6
+    figures["peaking_db"] = extremes["peaking"]
+    figures["pm_min_deg"] = extremes["pm_min"]
+    figures["fc_min_mhz"] = extremes["fc_min"] / 1e6
+    figures["fc_max_mhz"] = extremes["fc_max"] / 1e6
+    for case in cases:
+        if case["band"] == nominal:
+            figures[f"trim_code_m{case['m']}"] = case["code"]
+            figures[f"vctrl_nominal_m{case['m']}_v"] = case["v_lock"]
+            figures[f"kvco_nominal_mhz_v"] = case["kvco"] / 1e6
+
+    # random jitter at the nominal band for each M; the worst M is reported
+    spectra = {
+        "osc_free": noise.oscillator_phase_psd(freq, white, flicker, h_rms, h_dc),
+        "push_hz": push_hz, "tail_rel": sup / i_vco ** 2,
+        "r3": lpf_groups["r3"], "r1": lpf_groups["r1"], "gate": (gp + gn) / 4,
+        "pump_on": pump_on, "duty": t_on * 1.0,
+    }
+    worst = None
+    for case in (c for c in cases if c["band"] == nominal):
+        spectra["duty"] = t_on / (1 / loop.f_ref(case["m"]))
+        split = jitter_split(params, case, spectra, freq)
+        lines = {key: noise.jitter(freq, split[key], loop.F_TARGET) for key, _ in LINES}
+        total = noise.rss(list(lines.values()))
+        if worst is None or total > worst[0]:
+            worst = (total, case, lines, split)
+    total, case, lines, split = worst
+    for key, name in LINES:
+        figures[name] = lines[key] * 1e12
+    figures["rj_in_loop_estimated_ps"] = total * 1e12
+    figures["rj_worst_m"] = case["m"]
+    table = np.column_stack([freq] + [split[key] / 4 for key, _ in LINES])
+    np.savetxt(bench.folder / "phase_noise.txt", table,
+               header="f_hz " + " ".join(key for key, _ in LINES)
+               + "  (one-sided phase PSD at 3.2 GHz, rad^2/Hz, model estimate from .noise "
+                 "and the ISF)")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print("note: random jitter is an estimate from .noise and the oscillator's ISF, the "
+          "reference source taken as noiseless; refbuf, PFD and dividers, and qdiv and the "
+          "spine buffers are not estimated yet, so rj_ps is not printed")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,169 @@
+"""Phase-domain loop: filter, open-loop gain, trim and the closed loop's transfers."""
+
+import math
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+from tsuqa.edges import MeasureError
+from tsuqa.loopgain import margins
+
+F_TARGET = 6.4e9
+MODES = {14: (7, 0), 15: (7, 1), 16: (8, 0)}
+CODES = 32
+
+
+def f_ref(m):
+    """Reference of mode M: the oscillator runs at 2 M times it."""
+    return F_TARGET / (2 * m)
+
+
+def impedance(freq, lpf, c_extra=0.0):
+    """Z(s) = vctrl / i_cp of the third-order filter: C2 || (R1 + 1/sC1), then R3-C3.
+
+    c_extra is added to C3 (the varactor's capacitance at vctrl).
+    """
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    r1, c1, c2, r3 = lpf["r1"], lpf["c1"], lpf["c2"], lpf["r3"]
+    c3 = lpf["c3"] + c_extra
+    y_vcp = s * c2 + 1 / (r1 + 1 / (s * c1)) + 1 / (r3 + 1 / (s * c3))
+    return (1 / y_vcp) / (1 + s * r3 * c3)
+
+
+def open_loop(freq, z, icp, kvco, n, delay):
+    """G(s) = Icp Z Kvco exp(-s delay) / (N s), Kvco in Hz/V."""
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    return icp * z * kvco * np.exp(-s * delay) / (n * s)
+
+
+class Tuning:
+    """One band's settled frequency against vctrl, monotone cubic between points."""
+
+    def __init__(self, v, f):
+        v = np.asarray(v, dtype=float)
+        f = np.asarray(f, dtype=float)
+        if v.size < 2 or v.shape != f.shape or np.any(np.diff(v) <= 0):
+            raise MeasureError("a band needs two or more points at rising vctrl")
+        self.v, self.f = v, f
+        self.curve = PchipInterpolator(v, f, extrapolate=False)
+        self.slope = self.curve.derivative()
+
+    def __call__(self, vctrl):
+        value = self.curve(vctrl)
+        if np.any(np.isnan(value)):
+            raise MeasureError(f"vctrl {vctrl} lies outside the band's points")
+        return value
+
+    def reaches(self, f_target, v_lo, v_hi):
+        return bool(self(v_lo) <= f_target <= self(v_hi))
+
+    def vctrl_for(self, f_target):
+        """Control voltage of a target frequency, where the curve rises through it."""
+        for k in range(self.v.size - 1):
+            if self.f[k] <= f_target <= self.f[k + 1] and self.f[k + 1] > self.f[k]:
+                lo, hi = self.v[k], self.v[k + 1]
+                for _ in range(60):
+                    mid = (lo + hi) / 2
+                    if self(mid) < f_target:
+                        lo = mid
+                    else:
+                        hi = mid
+                return (lo + hi) / 2
+        raise MeasureError(f"{f_target / 1e9:.4f} GHz is not on the band's curve")
+
+    def kvco(self, vctrl):
+        return float(self.slope(vctrl))
+
+
+def count(f_vco, m, window):
+    """fcnt over `window` reference cycles: it counts the pre23 output, P per M inputs."""
+    p, _ = MODES[m]
+    # a hair added so that an exact count is not lost to rounding
+    return math.floor(window * p * f_vco / (2 * m * f_ref(m)) + 1e-9)
+
+
+def trim_code(k0, m, dcount):
+    """code = round(K0 M P / dcount) - 1, clipped to 0..31."""
+    p, _ = MODES[m]
+    if dcount <= 0:
+        raise MeasureError(f"count difference {dcount}: the gain step reads no gain")
+    code = math.floor(k0 * m * p / dcount + 0.5) - 1
+    return min(max(code, 0), CODES - 1)
+
+
+def choosable_bands(bands, vr):
+    """Bands whose reach between the force levels vr_lo and vr_hi holds 6.4 GHz."""
+    chosen = [k for k, band in enumerate(bands) if band.reaches(F_TARGET, vr["lo"], vr["hi"])]
+    if not chosen:
+        raise MeasureError("no band reaches 6.4 GHz between vr_lo and vr_hi")
+    return chosen
+
+
+def loop_case(params, bands, band, m, k0, w_k, freq):
+    """Trim and loop figures of one band and mode."""
+    vr = params["vr"]
+    tuning = bands[band]
+    dcount = count(tuning(vr["hi"]), m, w_k) - count(tuning(vr["lo"]), m, w_k)
+    code = trim_code(k0, m, dcount)
+    icp = params["icp_a"][code]
+    v_lock = tuning.vctrl_for(F_TARGET)
+    kvco = tuning.kvco(v_lock)
+    n = 2 * m
+    z = impedance(freq, params["lpf"], params.get("c_varactor_f", 0.0))
+    # The divider's delay goes into Z, so that loopgain's half-period delay stays as is.
+    s = 2j * np.pi * freq
+    fc, pm, f3db, peaking = margins(freq, z * np.exp(-s * params["t_div_s"]), icp, kvco, n,
+                                    1 / f_ref(m))
+    return {"band": band, "m": m, "dcount": dcount, "code": code, "icp": icp,
+            "v_lock": v_lock, "kvco": kvco, "n": n, "fc": fc, "pm": pm, "f3db": f3db,
+            "peaking": peaking}
+
+
+def loop_gain(params, case, freq):
+    """G(j w) of a case, with the half-period sampling delay and the divider's."""
+    z = impedance(freq, params["lpf"], params.get("c_varactor_f", 0.0))
+    delay = 1 / (2 * f_ref(case["m"])) + params["t_div_s"]
+    return open_loop(freq, z, case["icp"], case["kvco"], case["n"], delay), z
+
+
+def transfers(params, case, freq):
+    """Closed-loop transfers to the oscillator's phase (rad):
+
+    vco: from the free-running oscillator's phase, 1 / (1 + G)
+    icp: from a current at vcp (A), Z 2 pi Kvco / s / (1 + G)
+    vctrl: from a voltage in series at vctrl (V), 2 pi Kvco / s / (1 + G)
+    ref: from the phase at the PFD's reference input (rad at f_ref), N G / (1 + G)
+    """
+    gain, z = loop_gain(params, case, freq)
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    shaping = 1 / (1 + gain)
+    vco_gain = 2 * np.pi * case["kvco"] / s
+    return {"vco": shaping, "icp": z * vco_gain * shaping, "vctrl": vco_gain * shaping,
+            "ref": case["n"] * gain * shaping}
+
+
+def filter_values(omega, i_total, i_r3, v_nz, v_ctrl):
+    """R1, C1, C2, R3, C3 from two AC runs at one frequency with 1 V at vcp.
+
+    With vctrl shorted, i_total flows into vcp, i_r3 through R3 and v_nz is C1's node;
+    with vctrl open, v_ctrl is its voltage. Each capacitance includes its node's wiring.
+    """
+    r3 = float(np.real(1 / i_r3))
+    rest = i_total - i_r3
+    r1 = float(np.real(1 - v_nz) / np.real(rest))
+    c1 = float(np.real((1 - v_nz) / (r1 * 1j * omega * v_nz)))
+    c2 = float((np.imag(rest) - np.imag(1 - v_nz) / r1) / omega)
+    c3 = float(np.real((1 / v_ctrl - 1) / (1j * omega * r3)))
+    values = {"r1": r1, "c1": c1, "c2": c2, "r3": r3, "c3": c3}
+    if any(not np.isfinite(v) or v <= 0 for v in values.values()):
+        raise MeasureError(f"filter values are not all positive: {values}")
+    return values
+
+
+def summary(cases):
+    """Least and greatest bandwidth, greatest peaking, least margin over the cases."""
+    if not cases:
+        raise MeasureError("no loop cases")
+    return {"bw_min": min(c["f3db"] for c in cases), "bw_max": max(c["f3db"] for c in cases),
+            "peaking": max(c["peaking"] for c in cases), "pm_min": min(c["pm"] for c in cases),
+            "fc_min": min(c["fc"] for c in cases), "fc_max": max(c["fc"] for c in cases)}

@@ -1,0 +1,193 @@
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from model import loop, noise, tuning
+from model.spicedata import ctrl_constants, device_spectra, read_ascii_raw
+from tsuqa.edges import MeasureError
+
+CASES = pathlib.Path(__file__).parent / "cases"
+LPF = {"r1": 7.0e3, "c1": 55e-12, "c2": 1.35e-12, "r3": 5.9e3, "c3": 0.3e-12}
+
+
+# filter and loop equations
+
+def test_impedance_without_third_pole():
+    f = 1e6
+    s = 2j * np.pi * f
+    values = dict(LPF, r3=1e-9, c3=1e-30)
+    expected = 1 / (s * LPF["c2"] + 1 / (LPF["r1"] + 1 / (s * LPF["c1"])))
+    assert loop.impedance([f], values)[0] == pytest.approx(expected, rel=1e-6)
+
+
+def test_filter_values_recovered_from_ac():
+    omega = 2 * np.pi * 1e6
+    s = 1j * omega
+    r1, c1, c2, r3, c3 = (LPF[k] for k in ("r1", "c1", "c2", "r3", "c3"))
+    v_nz = (1 / (s * c1)) / (r1 + 1 / (s * c1))
+    i_r3 = 1 / r3
+    i_total = s * c2 + 1 / (r1 + 1 / (s * c1)) + i_r3
+    v_ctrl = 1 / (1 + s * r3 * c3)
+    values = loop.filter_values(omega, i_total, i_r3, v_nz, v_ctrl)
+    for key in LPF:
+        assert values[key] == pytest.approx(LPF[key], rel=1e-6)
+
+
+def test_filter_values_refuse_a_negative_result():
+    with pytest.raises(MeasureError):
+        loop.filter_values(1e6, 1 + 0j, -1e-4 + 0j, 0.5 + 0j, 1 + 0j)
+
+
+def test_count_and_trim():
+    assert loop.count(6.4e9, 16, 512) == 4096
+    assert loop.count(6.4e9, 15, 512) == 512 * 7
+    assert loop.count(6.4e9 * (1 - 1e-6), 16, 512) == 4095
+    # K0 M P / dcount = 100 * 16 * 8 / 400 = 32 -> code 31
+    assert loop.trim_code(100, 16, 400) == 31
+    assert loop.trim_code(100, 16, 800) == 15
+    assert loop.trim_code(100, 16, 10) == 31
+    assert loop.trim_code(1, 14, 4000) == 0
+    with pytest.raises(MeasureError):
+        loop.trim_code(100, 16, 0)
+
+
+def test_tuning_inverse_and_slope():
+    v = np.linspace(0.3, 0.9, 13)
+    band = loop.Tuning(v, 6.2e9 + 3e8 * v)
+    assert band.vctrl_for(6.4e9) == pytest.approx(2 / 3, abs=1e-6)
+    assert band.kvco(0.6) == pytest.approx(3e8, rel=1e-6)
+    with pytest.raises(MeasureError):
+        band.vctrl_for(7e9)
+    with pytest.raises(MeasureError):
+        band(1.0)
+    with pytest.raises(MeasureError):
+        loop.Tuning([0.5, 0.4], [6e9, 6.1e9])
+
+
+def test_choosable_bands():
+    v = [0.372, 0.6, 0.81]
+    bands = [loop.Tuning(v, [6.45e9, 6.5e9, 6.55e9]), loop.Tuning(v, [6.3e9, 6.38e9, 6.45e9]),
+             loop.Tuning(v, [6.35e9, 6.42e9, 6.5e9]), loop.Tuning(v, [6.1e9, 6.2e9, 6.3e9])]
+    assert loop.choosable_bands(bands, {"lo": 0.372, "hi": 0.81}) == [1, 2]
+    with pytest.raises(MeasureError):
+        loop.choosable_bands(bands[:1], {"lo": 0.372, "hi": 0.81})
+
+
+def test_transfers_at_the_ends():
+    params = {"lpf": LPF, "t_div_s": 1e-9}
+    case = {"m": 16, "n": 32, "icp": 300e-6, "kvco": 250e6}
+    freq = np.array([1e3, 1e9])
+    shape = loop.transfers(params, case, freq)
+    assert abs(shape["vco"][0]) < 1e-3
+    assert abs(shape["vco"][1]) == pytest.approx(1, abs=1e-3)
+    assert abs(shape["ref"][0]) == pytest.approx(32, rel=1e-3)
+
+
+def test_summary_both_orders():
+    a = {"f3db": 3e6, "peaking": 1.2, "pm": 60, "fc": 2e6}
+    b = {"f3db": 5e6, "peaking": 0.8, "pm": 65, "fc": 3e6}
+    for cases in ([a, b], [b, a]):
+        result = loop.summary(cases)
+        assert result["bw_min"] == 3e6 and result["bw_max"] == 5e6
+        assert result["peaking"] == 1.2 and result["pm_min"] == 60
+    with pytest.raises(MeasureError):
+        loop.summary([])
+
+
+# noise
+
+def test_jitter_of_a_flat_density():
+    freq = np.geomspace(1e3, 1e9, 31)
+    level = 1e-14
+    expected = math.sqrt(level * (100e6 - 10e3)) / (2 * math.pi * 6.4e9)
+    assert noise.jitter(freq, np.full(31, level), 6.4e9) == pytest.approx(expected, rel=1e-3)
+    with pytest.raises(MeasureError):
+        noise.jitter(freq[6:], np.full(25, level), 6.4e9)
+    with pytest.raises(MeasureError):
+        noise.jitter(freq, np.full(31, -level), 6.4e9)
+
+
+def test_isf_moments():
+    phases = np.linspace(0, 2 * np.pi, 24, endpoint=False)
+    steps = 2.0 + 3.0 * np.cos(phases)
+    rms, dc = noise.isf_moments(phases, steps)
+    assert dc == pytest.approx(2.0, rel=1e-6)
+    assert rms == pytest.approx(math.sqrt(4 + 4.5), rel=1e-6)
+    with pytest.raises(MeasureError):
+        noise.isf_moments(phases[:12] / 4, steps[:12])
+
+
+def test_kick_response_sign_and_size():
+    f0 = 6.4e9
+    period = 1 / f0
+    dt = 0.5e-12
+    time = np.arange(0, 8e-9, dt)
+    kicks = np.array([2e-9, 4.03e-9, 6.07e-9])
+    shift = 0.2e-12
+    offset = np.zeros_like(time)
+    for t in kicks:
+        offset[time > t] -= shift
+    wave = np.sin(2 * np.pi * f0 * (time - offset))
+    phases, steps = noise.kick_response(time, wave, kicks, 1e-15)
+    assert np.allclose(steps, 2 * np.pi * shift / period / 1e-15, rtol=0.02)
+    assert np.all((phases >= 0) & (phases < 2 * np.pi))
+    with pytest.raises(MeasureError):
+        noise.kick_response(time[:100], wave[:100], kicks, 1e-15)
+
+
+def test_oscillator_phase_psd():
+    freq = np.array([1e4, 1e6])
+    psd = noise.oscillator_phase_psd(freq, 1e-22, np.array([1e-20, 0.0]), 1e13, 2e12)
+    omega = 2 * np.pi * freq
+    assert psd[1] == pytest.approx(1e26 * 1e-22 / omega[1] ** 2)
+    assert psd[0] == pytest.approx((1e26 * 1e-22 + 4e24 * 1e-20) / omega[0] ** 2)
+
+
+# tuning measurement
+
+def test_staircase_ends():
+    points, ends = tuning.staircase([0.3, 0.4, 0.5], 3e-9, 1.6e-9)
+    assert np.allclose(ends, [3e-9, 4.6e-9, 6.2e-9])
+    assert points[0] == (0.0, 0.3) and points[-1] == (6.2e-9, 0.5)
+
+
+def test_level_frequencies_even_periods():
+    dt = 0.5e-12
+    time = np.arange(0, 6e-9, dt)
+    f_levels = [6.3e9, 6.45e9]
+    freq = np.where(time < 3e-9, f_levels[0], f_levels[1])
+    # alternate cycles differ by 2 %, as qdiv's load does
+    phase = np.cumsum(freq * dt)
+    wobble = 1 + 0.02 * np.sign(np.sin(np.pi * phase))
+    wave = np.sin(2 * np.pi * np.cumsum(freq * wobble * dt) / 1)
+    found = tuning.level_frequencies(time, wave, [3e-9, 6e-9], 0.5e-9)
+    assert found == pytest.approx(f_levels, rel=2e-3)
+    with pytest.raises(MeasureError):
+        tuning.level_frequencies(time, wave, [3e-9], 0.1e-9)
+
+
+# raw files and the logic's constants
+
+def test_ascii_raw_device_totals():
+    names, data = read_ascii_raw(CASES / "noise_small.raw")
+    spectra = device_spectra(names, data)
+    assert sorted(spectra) == ["n.xlpfn.xr1a.nr1", "n.xlpfn.xr3a.nr1"]
+    assert spectra["n.xlpfn.xr1a.nr1"][1] == pytest.approx(2e-9)
+
+
+def test_ascii_raw_garbled():
+    with pytest.raises(MeasureError):
+        read_ascii_raw(CASES / "noise_garbled.raw")
+    with pytest.raises(MeasureError):
+        read_ascii_raw(CASES / "no_such_file.raw")
+
+
+def test_ctrl_constants():
+    values = ctrl_constants(CASES / "ctrl_pkg_small.sv")
+    assert values == {"K0": 1234, "W_K": 512}
+    with pytest.raises(MeasureError):
+        ctrl_constants(CASES / "ctrl_pkg_small.sv", ("K0", "W_X"))
+    with pytest.raises(MeasureError):
+        ctrl_constants(CASES / "no_such_pkg.sv")
