@@ -35,9 +35,8 @@ KICK_WIDTH = 20e-12
 KICK_EDGE = 5e-12
 PUSH = 0.05
 T_PUSH = 4.1e-9
-T_CODE = 40e-9
 NOISE_CODES = (0, 8, 16, 24, 31)
-T_CHAIN = 12e-9
+T_CHAIN = 9.5e-9
 WORKERS = 2
 
 
@@ -169,28 +168,22 @@ def vco_noise_deck(bench, band, v_lock, f0):
 
 
 def pump_current_deck(bench, vhold):
-    """Every code in turn, up on for half of its hold and dn for the other half."""
-    edge = 50e-12
-    lines = []
-    for name, node, level in [(f"vi{b}", f"icp{b}", None) for b in range(5)] + \
-            [("vup", "up", "up"), ("vupb", "upb", "upb"), ("vdn", "dn", "dn"),
-             ("vdnb", "dnb", "dnb")]:
-        points = []
-        for code in range(loop.CODES):
-            t0 = code * T_CODE
-            if level is None:
-                on = [(code >> int(name[-1])) & 1] * 2
-            else:
-                on = {"up": [1, 0], "upb": [0, 1], "dn": [0, 1], "dnb": [1, 0]}[level]
-            for half, state in enumerate(on):
-                start = t0 + half * T_CODE / 2
-                points += [(start + edge, state * bench.vdd), (start + T_CODE / 2, state * bench.vdd)]
-        points.insert(0, (0.0, points[0][1]))
-        lines += pwl(name, node, "0", points)
-    t_stop = loop.CODES * T_CODE
-    control = [f"tran 20p {t_stop:.6g}", "let i_hold = i(vhold)",
-               "wrdata pump_current.txt i_hold", "destroy all", "op",
-               "wrdata pump_ladder.txt v(vr_lo) v(vr_mid) v(vr_hi)"]
+    """Operating points of every code with up alone on, then dn alone. A transient over
+    the codes does not serve, because the pump's bias takes tens of ns to follow a code."""
+    lines = [f"vi{b} icp{b} 0 0" for b in range(5)]
+    lines += ["vup up 0 0", f"vupb upb 0 {bench.vdd}", "vdn dn 0 0", f"vdnb dnb 0 {bench.vdd}"]
+    control = [f"let vddc = {bench.vdd}", 'echo "code up_a dn_a" > pump_icp.txt']
+    for code in range(loop.CODES):
+        control += [f"alter vi{b} dc = {((code >> b) & 1) * bench.vdd}" for b in range(5)]
+        control += ["alter vup dc = vddc", "alter vupb dc = 0", "alter vdn dc = 0",
+                    "alter vdnb dc = vddc", "op", "let i_up = i(vhold)",
+                    'set up_str = "$&i_up"', "destroy all",
+                    "alter vup dc = 0", "alter vupb dc = vddc", "alter vdn dc = vddc",
+                    "alter vdnb dc = 0", "op", "let i_dn = -i(vhold)",
+                    'set dn_str = "$&i_dn"', "destroy all",
+                    f'echo "{code} $up_str $dn_str" >> pump_icp.txt']
+    control += ["alter vdn dc = 0", "alter vdnb dc = vddc", "op",
+                "wrdata pump_ladder.txt v(vr_lo) v(vr_mid) v(vr_hi)"]
     return bench.deck("pump_current", "pump.sp", {"vhold": vhold}, lines, control)
 
 
@@ -217,7 +210,7 @@ def lpf_deck(bench, f_probe=1e6):
 def pfd_deck(bench, name, code, ref_delay, div_delay, t_ref, cycles):
     params = dict(bits(code, 5, "code"), tref=t_ref, ref_delay=ref_delay, div_delay=div_delay)
     t_stop = ref_delay + cycles * t_ref
-    control = [f"tran 1p {t_stop:.6g} 0 1p", "wrdata "
+    control = [f"tran 5p {t_stop:.6g} 0 5p", "wrdata "
                f"{name}.txt v(refsrc) v(dsrc) v(refb) v(div) v(up) v(dn)"]
     return bench.deck(name, "pfd.sp", params, [], control)
 
@@ -255,19 +248,15 @@ def noise_table(path):
     return wave["time"], wave["onoise_spectrum"] ** 2
 
 
-def pump_currents(bench, vhold):
-    wave = edges.read_wrdata(bench.path("pump_current.txt"))
-    time, current = wave["time"], wave["i_hold"]
-    up, dn = [], []
-    for code in range(loop.CODES):
-        t0 = code * T_CODE
-        for half, store, sign in ((0, up, 1), (1, dn, -1)):
-            end = t0 + (half + 1) * T_CODE / 2
-            keep = (time > end - 5e-9) & (time <= end)
-            if keep.sum() < 3:
-                raise MeasureError(f"too few points to read code {code}")
-            store.append(sign * float(np.mean(current[keep])))
-    up, dn = np.array(up), np.array(dn)
+def pump_currents(bench):
+    try:
+        rows = bench.path("pump_icp.txt").read_text().split("\n")[1:]
+        table = np.array([[float(v) for v in row.split()] for row in rows if row.strip()])
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"pump_icp.txt: {error}") from None
+    if table.shape != (loop.CODES, 3) or np.any(table[:, 0] != np.arange(loop.CODES)):
+        raise MeasureError("pump_icp.txt does not hold every code once")
+    up, dn = table[:, 1], table[:, 2]
     if np.any(up <= 0) or np.any(dn <= 0) or np.any(np.diff((up + dn) / 2) <= 0):
         raise MeasureError("pump current is not positive and rising with the code")
     ladder = edges.read_wrdata(bench.path("pump_ladder.txt"))
@@ -310,7 +299,7 @@ def pfd_on_time(bench, code, t_ref):
     second puts the feedback edge on the reference edge at the PFD."""
     vdd = bench.vdd
     ref_delay = 2e-9
-    first = pfd_deck(bench, "pfd_first", code, ref_delay, ref_delay + t_ref / 2, t_ref, 4)
+    first = pfd_deck(bench, "pfd_first", code, ref_delay, ref_delay + t_ref / 2, t_ref, 2)
     bench.run([first])
     wave = edges.read_wrdata(bench.path("pfd_first.txt"))
     refb = edges.crossings(wave["time"], wave["v(refb)"], vdd / 2)
@@ -319,7 +308,7 @@ def pfd_on_time(bench, code, t_ref):
         raise MeasureError("the PFD run shows too few reference or feedback edges")
     div_path = div[0] - (ref_delay + t_ref / 2 + 25e-12)
     div_delay = refb[1] - t_ref - div_path - 25e-12
-    second = pfd_deck(bench, "pfd_lock", code, ref_delay, div_delay, t_ref, 6)
+    second = pfd_deck(bench, "pfd_lock", code, ref_delay, div_delay, t_ref, 5)
     bench.run([second])
     wave = edges.read_wrdata(bench.path("pfd_lock.txt"))
     widths = []
@@ -373,7 +362,8 @@ def jitter_split(params, case, spectra, freq):
     shape = loop.transfers(params, case, freq)
     vco, icp, vctrl = (np.abs(shape[k]) ** 2 for k in ("vco", "icp", "vctrl"))
     kvco = case["kvco"]
-    pump = interpolate_code(case["code"], spectra["pump_on"]) * spectra["duty"]
+    pump = noise.pulsed_current_psd(freq, interpolate_code(case["code"], spectra["pump_on"]),
+                                    spectra["duty"])
     return {
         "osc_devices": spectra["osc_free"] * vco,
         "tail": noise.frequency_to_phase(freq, spectra["push_hz"] ** 2 * spectra["tail_rel"])
@@ -409,7 +399,7 @@ def main():
     coarse = [tuning_deck(bench, f"coarse{k}", bands, coarse_levels)
               for k, bands in enumerate(halves)]
     bench.run([pump_current_deck(bench, vhold), lpf] + [deck for deck, _ in coarse])
-    up, dn, vr = pump_currents(bench, vhold)
+    up, dn, vr = pump_currents(bench)
     icp = (up + dn) / 2
     lpf_vals = lpf_values(bench, f_probe)
     coarse_f = {}
@@ -497,7 +487,8 @@ def main():
         "icp_a": [float(i) for i in icp],
         "icp_up_a": [float(i) for i in up],
         "icp_dn_a": [float(i) for i in dn],
-        "lpf": lpf_vals,
+        "lpf": dict(lpf_vals, c3=lpf_vals["c3"] + c_var),
+        "c3_filter_f": lpf_vals["c3"],
         "vwin": {"lo": vr["lo"], "hi": vr["hi"]},
         "t_bias_s": 1.0e-6,
         "c_varactor_f": c_var,
@@ -551,7 +542,7 @@ def main():
         "osc_free": noise.oscillator_phase_psd(freq, white, flicker, h_rms, h_dc),
         "push_hz": push_hz, "tail_rel": sup / i_vco ** 2,
         "r3": lpf_groups["r3"], "r1": lpf_groups["r1"], "gate": (gp + gn) / 4,
-        "pump_on": pump_on, "duty": t_on * 1.0,
+        "pump_on": pump_on,
     }
     worst = None
     for case in (c for c in cases if c["band"] == nominal):

@@ -18,14 +18,10 @@ def f_ref(m):
     return F_TARGET / (2 * m)
 
 
-def impedance(freq, lpf, c_extra=0.0):
-    """Z(s) = vctrl / i_cp of the third-order filter: C2 || (R1 + 1/sC1), then R3-C3.
-
-    c_extra is added to C3 (the varactor's capacitance at vctrl).
-    """
+def impedance(freq, lpf):
+    """Z(s) = vctrl / i_cp of the third-order filter: C2 || (R1 + 1/sC1), then R3-C3."""
     s = 2j * np.pi * np.asarray(freq, dtype=float)
-    r1, c1, c2, r3 = lpf["r1"], lpf["c1"], lpf["c2"], lpf["r3"]
-    c3 = lpf["c3"] + c_extra
+    r1, c1, c2, r3, c3 = (lpf[k] for k in ("r1", "c1", "c2", "r3", "c3"))
     y_vcp = s * c2 + 1 / (r1 + 1 / (s * c1)) + 1 / (r3 + 1 / (s * c3))
     return (1 / y_vcp) / (1 + s * r3 * c3)
 
@@ -109,7 +105,7 @@ def loop_case(params, bands, band, m, k0, w_k, freq):
     v_lock = tuning.vctrl_for(F_TARGET)
     kvco = tuning.kvco(v_lock)
     n = 2 * m
-    z = impedance(freq, params["lpf"], params.get("c_varactor_f", 0.0))
+    z = impedance(freq, params["lpf"])
     # The divider's delay goes into Z, so that loopgain's half-period delay stays as is.
     s = 2j * np.pi * freq
     fc, pm, f3db, peaking = margins(freq, z * np.exp(-s * params["t_div_s"]), icp, kvco, n,
@@ -121,7 +117,7 @@ def loop_case(params, bands, band, m, k0, w_k, freq):
 
 def loop_gain(params, case, freq):
     """G(j w) of a case, with the half-period sampling delay and the divider's."""
-    z = impedance(freq, params["lpf"], params.get("c_varactor_f", 0.0))
+    z = impedance(freq, params["lpf"])
     delay = 1 / (2 * f_ref(case["m"])) + params["t_div_s"]
     return open_loop(freq, z, case["icp"], case["kvco"], case["n"], delay), z
 

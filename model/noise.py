@@ -62,6 +62,22 @@ def oscillator_phase_psd(freq, white_a2, flicker_a2, h_rms, h_dc):
     return (h_rms ** 2 * white_a2 + h_dc ** 2 * np.asarray(flicker_a2)) / omega ** 2
 
 
+def pulsed_current_psd(freq, s_on, duty, f_white=100e6):
+    """Mean PSD of a noise current that flows only for a share `duty` of each cycle.
+
+    Noise much faster than the on-time is sampled in full every cycle and scales with
+    duty. Slow noise (the mirrors' flicker) gives a charge of i_n t_on a cycle, so its
+    PSD scales with duty squared. The level at f_white is taken as the fast part.
+    """
+    freq = np.asarray(freq, dtype=float)
+    s_on = np.asarray(s_on, dtype=float)
+    if not 0 < duty < 1:
+        raise MeasureError(f"on-time share {duty} is not between 0 and 1")
+    white = min(float(np.exp(np.interp(np.log(f_white), np.log(freq), np.log(s_on)))),
+                float(s_on.min()))
+    return duty * white + duty ** 2 * (s_on - white)
+
+
 def frequency_to_phase(freq, s_f):
     """Phase PSD (rad^2/Hz) from a frequency PSD (Hz^2/Hz)."""
     return np.asarray(s_f) / np.asarray(freq, dtype=float) ** 2

@@ -145,6 +145,18 @@ def test_oscillator_phase_psd():
     assert psd[0] == pytest.approx((1e26 * 1e-22 + 4e24 * 1e-20) / omega[0] ** 2)
 
 
+def test_pulsed_current_psd():
+    freq = np.geomspace(1e3, 1e9, 31)
+    white = 1e-21
+    s_on = white * (1 + 1e6 / freq)
+    mean = noise.pulsed_current_psd(freq, s_on, 0.04)
+    assert mean[-1] == pytest.approx(0.04 * white * (1 + 1e-3),
+                                     rel=2e-3)
+    assert mean[0] == pytest.approx(0.04 * white + 0.04 ** 2 * white * 1e3, rel=2e-2)
+    with pytest.raises(MeasureError):
+        noise.pulsed_current_psd(freq, s_on, 1.5)
+
+
 # tuning measurement
 
 def test_staircase_ends():
