@@ -36,7 +36,8 @@ KICK_EDGE = 5e-12
 PUSH = 0.05
 T_PUSH = 4.1e-9
 NOISE_CODES = (0, 8, 16, 24, 31)
-T_CHAIN = 9.5e-9
+T_CHAIN = 8e-9
+T_CHAIN_SETTLE = 3e-9
 WORKERS = 2
 
 
@@ -126,8 +127,9 @@ def isf_deck(bench, band, v_lock, f0):
                    (t + 2 * KICK_EDGE + KICK_WIDTH, 0.0)]
     t_end = kick_times(f0)[-1] + 1.4e-9
     lines = osc_loads() + [f"vct vctrl 0 {v_lock:.6g}"] + pwl("ikicks", "tkp", "tkn", points)
-    control = ["save tkp tkn", f"tran {MAXSTEP} {t_end:.6g} 0 {MAXSTEP}",
-               "wrdata isf.txt v(tkp) v(tkn)"]
+    control = ["save tkp tkn far_ip far_in fbp fbn", f"tran {MAXSTEP} {t_end:.6g} 0 {MAXSTEP}",
+               "wrdata isf.txt v(tkp) v(tkn)",
+               "wrdata isf_edges.txt v(far_ip) v(far_in) v(fbp) v(fbn)"]
     return bench.deck("isf", "osc.sp", dict(bits(band, 4, "bit"), ipush=0), lines, control)
 
 
@@ -163,6 +165,10 @@ def vco_noise_deck(bench, band, v_lock, f0):
     for name, output, sweep in runs:
         control += [f"noise {output} izk {sweep}", "setplot noise1",
                     f"wrdata {name}.txt onoise_spectrum", "destroy all"]
+    control += ["set filetype=ascii"]
+    for name, output in (("edge_out", "v(far_ip,far_in)"), ("edge_fb", "v(fbp,fbn)")):
+        control += [f"noise {output} izk dec 10 1k 100g 1", "setplot noise1",
+                    f"write {name}.raw", "destroy all"]
     return bench.deck("vco_noise", "osc.sp", dict(bits(band, 4, "bit"), ipush=0), lines,
                       control)
 
@@ -332,7 +338,7 @@ def chain_delay(bench):
               (wave["v(fbp)"] - wave["v(fbn)"], 0.0), (wave["v(prp)"] - wave["v(prn)"], 0.0),
               (wave["v(ck)"], bench.vdd / 2), (wave["v(div)"], bench.vdd / 2)]
     div_rise = edges.crossings(time, stages[-1][0], stages[-1][1])
-    div_rise = div_rise[div_rise > 4e-9]
+    div_rise = div_rise[div_rise > T_CHAIN_SETTLE]
     if div_rise.size == 0:
         raise MeasureError("no feedback edge in the divider run")
     total = 0.0
@@ -340,12 +346,39 @@ def chain_delay(bench):
         inputs = np.sort(np.concatenate([edges.crossings(time, before, level_b),
                                          edges.crossings(time, before, level_b, rising=False)]))
         outputs = edges.crossings(time, after, level_a)
-        outputs = outputs[outputs > 4e-9]
+        outputs = outputs[outputs > T_CHAIN_SETTLE]
         delays = [out - inputs[inputs < out][-1] for out in outputs if np.any(inputs < out)]
         if not delays:
             raise MeasureError("a divider stage shows no edge")
         total += float(np.median(delays))
     return total
+
+
+def edge_noise(bench, raw, groups):
+    """Noise power (V^2) at a CML output from the devices of some blocks, over the
+    whole band, at the operating point where the differential output is zero."""
+    names, data = read_ascii_raw(bench.path(raw))
+    spectra = device_spectra(names, data)
+    freq = data[:, 0]
+    total = 0.0
+    found = False
+    for device, density in spectra.items():
+        if any(f".{group}." in f".{device}" for group in groups):
+            total += float(np.trapezoid(density ** 2, freq))
+            found = True
+    if not found:
+        raise MeasureError(f"{raw}: no noise from {', '.join(groups)}")
+    return total
+
+
+def crossing_slew(time, value, t_from=2e-9):
+    """Median slope (V/s) of a differential signal at its rising zero crossings."""
+    keep = time > t_from
+    time, value = time[keep], value[keep]
+    index = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
+    if index.size < 5:
+        raise MeasureError("too few crossings to read a slew")
+    return float(np.median((value[index + 1] - value[index]) / (time[index + 1] - time[index])))
 
 
 # ---- the model ------------------------------------------------------------------------
@@ -361,7 +394,6 @@ def jitter_split(params, case, spectra, freq):
     """Phase PSD at the oscillator (rad^2/Hz) by source, each shaped by the closed loop."""
     shape = loop.transfers(params, case, freq)
     vco, icp, vctrl = (np.abs(shape[k]) ** 2 for k in ("vco", "icp", "vctrl"))
-    kvco = case["kvco"]
     pump = noise.pulsed_current_psd(freq, interpolate_code(case["code"], spectra["pump_on"]),
                                     spectra["duty"])
     return {
@@ -371,13 +403,46 @@ def jitter_split(params, case, spectra, freq):
         "control": (spectra["r3"] + spectra["gate"]) * vctrl,
         "pump_bias": pump * icp,
         "filter_r1": spectra["r1"] * vctrl,
-        "kvco": kvco,
+        "out_edges": np.full(np.shape(freq), (2 * np.pi * loop.F_TARGET) ** 2
+                             * spectra["sigma_out"] ** 2 / (F_OUT / 2)),
+        "fb_edges": (2 * np.pi * loop.F_TARGET) ** 2 * spectra["sigma_fb"] ** 2
+        / (loop.f_ref(case["m"]) / 2) * np.abs(shape["ref"] / case["n"]) ** 2,
     }
+
+
+def cold_start(folder):
+    """Lock time and locked vctrl over M from the logic's cold start on this corner's
+    parameter file; None where the cold start is not part of the project yet."""
+    try:
+        from model.coldstart import coldstart
+    except ImportError:
+        return None
+    try:
+        results = coldstart(folder / "params.json", work=folder / "coldstart")
+    except RuntimeError as error:
+        raise BenchError(f"cold start failed: {error}") from None
+    figures = {}
+    for m, result in sorted(results.items()):
+        figures[f"cold_band_m{m}"] = result["band"]
+        figures[f"cold_code_m{m}"] = result["code"]
+        figures[f"cold_cal_fail_m{m}"] = int(bool(result["cal_fail"]))
+        figures[f"cold_locked_m{m}"] = int(bool(result["locked"]))
+    locked = [r for r in results.values() if r["locked"] and r["lock_time_s"] is not None]
+    # A mode that never locks leaves the lock rows without a figure, so they fail.
+    if len(locked) == len(results):
+        figures["lock_time_us"] = max(r["lock_time_s"] for r in locked) * 1e6
+        figures["vctrl_lock_min_v"] = min(r["vctrl_v"] for r in locked)
+        figures["vctrl_lock_max_v"] = max(r["vctrl_v"] for r in locked)
+    return figures
 
 
 LINES = [("osc_devices", "rj_osc_devices_ps"), ("tail", "rj_tail_ps"),
          ("control", "rj_control_ps"), ("pump_bias", "rj_pump_bias_ps"),
-         ("filter_r1", "rj_filter_r1_ps")]
+         ("filter_r1", "rj_filter_r1_ps"), ("fb_edges", "rj_fb_buffer_ps"),
+         ("out_edges", "rj_qdiv_spine_ps")]
+F_OUT = 3.2e9
+OUT_BLOCKS = ("xqdiv", "xbufi", "xs1", "xs2")
+FB_BLOCKS = ("xbuffb",)
 
 
 def main():
@@ -425,7 +490,7 @@ def main():
     decks += [isf_deck(bench, nominal, v_guess, loop.F_TARGET),
               push_deck(bench, nominal, v_guess),
               vco_noise_deck(bench, nominal, v_guess, loop.F_TARGET),
-              chain_deck(bench, nominal, v_guess, 16)]
+              chain_deck(bench, nominal, v_guess, 14)]
     decks += [pump_noise_deck(bench, code, v_guess) for code in NOISE_CODES]
     bench.run(decks)
 
@@ -469,6 +534,13 @@ def main():
     _, gp = noise_table(bench.path("vco_gp.txt"))
     _, gn = noise_table(bench.path("vco_gn.txt"))
     lpf_freq, lpf_groups = lpf_noise(bench)
+
+    # CML edges: noise at the balanced operating point over the slew at the crossing
+    wave = edges.read_wrdata(bench.path("isf_edges.txt"))
+    slew_out = crossing_slew(wave["time"], wave["v(far_ip)"] - wave["v(far_in)"])
+    slew_fb = crossing_slew(wave["time"], wave["v(fbp)"] - wave["v(fbn)"])
+    sigma_out = np.sqrt(edge_noise(bench, "edge_out.raw", OUT_BLOCKS)) / slew_out
+    sigma_fb = np.sqrt(edge_noise(bench, "edge_fb.raw", FB_BLOCKS)) / slew_fb
     pump_on = {}
     for code in NOISE_CODES:
         f_pump, density = noise_table(bench.path(f"pump_noise_{code}.txt"))
@@ -509,6 +581,7 @@ def main():
         "r3_kohm": lpf_vals["r3"] / 1e3, "c3_pf": lpf_vals["c3"] * 1e12,
         "c_varactor_pf": c_var * 1e12, "t_div_ns": t_div * 1e9, "t_on_ps": t_on * 1e12,
         "push_mhz_pct": push_hz / 1e6 / 100, "band_nominal": nominal,
+        "edge_out_fs": sigma_out * 1e15, "edge_fb_fs": sigma_fb * 1e15,
         "bands_choosable": len(chosen)})
     for f_at in (1e5, 1e6, 1e7):
         figures[f"tail_noise_ppm_{f_at / 1e6:g}mhz"] = 1e6 * float(
@@ -542,7 +615,7 @@ def main():
         "osc_free": noise.oscillator_phase_psd(freq, white, flicker, h_rms, h_dc),
         "push_hz": push_hz, "tail_rel": sup / i_vco ** 2,
         "r3": lpf_groups["r3"], "r1": lpf_groups["r1"], "gate": (gp + gn) / 4,
-        "pump_on": pump_on,
+        "pump_on": pump_on, "sigma_out": sigma_out, "sigma_fb": sigma_fb,
     }
     worst = None
     for case in (c for c in cases if c["band"] == nominal):
@@ -562,6 +635,12 @@ def main():
                header="f_hz " + " ".join(key for key, _ in LINES)
                + "  (one-sided phase PSD at 3.2 GHz, rad^2/Hz, model estimate from .noise "
                  "and the ISF)")
+    cold = cold_start(bench.folder)
+    if cold is None:
+        print("note: model/coldstart.py is not in the project, so lock_time_us and the "
+              "locked vctrl rows have no figure")
+    else:
+        figures.update(cold)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print("note: random jitter is an estimate from .noise and the oscillator's ISF, the "
