@@ -25,8 +25,8 @@ BOLTZMANN = 1.380649e-23
 VR_RATIO = {"lo": 0.31, "mid": 0.50, "hi": 0.675}
 FINE_LEVELS = [round(0.30 + 0.05 * k, 3) for k in range(13)]
 T_FIRST = 3.0e-9
-T_HOLD = 1.6e-9
-T_WINDOW = 0.5e-9
+T_HOLD = 1.7e-9
+T_WINDOW = 0.7e-9
 MAXSTEP = "2p"
 KICKS = 20
 KICK_CYCLES = 10
@@ -521,7 +521,7 @@ def main():
     for tag in ("up", "dn"):
         wave = edges.read_wrdata(bench.path(f"push_{tag}.txt"))
         f_push[tag] = tuning.level_frequencies(wave["time"], wave["v(tkp)"] - wave["v(tkn)"],
-                                               [T_PUSH], 0.6e-9)[0]
+                                               [T_PUSH], T_WINDOW)[0]
     push_hz = (f_push["up"] - f_push["dn"]) / (2 * PUSH)
     i_vco = float(edges.read_wrdata(bench.path("vco_op.txt"))["i_vco"][0])
     z_tank = edges.read_wrdata(bench.path("vco_z.txt"))["zmag"]
@@ -604,6 +604,20 @@ def main():
     figures["pm_min_deg"] = extremes["pm_min"]
     figures["fc_min_mhz"] = extremes["fc_min"] / 1e6
     figures["fc_max_mhz"] = extremes["fc_max"] / 1e6
+    nominal_cases = [c for c in cases if c["band"] == nominal]
+    gains = [c["icp"] * c["kvco"] / c["n"] for c in nominal_cases]
+    figures["trim_gain_spread_pct"] = 100 * (max(gains) - min(gains)) / np.mean(gains)
+
+    # The trimmed gain's own errors (count, rounding, chord against local gain, C1 and
+    # C2) are budgeted at x0.8 to x1.25, so the nominal cases are also run there.
+    spread = [loop.loop_case(dict(params, icp_a=[i * scale for i in params["icp_a"]]),
+                             full_bands, nominal, m, constants["K0"], constants["W_K"], grid)
+              for m in loop.MODES for scale in (0.8, 1.25)]
+    spread_extremes = loop.summary(spread)
+    figures["spread_bw_min_mhz"] = spread_extremes["bw_min"] / 1e6
+    figures["spread_bw_max_mhz"] = spread_extremes["bw_max"] / 1e6
+    figures["spread_peaking_db"] = spread_extremes["peaking"]
+    figures["spread_pm_min_deg"] = spread_extremes["pm_min"]
     for case in cases:
         if case["band"] == nominal:
             figures[f"trim_code_m{case['m']}"] = case["code"]
@@ -643,9 +657,9 @@ def main():
         figures.update(cold)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print("note: random jitter is an estimate from .noise and the oscillator's ISF, the "
-          "reference source taken as noiseless; refbuf, PFD and dividers, and qdiv and the "
-          "spine buffers are not estimated yet, so rj_ps is not printed")
+    print("note: random jitter is an estimate from .noise and the oscillator's ISF, with "
+          "the reference source taken as noiseless. The edge noise of refbuf, the PFD, "
+          "pre23, c2c and the counters is not estimated yet, so rj_ps is not printed.")
 
 
 if __name__ == "__main__":

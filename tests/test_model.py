@@ -203,3 +203,22 @@ def test_ctrl_constants():
         ctrl_constants(CASES / "ctrl_pkg_small.sv", ("K0", "W_X"))
     with pytest.raises(MeasureError):
         ctrl_constants(CASES / "no_such_pkg.sv")
+
+
+# bench helpers
+
+def test_crossing_slew_of_a_sine():
+    from model.bench import crossing_slew
+    time = np.arange(0, 10e-9, 1e-12)
+    wave = 0.4 * np.sin(2 * np.pi * 3.2e9 * time)
+    assert crossing_slew(time, wave) == pytest.approx(0.4 * 2 * np.pi * 3.2e9, rel=1e-3)
+    assert crossing_slew(time, -wave) == pytest.approx(0.4 * 2 * np.pi * 3.2e9, rel=1e-3)
+    with pytest.raises(MeasureError):
+        crossing_slew(time[:2500], wave[:2500])
+
+
+def test_interpolate_code():
+    from model.bench import interpolate_code
+    table = {0: np.array([1.0, 10.0]), 16: np.array([3.0, 30.0]), 31: np.array([4.5, 45.0])}
+    assert interpolate_code(8, table) == pytest.approx([2.0, 20.0])
+    assert interpolate_code(31, table) == pytest.approx([4.5, 45.0])
