@@ -24,7 +24,7 @@ BOLTZMANN = 1.380649e-23
 
 VR_RATIO = {"lo": 0.31, "mid": 0.50, "hi": 0.675}
 FINE_LEVELS = [round(0.30 + 0.05 * k, 3) for k in range(13)]
-T_FIRST = 3.0e-9
+T_FIRST = 5.0e-9
 T_HOLD = 1.7e-9
 T_WINDOW = 0.7e-9
 MAXSTEP = "2p"
@@ -34,7 +34,7 @@ KICK_CURRENT = 1e-3
 KICK_WIDTH = 20e-12
 KICK_EDGE = 5e-12
 PUSH = 0.05
-T_PUSH = 4.1e-9
+T_PUSH = 8.1e-9
 NOISE_CODES = (0, 8, 16, 24, 31)
 T_CHAIN = 8e-9
 T_CHAIN_SETTLE = 3e-9
