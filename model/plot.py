@@ -3,6 +3,7 @@
     python3 -m model.plot build/signoff/tsuqa.sim.model/spec/model/slow doc/plots/phase_noise_slow.png
 """
 
+import json
 import pathlib
 import sys
 
@@ -43,7 +44,10 @@ def read_table(path):
 def plot(folder, out):
     folder = pathlib.Path(folder)
     freq, lines = read_table(folder / "phase_noise.txt")
-    corner = folder.name
+    try:
+        corner = json.loads((folder / "params.json").read_text())["corner"]
+    except (OSError, ValueError, KeyError) as error:
+        raise MeasureError(f"no corner in {folder / 'params.json'}: {error}") from None
     keep = (freq >= 1e4) & (freq <= 1e8)
     fig, axis = plt.subplots(figsize=(6.4, 4.0), dpi=90)
     total = np.zeros(keep.sum())
@@ -55,8 +59,9 @@ def plot(folder, out):
     axis.set_xlabel("offset from 3.2 GHz (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
     axis.set_ylim(-180, -80)
-    axis.set_title(f"phase noise by source, {corner}, model estimate from .noise and ISF",
-                   fontsize=9)
+    axis.set_title(f"phase noise by source at {corner}, model estimate from .noise and the ISF\n"
+                   "(edge noise of refbuf, PFD, pre23, c2c and counters not included)",
+                   fontsize=8)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7, loc="lower left")
     fig.tight_layout()

@@ -222,3 +222,14 @@ def test_interpolate_code():
     table = {0: np.array([1.0, 10.0]), 16: np.array([3.0, 30.0]), 31: np.array([4.5, 45.0])}
     assert interpolate_code(8, table) == pytest.approx([2.0, 20.0])
     assert interpolate_code(31, table) == pytest.approx([4.5, 45.0])
+
+
+def test_phase_noise_table():
+    from model.plot import read_table
+    freq, lines = read_table(CASES / "phase_noise_small.txt")
+    assert list(lines) == ["tail", "pump_bias"]
+    assert freq[1] == 1e6 and lines["pump_bias"][1] == 2e-13
+    with pytest.raises(MeasureError):
+        read_table(CASES / "phase_noise_garbled.txt")
+    with pytest.raises(MeasureError):
+        read_table(CASES / "no_such_table.txt")
