@@ -26,8 +26,8 @@ corner, with the varactor's capacitance at vctrl added to C3.
 The pump code comes from the trim rule of the control logic,
 code = round(K0 M P / dcount) - 1 clipped to 0..31, where dcount is the difference of
 the two fcnt counts over W_K reference cycles with vctrl forced to vr_lo and vr_hi.
-K0 and W_K are read from rtl/ctrl_pkg.sv, and the bench fails if that file or either
-name is missing. The counts are taken from the band's tuning curve at the ladder
+K0 and W_K are read from rtl/ctrl_pkg.sv (or from the folder named in TSUQA_RTL),
+and the bench fails if that file or either name is missing. The counts are taken from the band's tuning curve at the ladder
 levels that the bias block makes at the corner.
 
 A band counts as choosable when 6.4 GHz lies between its frequencies at vr_lo and
@@ -170,6 +170,92 @@ not know.
    * - t_div_s, t_on_s, push_hz, c_varactor_f, isf_rms_rad_per_c, isf_dc_rad_per_c
      - the divider delay, the PFD on-time, pushing, the varactor's capacitance and the
        impulse sensitivity
+
+Results
+-------
+
+These figures come from ``signoff sim signoff/tsuqa.toml model --corner CORNER`` on
+the schematics, with K0 = 12 and W_K = 512. Each corner has one choosable band (band
+6 at typical and slow, band 4 at fast). Bandwidth and peaking are over that band and
+M = 14, 15 and 16, and the jitter lines are for the worst M.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - bandwidth, MHz
+     - 4.51 to 4.65
+     - 4.83
+     - 4.16 to 4.29
+   * - peaking, dB
+     - 1.08
+     - 0.94
+     - 1.30
+   * - phase margin, deg
+     - 61.4
+     - 59.0
+     - 62.2
+   * - bandwidth at gain x0.8 to x1.25, MHz
+     - 3.50 to 5.94
+     - 3.77 to 6.06
+     - 3.26 to 5.52
+   * - peaking at gain x1.25, dB
+     - 1.24
+     - 1.05
+     - 1.50
+   * - trim codes at M = 14, 15, 16
+     - 17, 18, 19
+     - 13, 14, 15
+     - 19, 20, 22
+   * - local Kvco at lock, MHz/V
+     - 319
+     - 436
+     - 250
+   * - oscillator devices, ps
+     - 0.076
+     - 0.120
+     - 0.063
+   * - tail current, ps
+     - 1.015
+     - 0.012
+     - 1.305
+   * - control node, ps
+     - 0.072
+     - 0.116
+     - 0.048
+   * - pump and bias, ps
+     - 0.129
+     - 0.214
+     - 0.086
+   * - filter R1, ps
+     - 0.069
+     - 0.110
+     - 0.046
+   * - feedback buffer, ps
+     - 0.014
+     - 0.026
+     - 0.008
+   * - qdiv and spine buffers, ps
+     - 0.059
+     - 0.100
+     - 0.082
+   * - root sum square of the lines, ps
+     - 1.03
+     - 0.31
+     - 1.31
+   * - CPU seconds of the ngspice runs
+     - 286
+     - 283
+     - 291
+
+The tail current's noise dominates at typical and fast. At slow the oscillator is
+limited by its supply, its pushing is near zero (-0.026 MHz per % against -1.97 at
+typical and -2.66 at fast), and the tail adds almost nothing. The plot
+doc/plots/phase_noise_fast.png shows the split at fast, the worst corner.
 
 Lock time and locked vctrl
 --------------------------
