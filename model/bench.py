@@ -16,6 +16,7 @@ from model import loop, noise, tuning
 from model.spicedata import ctrl_constants, device_spectra, read_ascii_raw
 from tsuqa import edges
 from tsuqa.edges import MeasureError
+from tsuqa.rawfile import read_raw
 from tsuqa.loop import BenchError, check_inputs, param_lines, run_ngspice, write_spiceinit
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -217,11 +218,11 @@ def pfd_deck(bench, name, code, ref_delay, div_delay, t_ref, cycles):
     params = dict(bits(code, 5, "code"), tref=t_ref, ref_delay=ref_delay, div_delay=div_delay)
     t_stop = ref_delay + cycles * t_ref
     control = [f"tran 5p {t_stop:.6g} 0 5p", "wrdata "
-               f"{name}.txt v(refsrc) v(dsrc) v(refb) v(div) v(up) v(dn)"]
+               f"{name}.txt v(refsrc) v(dsrc) v(refb) v(div) v(up) v(dn)", f"write {name}.raw"]
     return bench.deck(name, "pfd.sp", params, [], control)
 
 
-def chain_deck(bench, band, v_lock, m):
+def chain_lines(bench, v_lock, m):
     p, s = loop.MODES[m]
     lines = [f"vct vctrl 0 {v_lock:.6g}", "Xwdmp dmp 0 cparasitic c=30f",
              "Xwdmn dmn 0 cparasitic c=30f", "ikick tkp tkn pulse(0 8m 10p 10p 10p 30p 1)",
@@ -230,11 +231,15 @@ def chain_deck(bench, band, v_lock, m):
              "Xwdiv div 0 cparasitic c=5f"]
     lines += [f"vp{k} p{k} 0 {((p >> k) & 1) * bench.vdd:.6g}" for k in range(4)]
     lines += [f"vs{k} s{k} 0 {((s >> k) & 1) * bench.vdd:.6g}" for k in range(2)]
-    control = ["save tkp tkn ip in fbp fbn prp prn ck div",
-               f"tran {MAXSTEP} {T_CHAIN:.6g} 0 {MAXSTEP}",
+    return lines
+
+
+def chain_deck(bench, band, v_lock, m):
+    control = [f"tran {MAXSTEP} {T_CHAIN:.6g} 0 {MAXSTEP}", "write chain.raw",
                "wrdata chain.txt v(tkp) v(tkn) v(ip) v(in) v(fbp) v(fbn) v(prp) v(prn) "
                "v(ck) v(div)"]
-    return bench.deck("chain", "osc.sp", dict(bits(band, 4, "bit"), ipush=0), lines, control)
+    return bench.deck("chain", "osc.sp", dict(bits(band, 4, "bit"), ipush=0),
+                      chain_lines(bench, v_lock, m), control)
 
 
 # ---- readers -------------------------------------------------------------------------
@@ -314,6 +319,8 @@ def pfd_on_time(bench, code, t_ref):
         raise MeasureError("the PFD run shows too few reference or feedback edges")
     div_path = div[0] - (ref_delay + t_ref / 2 + 25e-12)
     div_delay = refb[1] - t_ref - div_path - 25e-12
+    lock_params = dict(bits(code, 5, "code"), tref=t_ref, ref_delay=ref_delay,
+                       div_delay=div_delay)
     second = pfd_deck(bench, "pfd_lock", code, ref_delay, div_delay, t_ref, 5)
     bench.run([second])
     wave = edges.read_wrdata(bench.path("pfd_lock.txt"))
@@ -326,7 +333,7 @@ def pfd_on_time(bench, code, t_ref):
         if len(pulses) < 2:
             raise MeasureError(f"{column} shows no pulses in lock")
         widths.append(float(np.median(pulses)))
-    return float(np.mean(widths)), widths
+    return float(np.mean(widths)), widths, lock_params
 
 
 def chain_delay(bench):
@@ -381,6 +388,106 @@ def crossing_slew(time, value, t_from=2e-9):
     return float(np.median((value[index + 1] - value[index]) / (time[index + 1] - time[index])))
 
 
+# Nodes driven by the decks' own sources, which a snapshot must not hold again. A node
+# tied to another through a 0 V meter is listed too.
+PFD_DRIVEN = {"vdd", "vss", "pd", "refsrc", "dsrc", "icp0", "icp1", "icp2", "icp3", "icp4",
+              "frc", "fsel0", "fsel1"}
+CHAIN_DRIVEN = {"vdd", "vddv", "ib_vco", "tkc", "b0", "b1", "b2", "b3", "vctrl", "p0", "p1",
+                "p2", "p3", "s0", "s1", "pd"}
+
+
+def node_columns(names, kinds):
+    columns = {}
+    for k, (name, kind) in enumerate(zip(names, kinds)):
+        if kind != "voltage" or "#" in name:
+            continue
+        columns[name[2:-1] if name.startswith("v(") else name] = k
+    return columns
+
+
+# Nodes that carry an in-loop edge, in order. xc2c.g is left out: it is moved through its
+# coupling capacitor, so a held operating point shows no current that charges it.
+REF_PATH = ("xrefbuf.n1", "refb", "xpfd.xsu.i1", "xpfd.xsu.ck", "xpfd.xsu.b", "xpfd.su",
+            "xpfd.xsu.y", "up")
+DIV_PATH = ("xpfd.xsd.i1", "xpfd.xsd.ck", "xpfd.xsd.b", "xpfd.sd", "xpfd.xsd.y", "dn")
+CHAIN_PATH = ("prp", "prn", "xc2c.x", "xc2c.y1", "xc2c.y2", "ck", "xpcnt.xfd.y", "xpcnt.dq",
+              "xpcnt.db", "div")
+
+
+def path_crossings(time, data, columns, path, t0, t1):
+    """For each node of an edge's path, its last mid-level crossing between t0 and t1,
+    the slew there and its swing."""
+    found = []
+    window = (time[:-1] >= t0) & (time[1:] <= t1)
+    for node in path:
+        if node not in columns:
+            raise MeasureError(f"node {node} is not in the run")
+        value = data[:, columns[node]]
+        swing = float(value.max() - value.min())
+        mid = (value.max() + value.min()) / 2
+        above = value >= mid
+        index = np.nonzero(window & (above[:-1] != above[1:]))[0]
+        if index.size == 0:
+            raise MeasureError(f"node {node} does not switch on the edge's path")
+        i = index[-1]
+        dv, dt = value[i + 1] - value[i], time[i + 1] - time[i]
+        found.append((node, float(time[i] + (mid - value[i]) / dv * dt), abs(dv / dt), swing))
+    return found
+
+
+def snapshot_deck(bench, name, body, params, lines, columns, time, data, driven, nodes):
+    """Every node held at its value when one switching node crosses, one node at a time.
+
+    Each node is held through a noiseless 1 ohm, so the noise voltage across the one of
+    the switching node is the short-circuit noise current of the devices on it. The
+    holds carry no noise of their own.
+    """
+    held = [node for node in columns if node not in driven and node != "0"]
+    index = {node: k for k, node in enumerate(held)}
+    first = nodes[0][1]
+    text = list(lines)
+    for node, k in index.items():
+        value = float(np.interp(first, time, data[:, columns[node]]))
+        text += [f"vsh{k} sh{k} 0 dc {value:.6g}", f"rsh{k} sh{k} {node} 1 noisy=0"]
+    text += ["vinj inj 0 dc 0 ac 1"]
+    text += [f"rinj{j} inj {node} 1e12 noisy=0" for j, (node, _, _, _) in enumerate(nodes)]
+    control = [f'echo "node current_a noise_a" > {name}.txt']
+    for node, t_star, _, _ in nodes:
+        k = index[node]
+        for other, m in index.items():
+            value = float(np.interp(t_star, time, data[:, columns[other]]))
+            control.append(f"alter vsh{m} dc = {value:.6g}")
+        control += ["op", f"let cur = v(sh{k}) - v({node})", 'set cur_str = "$&cur"',
+                    "destroy all", f"noise v(sh{k},{node}) vinj lin 2 1g 1.1g",
+                    "setplot noise1", "let s_i = onoise_spectrum[0]", 'set s_str = "$&s_i"',
+                    "destroy all", f'echo "{node} $cur_str $s_str" >> {name}.txt']
+    return bench.deck(name, body, params, text, control)
+
+
+def snapshot_jitter(bench, name, nodes, vdd):
+    """Edge jitter (s^2) summed over the path's nodes: a node charged by I through its
+    swing in tau = swing / slew picks up the charge noise S_i tau / 2, so the crossing
+    moves by its square root over I."""
+    rows = {}
+    for line in bench.path(f"{name}.txt").read_text().splitlines()[1:]:
+        words = line.split()
+        if len(words) != 3:
+            raise MeasureError(f"{name}.txt: unparsed line {line!r}")
+        try:
+            rows[words[0]] = (float(words[1]), float(words[2]))
+        except ValueError:
+            raise MeasureError(f"{name}.txt: unparsed line {line!r}") from None
+    total = 0.0
+    for node, _, slew, swing in nodes:
+        if node not in rows:
+            raise MeasureError(f"{name}.txt has no line for {node}")
+        current, density = rows[node]
+        if abs(current) < 1e-6:
+            raise MeasureError(f"{node} switches with no current at its crossing")
+        total += density ** 2 / 2 * (swing / slew) / current ** 2
+    return total, len(nodes)
+
+
 # ---- the model ------------------------------------------------------------------------
 
 def interpolate_code(code, table):
@@ -405,7 +512,7 @@ def jitter_split(params, case, spectra, freq):
         "filter_r1": spectra["r1"] * vctrl,
         "out_edges": np.full(np.shape(freq), (2 * np.pi * loop.F_TARGET) ** 2
                              * spectra["sigma_out"] ** 2 / (F_OUT / 2)),
-        "fb_edges": (2 * np.pi * loop.F_TARGET) ** 2 * spectra["sigma_fb"] ** 2
+        "ref_edges": (2 * np.pi * loop.F_TARGET) ** 2 * spectra["var_ref"]
         / (loop.f_ref(case["m"]) / 2) * np.abs(shape["ref"] / case["n"]) ** 2,
     }
 
@@ -438,7 +545,7 @@ def cold_start(folder):
 
 LINES = [("osc_devices", "rj_osc_devices_ps"), ("tail", "rj_tail_ps"),
          ("control", "rj_control_ps"), ("pump_bias", "rj_pump_bias_ps"),
-         ("filter_r1", "rj_filter_r1_ps"), ("fb_edges", "rj_fb_buffer_ps"),
+         ("filter_r1", "rj_filter_r1_ps"), ("ref_edges", "rj_refbuf_pfd_div_ps"),
          ("out_edges", "rj_qdiv_spine_ps")]
 F_OUT = 3.2e9
 OUT_BLOCKS = ("xqdiv", "xbufi", "xs1", "xs2")
@@ -507,8 +614,40 @@ def main():
         else:
             bands_json.append({"v": [round(v, 6) for v in coarse_levels],
                                "f_hz": [float(f) for f in coarse_f[band]]})
-    t_on, widths = pfd_on_time(bench, 24, t_ref16)
+    t_on, widths, pfd_params = pfd_on_time(bench, 24, t_ref16)
     t_div = chain_delay(bench)
+
+    # In-loop edges: each node on the path of the reference and feedback edges through
+    # refbuf and the PFD, and of the div edge through pre23, c2c and pcnt, held at its
+    # crossing in the PFD and divider runs.
+    names, kinds, data = read_raw(bench.path("pfd_lock.raw"))
+    time, columns = data[:, 0], node_columns(names, kinds)
+    t_ref_edge = pfd_params["ref_delay"] + 4 * t_ref16
+    t_div_edge = pfd_params["div_delay"] + 4 * t_ref16
+    pfd_nodes = []
+    for t_from, output, path in ((t_ref_edge, "up", REF_PATH), (t_div_edge, "dn", DIV_PATH)):
+        rise = edges.crossings(time, data[:, columns[output]], vdd / 2)
+        rise = rise[rise > t_from]
+        if rise.size == 0:
+            raise MeasureError(f"no {output} edge in the last cycle of the PFD run")
+        pfd_nodes += path_crossings(time, data, columns, path, t_from, rise[0] + 20e-12)
+    snapshots = [snapshot_deck(bench, "snap_pfd", "pfd.sp", pfd_params, [], columns, time,
+                               data, PFD_DRIVEN, pfd_nodes)]
+    names, kinds, chain_data = read_raw(bench.path("chain.raw"))
+    chain_time, chain_columns = chain_data[:, 0], node_columns(names, kinds)
+    div_rise = edges.crossings(chain_time, chain_data[:, chain_columns["div"]], vdd / 2)
+    div_rise = div_rise[div_rise > T_CHAIN_SETTLE]
+    if div_rise.size == 0:
+        raise MeasureError("no div edge in the divider run")
+    chain_nodes = path_crossings(chain_time, chain_data, chain_columns, CHAIN_PATH,
+                                 div_rise[-1] - t_div, div_rise[-1] + 10e-12)
+    snapshots.append(snapshot_deck(bench, "snap_chain", "osc.sp",
+                                   dict(bits(nominal, 4, "bit"), ipush=0),
+                                   chain_lines(bench, v_guess, 14), chain_columns, chain_time,
+                                   chain_data, CHAIN_DRIVEN, chain_nodes))
+    bench.run(snapshots)
+    var_pfd, used_pfd = snapshot_jitter(bench, "snap_pfd", pfd_nodes, vdd)
+    var_chain, used_chain = snapshot_jitter(bench, "snap_chain", chain_nodes, vdd)
 
     # oscillator noise: ISF, pushing, tank noise and the tail's relative noise
     wave = edges.read_wrdata(bench.path("isf.txt"))
@@ -582,6 +721,8 @@ def main():
         "c_varactor_pf": c_var * 1e12, "t_div_ns": t_div * 1e9, "t_on_ps": t_on * 1e12,
         "push_mhz_pct": push_hz / 1e6 / 100, "band_nominal": nominal,
         "edge_out_fs": sigma_out * 1e15, "edge_fb_fs": sigma_fb * 1e15,
+        "edge_refbuf_pfd_fs": np.sqrt(var_pfd) * 1e15, "edge_divider_fs": np.sqrt(var_chain) * 1e15,
+        "edge_nodes_pfd": used_pfd, "edge_nodes_divider": used_chain,
         "bands_choosable": len(chosen)})
     for f_at in (1e5, 1e6, 1e7):
         figures[f"tail_noise_ppm_{f_at / 1e6:g}mhz"] = 1e6 * float(
@@ -629,7 +770,8 @@ def main():
         "osc_free": noise.oscillator_phase_psd(freq, white, flicker, h_rms, h_dc),
         "push_hz": push_hz, "tail_rel": sup / i_vco ** 2,
         "r3": lpf_groups["r3"], "r1": lpf_groups["r1"], "gate": (gp + gn) / 4,
-        "pump_on": pump_on, "sigma_out": sigma_out, "sigma_fb": sigma_fb,
+        "pump_on": pump_on, "sigma_out": sigma_out,
+        "var_ref": var_pfd + var_chain + sigma_fb ** 2,
     }
     worst = None
     for case in (c for c in cases if c["band"] == nominal):
@@ -642,7 +784,7 @@ def main():
     total, case, lines, split = worst
     for key, name in LINES:
         figures[name] = lines[key] * 1e12
-    figures["rj_in_loop_estimated_ps"] = total * 1e12
+    figures["rj_ps"] = total * 1e12
     figures["rj_worst_m"] = case["m"]
     table = np.column_stack([freq] + [split[key] / 4 for key, _ in LINES])
     np.savetxt(bench.folder / "phase_noise.txt", table,
@@ -658,8 +800,7 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print("note: random jitter is an estimate from .noise and the oscillator's ISF, with "
-          "the reference source taken as noiseless. The edge noise of refbuf, the PFD, "
-          "pre23, c2c and the counters is not estimated yet, so rj_ps is not printed.")
+          "the reference source taken as noiseless")
 
 
 if __name__ == "__main__":

@@ -21,7 +21,7 @@ LABELS = {
     "control": "control node (R3, varactor bias)",
     "pump_bias": "pump and bias",
     "filter_r1": "filter R1",
-    "fb_edges": "feedback buffer",
+    "ref_edges": "refbuf, PFD and dividers",
     "out_edges": "qdiv and spine buffers",
 }
 
@@ -59,8 +59,7 @@ def plot(folder, out):
     axis.set_xlabel("offset from 3.2 GHz (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
     axis.set_ylim(-180, -80)
-    axis.set_title(f"phase noise by source at {corner}, model estimate from .noise and the ISF\n"
-                   "(edge noise of refbuf, PFD, pre23, c2c and counters not included)",
+    axis.set_title(f"phase noise by source at {corner}, model estimate from .noise and the ISF",
                    fontsize=8)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7, loc="lower left")

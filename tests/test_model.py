@@ -233,3 +233,41 @@ def test_phase_noise_table():
         read_table(CASES / "phase_noise_garbled.txt")
     with pytest.raises(MeasureError):
         read_table(CASES / "no_such_table.txt")
+
+
+class Folder:
+    def path(self, name):
+        return CASES / name
+
+
+def test_snapshot_jitter_known_answer():
+    from model.bench import snapshot_jitter
+    nodes = [("na", 1e-9, 10e9, 1.2), ("nb", 1.1e-9, 20e9, 1.0)]
+    total, count = snapshot_jitter(Folder(), "snap_small", nodes, 1.2)
+    expected = (4e-12 ** 2 / 2 * (1.2 / 10e9) / 1e-4 ** 2
+                + 6e-12 ** 2 / 2 * (1.0 / 20e9) / 2e-4 ** 2)
+    assert total == pytest.approx(expected, rel=1e-9) and count == 2
+    with pytest.raises(MeasureError):
+        snapshot_jitter(Folder(), "snap_small", [("nz", 1e-9, 10e9, 1.2)], 1.2)
+    with pytest.raises(MeasureError):
+        snapshot_jitter(Folder(), "snap_small", [("nq", 1e-9, 10e9, 1.2)], 1.2)
+    with pytest.raises(MeasureError):
+        snapshot_jitter(Folder(), "snap_garbled", nodes[:1], 1.2)
+
+
+def test_path_crossings_takes_the_last_crossing():
+    from model.bench import path_crossings
+    time = np.linspace(0, 1e-9, 1001)
+    rising = np.clip((time - 0.2e-9) / 0.1e-9, 0, 1) * 1.2
+    pulse = np.where((time > 0.3e-9) & (time < 0.6e-9), 1.2, 0.0)
+    flat = np.full_like(time, 0.6)
+    data = np.column_stack([time, rising, pulse, flat])
+    columns = {"a": 1, "b": 2, "c": 3}
+    found = path_crossings(time, data, columns, ("a", "b"), 0.0, 0.9e-9)
+    assert found[0][0] == "a" and found[0][1] == pytest.approx(0.25e-9, abs=2e-12)
+    assert found[0][2] == pytest.approx(1.2 / 0.1e-9, rel=1e-3)
+    assert found[1][1] == pytest.approx(0.6e-9, abs=2e-12)
+    with pytest.raises(MeasureError):
+        path_crossings(time, data, columns, ("c",), 0.0, 0.9e-9)
+    with pytest.raises(MeasureError):
+        path_crossings(time, data, columns, ("d",), 0.0, 0.9e-9)
