@@ -89,6 +89,10 @@ time.
    * - chain
      - the oscillator driving pre23, c2c and the counters at M = 14
      - the divider chain's delay
+   * - snap_pfd, snap_chain
+     - the PFD and divider runs held at their state when each node on an edge's path
+       crosses its mid-level, one node at a time
+     - each path node's charging current and short-circuit noise current
 
 Each figure of the bench names the deck behind it in the bench's log, and each deck
 prints its CPU seconds (cpu_NAME_s, with cpu_s for the sum).
@@ -125,17 +129,25 @@ as noiseless.
        Z 2 pi Kvco / s.
    * - rj_filter_r1_ps
      - R1's noise at vctrl through 2 pi Kvco / s.
-   * - rj_fb_buffer_ps
-     - The feedback buffer's noise at its balanced operating point over its slew,
-       sampled at the reference rate and shaped like reference noise.
+   * - rj_refbuf_pfd_div_ps
+     - The edges of refbuf, the PFD and the divider, sampled at the reference rate and
+       shaped like reference noise, N G / (1 + G). The feedback buffer is a CML stage
+       and is taken like the spine buffers below. For the CMOS and TSPC stages every
+       node on the edge's path (refbuf to up, the PFD's div input to dn, pre23's output
+       to div) is held at its state when it crosses, through a noiseless 1 ohm. The
+       noise across that resistor is the short-circuit noise current S_i of the devices
+       on the node, and the current through it is the charging current I. A node
+       reaches its mid-level tau = swing / (2 slew) after it starts to move, and its
+       crossing moves by sqrt(S_i tau / 2) / I. Nothing restores the node during that
+       time in this estimate, so it leans high for nodes with a strong load. c2c's coupled gate (g) is
+       left out, because a held operating point shows no current through its coupling
+       capacitor.
    * - rj_qdiv_spine_ps
      - The noise of qdiv, the spine buffer and the spine at the far end over the slew
        there, sampled at 3.2 GHz and not shaped by the loop.
 
-The edge noise of refbuf, the PFD, pre23, c2c and the counters is not estimated yet.
-Until it is, the bench prints the lines above and their root sum square as
-rj_in_loop_estimated_ps, and no rj_ps, so the rj row has no figure. The lines are
-worked out for the nominal band at every M, and the M with the largest sum is printed.
+The bench prints each line and rj_ps, their root sum square. The lines are worked out
+for the nominal band at every M, and the M with the largest sum is printed.
 
 The phase noise plot is made from the run folder of the worst corner::
 

@@ -465,9 +465,9 @@ def snapshot_deck(bench, name, body, params, lines, columns, time, data, driven,
 
 
 def snapshot_jitter(bench, name, nodes, vdd):
-    """Edge jitter (s^2) summed over the path's nodes: a node charged by I through its
-    swing in tau = swing / slew picks up the charge noise S_i tau / 2, so the crossing
-    moves by its square root over I."""
+    """Edge jitter (s^2) summed over the path's nodes: a node charged by I reaches its
+    mid-level tau = swing / (2 slew) after it starts to move and picks up the charge
+    noise S_i tau / 2 on the way, so the crossing moves by its square root over I."""
     rows = {}
     for line in bench.path(f"{name}.txt").read_text().splitlines()[1:]:
         words = line.split()
@@ -484,7 +484,7 @@ def snapshot_jitter(bench, name, nodes, vdd):
         current, density = rows[node]
         if abs(current) < 1e-6:
             raise MeasureError(f"{node} switches with no current at its crossing")
-        total += density ** 2 / 2 * (swing / slew) / current ** 2
+        total += density ** 2 / 2 * (swing / (2 * slew)) / current ** 2
     return total, len(nodes)
 
 

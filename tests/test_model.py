@@ -244,8 +244,8 @@ def test_snapshot_jitter_known_answer():
     from model.bench import snapshot_jitter
     nodes = [("na", 1e-9, 10e9, 1.2), ("nb", 1.1e-9, 20e9, 1.0)]
     total, count = snapshot_jitter(Folder(), "snap_small", nodes, 1.2)
-    expected = (4e-12 ** 2 / 2 * (1.2 / 10e9) / 1e-4 ** 2
-                + 6e-12 ** 2 / 2 * (1.0 / 20e9) / 2e-4 ** 2)
+    expected = (4e-12 ** 2 / 2 * (0.6 / 10e9) / 1e-4 ** 2
+                + 6e-12 ** 2 / 2 * (0.5 / 20e9) / 2e-4 ** 2)
     assert total == pytest.approx(expected, rel=1e-9) and count == 2
     with pytest.raises(MeasureError):
         snapshot_jitter(Folder(), "snap_small", [("nz", 1e-9, 10e9, 1.2)], 1.2)
