@@ -229,11 +229,11 @@ M = 14, 15 and 16, and the jitter lines are for the worst M.
      - 250
    * - oscillator devices, ps
      - 0.076
-     - 0.120
+     - 0.121
      - 0.063
    * - tail current, ps
      - 1.015
-     - 0.012
+     - 0.013
      - 1.305
    * - control node, ps
      - 0.072
@@ -241,33 +241,35 @@ M = 14, 15 and 16, and the jitter lines are for the worst M.
      - 0.048
    * - pump and bias, ps
      - 0.129
-     - 0.214
+     - 0.209
      - 0.086
    * - filter R1, ps
      - 0.069
      - 0.110
      - 0.046
-   * - feedback buffer, ps
-     - 0.014
-     - 0.026
-     - 0.008
+   * - refbuf, PFD and dividers, ps
+     - 0.183
+     - 0.606
+     - 0.103
    * - qdiv and spine buffers, ps
      - 0.059
      - 0.100
      - 0.082
-   * - root sum square of the lines, ps
-     - 1.03
-     - 0.31
-     - 1.31
+   * - rj_ps (root sum square)
+     - 1.048
+     - 0.679
+     - 1.317
    * - CPU seconds of the ngspice runs
-     - 286
-     - 283
-     - 291
+     - 277
+     - 273
+     - 287
 
 The tail current's noise dominates at typical and fast. At slow the oscillator is
 limited by its supply, its pushing is near zero (-0.026 MHz per % against -1.97 at
-typical and -2.66 at fast), and the tail adds almost nothing. The plot
-doc/plots/phase_noise_fast.png shows the split at fast, the worst corner.
+typical and -2.66 at fast), and the tail adds almost nothing. There the divider's edges
+lead, most of it from c2c's first node (x), which swings slowly on a small current at
+slow. The plot doc/plots/phase_noise_fast.png shows the split at fast, the worst
+corner.
 
 Lock time and locked vctrl
 --------------------------
