@@ -2,13 +2,13 @@
 * Gear, because the uic start leaves trap ringing of a few % on the held current that
 * never decays.
 .option method=gear
-.param tramp=1n vstart=0 upon=1 dnon=0
+.param tramp=1n vstart=0 upon=1 dnon=0 pdon=0
 .csparam vdd_final={vdd}
 
 * supply, from 0 V to vdd by tramp
 Vdd vdd 0 pwl(0 {vstart} {tramp} {vdd})
 Vss vss 0 0
-Vpd pd 0 0
+Vpd pd 0 {pdon*vdd}
 
 * bias, its other outputs into their blocks' diode loads
 Xbias vdd vss pd ib_cp ib_vco ib_qdiv ib_buf1 ib_buf2 ib_fb ib_dum vr_lo vr_mid vr_hi bias
@@ -198,6 +198,16 @@ if failed = 0
   echo vrep_dc_mv = $&vrep_dc_mv
   echo powerup_vrep_err_mv = $&vrep_worst
   echo powerup_err_pct = $&worst
+
+  * supply current of this bench's blocks while powered down
+  alterparam upon = 0
+  alterparam dnon = 0
+  alterparam pdon = 1
+  alterparam vstart = $&vdd_final
+  reset
+  op
+  let pd_supply_ua = -1e6*i(vdd)
+  echo pd_supply_ua = $&pd_supply_ua
 else
   quit 1
 end

@@ -29,8 +29,18 @@ Xlsw lt pd vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 ; 0.1 % of vdd drop at 25 uA
 Xla lt vr_hi vss rppd w=1u l=59.7u
 Xlb vr_hi vr_mid vss rppd w=1u l=32.2u
 Xlc vr_mid vr_lo vss rppd w=1u l=35u
-Xld vr_lo vs10 vss rppd w=1u l=38.8u
-Xle vs10 vss vss rppd w=1u l=18.3u
+Xld vr_lo lb vss rppd w=1u l=38.8u
+Xle lb vss vss rppd w=1u l=18.3u
+
+* reference ladder, a copy of the tap ladder that only the two OTAs load
+* vs10 has a string of its own because the force selector's switching kicks the tap
+* ladder by tens of mV, and on a shared string that moved every reference current.
+Xlsw2 lr pd vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 ; as Xlsw
+Xlf1 lr lr1 vss rppd w=1u l=59.7u
+Xlf2 lr1 lr2 vss rppd w=1u l=32.2u
+Xlf3 lr2 lr3 vss rppd w=1u l=35u
+Xlf4 lr3 vs10 vss rppd w=1u l=38.8u
+Xlf5 vs10 vss vss rppd w=1u l=18.3u
 
 * pump reference: 0.1 vdd across R_ref, six units of R1's rppd
 Xoa1 oat vs10 xr oaa gnr vdd vss bias_ota

@@ -1,4 +1,4 @@
-* cp: cascode current-steering charge pump with replica buffer, 5-bit code and force
+* cp: cascode current-steering charge pump with replica buffer, 5-bit code and buffered force
 .subckt cp vdd vss up upb dn dnb ib icp0 icp1 icp2 icp3 icp4 frc fsel0 fsel1 vr_lo vr_mid vr_hi vcp
 
 * reference diode, 24 uA in
@@ -92,9 +92,16 @@ Xsln frc f1b fsel0 slb vdd vss cp_nand3
 Xsli slb sl vdd vss cp_inv
 Xsmn frc f1b f0b smb vdd vss cp_nand3
 Xsmi smb sm vdd vss cp_inv
-Xtgh vr_hi vcp sh shb vdd vss cp_tg
-Xtgl vr_lo vcp sl slb vdd vss cp_tg
-Xtgm vr_mid vcp sm smb vdd vss cp_tg
+Xtgh vr_hi vfs sh shb vdd vss cp_tg
+Xtgl vr_lo vfs sl slb vdd vss cp_tg
+Xtgm vr_mid vfs sm smb vdd vss cp_tg
+
+* force buffer
+* The ladder taps see only the selector and the buffer's input gates, so they carry
+* no load current. The buffer's gate lines are biased only while forced.
+Xfe frcs ib pb fnb fpb vdd vss cp_bit
+Xfc g1 frcsb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; holds the output device off while released
+Xfbuf vfs vcp g1 fnb fpb vcasn vcasp frcs frcsb vdd vss cp_fbuf
 
 * wiring
 Xw1 vcp vss cparasitic c=20f
@@ -103,6 +110,7 @@ Xw3 ncd vss cparasitic c=5f
 Xw4 pcd vss cparasitic c=5f
 Xw9 ncc vss cparasitic c=5f
 Xw10 pcc vss cparasitic c=5f
+Xw11 vfs vss cparasitic c=5f
 Xw5 up vss cparasitic c=3f
 Xw6 upb vss cparasitic c=3f
 Xw7 dn vss cparasitic c=3f
@@ -135,6 +143,38 @@ Xrb out vcasn gb vss sg13_lv_nmos w=14u l=0.2u ng=4
 Xma ga oa vss vss sg13_lv_nmos w=24u l=0.5u ng=8 ; low-voltage cascode mirror
 Xmb gb oa vss vss sg13_lv_nmos w=24u l=0.5u ng=8
 .ends cp_buf
+
+* force buffer: rail-to-rail folded cascode into an NMOS common-source output
+* Its load is C2 and, through R1, C1, which never draws more than about 85 uA (a cold
+* start onto vr_mid), so the PMOS source stays class A at 135 uA and runs only while
+* forced. The output device is three of the mirror's devices at three times its
+* current, so g1 rests at oa and the systematic offset stays well under 1 mV.
+.subckt cp_fbuf ref out g1 nb pb vcasn vcasp en enb vdd vss
+Xta tn nb vss vss sg13_lv_nmos w=18u l=0.5u ng=6 ; 36 uA tail
+Xa1 fa out tn vss sg13_lv_nmos w=30u l=0.5u ng=6 ; gm/ID 24, low offset
+Xa2 fb ref tn vss sg13_lv_nmos w=30u l=0.5u ng=6
+Xtb tp pb vdd vdd sg13_lv_pmos w=48u l=0.3u ng=12 ; 36 uA tail
+Xb1 ga out tp vdd sg13_lv_pmos w=60u l=0.5u ng=12 ; gm/ID 20
+Xb2 gb ref tp vdd sg13_lv_pmos w=60u l=0.5u ng=12
+Xpa fa pb vdd vdd sg13_lv_pmos w=60u l=0.3u ng=15 ; 45 uA top sources
+Xpb fb pb vdd vdd sg13_lv_pmos w=60u l=0.3u ng=15
+Xqa oa vcasp fa vdd sg13_lv_pmos w=28u l=0.13u ng=7
+Xqb g1 vcasp fb vdd sg13_lv_pmos w=28u l=0.13u ng=7
+Xra oa vcasn ga vss sg13_lv_nmos w=14u l=0.2u ng=4
+Xrb g1 vcasn gb vss sg13_lv_nmos w=14u l=0.2u ng=4
+Xma ga oa vss vss sg13_lv_nmos w=24u l=0.5u ng=8 ; low-voltage cascode mirror
+Xmb gb oa vss vss sg13_lv_nmos w=24u l=0.5u ng=8
+
+* output stage
+Xon out g1 vss vss sg13_lv_nmos w=72u l=0.5u ng=24 ; 3 x Xma
+Xop out pb vdd vdd sg13_lv_pmos w=180u l=0.3u ng=45 ; 3 x Xpa, 135 uA
+Xrz g1 cz vss rppd w=1u l=2u ; zero on the Miller path
+Xcc cz cm cap_cmim w=30u l=30u ; 1.36 pF Miller capacitor
+
+* The Miller capacitor is cut from the output while released, because g1's fall at the
+* release would otherwise put about half a pC into vcp.
+Xtc cm out en enb vdd vss cp_tg
+.ends cp_fbuf
 
 .subckt cp_inv a y vdd vss
 Xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; static control, minimum
