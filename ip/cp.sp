@@ -166,8 +166,12 @@ Xma ga oa vss vss sg13_lv_nmos w=24u l=0.5u ng=8 ; low-voltage cascode mirror
 Xmb gb oa vss vss sg13_lv_nmos w=24u l=0.5u ng=8
 
 * output stage
-Xon out g1 vss vss sg13_lv_nmos w=72u l=0.5u ng=24 ; 3 x Xma
-Xop out pb vdd vdd sg13_lv_pmos w=180u l=0.3u ng=45 ; 3 x Xpa, 135 uA
+Xon out g1 ns vss sg13_lv_nmos w=72u l=0.5u ng=24 ; 3 x Xma
+* Both output devices sit on switches, because alone the NMOS leaked 110 nA out of vcp
+* at slow while released, worth 1.5 ps of static phase error.
+Xos ns en vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ; 10 mV at 135 uA
+Xop out pb ps vdd sg13_lv_pmos w=180u l=0.3u ng=45 ; 3 x Xpa, 135 uA
+Xps ps enb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 ; 10 mV at 135 uA
 Xrz g1 cz vss rppd w=1u l=2u ; zero on the Miller path
 Xcc cz cm cap_cmim w=30u l=30u ; 1.36 pF Miller capacitor
 
