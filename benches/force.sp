@@ -54,6 +54,8 @@ Xllo lo vss cparasitic c=5f
 Xlhi hi vss cparasitic c=5f
 
 * selected ladder tap, for the measurement only
+* The buffer drives vcp alone, so C1 still charges through R1 while forced. The bench
+* prints how far C1's node is from the level at the end of each window.
 Blevel level 0 v=v(vr_mid)*(1-v(s0))*(1-v(s1)) + v(vr_lo)*v(s0) + v(vr_hi)*v(s1)
 
 .subckt force_drv y a vdd vss
@@ -88,6 +90,7 @@ let settle_worst = -1
 let iref_worst = -1
 let icp_worst = -1
 let ivco_worst = -1
+let nz_worst = -1
 
 * operating point at the full supply, forced onto vr_mid
 alterparam vstart = $&vdd_final
@@ -118,7 +121,11 @@ if failed = 0
     let dev_end = 1e30
     meas tran t_last when dev=$&band cross=last from=$&ta to=$&tb
     meas tran dev_end find dev at=$&tb
-    if dev_end > 1e29
+    let nz_end = 1e30
+    let level_end = 1e30
+    meas tran nz_end find v(xlpf.nz) at=$&tb
+    meas tran level_end find v(level) at=$&tb
+    if dev_end > 1e29 or nz_end > 1e29 or level_end > 1e29
       echo force: measurement failed in window $&k
       let failed = 1
       break
@@ -136,6 +143,9 @@ if failed = 0
       let t_last = tb
     end
     let settle[k] = 1e9*(t_last - ta)
+    if 1e3*abs(nz_end - level_end) > nz_worst
+      let nz_worst = 1e3*abs(nz_end - level_end)
+    end
     if settle[k] > settle_worst
       let settle_worst = settle[k]
     end
@@ -179,6 +189,7 @@ if failed = 0
   echo force_settle_hi_ns = $&settle_hi
   echo force_settle_mid_ns = $&settle_mid
   echo force_icp_dev_pct = $&icp_worst
+  echo force_nz_end_mv = $&nz_worst
   echo force_ivco_dev_pct = $&ivco_worst
   echo force_settle_ns = $&settle_worst
   echo force_iref_dev_pct = $&iref_worst
