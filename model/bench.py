@@ -148,6 +148,23 @@ def push_deck(bench, band, v_lock):
     return bench.deck("push", "osc.sp", dict(bits(band, 4, "bit"), ipush=0), lines, control)
 
 
+# Varactor gate nodes and each section's share of the varactor. Section b's two gates
+# share one ladder tap, so the two gates of a section are taken as fully correlated,
+# which bounds their common-mode noise from above.
+GATES = ("gap", "gan", "gbp", "gbn")
+SECTION_SHARE = {"a": 0.4, "b": 0.6}
+
+
+def gate_noise(gates):
+    """Gate noise referred to vctrl (V^2/Hz): each section's common mode, weighted by
+    its share of the tuning gain."""
+    total = 0.0
+    for section, share in SECTION_SHARE.items():
+        common = (np.sqrt(gates[f"g{section}p"]) + np.sqrt(gates[f"g{section}n"])) / 2
+        total = total + (share * common) ** 2
+    return total
+
+
 def vco_noise_deck(bench, band, v_lock, f0):
     span = f"lin 3 {0.99 * f0:.6g} {1.01 * f0:.6g}"
     grid = "dec 5 1k 1g"
@@ -161,8 +178,8 @@ def vco_noise_deck(bench, band, v_lock, f0):
                "let c_var = -imag(i(vct))/(2*pi*1e6)", "wrdata vco_cvar.txt c_var",
                "destroy all", "alter izk acmag = 1", "alter vct acmag = 0"]
     runs = [("vco_hf", "v(tkp,tkn)", span), ("vco_lf", "v(ncoil)", grid),
-            ("vco_sup", "v(nsup)", grid), ("vco_gp", "v(xvco.gp)", grid),
-            ("vco_gn", "v(xvco.gn)", grid)]
+            ("vco_sup", "v(nsup)", grid)]
+    runs += [(f"vco_{gate}", f"v(xvco.{gate})", grid) for gate in GATES]
     for name, output, sweep in runs:
         control += [f"noise {output} izk {sweep}", "setplot noise1",
                     f"wrdata {name}.txt onoise_spectrum", "destroy all"]
@@ -519,11 +536,9 @@ def jitter_split(params, case, spectra, freq):
 
 def cold_start(folder):
     """Lock time and locked vctrl over M from the logic's cold start on this corner's
-    parameter file; None where the cold start is not part of the project yet."""
-    try:
-        from model.coldstart import coldstart
-    except ImportError:
-        return None
+    parameter file."""
+    from model.coldstart import coldstart
+
     try:
         results = coldstart(folder / "params.json", work=folder / "coldstart")
     except RuntimeError as error:
@@ -670,8 +685,7 @@ def main():
     freq, lf = noise_table(bench.path("vco_lf.txt"))
     flicker = np.maximum(lf - lf[-1], 0.0)
     _, sup = noise_table(bench.path("vco_sup.txt"))
-    _, gp = noise_table(bench.path("vco_gp.txt"))
-    _, gn = noise_table(bench.path("vco_gn.txt"))
+    gates = {gate: noise_table(bench.path(f"vco_{gate}.txt"))[1] for gate in GATES}
     lpf_freq, lpf_groups = lpf_noise(bench)
 
     # CML edges: noise at the balanced operating point over the slew at the crossing
@@ -769,7 +783,7 @@ def main():
     spectra = {
         "osc_free": noise.oscillator_phase_psd(freq, white, flicker, h_rms, h_dc),
         "push_hz": push_hz, "tail_rel": sup / i_vco ** 2,
-        "r3": lpf_groups["r3"], "r1": lpf_groups["r1"], "gate": (gp + gn) / 4,
+        "r3": lpf_groups["r3"], "r1": lpf_groups["r1"], "gate": gate_noise(gates),
         "pump_on": pump_on, "sigma_out": sigma_out,
         "var_ref": var_pfd + var_chain + sigma_fb ** 2,
     }
@@ -791,12 +805,7 @@ def main():
                header="f_hz " + " ".join(key for key, _ in LINES)
                + "  (one-sided phase PSD at 3.2 GHz, rad^2/Hz, model estimate from .noise "
                  "and the ISF)")
-    cold = cold_start(bench.folder)
-    if cold is None:
-        print("note: model/coldstart.py is not in the project, so lock_time_us and the "
-              "locked vctrl rows have no figure")
-    else:
-        figures.update(cold)
+    figures.update(cold_start(bench.folder))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print("note: random jitter is an estimate from .noise and the oscillator's ISF, with "

@@ -271,3 +271,16 @@ def test_path_crossings_takes_the_last_crossing():
         path_crossings(time, data, columns, ("c",), 0.0, 0.9e-9)
     with pytest.raises(MeasureError):
         path_crossings(time, data, columns, ("d",), 0.0, 0.9e-9)
+
+
+def test_gate_noise_weights_sections_and_bounds_correlation():
+    from model.bench import gate_noise
+
+    ones = np.ones(3)
+    equal = gate_noise({"gap": ones, "gan": ones, "gbp": ones, "gbn": ones})
+    assert np.allclose(equal, 0.4 ** 2 + 0.6 ** 2)
+    # one quiet gate: the common mode is half the noisy gate's amplitude
+    half = gate_noise({"gap": 4 * ones, "gan": 0 * ones, "gbp": 0 * ones, "gbn": 0 * ones})
+    assert np.allclose(half, (0.4 * 1.0) ** 2)
+    with pytest.raises(KeyError):
+        gate_noise({"gp": ones, "gn": ones})
