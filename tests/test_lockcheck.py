@@ -127,3 +127,16 @@ def test_filter_charge_needs_every_node():
     assert charge == pytest.approx([1.5e-12, 1.6e-12])
     with pytest.raises(MeasureError):
         lockcheck.filter_charge(wave, {"c": 1e-12}, lambda n: f"v({n})")
+
+
+def test_worst_ratio_in_both_orders():
+    assert lockcheck.worst_ratio([0.97, 1.2, 0.9]) == pytest.approx(1.2)
+    assert lockcheck.worst_ratio([0.9, 1.2, 0.97][::-1]) == pytest.approx(1.2)
+    assert lockcheck.worst_ratio([1.05, 0.5]) == pytest.approx(0.5)
+    assert lockcheck.worst_ratio([0.5, 1.05]) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("ratios", [[], [1.0, float("nan")], [float("inf")]])
+def test_worst_ratio_refuses_missing_values(ratios):
+    with pytest.raises(MeasureError):
+        lockcheck.worst_ratio(ratios)

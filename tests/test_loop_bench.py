@@ -112,6 +112,15 @@ def test_ic_lines_hold_core_nodes_and_set_the_filter():
     assert "v(xcore.tkp)=0.64" in text and "v(xcore.tkn)=0.56" in text
 
 
+def test_ic_lines_leave_the_pump_to_the_operating_point():
+    voltages = {"xcore.vcp": 0.6, "xcore.xcp.vrep": 0.55, "xcore.xcp.xbuf.tn": 0.2,
+                "xcore.xcp.pcd": 0.56, "xcore.up": 0.0, "xcore.ib_cp": 0.7}
+    text = " ".join(loop.ic_lines(voltages, 0.66))
+    assert "xcp" not in text
+    assert "v(xcore.up)=0" in text and "v(xcore.ib_cp)=0.7" in text
+    assert "v(xcore.vcp)=0.66" in text
+
+
 def test_node_voltages_skip_currents_and_internal_nodes():
     names = ["time", "xcore.vcp", "vdd#branch", "xcore.xm1.n#dint", "v(xcore.tkp)"]
     kinds = ["time", "voltage", "current", "voltage", "voltage"]
@@ -182,3 +191,78 @@ def test_run_ngspice_failure_raises(tmp_path, monkeypatch, code, text):
     deck = fake_ngspice(tmp_path, monkeypatch, code, text)
     with pytest.raises(loop.BenchError):
         loop.run_ngspice(tmp_path, deck)
+
+
+def test_reference_delay_late_and_early():
+    late = loop.reference_delay(3e-9, 0.2e-9)
+    early = loop.reference_delay(3e-9, 0.2e-9, -130e-12)
+    assert late == pytest.approx(3e-9 - 130e-12 - 0.2e-9 - 25e-12)
+    assert early - late == pytest.approx(260e-12)
+    with pytest.raises(loop.BenchError):
+        loop.reference_delay(0.3e-9, 0.2e-9)
+
+
+def test_local_gain_of_two_points_in_either_order():
+    low, high = (0.575, 6.3925e9), (0.625, 6.4075e9)
+    assert loop.local_gain(low, high) == pytest.approx(300e6)
+    assert loop.local_gain((0.575, 6.4075e9), (0.625, 6.3925e9)) == pytest.approx(-300e6)
+    with pytest.raises(loop.BenchError):
+        loop.local_gain(high, low)
+    with pytest.raises(loop.BenchError):
+        loop.local_gain((0.59, 6.39e9), (0.61, 6.40e9))
+
+
+def test_filter_start_lists_every_node_at_the_preset():
+    snapshot = {"xcore.xlpf.nz": 0.58, "xcore.xlpf.r1a": 0.59, "xcore.xlpf.xr1a.dt": 0.01,
+                "xcore.vcp": 0.6, "xcore.vctrl": 0.6, "xcore.xcp.vrep": 0.6}
+    assert loop.filter_start(snapshot, 0.63) == {"vcp": 0.63, "vctrl": 0.63,
+                                                 "xlpf.nz": 0.63, "xlpf.r1a": 0.63}
+
+
+def pump_cycles(t_on_up, t_on_dn, icp, caps, scale=1.0):
+    """A settling-run wave whose filter takes icp times each cycle's net on-time."""
+    time = np.arange(0, 16e-9, 1e-12)
+    ref = 1.5e-9 + 5e-9 * np.arange(3)
+    div = ref + np.array([130e-12, 60e-12, 10e-12])
+    up = np.zeros(time.size)
+    dn = np.zeros(time.size)
+    level = np.full(time.size, 0.6)
+    total = sum(caps.values())
+    for k, (t_up, t_dn) in enumerate(zip(t_on_up, t_on_dn)):
+        start = min(ref[k], div[k])
+        up[(time >= start) & (time < start + t_up)] = 1.2
+        dn[(time >= start) & (time < start + t_dn)] = 1.2
+        level += scale * icp * (t_up - t_dn) / total * (time > start + max(t_up, t_dn))
+    wave = {"time": time, "v(refb)": square(5e-9, ref[0] - 25e-12, time),
+            "v(div)": square(5e-9, div[0] - 25e-12, time), "v(up)": up, "v(dn)": dn,
+            "v(vcp)": level, "v(vctrl)": level, "v(xlpf.nz)": level}
+    return wave, ref, div
+
+
+@pytest.mark.parametrize("scale", [1.0, 0.5, 2.0])
+def test_pump_checks_see_the_charge_of_the_first_cycle(scale):
+    caps = {"nz": 55e-12, "vcp": 1.4e-12, "vctrl": 0.3e-12}
+    wave, ref, div = pump_cycles([290e-12, 220e-12], [160e-12, 160e-12], 300e-6, caps, scale)
+    errors = div - ref
+    checks = loop.pump_checks(wave, ref, div, errors, caps, 300e-6, 1.2, loop.scaffold_column)
+    assert checks["charge_ratio"] == pytest.approx(scale, rel=0.02)
+    assert checks["icp_seen"] == pytest.approx(300e-6 * scale, rel=0.02)
+    assert checks["wrong_sign_cycles"] == 0
+
+
+def test_pump_checks_see_an_early_start_and_a_wrong_sign():
+    caps = {"nz": 55e-12, "vcp": 1.4e-12, "vctrl": 0.3e-12}
+    wave, ref, div = pump_cycles([160e-12, 160e-12], [290e-12, 220e-12], 300e-6, caps)
+    checks = loop.pump_checks(wave, ref, div, div - ref, caps, 300e-6, 1.2,
+                              loop.scaffold_column)
+    assert checks["charge_ratio"] == pytest.approx(1.0, rel=0.02)
+    assert checks["icp_seen"] == pytest.approx(300e-6, rel=0.02)
+    assert checks["wrong_sign_cycles"] == 2
+
+
+def test_pump_checks_need_the_pulses():
+    caps = {"nz": 55e-12, "vcp": 1.4e-12, "vctrl": 0.3e-12}
+    wave, ref, div = pump_cycles([290e-12, 220e-12], [160e-12, 160e-12], 300e-6, caps)
+    del wave["v(dn)"]
+    with pytest.raises(loop.BenchError):
+        loop.pump_checks(wave, ref, div, div - ref, caps, 300e-6, 1.2, loop.scaffold_column)

@@ -184,3 +184,11 @@ def pump_current(charge, up_width, dn_width, least=50e-12):
     if abs(difference) < least:
         raise MeasureError(f"up and dn differ by {difference * 1e12:.1f} ps only")
     return charge / difference
+
+
+def worst_ratio(ratios):
+    """The ratio farthest from one."""
+    ratios = np.asarray(ratios, dtype=float)
+    if ratios.size == 0 or not np.all(np.isfinite(ratios)):
+        raise MeasureError("no ratios, or one that is not finite")
+    return float(ratios[np.argmax(np.abs(ratios - 1))])

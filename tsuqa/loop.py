@@ -5,10 +5,12 @@ SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_VDD set.
 """
 
 import concurrent.futures
+import json
 import os
 import pathlib
 import subprocess
 import sys
+import threading
 
 import numpy as np
 
@@ -24,19 +26,27 @@ F_REF = 200e6
 T_REF = 1 / F_REF
 F_TARGET = 6.4e9
 N_VCO = 32
-CYCLES = 45
+WHOLE_CYCLES = 40
+SETTLE_CYCLES = 45
 SHORT_CYCLES = 10
 LAST = 8
 ERROR_FLOOR = 30e-12
 START_LAG = 130e-12
+KVCO_OFFSET = 25e-3
 T_WARM = 110e-9
 T_KEEP = 12e-9
 T_FORCE = 10e-9
 T_SETTLED = 5e-9
-T_FIRST = 6e-9
+T_FIRST_MARGIN = 1e-9
 T_SETTLE_FIRST = 2.5e-9
 T_REWARM = 30e-9
 KICK = 0.04
+
+# Maximum time step of every run after the warm-ups, which use 5 ps.
+STEP = 2e-12
+
+# ngspice processes of one bench at a time
+SLOTS = threading.BoundedSemaphore(3)
 
 SOURCE_DELAY = 2e-9
 
@@ -54,6 +64,7 @@ VR_RATIO = {"lo": 0.31, "mid": 0.50, "hi": 0.675}
 PROBES = ["v(xcore.refb)", "v(xcore.div)", "v(xcore.vctrl)", "v(xcore.vcp)",
           "v(xcore.xlpf.nz)", "v(xcore.up)", "v(xcore.dn)", "v(xcore.tkp)", "v(xcore.tkn)",
           "i(vdd)"]
+FORCE_PROBES = ["v(xcore.vctrl)", "v(xcore.tkp)", "v(xcore.tkn)"]
 
 # The whole 45-cycle transistor run is made at typical. Elsewhere it would take over
 # 30 minutes, so there the settling run gives the lock figures and a ten-cycle
@@ -137,19 +148,19 @@ def compose(folder, name, params, tail, header, netlist):
     return deck
 
 
-def probe_tail(ic_lines, tstop, output):
-    """From an operating point held at the .ic values, a 1 ps transient of the probes."""
+def probe_tail(ic_lines, tstop, output, step, probes=PROBES):
+    """From an operating point held at the .ic values, a transient of the probes."""
     return ic_lines + [
-        ".save " + " ".join(PROBES),
-        f".tran 1p {float(tstop):.12g} 0 1p",
+        ".save " + " ".join(probes),
+        f".tran {step!r} {float(tstop):.12g} 0 {step!r}",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
-        f"wrdata {output} " + " ".join(PROBES), ".endc"]
+        f"wrdata {output} " + " ".join(probes), ".endc"]
 
 
 def run_ngspice(folder, deck):
     """Run one deck in batch; return its CPU seconds. Any error is fatal."""
     log = deck.with_suffix(".log")
-    with open(log, "w") as out:
+    with SLOTS, open(log, "w") as out:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
                                    stdout=out, stderr=subprocess.STDOUT)
         # wait4 gives this process's own CPU time, also while other runs go on beside it
@@ -163,6 +174,14 @@ def run_ngspice(folder, deck):
                 or "timestep too small" in lowered:
             raise BenchError(f"{deck.name}: {line.strip()}")
     return usage.ru_utime + usage.ru_stime
+
+
+def run_side_by_side(folder, decks, cpu):
+    """Run independent decks at once, as many as SLOTS allows; any failure is fatal."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        runs = {name: pool.submit(run_ngspice, folder, deck) for name, deck in decks.items()}
+        for name, run in runs.items():
+            cpu[name] = run.result()
 
 
 def snapshot_time(time, refb, div, level, busy, settle=0.1e-9, lead=0.5e-9):
@@ -202,6 +221,7 @@ def node_voltages(names, kinds, row):
 
 
 TANK = ("xcore.tkp", "xcore.tkn")
+FREE_BLOCKS = ("xcore.xcoil.", "xcore.xcp.")
 
 
 def ic_lines(voltages, filter_level, tank=None):
@@ -209,12 +229,15 @@ def ic_lines(voltages, filter_level, tank=None):
 
     Every loop filter node is set to one level. The tank and the coil are left to the
     operating point but for `tank` (tkp, tkn), whose small difference puts the coil's
-    current near its peak, so the oscillator restarts at its own amplitude. Nodes outside
-    the core are driven by the bench's sources and are left free.
+    current near its peak, so the oscillator restarts at its own amplitude. The pump's
+    own nodes are left to the operating point too, so that its replica buffer, vrep and
+    the switched nodes start at the filter's level; held at the snapshot's vcp they
+    shared charge with the filter for the first eight cycles. Nodes outside the core are
+    driven by the bench's sources and are left free.
     """
     entries = []
     for node, value in voltages.items():
-        if not node.startswith("xcore.") or node in TANK or node.startswith("xcore.xcoil."):
+        if not node.startswith("xcore.") or node in TANK or node.startswith(FREE_BLOCKS):
             continue
         if node in ("xcore.vcp", "xcore.vctrl") or (
                 node.startswith("xcore.xlpf.") and not node.endswith(".dt")):
@@ -281,8 +304,8 @@ def aux_deck(folder, name, params, header, netlist):
 
 
 def warm_up(folder, base, vdd, header, netlist, cpu):
-    """Two warm-ups from rest; returns the snapshot, the tank's restart levels and the
-    reference path's delay."""
+    """Two warm-ups from rest; returns the snapshot, the tank's restart levels, the
+    reference path's delay and the time from the snapshot to the next feedback edge."""
 
     # node names, from a run of one step
     tail = [".tran 1p 2p 0 1p uic", ".control", "run", "write names.raw", ".endc"]
@@ -304,12 +327,17 @@ def warm_up(folder, base, vdd, header, netlist, cpu):
         f".tran 5p {T_WARM!r} {T_WARM - T_KEEP!r} 5p uic",
         ".control", "run", "write warm.raw", ".endc"]
     cpu["warm"] = run_ngspice(folder, compose(folder, "warm", base, tail, header, netlist))
+    return rewarm(folder, base, vdd, header, netlist, cpu)
 
-    # Second warm-up from the first one's last state, held at its operating point. At
-    # the slow corner the tank's start-up imbalance has died away before the bias is up,
-    # so the tank and the divider outputs are unbalanced again here. The pump is
-    # released for it, so that the lock run starts from a pump that has run. The filter
-    # is set to its preset again when the later runs start from this one's state.
+
+def rewarm(folder, base, vdd, header, netlist, cpu):
+    """Second warm-up from the first one's last state, held at its operating point.
+
+    At the slow corner the tank's start-up imbalance has died away before the bias is
+    up, so the tank and the divider outputs are unbalanced again here. The pump is
+    released for it, so that the lock run starts from a pump that has run. The filter
+    is set to its preset again when the later runs start from this one's state.
+    """
     names, kinds, data = read_raw(folder / "warm.raw")
     column = {name: k for k, name in enumerate(names)}
     late = node_voltages(names, kinds, data[-1])
@@ -332,7 +360,7 @@ def warm_up(folder, base, vdd, header, netlist, cpu):
     except KeyError:
         raise BenchError("the warm-up raw file has no refb or div") from None
     busy = np.maximum(data[:, column["v(xcore.up)"]], data[:, column["v(xcore.dn)"]])
-    t_snap, _ = snapshot_time(time, refb, div, vdd / 2, busy=busy)
+    t_snap, lead = snapshot_time(time, refb, div, vdd / 2, busy=busy)
     row = int(np.searchsorted(time, t_snap))
     snapshot = node_voltages(names, kinds, data[row])
     swing = data[:, column["v(xcore.xcoil.mid)"]] - data[:, column["v(xcore.tkn)"]]
@@ -342,37 +370,32 @@ def warm_up(folder, base, vdd, header, netlist, cpu):
     ref_edges = edges.crossings(time, refb, vdd / 2)
     source_edges = SOURCE_DELAY + 25e-12 + T_REF * np.arange(200)
     ref_path = float(np.min([e - source_edges[source_edges < e].max() for e in ref_edges]))
-    return snapshot, tank, ref_path
+    return snapshot, tank, ref_path, lead
 
 
-def force_runs(folder, base, snapshot, tank, vdd, header, netlist, cpu):
-    """The oscillator on the three ladder levels, timed once it has settled. The three
-    runs are independent and go side by side."""
+def force_decks(folder, base, snapshot, tank, vdd, header, netlist, step):
+    """The oscillator on the three ladder levels, each timed once it has settled."""
     decks = {}
     for level, (fs0, fs1) in FSEL.items():
         params = dict(base, fsel0_on=fs0, fsel1_on=fs1)
         tail = probe_tail(ic_lines(snapshot, VR_RATIO[level] * vdd, tank), T_FORCE,
-                          f"force_{level}.txt")
-        decks[level] = compose(folder, f"force_{level}", params, tail, header, netlist)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks)) as pool:
-        runs = {level: pool.submit(run_ngspice, folder, deck) for level, deck in decks.items()}
-        for level, run in runs.items():
-            cpu[f"force_{level}"] = run.result()
-
-    force = {}
-    for level in FSEL:
-        wave = edges.read_wrdata(folder / f"force_{level}.txt")
-        force[level] = {"f": tank_frequency(wave, T_SETTLED),
-                        "v": mean_over(wave["time"], wave["v(xcore.vctrl)"], T_SETTLED,
-                                       T_FORCE)}
-    return ([force[k]["v"] for k in ("lo", "mid", "hi")],
-            [force[k]["f"] for k in ("lo", "mid", "hi")])
+                          f"force_{level}.txt", step, FORCE_PROBES)
+        decks[f"force_{level}"] = compose(folder, f"force_{level}", params, tail, header,
+                                          netlist)
+    return decks
 
 
-def reference_delay(first_div, ref_path):
-    """Source delay that puts the first reference edge START_LAG before the first
-    feedback edge at the PFD (the source's edge reaches mid-swing 25 ps in)."""
-    ref_delay = first_div - START_LAG - ref_path - 25e-12
+def settled_point(path):
+    """Frequency and mean vctrl of a force run once the oscillator has settled."""
+    wave = edges.read_wrdata(path)
+    return (mean_over(wave["time"], wave["v(xcore.vctrl)"], T_SETTLED, T_FORCE),
+            tank_frequency(wave, T_SETTLED))
+
+
+def reference_delay(first_div, ref_path, lag=START_LAG):
+    """Source delay that puts the first reference edge `lag` before the first feedback
+    edge at the PFD (the source's edge reaches mid-swing 25 ps in)."""
+    ref_delay = first_div - lag - ref_path - 25e-12
     if ref_delay <= 0:
         raise BenchError("the first feedback edge comes too early to place the reference")
     return ref_delay
@@ -386,48 +409,57 @@ def first_feedback_edge(wave, column, level, after=0.3e-9):
     return float(div_rise[0])
 
 
-def transistor_checks(wave, ref_delay, vdd, caps, cycles):
-    """Edge errors, feedback counts, wrong-sign cycles and the pump current seen in the
-    first cycle of a transistor run."""
+def run_edges(wave, ref_delay, vdd, cycles, column):
+    """Reference edges after the source's first one, feedback edges and their errors."""
     time = wave["time"]
-    refb_rise = edges.crossings(time, wave["v(xcore.refb)"], vdd / 2)
+    refb_rise = edges.crossings(time, wave[column("refb")], vdd / 2)
     refb_rise = refb_rise[refb_rise > ref_delay]
-    div_rise = edges.crossings(time, wave["v(xcore.div)"], vdd / 2)
+    div_rise = edges.crossings(time, wave[column("div")], vdd / 2)
     if refb_rise.size < cycles:
         raise BenchError(f"{refb_rise.size} reference edges in a run of {cycles} cycles")
-    errors = edges.phase_errors(refb_rise, div_rise, T_REF)
+    return refb_rise, div_rise, edges.phase_errors(refb_rise, div_rise, T_REF)
 
-    counts = lockcheck.feedback_counts(time, wave["v(xcore.tkp)"] - wave["v(xcore.tkn)"],
-                                       div_rise)
-    charge = lockcheck.filter_charge(wave, caps, filter_column)
+
+def pump_checks(wave, refb_rise, div_rise, errors, caps, icp, vdd, column):
+    """Wrong-sign cycles, the pump current that the first cycle's filter charge shows,
+    and that charge over Icp times the net on-time of up and dn."""
+    time = wave["time"]
+    for name in ("up", "dn"):
+        if column(name) not in wave:
+            raise BenchError(f"the run saved no {column(name)}")
+    charge = lockcheck.filter_charge(wave, caps, column)
     charges, quiet = lockcheck.cycle_charges(time, charge, refb_rise, div_rise)
-    wrong = lockcheck.wrong_sign_cycles(errors, charges, ERROR_FLOOR)
-    up = lockcheck.high_time(time, wave["v(xcore.up)"], vdd / 2, quiet[0], quiet[1])
-    dn = lockcheck.high_time(time, wave["v(xcore.dn)"], vdd / 2, quiet[0], quiet[1])
+    up = lockcheck.high_time(time, wave[column("up")], vdd / 2, quiet[0], quiet[1])
+    dn = lockcheck.high_time(time, wave[column("dn")], vdd / 2, quiet[0], quiet[1])
     icp_seen = lockcheck.pump_current(charges[0], up, dn)
-    return {"refb": refb_rise, "errors": errors, "count_err": int(np.sum(counts != N_VCO)),
-            "counts": counts, "wrong_sign_cycles": wrong, "charges": charges,
-            "icp_seen": icp_seen}
+    return {"wrong_sign_cycles": lockcheck.wrong_sign_cycles(errors, charges, ERROR_FLOOR),
+            "icp_seen": icp_seen, "charge_ratio": icp_seen / icp}
 
 
-def filter_column(node):
-    """The lock run's column of a filter node; the filter's ports keep their names in
-    the core."""
-    if node in ("vcp", "vctrl"):
+def core_column(node):
+    """The lock run's column of a node; the filter's ports keep their names in the core."""
+    if node in ("vcp", "vctrl", "refb", "div", "up", "dn"):
         return f"v(xcore.{node})"
     return f"v(xcore.xlpf.{node})"
+
+
+def scaffold_column(node):
+    if node in ("vcp", "vctrl", "refb", "div", "up", "dn"):
+        return f"v({node})"
+    return f"v(xlpf.{node})"
 
 
 SETTLING_BLOCKS = ("xbias.", "xrefbuf.", "xpfd.", "xcp.", "xlpf.", "xvwin.")
 SETTLING_NETS = ("up", "upb", "dn", "dnb", "ib_cp", "vr_lo", "vr_mid", "vr_hi", "refb", "clk",
                  "vcp", "vctrl", "lo", "hi")
+SETTLING_PROBES = ["v(refb)", "v(div)", "v(vctrl)", "v(vcp)", "v(xlpf.nz)", "v(up)", "v(dn)"]
 
 
 def settling_ic(snapshot, filter_level, phase0):
     """.ic lines that start the settling run's transistor blocks where the transistor
     run starts: the snapshot's nodes of the blocks that both runs share, with the filter
-    at its preset. Left to the operating point, the PFD lands half set and the pump
-    drives vcp hundreds of mV before the first edge."""
+    at its preset and the pump at its own operating point. Left to the operating point,
+    the PFD lands half set and the pump drives vcp hundreds of mV before the first edge."""
     held = {}
     for node, value in snapshot.items():
         if not node.startswith("xcore."):
@@ -439,42 +471,219 @@ def settling_ic(snapshot, filter_level, phase0):
     return [line.replace("v(xcore.", "v(") for line in lines] + [f".ic v(ph)={phase0:.9g}"]
 
 
-def settling_run(folder, codes, fit, v_preset, snapshot, ref_path, vdd, header, netlist,
-                 cpu):
-    """The settling run: transistor pump path around the oscillator and divider fitted
-    to this corner's force runs, from the same start as the transistor run."""
-    k2, k1, f0 = fit
-    params = dict(codes, tref=T_REF, n=N_VCO, f0=f0, k1=k1, k2=k2, v0=v_preset)
-    start = settling_ic(snapshot, v_preset, N_VCO - f0 * T_SETTLE_FIRST)
-    saved = ["v(refb)", "v(div)", "v(vctrl)", "v(vcp)"]
+def settling_deck(folder, name, params, start, ref_delay, tstop, step, header, netlist):
+    lines = [f"* tsuqa loop bench: {name}", f".include {header}", f".include {netlist}"]
+    lines += param_lines(dict(params, ref_delay=ref_delay))
+    lines += [(BENCH / "scaffold.sp").read_text()] + start + [
+        ".save " + " ".join(SETTLING_PROBES), f".tran {step!r} {float(tstop):.12g} 0 {step!r}",
+        ".control", "set wr_singlescale", "set wr_vecnames", "run",
+        f"wrdata {name}.txt " + " ".join(SETTLING_PROBES), ".endc", ".end"]
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
-    def deck(name, ref_delay, tstop):
-        lines = [f"* tsuqa loop bench: {name}", f".include {header}", f".include {netlist}"]
-        lines += param_lines(dict(params, ref_delay=ref_delay))
-        lines += [(BENCH / "scaffold.sp").read_text()] + start + [
-            ".save " + " ".join(saved), f".tran 1p {float(tstop):.12g} 0 1p",
-            ".control", "set wr_singlescale", "set wr_vecnames", "run",
-            f"wrdata {name}.txt " + " ".join(saved), ".endc", ".end"]
-        path = folder / f"{name}.sp"
-        path.write_text("\n".join(lines) + "\n")
-        return path
 
-    cpu["settle_first"] = run_ngspice(folder, deck("settle_first", 1.0, T_SETTLE_FIRST + 1e-9))
-    first = first_feedback_edge(edges.read_wrdata(folder / "settle_first.txt"), "v(div)",
-                                vdd / 2)
-    ref_delay = reference_delay(first, ref_path)
-    cpu["settle"] = run_ngspice(folder, deck("settle", ref_delay,
-                                             ref_delay + (CYCLES + 0.6) * T_REF))
-    wave = edges.read_wrdata(folder / "settle.txt")
-    refb_rise = edges.crossings(wave["time"], wave["v(refb)"], vdd / 2)
-    refb_rise = refb_rise[refb_rise > ref_delay]
-    div_rise = edges.crossings(wave["time"], wave["v(div)"], vdd / 2)
-    errors = edges.phase_errors(refb_rise, div_rise, T_REF)
-    np.savetxt(folder / "settle_errors.txt", np.column_stack([refb_rise, errors]),
+def settling_figures(folder, name, ref_delay, caps, icp, vdd):
+    """Edge errors of a settling run, its lock figures, end vctrl and first-cycle charge."""
+    wave = edges.read_wrdata(folder / f"{name}.txt")
+    refb_rise, div_rise, errors = run_edges(wave, ref_delay, vdd, SETTLE_CYCLES,
+                                            scaffold_column)
+    np.savetxt(folder / f"{name}_errors.txt", np.column_stack([refb_rise, errors]),
                header="t_ref_s error_s")
     start_err, lock_err = edges.lock_figures(errors, LAST)
     v_end = mean_over(wave["time"], wave["v(vctrl)"], refb_rise[-LAST - 1], wave["time"][-1])
-    return start_err, lock_err, v_end
+    checks = pump_checks(wave, refb_rise, div_rise, errors, caps, icp, vdd, scaffold_column)
+    return {"first_error": float(errors[0]), "start_err": start_err, "lock_err": lock_err,
+            "v_end": v_end, "charge_ratio": checks["charge_ratio"]}
+
+
+def local_gain_decks(folder, base, snapshot, tank, v_lock, ref_delay, vdd, header, netlist,
+                     step):
+    """Force runs at v_lock +- KVCO_OFFSET for the local gain.
+
+    The force can only select the ladder taps, so these runs hold the filter at each level
+    by .ic with the force off. Their reference edges fall on the feedback edges, so the PFD
+    gives only its reset pulses and the filter keeps its level through the run."""
+    decks = {}
+    for side, sign in (("kvco_lo", -1), ("kvco_hi", 1)):
+        params = dict(base, frc_on=0, ref_delay=ref_delay)
+        tail = probe_tail(ic_lines(snapshot, v_lock + sign * KVCO_OFFSET, tank), T_FORCE,
+                          f"{side}.txt", step, FORCE_PROBES)
+        decks[side] = compose(folder, side, params, tail, header, netlist)
+    return decks
+
+
+def local_gain(low, high):
+    """Gain between two settled (vctrl, frequency) points, which must be apart."""
+    (v_low, f_low), (v_high, f_high) = low, high
+    if v_high - v_low < KVCO_OFFSET:
+        raise BenchError(f"the local gain runs settled only {(v_high - v_low) * 1e3:.1f} mV "
+                         "apart")
+    return (f_high - f_low) / (v_high - v_low)
+
+
+def filter_start(snapshot, v_preset):
+    """Every filter node's start voltage in the lock run."""
+    nodes = [node for node in snapshot if node.startswith("xcore.xlpf.")
+             and not node.endswith(".dt")] + ["xcore.vcp", "xcore.vctrl"]
+    return {node[len("xcore."):]: v_preset for node in sorted(nodes)}
+
+
+def measure(folder, corner, vdd, header, netlist, start, step=STEP, whole=None,
+            settling=True):
+    """Every run after the warm-ups; returns the bench's figures and CPU seconds."""
+    snapshot, tank, ref_path, lead = start
+    preset, codes = preset_params(corner)
+    base = dict(codes, tref=T_REF, ref_delay=SOURCE_DELAY, frc_on=1, fsel0_on=0, fsel1_on=0)
+    whole = corner in WHOLE_RUN if whole is None else whole
+    cycles = WHOLE_CYCLES if whole else SHORT_CYCLES
+    cpu = {}
+
+    # force runs, pump current at the operating point, the filter's transimpedance
+    decks = force_decks(folder, base, snapshot, tank, vdd, header, netlist, step)
+    decks["icp"] = aux_deck(folder, "icp", codes, header, netlist)
+    decks["lpf"] = aux_deck(folder, "lpf", {}, header, netlist)
+    run_side_by_side(folder, decks, cpu)
+    points = [settled_point(folder / f"force_{level}.txt") for level in ("lo", "mid", "hi")]
+    v_points, f_points = [p[0] for p in points], [p[1] for p in points]
+    v_preset = v_for(v_points, f_points, F_TARGET)
+    i_up, i_dn = read_icp((folder / "icp.log").read_text())
+    icp = (i_up + i_dn) / 2
+    ztable = edges.read_wrdata(folder / "lpf.txt")
+    try:
+        shown = (folder / "lpf_caps.txt").read_text()
+        netlist_text = pathlib.Path(netlist).read_text()
+    except OSError as error:
+        raise BenchError(f"can't read the filter's capacitors: {error}") from None
+    caps, _ = lockcheck.filter_node_caps(netlist_text, lockcheck.shown_capacitances(shown),
+                                         "xlpf")
+
+    # First feedback edges. The transistor run starts from the snapshot with the filter
+    # at the preset and the pump released; a run without reference, the same as the lock
+    # run up to there, finds its first feedback edge. The settling run's edge comes from
+    # its own short run.
+    params = dict(base, frc_on=0, ref_delay=1.0)
+    lock_ic = ic_lines(snapshot, v_preset, tank)
+    decks = {"first": compose(folder, "first", params,
+                              probe_tail(lock_ic, lead + T_FIRST_MARGIN, "first.txt", step),
+                              header, netlist)}
+    fit = np.polyfit(np.array(v_points) - v_preset, f_points, 2)
+    k2, k1, f0 = fit
+    settle_params = dict(codes, tref=T_REF, n=N_VCO, f0=f0, k1=k1, k2=k2, v0=v_preset)
+    settle_ic = settling_ic(snapshot, v_preset, N_VCO - f0 * T_SETTLE_FIRST)
+    if settling:
+        decks["settle_first"] = settling_deck(folder, "settle_first", settle_params, settle_ic,
+                                              1.0, T_SETTLE_FIRST + 1e-9, step, header,
+                                              netlist)
+    run_side_by_side(folder, decks, cpu)
+    first_wave = edges.read_wrdata(folder / "first.txt")
+    first = first_feedback_edge(first_wave, "v(xcore.div)", vdd / 2)
+
+    # The lock run starts with the feedback START_LAG late at the PFD. Late, not early,
+    # because the loop's slow tail after the step then has the opposite sign to the pump's
+    # static phase error (feedback late) and the two do not add up. The settling runs
+    # start that far late and that far early, side by side with it.
+    ref_delay = reference_delay(first, ref_path)
+    params = dict(base, frc_on=0, ref_delay=ref_delay)
+    decks = {"lock": compose(folder, "lock", params,
+                             probe_tail(lock_ic, ref_delay + (cycles + 0.6) * T_REF,
+                                        "loop.txt", step), header, netlist)}
+    settle_delays = {}
+    if settling:
+        settle_first = first_feedback_edge(edges.read_wrdata(folder / "settle_first.txt"),
+                                           "v(div)", vdd / 2)
+        settle_delays["settle_early"] = reference_delay(settle_first, ref_path, -START_LAG)
+        if not whole:
+            settle_delays["settle"] = reference_delay(settle_first, ref_path)
+        for name, delay in settle_delays.items():
+            decks[name] = settling_deck(folder, name, settle_params, settle_ic, delay,
+                                        delay + (SETTLE_CYCLES + 0.6) * T_REF, step, header,
+                                        netlist)
+    run_side_by_side(folder, decks, cpu)
+
+    # transistor run
+    wave = edges.read_wrdata(folder / "loop.txt")
+    refb_rise, div_rise, errors = run_edges(wave, ref_delay, vdd, cycles, core_column)
+    np.savetxt(folder / "lock_errors.txt", np.column_stack([refb_rise, errors]),
+               header="t_ref_s error_s")
+    counts = lockcheck.feedback_counts(wave["time"],
+                                       wave["v(xcore.tkp)"] - wave["v(xcore.tkn)"], div_rise)
+    checks = pump_checks(wave, refb_rise, div_rise, errors, caps, icp, vdd, core_column)
+    time = wave["time"]
+    t_last = refb_rise[-LAST - 1]
+    power = vdd * -mean_over(time, wave["i(vdd)"], t_last, time[-1])
+    v_end = mean_over(time, wave["v(xcore.vctrl)"], t_last, time[-1])
+    before = first_wave["time"] <= min(first, refb_rise[0]) - 0.1e-9
+    if not before.any():
+        raise BenchError("the first run has no point before the first edge")
+    vcp_drift = first_wave["v(xcore.vcp)"][before][-1] - v_preset
+    tr_start, tr_lock = edges.lock_figures(errors, LAST)
+    settled = {name: settling_figures(folder, name, delay, caps, icp, vdd)
+               for name, delay in settle_delays.items()}
+
+    # Where the whole transistor run is made it gives the lock figures, elsewhere the
+    # late settling run does, and the local gain is taken where that run ends. Without
+    # settling runs (settling=False, as in a comparison of time steps) the transistor
+    # run serves.
+    if whole or not settling:
+        start_err, lock_err, v_lock = tr_start, tr_lock, v_end
+    else:
+        start_err = settled["settle"]["start_err"]
+        lock_err = settled["settle"]["lock_err"]
+        v_lock = settled["settle"]["v_end"]
+    decks = local_gain_decks(folder, base, snapshot, tank, v_lock,
+                             reference_delay(first, ref_path, 0.0), vdd, header, netlist, step)
+    run_side_by_side(folder, decks, cpu)
+    kvco = local_gain(settled_point(folder / "kvco_lo.txt"),
+                      settled_point(folder / "kvco_hi.txt"))
+    fc, pm, f3db, peaking = margins(ztable["time"], ztable["zre"] + 1j * ztable["zim"],
+                                    icp, kvco, N_VCO, T_REF)
+
+    ratios = {"transistor": checks["charge_ratio"]}
+    ratios.update({name: run["charge_ratio"] for name, run in settled.items()})
+    figures = {
+        "lock_err_ps": lock_err * 1e12,
+        "start_err_ps": start_err * 1e12,
+        "lock_from_transistors": int(whole),
+        "transistor_cycles": cycles,
+        "transistor_start_err_ps": tr_start * 1e12,
+        "transistor_end_err_ps": tr_lock * 1e12,
+        "count_err": int(np.sum(counts != N_VCO)),
+        "wrong_sign_cycles": checks["wrong_sign_cycles"],
+        "icp_seen_ua": checks["icp_seen"] * 1e6,
+        "icp_seen_err_pct": 100 * abs(checks["icp_seen"] - icp) / icp,
+        "first_charge_ratio": lockcheck.worst_ratio(list(ratios.values())),
+        "vcp_drift_mv": vcp_drift * 1e3,
+        "power_mw": power * 1e3,
+        "vctrl_preset_v": v_preset,
+        "vctrl_lock_v": v_lock,
+        "kvco_mhz_v": kvco / 1e6,
+        "kvco_fit_mhz_v": kvco_at(v_points, f_points, v_lock) / 1e6,
+        "icp_ua": icp * 1e6,
+        "icp_mismatch_pct": 100 * (i_up - i_dn) / icp,
+        "fc_mhz": fc / 1e6,
+        "pm_deg": pm,
+        "f3db_mhz": f3db / 1e6,
+        "peaking_db": peaking,
+        "band": preset["band"],
+        "step_ps": step * 1e12,
+    }
+    if "settle_early" in settled:
+        figures["lock_early_err_ps"] = settled["settle_early"]["lock_err"] * 1e12
+        figures["early_start_lead_ps"] = -settled["settle_early"]["first_error"] * 1e12
+    for name, ratio in ratios.items():
+        figures[f"charge_ratio_{name}"] = ratio
+    for level, f in zip(("lo", "mid", "hi"), f_points):
+        figures[f"f_{level}_ghz"] = f / 1e9
+
+    # start state of the transistor run, for the phase-domain model
+    state = {"step_s": step, "vctrl_preset_v": v_preset,
+             "filter_start_v": filter_start(snapshot, v_preset), "icp_a": icp,
+             "kvco_hz_v": kvco, "vctrl_lock_v": v_lock, "n": N_VCO, "t_ref_s": T_REF,
+             "first_ref_edge_s": float(refb_rise[0]), "first_error_s": float(errors[0]),
+             "errors_file": "lock_errors.txt"}
+    (folder / "lock_start.json").write_text(json.dumps(state, indent=1) + "\n")
+    return figures, cpu
 
 
 def main():
@@ -489,97 +698,13 @@ def main():
     check_inputs(pathlib.Path(header), pathlib.Path(netlist))
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
-    preset, codes = preset_params(corner)
+    _, codes = preset_params(corner)
     base = dict(codes, tref=T_REF, ref_delay=SOURCE_DELAY, frc_on=1, fsel0_on=0, fsel1_on=0)
-    whole = corner in WHOLE_RUN
-    cycles = CYCLES if whole else SHORT_CYCLES
     cpu = {}
-
-    snapshot, tank, ref_path = warm_up(folder, base, vdd, header, netlist, cpu)
-    v_points, f_points = force_runs(folder, base, snapshot, tank, vdd, header, netlist, cpu)
-    v_preset = v_for(v_points, f_points, F_TARGET)
-
-    # pump current at the operating point, and the filter's transimpedance and capacitors
-    deck = aux_deck(folder, "icp", codes, header, netlist)
-    cpu["icp"] = run_ngspice(folder, deck)
-    i_up, i_dn = read_icp(deck.with_suffix(".log").read_text())
-    icp = (i_up + i_dn) / 2
-    cpu["lpf"] = run_ngspice(folder, aux_deck(folder, "lpf", {}, header, netlist))
-    ztable = edges.read_wrdata(folder / "lpf.txt")
-    try:
-        shown = (folder / "lpf_caps.txt").read_text()
-        netlist_text = pathlib.Path(netlist).read_text()
-    except OSError as error:
-        raise BenchError(f"can't read the filter's capacitors: {error}") from None
-    caps, _ = lockcheck.filter_node_caps(netlist_text, lockcheck.shown_capacitances(shown),
-                                         "xlpf")
-
-    # The transistor run starts from the snapshot with the filter at the preset and the
-    # pump released. A run without reference finds the first feedback edge; the run is
-    # the same as the transistor run up to there. The first reference edge is placed
-    # START_LAG before it at the PFD, so the loop starts with the feedback that far
-    # late. The lag is chosen late, not early, because the loop's slow tail after the
-    # step then has the opposite sign to the pump's static phase error (feedback late)
-    # and the two do not add up.
-    params = dict(base, frc_on=0, ref_delay=1.0)
-    lock_ic = ic_lines(snapshot, v_preset, tank)
-    tail = probe_tail(lock_ic, T_FIRST, "first.txt")
-    cpu["first"] = run_ngspice(folder, compose(folder, "first", params, tail, header, netlist))
-    first = first_feedback_edge(edges.read_wrdata(folder / "first.txt"), "v(xcore.div)",
-                                vdd / 2)
-    ref_delay = reference_delay(first, ref_path)
-    tstop = ref_delay + (cycles + 0.6) * T_REF
-    params = dict(base, frc_on=0, ref_delay=ref_delay)
-    tail = probe_tail(lock_ic, tstop, "loop.txt")
-    cpu["lock"] = run_ngspice(folder, compose(folder, "lock", params, tail, header, netlist))
-    wave = edges.read_wrdata(folder / "loop.txt")
-    checks = transistor_checks(wave, ref_delay, vdd, caps, cycles)
-    np.savetxt(folder / "lock_errors.txt", np.column_stack([checks["refb"], checks["errors"]]),
-               header="t_ref_s error_s")
-    time = wave["time"]
-    t_last = checks["refb"][-LAST - 1]
-    power = vdd * -mean_over(time, wave["i(vdd)"], t_last, time[-1])
-    v_end = mean_over(time, wave["v(xcore.vctrl)"], t_last, time[-1])
-    tr_start, tr_lock = edges.lock_figures(checks["errors"], LAST)
-
-    # Where the whole transistor run is made it gives the lock figures, elsewhere the
-    # settling run on the fitted oscillator does, and the loop gain is taken where each
-    # ends.
-    if whole:
-        start_err, lock_err, v_lock = tr_start, tr_lock, v_end
-    else:
-        fit = np.polyfit(np.array(v_points) - v_preset, f_points, 2)
-        start_err, lock_err, v_lock = settling_run(
-            folder, codes, fit, v_preset, snapshot, ref_path, vdd, header, netlist, cpu)
-    kvco = kvco_at(v_points, f_points, v_lock)
-    fc, pm, f3db, peaking = margins(ztable["time"], ztable["zre"] + 1j * ztable["zim"],
-                                    icp, kvco, N_VCO, T_REF)
-
-    figures = {
-        "lock_err_ps": lock_err * 1e12,
-        "start_err_ps": start_err * 1e12,
-        "lock_from_transistors": int(whole),
-        "transistor_cycles": cycles,
-        "transistor_start_err_ps": tr_start * 1e12,
-        "transistor_end_err_ps": tr_lock * 1e12,
-        "count_err": checks["count_err"],
-        "wrong_sign_cycles": checks["wrong_sign_cycles"],
-        "icp_seen_ua": checks["icp_seen"] * 1e6,
-        "power_mw": power * 1e3,
-        "vctrl_preset_v": v_preset,
-        "vctrl_lock_v": v_lock,
-        "kvco_mhz_v": kvco / 1e6,
-        "icp_ua": icp * 1e6,
-        "icp_mismatch_pct": 100 * (i_up - i_dn) / icp,
-        "fc_mhz": fc / 1e6,
-        "pm_deg": pm,
-        "f3db_mhz": f3db / 1e6,
-        "peaking_db": peaking,
-        "band": preset["band"],
-        "cpu_s": sum(cpu.values()),
-    }
-    for level, f in zip(("lo", "mid", "hi"), f_points):
-        figures[f"f_{level}_ghz"] = f / 1e9
+    start = warm_up(folder, base, vdd, header, netlist, cpu)
+    figures, more = measure(folder, corner, vdd, header, netlist, start)
+    cpu.update(more)
+    figures["cpu_s"] = sum(cpu.values())
     for run, seconds in cpu.items():
         figures[f"cpu_{run}_s"] = seconds
     for name, value in figures.items():
