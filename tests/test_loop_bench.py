@@ -2,7 +2,7 @@ import os
 import numpy as np
 import pytest
 
-from tsuqa import loop
+from tsuqa import edges, loop
 
 
 def square(period, delay, time, vdd=1.2, edge=50e-12):
@@ -266,3 +266,55 @@ def test_pump_checks_need_the_pulses():
     del wave["v(dn)"]
     with pytest.raises(loop.BenchError):
         loop.pump_checks(wave, ref, div, div - ref, caps, 300e-6, 1.2, loop.scaffold_column)
+
+
+def pulses(time, rising, vdd=1.2, edge=50e-12, width=2.5e-9):
+    """A clock whose rising edges cross vdd / 2 at the given times."""
+    wave = np.zeros(time.size)
+    for t in rising:
+        wave += vdd * (np.clip((time - t) / edge + 0.5, 0, 1)
+                       - np.clip((time - t - width) / edge + 0.5, 0, 1))
+    return wave
+
+
+def settling_file(path, errors, icp, caps, step=5e-12):
+    """A settling run's wrdata file: 46 reference edges, feedback edges `errors` away,
+    and a filter that takes icp times each cycle's net on-time."""
+    ref = 1.5e-9 + 5e-9 * np.arange(errors.size)
+    div = ref + errors
+    time = np.arange(0, ref[-1] + 3e-9, step)
+    up = np.zeros(time.size)
+    dn = np.zeros(time.size)
+    level = np.full(time.size, 0.6)
+    for r, d in zip(ref, div):
+        reset = max(r, d) + 150e-12
+        up += pulses(time, [r], width=reset - r)
+        dn += pulses(time, [d], width=reset - d)
+        level += icp * (d - r) / sum(caps.values()) * (time > reset)
+    columns = [time, pulses(time, ref), pulses(time, div), level, level, level, up, dn]
+    names = ["time", "v(refb)", "v(div)", "v(vctrl)", "v(vcp)", "v(xlpf.nz)", "v(up)", "v(dn)"]
+    np.savetxt(path, np.column_stack(columns), header=" ".join(names), comments="")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_figures_of_a_known_run(tmp_path, sign):
+    caps = {"nz": 55e-12, "vcp": 1.4e-12, "vctrl": 0.3e-12}
+    errors = sign * 130e-12 * 0.9 ** np.arange(46)
+    settling_file(tmp_path / "settle.txt", errors, 300e-6, caps)
+    run = loop.settling_figures(tmp_path, "settle", 1.0e-9, caps, 300e-6, 1.2)
+    assert run["first_error"] == pytest.approx(sign * 130e-12, abs=1e-12)
+    assert run["start_err"] == pytest.approx(130e-12, abs=1e-12)
+    assert run["lock_err"] == pytest.approx(130e-12 * 0.9 ** 38, abs=0.5e-12)
+    assert run["charge_ratio"] == pytest.approx(1.0, rel=0.03)
+    saved = np.loadtxt(tmp_path / "settle_errors.txt")
+    assert saved.shape == (46, 2)
+
+
+def test_settling_figures_refuse_a_short_run(tmp_path):
+    caps = {"nz": 55e-12, "vcp": 1.4e-12, "vctrl": 0.3e-12}
+    settling_file(tmp_path / "settle.txt", 130e-12 * 0.9 ** np.arange(30), 300e-6, caps)
+    with pytest.raises(loop.BenchError):
+        loop.settling_figures(tmp_path, "settle", 1.0e-9, caps, 300e-6, 1.2)
+    (tmp_path / "garbled.txt").write_text("time v(refb)\n0 1.2\n1e-12 x\n")
+    with pytest.raises(edges.MeasureError):
+        loop.settling_figures(tmp_path, "garbled", 1.0e-9, caps, 300e-6, 1.2)
