@@ -42,8 +42,10 @@ T_SETTLE_FIRST = 2.5e-9
 T_REWARM = 30e-9
 KICK = 0.04
 
-# Maximum time step of every run after the warm-ups, which use 5 ps.
-STEP = 2e-12
+# Maximum time step of every run after the warm-ups, which use 5 ps. At 2 ps the
+# ten-cycle run's edges at typical drift from those at 1 ps by up to 1.14 ps, over the
+# 1 ps that the step may cost.
+STEP = 1e-12
 
 # ngspice processes of one bench at a time
 SLOTS = threading.BoundedSemaphore(3)
@@ -350,7 +352,12 @@ def rewarm(folder, base, vdd, header, netlist, cpu):
         ".control", "run", "write rewarm.raw", ".endc"]
     cpu["rewarm"] = run_ngspice(folder, compose(folder, "rewarm", dict(base, frc_on=0), tail,
                                                  header, netlist))
+    return read_snapshot(folder, vdd)
 
+
+def read_snapshot(folder, vdd):
+    """The snapshot, the tank's restart levels, the reference path's delay and the time
+    to the next feedback edge, from the second warm-up."""
     names, kinds, data = read_raw(folder / "rewarm.raw")
     column = {name: k for k, name in enumerate(names)}
     time = data[:, 0]
