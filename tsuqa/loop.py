@@ -43,8 +43,8 @@ T_REWARM = 30e-9
 KICK = 0.04
 
 # Maximum time step of every run after the warm-ups, which use 5 ps. At 2 ps the
-# ten-cycle run's edges at typical drift from those at 1 ps by up to 1.14 ps, over the
-# 1 ps that the step may cost.
+# ten-cycle run's edges drift from those at 1 ps by up to 1.14 ps at typical and 4.4 ps at
+# slow, over the 1 ps that the step may cost.
 STEP = 1e-12
 
 # ngspice processes of one bench at a time
