@@ -37,7 +37,8 @@ KICK_EDGE = 5e-12
 PUSH = 0.05
 T_PUSH = 8.1e-9
 NOISE_CODES = (0, 8, 16, 24, 31)
-T_CHAIN = 8e-9
+# the counters' first div edge after the operating point can come 11 ns in
+T_CHAIN = 16e-9
 T_CHAIN_SETTLE = 3e-9
 WORKERS = 2
 
