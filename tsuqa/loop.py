@@ -54,11 +54,11 @@ SOURCE_DELAY = 2e-9
 
 # Preset codes a corner: pump code 24 (Icp = 25 I_u), M = 16 as P = 8, S = 0, and the
 # band whose tuning curve in the osc bench puts 6.4 GHz nearest the middle of the control
-# range: band 6 at typical (0.65 V), band 6 at slow (0.55 V) and band 4 at fast (0.71 V).
+# range: band 9 at typical (0.62 V), band 9 at slow (0.58 V) and band 7 at fast (0.70 V).
 PRESETS = {
-    "tt": {"band": 6, "code": 24, "p": 8, "s": 0},
-    "slow": {"band": 6, "code": 24, "p": 8, "s": 0},
-    "fast": {"band": 4, "code": 24, "p": 8, "s": 0},
+    "tt": {"band": 9, "code": 24, "p": 8, "s": 0},
+    "slow": {"band": 9, "code": 24, "p": 8, "s": 0},
+    "fast": {"band": 7, "code": 24, "p": 8, "s": 0},
 }
 
 FSEL = {"lo": (1, 0), "mid": (0, 0), "hi": (0, 1)}
