@@ -2,8 +2,9 @@
 .include benches/lib/spine.sp
 .param vc=0.6 ramp=0 bit0=0 bit1=0 bit2=0 bit3=0 kick=8m ipush=0 vtr=0.2
 
-* maximum step of every run
-.csparam tmax=2p
+* maximum step of every run, the loop bench's own: at 2 ps the loop's edges moved by
+* more than 1 ps against 1 ps, so neither bench takes it
+.csparam tmax=1p
 
 * supplies and controls
 * The ac value only names an input for .noise.
