@@ -15,6 +15,8 @@ from model.plant import Plant, frequency, load
 F_TARGET_HZ = 6.4e9
 RATIOS = {14: (7, 0), 15: (7, 1), 16: (8, 0)}
 W_K = 512
+W_LOCK = 64
+LOCK_WINDOWS = 4
 
 A_CONTROL, A_M, A_STATUS, A_SELECT, A_COUNT_LO, A_COUNT_HI = 0, 1, 6, 7, 8, 9
 A_RELOCKS, A_SEARCH = 10, 11
@@ -371,10 +373,81 @@ async def case_relock_limit(dut, name, params, m):
     await cold_start(bench, m, limit_s=120e-6)
     relocks = await bench.read_register(A_RELOCKS) & 3
     passed = common_checks(bench, notes) and bench.cal_fail and not bench.locked and relocks == 2
+    band = bench.outputs["band"]
+    offset = bench.plant.last_f_hz - F_TARGET_HZ
+    if not passed:
+        notes.append(f"cal_fail {bench.cal_fail} locked {bench.locked} relocks {relocks}, band {band}, "
+                     f"vctrl {bench.plant.vctrl:.4f} V, {offset / 1e6:+.2f} MHz from the target")
+    bench.stop()
+    return result(name, passed, relocks=relocks, time_s=bench.time_s, band=band,
+                  vctrl_v=bench.plant.vctrl, offset_hz=offset, notes=notes)
+
+
+def lock_window_hz(m, f_vco):
+    """Largest offset that four lock windows can pass: under 2 counts of 4 W_LOCK P."""
+    return 2 * f_vco / (LOCK_WINDOWS * W_LOCK * ratio(m)[0])
+
+
+def between_bands(params, f_vco=F_TARGET_HZ):
+    """Target halfway between the vr_mid frequencies of the two bands around f_vco."""
+    mid = params["vr"]["mid"]
+    at_mid = [frequency(band, mid) for band in params["bands"]]
+    lower = max(f for f in at_mid if f <= f_vco)
+    upper = min(f for f in at_mid if f > f_vco)
+    return (lower + upper) / 2
+
+
+async def case_dead_pump(dut, name, params, m, f_vco, limit_s=120e-6):
+    """A pump with no current: after two relocks the result must be cal_fail. Half a band
+    step from the target the released loop must never be reported locked. Nearer than
+    twice the lock window it may be, but the slip check must end each lock before the
+    drift has moved the count P / 2 + 2 from its base."""
+    dead = copy.deepcopy(params)
+    dead["icp_a"] = [0.0] * 32
+    bench = Bench(dut, dead, reference_for(m, f_vco))
+    await bench.start()
+    notes = []
+    pulses = ratio(m)[0]
+    window_s = (W_LOCK + 6) / bench.f_ref
+    locks = []
+
+    def note_lock(b):
+        if b.locked and (not locks or locks[-1]["end"] is not None):
+            locks.append({"start": b.time_s, "end": None, "f_hz": b.plant.last_f_hz})
+        elif not b.locked and locks and locks[-1]["end"] is None:
+            locks[-1]["end"] = b.time_s
+
+    bench.write(A_M, m)
+    bench.write(A_CONTROL, START_AUTO_RELOCK)
+    await bench.run(bench.cycles_for(limit_s), until=lambda b: note_lock(b) or b.cal_fail)
+    time_s = bench.time_s
+
+    # cal_fail must hold with the loop open
+    await bench.run(bench.cycles_for(1e-6), until=note_lock)
+    relocks = await bench.read_register(A_RELOCKS) & 3
+    band = bench.outputs["band"]
+    offset = frequency(params["bands"][band], params["vr"]["mid"]) - f_vco
+    inside = abs(offset) < 2 * lock_window_hz(m, f_vco)
+    passed = common_checks(bench, notes) and bench.cal_fail and not bench.locked and relocks == 2
     if not passed:
         notes.append(f"cal_fail {bench.cal_fail} locked {bench.locked} relocks {relocks}")
+
+    if not inside and locks:
+        passed = False
+        notes.append(f"locked {len(locks)} times at {offset / 1e6:+.2f} MHz from the target")
+    longest = 0.0
+    for lock in locks:
+        held = (lock["end"] if lock["end"] is not None else bench.time_s) - lock["start"]
+        drift = W_LOCK * pulses * abs(lock["f_hz"] - f_vco) / f_vco
+        allowed = (math.ceil((pulses / 2 + 2) / drift) + 1) * window_s if drift else math.inf
+        longest = max(longest, held)
+        if lock["end"] is None or held > allowed:
+            passed = False
+            notes.append(f"locked for {held * 1e6:.2f} us at {lock['start'] * 1e6:.2f} us, "
+                         f"allowed {allowed * 1e6:.2f} us")
     bench.stop()
-    return result(name, passed, relocks=relocks, time_s=bench.time_s, notes=notes)
+    return result(name, passed, relocks=relocks, time_s=time_s, band=band, offset_hz=offset,
+                  locks=len(locks), longest_lock_s=longest, notes=notes)
 
 
 async def case_hold(dut, name, params, m, hold_s=40e-6):
@@ -516,7 +589,15 @@ async def run_cases(dut, selection):
     await record(case_reset(dut, "reset_in_calibration", fits["tt"], 16))
 
     # DR-5: two relocks at most; DR-10: the accumulated count wraps in lock
+    # At 6.4 GHz the dead loop of the typical fit sits 6.2 MHz low on band 9, inside what
+    # four lock windows pass, so it is reported locked for 2.5 us before each slip. The
+    # dead pump cases run on to cal_fail, half a band step away and at 6.4 GHz.
     await record(case_relock_limit(dut, "relock_limit", fits["tt"], 16))
+    for corner in ("tt", "slow", "fast"):
+        await record(case_dead_pump(dut, f"relock_dead_pump_{corner}", fits[corner], 16,
+                                    between_bands(fits[corner])))
+        await record(case_dead_pump(dut, f"relock_dead_pump_6g4_{corner}", fits[corner], 16,
+                                    F_TARGET_HZ))
     await record(case_hold(dut, "hold_lock_wrap", fits["fast"], 14))
     await record(case_power_down(dut, "power_down", fits["tt"], 15))
     return results
