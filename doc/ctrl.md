@@ -94,6 +94,17 @@ exactly 64 open reference cycles, and the snapshot is compared with the first on
 
 cal_fail leaves the loop open, the force on vr_mid and locked = 0, until the next start.
 
+Note that the lock rule judges frequency, not whether the pump corrects the phase. Each
+snapshot error is quantized to one count, so four windows pass a steady drift of up to
+2 counts in 4 W_LOCK P, which is 977 ppm at P = 8 (6.25 MHz at 6.4 GHz). A loop with a
+dead pump that is released that near the target is reported locked until the drift
+reaches the slip limit, and only the slip check and the relock count bring it to
+cal_fail. With the typical fit at 6.4 GHz and M = 16, for example, the dead loop sits on
+band 9 at vctrl 0.6026 V (2.6 mV above vr_mid, the rest of the vr_hi force
+when the trim releases it), 6.16 MHz low. The error moves about half a count every window,
+lock is declared after 16.2 us, lol follows 2.45 us later, and after two such relocks and
+a third attempt that runs out of windows cal_fail comes at 54.0 us.
+
 ## Registers
 
 | addr | name | access | bits |
@@ -139,11 +150,32 @@ ripple counter would. Every case checks that no output is ever unknown.
 | drift_out_of_window | lock on band 6 at typical, then +90 MHz over 4 us, which moves the lock point below vr_lo with the counts still right: lol is set and the relock locks on another band (DR-5) |
 | slip_after_lock | one cycle slip after lock sets lol and clears locked (DR-5) |
 | reset_in_calibration | reset in the gain step puts the loop back on vr_mid, then a cold start locks |
-| relock_limit | a pump with no current: two relocks, then cal_fail |
+| relock_limit | a pump with no current at 6.4 GHz on the typical fit: no lock at all, two relocks, then cal_fail (fails, see below) |
+| relock_dead_pump_{tt,slow,fast} | a pump with no current, the target halfway between the vr_mid frequencies of the two bands around 6.4 GHz: locked never seen, two relocks, cal_fail within 120 us, and the chosen band at vr_mid at least twice the lock window (12.5 MHz at M = 16) from the target |
+| relock_dead_pump_6g4_{tt,slow,fast} | a pump with no current at 6.4 GHz: two relocks and cal_fail within 120 us, and each lock ends before the drift at the released frequency has moved the count P / 2 + 2 from its base, plus one window |
 | hold_lock_wrap | 40 us of lock at M = 14, the accumulated count wrapping three times: no lol (DR-10) |
 | power_down | pd after lock opens the loop, a start after power-up locks again |
 
 `calfail_flagged` is 1 only when every reach case ends flagged.
+
+relock_limit fails with the fits of the two-section varactor. The dead loop is released
+6.16 MHz from the target, inside what the lock rule passes (see Lock detection), so
+locked is set at 16.2 us and the case, which stops at the first lock, sees no relock yet.
+The dead pump cases test what it was written for, a loop that cannot correct its phase
+ends in cal_fail, at every corner fit. The first of them starts half a band step
+away, and the second starts at 6.4 GHz and bounds how long the drifting loop is locked.
+
+| case | band | offset at vr_mid | locks | longest lock | cal_fail at |
+|---|---|---|---|---|---|
+| relock_dead_pump_tt | 8 | +31.0 MHz | 0 | | 58.4 us |
+| relock_dead_pump_slow | 8 | +37.4 MHz | 0 | | 58.3 us |
+| relock_dead_pump_fast | 6 | +27.6 MHz | 0 | | 58.5 us |
+| relock_dead_pump_6g4_tt | 9 | -6.99 MHz | 2 | 2.45 us | 54.0 us |
+| relock_dead_pump_6g4_slow | 9 | -4.50 MHz | 3 | 4.55 us | 53.0 us |
+| relock_dead_pump_6g4_fast | 7 | -18.7 MHz | 0 | | 58.6 us |
+
+These figures are from `python3 -m tsuqa.logic` on the committed corner fits, which are
+schematic figures of the osc and pfdcp benches.
 
 The corner fits are schematic figures. Each was made from one osc bench run and one
 pfdcp bench run at its corner, for example at slow:
