@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, working
 concrete cases by hand calculation. A second review of the plan added the cases DR-9 to
-DR-11, and a review of the first whole transistor loop added DR-12 to DR-17. The table keeps each finding with its failing case, its severity, the fix (or the
-reason for none), the test or run that covers it and its status now. A status names
+DR-11, a review of the first whole transistor loop added DR-12 to DR-17, and a review
+of the typical transistor lock added DR-18 to DR-25. The table keeps each finding with
+its failing case, its severity, the fix (or the reason for none), the test or run that covers it and its status now. A status names
 what was run; "open" means the fix or its covering test is not built yet, and every open
 item stands in signoff/pending.
 
@@ -25,18 +26,20 @@ item stands in signoff/pending.
      - lpf to f_c ~ 2.6 MHz, C1/C2 = 40 (zero at f_c / 6.4), R3-C3 pole near 50 MHz
        (about 20 f_c), C3 counting the varactor.
      - loop bench: pm_deg, peaking_db, fc_mhz and f3db_mhz computed from the filter's
-       own AC response with the Kvco and Icp measured in the same run. The model's sweep
-       over gain x0.8 to x1.25 and M = 14 to 16 is not built.
-     - circuit fixed; model sweep open
+       own AC response with the Kvco and Icp measured in the same run. The model bench
+       runs the nominal band's trimmed loops at gain x0.8 and x1.25 for M = 14 to 16 at
+       every corner (rows spread_bw_low, spread_bw_high, spread_peaking).
+     - circuit fixed; the spread reaches 6.01 MHz at slow (open, listed with DR-19)
    * - DR-2
      - blocker
      - A beta-multiplier pump current makes Icp R1 vary x0.6 to x1.56 over corners, so
        the trimmed bandwidth misses at slow and fast.
      - bias makes ib_cp = k vdd / R_ref with R_ref six units of the same rppd (w = 1 um,
        l = 6.7 um) as R1, and the pump has a 5-bit code.
-     - pfdcp bench prints icp_r1_v and icp_ua at code 24 at every corner. Model
-       bandwidth rows are not built.
-     - circuit fixed; model rows open
+     - pfdcp bench prints icp_r1_v and icp_ua at code 24 at every corner. The model
+       bench's bandwidth rows after trim: 3.24 to 4.73 MHz at slow and 3.40 to 4.20 MHz
+       at fast.
+     - fixed
    * - DR-3
      - blocker
      - CML levels turn on both halves of a tail-less prescaler, rsil against a
@@ -67,26 +70,32 @@ item stands in signoff/pending.
        vctrl at the rail.
      - vwin compares vcp with vr_lo and vr_hi with hysteresis; lock needs vcp inside and
        four windows within one count, and a slip sets lol.
-     - vwin is built and runs in the loop deck. The lock detector and its cocotb sweep
-       are not built.
-     - open (logic)
+     - cocotb cases reach_* (the reference 2 counts past each end band, every corner fit),
+       slip_after_lock, drift_out_of_window, relock_dead_pump_* and
+       relock_dead_pump_6g4_* (a dead pump at every corner fit ends in cal_fail within
+       59 us, the longest false lock 4.55 us) all pass. relock_limit, which asks that a
+       dead pump never shows locked, fails on the typical fit: the dead loop sits
+       6.16 MHz low, inside the 977 ppm that four 64-cycle windows pass.
+     - fixed in logic; relock_limit a listed miss
    * - DR-6
      - major
      - The binary band search keeps the highest fast code, so the loop can lock at
        vctrl 0.19 to 0.25 V.
      - Keep the trial counts and take the nearer of the last two codes; count 0000 when
        it is the result; rows vctrl_low and vctrl_high.
-     - cocotb sweep across two band steps, model rows vctrl_low and vctrl_high: not built.
-     - open (logic, model)
+     - cocotb cases band_sweep_0 to 6 (the target across two band steps): the search
+       ends on the nearest band every time. Model rows vctrl_low and vctrl_high from the
+       cold starts at M = 14, 15 and 16: 0.58 to 0.70 V over the corners.
+     - fixed
    * - DR-7
      - major
      - A varactor with its gate at vctrl makes Kvco negative, and a flat tank divides by
        zero in the trim.
      - Varactor gates on the tank side with their other terminal at vctrl, so frequency
        rises with vctrl. The gain window and the divide-free trim are logic.
-     - osc bench prints kvco_min_mhz_v, positive at every corner. cocotb cases with
-       Kvco 0, -200 and +600 MHz/V: not built.
-     - circuit fixed; logic open
+     - osc bench prints kvco_min_mhz_v, positive at every corner. cocotb cases kvco_0,
+       kvco_m200 and kvco_p600 end in cal_fail with no unknown output.
+     - fixed
    * - DR-8
      - major
      - Typical coverage of 5.95 to 6.85 GHz misses 6.24 to 6.56 GHz at +-10 % C.
@@ -103,9 +112,13 @@ item stands in signoff/pending.
        margin, and add a run that calibrates cold and ends hot.
      - osc bench figure drift_mhz (band 7, vctrl 0.6 V, -40 to 105 C on the bias
        block's currents): +37.6 MHz at tt, +11.0 MHz at slow and +53.1 MHz at fast, or
-       up to about 0.25 V of control range, upwards with temperature. Band acceptance
-       and the cold-to-hot run are logic and model work.
-     - open (listed)
+       up to about 0.25 V of control range, upwards with temperature. With the
+       two-section varactor drift_mhz is +3.9, -33.8 and +30.2 MHz. cocotb cases
+       calibrate cold and run hot (and hot to cold at fast) at every corner fit and
+       hold lock. The logic flags a band whose margin to vr_hi is under the drift
+       budget (35.8 MHz at fast) but cannot pick a better one, since the nearest band
+       already has the most room.
+     - fixed in logic; the margin at fast is flagged, not cured
    * - DR-10
      - major
      - Summing gated fcnt windows sums their one-count errors, so a locked loop can read
@@ -113,18 +126,21 @@ item stands in signoff/pending.
      - Keep the gate open, read a settled snapshot of fcnt captured in its own clock
        domain, and judge lock and slips from differences to the first snapshot; bench
        fcnt across all gate phases.
-     - fcnt is built with a synchronised gate and runs in the loop deck. It also loses
-       its count after 10 us at 105 C, because its TSPC stages are dynamic. The snapshot
-       scheme, the static upper stages and the lock detector are not built.
-     - open (listed)
+     - The logic reads fcnt with its gate open as settled snapshots (two equal reads)
+       and judges lock and slips by 14-bit modular differences to the first snapshot;
+       cocotb case hold_lock_wrap holds lock for 40 us at M = 14 while the count wraps
+       three times. fcnt still loses its count within 10 us at 105 C (dynamic stages).
+     - fixed in logic; fcnt retention open (listed)
    * - DR-11
      - major
      - The trim code K0 M / dcount omits P, so the loop gain is 14 % high at M = 14 and
        15 and the bandwidth reaches about 6.3 MHz.
      - code = round(K0 M P / dcount) - 1, and the logic bench checks that the trimmed
        Icp Kvco / N is equal for M = 14, 15 and 16.
-     - logic and its bench: not built.
-     - open (listed)
+     - cocotb case trim_equal_gain: the trimmed Icp Kvco / N spreads 4.3 % over
+       M = 14, 15 and 16 at typical against 8.8 % that code and count rounding allow.
+       The planted fault that drops P from the trim is caught by it.
+     - fixed
    * - DR-12
      - blocker
      - After a start the oscillator's frequency rises about 36 MHz over 140 ns
@@ -137,8 +153,8 @@ item stands in signoff/pending.
        hold, one run a band with vctrl stepped, so its curves are settled.
      - osc bench figure settle_mhz (band 7, vctrl 0.6 V, 5 ns after a start against
        50 ns later): 1.11 MHz at tt, 3.18 MHz at slow, 0.73 MHz at fast.
-     - fixed at tt and fast; 3.18 MHz at slow, where the amplitude still grows between
-       5 and 8 ns (open, listed)
+     - fixed: with the two-section varactor and 3x coupling caps settle_mhz is 1.21,
+       1.93 and 0.77 MHz at tt, slow and fast (osc bench at 2 ps)
    * - DR-13
      - major
      - The tail mirrored the beta multiplier, 40 to 67 uA over temperature, and the
@@ -148,8 +164,8 @@ item stands in signoff/pending.
        block's currents. With the varactor gates at vdd the AM-to-FM conversion fell.
      - osc bench figures pushing_mhz_pct (tail reference +-5 %) and drift_mhz:
        -1.78 MHz/% and +3.3 MHz at tt, +0.05 and -42.2 at slow, -2.34 and +28.0 at fast.
-     - fixed at tt and fast; drift at slow 2.2 MHz over the +-40 MHz target (open,
-       listed)
+     - fixed: drift_mhz +3.9, -33.8 and +30.2 MHz with the filtered tail (osc bench at
+       2 ps)
    * - DR-14
      - blocker
      - The div bench ran on an ideal 50 uA; in the slow loop the feedback buffer gets
@@ -161,7 +177,7 @@ item stands in signoff/pending.
      - div bench at every corner (each stage's swing, counts per 64 cycles at M = 14,
        15 and 16, mc settling); the loop bench's count_err at slow.
      - fixed: the chain divides right at every corner and the slow loop counts right
-       (count_err 0); mc settling at slow is listed
+       (count_err 0); rows div_count and c2c_swing run in CI
    * - DR-15
      - major
      - The force pulled the pump's source gates to the rails, and their recharge after
@@ -179,8 +195,9 @@ item stands in signoff/pending.
        transistor refbuf, PFD, pump, filter and vwin with an oscillator and divider
        fitted to the same bench's force runs) gives the lock rows, and ten reference
        cycles on transistors from the same start give count_err and wrong_sign_cycles.
-       KLU can't be used, because it refuses the node holds of the runs' .ic lines;
-       the 2 ps step is not taken.
+       KLU can't be used, because it refuses the node holds of the runs' .ic lines.
+       A 2 ps step moved the ten-cycle run's edges by up to 1.14 ps at typical and
+       4.38 ps at slow against 1 ps, so every run keeps 1 ps.
      - loop bench: cpu_s and each run's CPU seconds, count_err, wrong_sign_cycles.
      - fixed; the model comparison of the short run is not built
    * - DR-17
@@ -195,3 +212,96 @@ item stands in signoff/pending.
        within 39 to 66 ns. The loop bench prints icp_seen_ua, the current that the
        first cycle's filter charge shows.
      - fixed
+   * - DR-18
+     - blocker (calibration)
+     - The force tied vcp straight to the ladder taps, whose bottom tap is the reference
+       of every bias current. From a cold start vctrl was 0.446 V at 1 us instead of
+       0.60 V, and each level change moved ib_vco by +36 % or -27 % for about 1 us.
+     - The selected tap drives a buffer (folded-cascode first stage, class A NMOS output
+       on a 135 uA source, Miller capacitor switched out while released) onto vcp, so
+       the ladder feeds gates only; vs10 has a ladder of its own. The buffer is biased
+       only while forced and leaks 4 nA into vcp at slow when released. It does not
+       drive C1's node, which still charges through R1.
+     - force bench from a cold start with the filter empty, at every corner
+       (rows force_settle and force_iref): settling within 1 mV in 106.8, 135.9 and
+       82.9 ns after power-up and each level change, and ib_vco and ib_cp within 0.37,
+       0.30 and 0.43 % of DC at tt, slow and fast.
+     - fixed on vcp; C1's node lags the level by 31 to 82 mV after 1 us (open, listed)
+   * - DR-19
+     - major (trim)
+     - The inversion-mode varactor's S-shaped curve put local Kvco at 0.74 to 1.32 of
+       the vr_lo to vr_hi chord over the range the band search can lock in at slow, so
+       the trimmed loop gain spread x1.78.
+     - Two varactor sections whose gates sit at vdd and 0.75 vdd spread the C-V step
+       over the control range. The loop bench takes the local gain from two runs at the
+       lock point +-25 mV, and the model takes it from 50 mV tuning points.
+     - osc bench figure kvco_flat_pct (row kvco_flat): 13.5, 23.8 and 14.3 % at tt,
+       slow and fast against 10 %, after three recorded attempts; about 11 % is the
+       floor of gate offsets, and at slow qdiv's load adds a local bump near 6.4 GHz.
+       The model's bandwidth rows over every band whose range reaches 6.4 GHz give
+       2.92 MHz at tt on band 8 (bw_low missed).
+     - open (listed)
+   * - DR-20
+     - major (jitter)
+     - The bias chain's noise reached the 2.35 mA tail unfiltered (3.3e-7 per rtHz at
+       1 MHz), about 1.1 ps at typical and 1.4 ps at fast through the pushing.
+     - A 100 kohm rppd and 20 pF RC (about 80 kHz) at the 200 uA PMOS mirror node,
+       shorted by a transmission gate until a weak RC timer runs out about 0.5 us after
+       a start; the last mirror stage runs at 500 uA. The pushing was not lowered
+       (-2.17 MHz/% at tt, -2.72 at fast).
+     - osc bench .noise of the tail mirrors at their operating point: 0.060, 0.064 and
+       0.055 ppm/rtHz at 1 MHz. Model bench row tail_jitter (tail noise through the
+       measured pushing, an estimate): 0.17, 0.01 and 0.22 ps at tt, slow and fast
+       against 0.25 ps; rj_ps 0.31, 0.66 and 0.29 ps.
+     - fixed; pushing open (listed)
+   * - DR-21
+     - major (calibration margin)
+     - The calibration runs the oscillator above 6.4 GHz, where pre23's mc set-up at
+       slow was under 100 ps. The div bench found M = 15 counting 14 at 6.98, 6.84 and
+       6.56 GHz at slow with the old counters, while 6.43 and 7.19 GHz divided right.
+     - A faster mc path: c2c's inverter chain skewed for the rising edge of ck, and
+       scnt's mc flop and driver sized up.
+     - div bench at slow above the preset band (row div_top_count): M = 14, 15 and 16
+       at band 0 and 0.85 V (7.20 GHz) and M = 15 at 6.98, 6.86 and 6.66 GHz all divide
+       right; mc_settle 315, 439 and 238 ps at tt, slow and fast against 450 ps.
+     - fixed
+   * - DR-22
+     - minor
+     - Power-down left about 1.5 mA on, and pd with the force on discharged C1 into the
+       collapsed ladder.
+     - The force buffer keeps C1 off the ladder. The branches that stay on are not yet
+       gated from pd.
+     - powerup bench prints pd_supply_ua for the bias block and the pump.
+     - open (listed)
+   * - DR-23
+     - major (CI)
+     - CI took 80 minutes on 8 cores and about 230 CPU minutes, so it would not finish
+       on 2 cores.
+     - The div bench is cut from about 20 CPU minutes a corner to 2 to 5, the typical
+       whole run to 40 cycles, the first-edge run and the force runs' probes trimmed.
+       The 2 ps step was rejected (edges moved 1.14 ps at tt and 4.38 ps at slow), so
+       the loop and osc benches stay at 1 ps.
+     - every bench prints its CPU seconds; the README records CI's time.
+     - open (listed)
+   * - DR-24
+     - major (lock margin)
+     - The settled lock error is the pump's static phase error (+15 to +20 ps at
+       typical), so a start with the feedback early ends at 30.3 ps at slow.
+     - Three attempts on the PFD's reset and the steering drivers are recorded; the
+       best (a reset from a nor of the state nodes with skewed drivers, 7.8, 16.9 and
+       3.9 ps nominal) was set aside because one mismatch draw reached 34.0 ps at tt
+       and 52.5 ps at slow.
+     - loop bench rows lock_early and lock_early_start at every corner; pfdcp spe and
+       spe_mismatch.
+     - open (listed)
+   * - DR-25
+     - minor (model comparison)
+     - The lock run's first cycles put 0.19 to 0.99 of the expected charge into the
+       filter, because the pump's nodes started from the snapshot while the filter
+       started at the preset.
+     - The pump's own nodes are solved in the operating point with the filter held at
+       the preset, in the transistor and the settling runs.
+     - loop bench rows first_charge (0.85 to 1.15) and icp_seen (within 15 %): 0.67 to
+       0.70 and 30 to 33 % in the loop bench's runs before the oscillator and force
+       changes. The slow ten-cycle run's error now falls from 130 to 57 ps.
+     - partly fixed (open, listed)

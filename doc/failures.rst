@@ -236,3 +236,103 @@ run that showed it is named where it was a bench.
        failed measure voided the figures.
      - The bench's limit is 30 minutes, and the mc edge searches (tr, tf), which are
        guarded where they are used, are listed under its may_fail.
+   * - div bench
+     - Cut to one run through M = 14, 15 and 16 at a 2 ps step, the bench could not
+       place fcnt's internal stages, because signoff brings in only the cells that a
+       deck places ("unknown subckt").
+     - The bench carries its own copy of fcnt's clock input stage, and a unit test keeps
+       it equal to ip/fcnt.sp. Its may_fail now lists the guarded div and mc searches.
+   * - pre23, c2c, scnt
+     - At slow, above the preset band, M = 15 counted 14 at 6.98, 6.84 and 6.56 GHz
+       (div bench, top of the range), while 6.43 and 7.19 GHz divided right: mc moved
+       410 to 510 ps after the pre23 edge with about 40 ps of cycle-to-cycle shift, and
+       pre23's sampling instant fell between its edges at some frequencies. A larger
+       c2c chain (495 ps) or scnt driver (490 ps) alone did not help, and a heavy
+       skew of c2c's chain (411 ps) left ck's low level at 0.10 V and lost a swallow.
+     - c2c's chain is skewed moderately for the rising edge of ck, and scnt's mc flop
+       and driver are sized up with a 2 um precharge device: mc settles in 439 ps at
+       slow and every case counts right.
+   * - vco, osc bench
+     - Local Kvco taken from 25 mV steps of a PWL staircase scattered by +-25 %, because
+       every PWL corner shortens the time step and trap's frequency error changes with
+       the step.
+     - Each band is timed on a continuous vctrl ramp up and down, and the mean of the
+       two is taken; static points agree with it within 0.5 MHz.
+   * - vco, osc bench
+     - The tail's .noise at the DC operating point read a tail in triode (1.82 mA
+       against 2.3 mA), because the oscillator's operating point puts the tail node at
+       0.11 V.
+     - A replica of the tail mirror, fed a copy of ib_vco, has its drain held at the
+       running tail's mean voltage.
+   * - vco
+     - Gate resistors of 1.5 kohm and a ladder tap for the second varactor section
+       raised settle_mhz to 1.87 MHz at tt and 3.75 MHz at slow, and a 0.13 um varactor
+       moved the C-V step the wrong way.
+     - Coupling caps at 3 times the varactor's largest C (was 5), both sections at
+       l = 0.35 um.
+   * - cp, force bench
+     - The buffered force's first output stage, a PMOS common source, left vcp 2 mV
+       above the tap; the buffer's input gate charge moved vs10 by +29 % when the
+       selector switched; the Miller capacitor dumped about 0.6 pC into vcp at release
+       (16 mV); the released output leaked 110 nA at slow (spe 27.2 ps).
+     - An NMOS output ratioed to the first stage's mirror (-0.10 mV), vs10 on a ladder
+       of its own (0.37 %), the Miller capacitor switched out while released (0.6 mV),
+       and the output devices on stacked switches (4 nA).
+   * - pfd, pfdcp bench
+     - A reset from a nor of the flip-flops' state nodes with a 100 ps pulse raised the
+       charge gain near zero to 536 uA against 313 uA at DC, because the steering nodes
+       need about 80 ps to recover. With skewed drivers and a weaker stack it gave 7.8 ps
+       nominal at tt, but one mismatch draw reached 34.0 ps at tt and 52.5 ps at slow.
+     - Set aside: the PFD keeps its reset from the state nodes; the static error stays
+       open.
+   * - model bench
+     - Stepping the pump code in one transient read 249 to 281 uA at code 24 against
+       313 uA at DC, because the pump's bias takes tens of ns to follow a code.
+     - An operating point for each code, up and dn apart.
+   * - model bench
+     - ngspice's .noise gave no output, silently, where the named input source had no
+       path to the output.
+     - The injection source is coupled through a noiseless 1e12 ohm, and holding
+       resistors carry noisy=0.
+   * - model bench
+     - The first in-loop edge noise estimate counted every switching node of refbuf, the
+       PFD and the dividers (2.7 ps per div edge at tt), and the second the whole swing
+       (1.05 ps).
+     - Explicit edge-path node lists, with charge noise counted up to the mid-level
+       crossing (0.74 ps at tt). The estimate still leans high.
+   * - model bench
+     - With the two-section varactor the noise run named the old gate node xvco.gp and
+       ngspice stopped in CKTunsetup; then the divider run of 8 ns ended before the
+       faster counters' first div edge, which can come 11 ns after the operating point.
+     - The run names both sections' four gate nodes and weights each section by its
+       share; the divider run is 16 ns.
+   * - loop bench
+     - At a 2 ps step the ten-cycle run's edges moved by up to 1.14 ps at typical and
+       4.38 ps at slow against the same bench at 1 ps, because trap's frequency error
+       is only partly absorbed by the bench's own force runs.
+     - Every run of the loop and osc benches keeps 1 ps.
+   * - loop bench
+     - At the snapshot vcp was 1.095 V while vrep was 0.137 V, because the second
+       warm-up's free-running pump swings vcp; holding those nodes while the filter
+       started at the preset made the first cycles' charge 0.19 to 0.99 of Icp times
+       the on-time.
+     - The pump's own nodes are solved in the operating point with the filter held at
+       the preset. The first cycle still shows 0.67 to 0.70 of the charge (open).
+   * - logic bench
+     - Cold start at M = 14 ended in cal_fail and M = 15 locked on band 1, because the
+       bench wrote M while the reset bridge still held the logic.
+     - The bench waits 4 clk cycles after release; the ctrl note says writes on the two
+       edges after release are ignored.
+   * - logic reset test
+     - The reset test missed a flop with no reset value, because a clock edge before
+       reset had already cleared its X.
+     - Reset is asserted from power-up, and a unit test plants the same defect and
+       expects a count of 1.
+   * - logic bench
+     - relock_limit (a dead pump must never show locked) failed after the corner fits
+       were made from the two-section varactor's tuning: band 9 at vr_mid is now 7 MHz
+       low, and the dead loop is released 6.16 MHz low, inside the lock rule's
+       6.25 MHz resolution.
+     - Dead-pump cases with a known start offset at every corner fit run on to
+       cal_fail with the time in lock bounded; the original case stays as a listed
+       miss.

@@ -22,8 +22,14 @@ ref (50 ohm) -> [refbuf] -refb-> [pfd] -up/dn-> [cp] -vcp-> [lpf] -vctrl-> [vco]
 [bias]: beta multiplier, vdd/R pump reference, swing-regulated CML tails, vdd-ratio ladder
 ```
 
-The ctrl logic (start-up sequencer, band search, bandwidth trim, lock detection and
-registers) is not built yet. In the loop bench its outputs are preset static codes.
+The ctrl logic in `rtl/` (SystemVerilog, clocked at f_ref/2) starts the synthesizer and
+calibrates it: after the bias settles it forces vctrl through the pump's buffer, picks
+the band by a binary search on fcnt's counts, measures the oscillator's gain between
+vr_lo and vr_hi, trims the pump code, releases the loop and watches lock through vwin
+and settled fcnt snapshots. `doc/ctrl.md` has its ports, registers and cases. Its
+cocotb bench closes it around the phase-domain plant in `model/`, and the model bench
+feeds that plant and the loop equations with block runs made at each corner
+(`doc/model.rst`). In the loop bench the logic's outputs are preset static codes.
 
 ## Results
 
@@ -86,27 +92,37 @@ The loop bench (`python3 -m tsuqa.loop`, run by signoff at each corner) simulate
 whole core with the spine loads and preset logic codes. ngspice finds no operating point
 for the whole loop, and under `uic` it does not honour initial conditions on the kit's
 OSDI devices, so the bench starts in steps. A warm-up from rest (110 ns, pump forced
-onto vr_mid) brings up the bias, the oscillator and the dividers. A second warm-up
-starts from that state held at its operating point, with the pump released, and a
-moment when the PFD is idle is taken as the snapshot. Three force runs from the snapshot
-measure the oscillator on vr_lo, vr_mid and vr_hi, which gives the preset vctrl for
-6.4 GHz and the local Kvco. The lock run then starts from the snapshot with every filter
-node at that preset, and its first reference edge 130 ps before the feedback edge (found
-by a short run without reference), so the loop starts with the feedback 130 ps late.
-Every run uses a 1 ps maximum step and prints its CPU seconds.
+onto vr_mid through its buffer) brings up the bias, the oscillator and the dividers. A
+second warm-up starts from that state held at its operating point, with the pump
+released, and a moment when the PFD is idle is taken as the snapshot. Three force runs
+from the snapshot measure the oscillator on vr_lo, vr_mid and vr_hi, which gives the
+preset vctrl for 6.4 GHz. The lock run then starts from the snapshot with every filter
+node at that preset and the pump's own nodes solved in the operating point, and its
+first reference edge 130 ps before the feedback edge (found by a short run without
+reference), so the loop starts with the feedback 130 ps late. Two short runs at the
+lock point plus and minus 25 mV give the local Kvco that the printed phase margin,
+peaking, f_c and f_3dB use.
 
-At typical the lock run is the whole transistor loop for 45 reference cycles, and it
+Every run uses a 1 ps maximum step and prints its CPU seconds. A 2 ps step was tried
+and rejected: against 1 ps, the ten-cycle run's edges moved by up to 1.14 ps at typical
+and 4.38 ps at slow, over the 1 ps that the tsuqa architecture allows (section 6). The
+osc bench takes the same 1 ps step.
+
+At typical the lock run is the whole transistor loop for 40 reference cycles, and it
 gives lock_err_ps (the worst error over the last 8 edges), start_err_ps and power_mw. At
-slow and fast a 45-cycle run would take well over 30 minutes, so the bench uses the
+slow and fast a whole run would take well over 30 minutes, so the bench uses the
 specification's two runs there. The settling run keeps the transistor refbuf, PFD,
 pump, filter and vwin, started from the same snapshot, and replaces the oscillator and
 divider by a behavioural pair fitted to that corner's three force runs; it gives the
-lock rows. The transistor lock run is cut to 10 reference cycles. Every transistor run
-also gives count_err (feedback periods against the reference's over the run),
-wrong_sign_cycles (cycles whose net pump charge, read from the filter's capacitors,
-opposes the phase error) and icp_seen_ua (the pump current that the first cycle's
-charge shows). The bench also prints the phase margin, peaking, f_c and f_3dB computed
-from the filter's own AC response with the Kvco and pump current that it measured.
+lock rows, and the transistor lock run is cut to 10 reference cycles. The settling run
+is also made from a start with the feedback 130 ps early, at every corner, for
+lock_early_err_ps over the last 8 of 45 cycles, because the pump's static phase error
+and the step's slow tail add from that side. Every transistor run also gives count_err
+(feedback periods against the reference's over the run), wrong_sign_cycles (cycles
+whose net pump charge, read from the filter's capacitors, opposes the phase error),
+icp_seen_ua and first_charge_ratio (the first cycle's filter charge against Icp times
+the net on-time of up and dn). Each run's start state goes into lock_start.json for the
+model comparison.
 
 ## Running it
 
@@ -115,7 +131,8 @@ installed on this machine; Python packages come from PyPI into `.venv`.
 
 | command | what it does |
 |---|---|
-| `make lock` | all set-up, then the loop bench at typical (the whole transistor loop for 45 cycles from a 130 ps phase error), and its lock-transient plot `doc/plots/lock_tt.png` |
+| `make lock` | all set-up, then the loop bench at typical (the whole transistor loop for 40 cycles from a 130 ps phase error), and its lock-transient plot `doc/plots/lock_tt.png` |
+| `make logic` | all set-up, then the logic bench: the Icarus reset test and the cocotb cases around the plant |
 | `make test` | all set-up, then the unit tests and `signoff run signoff/tsuqa.toml`, and prints signoff/pending (this is what `.ci/run` calls) |
 | `make plots` | the tuning curves and the transistor lock transient from the last osc and loop runs at typical |
 | `make tables` | gm/ID and delay tables of the kit's sg13_lv devices into build/tables |
@@ -128,8 +145,11 @@ Benches are run one at a time while designing with
 | folder | contents |
 |---|---|
 | ip/ | one subcircuit a block, and tsuqa_core.sp |
-| benches/ | plain ngspice decks: osc, pfdcp, powerup, qdiv, div; loop/ holds the loop bench's decks, the settling run's among them; lib/spine.sp is the spine load |
-| tsuqa/ | the loop bench command and the measurement scripts |
-| tools/ | gm/ID and delay tables, the results table |
+| benches/ | plain ngspice decks: osc, pfdcp, force, powerup, qdiv, div; loop/ holds the loop bench's decks, the settling run's among them; model/ the model bench's; lib/spine.sp is the spine load |
+| rtl/ | the ctrl logic, one module a file |
+| model/ | the phase-domain model: the model bench, loop equations, noise, the plant that the cocotb bench closes the logic around |
+| tsuqa/ | the loop and logic bench commands and the measurement scripts |
+| tests/ | unit tests, the cocotb cases and the Icarus reset test (tests/logic), planted faults (tests/faults), test inputs (tests/cases) |
+| tools/ | gm/ID and delay tables, the corner fits of the logic bench, the results table |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review table, design failures, plots |
