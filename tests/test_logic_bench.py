@@ -71,3 +71,33 @@ def test_cold_start_locks_on_the_typical_fit(tmp_path):
         assert 5e-6 < run["lock_time_s"] < 20e-6
         assert 0.35 < run["vctrl_v"] < 0.85
     assert runs[14]["code"] < runs[16]["code"]
+
+
+def test_listed_misses_are_kept_apart(tmp_path):
+    listed = tmp_path / "listed.txt"
+    listed.write_text("# comment\nkvco_0 the gain window\n")
+    misses = logic.listed_misses(listed)
+    assert misses == {"kvco_0": "the gain window"}
+    cases = [case("kvco_0", False), case("cold_tt_m16", False), case("reach_tt_low_1", True)]
+    lines = logic.report(cases, 0, misses)
+    assert "failed_cases = 2" in lines
+    assert "listed_misses = 1" in lines
+    assert "unlisted_failed_cases = 1" in lines
+    assert logic.unlisted_failures(list(reversed(cases)), misses) == 1
+
+
+@pytest.mark.parametrize("results", [[case("kvco_0", True)], [case("cold_tt_m16", False)]])
+def test_listed_miss_that_passes_or_is_missing_fails(results):
+    with pytest.raises(RuntimeError):
+        logic.unlisted_failures(results, {"kvco_0": "reason"})
+
+
+def test_listed_miss_without_reason_fails(tmp_path):
+    listed = tmp_path / "listed.txt"
+    listed.write_text("kvco_0\n")
+    with pytest.raises(RuntimeError):
+        logic.listed_misses(listed)
+
+
+def test_committed_list_reads():
+    assert "relock_limit" in logic.listed_misses()

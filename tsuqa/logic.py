@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["ctrl_pkg.sv", "ctrl_reset.sv", "ctrl_sync.sv", "ctrl_fcnt.sv", "ctrl_div.sv",
            "ctrl_regs.sv", "ctrl.sv"]
 BENCH_DIR = ROOT / "tests" / "logic"
+LISTED = BENCH_DIR / "listed_misses.txt"
 
 
 def rtl_sources(root=ROOT):
@@ -78,7 +79,33 @@ def calfail_flagged(results):
     return int(bool(reach) and all(r["passed"] for r in reach))
 
 
-def report(results, unknown):
+def listed_misses(path=LISTED):
+    """Cases that fail and stay in as listed misses: a name and its reason a line."""
+    misses = {}
+    for number, line in enumerate(Path(path).read_text().split("\n"), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        name, _, reason = line.partition(" ")
+        if not reason.strip():
+            raise RuntimeError(f"{path}:{number}: a listed miss needs its reason")
+        misses[name] = reason.strip()
+    return misses
+
+
+def unlisted_failures(results, listed):
+    """Failed cases that are not listed misses. A listed case that is missing or now
+    passes is an error, so the list never hides anything."""
+    by_name = {r["name"]: r for r in results}
+    for name in listed:
+        if name not in by_name:
+            raise RuntimeError(f"listed miss {name} is not a case of the bench")
+        if by_name[name]["passed"]:
+            raise RuntimeError(f"listed miss {name} passes: take it off the list")
+    return sum(not r["passed"] and r["name"] not in listed for r in results)
+
+
+def report(results, unknown, listed=None):
+    listed = {} if listed is None else listed
     lines = []
     for r in results:
         status = "pass" if r["passed"] else "FAIL"
@@ -92,6 +119,8 @@ def report(results, unknown):
     failed = sum(not r["passed"] for r in results)
     lines.append(f"cases = {len(results)}")
     lines.append(f"failed_cases = {failed}")
+    lines.append(f"listed_misses = {len(listed)}")
+    lines.append(f"unlisted_failed_cases = {unlisted_failures(results, listed)}")
     lines.append(f"calfail_flagged = {calfail_flagged(results)}")
     lines.append(f"reset_unknown_outputs = {unknown}")
     return lines
@@ -108,7 +137,7 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     unknown = reset_test(work)
     results = cocotb_cases(work)
-    for line in report(results, unknown):
+    for line in report(results, unknown, listed_misses()):
         print(line)
     print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
