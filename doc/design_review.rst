@@ -75,7 +75,8 @@ item stands in signoff/pending.
        relock_dead_pump_6g4_* (a dead pump at every corner fit ends in cal_fail within
        59 us, the longest false lock 4.55 us) all pass. relock_limit, which asks that a
        dead pump never shows locked, fails on the typical fit: the dead loop sits
-       6.16 MHz low, inside the 977 ppm that four 64-cycle windows pass.
+       6.16 MHz low, inside the 977 ppm that four 64-cycle windows pass. It stands in
+       tests/logic/listed_misses.txt, and row logic_unlisted holds every other case.
      - fixed in logic; relock_limit a listed miss
    * - DR-6
      - major
@@ -153,8 +154,9 @@ item stands in signoff/pending.
        hold, one run a band with vctrl stepped, so its curves are settled.
      - osc bench figure settle_mhz (band 7, vctrl 0.6 V, 5 ns after a start against
        50 ns later): 1.11 MHz at tt, 3.18 MHz at slow, 0.73 MHz at fast.
-     - fixed: with the two-section varactor and 3x coupling caps settle_mhz is 1.21,
-       1.93 and 0.77 MHz at tt, slow and fast (osc bench at 2 ps)
+     - fixed at tt and fast: with the two-section varactor and 3x coupling caps
+       settle_mhz is 1.23, 2.16 and 0.80 MHz at tt, slow and fast (osc bench at 1 ps;
+       1.93 MHz at slow at 2 ps); slow open, listed
    * - DR-13
      - major
      - The tail mirrored the beta multiplier, 40 to 67 uA over temperature, and the
@@ -164,8 +166,8 @@ item stands in signoff/pending.
        block's currents. With the varactor gates at vdd the AM-to-FM conversion fell.
      - osc bench figures pushing_mhz_pct (tail reference +-5 %) and drift_mhz:
        -1.78 MHz/% and +3.3 MHz at tt, +0.05 and -42.2 at slow, -2.34 and +28.0 at fast.
-     - fixed: drift_mhz +3.9, -33.8 and +30.2 MHz with the filtered tail (osc bench at
-       2 ps)
+     - fixed: drift_mhz +3.9, -33.8 and +30.2 MHz with the filtered tail (osc bench
+       runs at 2 ps before the bench went back to 1 ps)
    * - DR-14
      - blocker
      - The div bench ran on an ideal 50 uA; in the slow loop the feedback buffer gets
@@ -262,9 +264,10 @@ item stands in signoff/pending.
      - A faster mc path: c2c's inverter chain skewed for the rising edge of ck, and
        scnt's mc flop and driver sized up.
      - div bench at slow above the preset band (row div_top_count): M = 14, 15 and 16
-       at band 0 and 0.85 V (7.20 GHz) and M = 15 at 6.98, 6.86 and 6.66 GHz all divide
-       right; mc_settle 315, 439 and 238 ps at tt, slow and fast against 450 ps.
-     - fixed
+       at band 0 and 0.85 V and M = 15 at three bands between divide right.
+       mc_settle is 315, 460 and 238 ps at tt, slow and fast against 450 ps on the
+       linearised oscillator (439 ps at slow on the old one).
+     - fixed in count; mc settling at slow 10 ps over its budget (open, listed)
    * - DR-22
      - minor
      - Power-down left about 1.5 mA on, and pd with the force on discharged C1 into the
