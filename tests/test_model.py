@@ -183,7 +183,7 @@ def test_level_frequencies_even_periods():
 # raw files and the logic's constants
 
 def test_ascii_raw_device_totals():
-    names, data = read_ascii_raw(CASES / "noise_small.raw")
+    names, data = read_ascii_raw(CASES / "noise_small_raw.txt")
     spectra = device_spectra(names, data)
     assert sorted(spectra) == ["n.xlpfn.xr1a.nr1", "n.xlpfn.xr3a.nr1"]
     assert spectra["n.xlpfn.xr1a.nr1"][1] == pytest.approx(2e-9)
@@ -191,7 +191,7 @@ def test_ascii_raw_device_totals():
 
 def test_ascii_raw_garbled():
     with pytest.raises(MeasureError):
-        read_ascii_raw(CASES / "noise_garbled.raw")
+        read_ascii_raw(CASES / "noise_garbled_raw.txt")
     with pytest.raises(MeasureError):
         read_ascii_raw(CASES / "no_such_file.raw")
 
