@@ -68,7 +68,7 @@ PROBES = ["v(xcore.refb)", "v(xcore.div)", "v(xcore.vctrl)", "v(xcore.vcp)",
           "i(vdd)"]
 FORCE_PROBES = ["v(xcore.vctrl)", "v(xcore.tkp)", "v(xcore.tkn)"]
 
-# The whole 45-cycle transistor run is made at typical. Elsewhere it would take over
+# The whole 40-cycle transistor run is made at typical. Elsewhere it would take over
 # 30 minutes, so there the settling run gives the lock figures and a ten-cycle
 # transistor run from the same start gives the count and sign checks.
 WHOLE_RUN = ("tt",)
@@ -443,15 +443,19 @@ def pump_checks(wave, refb_rise, div_rise, errors, caps, icp, vdd, column):
             "icp_seen": icp_seen, "charge_ratio": icp_seen / icp}
 
 
+# nets that keep their names at the level that holds the filter
+TOP_NETS = ("vcp", "vctrl", "refb", "div", "up", "dn")
+
+
 def core_column(node):
     """The lock run's column of a node; the filter's ports keep their names in the core."""
-    if node in ("vcp", "vctrl", "refb", "div", "up", "dn"):
+    if node in TOP_NETS:
         return f"v(xcore.{node})"
     return f"v(xcore.xlpf.{node})"
 
 
 def scaffold_column(node):
-    if node in ("vcp", "vctrl", "refb", "div", "up", "dn"):
+    if node in TOP_NETS:
         return f"v({node})"
     return f"v(xlpf.{node})"
 
