@@ -35,48 +35,56 @@ feeds that plant and the loop equations with block runs made at each corner
 
 Each figure is the worst over the corners (and mismatch samples) that the row holds
 at, from the run named beside it. All are from schematics, because no block is drawn
-yet. The table was written by `tools/results.py` from the `signoff run` that `.ci/run` made
-on a clean clone of this version with an empty HOME (80 minutes of wall time on this
-machine, the spec group 4765 s). The typical lock run on transistors
-locks: from 130 ps the error falls to 2.1 ps over the last 8 of 45 reference cycles.
-At slow and fast the settling run locks to 12.9 and 5.1 ps, and the ten transistor
-cycles there count right with every cycle's pump charge of the right sign. The model,
-logic and flow rows are not built. Every row that is not met stands in signoff/pending
-with its reason.
+yet. The table was written by `tools/results.py` from the `signoff run` that `.ci/run`
+made on a clean clone of f8819e8 with an empty HOME. That run took 82 minutes of
+wall time on this machine (the spec group 4466 s) and about 341 CPU minutes (the
+processes in the clone, polled every 2 s) and ended SIGNOFF FAIL, because
+lock_tt and lock_corners were not yet listed. They are listed in signoff/pending now,
+and CI was not run again after that. The typical lock run on transistors no longer
+locks. With the two-section varactor, the buffered force and the faster mc path, the
+error falls only from 130 to 64.8 ps in 40 cycles. After each restart from the
+bench's snapshot the oscillator runs about 10 MHz low for tens of ns, and the cause is
+not found yet. The settling runs end at 15.1 ps at slow and 3.0 ps at fast. The
+pump's static phase error (pfdcp spe 16.8, 25.2 and 14.1 ps at tt, slow and fast) is
+what the settled lock error comes to. Power in the loop runs is 32.1 mW at tt,
+21.0 mW at slow and 49.2 mW at fast, because the swing-regulated tails follow rsil.
+Every row that is not met stands in signoff/pending with its reason.
 
 <!-- results: written by tools/results.py -->
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| osc_low | <= 6.24 GHz | 5.71 GHz | osc, tt, schematic | met |
-| osc_high | >= 6.56 GHz | 6.746 GHz | osc, fast, schematic | met |
-| osc_overlap | >= 30 % | 30.07 % | osc, fast, schematic | met |
-| lock_time | <= 20 us | none | model | not built |
-| bw_low | >= 3 MHz | none | model | not built |
-| bw_high | <= 6 MHz | none | model | not built |
-| peaking | <= 1.5 dB | none | model | not built |
-| rj | <= 1.5 ps | none | model | not built |
-| rj_stretch | <= 1.2 ps | none | model | not built (stretch) |
-| vctrl_low | >= 0.35 V | none | model | not built |
-| vctrl_high | <= 0.85 V | none | model | not built |
-| spur | <= -40 dBc | -93.54 dBc | pfdcp, fast, schematic | met |
-| spur_stretch | <= -45 dBc | -93.54 dBc | pfdcp, fast, schematic | met (stretch) |
-| spe | <= 30 ps | 23.15 ps | pfdcp, slow, schematic | met |
-| spe_mismatch | <= 30 ps | 27.05 ps | pfdcp, tt sample 9, schematic | met |
+| osc_low | <= 6.24 GHz | 5.977 GHz | osc, tt, schematic | met |
+| osc_high | >= 6.56 GHz | 6.889 GHz | osc, fast, schematic | met |
+| osc_overlap | >= 30 % | 40.52 % | osc, slow, schematic | met |
+| lock_time | <= 20 us | 13.74 us | model, tt, schematic | met |
+| bw_low | >= 3 MHz | 2.922 MHz | model, tt, schematic | missed |
+| bw_high | <= 6 MHz | 4.729 MHz | model, slow, schematic | met |
+| peaking | <= 1.5 dB | 1.403 dB | model, fast, schematic | met |
+| rj | <= 1.5 ps | 0.6635 ps | model, slow, schematic | met |
+| rj_stretch | <= 1.2 ps | 0.6635 ps | model, slow, schematic | met (stretch) |
+| vctrl_low | >= 0.35 V | 0.5814 V | model, slow, schematic | met |
+| vctrl_high | <= 0.85 V | 0.6966 V | model, fast, schematic | met |
+| spur | <= -40 dBc | -96.32 dBc | pfdcp, fast, schematic | met |
+| spur_stretch | <= -45 dBc | -96.32 dBc | pfdcp, fast, schematic | met (stretch) |
+| spe | <= 30 ps | 25.18 ps | pfdcp, slow, schematic | met |
+| spe_mismatch | <= 30 ps | 34.69 ps | pfdcp, tt sample 15, schematic | missed |
 | quad_spacing | <= 3 deg | 2.11 deg | qdiv, tt sample 24, schematic | met |
 | quad_duty | 47 to 53 % | 49.55 % | qdiv, tt sample 11, schematic | met |
 | quad_spacing_corners | <= 3 deg | 0.191 deg | qdiv, tt, schematic | met |
 | quad_duty_corners | 47 to 53 % | 49.64 % | qdiv, slow, schematic | met |
-| lock_tt | <= 30 ps | 2.095 ps | loop, tt, schematic | met |
-| lock_corners | <= 30 ps | 12.85 ps | loop, slow, schematic | met |
+| lock_tt | <= 30 ps | 69.95 ps | loop, tt, schematic | missed |
+| lock_corners | <= 30 ps | 69.95 ps | loop, tt, schematic | missed |
 | lock_start | >= 100 ps | 130 ps | loop, slow, schematic | met |
-| power | <= 40 mW | 31.38 mW | loop, tt, schematic | met |
+| lock_early | <= 30 ps | 31.05 ps | loop, tt, schematic | missed |
+| lock_early_start | >= 100 ps | 129.9 ps | loop, fast, schematic | met |
+| power | <= 40 mW | 32.06 mW | loop, tt, schematic | met |
 | model_agree | <= 20 % | none | loop | no figure |
 | loop_count | <= 0 | 0 | loop, tt, schematic | met |
 | loop_sign | <= 0 | 0 | loop, tt, schematic | met |
-| logic_failed | <= 0 | none | logic | not built |
-| logic_cases | >= 8 | none | logic | not built |
-| logic_calfail | >= 1 | none | logic | not built |
-| logic_reset | <= 0 | none | logic | not built |
+| logic_failed | <= 0 | 1 | logic, tt, configured | missed |
+| logic_cases | >= 8 | 52 | logic, tt, configured | met |
+| logic_calfail | >= 1 | 1 | logic, tt, configured | met |
+| logic_reset | <= 0 | 0 | logic, tt, configured | met |
 | flow_drc | <= 0 | none | flow | not built |
 | flow_setup | >= 0 ns | none | flow | not built |
 | flow_hold | >= 0 ns | none | flow | not built |
