@@ -63,7 +63,10 @@ item stands in signoff/pending.
        seconds.
      - loop bench: start_err_ps, lock_err_ps and the CPU seconds of every run
        (cpu_s, cpu_lock_s and so on).
-     - fixed; lock_tt met (2.10 ps at typical after 45 cycles from 130 ps)
+     - lock_tt was met (2.10 ps after 45 cycles) on the previous oscillator. On the
+       repaired blocks the 40-cycle run ends at 69.9 ps (CI run of f8819e8), because
+       the oscillator runs about 10 MHz low for tens of ns after each restart (open,
+       listed)
    * - DR-5
      - blocker
      - A frequency-only lock detector passes a loop that slips once every 3.2 us with

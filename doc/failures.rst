@@ -336,3 +336,12 @@ run that showed it is named where it was a bench.
      - Dead-pump cases with a known start offset at every corner fit run on to
        cal_fail with the time in lock bounded; the original case stays as a listed
        miss.
+   * - loop bench, typical
+     - On the two-section varactor, the buffered force and the faster mc path the
+       40-cycle lock run falls only from 130 to 64.8 ps (CI run of f8819e8). vctrl
+       rises 45 mV while the oscillator gains only 3.5 MHz, because at the same vctrl it
+       runs about 10 MHz lower 200 ns after the restart than in the force runs, which
+       themselves fall 2 to 4 MHz over their last 6 ns. The tank's common mode and the
+       supply current settle over about 80 ns after the restart.
+     - Not found yet. Runs of the force deck with the vco's, the bias block's and the
+       CML blocks' .ic holds dropped were started, but their results were not read.
