@@ -343,5 +343,7 @@ run that showed it is named where it was a bench.
        runs about 10 MHz lower 200 ns after the restart than in the force runs, which
        themselves fall 2 to 4 MHz over their last 6 ns. The tank's common mode and the
        supply current settle over about 80 ns after the restart.
-     - Not found yet. Runs of the force deck with the vco's, the bias block's and the
-       CML blocks' .ic holds dropped were started, but their results were not read.
+     - Not found yet. Short runs of the typical force deck point at the oscillator's
+       own nodes: with the vco's .ic holds dropped it starts 10 MHz lower (6.403 against
+       6.413 GHz at 2 ns) and still falls about 0.5 MHz/ns; dropping the bias block's or
+       the CML blocks' holds changes nothing.
