@@ -121,6 +121,14 @@ def test_ic_lines_leave_the_pump_to_the_operating_point():
     assert "v(xcore.vcp)=0.66" in text
 
 
+def test_ic_lines_leave_the_tail_mirror_to_the_operating_point():
+    voltages = {"xcore.xvco.xtail.pg": 0.468, "xcore.xvco.xtail.st": 0.16,
+                "xcore.xvco.tail": 0.31, "xcore.xvco.gap": 0.97}
+    text = " ".join(loop.ic_lines(voltages, 0.66))
+    assert "xtail" not in text
+    assert "v(xcore.xvco.tail)=0.31" in text and "v(xcore.xvco.gap)=0.97" in text
+
+
 def test_node_voltages_skip_currents_and_internal_nodes():
     names = ["time", "xcore.vcp", "vdd#branch", "xcore.xm1.n#dint", "v(xcore.tkp)"]
     kinds = ["time", "voltage", "current", "voltage", "voltage"]

@@ -223,7 +223,12 @@ def node_voltages(names, kinds, row):
 
 
 TANK = ("xcore.tkp", "xcore.tkn")
-FREE_BLOCKS = ("xcore.xcoil.", "xcore.xcp.")
+# The oscillator's tail mirror is left to the operating point as well: the warm-ups end
+# about 140 ns after power-up, inside the first microsecond in which the start-up bypass
+# shorts the tail reference filter, so its 20 pF still settles there with about 25 ns
+# and a held snapshot moved the frequency 10 MHz down over the next 30 ns of every run.
+# Solved, the bypass is off and the filter sits at its DC level, as it does in lock.
+FREE_BLOCKS = ("xcore.xcoil.", "xcore.xcp.", "xcore.xvco.xtail.")
 
 
 def ic_lines(voltages, filter_level, tank=None):
@@ -234,7 +239,8 @@ def ic_lines(voltages, filter_level, tank=None):
     current near its peak, so the oscillator restarts at its own amplitude. The pump's
     own nodes are left to the operating point too, so that its replica buffer, vrep and
     the switched nodes start at the filter's level; held at the snapshot's vcp they
-    shared charge with the filter for the first eight cycles. Nodes outside the core are
+    shared charge with the filter for the first eight cycles. So are the oscillator's
+    tail mirror and its reference filter (see FREE_BLOCKS). Nodes outside the core are
     driven by the bench's sources and are left free.
     """
     entries = []
