@@ -343,7 +343,13 @@ run that showed it is named where it was a bench.
        runs about 10 MHz lower 200 ns after the restart than in the force runs, which
        themselves fall 2 to 4 MHz over their last 6 ns. The tank's common mode and the
        supply current settle over about 80 ns after the restart.
-     - Not found yet. Short runs of the typical force deck point at the oscillator's
-       own nodes: with the vco's .ic holds dropped it starts 10 MHz lower (6.403 against
-       6.413 GHz at 2 ns) and still falls about 0.5 MHz/ns; dropping the bias block's or
-       the CML blocks' holds changes nothing.
+     - The node was the tail mirror's reference. The warm-ups end about 140 ns after
+       power-up, inside the first microsecond in which the start-up bypass shorts the
+       tail's 100 kohm filter resistor, so the PMOS diode node pg and the 20 pF were
+       still settling with about 25 ns. Held at the snapshot in every restart, pg sat
+       12 mV off its DC level and fell over the next tens of ns, and the frequency with
+       it (6.4135 to 6.4027 GHz over 30 ns at a fixed vctrl in a diagnostic run of the
+       typical force deck). The loop bench now leaves the tail mirror's nodes to the
+       operating point, where the bypass is off and the filter sits at its DC level as
+       it does in lock; the same diagnostic run then holds 6.399 GHz within 0.4 MHz
+       from 2 to 20 ns.
