@@ -700,7 +700,20 @@ def measure(folder, corner, vdd, header, netlist, start, step=STEP, whole=None,
              "first_ref_edge_s": float(refb_rise[0]), "first_error_s": float(errors[0]),
              "errors_file": "lock_errors.txt"}
     (folder / "lock_start.json").write_text(json.dumps(state, indent=1) + "\n")
+    figures.update(model_agreement(folder, netlist))
     return figures, cpu
+
+
+def model_agreement(folder, netlist):
+    """The phase-domain model run from the lock run's start, against its edges."""
+    # model.step imports this module, so it is imported here. Run as a script, this
+    # module's BenchError is another class than the one model.step raises.
+    from model import step
+    try:
+        figures, _, _ = step.compare(folder, netlist)
+    except step.BenchError as error:
+        raise BenchError(f"model comparison: {error}") from None
+    return figures
 
 
 def main():
