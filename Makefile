@@ -5,7 +5,7 @@ VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/tsuqa.toml
 
-.PHONY: setup tables unit signoff test lock logic plots clean
+.PHONY: setup tables unit signoff test lock agree logic plots clean
 
 setup: $(VENV)/.ready
 
@@ -31,6 +31,10 @@ test: unit signoff
 lock: setup
 	signoff sim $(CONFIG) loop --corner tt
 	python -m tsuqa.plots lock build/signoff/tsuqa.sim.loop/spec/loop/tt doc/plots/lock_tt.png
+
+# the phase-domain model against the last typical lock run
+agree: setup
+	python -m model.step build/signoff/tsuqa.sim.loop/spec/loop/tt
 
 # ctrl logic: reset test and cocotb cases
 logic: setup

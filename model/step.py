@@ -197,9 +197,9 @@ class StepModel:
             t_ref = ref_edges[next_ref] if next_ref < ref_edges.size else t_end
             z_ref, gain = self.advance(z, pfd, t_ref - t)
             if phase + gain >= target:
-                def short(dt):
+                def shortfall(dt):
                     return phase + self.advance(z, pfd, dt)[1] - target
-                dt = brentq(short, 0.0, t_ref - t, xtol=1e-18, rtol=4 * np.finfo(float).eps)
+                dt = brentq(shortfall, 0.0, t_ref - t, xtol=1e-18, rtol=4 * np.finfo(float).eps)
                 z, gain = self.advance(z, pfd, dt)
                 t, phase = t + dt, phase + gain
                 feedback.append(t)
