@@ -45,6 +45,16 @@ def test_filter_node_caps_sum_each_node():
     assert caps["vctrl"] == pytest.approx(0.3e-12)
 
 
+def test_filter_node_caps_ignore_end_of_line_comments():
+    commented = LPF.replace("l=55u\n", "l=55u  $ 2 x C1\n").replace(
+        "Xc2 vcp vss cap_cmim w=30u l=30u", "Xc2 vcp vss cap_cmim w=30u l=30u ; C2")
+    shown = {f"c.xlpf.{name}.c1": value for name, value in
+             [("xc1a", 1e-12), ("xc1b", 2e-12), ("xc2", 0.5e-12), ("xc3", 0.1e-12),
+              ("xw", 0.02e-12)]}
+    assert lockcheck.filter_node_caps(commented, shown, "xlpf") == \
+        lockcheck.filter_node_caps(LPF, shown, "xlpf")
+
+
 def test_filter_node_caps_need_every_listing_and_a_ground():
     shown = {"c.xlpf.xc1a.c1": 4e-12}
     with pytest.raises(MeasureError):

@@ -1,5 +1,6 @@
 """Per-cycle checks of a loop run: feedback counts, the sign of the pump's charge, Icp."""
 
+import re
 import numpy as np
 
 from tsuqa.edges import MeasureError
@@ -35,6 +36,9 @@ def subckt_lines(netlist_text, name):
     """Lines of one .subckt (continuations joined), the .subckt line first."""
     joined = []
     for line in netlist_text.splitlines():
+        line = re.split(r"[;$]", line, maxsplit=1)[0].rstrip()
+        if not line.strip():
+            continue
         if line.startswith("+") and joined:
             joined[-1] += " " + line[1:]
         else:
