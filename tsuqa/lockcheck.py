@@ -1,6 +1,7 @@
 """Per-cycle checks of a loop run: feedback counts, the sign of the pump's charge, Icp."""
 
 import re
+
 import numpy as np
 
 from tsuqa.edges import MeasureError
