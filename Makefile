@@ -5,7 +5,7 @@ VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/tsuqa.toml
 
-.PHONY: setup tables unit signoff test lock logic plots clean
+.PHONY: setup tables unit signoff test lock logic plots crossings clean
 
 setup: $(VENV)/.ready
 
@@ -39,6 +39,26 @@ logic: setup
 plots: setup
 	python -m tsuqa.plots tuning build/signoff/tsuqa.sim.osc/spec/osc/tt doc/plots/tuning_tt.png
 	python -m tsuqa.plots lock build/signoff/tsuqa.sim.loop/spec/loop/tt doc/plots/lock_tt.png
+
+# block benches at the crossings of the corner ranges, three at a time, then the tables of
+# doc/crossings.rst (outside CI)
+CROSSINGS := slow_cold fast_hot slow_bcs fast_wcs
+CROSSING_BENCHES := force powerup pfdcp qdiv osc div
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench).$(corner).txt))
+
+crossings: setup
+	rm -rf build/crossings
+	$(MAKE) -j3 $(CROSSING_RUNS)
+	python tools/crossings.py build/crossings doc/crossings.rst
+
+# A missed row makes signoff exit non-zero, so the status goes into the log and the
+# other runs go on. CPU seconds include the ngspice children.
+build/crossings/%.txt:
+	mkdir -p build/crossings
+	/usr/bin/time -f "cpu seconds %U user %S system" \
+	  signoff sim signoff/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	  --samples 0 -j 1 --out build/crossings/$(subst .,/,$*) > $@.part 2>&1; \
+	  echo "exit status $$?" >> $@.part; mv $@.part $@
 
 clean:
 	rm -rf build
