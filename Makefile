@@ -48,6 +48,8 @@ CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING
 
 crossings: setup
 	rm -rf build/crossings
+	mkdir -p build/crossings
+	git describe --always --dirty > build/crossings/commit.txt
 	$(MAKE) -j3 $(CROSSING_RUNS)
 	python tools/crossings.py build/crossings doc/crossings.rst
 

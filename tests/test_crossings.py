@@ -1,0 +1,79 @@
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).parents[1] / "tools"))
+import crossings  # noqa: E402
+
+CASES = pathlib.Path(__file__).parent / "cases"
+CONFIG = CASES / "crossings_small.toml"
+
+
+def lines_of(bench, folder="crossings_small"):
+    names = crossings.crossing_names(CONFIG)
+    runs = crossings.read_runs(CASES / folder, names)
+    table = crossings.bench_lines(bench, runs[bench], names, crossings.config_rows(CONFIG))
+    return {(line[0], line[1]): line[2:] for line in table}
+
+
+def test_known_logs_give_known_cells():
+    pfdcp = lines_of("pfdcp")
+    assert pfdcp[("spe_ps", "spe")] == ["<= 30 ps", "24.7", "**missed** 31.2"]
+    assert pfdcp[("spur_dbc", "spur_stretch")] == ["<= -45 dBc (stretch)", "-96.3", "**missed** -42.5"]
+    assert pfdcp[("icp_ua", "")] == ["", "300.1", "**missing**"]
+    assert pfdcp[("t_edge", "")] == ["", "1.2e-09..3.4e-09", "1.3e-09..3.5e-09"]
+
+
+def test_mismatch_rows_are_left_out():
+    assert ("spe_ps", "spe_mismatch") not in lines_of("pfdcp")
+
+
+def test_row_without_verdict_is_never_a_pass():
+    assert lines_of("pfdcp")[("spur_dbc", "spur")] == ["<= -40 dBc", "-96.3", "**no verdict**"]
+
+
+def test_failed_and_absent_runs():
+    force = lines_of("force")
+    assert force[("force_settle_ns", "force_settle")] == ["<= 300 ns", "**not measured**", "not run"]
+
+
+def test_cpu_seconds_add_user_and_system():
+    runs = crossings.read_runs(CASES / "crossings_small", ["cold", "hot"])
+    assert runs["pfdcp"]["cold"].cpu_seconds == pytest.approx(17.25)
+    assert runs["pfdcp"]["hot"].exit_status == 1
+    assert runs["osc"]["cold"] is None
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(SystemExit):
+        lines_of("pfdcp", "crossings_garbled")
+
+
+def test_log_without_an_end_fails():
+    with pytest.raises(SystemExit):
+        lines_of("pfdcp", "crossings_unended")
+
+
+def test_folder_without_logs_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        crossings.generate(tmp_path, CONFIG)
+
+
+def test_document_gets_the_tables_between_its_markers(tmp_path, monkeypatch):
+    document = tmp_path / "crossings.rst"
+    document.write_text(f"Crossings\n=========\n\n{crossings.BEGIN}\nstale table\n{crossings.END}\n\nFindings\n")
+    monkeypatch.setattr(crossings, "CONFIG", CONFIG)
+    monkeypatch.setattr(sys, "argv", ["crossings.py", str(CASES / "crossings_small"), str(document)])
+    crossings.main()
+    text = document.read_text()
+    assert "stale table" not in text and text.endswith("Findings\n")
+    assert "commit 1234abc" in text and "**missed** 31.2" in text
+
+
+def test_missing_markers_fail(tmp_path, monkeypatch):
+    document = tmp_path / "crossings.rst"
+    document.write_text("no markers here\n")
+    monkeypatch.setattr(sys, "argv", ["crossings.py", str(CASES / "crossings_small"), str(document)])
+    with pytest.raises(SystemExit):
+        crossings.main()

@@ -1,0 +1,191 @@
+"""Write the tables of doc/crossings.rst from the logs that make crossings leaves.
+
+Usage: python tools/crossings.py build/crossings doc/crossings.rst
+The text between the two marker lines of the document is replaced.
+"""
+
+import datetime
+import pathlib
+import re
+import sys
+import tomllib
+
+sys.path.insert(0, str(pathlib.Path(__file__).parent))
+from results import limit_text  # noqa: E402
+
+CONFIG = pathlib.Path("signoff/crossings.toml")
+BENCHES = ["force", "powerup", "pfdcp", "qdiv", "osc", "div"]
+BEGIN = ".. crossings: written by tools/crossings.py"
+END = ".. end of crossings"
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+WORD = re.compile(rf"(\w+)=({NUMBER}(?:\.\.{NUMBER})?|none)")
+
+
+class Run:
+    def __init__(self):
+        self.figures = {}
+        self.more = 0
+        self.fault = ""
+        self.rows = {}
+        self.cpu_seconds = None
+        self.exit_status = None
+
+
+def config_rows(path):
+    """Rows of a configuration and of every file it includes, in file order."""
+    data = tomllib.loads(path.read_text())
+    found = []
+    includes = data.get("include", [])
+    for name in [includes] if isinstance(includes, str) else includes:
+        found += config_rows(pathlib.Path(name))
+    return found + data.get("spec", [])
+
+
+def crossing_names(path):
+    """The corners that the crossings file itself defines, in its order."""
+    corners = [corner["name"] for corner in tomllib.loads(path.read_text()).get("corner", [])]
+    if not corners:
+        raise SystemExit(f"{path}: no [[corner]] of its own")
+    return corners
+
+
+def read_log(path, bench):
+    """One run's log: signoff's summary and row lines, then the CPU time and exit status."""
+    run = Run()
+    summary = False
+    for line in path.read_text().splitlines():
+        if match := re.fullmatch(rf"{bench} \S+: (.*)", line):
+            summary = True
+            text = match[1]
+            if more := re.search(r" and (\d+) more$", text):
+                run.more = int(more[1])
+                text = text[: more.start()]
+            words = text.split(", ")
+            if not WORD.fullmatch(words[0]):
+                run.fault = match[1]
+                continue
+            for word in words:
+                figure = WORD.fullmatch(word)
+                if not figure:
+                    raise SystemExit(f"{path}: unparsed figure {word!r}")
+                run.figures[figure[1]] = figure[2]
+        elif match := re.fullmatch(r"row (\w[\w.+-]*), ([^:]+): (.*)", line):
+            run.rows[match[1]] = (match[2], match[3])
+        elif match := re.fullmatch(rf"cpu seconds ({NUMBER}) user ({NUMBER}) system", line):
+            run.cpu_seconds = float(match[1]) + float(match[2])
+        elif match := re.fullmatch(r"exit status (\d+)", line):
+            run.exit_status = int(match[1])
+    if run.exit_status is None or run.cpu_seconds is None:
+        raise SystemExit(f"{path}: no exit status or CPU time, so the run did not end")
+    if not summary and not run.fault:
+        run.fault = "signoff printed no summary: " + (path.read_text().strip().splitlines() or ["empty log"])[-2]
+    return run
+
+
+def cell(run, figure, row):
+    if run is None:
+        return "not run"
+    if row is None:
+        if figure in run.figures:
+            return run.figures[figure]
+        return "**run failed**" if run.fault else "**missing**"
+    if row["name"] not in run.rows:
+        return "**run failed**" if run.fault else "**no verdict**"
+    status, detail = run.rows[row["name"]]
+    value = run.figures.get(figure) or (re.match(NUMBER, detail) or [""])[0]
+    if status.startswith("met"):
+        return value
+    if status.startswith("missed"):
+        return f"**missed** {value}".strip()
+    return f"**{status}**"
+
+
+def simple_table(header, lines):
+    widths = [max(len(str(line[column])) for line in [header, *lines]) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    text = [rule, "  ".join(str(word).ljust(width) for word, width in zip(header, widths)).rstrip(), rule]
+    for line in lines:
+        text.append("  ".join(str(word).ljust(width) for word, width in zip(line, widths)).rstrip())
+    return "\n".join([*text, rule])
+
+
+def bench_lines(bench, runs, crossings, rows):
+    """Figure, row, limit and one cell a crossing, for each figure and each row that judges it."""
+    judged = [row for row in rows if row["figure"].split(".")[0] == bench and not row.get("samples")]
+    figures = [name for run in runs.values() if run for name in run.figures]
+    figures = list(dict.fromkeys(figures + [row["figure"].split(".", 1)[1] for row in judged]))
+    lines = []
+    for figure in figures:
+        for row in [row for row in judged if row["figure"] == f"{bench}.{figure}"] or [None]:
+            limit = ""
+            if row is not None:
+                limit = limit_text(row) + " (stretch)" * bool(row.get("stretch"))
+            name = row["name"] if row else ""
+            lines.append([figure, name, limit, *(cell(runs[corner], figure, row) for corner in crossings)])
+    return lines
+
+
+def bench_table(bench, runs, crossings, rows):
+    lines = bench_lines(bench, runs, crossings, rows)
+    text = [bench, "~" * len(bench), "", simple_table(["Figure", "Row", "Limit", *crossings], lines)]
+    notes = [f"At {corner} the run failed: {run.fault}." for corner, run in runs.items() if run and run.fault]
+    notes += [f"At {corner} signoff's summary leaves out {run.more} more figures." for corner, run in runs.items() if run and run.more]
+    notes += [f"The run at {corner} was not made." for corner, run in runs.items() if run is None]
+    return "\n".join(text + ([""] + notes if notes else []))
+
+
+def runs_table(all_runs, crossings):
+    lines = []
+    for bench in BENCHES:
+        line = [bench]
+        for corner in crossings:
+            run = all_runs[bench][corner]
+            line.append("not run" if run is None else f"{run.cpu_seconds:.0f}")
+        lines.append(line)
+    return simple_table(["CPU seconds", *crossings], lines)
+
+
+def read_runs(folder, crossings):
+    all_runs = {}
+    for bench in BENCHES:
+        all_runs[bench] = {}
+        for corner in crossings:
+            log = folder / f"{bench}.{corner}.txt"
+            all_runs[bench][corner] = read_log(log, bench) if log.exists() else None
+    return all_runs
+
+
+def generate(folder, config=CONFIG):
+    folder = pathlib.Path(folder)
+    crossings = crossing_names(config)
+    rows = config_rows(config)
+    all_runs, stamps = read_runs(folder, crossings), [log.stat().st_mtime for log in folder.glob("*.*.txt")]
+    if not any(run for runs in all_runs.values() for run in runs.values()):
+        raise SystemExit(f"{folder}: no run logs")
+    day = datetime.datetime.fromtimestamp(max(stamps), datetime.timezone.utc).strftime("%Y-%m-%d")
+    commit_file = folder / "commit.txt"
+    commit = commit_file.read_text().strip() if commit_file.exists() else "unknown"
+    parts = [
+        f"Generated by tools/crossings.py from the logs of ``make crossings`` (schematics, "
+        f"runs ended {day} UTC, commit {commit}). Do not edit by hand.",
+        runs_table(all_runs, crossings),
+    ]
+    parts += [bench_table(bench, all_runs[bench], crossings, rows) for bench in BENCHES]
+    return "\n\n".join(parts)
+
+
+def main():
+    if len(sys.argv) != 3:
+        raise SystemExit(__doc__)
+    folder, document = sys.argv[1], pathlib.Path(sys.argv[2])
+    text = document.read_text()
+    if BEGIN not in text or END not in text:
+        raise SystemExit(f"{document}: marker lines not found")
+    head, rest = text.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    document.write_text(head + BEGIN + "\n\n" + generate(folder, CONFIG) + "\n\n" + END + tail)
+
+
+if __name__ == "__main__":
+    main()
