@@ -44,22 +44,22 @@ plots: setup
 # doc/crossings.rst (outside CI)
 CROSSINGS := slow_cold fast_hot slow_bcs fast_wcs
 CROSSING_BENCHES := force powerup pfdcp qdiv osc div
-CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench).$(corner).txt))
+CROSSING_OUT ?= build/crossings
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),$(CROSSING_OUT)/$(bench).$(corner).txt))
 
 crossings: setup
-	rm -rf build/crossings
-	mkdir -p build/crossings
-	git describe --always --dirty > build/crossings/commit.txt
+	rm -rf $(CROSSING_OUT)
+	mkdir -p $(CROSSING_OUT)
+	git describe --always --dirty > $(CROSSING_OUT)/commit.txt
 	$(MAKE) -j3 $(CROSSING_RUNS)
-	python tools/crossings.py build/crossings doc/crossings.rst
+	python tools/crossings.py $(CROSSING_OUT) doc/crossings.rst
 
 # A missed row makes signoff exit non-zero, so the status goes into the log and the
 # other runs go on. CPU seconds include the ngspice children.
-build/crossings/%.txt:
-	mkdir -p build/crossings
+$(CROSSING_OUT)/%.txt:
 	/usr/bin/time -f "cpu seconds %U user %S system" \
 	  signoff sim signoff/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
-	  --samples 0 -j 1 --out build/crossings/$(subst .,/,$*) > $@.part 2>&1; \
+	  --samples 0 -j 1 --out $(CROSSING_OUT)/$(subst .,/,$*) > $@.part 2>&1; \
 	  echo "exit status $$?" >> $@.part; mv $@.part $@
 
 clean:

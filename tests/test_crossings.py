@@ -77,3 +77,15 @@ def test_missing_markers_fail(tmp_path, monkeypatch):
     monkeypatch.setattr(sys, "argv", ["crossings.py", str(CASES / "crossings_small"), str(document)])
     with pytest.raises(SystemExit):
         crossings.main()
+
+
+def test_figures_cut_from_the_summary_come_from_the_deck_log():
+    div = lines_of("div")
+    assert div[("f_top_ghz", "")] == ["", "6.6..6.6123", "not run"]
+    assert div[("mc_settle_ps", "mc_settle")] == ["<= 450 ps", "442.29", "not run"]
+    assert div[("div_next", "")] == ["", "none", "not run"]
+
+
+def test_deck_log_that_disagrees_with_the_summary_fails():
+    with pytest.raises(SystemExit):
+        lines_of("div", "crossings_short_log")

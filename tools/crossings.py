@@ -50,7 +50,28 @@ def crossing_names(path):
     return corners
 
 
-def read_log(path, bench):
+def number_text(values):
+    if len(set(values)) == 1:
+        return f"{values[0]:.5g}"
+    return f"{min(values):.5g}..{max(values):.5g}"
+
+
+def fill_from_deck_log(run, path, bench, corner):
+    """Figures that signoff's summary cut off, from the deck's own lines 'name = number'."""
+    log = path.parent / bench / corner / "spec" / bench / corner / "run.log"
+    if not log.exists():
+        raise SystemExit(f"{log}: missing, and signoff's summary left out {run.more} figures")
+    found = {}
+    for line in log.read_text().splitlines():
+        if match := re.fullmatch(rf"\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(\s.*)?", line):
+            found.setdefault(match[1].lower(), []).append(float(match[2]))
+    extra = {name: values for name, values in found.items() if name not in run.figures}
+    if len(extra) != run.more:
+        raise SystemExit(f"{log}: {len(extra)} figures beyond signoff's summary, which says {run.more}")
+    run.figures |= {name: number_text(values) for name, values in extra.items()}
+
+
+def read_log(path, bench, corner):
     """One run's log: signoff's summary and row lines, then the CPU time and exit status."""
     run = Run()
     summary = False
@@ -78,6 +99,8 @@ def read_log(path, bench):
             run.exit_status = int(match[1])
     if run.exit_status is None or run.cpu_seconds is None:
         raise SystemExit(f"{path}: no exit status or CPU time, so the run did not end")
+    if run.more:
+        fill_from_deck_log(run, path, bench, corner)
     if not summary and not run.fault:
         run.fault = "signoff printed no summary: " + (path.read_text().strip().splitlines() or ["empty log"])[-2]
     return run
@@ -130,7 +153,7 @@ def bench_table(bench, runs, crossings, rows):
     lines = bench_lines(bench, runs, crossings, rows)
     text = [bench, "~" * len(bench), "", simple_table(["Figure", "Row", "Limit", *crossings], lines)]
     notes = [f"At {corner} the run failed: {run.fault}." for corner, run in runs.items() if run and run.fault]
-    notes += [f"At {corner} signoff's summary leaves out {run.more} more figures." for corner, run in runs.items() if run and run.more]
+    notes += [f"At {corner} signoff's summary leaves out {run.more} figures, which are taken from the deck's log." for corner, run in runs.items() if run and run.more]
     notes += [f"The run at {corner} was not made." for corner, run in runs.items() if run is None]
     return "\n".join(text + ([""] + notes if notes else []))
 
@@ -152,7 +175,7 @@ def read_runs(folder, crossings):
         all_runs[bench] = {}
         for corner in crossings:
             log = folder / f"{bench}.{corner}.txt"
-            all_runs[bench][corner] = read_log(log, bench) if log.exists() else None
+            all_runs[bench][corner] = read_log(log, bench, corner) if log.exists() else None
     return all_runs
 
 

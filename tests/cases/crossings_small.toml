@@ -42,3 +42,9 @@ name = "force_settle"
 figure = "force.force_settle_ns"
 max = 300
 unit = "ns"
+
+[[spec]]
+name = "mc_settle"
+figure = "div.mc_settle_ps"
+max = 450
+unit = "ps"
