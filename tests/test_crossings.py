@@ -89,3 +89,11 @@ def test_figures_cut_from_the_summary_come_from_the_deck_log():
 def test_deck_log_that_disagrees_with_the_summary_fails():
     with pytest.raises(SystemExit):
         lines_of("div", "crossings_short_log")
+
+
+def test_run_without_a_summary_is_a_failed_run():
+    names = crossings.crossing_names(CONFIG)
+    runs = crossings.read_runs(CASES / "crossings_small", names)
+    assert "there is no bench qdiv" in runs["qdiv"]["hot"].fault
+    text = crossings.bench_table("qdiv", runs["qdiv"], names, crossings.config_rows(CONFIG))
+    assert "At hot the run failed" in text and "The run at cold was not made" in text

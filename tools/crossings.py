@@ -101,8 +101,10 @@ def read_log(path, bench, corner):
         raise SystemExit(f"{path}: no exit status or CPU time, so the run did not end")
     if run.more:
         fill_from_deck_log(run, path, bench, corner)
-    if not summary and not run.fault:
-        run.fault = "signoff printed no summary: " + (path.read_text().strip().splitlines() or ["empty log"])[-2]
+    if not summary:
+        said = [line for line in path.read_text().splitlines()
+                if line.strip() and not line.startswith(("cpu seconds", "exit status", "Command exited"))]
+        run.fault = "signoff printed no summary" + f", and its last line was {said[-1]!r}" * bool(said)
     return run
 
 
