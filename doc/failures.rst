@@ -352,4 +352,6 @@ run that showed it is named where it was a bench.
        typical force deck). The loop bench now leaves the tail mirror's nodes to the
        operating point, where the bypass is off and the filter sits at its DC level as
        it does in lock; the same diagnostic run then holds 6.399 GHz within 0.4 MHz
-       from 2 to 20 ns.
+       from 2 to 20 ns. The typical 40-cycle run then locks from 130 ps to 6.1 ps
+       (``signoff sim signoff/tsuqa.toml loop --corner tt``, schematic), and the model
+       agrees with it within 14.0 %.
