@@ -11,7 +11,7 @@ import sys
 import tomllib
 
 sys.path.insert(0, str(pathlib.Path(__file__).parent))
-from results import limit_text  # noqa: E402
+from results import limit_text, replace_between  # noqa: E402
 
 CONFIG = pathlib.Path("benches/crossings.toml")
 BENCHES = ["force", "powerup", "pfdcp", "qdiv", "osc", "div"]
@@ -204,12 +204,7 @@ def main():
     if len(sys.argv) != 3:
         raise SystemExit(__doc__)
     folder, document = sys.argv[1], pathlib.Path(sys.argv[2])
-    text = document.read_text()
-    if BEGIN not in text or END not in text:
-        raise SystemExit(f"{document}: marker lines not found")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    document.write_text(head + BEGIN + "\n\n" + generate(folder, CONFIG) + "\n\n" + END + tail)
+    replace_between(document, BEGIN, END, "\n\n" + generate(folder, CONFIG) + "\n\n")
 
 
 if __name__ == "__main__":

@@ -66,16 +66,21 @@ def table(values_csv):
     return "\n".join(lines)
 
 
+def replace_between(document, begin, end, body):
+    """Put body between a document's marker lines, dropping what stood there."""
+    text = document.read_text()
+    if begin not in text or end not in text:
+        raise SystemExit(f"{document}: marker lines not found")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    document.write_text(head + begin + body + end + tail)
+
+
 def main():
     if len(sys.argv) != 3:
         raise SystemExit(__doc__)
     values_csv, readme = sys.argv[1], pathlib.Path(sys.argv[2])
-    text = readme.read_text()
-    if BEGIN not in text or END not in text:
-        raise SystemExit(f"{readme}: marker lines not found")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    readme.write_text(head + BEGIN + "\n" + table(values_csv) + "\n" + END + tail)
+    replace_between(readme, BEGIN, END, "\n" + table(values_csv) + "\n")
 
 
 if __name__ == "__main__":
