@@ -63,10 +63,11 @@ item stands in signoff/pending.
        seconds.
      - loop bench: start_err_ps, lock_err_ps and the CPU seconds of every run
        (cpu_s, cpu_lock_s and so on).
-     - lock_tt was met (2.10 ps after 45 cycles) on the previous oscillator. On the
-       repaired blocks the 40-cycle run ends at 69.9 ps (CI run of f8819e8), because
-       the oscillator runs about 10 MHz low for tens of ns after each restart (open,
-       listed)
+     - met: the 40-cycle typical run ends at 6.1 ps from 130 ps
+       (``signoff sim signoff/tsuqa.toml loop --corner tt``, schematic), and the
+       settling runs at 14.6 ps at slow and 3.2 ps at fast (CI run of 7660c55). The
+       repaired blocks had left it at 69.9 ps until the restarts solved the oscillator's
+       tail mirror in the operating point (see the failure log)
    * - DR-5
      - blocker
      - A frequency-only lock detector passes a loop that slips once every 3.2 us with
@@ -106,7 +107,9 @@ item stands in signoff/pending.
      - Coverage at typical of at least 5.85 to 6.95 GHz, bands of at least 100 MHz.
      - osc bench at tt, slow and fast (osc_low, osc_high, osc_overlap) and
        span_min_mhz.
-     - coverage met; span_min_mhz is 87.7 MHz at fast, under the 100 MHz target (open)
+     - coverage met, at the four crossings too (``make crossings``: osc_low at most
+       6.22 GHz, osc_high at least 6.86 GHz, overlap at least 38 %); span_min_mhz is
+       87.7 MHz at fast, under the 100 MHz target (open)
    * - DR-9
      - major
      - A calibration that ends near the edge of the window leaves little control range
@@ -204,7 +207,9 @@ item stands in signoff/pending.
        A 2 ps step moved the ten-cycle run's edges by up to 1.14 ps at typical and
        4.38 ps at slow against 1 ps, so every run keeps 1 ps.
      - loop bench: cpu_s and each run's CPU seconds, count_err, wrong_sign_cycles.
-     - fixed; the model comparison of the short run is not built
+     - fixed; the loop bench prints step_err_pct, the model against the transistor run
+       from the same start: 14.0 % at tt (40 cycles), 14.2 % at slow and 7.8 % at fast
+       (ten cycles; CI run of 7660c55 for slow and fast)
    * - DR-17
      - blocker
      - The pump's self-biased loop (pb set vcasn's current, vcasn set pb's cascode)
@@ -270,7 +275,9 @@ item stands in signoff/pending.
        at band 0 and 0.85 V and M = 15 at three bands between divide right.
        mc_settle is 315, 460 and 238 ps at tt, slow and fast against 450 ps on the
        linearised oscillator (439 ps at slow on the old one).
-     - fixed in count; mc settling at slow 10 ps over its budget (open, listed)
+     - fixed in count at the corners; mc settling at slow 10 ps over its budget, and at
+       the slow_bcs crossing (bcs capacitors put band 0 at 7.43 GHz) M = 15 reads 16.5
+       and mc settles in 464.5 ps (``make crossings``; open, listed)
    * - DR-22
      - minor
      - Power-down left about 1.5 mA on, and pd with the force on discharged C1 into the
@@ -309,5 +316,11 @@ item stands in signoff/pending.
        the preset, in the transistor and the settling runs.
      - loop bench rows first_charge (0.85 to 1.15) and icp_seen (within 15 %): 0.67 to
        0.70 and 30 to 33 % in the loop bench's runs before the oscillator and force
-       changes. The slow ten-cycle run's error now falls from 130 to 57 ps.
-     - partly fixed (open, listed)
+       changes, 0.65 and 35.4 % at tt after them. Read from the typical run's
+       waveforms, the first cycle's 40.6 fC splits into 28.0 fC on the filter's
+       capacitors, 2.3 fC into the varactor through R3, about 6.5 fC of the pump's own
+       offset charge (DR-24) and about 4 fC on the devices at vcp, so the deficit is
+       the pump's offset and uncounted device charge, not the start state. The model
+       comparison (step_err_pct) is 14.0, 14.2 and 7.8 % at tt, slow and fast.
+     - start state fixed; the rows stay missed while the pump's offset stands (open,
+       listed)
