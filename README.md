@@ -36,19 +36,19 @@ feeds that plant and the loop equations with block runs made at each corner
 Each figure is the worst over the corners (and mismatch samples) that the row holds
 at, from the run named beside it. All are from schematics, because no block is drawn
 yet. The table was written by `tools/results.py` from the `signoff run` that `.ci/run`
-made on a clean clone of f8819e8 with an empty HOME. That run took 82 minutes of
-wall time on this machine (the spec group 4466 s) and about 341 CPU minutes (the
-processes in the clone, polled every 2 s) and ended SIGNOFF FAIL, because
-lock_tt and lock_corners were not yet listed. They are listed in signoff/pending now,
-and CI was not run again after that. The typical lock run on transistors no longer
-locks. With the two-section varactor, the buffered force and the faster mc path, the
-error falls only from 130 to 64.8 ps in 40 cycles. After each restart from the
-bench's snapshot the oscillator runs about 10 MHz low for tens of ns, and the cause is
-not found yet. The settling runs end at 15.1 ps at slow and 3.0 ps at fast. The
-pump's static phase error (pfdcp spe 16.8, 25.2 and 14.1 ps at tt, slow and fast) is
-what the settled lock error comes to. Power in the loop runs is 32.1 mW at tt,
-21.0 mW at slow and 49.2 mW at fast, because the swing-regulated tails follow rsil.
-Every row that is not met stands in signoff/pending with its reason.
+made on a clean clone of 7660c55 with an empty HOME. That run ended SIGNOFF OPEN and
+took 88.6 minutes of wall time on this machine's 8 cores (the spec group 4727 s, the
+faults 564 s) and 375 CPU minutes, of which the loop bench took about 5400 CPU s at
+tt and 4200 CPU s each at slow and fast. CI is over its aims of 60 minutes and 150 CPU
+minutes (listed). The typical 40-cycle transistor run locks from 130 ps to 6.1 ps,
+and the settling runs end at 14.6 ps at slow and 3.2 ps at fast. The pump's static
+phase error (pfdcp spe 16.8, 25.2 and 14.1 ps at tt, slow and fast) is what the
+settled lock error comes to, and it is also why the runs started early end just over
+30 ps at tt and slow. The phase-domain model follows the transistor runs within
+14.0, 14.2 and 7.8 % (step_err_pct). Power in the loop runs is 32.1 mW at tt,
+21.3 mW at slow and 49.2 mW at fast, because the swing-regulated tails follow rsil.
+The crossings of the corner ranges are run by `make crossings` and recorded, failures
+too, in `doc/crossings.rst`. Every row that is not met stands in signoff/pending with its reason.
 
 <!-- results: written by tools/results.py -->
 | Row | Limit | Figure | Run | Status |
@@ -72,13 +72,13 @@ Every row that is not met stands in signoff/pending with its reason.
 | quad_duty | 47 to 53 % | 49.55 % | qdiv, tt sample 11, schematic | met |
 | quad_spacing_corners | <= 3 deg | 0.191 deg | qdiv, tt, schematic | met |
 | quad_duty_corners | 47 to 53 % | 49.64 % | qdiv, slow, schematic | met |
-| lock_tt | <= 30 ps | 69.95 ps | loop, tt, schematic | missed |
-| lock_corners | <= 30 ps | 69.95 ps | loop, tt, schematic | missed |
+| lock_tt | <= 30 ps | 6.124 ps | loop, tt, schematic | met |
+| lock_corners | <= 30 ps | 14.63 ps | loop, slow, schematic | met |
 | lock_start | >= 100 ps | 130 ps | loop, slow, schematic | met |
-| lock_early | <= 30 ps | 31.05 ps | loop, tt, schematic | missed |
+| lock_early | <= 30 ps | 31.91 ps | loop, slow, schematic | missed |
 | lock_early_start | >= 100 ps | 129.9 ps | loop, fast, schematic | met |
 | power | <= 40 mW | 32.06 mW | loop, tt, schematic | met |
-| model_agree | <= 20 % | none | loop | no figure |
+| model_agree | <= 20 % | 14.18 % | loop, slow, schematic | met |
 | loop_count | <= 0 | 0 | loop, tt, schematic | met |
 | loop_sign | <= 0 | 0 | loop, tt, schematic | met |
 | logic_failed | <= 0 | 1 | logic, tt, configured | missed |
@@ -140,6 +140,8 @@ installed on this machine; Python packages come from PyPI into `.venv`.
 | command | what it does |
 |---|---|
 | `make lock` | all set-up, then the loop bench at typical (the whole transistor loop for 40 cycles from a 130 ps phase error), and its lock-transient plot `doc/plots/lock_tt.png` |
+| `make agree` | the phase-domain model against the last typical loop run, edge by edge (step_err_pct) |
+| `make crossings` | the block benches at the four crossings of the corner ranges (about 95 CPU minutes, outside CI), and the tables of `doc/crossings.rst` |
 | `make logic` | all set-up, then the logic bench: the Icarus reset test and the cocotb cases around the plant |
 | `make test` | all set-up, then the unit tests and `signoff run signoff/tsuqa.toml`, and prints signoff/pending (this is what `.ci/run` calls) |
 | `make plots` | the tuning curves and the transistor lock transient from the last osc and loop runs at typical |
@@ -153,11 +155,11 @@ Benches are run one at a time while designing with
 | folder | contents |
 |---|---|
 | ip/ | one subcircuit a block, and tsuqa_core.sp |
-| benches/ | plain ngspice decks: osc, pfdcp, force, powerup, qdiv, div; loop/ holds the loop bench's decks, the settling run's among them; model/ the model bench's; lib/spine.sp is the spine load |
+| benches/ | plain ngspice decks: osc, pfdcp, force, powerup, qdiv, div; loop/ holds the loop bench's decks, the settling run's among them; model/ the model bench's; lib/spine.sp is the spine load; crossings.toml adds the crossings as corners for `make crossings` |
 | rtl/ | the ctrl logic, one module a file |
 | model/ | the phase-domain model: the model bench, loop equations, noise, the plant that the cocotb bench closes the logic around |
 | tsuqa/ | the loop and logic bench commands and the measurement scripts |
 | tests/ | unit tests, the cocotb cases and the Icarus reset test (tests/logic), planted faults (tests/faults), test inputs (tests/cases) |
-| tools/ | gm/ID and delay tables, the corner fits of the logic bench, the results table |
+| tools/ | gm/ID and delay tables, the corner fits of the logic bench, the results and crossings tables |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table, design failures, plots |
+| doc/ | design review table, design failures, crossings, plots |
