@@ -355,3 +355,23 @@ run that showed it is named where it was a bench.
        from 2 to 20 ns. The typical 40-cycle run then locks from 130 ps to 6.1 ps
        (``signoff sim signoff/tsuqa.toml loop --corner tt``, schematic), and the model
        agrees with it within 14.0 %.
+   * - model comparison
+     - On the loop runs of f8819e8 the model missed the slow ten-cycle run by 23.8 %,
+       because the transistor oscillator rose up to 10.9 MHz above the force runs' law
+       at a fixed vctrl within ten cycles (it fell 12.7 MHz at tt).
+     - The same held tail-mirror reference as the typical lock's drift. With it solved
+       in the operating point step_err_pct is 14.0, 14.2 and 7.8 % at tt, slow and
+       fast (CI run of 7660c55).
+   * - pfdcp bench, slow_cold crossing
+     - With the bench's .ic holds the transient's operating point fails at the 0.45 V
+       point at ss, 1.14 V and -40 C (``make crossings``); 0.44 and 0.46 V converge.
+     - Not fixed; listed. A copy with the point at 0.44 V gives spe 22.2 ps.
+   * - cp, slow_bcs crossing
+     - spe reaches 33.0 ps at vctrl 0.85 V, because bcs rppd raises the pump current
+       and the up side runs short of headroom at the top of the range.
+     - Not fixed; listed.
+   * - pre23 and scnt, slow_bcs crossing
+     - M = 15 on band 0 at 0.85 V (7.43 GHz) reads 16.5, because bcs capacitors put the
+       top band about 100 MHz above the slow corner's while mc is as slow as there
+       (464.5 ps against 450 ps).
+     - Not fixed; listed with DR-21.
