@@ -295,7 +295,8 @@ item stands in signoff/pending.
        The 2 ps step was rejected (edges moved 1.14 ps at tt and 4.38 ps at slow), so
        the loop and osc benches stay at 1 ps.
      - every bench prints its CPU seconds; the README records CI's time.
-     - open (listed)
+     - open (listed): CI took 88.6 minutes and 375 CPU minutes on 8 cores (clean clone
+       of 7660c55)
    * - DR-24
      - major (lock margin)
      - The settled lock error is the pump's static phase error (+15 to +20 ps at
@@ -306,7 +307,8 @@ item stands in signoff/pending.
        and 52.5 ps at slow.
      - loop bench rows lock_early and lock_early_start at every corner; pfdcp spe and
        spe_mismatch.
-     - open (listed)
+     - open (listed): lock_early 30.57, 31.91 and 26.42 ps at tt, slow and fast; spe
+       16.8, 25.2 and 14.1 ps; spe_mismatch 34.7 ps (CI run of 7660c55)
    * - DR-25
      - minor (model comparison)
      - The lock run's first cycles put 0.19 to 0.99 of the expected charge into the
