@@ -1,12 +1,14 @@
-"""Small PNG plots for the docs: tuning curves and the lock transient."""
+"""Small PNG plots for the docs: tuning curves, the lock transient and the layout."""
 
 import pathlib
 import sys
 
+import gdstk
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.collections import PolyCollection  # noqa: E402
 import numpy as np  # noqa: E402
 
 from tsuqa import edges  # noqa: E402
@@ -77,10 +79,67 @@ def lock_plot(time, vctrl, t_ref, errors, png, title):
     fig.savefig(png)
 
 
+# IHP SG13G2 drawing layers, bottom to top: (layer, datatype), name, colour, alpha
+LAYERS = [
+    ((31, 0), "NWell", "tab:olive", 0.15),
+    ((1, 0), "Activ", "tab:green", 0.45),
+    ((5, 0), "GatPoly", "tab:red", 0.6),
+    ((128, 0), "PolyRes", "darkred", 0.35),
+    ((8, 0), "Metal1", "tab:blue", 0.35),
+    ((10, 0), "Metal2", "tab:purple", 0.3),
+    ((30, 0), "Metal3", "tab:orange", 0.3),
+    ((50, 0), "Metal4", "tab:cyan", 0.3),
+    ((67, 0), "Metal5", "tab:pink", 0.3),
+    ((36, 0), "MIM", "tab:gray", 0.5),
+    ((126, 0), "TopMetal1", "goldenrod", 0.25),
+]
+
+
+def read_layout(gds, cell):
+    """Flattened polygons of one cell by (layer, datatype), and its size in um."""
+    try:
+        library = gdstk.read_gds(str(gds))
+    except (OSError, RuntimeError, ValueError) as error:
+        raise edges.MeasureError(f"{gds}: {error}") from error
+    top = {c.name: c for c in library.cells}.get(cell)
+    if top is None:
+        raise edges.MeasureError(f"{gds}: no cell {cell}")
+    flat = top.copy(cell + "_flat").flatten()
+    box = flat.bounding_box()
+    if box is None:
+        raise edges.MeasureError(f"{gds}: cell {cell} is empty")
+    shapes = {}
+    for polygon in flat.polygons:
+        shapes.setdefault((polygon.layer, polygon.datatype), []).append(polygon.points)
+    (x0, y0), (x1, y1) = box
+    return shapes, (x1 - x0, y1 - y0)
+
+
+def layout(gds, png, cell="qdiv"):
+    shapes, (width, height) = read_layout(gds, cell)
+    fig, ax = plt.subplots(figsize=(6, 6 * min(max(height / width, 0.4), 1.6)), dpi=120)
+    for key, name, colour, alpha in LAYERS:
+        if key in shapes:
+            ax.add_collection(PolyCollection(shapes[key], facecolor=colour, edgecolor="none",
+                                             alpha=alpha, label=name))
+    ax.autoscale_view()
+    ax.set_aspect("equal")
+    ax.set_xlabel("x (um)")
+    ax.set_ylabel("y (um)")
+    ax.set_title(f"{cell} layout, {width:.1f} x {height:.1f} um", fontsize=9)
+    ax.legend(fontsize=6, loc="upper left", bbox_to_anchor=(1.01, 1), frameon=False)
+    fig.tight_layout()
+    fig.savefig(png)
+    return width, height
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 4 or sys.argv[1] not in ("tuning", *RUNS):
-        sys.exit("usage: python -m tsuqa.plots tuning|lock|settling RUN_FOLDER PNG")
+    if len(sys.argv) != 4 or sys.argv[1] not in ("tuning", "layout", *RUNS):
+        sys.exit("usage: python -m tsuqa.plots tuning|lock|settling RUN_FOLDER PNG\n"
+                 "       python -m tsuqa.plots layout GDS PNG")
     if sys.argv[1] == "tuning":
         tuning(sys.argv[2], sys.argv[3])
+    elif sys.argv[1] == "layout":
+        layout(sys.argv[2], sys.argv[3])
     else:
         lock(sys.argv[2], sys.argv[3], sys.argv[1])
