@@ -21,8 +21,8 @@ def test_worst_takes_the_failing_side_in_either_order():
 
 
 def test_table_marks_met_missed_and_not_built():
-    text = results.table(CASES / "values_small.csv")
-    rows = {line.split("|")[1].strip(): line for line in text.splitlines()[2:]}
+    lines = results.table(CASES / "values_small.csv")
+    rows = {line.split("|")[1].strip(): line for line in lines}
     assert "31.2 ps" in rows["spe"] and rows["spe"].endswith("| missed |")
     assert "6.5 GHz" in rows["osc_high"] and "missed" in rows["osc_high"]
     assert "53.4 %" in rows["quad_duty"] and "missed" in rows["quad_duty"]
@@ -37,6 +37,34 @@ def test_garbled_value_fails():
 def test_missing_markers_fail(tmp_path, monkeypatch):
     readme = tmp_path / "README.md"
     readme.write_text("no markers here\n")
-    monkeypatch.setattr(sys, "argv", ["results.py", str(CASES / "values_small.csv"), str(readme)])
+    monkeypatch.setattr(results, "tables", lambda build: "| a table |")
+    monkeypatch.setattr(sys, "argv", ["results.py", str(tmp_path), str(readme)])
     with pytest.raises(SystemExit):
         results.main()
+
+
+def test_drawn_cells_named_in_the_run():
+    assert results.netlist_text("schematic", ["qdiv"]) == "extracted qdiv, schematic rest"
+    assert results.netlist_text("schematic", []) == "schematic"
+    assert results.netlist_text("layout", ["qdiv"]) == "extracted qdiv"
+    deck = {"name": "osc", "deck": str(CASES / "deck_with_qdiv.sp")}
+    assert results.holds_drawn(deck, ["qdiv"]) == ["qdiv"]
+    assert results.holds_drawn(dict(deck, deck=str(CASES / "deck_without_qdiv.sp")),
+                               ["qdiv"]) == []
+    assert results.holds_drawn({"command": "x", "cell": ["vco", "qdiv"]}, ["qdiv"]) == ["qdiv"]
+    with pytest.raises(SystemExit):
+        results.holds_drawn({"name": "gone", "deck": str(CASES / "none.sp")}, ["qdiv"])
+
+
+def test_area_rows_from_the_report(tmp_path):
+    (tmp_path / "report.json").write_text('{"figures": {"qdiv.area_um2": 6504.1356}}')
+    rows = results.areas(tmp_path / "report.json", "qdiv sign-off: ")
+    assert rows == ["| qdiv area | | 6504.1 um^2 | qdiv sign-off: lvs, extracted | drawn |"]
+    (tmp_path / "report.json").write_text('{"verdict": "FAIL"}')
+    with pytest.raises(SystemExit):
+        results.areas(tmp_path / "report.json", "")
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(SystemExit):
+        results.table(tmp_path / "values.csv")

@@ -1,16 +1,20 @@
-"""Write the README's table of results from a sign-off run's values and the locked limits.
+"""Write the README's table of results from the sign-off runs' values and the locked limits.
 
-Usage: python tools/results.py build/signoff/tsuqa/spec/values.csv README.md
+Usage: python tools/results.py BUILD README.md
+BUILD is the runs' folder (build/signoff); every configuration in signoff/ adds its rows
+from BUILD/NAME/spec/values.csv, and a drawn cell its area from BUILD/NAME/report.json.
 The table between the two marker lines of README.md is replaced.
 """
 
 import csv
+import json
 import pathlib
+import re
 import sys
 import tomllib
 
-LIMITS = pathlib.Path("signoff/tsuqa.limits.toml")
-CONFIG = pathlib.Path("signoff/tsuqa.toml")
+CONFIGS = pathlib.Path("signoff")
+MAIN = "tsuqa"
 BEGIN = "<!-- results: written by tools/results.py -->"
 END = "<!-- end of results -->"
 
@@ -38,31 +42,93 @@ def holds(spec, value):
     return spec.get("min", value) <= value <= spec.get("max", value)
 
 
-def table(values_csv):
-    limits = tomllib.loads(LIMITS.read_text())
-    benches = {bench["name"] for bench in tomllib.loads(CONFIG.read_text()).get("bench", [])}
+def drawn_cells(config):
+    cells = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    if config.get("library", {}).get("layout"):
+        cells += config["library"].get("cells", [])
+    return cells
+
+
+def holds_drawn(bench, drawn):
+    """Drawn cells that a bench simulates: in its cell list, or instantiated by its deck."""
+    if "command" in bench:
+        cells = bench.get("cell", [])
+        return [name for name in drawn if name in ([cells] if isinstance(cells, str) else cells)]
+    try:
+        deck = pathlib.Path(bench["deck"]).read_text()
+    except (KeyError, OSError) as error:
+        raise SystemExit(f"bench {bench.get('name')}: no deck to read ({error})") from None
+    return [name for name in drawn
+            if re.search(rf"^\s*x\S*\s.*\s{name}\s*$", deck, re.IGNORECASE | re.MULTILINE)]
+
+
+def netlist_text(netlist, drawn):
+    """signoff's netlist word, with the drawn cells that a run holds named."""
+    if netlist == "layout":
+        return "extracted" + (" " + ", ".join(drawn) if drawn else "")
+    if netlist == "schematic" and drawn:
+        return "extracted " + ", ".join(drawn) + ", schematic rest"
+    return netlist
+
+
+def table(values_csv, config_path=CONFIGS / f"{MAIN}.toml", title=""):
+    config = tomllib.loads(pathlib.Path(config_path).read_text())
+    limits = tomllib.loads(pathlib.Path(config["include"]).read_text())
+    drawn = drawn_cells(config)
+    benches = {bench["name"]: holds_drawn(bench, drawn) for bench in config.get("bench", [])}
     measured = {}
-    with open(values_csv) as handle:
+    try:
+        handle = open(values_csv)
+    except OSError as error:
+        raise SystemExit(f"{values_csv}: {error}") from None
+    with handle:
         for row in csv.DictReader(handle):
             try:
                 value = float(row["value"])
             except ValueError:
                 raise SystemExit(f"{values_csv}: unparsed value {row['value']!r}") from None
             measured.setdefault(row["row"], []).append((value, row["where"], row["netlist"]))
-    lines = ["| Row | Limit | Figure | Run | Status |", "|---|---|---|---|---|"]
+    lines = []
     for spec in limits["spec"]:
         bench = spec["figure"].split(".")[0]
         if spec["name"] in measured:
             value, where, netlist = worst(spec, measured[spec["name"]])
             figure = f"{value:.4g} {spec.get('unit', '')}".strip()
-            run = f"{bench}, {where}, {netlist}"
+            run = f"{title}{bench}, {where}, {netlist_text(netlist, benches.get(bench, []))}"
             status = "met" if holds(spec, value) else "missed"
         else:
-            figure, run = "none", f"{bench}"
+            figure, run = "none", f"{title}{bench}"
             status = "no figure" if bench in benches else "not built"
         if spec.get("stretch"):
             status += " (stretch)"
         lines.append(f"| {spec['name']} | {limit_text(spec)} | {figure} | {run} | {status} |")
+    return lines
+
+
+def areas(report_json, title):
+    """Rows of the drawn cells' areas from a run's report."""
+    try:
+        figures = json.loads(pathlib.Path(report_json).read_text())["figures"]
+    except (OSError, ValueError, KeyError) as error:
+        raise SystemExit(f"{report_json}: no figures ({error})") from None
+    return [f"| {name.split('.')[0]} area | | {value:.5g} um^2 | {title}lvs, extracted | drawn |"
+            for name, value in sorted(figures.items()) if name.endswith(".area_um2")]
+
+
+def tables(build):
+    """Every configuration's rows, the main one first, then the drawn cells' areas."""
+    lines = ["| Row | Limit | Figure | Run | Status |", "|---|---|---|---|---|"]
+    configs = sorted(CONFIGS.glob("*.toml"), key=lambda path: (path.stem != MAIN, path.stem))
+    if not configs:
+        raise SystemExit(f"{CONFIGS}: no configuration")
+    for path in configs:
+        title = "" if path.stem == MAIN else f"{path.stem} sign-off: "
+        lines += table(pathlib.Path(build) / path.stem / "spec" / "values.csv", path, title)
+    for path in configs:
+        config = tomllib.loads(path.read_text())
+        if config.get("library", {}).get("layout"):
+            title = "" if path.stem == MAIN else f"{path.stem} sign-off: "
+            lines += areas(pathlib.Path(build) / path.stem / "report.json", title)
     return "\n".join(lines)
 
 
@@ -79,8 +145,8 @@ def replace_between(document, begin, end, body):
 def main():
     if len(sys.argv) != 3:
         raise SystemExit(__doc__)
-    values_csv, readme = sys.argv[1], pathlib.Path(sys.argv[2])
-    replace_between(readme, BEGIN, END, "\n" + table(values_csv) + "\n")
+    build, readme = sys.argv[1], pathlib.Path(sys.argv[2])
+    replace_between(readme, BEGIN, END, "\n" + tables(build) + "\n")
 
 
 if __name__ == "__main__":
