@@ -5,7 +5,7 @@ VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/tsuqa.toml
 
-.PHONY: setup tables unit signoff test lock agree logic plots crossings clean
+.PHONY: setup tables unit gds signoff test lock agree logic plots crossings clean
 
 setup: $(VENV)/.ready
 
@@ -21,9 +21,33 @@ tables: setup
 unit: setup
 	python -m pytest -q tests
 
-# every check of the sign-off, then the open items
-signoff: setup
-	signoff run $(CONFIG); status=$$?; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+# qdiv's layout from the kit's PCells, and its extraction with each transistor's fingers
+# merged into one device, which the configurations simulate
+PDK_ROOT ?= /opt/pdk
+gds: build/gds/qdiv.gds build/extracted/qdiv.fingers.spice
+
+build/gds/qdiv.gds: layout/qdiv.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/qdiv.py
+
+build/extracted/qdiv.fingers.spice: build/gds/qdiv.gds ip/qdiv.sp tools/fingers.py | setup
+	signoff extract layout/extract.toml qdiv
+	python tools/fingers.py build/extracted/qdiv.spice $@
+
+# every configuration's sign-off, then the open items. The drawn qdiv's runs beside the
+# main one, whose log is printed as it goes.
+SIDE_CONFIGS := $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml))
+
+signoff: setup gds
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(SIDE_CONFIGS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run $(CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIDE_CONFIGS); do \
+	  echo; echo "$$config:"; cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: unit signoff
 
@@ -40,7 +64,8 @@ agree: setup
 logic: setup
 	signoff sim $(CONFIG) logic --corner tt
 
-plots: setup
+plots: setup gds
+	python -m tsuqa.plots layout build/gds/qdiv.gds doc/plots/qdiv_layout.png
 	python -m tsuqa.plots tuning build/signoff/tsuqa.sim.osc/spec/osc/tt doc/plots/tuning_tt.png
 	python -m tsuqa.plots lock build/signoff/tsuqa.sim.loop/spec/loop/tt doc/plots/lock_tt.png
 

@@ -15,18 +15,10 @@ Xrbot vck vss vss rppd w=0.5u l=50u                   $ 25.8 k
 Xcck vck vss cap_cmim w=10u l=10u                     $ 150 fF bias decoupling
 Xrbp vck gckp vss rppd w=0.5u l=40u                   $ 20.6 k, corner 30 MHz with the gate side
 Xrbn vck gckn vss rppd w=0.5u l=40u                   $ 20.6 k, corner 30 MHz with the gate side
-Xwcp gckp vss cparasitic c=2f
-Xwcn gckn vss cparasitic c=2f
 
 * master tracks while ckp is high, slave while ckn is high
 Xmaster vdd vss gckp gckn qn qp ip in ib qdiv_latch
 Xslave vdd vss gckn gckp ip in qp qn ib qdiv_latch
-
-* routing to the two buffers on each output
-Xwip ip vss cparasitic c=5f
-Xwin in vss cparasitic c=5f
-Xwqp qp vss cparasitic c=5f
-Xwqn qn vss cparasitic c=5f
 .ends qdiv
 
 .subckt qdiv_latch vdd vss ck ckb dp dn op on ib

@@ -68,3 +68,20 @@ def test_area_rows_from_the_report(tmp_path):
 def test_missing_values_fail(tmp_path):
     with pytest.raises(SystemExit):
         results.table(tmp_path / "values.csv")
+
+
+def test_tables_hold_every_configuration_and_the_area(tmp_path):
+    for name in ("tsuqa", "qdiv"):
+        (tmp_path / name / "spec").mkdir(parents=True)
+    (tmp_path / "tsuqa" / "spec" / "values.csv").write_text(
+        (CASES / "values_small.csv").read_text())
+    (tmp_path / "qdiv" / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        "quad_spacing,tt sample 3,1.2,deg,layout\nquad_spacing,slow sample 9,3.4,deg,layout\n")
+    (tmp_path / "qdiv" / "report.json").write_text('{"figures": {"qdiv.area_um2": 6662.7}}')
+    lines = results.tables(tmp_path).splitlines()
+    qdiv = [line for line in lines if "qdiv sign-off: qdiv," in line]
+    assert qdiv == ["| quad_spacing | <= 3 deg | 3.4 deg | qdiv sign-off: qdiv, slow sample 9, "
+                    "extracted qdiv | missed |"]
+    assert "| qdiv area | | 6662.7 um^2 | qdiv sign-off: lvs, extracted | drawn |" in lines
+    assert lines.index(qdiv[0]) > max(k for k, line in enumerate(lines) if "| spe |" in line)

@@ -118,7 +118,9 @@ def areas(report_json, title):
 def tables(build):
     """Every configuration's rows, the main one first, then the drawn cells' areas."""
     lines = ["| Row | Limit | Figure | Run | Status |", "|---|---|---|---|---|"]
-    configs = sorted(CONFIGS.glob("*.toml"), key=lambda path: (path.stem != MAIN, path.stem))
+    configs = sorted((path for path in CONFIGS.glob("*.toml")
+                      if not path.name.endswith(".limits.toml")),
+                     key=lambda path: (path.stem != MAIN, path.stem))
     if not configs:
         raise SystemExit(f"{CONFIGS}: no configuration")
     for path in configs:
