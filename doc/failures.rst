@@ -375,3 +375,64 @@ run that showed it is named where it was a bench.
        top band about 100 MHz above the slow corner's while mc is as slow as there
        (464.5 ps against 450 ps).
      - Not fixed; listed with DR-21.
+   * - qdiv layout, lvs
+     - The schematic's estimated wire loads (cparasitic on gckp, gckn and the four
+       outputs) are ideal elements, which LVS refuses.
+     - Removed from the schematic. The extraction supplies the wiring capacitance.
+   * - qdiv layout, drc
+     - Pairs of vias 0.4 um apart broke the 0.22 um via spacing (V1.b, V2.b, V4.b), and
+       their separate 0.38 um landings left 0.02 um notches on Metal2 (M2.b).
+     - Via blocks: one box on each metal with vias at a 0.42 um pitch inside it.
+   * - qdiv layout, drc
+     - The via stacks on the lower heads of rbp and rbn put a Metal2 landing 0.13 um from
+       the vdd rail (M2.b).
+     - Those heads drop on Metal1 under the rail and rise on Metal3 below it.
+   * - qdiv layout, drc
+     - Stubs 0.5 um wide at 0.7 um offsets left 0.2 um between the sl and output stubs
+       (M3.b).
+     - The switch drain stub shares its x with the gate stubs, whose heights do not
+       overlap with it.
+   * - qdiv bench, extracted
+     - The first drawing put 37 fF of wiring on each output, of it 6.3 fF to the
+       complementary output and 3.7 and 4.6 fF to st and sl, and 27 fF on each clock
+       line. The output swing at tt fell from 414 to 368 mV and the worst of the 30
+       typical mismatch samples reached 3.03 deg (sample 27).
+     - Output stubs kept clear of their complement and of the switch drains, source and
+       drain bars narrowed to 0.4 um and set 1.1 um apart, each clock track run only over
+       the latches beside the other, and the quadrature tracks narrowed to 0.3 um. Each
+       output now has 27.7 fF and each clock line 23 fF, and the typical samples reach
+       2.49 deg (``signoff run signoff/qdiv.toml``).
+   * - qdiv bench, extracted
+     - Without the vss shields between the quadrature tracks each output lost about 6 fF,
+       but ip and qn had one quadrature neighbour and qp and in two (about 4.8 fF each),
+       and the nominal spacing error at slow rose from 0.37 to 1.1 deg.
+     - The shields stay.
+   * - qdiv bench, extracted, slow
+     - With the drawn layout the latches barely regenerate at slow: the far-end swing is
+       148 to 199 mV against 261 to 290 mV on the schematic, and the worst of 30 mismatch
+       samples is 5.35 deg, six over 3 deg (``signoff sim signoff/qdiv.toml qdiv --corner
+       slow``). Removing every extracted wiring capacitor from the same deck gives back
+       the schematic's swing, so the cause is the wiring alone, and the couplings to st
+       and sl and between complementary outputs weigh as much as the capacitance to
+       ground. The schematic had only 0.15 deg of margin at slow (2.85 deg with its
+       estimates of 5 fF an output and 2 fF a clock line) and misses with 15 fF and
+       12 fF (3.28 deg, sample 24).
+     - These runs simulated Magic's netlist finger by finger (next entry). On the
+       finger-merged extraction that both configurations now sign off on, the slow
+       swing is 263 mV nominal (277 mV on the schematic), and the worst of 30 slow
+       mismatch samples is 2.94 deg (``signoff sim signoff/qdiv.toml qdiv --corner slow
+       --samples 30``, diagnostic, as the row samples only at tt). That is met by
+       0.06 deg, so the latch's bandwidth at slow is listed as open; more of it is a
+       change of the latch's sizes.
+   * - qdiv bench, extracted
+     - Magic extracts every finger as its own device, 364 transistors against 15 in the
+       schematic, so a run took about 48 s against 6 s, and the loop bench would have
+       grown by as much. The kit's model also gives single fingers about 37 % more gate
+       capacitance than one multi-finger device of the same drawn size (ten 2 um fingers
+       against ng = 10, 26.1 against 19.0 fF at 0.8 V in a small ngspice deck), which is
+       what lowered the slow swing in the entries above.
+     - ``tools/fingers.py`` merges each transistor's fingers into one device (w and ng
+       summed, junction areas and perimeters added) and both configurations sign off
+       on that netlist through ``extracted``. A typical qdiv run takes 10 s, and the
+       typical loop bench took 5807 CPU s against about 5400 on the schematic
+       (``signoff sim signoff/tsuqa.toml loop --corner tt``, lock_tt 7.28 ps).

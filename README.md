@@ -94,6 +94,33 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While rows 
 specification are still pending (signoff/pending lists each with its reason), CI ends
 with `SIGNOFF OPEN`.
 
+## The drawn quadrature divider
+
+qdiv sets the four lane phases, so it is the block that tsuqa draws. `layout/qdiv.py`
+places the kit's PCells and wires them in KLayout, and `make gds` writes
+build/gds/qdiv.gds from it (the GDS is never committed). The master latch sits on the
+left and the slave on the right as mirror images about the centre line, so I (ip, in)
+and Q (qp, qn) see the same wiring. In each latch the clock switches, the data pair and
+the latch pair are interleaved ABAB over four columns, the 240 um tail is twelve units
+of ten fingers with the bias reference between the two tails, and the rsil loads stand
+above in two 50 um segments each. Shields at vss run between the quadrature tracks.
+The clock coupling capacitors and the rppd bias sit at the outer edges. The cell is
+6663 um^2 (lvs figure of the qdiv sign-off).
+
+![qdiv layout](doc/plots/qdiv_layout.png)
+
+Magic writes every gate finger as a transistor of its own: 364 devices for the
+schematic's 15. Simulated that way the divider ran five times slower, and its devices
+showed about 37 % more gate capacitance than the kit's multi-finger model gives for the
+same drawn transistor (an ng = 10 device against ten single fingers, 19.0 against
+26.1 fF). `tools/fingers.py` therefore merges the fingers of each transistor back into
+one device with w and ng summed and the junctions added, and both configurations sign
+off on that netlist (`extracted`), after signoff has matched it to the schematic and
+checked that it keeps Magic's capacitance. signoff/qdiv.toml signs the divider off on its
+own: DRC in the kit's deck, LVS, the extraction and quad_spacing under 30 mismatch
+samples. signoff/tsuqa.toml simulates the same extraction wherever a bench holds qdiv
+(osc, qdiv, div, model and loop).
+
 ## The loop bench
 
 The loop bench (`python3 -m tsuqa.loop`, run by signoff at each corner) simulates the
@@ -143,8 +170,9 @@ installed on this machine; Python packages come from PyPI into `.venv`.
 | `make agree` | the phase-domain model against the last typical loop run, edge by edge (step_err_pct) |
 | `make crossings` | the block benches at the four crossings of the corner ranges (about 95 CPU minutes, outside CI), and the tables of `doc/crossings.rst` |
 | `make logic` | all set-up, then the logic bench: the Icarus reset test and the cocotb cases around the plant |
-| `make test` | all set-up, then the unit tests and `signoff run signoff/tsuqa.toml`, and prints signoff/pending (this is what `.ci/run` calls) |
-| `make plots` | the tuning curves and the transistor lock transient from the last osc and loop runs at typical |
+| `make test` | all set-up, then the unit tests, qdiv's layout and extraction, and `signoff run` on each configuration in signoff/ (qdiv.toml beside tsuqa.toml), and prints signoff/pending (this is what `.ci/run` calls) |
+| `make gds` | qdiv's GDS from `layout/qdiv.py`, its extraction and the finger-merged netlist in build/extracted |
+| `make plots` | qdiv's layout, the tuning curves and the transistor lock transient from the last osc and loop runs at typical |
 | `make tables` | gm/ID and delay tables of the kit's sg13_lv devices into build/tables |
 
 Benches are run one at a time while designing with
@@ -156,10 +184,11 @@ Benches are run one at a time while designing with
 |---|---|
 | ip/ | one subcircuit a block, and tsuqa_core.sp |
 | benches/ | plain ngspice decks: osc, pfdcp, force, powerup, qdiv, div; loop/ holds the loop bench's decks, the settling run's among them; model/ the model bench's; lib/spine.sp is the spine load; crossings.toml adds the crossings as corners for `make crossings` |
+| layout/ | qdiv's layout script, and the configuration that `make gds` extracts it with |
 | rtl/ | the ctrl logic, one module a file |
 | model/ | the phase-domain model: the model bench, loop equations, noise, the plant that the cocotb bench closes the logic around |
 | tsuqa/ | the loop and logic bench commands and the measurement scripts |
 | tests/ | unit tests, the cocotb cases and the Icarus reset test (tests/logic), planted faults (tests/faults), test inputs (tests/cases) |
-| tools/ | gm/ID and delay tables, the corner fits of the logic bench, the results and crossings tables |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tools/ | gm/ID and delay tables, the corner fits of the logic bench, the finger merge of the extraction, the results and crossings tables |
+| signoff/ | the sign-off configurations (tsuqa and the drawn qdiv), the locked limits and the pending list |
 | doc/ | design review table, design failures, crossings, plots |
