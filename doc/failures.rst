@@ -436,3 +436,13 @@ run that showed it is named where it was a bench.
        on that netlist through ``extracted``. A typical qdiv run takes 10 s, and the
        typical loop bench took 5807 CPU s against about 5400 on the schematic
        (``signoff sim signoff/tsuqa.toml loop --corner tt``, lock_tt 7.28 ps).
+   * - CI, pending list
+     - The clean-clone CI run of 9eafa21 ended SIGNOFF FAIL for the tsuqa configuration,
+       because bw_low (3.17 MHz at tt) and spread_bw_high (5.88 MHz at slow) were met
+       with the extracted qdiv in the model bench while their rows still stood in
+       signoff/pending, and signoff fails a pending row under which nothing fails.
+     - The two rows were removed. The whole CI was not run again after that.
+   * - div bench, extracted qdiv, slow
+     - mc_settle at slow rose from 459.5 ps (schematic qdiv with estimated wire loads)
+       to 524.5 ps with the drawn divider (CI run of 9eafa21), against 450 ps.
+     - Not studied yet; listed.

@@ -34,53 +34,56 @@ feeds that plant and the loop equations with block runs made at each corner
 ## Results
 
 Each figure is the worst over the corners (and mismatch samples) that the row holds
-at, from the run named beside it. All are from schematics, because no block is drawn
-yet. The table was written by `tools/results.py` from the `signoff run` that `.ci/run`
-made on a clean clone of 7660c55 with an empty HOME. That run ended SIGNOFF OPEN and
-took 88.6 minutes of wall time on this machine's 8 cores (the spec group 4727 s, the
-faults 564 s) and 375 CPU minutes, of which the loop bench took about 5400 CPU s at
-tt and 4200 CPU s each at slow and fast. CI is over its aims of 60 minutes and 150 CPU
-minutes (listed). The typical 40-cycle transistor run locks from 130 ps to 6.1 ps,
-and the settling runs end at 14.6 ps at slow and 3.2 ps at fast. The pump's static
-phase error (pfdcp spe 16.8, 25.2 and 14.1 ps at tt, slow and fast) is what the
-settled lock error comes to, and it is also why the runs started early end just over
-30 ps at tt and slow. The phase-domain model follows the transistor runs within
-14.0, 14.2 and 7.8 % (step_err_pct). Power in the loop runs is 32.1 mW at tt,
-21.3 mW at slow and 49.2 mW at fast, because the swing-regulated tails follow rsil.
+at, from the run named beside it. qdiv is drawn, and every bench that holds it (osc,
+qdiv, div, model and loop) simulates its finger-merged extraction; the other blocks are
+schematics. The table was written by `tools/results.py` from the `signoff run` of both
+configurations that `.ci/run` made on a clean clone of 9eafa21 with an empty HOME. The
+qdiv configuration ended SIGNOFF PASS. The tsuqa configuration ended SIGNOFF FAIL only
+because bw_low and spread_bw_high were met in that run (3.17 and 5.88 MHz) while they
+still stood in signoff/pending; their rows were then removed, and the whole CI was not
+run again after that. CI took 90.9 minutes of wall time on this machine's 8 cores
+(the tsuqa spec group 4918 s, its faults 499 s) and 375 CPU minutes, of which the loop
+bench took 5239 CPU s at tt, 3863 at slow and 3975 at fast. CI is over its aims of 60
+minutes and 150 CPU minutes (listed). The typical 40-cycle transistor run locks from
+130 ps to 3.9 ps, and the settling runs end at 14.5 ps at slow and 3.9 ps at fast. The
+pump's static phase error (pfdcp spe 16.8, 25.2 and 14.1 ps at tt, slow and fast) is
+what the settled lock error comes to, and it is also why the runs started early end
+just over 30 ps at tt and slow. The phase-domain model follows the transistor runs
+within 12.3, 10.9 and 2.9 % (step_err_pct). Power in the typical loop run is 32.0 mW.
 The crossings of the corner ranges are run by `make crossings` and recorded, failures
 too, in `doc/crossings.rst`. Every row that is not met stands in signoff/pending with its reason.
 
 <!-- results: written by tools/results.py -->
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| osc_low | <= 6.24 GHz | 5.977 GHz | osc, tt, schematic | met |
-| osc_high | >= 6.56 GHz | 6.889 GHz | osc, fast, schematic | met |
-| osc_overlap | >= 30 % | 40.52 % | osc, slow, schematic | met |
-| lock_time | <= 20 us | 13.74 us | model, tt, schematic | met |
-| bw_low | >= 3 MHz | 2.922 MHz | model, tt, schematic | missed |
-| bw_high | <= 6 MHz | 4.729 MHz | model, slow, schematic | met |
-| peaking | <= 1.5 dB | 1.403 dB | model, fast, schematic | met |
-| rj | <= 1.5 ps | 0.6635 ps | model, slow, schematic | met |
-| rj_stretch | <= 1.2 ps | 0.6635 ps | model, slow, schematic | met (stretch) |
-| vctrl_low | >= 0.35 V | 0.5814 V | model, slow, schematic | met |
-| vctrl_high | <= 0.85 V | 0.6966 V | model, fast, schematic | met |
+| osc_low | <= 6.24 GHz | 5.974 GHz | osc, tt, extracted qdiv, schematic rest | met |
+| osc_high | >= 6.56 GHz | 6.883 GHz | osc, fast, extracted qdiv, schematic rest | met |
+| osc_overlap | >= 30 % | 40.1 % | osc, slow, extracted qdiv, schematic rest | met |
+| lock_time | <= 20 us | 13.74 us | model, tt, extracted qdiv, schematic rest | met |
+| bw_low | >= 3 MHz | 3.173 MHz | model, tt, extracted qdiv, schematic rest | met |
+| bw_high | <= 6 MHz | 4.615 MHz | model, slow, extracted qdiv, schematic rest | met |
+| peaking | <= 1.5 dB | 1.341 dB | model, fast, extracted qdiv, schematic rest | met |
+| rj | <= 1.5 ps | 0.6708 ps | model, slow, extracted qdiv, schematic rest | met |
+| rj_stretch | <= 1.2 ps | 0.6708 ps | model, slow, extracted qdiv, schematic rest | met (stretch) |
+| vctrl_low | >= 0.35 V | 0.5976 V | model, slow, extracted qdiv, schematic rest | met |
+| vctrl_high | <= 0.85 V | 0.715 V | model, fast, extracted qdiv, schematic rest | met |
 | spur | <= -40 dBc | -96.32 dBc | pfdcp, fast, schematic | met |
 | spur_stretch | <= -45 dBc | -96.32 dBc | pfdcp, fast, schematic | met (stretch) |
 | spe | <= 30 ps | 25.18 ps | pfdcp, slow, schematic | met |
 | spe_mismatch | <= 30 ps | 34.69 ps | pfdcp, tt sample 15, schematic | missed |
-| quad_spacing | <= 3 deg | 2.11 deg | qdiv, tt sample 24, schematic | met |
-| quad_duty | 47 to 53 % | 49.55 % | qdiv, tt sample 11, schematic | met |
-| quad_spacing_corners | <= 3 deg | 0.191 deg | qdiv, tt, schematic | met |
-| quad_duty_corners | 47 to 53 % | 49.64 % | qdiv, slow, schematic | met |
-| lock_tt | <= 30 ps | 6.124 ps | loop, tt, schematic | met |
-| lock_corners | <= 30 ps | 14.63 ps | loop, slow, schematic | met |
-| lock_start | >= 100 ps | 130 ps | loop, slow, schematic | met |
-| lock_early | <= 30 ps | 31.91 ps | loop, slow, schematic | missed |
-| lock_early_start | >= 100 ps | 129.9 ps | loop, fast, schematic | met |
-| power | <= 40 mW | 32.06 mW | loop, tt, schematic | met |
-| model_agree | <= 20 % | 14.18 % | loop, slow, schematic | met |
-| loop_count | <= 0 | 0 | loop, tt, schematic | met |
-| loop_sign | <= 0 | 0 | loop, tt, schematic | met |
+| quad_spacing | <= 3 deg | 2.024 deg | qdiv, tt sample 25, extracted qdiv, schematic rest | met |
+| quad_duty | 47 to 53 % | 50.62 % | qdiv, tt sample 15, extracted qdiv, schematic rest | met |
+| quad_spacing_corners | <= 3 deg | 0.3415 deg | qdiv, slow, extracted qdiv, schematic rest | met |
+| quad_duty_corners | 47 to 53 % | 49.78 % | qdiv, slow, extracted qdiv, schematic rest | met |
+| lock_tt | <= 30 ps | 3.866 ps | loop, tt, extracted qdiv, schematic rest | met |
+| lock_corners | <= 30 ps | 14.48 ps | loop, slow, extracted qdiv, schematic rest | met |
+| lock_start | >= 100 ps | 130 ps | loop, slow, extracted qdiv, schematic rest | met |
+| lock_early | <= 30 ps | 32.01 ps | loop, slow, extracted qdiv, schematic rest | missed |
+| lock_early_start | >= 100 ps | 129.9 ps | loop, fast, extracted qdiv, schematic rest | met |
+| power | <= 40 mW | 32.05 mW | loop, tt, extracted qdiv, schematic rest | met |
+| model_agree | <= 20 % | 12.33 % | loop, tt, extracted qdiv, schematic rest | met |
+| loop_count | <= 0 | 0 | loop, tt, extracted qdiv, schematic rest | met |
+| loop_sign | <= 0 | 0 | loop, tt, extracted qdiv, schematic rest | met |
 | logic_failed | <= 0 | 1 | logic, tt, configured | missed |
 | logic_cases | >= 8 | 52 | logic, tt, configured | met |
 | logic_calfail | >= 1 | 1 | logic, tt, configured | met |
@@ -88,6 +91,8 @@ too, in `doc/crossings.rst`. Every row that is not met stands in signoff/pending
 | flow_drc | <= 0 | none | flow | not built |
 | flow_setup | >= 0 ns | none | flow | not built |
 | flow_hold | >= 0 ns | none | flow | not built |
+| quad_spacing | <= 3 deg | 2.024 deg | qdiv sign-off: qdiv, tt sample 25, extracted qdiv | met |
+| qdiv area | | 6662.7 um^2 | qdiv sign-off: lvs, extracted | drawn |
 <!-- end of results -->
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While rows of the
