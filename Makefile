@@ -52,7 +52,7 @@ signoff: setup gds
 test: unit signoff
 
 # the typical lock run on transistors and its plots
-lock: setup
+lock: setup gds
 	signoff sim $(CONFIG) loop --corner tt
 	python -m tsuqa.plots lock build/signoff/tsuqa.sim.loop/spec/loop/tt doc/plots/lock_tt.png
 
@@ -61,7 +61,7 @@ agree: setup
 	python -m model.step build/signoff/tsuqa.sim.loop/spec/loop/tt
 
 # ctrl logic: reset test and cocotb cases
-logic: setup
+logic: setup gds
 	signoff sim $(CONFIG) logic --corner tt
 
 plots: setup gds
@@ -76,7 +76,7 @@ CROSSING_BENCHES := force powerup pfdcp qdiv osc div
 CROSSING_OUT ?= build/crossings
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),$(CROSSING_OUT)/$(bench).$(corner).txt))
 
-crossings: setup
+crossings: setup gds
 	rm -rf $(CROSSING_OUT)
 	mkdir -p $(CROSSING_OUT)
 	git describe --always --dirty > $(CROSSING_OUT)/commit.txt
