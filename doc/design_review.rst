@@ -65,7 +65,9 @@ item stands in signoff/pending.
        (cpu_s, cpu_lock_s and so on).
      - met: the 40-cycle typical run ends at 6.1 ps from 130 ps
        (``signoff sim signoff/tsuqa.toml loop --corner tt``, schematic), and the
-       settling runs at 14.6 ps at slow and 3.2 ps at fast (CI run of 7660c55). The
+       settling runs at 14.6 ps at slow and 3.2 ps at fast (CI run of 7660c55); with the
+       drawn qdiv the typical run ends at 3.9 ps and the settling runs at 14.5 and
+       3.9 ps (CI run of 9eafa21, extracted qdiv). The
        repaired blocks had left it at 69.9 ps until the restarts solved the oscillator's
        tail mirror in the operating point (see the failure log)
    * - DR-5
@@ -245,11 +247,11 @@ item stands in signoff/pending.
      - Two varactor sections whose gates sit at vdd and 0.75 vdd spread the C-V step
        over the control range. The loop bench takes the local gain from two runs at the
        lock point +-25 mV, and the model takes it from 50 mV tuning points.
-     - osc bench figure kvco_flat_pct (row kvco_flat): 13.5, 23.8 and 14.3 % at tt,
-       slow and fast against 10 %, after three recorded attempts; about 11 % is the
-       floor of gate offsets, and at slow qdiv's load adds a local bump near 6.4 GHz.
-       The model's bandwidth rows over every band whose range reaches 6.4 GHz give
-       2.92 MHz at tt on band 8 (bw_low missed).
+     - osc bench figure kvco_flat_pct (row kvco_flat): 14.9, 15.5 and 14.2 % at tt,
+       slow and fast against 10 % (CI run of 9eafa21, extracted qdiv), after three recorded attempts (13.5,
+       23.8 and 14.3 % with the schematic qdiv); about 11 % is the floor of gate
+       offsets. The model's bandwidth rows over every band whose range reaches 6.4 GHz
+       give 3.17 MHz at tt (bw_low met, 2.92 MHz with the schematic qdiv).
      - open (listed)
    * - DR-20
      - major (jitter)
@@ -277,7 +279,8 @@ item stands in signoff/pending.
        linearised oscillator (439 ps at slow on the old one).
      - fixed in count at the corners; mc settling at slow 10 ps over its budget, and at
        the slow_bcs crossing (bcs capacitors put band 0 at 7.43 GHz) M = 15 reads 16.5
-       and mc settles in 464.5 ps (``make crossings``; open, listed)
+       and mc settles in 464.5 ps (``make crossings``; open, listed). With the drawn
+       qdiv mc settles in 524.5 ps at slow (CI run of 9eafa21, extracted qdiv), cause not studied
    * - DR-22
      - minor
      - Power-down left about 1.5 mA on, and pd with the force on discharged C1 into the
@@ -295,8 +298,8 @@ item stands in signoff/pending.
        The 2 ps step was rejected (edges moved 1.14 ps at tt and 4.38 ps at slow), so
        the loop and osc benches stay at 1 ps.
      - every bench prints its CPU seconds; the README records CI's time.
-     - open (listed): CI took 88.6 minutes and 375 CPU minutes on 8 cores (clean clone
-       of 7660c55)
+     - open (listed): CI took 90.9 minutes and 375 CPU minutes on 8 cores, both
+       configurations (clean clone of 9eafa21)
    * - DR-24
      - major (lock margin)
      - The settled lock error is the pump's static phase error (+15 to +20 ps at
@@ -307,8 +310,8 @@ item stands in signoff/pending.
        and 52.5 ps at slow.
      - loop bench rows lock_early and lock_early_start at every corner; pfdcp spe and
        spe_mismatch.
-     - open (listed): lock_early 30.57, 31.91 and 26.42 ps at tt, slow and fast; spe
-       16.8, 25.2 and 14.1 ps; spe_mismatch 34.7 ps (CI run of 7660c55)
+     - open (listed): lock_early 30.31, 32.01 and 25.79 ps at tt, slow and fast; spe
+       16.8, 25.2 and 14.1 ps; spe_mismatch 34.7 ps (CI run of 9eafa21, extracted qdiv)
    * - DR-25
      - minor (model comparison)
      - The lock run's first cycles put 0.19 to 0.99 of the expected charge into the

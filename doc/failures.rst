@@ -401,7 +401,8 @@ run that showed it is named where it was a bench.
        drain bars narrowed to 0.4 um and set 1.1 um apart, each clock track run only over
        the latches beside the other, and the quadrature tracks narrowed to 0.3 um. Each
        output now has 27.7 fF and each clock line 23 fF, and the typical samples reach
-       2.49 deg (``signoff run signoff/qdiv.toml``).
+       2.49 deg (``signoff run signoff/qdiv.toml`` on Magic's netlist, finger by
+       finger).
    * - qdiv bench, extracted
      - Without the vss shields between the quadrature tracks each output lost about 6 fF,
        but ip and qn had one quadrature neighbour and qp and in two (about 4.8 fF each),
@@ -433,9 +434,10 @@ run that showed it is named where it was a bench.
        what lowered the slow swing in the entries above.
      - ``tools/fingers.py`` merges each transistor's fingers into one device (w and ng
        summed, junction areas and perimeters added) and both configurations sign off
-       on that netlist through ``extracted``. A typical qdiv run takes 10 s, and the
-       typical loop bench took 5807 CPU s against about 5400 on the schematic
-       (``signoff sim signoff/tsuqa.toml loop --corner tt``, lock_tt 7.28 ps).
+       on that netlist through ``extracted``. A typical qdiv run takes 10 s. The typical
+       loop bench on an earlier drawing of the same floorplan took 5807 CPU s against
+       about 5400 on the schematic (``signoff sim signoff/tsuqa.toml loop --corner tt``,
+       lock_tt 7.28 ps), and 5239 CPU s on the committed drawing (CI run of 9eafa21).
    * - CI, pending list
      - The clean-clone CI run of 9eafa21 ended SIGNOFF FAIL for the tsuqa configuration,
        because bw_low (3.17 MHz at tt) and spread_bw_high (5.88 MHz at slow) were met

@@ -110,15 +110,16 @@ the latch pair are interleaved ABAB over four columns, the 240 um tail is twelve
 of ten fingers with the bias reference between the two tails, and the rsil loads stand
 above in two 50 um segments each. Shields at vss run between the quadrature tracks.
 The clock coupling capacitors and the rppd bias sit at the outer edges. The cell is
-6663 um^2 (lvs figure of the qdiv sign-off).
+6663 um^2 (lvs figure of the qdiv sign-off, CI run of 9eafa21).
 
 ![qdiv layout](doc/plots/qdiv_layout.png)
 
 Magic writes every gate finger as a transistor of its own: 364 devices for the
-schematic's 15. Simulated that way the divider ran five times slower, and its devices
-showed about 37 % more gate capacitance than the kit's multi-finger model gives for the
-same drawn transistor (an ng = 10 device against ten single fingers, 19.0 against
-26.1 fF). `tools/fingers.py` therefore merges the fingers of each transistor back into
+schematic's 15. Simulated that way the typical qdiv bench took 35 s against 7 s on the
+schematic (``signoff sim signoff/tsuqa.toml qdiv --corner tt --samples 0``), and single
+fingers showed about 37 % more gate capacitance than the kit's multi-finger model gives
+for the same drawn transistor (ten 2 um fingers against one ng = 10 device, 26.1
+against 19.0 fF at 0.8 V, in a small ngspice deck). `tools/fingers.py` therefore merges the fingers of each transistor back into
 one device with w and ng summed and the junctions added, and both configurations sign
 off on that netlist (`extracted`), after signoff has matched it to the schematic and
 checked that it keeps Magic's capacitance. signoff/qdiv.toml signs the divider off on its
