@@ -53,7 +53,7 @@ def merge(lines):
     """The netlist's lines with each set of parallel fingers as one device."""
     if any(line.startswith("+") for line in lines):
         raise NetlistError("continuation lines are not read")
-    groups, order, out = {}, [], []
+    groups, out = {}, []
     for line in lines:
         device = parse_device(line) if line[:1] in "Xx" else None
         if device is None:
@@ -67,7 +67,6 @@ def merge(lines):
         if key not in groups:
             groups[key] = {"name": name, "d": drain, "s": source, "ng": 0, "rest": rest,
                            **{k: 0.0 for k in SUMMED}}
-            order.append(key)
             out.append(key)
         group = groups[key]
         flipped = drain != group["d"]

@@ -123,15 +123,13 @@ def tables(build):
                      key=lambda path: (path.stem != MAIN, path.stem))
     if not configs:
         raise SystemExit(f"{CONFIGS}: no configuration")
+    drawn = []
     for path in configs:
         title = "" if path.stem == MAIN else f"{path.stem} sign-off: "
         lines += table(pathlib.Path(build) / path.stem / "spec" / "values.csv", path, title)
-    for path in configs:
-        config = tomllib.loads(path.read_text())
-        if config.get("library", {}).get("layout"):
-            title = "" if path.stem == MAIN else f"{path.stem} sign-off: "
-            lines += areas(pathlib.Path(build) / path.stem / "report.json", title)
-    return "\n".join(lines)
+        if tomllib.loads(path.read_text()).get("library", {}).get("layout"):
+            drawn += areas(pathlib.Path(build) / path.stem / "report.json", title)
+    return "\n".join(lines + drawn)
 
 
 def replace_between(document, begin, end, body):
