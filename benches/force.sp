@@ -46,8 +46,8 @@ Xddn dn dni vdd vss force_drv
 Xddnb dnb dnbi vdd vss force_drv
 
 * pump at code 24, filter, varactor and window comparator
-Xcp vdd vss up upb dn dnb ib vss vss vss vdd vdd frc fsel0 fsel1 vr_lo vr_mid vr_hi vcp cp
-Xlpf vcp vctrl vss lpf
+Xcp vdd vss up upb dn dnb ib vss vss vss vdd vdd frc fsel0 fsel1 vr_lo vr_mid vr_hi vcp frcs frcsb cp
+Xlpf vcp vctrl frcs frcsb vdd vss lpf
 Cvar vctrl vss 0.2p
 Xvwin vdd vss vcp vr_lo vr_hi lo hi vwin
 Xllo lo vss cparasitic c=5f

@@ -40,8 +40,8 @@ Xpfd vdd vss refb div up upb dn dnb pfd
 * Pin both halves reset for the operating point. Left free, it lands with both halves
 * half set, and the pump's replica buffer then takes tens of ns to recover.
 .ic v(xpfd.xsu.b)={vdd} v(xpfd.xsd.b)={vdd}
-Xcp vdd vss up upb dn dnb ib_cp icp0 icp1 icp2 icp3 icp4 frc fsel0 fsel1 vr_lo vr_mid vr_hi vcp cp
-Xlpf vcp vctrl vss lpf
+Xcp vdd vss up upb dn dnb ib_cp icp0 icp1 icp2 icp3 icp4 frc fsel0 fsel1 vr_lo vr_mid vr_hi vcp frcs frcsb cp
+Xlpf vcp vctrl frcs frcsb vdd vss lpf
 
 * oscillator varactor at vctrl
 Cvar vctrl vss 0.2p

@@ -20,7 +20,7 @@ Xlfb ib_fb ib_fb vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 Xldm ib_dum ib_dum vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 
 * pump at code 24, force off
-Xcp vdd vss up upb dn dnb ib_cp vss vss vss vdd vdd vss vss vss vr_lo vr_mid vr_hi vcp cp
+Xcp vdd vss up upb dn dnb ib_cp vss vss vss vdd vdd vss vss vss vr_lo vr_mid vr_hi vcp frcs frcsb cp
 
 * static PFD outputs from drivers sized like the PFD's own
 * Their inputs follow the supply, so the levels ramp with it.

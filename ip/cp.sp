@@ -1,5 +1,6 @@
 * cp: cascode current-steering charge pump with replica buffer, 5-bit code and buffered force
 .subckt cp vdd vss up upb dn dnb ib icp0 icp1 icp2 icp3 icp4 frc fsel0 fsel1 vr_lo vr_mid vr_hi vcp
++ frcs frcsb
 
 * reference diode, 24 uA in
 Xmd ib ib vss vss sg13_lv_nmos w=10.4u l=0.5u ng=4 ; 1.73 units, makes up for its larger Vds

@@ -1,5 +1,5 @@
 * lpf: third-order passive loop filter, rppd and cap_cmim
-.subckt lpf vcp vctrl vss
+.subckt lpf vcp vctrl frc frcb vdd vss
 
 * R1, four rppd units (w=1u l=6.7u) matched to the pump reference in bias
 Xr1a vcp r1a vss rppd w=1u l=6.7u ; R1 7.2 kohm, zero at f_c / 6.4
@@ -20,6 +20,12 @@ Xc1i nz vss cap_cmim w=55u l=55u
 Xc1j nz vss cap_cmim w=55u l=55u
 Xc1k nz vss cap_cmim w=55u l=55u
 Xc1l nz vss cap_cmim w=55u l=55u
+
+* C1 switch
+* While forced, R1 is shorted so that the force buffer holds C1's node at the level too,
+* and the release finds the whole filter there.
+Xsn vcp frc nz vss sg13_lv_nmos w=40u l=0.13u ng=8 ; about 100 ohm with the PMOS at mid-rail
+Xsp vcp frcb nz vdd sg13_lv_pmos w=80u l=0.13u ng=16
 
 * C2 at the pump output
 Xc2 vcp vss cap_cmim w=30u l=30u ; C2 1.36 pF, pole at 6.4 f_c

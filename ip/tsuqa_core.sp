@@ -9,8 +9,8 @@ Xrefbuf vdd vss ref refb clk refbuf
 Xpfd vdd vss refb div up upb dn dnb pfd
 
 * pump, filter and window
-Xcp vdd vss up upb dn dnb ib_cp icp0 icp1 icp2 icp3 icp4 frc fsel0 fsel1 vr_lo vr_mid vr_hi vcp cp
-Xlpf vcp vctrl vss lpf
+Xcp vdd vss up upb dn dnb ib_cp icp0 icp1 icp2 icp3 icp4 frc fsel0 fsel1 vr_lo vr_mid vr_hi vcp frcs frcsb cp
+Xlpf vcp vctrl frcs frcsb vdd vss lpf
 Xvwin vdd vss vcp vr_lo vr_hi lo hi vwin
 
 * oscillator and quadrature divider

@@ -20,7 +20,7 @@ vdn dn 0 0
 vdnb dnb 0 {vdd}
 
 Xbias vdd vss pd ib_cp ib_vco ib_qdiv ib_buf1 ib_buf2 ib_fb ib_dum vr_lo vr_mid vr_hi bias
-Xcp vdd vss up upb dn dnb ib_cp icp0 icp1 icp2 icp3 icp4 frc fsel0 fsel1 vr_lo vr_mid vr_hi vcp cp
+Xcp vdd vss up upb dn dnb ib_cp icp0 icp1 icp2 icp3 icp4 frc fsel0 fsel1 vr_lo vr_mid vr_hi vcp frcs frcsb cp
 
 * the other bias outputs into diode loads like their blocks'
 Xd1 ib_vco ib_vco vss vss sg13_lv_nmos w=2u l=0.5u

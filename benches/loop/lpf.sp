@@ -1,7 +1,7 @@
 * loop filter transimpedance from pump current to vctrl, and its capacitors
 
 iin 0 vcp dc 0 ac 1
-Xlpf vcp vctrl 0 lpf
+Xlpf vcp vctrl 0 0 0 0 lpf
 rdc vcp 0 1e12
 
 .control

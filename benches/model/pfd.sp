@@ -25,8 +25,8 @@ vi4 icp4 0 {vdd*code4}
 vfrc frc 0 0
 vfs0 fsel0 0 0
 vfs1 fsel1 0 0
-Xcp vdd vss up upb dn dnb ib_cp icp0 icp1 icp2 icp3 icp4 frc fsel0 fsel1 vr_lo vr_mid vr_hi vcp cp
-Xlpf vcp vctrl vss lpf
+Xcp vdd vss up upb dn dnb ib_cp icp0 icp1 icp2 icp3 icp4 frc fsel0 fsel1 vr_lo vr_mid vr_hi vcp frcs frcsb cp
+Xlpf vcp vctrl frcs frcsb vdd vss lpf
 
 * the filter held near vr_mid over many cycles, and the logic clock's load
 rhold vcp vr_mid 10meg
