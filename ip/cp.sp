@@ -27,10 +27,14 @@ Xrcp4 rcp3 rcp4 vss rppd w=1u l=6.7u
 Xrcp5 rcp4 rcp vss rppd w=1u l=6.7u
 
 * PMOS reference, cascoded like the output so that up matches dn
-Xmpr1 pry ib vss vss sg13_lv_nmos w=24u l=0.5u ng=8 ; four NMOS units, for matching and to slew pb
-Xmpr2 pb vcasn pry vss sg13_lv_nmos w=15u l=0.2u ng=4
-Xmpr3 pb vcasp ppy vdd sg13_lv_pmos w=30u l=0.13u ng=8
-Xmpr4 ppy pb vdd vdd sg13_lv_pmos w=64u l=0.3u ng=16 ; four PMOS units, gm/ID 18
+* Its two mirrors set up against dn, so they are stacked units like the banks (below),
+* 12 units each: 0.59 % sigma in Xmpr1, 0.26 % in Xmpr4.
+Xmpr1 pry ib prm vss sg13_lv_nmos w=144u l=0.5u ng=48 ; 12 stacked NMOS units, 144 um2
+Xmpr5 prm ib vss vss sg13_lv_nmos w=144u l=0.5u ng=48
+Xmpr2 pb vcasn pry vss sg13_lv_nmos w=45u l=0.2u ng=12 ; cascode density at full code
+Xmpr3 pb vcasp ppy vdd sg13_lv_pmos w=90u l=0.13u ng=24 ; cascode density at full code
+Xmpr4 ppy pb ppm vdd sg13_lv_pmos w=384u l=0.3u ng=96 ; 12 stacked PMOS units, 230 um2
+Xmpr6 ppm pb vdd vdd sg13_lv_pmos w=384u l=0.3u ng=96
 
 * force drivers
 Xfi frc frcb vdd vss cp_inv
@@ -49,21 +53,38 @@ Xb3 icp3 ib pb nb3 pb3 vdd vss cp_bit
 Xb4 icp4 ib pb nb4 pb4 vdd vss cp_bit
 
 * NMOS sources, unit w=6u l=0.5u for 12 uA at gm/ID 18
-Xns nsd ib vss vss sg13_lv_nmos w=6u l=0.5u ng=2
-Xn0 nsd nb0 vss vss sg13_lv_nmos w=6u l=0.5u ng=2
-Xn1 nsd nb1 vss vss sg13_lv_nmos w=12u l=0.5u ng=4
-Xn2 nsd nb2 vss vss sg13_lv_nmos w=24u l=0.5u ng=8
-Xn3 nsd nb3 vss vss sg13_lv_nmos w=48u l=0.5u ng=16
-Xn4 nsd nb4 vss vss sg13_lv_nmos w=96u l=0.5u ng=32
+* Each unit is two in series of twice the width, four times the area at the same
+* current, so the 12 units of the lowest trimmed code match within 0.59 % sigma. Series
+* devices of the diode's own length keep the mirror ratio, where one longer device
+* doubled it through the kit's short-channel threshold.
+Xns nsd ib nsm vss sg13_lv_nmos w=12u l=0.5u ng=4
+Xn0 nsd nb0 nsm vss sg13_lv_nmos w=12u l=0.5u ng=4
+Xn1 nsd nb1 nsm vss sg13_lv_nmos w=24u l=0.5u ng=8
+Xn2 nsd nb2 nsm vss sg13_lv_nmos w=48u l=0.5u ng=16
+Xn3 nsd nb3 nsm vss sg13_lv_nmos w=96u l=0.5u ng=32
+Xn4 nsd nb4 nsm vss sg13_lv_nmos w=192u l=0.5u ng=64
+Xnsl nsm ib vss vss sg13_lv_nmos w=12u l=0.5u ng=4
+Xn0l nsm nb0 vss vss sg13_lv_nmos w=12u l=0.5u ng=4
+Xn1l nsm nb1 vss vss sg13_lv_nmos w=24u l=0.5u ng=8
+Xn2l nsm nb2 vss vss sg13_lv_nmos w=48u l=0.5u ng=16
+Xn3l nsm nb3 vss vss sg13_lv_nmos w=96u l=0.5u ng=32
+Xn4l nsm nb4 vss vss sg13_lv_nmos w=192u l=0.5u ng=64
 Xnc ncc vcasn nsd vss sg13_lv_nmos w=120u l=0.2u ng=20 ; gm/ID 18 at 384 uA
 
 * PMOS sources, unit w=16u l=0.3u for 12 uA at gm/ID 18
-Xps psd pb vdd vdd sg13_lv_pmos w=16u l=0.3u ng=4
-Xp0 psd pb0 vdd vdd sg13_lv_pmos w=16u l=0.3u ng=4
-Xp1 psd pb1 vdd vdd sg13_lv_pmos w=32u l=0.3u ng=8
-Xp2 psd pb2 vdd vdd sg13_lv_pmos w=64u l=0.3u ng=16
-Xp3 psd pb3 vdd vdd sg13_lv_pmos w=128u l=0.3u ng=32
-Xp4 psd pb4 vdd vdd sg13_lv_pmos w=256u l=0.3u ng=64
+* stacked like the NMOS units, 0.26 % sigma at code 11
+Xps psd pb psm vdd sg13_lv_pmos w=32u l=0.3u ng=8
+Xp0 psd pb0 psm vdd sg13_lv_pmos w=32u l=0.3u ng=8
+Xp1 psd pb1 psm vdd sg13_lv_pmos w=64u l=0.3u ng=16
+Xp2 psd pb2 psm vdd sg13_lv_pmos w=128u l=0.3u ng=32
+Xp3 psd pb3 psm vdd sg13_lv_pmos w=256u l=0.3u ng=64
+Xp4 psd pb4 psm vdd sg13_lv_pmos w=512u l=0.3u ng=128
+Xpsh psm pb vdd vdd sg13_lv_pmos w=32u l=0.3u ng=8
+Xp0h psm pb0 vdd vdd sg13_lv_pmos w=32u l=0.3u ng=8
+Xp1h psm pb1 vdd vdd sg13_lv_pmos w=64u l=0.3u ng=16
+Xp2h psm pb2 vdd vdd sg13_lv_pmos w=128u l=0.3u ng=32
+Xp3h psm pb3 vdd vdd sg13_lv_pmos w=256u l=0.3u ng=64
+Xp4h psm pb4 vdd vdd sg13_lv_pmos w=512u l=0.3u ng=128
 Xpc pcc vcasp psd vdd sg13_lv_pmos w=240u l=0.13u ng=40 ; gm/ID 18 at 384 uA
 
 * force steering
@@ -75,8 +96,8 @@ Xpf pcc frcs pcd vdd sg13_lv_pmos w=40u l=0.13u ng=8 ; 15 mV at 384 uA
 Xpv vrep frcsb pcc vdd sg13_lv_pmos w=20u l=0.13u ng=4
 
 * steering switches
-Xsn1 vcp dn ncd vss sg13_lv_nmos w=10u l=0.13u ng=4 ; 40 mV at 384 uA
-Xsn2 vrep dnb ncd vss sg13_lv_nmos w=10u l=0.13u ng=4
+Xsn1 vcp dn ncd vss sg13_lv_nmos w=12u l=0.13u ng=6 ; 35 mV at 384 uA
+Xsn2 vrep dnb ncd vss sg13_lv_nmos w=12u l=0.13u ng=6
 Xsp1 vcp upb pcd vdd sg13_lv_pmos w=20u l=0.13u ng=8
 Xsp2 vrep up pcd vdd sg13_lv_pmos w=20u l=0.13u ng=8
 

@@ -4,12 +4,12 @@ Xsu vdd vss refb rst su up upb pfd_half wd=2
 Xsd vdd vss div rst sd dn dnb pfd_half
 
 * reset and
-Xmn1 nr su x1 vss sg13_lv_nmos w=2u l=0.13u ng=2 ; 2 x stack, reset path 40 ps
-Xmn2 x1 sd vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ; 2 x stack, reset path 40 ps
+Xmn1 nr su x1 vss sg13_lv_nmos w=4u l=0.13u ng=4 ; 2 x stack, reset path
+Xmn2 x1 sd vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ; 2 x stack, reset path
 Xmp1 nr su vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; release edge only
 Xmp2 nr sd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; release edge only
 Xmn3 rst nr vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; release edge only
-Xmp3 rst nr vdd vdd sg13_lv_pmos w=3u l=0.13u ng=3 ; drives four reset gates, 30 ps
+Xmp3 rst nr vdd vdd sg13_lv_pmos w=8u l=0.13u ng=8 ; drives four reset gates
 Xw1 rst vss cparasitic c=3f
 .ends pfd
 
@@ -23,8 +23,8 @@ Xmp2 ck i1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ; 2:1 for equal edges
 * flip-flop, d tied high
 Xmp3 a1 rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; precharge, not timing critical
 Xmp4 a ck a1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; precharge, not timing critical
-Xmn4 a rst vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ; reset to a 20 ps
-Xmp5 b a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=3 ; ends the pulse, 30 ps
+Xmn4 a rst vss vss sg13_lv_nmos w=3u l=0.13u ng=3 ; reset to a
+Xmp5 b a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=6 ; ends the pulse
 Xmn5 b ck b1 vss sg13_lv_nmos w=2u l=0.13u ng=2 ; clk to b 30 ps
 Xmn6 b1 a vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ; clk to b 30 ps
 
