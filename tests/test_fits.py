@@ -55,12 +55,12 @@ def test_filter_at_the_corners():
 
 def test_unit_current_from_the_pfdcp_log(tmp_path):
     log = tmp_path / "run.log"
-    log.write_text("spe_ps = 15.7\nicp_ua = 300\n")
+    log.write_text("spe_ps = 15.7\nicp_ua = 384\niu_ua = 12\n")
     assert fits.read_unit_current(log) == pytest.approx(12e-6)
-    log.write_text("icp_ua = abc\n")
+    log.write_text("iu_ua = abc\n")
     with pytest.raises(ValueError):
         fits.read_unit_current(log)
-    log.write_text("spe_ps = 15.7\n")
+    log.write_text("spe_ps = 15.7\nicp_ua = 300\n")
     with pytest.raises(ValueError):
         fits.read_unit_current(log)
 
@@ -68,7 +68,7 @@ def test_unit_current_from_the_pfdcp_log(tmp_path):
 def test_parameter_file_fields(tmp_path):
     table = write_table(tmp_path / "t.txt")
     log = tmp_path / "run.log"
-    log.write_text("icp_ua = 375\n")
+    log.write_text("iu_ua = 15\n")
     out = tmp_path / "corner.json"
     fits.main(["slow", str(table), "--pfdcp", str(log), "--out", str(out)])
     params = json.loads(out.read_text())

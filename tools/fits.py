@@ -88,22 +88,22 @@ def si(text):
 
 
 def read_unit_current(path):
-    """I_u from a pfdcp run log: its icp at code 24 over 25."""
+    """I_u from a pfdcp run log: its iu_ua, the gain at the highest code over code + 1."""
     for line in Path(path).read_text().split("\n"):
-        match = re.fullmatch(r"\s*icp_ua\s*=\s*([0-9.eE+-]+)\s*", line)
+        match = re.fullmatch(r"\s*iu_ua\s*=\s*([0-9.eE+-]+)\s*", line)
         if match:
-            value = float(match.group(1)) * 1e-6 / 25
+            value = float(match.group(1)) * 1e-6
             if not 1e-6 < value < 100e-6 or math.isnan(value):
-                raise ValueError(f"{path}: icp_ua out of range")
+                raise ValueError(f"{path}: iu_ua out of range")
             return value
-    raise ValueError(f"{path}: no icp_ua line")
+    raise ValueError(f"{path}: no iu_ua line")
 
 
 def build(corner, tuning, lpf_netlist, pfdcp_log=None, tuning_name=None):
     vdd = CORNERS[corner]["vdd"]
     if pfdcp_log:
         unit = read_unit_current(pfdcp_log)
-        pump = f"I_u = {unit * 1e6:.2f} uA from that corner's pfdcp bench run (icp at code 24 over 25)"
+        pump = f"I_u = {unit * 1e6:.2f} uA from that corner's pfdcp bench run (iu_ua)"
     else:
         unit = UNIT_CURRENT_A
         pump = "I_u = 12 uA as planned (no pfdcp run given)"

@@ -187,8 +187,9 @@ python tools/fits.py slow build/signoff/osc-slow/spec/osc/slow/osc_tuning.txt \
     --pfdcp build/signoff/pfdcp-slow/spec/pfdcp/slow/run.log --name "signoff sim osc --corner slow"
 ```
 
-The pump unit is the pfdcp bench's icp at code 24 over 25 (15.2, 12.9 and 18.4 uA at
-tt, slow and fast). The filter comes from `ip/lpf.sp` at the corner's rppd and cap_cmim,
+The pump unit is the pfdcp bench's iu_ua, its gain at the highest code that the trim
+picks over that code plus one. The committed fits were made when the bench ran code 24
+alone, and take its icp over 25 (15.2, 12.9 and 18.4 uA at tt, slow and fast). The filter comes from `ip/lpf.sp` at the corner's rppd and cap_cmim,
 with 0.2 pF of varactor on C3.
 `python3 -m tsuqa.logic` runs both and prints the figures of the logic rows.
 `model/coldstart.py` runs the three cold starts on any parameter file for the model
