@@ -51,10 +51,14 @@ signoff: setup gds
 
 test: unit signoff
 
-# the typical lock run on transistors and its plots
+# The typical lock run on transistors and its plot. signoff sim exits 1 when any row of the
+# bench misses, so its status is not this job's: the job fails only when the run left
+# nothing to plot or lock_tt is not met.
 lock: setup gds
-	signoff sim $(CONFIG) loop --corner tt
+	@mkdir -p build/logs
+	-signoff sim $(CONFIG) loop --corner tt 2>&1 | tee build/logs/lock.log
 	python -m tsuqa.plots lock build/signoff/tsuqa.sim.loop/spec/loop/tt doc/plots/lock_tt.png
+	@grep -q "^row lock_tt, met" build/logs/lock.log || { echo "lock_tt is not met"; exit 1; }
 
 # the phase-domain model against the last typical lock run
 agree: setup

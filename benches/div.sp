@@ -1,4 +1,5 @@
 * tsuqa div bench: oscillator, qdiv, feedback cmlbuf, pre23, c2c, pcnt and scnt on the bias block at M = 14, 15 and 16
+.include benches/lib/fcnt_in.sp
 
 * The deck has no other handle on the corner, so the band is picked from the supply. It is
 * the loop bench's preset, band 4 at the fast corner's 1.26 V and band 6 elsewhere. At slow
@@ -82,52 +83,12 @@ Xscnt vdd_scnt 0 ck tc s0 s1 mc scnt
 
 * fcnt's clock input stage on ck
 * fcnt is held in clear, as it must be for the operating point. Its ripple stages then sit
-* behind a clock gate that stays high and load ck with nothing, so only its synchroniser,
-* clock inverter and gate are placed. They cost 40 % of the run, and signoff brings in only
-* the cells that a deck places, so the input stage is copied here. tests/test_div_bench.py
-* keeps the copy equal to fcnt.
-.subckt div_fcnt_dff vdd vss ck d y
-Xm1 a d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-Xm2 w ck a vdd sg13_lv_pmos w=1u l=0.13u ng=1
-Xm3 w d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xm4 x ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-Xm5 x w b vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xm6 b ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xm7 y x vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-Xm8 y x c vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xm9 c ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-.ends div_fcnt_dff
-
-.subckt div_fcnt_dffc vdd vss ck d clr y
-Xm1 a d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xm2 e clr a vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xm3 w ck e vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xm4 w d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xm5 w clr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xm6 x ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-Xm7 x w b vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xm8 b ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xm9 y x vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-Xm10 y x c vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xm11 c ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-.ends div_fcnt_dffc
-
-.subckt div_fcnt_input vdd vss ck gate clr
-Xs1 vdd vss ck gate gb div_fcnt_dff
-Xs2 vdd vss ck gb clr en div_fcnt_dffc
-Xi1p ckb ck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xi1n ckb ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xg1p gck ckb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xg2p gck en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xg1n gck ckb m vss sg13_lv_nmos w=2u l=0.13u ng=1
-Xg2n m en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-Xwck ck vss cparasitic c=3f
-Xwgck gck vss cparasitic c=2f
-.ends div_fcnt_input
+* behind a clock gate that stays high and load ck with nothing, so only its input stage is
+* placed (benches/lib/fcnt_in.sp).
 
 vgate gate 0 {vdd}
 vclr clr 0 {vdd}
-Xfcnt vdd 0 ck gate clr div_fcnt_input
+Xfcnt vdd 0 ck gate clr fcnt_in
 
 * PFD on div
 vrefb refb 0 0

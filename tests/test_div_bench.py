@@ -4,7 +4,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).parent.parent
 CASES = pathlib.Path(__file__).parent / "cases"
-RENAME = {"div_fcnt_dff": "fcnt_dff", "div_fcnt_dffc": "fcnt_dffc"}
+RENAME = {"fcnt_in_dff": "fcnt_dff", "fcnt_in_dffc": "fcnt_dffc"}
 
 
 def subckts(path):
@@ -27,13 +27,13 @@ def subckts(path):
 
 
 def copy_differences(bench, block):
-    """Lines where the div bench's fcnt input stage differs from fcnt itself."""
+    """Lines where the benches' copy of fcnt's input stage differs from fcnt itself."""
     copy, real = subckts(bench), subckts(block)
     wrong = []
     for name in ("fcnt_dff", "fcnt_dffc"):
-        if copy["div_" + name] != real[name]:
+        if copy["fcnt_in_" + name[len("fcnt_"):]] != real[name]:
             wrong.append(name)
-    stage = copy["div_fcnt_input"]
+    stage = copy["fcnt_in"]
     wrong += [line for line in stage if line not in real["fcnt"]]
     on_ck = [line for line in real["fcnt"] if "ck" in line.split()[1:-1]]
     wrong += [line for line in on_ck if line not in stage]
@@ -41,15 +41,15 @@ def copy_differences(bench, block):
 
 
 def test_fcnt_input_copy_matches_fcnt():
-    assert copy_differences(ROOT / "benches/div.sp", ROOT / "ip/fcnt.sp") == []
+    assert copy_differences(ROOT / "benches/lib/fcnt_in.sp", ROOT / "ip/fcnt.sp") == []
 
 
 def test_changed_width_in_the_copy_is_caught():
-    assert copy_differences(CASES / "div_fcnt_copy_wrong.sp", ROOT / "ip/fcnt.sp") == ["fcnt_dffc"]
+    assert copy_differences(CASES / "fcnt_in_copy_wrong.sp", ROOT / "ip/fcnt.sp") == ["fcnt_dffc"]
 
 
 def test_device_on_ck_left_out_is_caught():
-    wrong = copy_differences(CASES / "div_fcnt_copy_short.sp", ROOT / "ip/fcnt.sp")
+    wrong = copy_differences(CASES / "fcnt_in_copy_short.sp", ROOT / "ip/fcnt.sp")
     assert wrong == ["Xs2 vdd vss ck gb clr en fcnt_dffc"]
 
 

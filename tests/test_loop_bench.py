@@ -22,6 +22,62 @@ def test_preset_bits_are_lsb_first():
         assert 2 * preset["p"] + preset["s"] == 16
 
 
+def test_preset_takes_the_trimmed_code():
+    preset, params = loop.preset_params("slow", 13)
+    assert preset["code"] == 13
+    assert [params[f"code{k}"] for k in range(5)] == [1, 0, 1, 1, 0]
+
+
+def test_trimmed_code_follows_the_logic_rule():
+    # M = 16: counts are W_K P f / (2 M f_ref) = 0.64 per MHz over W_K = 512, so a
+    # 100 MHz step reads 64, and round(12 * 16 * 8 / 64) - 1 = 23
+    code, dcount = loop.trimmed_code(6.35e9, 6.45e9)
+    assert dcount == 64
+    assert code == 23
+    steeper, _ = loop.trimmed_code(6.30e9, 6.50e9)
+    assert steeper == 11
+
+
+def test_trimmed_code_refuses_a_falling_gain():
+    with pytest.raises(loop.BenchError):
+        loop.trimmed_code(6.45e9, 6.35e9)
+
+
+def test_trimmed_code_needs_the_logic_constants(tmp_path):
+    (tmp_path / "ctrl_pkg.sv").write_text("package ctrl_pkg;\n  parameter int W_K = 512;\n")
+    with pytest.raises(edges.MeasureError):
+        loop.trimmed_code(6.35e9, 6.45e9, pkg=tmp_path / "ctrl_pkg.sv")
+
+
+CORE = """* core
+.subckt tsuqa_core vdd vss ck gate clr
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 out
+Xa vdd vss ck out other
+Xfcnt vdd vss ck gate clr q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 fcnt
+.ends tsuqa_core
+"""
+
+
+def test_loop_core_keeps_fcnt_input_stage_only():
+    text = loop.loop_core(CORE)
+    assert ".subckt tsuqa_core vdd vss ck gate clr out\n" in text
+    assert "Xfcnt vdd vss ck gate clr fcnt_in\n" in text
+    assert "Xa vdd vss ck out other" in text
+    assert " q7 " not in text
+
+
+@pytest.mark.parametrize("change", [("Xfcnt", "Xcount"), (" q13 fcnt", " fcnt"),
+                                    ("gate clr q0", "clr gate q0")])
+def test_loop_core_refuses_an_unexpected_core(change):
+    with pytest.raises(loop.BenchError):
+        loop.loop_core(CORE.replace(*change))
+
+
+def test_loop_core_of_the_project_core():
+    text = loop.loop_core((loop.ROOT / "ip" / "tsuqa_core.sp").read_text())
+    assert "fcnt_in" in text and "q13" not in text
+
+
 def test_unknown_corner_is_refused():
     with pytest.raises(loop.BenchError):
         loop.preset_params("nokit_corner")

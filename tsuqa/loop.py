@@ -14,6 +14,8 @@ import threading
 
 import numpy as np
 
+from model import loop as loopmodel
+from model.spicedata import ctrl_constants
 from tsuqa import edges, lockcheck
 from tsuqa.loopgain import margins
 from tsuqa.rawfile import read_raw
@@ -46,20 +48,26 @@ KICK = 0.04
 # ten-cycle run's edges drift from those at 1 ps by up to 1.14 ps at typical and 4.4 ps at
 # slow, over the 1 ps that the step may cost.
 STEP = 1e-12
+SETTLE_STEP = 1e-12
 
 # ngspice processes of one bench at a time
 SLOTS = threading.BoundedSemaphore(3)
 
 SOURCE_DELAY = 2e-9
 
-# Preset codes a corner: pump code 24 (Icp = 25 I_u), M = 16 as P = 8, S = 0, and the
-# band whose tuning curve in the osc bench puts 6.4 GHz nearest the middle of the control
-# range: band 9 at typical (0.62 V), band 9 at slow (0.58 V) and band 7 at fast (0.70 V).
+# Preset codes a corner: M = 16 as P = 8, S = 0, and the band whose tuning curve in the
+# osc bench puts 6.4 GHz nearest the middle of the control range: band 9 at typical
+# (0.62 V), band 9 at slow (0.58 V) and band 7 at fast (0.70 V). The pump code is not
+# preset: the logic's trim rule picks it from the bench's own force runs, and the warm-ups
+# run at WARM_CODE.
 PRESETS = {
-    "tt": {"band": 9, "code": 24, "p": 8, "s": 0},
-    "slow": {"band": 9, "code": 24, "p": 8, "s": 0},
-    "fast": {"band": 7, "code": 24, "p": 8, "s": 0},
+    "tt": {"band": 9, "p": 8, "s": 0},
+    "slow": {"band": 9, "p": 8, "s": 0},
+    "fast": {"band": 7, "p": 8, "s": 0},
 }
+WARM_CODE = 24
+M_LOOP = 16
+CTRL_PKG = ROOT / "rtl" / "ctrl_pkg.sv"
 
 FSEL = {"lo": (1, 0), "mid": (0, 0), "hi": (0, 1)}
 VR_RATIO = {"lo": 0.31, "mid": 0.50, "hi": 0.675}
@@ -88,9 +96,9 @@ def bits(value, width, prefix):
     return {f"{prefix}{k}": (value >> k) & 1 for k in range(width)}
 
 
-def preset_params(corner):
+def preset_params(corner, code=WARM_CODE):
     try:
-        preset = PRESETS[corner]
+        preset = dict(PRESETS[corner], code=code)
     except KeyError:
         raise BenchError(f"no preset codes for corner {corner!r}") from None
     params = {}
@@ -99,6 +107,17 @@ def preset_params(corner):
     params.update(bits(preset["p"], 4, "pbit"))
     params.update(bits(preset["s"], 2, "sbit"))
     return preset, params
+
+
+def trimmed_code(f_lo, f_hi, m=M_LOOP, pkg=CTRL_PKG):
+    """The pump code that calibration sets from the oscillator on vr_lo and vr_hi: fcnt's
+    counts over W_K reference cycles and the trim rule of the control logic."""
+    constants = ctrl_constants(pkg)
+    dcount = loopmodel.count(f_hi, m, constants["W_K"]) - loopmodel.count(f_lo, m, constants["W_K"])
+    try:
+        return loopmodel.trim_code(constants["K0"], m, dcount), dcount
+    except edges.MeasureError as error:
+        raise BenchError(str(error)) from None
 
 
 CELLS = ("bias", "refbuf", "pfd", "cp", "lpf", "vwin", "vco", "coil", "qdiv", "cmlbuf",
@@ -136,12 +155,36 @@ def param_lines(params):
     return lines
 
 
+FCNT_COUNT = [f"q{k}" for k in range(14)]
+
+
+def loop_core(text):
+    """tsuqa_core with fcnt's counter stages left out. No loop run reads the count, so
+    fcnt's clock input stage stays alone as ck's load, and the count leaves the ports."""
+    lines = text.replace("\n+", " ").splitlines()
+    header = [k for k, line in enumerate(lines) if line.lower().startswith(".subckt tsuqa_core ")]
+    fcnt = [k for k, line in enumerate(lines) if line.split()[:1] == ["Xfcnt"]]
+    if len(header) != 1 or len(fcnt) != 1:
+        raise BenchError("the core must hold one .subckt tsuqa_core and one Xfcnt")
+    ports = lines[header[0]].split()
+    words = lines[fcnt[0]].split()
+    if words[-1] != "fcnt" or words[1:6] != ["vdd", "vss", "ck", "gate", "clr"] \
+            or words[6:-1] != FCNT_COUNT or any(q not in ports for q in FCNT_COUNT):
+        raise BenchError(f"unexpected fcnt instance: {lines[fcnt[0]]}")
+    lines[header[0]] = " ".join(w for w in ports if w not in FCNT_COUNT)
+    lines[fcnt[0]] = " ".join(words[:6] + ["fcnt_in"])
+    return "\n".join(lines) + "\n"
+
+
 def compose(folder, name, params, tail, header, netlist):
     """Write folder/NAME.sp: kit header, cells, core, the loop circuit and the run's tail."""
+    core = folder / "core.sp"
+    core.write_text(loop_core((ROOT / "ip" / "tsuqa_core.sp").read_text()))
     lines = [f"* tsuqa loop bench: {name}",
              f".include {header}",
              f".include {netlist}",
-             f".include {ROOT / 'ip' / 'tsuqa_core.sp'}",
+             f".include {ROOT / 'benches' / 'lib' / 'fcnt_in.sp'}",
+             f".include {core}",
              f".include {ROOT / 'benches' / 'lib' / 'spine.sp'}"]
     lines += param_lines(params)
     lines += [(BENCH / "main.sp").read_text()] + tail + [".end"]
@@ -514,9 +557,9 @@ def settling_figures(folder, name, ref_delay, caps, icp, vdd):
             "v_end": v_end, "charge_ratio": checks["charge_ratio"]}
 
 
-def local_gain_decks(folder, base, snapshot, tank, v_lock, ref_delay, vdd, header, netlist,
+def local_gain_decks(folder, base, snapshot, tank, v_center, ref_delay, vdd, header, netlist,
                      step):
-    """Force runs at v_lock +- KVCO_OFFSET for the local gain.
+    """Force runs at v_center +- KVCO_OFFSET for the local gain.
 
     The force can only select the ladder taps, so these runs hold the filter at each level
     by .ic with the force off. Their reference edges fall on the feedback edges, so the PFD
@@ -524,7 +567,7 @@ def local_gain_decks(folder, base, snapshot, tank, v_lock, ref_delay, vdd, heade
     decks = {}
     for side, sign in (("kvco_lo", -1), ("kvco_hi", 1)):
         params = dict(base, frc_on=0, ref_delay=ref_delay)
-        tail = probe_tail(ic_lines(snapshot, v_lock + sign * KVCO_OFFSET, tank), T_FORCE,
+        tail = probe_tail(ic_lines(snapshot, v_center + sign * KVCO_OFFSET, tank), T_FORCE,
                           f"{side}.txt", step, FORCE_PROBES)
         decks[side] = compose(folder, side, params, tail, header, netlist)
     return decks
@@ -547,26 +590,28 @@ def filter_start(snapshot, v_preset):
 
 
 def measure(folder, corner, vdd, header, netlist, start, step=STEP, whole=None,
-            settling=True):
+            settling=True, settle_step=SETTLE_STEP):
     """Every run after the warm-ups; returns the bench's figures and CPU seconds."""
     snapshot, tank, ref_path, lead = start
-    preset, codes = preset_params(corner)
+    _, codes = preset_params(corner)
     base = dict(codes, tref=T_REF, ref_delay=SOURCE_DELAY, frc_on=1, fsel0_on=0, fsel1_on=0)
     whole = corner in WHOLE_RUN if whole is None else whole
     cycles = WHOLE_CYCLES if whole else SHORT_CYCLES
     cpu = {}
 
-    # force runs, pump current at the operating point, the filter's transimpedance
+    # force runs and the filter's transimpedance
     decks = force_decks(folder, base, snapshot, tank, vdd, header, netlist, step)
-    decks["icp"] = aux_deck(folder, "icp", codes, header, netlist)
     decks["lpf"] = aux_deck(folder, "lpf", {}, header, netlist)
     run_side_by_side(folder, decks, cpu)
     points = [settled_point(folder / f"force_{level}.txt") for level in ("lo", "mid", "hi")]
     v_points, f_points = [p[0] for p in points], [p[1] for p in points]
     v_preset = v_for(v_points, f_points, F_TARGET)
-    i_up, i_dn = read_icp((folder / "icp.log").read_text())
-    icp = (i_up + i_dn) / 2
     ztable = edges.read_wrdata(folder / "lpf.txt")
+
+    # the pump code that calibration would set from the same two force levels
+    code, dcount = trimmed_code(f_points[0], f_points[2])
+    preset, codes = preset_params(corner, code)
+    base = dict(base, **codes)
     try:
         shown = (folder / "lpf_caps.txt").read_text()
         netlist_text = pathlib.Path(netlist).read_text()
@@ -583,28 +628,35 @@ def measure(folder, corner, vdd, header, netlist, start, step=STEP, whole=None,
     lock_ic = ic_lines(snapshot, v_preset, tank)
     decks = {"first": compose(folder, "first", params,
                               probe_tail(lock_ic, lead + T_FIRST_MARGIN, "first.txt", step),
-                              header, netlist)}
+                              header, netlist),
+             "icp": aux_deck(folder, "icp", codes, header, netlist)}
     fit = np.polyfit(np.array(v_points) - v_preset, f_points, 2)
     k2, k1, f0 = fit
     settle_params = dict(codes, tref=T_REF, n=N_VCO, f0=f0, k1=k1, k2=k2, v0=v_preset)
     settle_ic = settling_ic(snapshot, v_preset, N_VCO - f0 * T_SETTLE_FIRST)
     if settling:
         decks["settle_first"] = settling_deck(folder, "settle_first", settle_params, settle_ic,
-                                              1.0, T_SETTLE_FIRST + 1e-9, step, header,
-                                              netlist)
+                                              1.0, T_SETTLE_FIRST + 1e-9, settle_step,
+                                              header, netlist)
     run_side_by_side(folder, decks, cpu)
+    i_up, i_dn = read_icp((folder / "icp.log").read_text())
+    icp = (i_up + i_dn) / 2
     first_wave = edges.read_wrdata(folder / "first.txt")
     first = first_feedback_edge(first_wave, "v(xcore.div)", vdd / 2)
 
     # The lock run starts with the feedback START_LAG late at the PFD. Late, not early,
     # because the loop's slow tail after the step then has the opposite sign to the pump's
     # static phase error (feedback late) and the two do not add up. The settling runs
-    # start that far late and that far early, side by side with it.
+    # start that far late and that far early, and the local gain runs on either side of
+    # the preset, side by side with it.
     ref_delay = reference_delay(first, ref_path)
     params = dict(base, frc_on=0, ref_delay=ref_delay)
     decks = {"lock": compose(folder, "lock", params,
                              probe_tail(lock_ic, ref_delay + (cycles + 0.6) * T_REF,
                                         "loop.txt", step), header, netlist)}
+    decks.update(local_gain_decks(folder, base, snapshot, tank, v_preset,
+                                  reference_delay(first, ref_path, 0.0), vdd, header, netlist,
+                                  step))
     settle_delays = {}
     if settling:
         settle_first = first_feedback_edge(edges.read_wrdata(folder / "settle_first.txt"),
@@ -614,8 +666,8 @@ def measure(folder, corner, vdd, header, netlist, start, step=STEP, whole=None,
             settle_delays["settle"] = reference_delay(settle_first, ref_path)
         for name, delay in settle_delays.items():
             decks[name] = settling_deck(folder, name, settle_params, settle_ic, delay,
-                                        delay + (SETTLE_CYCLES + 0.6) * T_REF, step, header,
-                                        netlist)
+                                        delay + (SETTLE_CYCLES + 0.6) * T_REF, settle_step,
+                                        header, netlist)
     run_side_by_side(folder, decks, cpu)
 
     # transistor run
@@ -639,18 +691,14 @@ def measure(folder, corner, vdd, header, netlist, start, step=STEP, whole=None,
                for name, delay in settle_delays.items()}
 
     # Where the whole transistor run is made it gives the lock figures, elsewhere the
-    # late settling run does, and the local gain is taken where that run ends. Without
-    # settling runs (settling=False, as in a comparison of time steps) the transistor
-    # run serves.
+    # late settling run does. Without settling runs (settling=False, as in a comparison of
+    # time steps) the transistor run serves.
     if whole or not settling:
         start_err, lock_err, v_lock = tr_start, tr_lock, v_end
     else:
         start_err = settled["settle"]["start_err"]
         lock_err = settled["settle"]["lock_err"]
         v_lock = settled["settle"]["v_end"]
-    decks = local_gain_decks(folder, base, snapshot, tank, v_lock,
-                             reference_delay(first, ref_path, 0.0), vdd, header, netlist, step)
-    run_side_by_side(folder, decks, cpu)
     kvco = local_gain(settled_point(folder / "kvco_lo.txt"),
                       settled_point(folder / "kvco_hi.txt"))
     fc, pm, f3db, peaking = margins(ztable["time"], ztable["zre"] + 1j * ztable["zim"],
@@ -683,7 +731,10 @@ def measure(folder, corner, vdd, header, netlist, start, step=STEP, whole=None,
         "f3db_mhz": f3db / 1e6,
         "peaking_db": peaking,
         "band": preset["band"],
+        "pump_code": preset["code"],
+        "trim_dcount": dcount,
         "step_ps": step * 1e12,
+        "settle_step_ps": settle_step * 1e12,
     }
     if "settle_early" in settled:
         figures["lock_early_err_ps"] = settled["settle_early"]["lock_err"] * 1e12

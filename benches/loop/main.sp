@@ -1,4 +1,5 @@
 * tsuqa whole loop on transistors from a phase error
+* The core is tsuqa_core without fcnt's counter stages (tsuqa.loop.loop_core).
 * Parameters, initial conditions, .tran and .control come from tsuqa.loop:
 * tref ref_delay frc_on fsel0_on fsel1_on band0..band3 code0..code4 pbit0..pbit3 sbit0 sbit1
 
@@ -35,26 +36,12 @@ vclr clr 0 0
 
 Xcore vdd vss ref pd b0 b1 b2 b3 icp0 icp1 icp2 icp3 icp4 frc fsel0 fsel1
 + p0 p1 p2 p3 s0 s1 gate clr clk lo hi
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 oip oin oqp oqn tsuqa_core
++ oip oin oqp oqn tsuqa_core
 
-* logic inputs on clk, lo, hi and the fcnt bits
+* logic inputs on clk, lo and hi
 Xlclk clk vss cparasitic c=20f
 Xllo lo vss cparasitic c=5f
 Xlhi hi vss cparasitic c=5f
-Xlq0 q0 vss cparasitic c=5f
-Xlq1 q1 vss cparasitic c=5f
-Xlq2 q2 vss cparasitic c=5f
-Xlq3 q3 vss cparasitic c=5f
-Xlq4 q4 vss cparasitic c=5f
-Xlq5 q5 vss cparasitic c=5f
-Xlq6 q6 vss cparasitic c=5f
-Xlq7 q7 vss cparasitic c=5f
-Xlq8 q8 vss cparasitic c=5f
-Xlq9 q9 vss cparasitic c=5f
-Xlq10 q10 vss cparasitic c=5f
-Xlq11 q11 vss cparasitic c=5f
-Xlq12 q12 vss cparasitic c=5f
-Xlq13 q13 vss cparasitic c=5f
 
 * lane clock spine, one line a phase
 Xsip oip fip vss spine

@@ -1,5 +1,8 @@
-* div bench fcnt copy with one width changed
-.subckt div_fcnt_dff vdd vss ck d y
+* fcnt's clock input stage: synchroniser, clock inverter and gate, as ck's load
+* Benches that never read fcnt's count place this copy in its place, because the ripple
+* stages behind the gate cost up to 40 % of a run and load ck with nothing.
+* tests/test_div_bench.py keeps the copy equal to fcnt.
+.subckt fcnt_in_dff vdd vss ck d y
 Xm1 a d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 Xm2 w ck a vdd sg13_lv_pmos w=1u l=0.13u ng=1
 Xm3 w d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -9,9 +12,9 @@ Xm6 b ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xm7 y x vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 Xm8 y x c vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xm9 c ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-.ends div_fcnt_dff
+.ends fcnt_in_dff
 
-.subckt div_fcnt_dffc vdd vss ck d clr y
+.subckt fcnt_in_dffc vdd vss ck d clr y
 Xm1 a d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 Xm2 e clr a vdd sg13_lv_pmos w=2u l=0.13u ng=1
 Xm3 w ck e vdd sg13_lv_pmos w=2u l=0.13u ng=1
@@ -22,12 +25,12 @@ Xm7 x w b vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xm8 b ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xm9 y x vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 Xm10 y x c vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xm11 c ck vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-.ends div_fcnt_dffc
+Xm11 c ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+.ends fcnt_in_dffc
 
-.subckt div_fcnt_input vdd vss ck gate clr
-Xs1 vdd vss ck gate gb div_fcnt_dff
-Xs2 vdd vss ck gb clr en div_fcnt_dffc
+.subckt fcnt_in vdd vss ck gate clr
+Xs1 vdd vss ck gate gb fcnt_in_dff
+Xs2 vdd vss ck gb clr en fcnt_in_dffc
 Xi1p ckb ck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 Xi1n ckb ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xg1p gck ckb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
@@ -36,4 +39,4 @@ Xg1n gck ckb m vss sg13_lv_nmos w=2u l=0.13u ng=1
 Xg2n m en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 Xwck ck vss cparasitic c=3f
 Xwgck gck vss cparasitic c=2f
-.ends div_fcnt_input
+.ends fcnt_in
