@@ -2,11 +2,17 @@
 * Gear, because a uic start under trap leaves a few % of ringing on the diode-held
 * currents that never decays.
 .option method=gear
-.param tramp=10p vstart=0 tlo=1u thi=2u tmid=3u tend=4u
+* The logic holds vr_mid for 4 us and vr_lo and vr_hi for 2.96 us each. Windows of
+* 1 us are used here because both vctrl and C1's node have settled long before each
+* step, so every step and the release start from the same state.
+* trelease is 22 clk of the logic after the return to vr_mid, at the 228.6 MHz
+* reference (clk 114.3 MHz), the shortest wait the logic makes before a release.
+.param tramp=10p vstart=0 tlo=1u thi=2u tmid=3u tend=4u trelease={tmid+192.5n}
 .csparam tlo={tlo}
 .csparam thi={thi}
 .csparam tmid={tmid}
 .csparam tend={tend}
+.csparam trelease={trelease}
 .csparam vdd_final={vdd}
 
 * supply, stepped from 0 V in tramp
@@ -54,8 +60,6 @@ Xllo lo vss cparasitic c=5f
 Xlhi hi vss cparasitic c=5f
 
 * selected ladder tap, for the measurement only
-* The buffer drives vcp alone, so C1 still charges through R1 while forced. The bench
-* prints how far C1's node is from the level at the end of each window.
 Blevel level 0 v=v(vr_mid)*(1-v(s0))*(1-v(s1)) + v(vr_lo)*v(s0) + v(vr_hi)*v(s1)
 
 .subckt force_drv y a vdd vss
@@ -87,10 +91,12 @@ let ends[2] = tmid
 let ends[3] = tend
 let settle = vector(4)
 let settle_worst = -1
+let c1_settle = vector(4)
+let c1_settle_worst = -1
+let c1_release_mv = -1
 let iref_worst = -1
 let icp_worst = -1
 let ivco_worst = -1
-let nz_worst = -1
 
 * operating point at the full supply, forced onto vr_mid
 alterparam vstart = $&vdd_final
@@ -113,6 +119,7 @@ if failed = 0
   tran 1n $&tend 0 2n uic
 
   let dev = abs(v(vctrl) - v(level))
+  let dev_c1 = abs(v(xlpf.nz) - v(level))
   let k = 0
   while k < 4
     let ta = starts[k]
@@ -121,11 +128,11 @@ if failed = 0
     let dev_end = 1e30
     meas tran t_last when dev=$&band cross=last from=$&ta to=$&tb
     meas tran dev_end find dev at=$&tb
-    let nz_end = 1e30
-    let level_end = 1e30
-    meas tran nz_end find v(xlpf.nz) at=$&tb
-    meas tran level_end find v(level) at=$&tb
-    if dev_end > 1e29 or nz_end > 1e29 or level_end > 1e29
+    let t_c1 = -1
+    let c1_end = 1e30
+    meas tran t_c1 when dev_c1=$&band cross=last from=$&ta to=$&tb
+    meas tran c1_end find dev_c1 at=$&tb
+    if dev_end > 1e29 or c1_end > 1e29
       echo force: measurement failed in window $&k
       let failed = 1
       break
@@ -143,13 +150,38 @@ if failed = 0
       let t_last = tb
     end
     let settle[k] = 1e9*(t_last - ta)
-    if 1e3*abs(nz_end - level_end) > nz_worst
-      let nz_worst = 1e3*abs(nz_end - level_end)
-    end
     if settle[k] > settle_worst
       let settle_worst = settle[k]
     end
+
+    * C1's node, the same way
+    if t_c1 < 0
+      if c1_end < band
+        let t_c1 = ta
+      else
+        let t_c1 = tb
+      end
+    end
+    if c1_end >= band
+      let t_c1 = tb
+    end
+    let c1_settle[k] = 1e9*(t_c1 - ta)
+    if c1_settle[k] > c1_settle_worst
+      let c1_settle_worst = c1_settle[k]
+    end
     let k = k + 1
+  end
+end
+
+* C1's node at the logic's release
+if failed = 0
+  let c1_release = 1e30
+  meas tran c1_release find dev_c1 at=$&trelease
+  if c1_release > 1e29
+    echo force: C1 measurement at the release failed
+    let failed = 1
+  else
+    let c1_release_mv = 1e3*c1_release
   end
 end
 
@@ -181,6 +213,10 @@ if failed = 0
   let settle_lo = settle[1]
   let settle_hi = settle[2]
   let settle_mid = settle[3]
+  let c1_settle_up = c1_settle[0]
+  let c1_settle_lo = c1_settle[1]
+  let c1_settle_hi = c1_settle[2]
+  let c1_settle_mid = c1_settle[3]
   echo ib_cp_dc_ua = $&icp_dc_ua
   echo ib_vco_dc_ua = $&ivco_dc_ua
   echo force_offset_mv = $&offset_dc_mv
@@ -189,10 +225,15 @@ if failed = 0
   echo force_settle_hi_ns = $&settle_hi
   echo force_settle_mid_ns = $&settle_mid
   echo force_icp_dev_pct = $&icp_worst
-  echo force_nz_end_mv = $&nz_worst
   echo force_ivco_dev_pct = $&ivco_worst
+  echo force_c1_settle_powerup_ns = $&c1_settle_up
+  echo force_c1_settle_lo_ns = $&c1_settle_lo
+  echo force_c1_settle_hi_ns = $&c1_settle_hi
+  echo force_c1_settle_mid_ns = $&c1_settle_mid
   echo force_settle_ns = $&settle_worst
   echo force_iref_dev_pct = $&iref_worst
+  echo force_c1_settle_ns = $&c1_settle_worst
+  echo force_c1_mv = $&c1_release_mv
 else
   quit 1
 end

@@ -146,10 +146,10 @@ Xmb gb oa vss vss sg13_lv_nmos w=24u l=0.5u ng=8
 .ends cp_buf
 
 * force buffer: rail-to-rail folded cascode into an NMOS common-source output
-* Its load is C2 and, through R1, C1, which never draws more than about 85 uA (a cold
-* start onto vr_mid), so the PMOS source stays class A at 135 uA and runs only while
-* forced. The output device is three of the mirror's devices at three times its
-* current, so g1 rests at oa and the systematic offset stays well under 1 mV.
+* The buffer drives vcp and, through the C1 switch, C1 itself (about 58 pF). The PMOS
+* source is class A at 405 uA so that a 0.44 V step slews in about 65 ns, and it runs
+* only while forced. The output device is nine of the mirror's devices at nine times
+* its current, so g1 rests at oa and the systematic offset stays under 0.2 mV.
 .subckt cp_fbuf ref out g1 nb pb vcasn vcasp en enb vdd vss
 Xta tn nb vss vss sg13_lv_nmos w=18u l=0.5u ng=6 ; 36 uA tail
 Xa1 fa out tn vss sg13_lv_nmos w=30u l=0.5u ng=6 ; gm/ID 24, low offset
@@ -167,14 +167,37 @@ Xma ga oa vss vss sg13_lv_nmos w=24u l=0.5u ng=8 ; low-voltage cascode mirror
 Xmb gb oa vss vss sg13_lv_nmos w=24u l=0.5u ng=8
 
 * output stage
-Xon out g1 ns vss sg13_lv_nmos w=72u l=0.5u ng=24 ; 3 x Xma
-* Both output devices sit on switches, because alone the NMOS leaked 110 nA out of vcp
-* at slow while released, worth 1.5 ps of static phase error.
-Xos ns en vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ; 10 mV at 135 uA
-Xop out pb ps vdd sg13_lv_pmos w=180u l=0.3u ng=45 ; 3 x Xpa, 135 uA
-Xps ps enb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 ; 10 mV at 135 uA
-Xrz g1 cz vss rppd w=1u l=2u ; zero on the Miller path
-Xcc cz cm cap_cmim w=30u l=30u ; 1.36 pF Miller capacitor
+Xon nd g1 vss vss sg13_lv_nmos w=216u l=0.5u ng=72 ; 9 x Xma
+Xop pd pb vdd vdd sg13_lv_pmos w=540u l=0.3u ng=135 ; 9 x Xpa, 405 uA
+
+* output switches
+* The devices reach vcp through drain switches of equal size, so that the two switches'
+* channel charges mostly cancel at the release. Source switches let the 405 uA class-A
+* current run into vcp for the 0.2 ns between the two switch edges, and the isolated
+* source was then pumped above vdd by the rising gate (2.6 mV on vctrl, force bench
+* with a release added, tt).
+Xno out en nd vss sg13_lv_nmos w=80u l=0.13u ng=16 ; 77 mV at 405 uA, slow on vr_hi
+Xpo out enb pd vdd sg13_lv_pmos w=80u l=0.13u ng=16 ; 56 mV at 405 uA, slow on vr_mid
+
+* The bypass ties the drains together until both output switches are open, so the
+* current into vcp stays the difference of the two devices' currents whichever switch
+* opens first. It opens two gate delays after enb rises.
+Xh1 enb hold vdd vss cp_inv4
+Xh2 hold holdb vdd vss cp_inv4
+Xbn pd hold nd vss sg13_lv_nmos w=20u l=0.13u ng=4 ; carries the output current for tens of ps
+Xbp pd holdb nd vdd sg13_lv_pmos w=40u l=0.13u ng=8
+
+* While released the drains are pulled apart, pd low and nd high, so both output
+* switches sit at a reverse gate-source bias and leak nothing that matters.
+Xpd vss hold pd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; minimum, only holds the node
+Xnd vdd holdb nd vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+* Miller compensation
+* Sized for C1 on the output: with the switch's resistance it puts the crossover at
+* 16 to 51 MHz with at least 70 degrees of phase margin on every level and corner
+* (loop broken at the feedback gates, force bench operating points).
+Xrz g1 cz vss rppd w=1u l=4u ; about 1.1 kohm, zero on the Miller path
+Xcc cz cm cap_cmim w=40u l=40u ; 2.4 pF
 
 * The Miller capacitor is cut from the output while released, because g1's fall at the
 * release would otherwise put about half a pC into vcp.

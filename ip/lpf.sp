@@ -24,8 +24,12 @@ Xc1l nz vss cap_cmim w=55u l=55u
 * C1 switch
 * While forced, R1 is shorted so that the force buffer holds C1's node at the level too,
 * and the release finds the whole filter there.
-Xsn vcp frc nz vss sg13_lv_nmos w=40u l=0.13u ng=8 ; about 100 ohm with the PMOS at mid-rail
-Xsp vcp frcb nz vdd sg13_lv_pmos w=80u l=0.13u ng=16
+* The switch's resistance with C1 makes a zero that must fall below the buffer's output
+* pole (gm of the output device over C1), or the phase dips between the two. At 100 ohm
+* and the earlier 135 uA output the margin was 23 degrees at fast on vr_lo. Kept small,
+* the switch also brings little channel charge to the release.
+Xsn vcp frc nz vss sg13_lv_nmos w=20u l=0.13u ng=4 ; 205 ohm at mid-rail (367 slow, 114 fast)
+Xsp vcp frcb nz vdd sg13_lv_pmos w=40u l=0.13u ng=8 ; PMOS twice the NMOS for mobility
 
 * C2 at the pump output
 Xc2 vcp vss cap_cmim w=30u l=30u ; C2 1.36 pF, pole at 6.4 f_c
