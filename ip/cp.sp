@@ -167,17 +167,17 @@ Xma ga oa vss vss sg13_lv_nmos w=24u l=0.5u ng=8 ; low-voltage cascode mirror
 Xmb gb oa vss vss sg13_lv_nmos w=24u l=0.5u ng=8
 
 * output stage
-Xon nd g1 vss vss sg13_lv_nmos w=216u l=0.5u ng=72 ; 9 x Xma
-Xop pd pb vdd vdd sg13_lv_pmos w=540u l=0.3u ng=135 ; 9 x Xpa, 405 uA
+Xon nd g1 ns vss sg13_lv_nmos w=216u l=0.5u ng=72 ; 9 x Xma
+Xop pd pb ps vdd sg13_lv_pmos w=540u l=0.3u ng=135 ; 9 x Xpa, 405 uA
 
 * output switches
 * The devices reach vcp through drain switches of equal size, so that the two switches'
-* channel charges mostly cancel at the release. Source switches let the 405 uA class-A
-* current run into vcp for the 0.2 ns between the two switch edges, and the isolated
-* source was then pumped above vdd by the rising gate (2.6 mV on vctrl, force bench
-* with a release added, tt).
-Xno out en nd vss sg13_lv_nmos w=80u l=0.13u ng=16 ; 77 mV at 405 uA, slow on vr_hi
-Xpo out enb pd vdd sg13_lv_pmos w=80u l=0.13u ng=16 ; 56 mV at 405 uA, slow on vr_mid
+* channel charges mostly cancel at the release. With the switches at the sources alone,
+* the class-A current ran into vcp for the 0.2 ns between the two switch edges, and the
+* isolated source was then pumped above vdd by the rising gate (2.6 mV on vctrl, force
+* bench with a release added, tt).
+Xno out en nd vss sg13_lv_nmos w=80u l=0.13u ng=16 ; at most 66 mV, slow on vr_hi
+Xpo out enb pd vdd sg13_lv_pmos w=80u l=0.13u ng=16 ; at most 49 mV, slow on vr_mid
 
 * The bypass ties the drains together until both output switches are open, so the
 * current into vcp stays the difference of the two devices' currents whichever switch
@@ -188,13 +188,17 @@ Xbn pd hold nd vss sg13_lv_nmos w=20u l=0.13u ng=4 ; carries the output current 
 Xbp pd holdb nd vdd sg13_lv_pmos w=40u l=0.13u ng=8
 
 * While released the drains are pulled apart, pd low and nd high, so both output
-* switches sit at a reverse gate-source bias and leak nothing that matters.
+* switches sit at a reverse gate-source bias and leak little from vcp. The source
+* switches, opened with the bypass, keep the output devices stacked, because alone
+* they drew 0.44 uA from the supply at slow while released.
 Xpd vss hold pd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; minimum, only holds the node
 Xnd vdd holdb nd vss sg13_lv_nmos w=2u l=0.13u ng=1
+Xos ns hold vss vss sg13_lv_nmos w=60u l=0.13u ng=12 ; 10 mV at 405 uA
+Xps ps holdb vdd vdd sg13_lv_pmos w=120u l=0.13u ng=24 ; 10 mV at 405 uA
 
 * Miller compensation
 * Sized for C1 on the output: with the switch's resistance it puts the crossover at
-* 16 to 51 MHz with at least 70 degrees of phase margin on every level and corner
+* 15 to 46 MHz with at least 66 degrees of phase margin on every level and corner
 * (loop broken at the feedback gates, force bench operating points).
 Xrz g1 cz vss rppd w=1u l=4u ; about 1.1 kohm, zero on the Miller path
 Xcc cz cm cap_cmim w=40u l=40u ; 2.4 pF
