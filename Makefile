@@ -5,7 +5,7 @@ VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/tsuqa.toml
 
-.PHONY: setup tables unit gds signoff test lock agree logic plots crossings clean
+.PHONY: setup tables unit gds signoff test lock agree logic flow plots crossings clean
 
 setup: $(VENV)/.ready
 
@@ -63,6 +63,10 @@ agree: setup
 # ctrl logic: reset test and cocotb cases
 logic: setup gds
 	signoff sim $(CONFIG) logic --corner tt
+
+# ctrl through the stock OpenROAD flow: route violations, slack at slow and fast, area, power
+flow: setup
+	python flow/run.py
 
 plots: setup gds
 	python -m tsuqa.plots layout build/gds/qdiv.gds doc/plots/qdiv_layout.png

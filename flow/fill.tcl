@@ -1,0 +1,3 @@
+# fillers before detailed routing
+filler_placement $::env(FILL_CELLS)
+check_placement

@@ -176,6 +176,7 @@ installed on this machine; Python packages come from PyPI into `.venv`.
 | `make agree` | the phase-domain model against the last typical loop run, edge by edge (step_err_pct) |
 | `make crossings` | the block benches at the four crossings of the corner ranges (about 95 CPU minutes, outside CI), and the tables of `doc/crossings.rst` |
 | `make logic` | all set-up, then the logic bench: the Icarus reset test and the cocotb cases around the plant |
+| `make flow` | ctrl's RTL through the stock OpenROAD flow (ORFS) on ihp-sg13g2 into build/flow, on two threads: route violations, worst setup and hold slack over the slow and fast corners, cell area and power |
 | `make test` | all set-up, then the unit tests, qdiv's layout and extraction, and `signoff run` on each configuration in signoff/ (qdiv.toml beside tsuqa.toml), and prints signoff/pending (this is what `.ci/run` calls) |
 | `make gds` | qdiv's GDS from `layout/qdiv.py`, its extraction and the finger-merged netlist in build/extracted |
 | `make plots` | qdiv's layout, the tuning curves and the transistor lock transient from the last osc and loop runs at typical |
@@ -192,6 +193,7 @@ Benches are run one at a time while designing with
 | benches/ | plain ngspice decks: osc, pfdcp, force, powerup, qdiv, div; loop/ holds the loop bench's decks, the settling run's among them; model/ the model bench's; lib/spine.sp is the spine load; crossings.toml adds the crossings as corners for `make crossings` |
 | layout/ | qdiv's layout script, and the configuration that `make gds` extracts it with |
 | rtl/ | the ctrl logic, one module a file |
+| flow/ | ctrl's ORFS configuration, constraints and hooks, and the flow bench's script run.py |
 | model/ | the phase-domain model: the model bench, loop equations, noise, the plant that the cocotb bench closes the logic around |
 | tsuqa/ | the loop and logic bench commands and the measurement scripts |
 | tests/ | unit tests, the cocotb cases and the Icarus reset test (tests/logic), planted faults (tests/faults), test inputs (tests/cases) |
