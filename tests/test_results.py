@@ -26,6 +26,19 @@ def test_table_marks_met_missed_and_not_built():
     assert "31.2 ps" in rows["spe"] and rows["spe"].endswith("| missed |")
     assert "6.5 GHz" in rows["osc_high"] and "missed" in rows["osc_high"]
     assert "53.4 %" in rows["quad_duty"] and "missed" in rows["quad_duty"]
+    assert rows["flow_drc"].endswith("| no figure |")
+
+
+def test_row_of_a_bench_not_in_the_configuration_is_not_built(tmp_path):
+    root = pathlib.Path(__file__).parents[1]
+    text = (root / "signoff" / "tsuqa.toml").read_text()
+    text = text.replace('include = "signoff/tsuqa.limits.toml"',
+                        f'include = "{root / "signoff" / "tsuqa.limits.toml"}"')
+    text = text.replace('name = "flow"', 'name = "flow_elsewhere"')
+    config = tmp_path / "tsuqa.toml"
+    config.write_text(text)
+    lines = results.table(CASES / "values_small.csv", config)
+    rows = {line.split("|")[1].strip(): line for line in lines}
     assert rows["flow_drc"].endswith("| not built |")
 
 
