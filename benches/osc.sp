@@ -10,9 +10,13 @@
 * The ac value only names an input for .noise.
 vsup vdd 0 {vdd} ac 1
 * vctrl: vc plus, in the tuning sweep (ramp = 1), a rise of 0.55 V at 80 mV/ns after
-* 3 ns at the start, 0.3 ns at the top, the same fall back and 0.3 ns at the bottom
+* t_first at the start, 0.3 ns at the top, the same fall back and 0.3 ns at the bottom
+.param t_first=3n
+.csparam t_ramp={t_first}
+.csparam t_tune={t_first + 14.35n}
 vct vctrl vramp {vc}
-vrp vramp 0 pwl(0 0 3n 0 9.875n {0.55*ramp} 10.175n {0.55*ramp} 17.05n 0)
+vrp vramp 0 pwl(0 0 {t_first} 0 {t_first + 6.875n} {0.55*ramp} {t_first + 7.175n} {0.55*ramp}
++ {t_first + 14.05n} 0)
 vb0 b0 0 {bit0*vdd}
 vb1 b1 0 {bit1*vdd}
 vb2 b2 0 {bit2*vdd}
@@ -94,13 +98,13 @@ while band < nband
   alterparam bit3 = $&c3
   reset
   save v(tkp) v(tkn) v(vctrl) vmv#branch
-  tran $&tmax 17.35n 0 $&tmax
+  tran $&tmax $&t_tune 0 $&tmax
   rusage time
   let vd = v(tkp) - v(tkn)
   set bstr = "$&band"
   wrdata osc_ramp_{$bstr}.txt vd v(vctrl)
   let ivco = 0
-  meas tran ivco avg i(vmv) from=3n to=17.35n
+  meas tran ivco avg i(vmv) from=$&t_ramp to=$&t_tune
   set cstr = "$&ivco"
   setplot const
   let itab[$bstr] = $cstr

@@ -10,10 +10,11 @@ CASES = pathlib.Path(__file__).parent / "cases"
 LEVELS = (0.372, 0.6, 0.81)
 
 
-def ramp_wave(freq_of_v, lag=0.0, step=1e-12):
+def ramp_wave(freq_of_v, lag=0.0, step=1e-12, first=3e-9):
     """vd and vctrl of the bench's ramp, with the frequency following vctrl lag late."""
-    time = np.arange(0, 17.35e-9, step)
-    vctrl = np.interp(time, [0, 3e-9, 9.875e-9, 10.175e-9, 17.05e-9, 17.35e-9], [0.325, 0.325, 0.875, 0.875, 0.325, 0.325])
+    time = np.arange(0, first + 14.35e-9, step)
+    corners = first + np.array([0, 6.875e-9, 7.175e-9, 14.05e-9, 14.35e-9])
+    vctrl = np.interp(time, [0, *corners], [0.325, 0.325, 0.875, 0.875, 0.325, 0.325])
     seen = np.interp(time - lag, time, vctrl)
     phase = 2 * np.pi * np.cumsum(freq_of_v(seen) * 1e9) * step
     return time, np.sin(phase + 0.3), vctrl
@@ -37,6 +38,26 @@ def test_lag_cancels_between_rising_and_falling_ramps():
     grid = np.round(np.arange(0.3375, 0.8626, 0.0125), 6)
     curve = osc.band_curve(*wave, grid, 2.5e-9)
     assert np.interp(0.6, grid, curve) == pytest.approx(6.2825, abs=5e-4)
+
+
+@pytest.mark.parametrize("first", [2e-9, 3e-9])
+def test_samples_start_half_a_nanosecond_before_the_ramp(first):
+    time, vd, vctrl = ramp_wave(lambda v: 6.2 + 0.3 * (v - 0.325), first=first)
+    assert osc.ramp_start(time, vctrl) == pytest.approx(first, abs=1e-12)
+    with pytest.raises(MeasureError):
+        osc.ramp_start(time, np.full_like(vctrl, 0.325))
+
+
+def test_main_writes_the_figures(tmp_path, capsys):
+    (tmp_path / "osc_levels.txt").write_text("vr_lo = 0.372\nvr_mid = 0.6\nvr_hi = 0.81\n")
+    for band in range(osc.BANDS):
+        wave = ramp_wave(lambda v, band=band: 6.9 - 0.1 * band + 0.3 * (v - 0.35), step=2e-12, first=2e-9)
+        write_ramp(tmp_path / f"osc_ramp_{band}.txt", wave)
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 2.5\n")
+    osc.main(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["f_low_ghz"]) == pytest.approx(6.9 - 1.5, abs=5e-4)
+    assert float(printed["overlap_min_pct"]) == pytest.approx(100 * (0.15 - 0.1) / 0.15, abs=0.5)
 
 
 def linear_bands(gain=0.3, step=0.1, count=16):

@@ -15,6 +15,7 @@ WINDOW = 0.0175
 TABLE_STEP = 0.025
 GRID_STEP = 0.0125
 F_TARGET = 6.4
+LEAD = 0.5e-9
 
 
 def read_ramp(path):
@@ -31,6 +32,14 @@ def read_ramp(path):
 def rising_crossings(time, signal):
     k = np.nonzero((signal[:-1] < 0) & (signal[1:] >= 0))[0]
     return time[k] - signal[k] * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k])
+
+
+def ramp_start(time, vctrl):
+    """Time of the last sample before vctrl leaves its starting level."""
+    moved = np.nonzero(np.abs(vctrl - vctrl[0]) > 1e-6)[0]
+    if moved.size == 0:
+        raise MeasureError("vctrl does not ramp")
+    return time[moved[0] - 1]
 
 
 def samples(time, vd, vctrl, t_start):
@@ -160,14 +169,14 @@ def cpu_seconds(log):
     return sum(float(t) for t in times)
 
 
-def main(folder, t_start=2.5e-9):
+def main(folder):
     folder = pathlib.Path(folder)
     levels = read_levels(folder / "osc_levels.txt")
     grid = np.round(np.arange(0.3375, 0.8626, GRID_STEP), 6)
     curves = []
     for band in range(BANDS):
         time, vd, vctrl = read_ramp(folder / f"osc_ramp_{band}.txt")
-        curves.append(band_curve(time, vd, vctrl, grid, t_start))
+        curves.append(band_curve(time, vd, vctrl, grid, ramp_start(time, vctrl) - LEAD))
     values = figures(curves, grid, levels)
 
     table = np.round(np.arange(V_LOW, V_HIGH + 1e-9, TABLE_STEP), 4)
