@@ -2,9 +2,13 @@
 .include benches/lib/spine.sp
 .param vc=0.6 ramp=0 bit0=0 bit1=0 bit2=0 bit3=0 kick=8m ipush=0 vtr=0.2
 
-* maximum step of every run, the loop bench's own: at 2 ps the loop's edges moved by
-* more than 1 ps against 1 ps, so neither bench takes it
-.csparam tmax=1p
+* Maximum step of every run. Trap lowers the tank's frequency by about (w h)^2/12, and at
+* 2 ps the tuning rows moved by at most 0.053 % against 1 ps (runs of this bench at tt,
+* slow and fast), inside the 0.1 % they are held to. We don't take 3 ps, because at tt it
+* lowered f_high by 0.13 % against 1 ps, which is about 0.11 % against 1.5 ps on the same
+* law. A run with --at max_step=1e-12 repeats the check.
+.param max_step=2p
+.csparam tmax={max_step}
 
 * supplies and controls
 * The ac value only names an input for .noise.

@@ -147,7 +147,8 @@ peaking, f_c and f_3dB use.
 Every run uses a 1 ps maximum step and prints its CPU seconds. A 2 ps step was tried
 and rejected: against 1 ps, the ten-cycle run's edges moved by up to 1.14 ps at typical
 and 4.38 ps at slow, over the 1 ps that the tsuqa architecture allows (section 6). The
-osc bench takes the same 1 ps step.
+osc bench times only the tank's frequency and takes a 2 ps step, which moves its rows by
+at most 0.053 % against 1 ps.
 
 At typical the lock run is the whole transistor loop for 40 reference cycles, and it
 gives lock_err_ps (the worst error over the last 8 edges), start_err_ps and power_mw. At
