@@ -44,11 +44,15 @@ T_SETTLE_FIRST = 2.5e-9
 T_REWARM = 30e-9
 KICK = 0.04
 
-# Maximum time step of every run after the warm-ups, which use 5 ps. At 2 ps the
-# ten-cycle run's edges drift from those at 1 ps by up to 1.14 ps at typical and 4.4 ps at
-# slow, over the 1 ps that the step may cost.
+# Maximum time step of every transistor run after the warm-ups, which use 5 ps. At 2 ps
+# the ten-cycle run's edges drift from those at 1 ps by up to 1.14 ps at typical and
+# 4.4 ps at slow, over the 1 ps that the step may cost.
 STEP = 1e-12
-SETTLE_STEP = 1e-12
+
+# The settling runs' oscillator and dividers are phase-domain sources, so their step is
+# set by the pump's pulses alone. At 5 ps both settling runs' lock errors came within
+# 0.06 ps of those at 1 ps at tt, slow and fast, for a fifth of the CPU time.
+SETTLE_STEP = 5e-12
 
 # ngspice processes of one bench at a time
 SLOTS = threading.BoundedSemaphore(3)
