@@ -51,7 +51,7 @@ STEP = 1e-12
 
 # The settling runs' oscillator and dividers are phase-domain sources, so their step is
 # set by the pump's pulses alone. At 5 ps both settling runs' lock errors came within
-# 0.06 ps of those at 1 ps at tt, slow and fast, for a fifth of the CPU time.
+# 0.09 ps of those at 1 ps at tt, slow and fast, for a fifth of the CPU time.
 SETTLE_STEP = 5e-12
 
 # ngspice processes of one bench at a time
