@@ -5,7 +5,7 @@ VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/tsuqa.toml
 
-.PHONY: setup tables unit gds signoff test lock agree logic plots crossings clean
+.PHONY: setup tables unit gds signoff test lock agree logic flow plots crossings clean
 
 setup: $(VENV)/.ready
 
@@ -51,10 +51,14 @@ signoff: setup gds
 
 test: unit signoff
 
-# the typical lock run on transistors and its plots
+# The typical lock run on transistors and its plot. signoff sim exits 1 when any row of the
+# bench misses, so its status is not this job's: the job fails only when the run left
+# nothing to plot or lock_tt is not met.
 lock: setup gds
-	signoff sim $(CONFIG) loop --corner tt
+	@mkdir -p build/logs
+	-signoff sim $(CONFIG) loop --corner tt 2>&1 | tee build/logs/lock.log
 	python -m tsuqa.plots lock build/signoff/tsuqa.sim.loop/spec/loop/tt doc/plots/lock_tt.png
+	@grep -q "^row lock_tt, met" build/logs/lock.log || { echo "lock_tt is not met"; exit 1; }
 
 # the phase-domain model against the last typical lock run
 agree: setup
@@ -63,6 +67,10 @@ agree: setup
 # ctrl logic: reset test and cocotb cases
 logic: setup gds
 	signoff sim $(CONFIG) logic --corner tt
+
+# ctrl through the stock OpenROAD flow: route violations, slack at slow and fast, area, power
+flow: setup
+	python flow/run.py
 
 plots: setup gds
 	python -m tsuqa.plots layout build/gds/qdiv.gds doc/plots/qdiv_layout.png
