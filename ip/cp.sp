@@ -27,8 +27,9 @@ Xrcp4 rcp3 rcp4 vss rppd w=1u l=6.7u
 Xrcp5 rcp4 rcp vss rppd w=1u l=6.7u
 
 * PMOS reference, cascoded like the output so that up matches dn
-* Its two mirrors set up against dn, so they are stacked units like the banks (below),
-* 12 units each: 0.59 % sigma in Xmpr1, 0.26 % in Xmpr4.
+* Up over dn is Xmpr1 against the NMOS bank times the PMOS bank against Xmpr4, so these
+* two are 12 stacked units each, 144 uA: 0.59 % and 0.26 % sigma at gm/ID 18 with the
+* kit's A_VT (3.9 mV um NMOS, 2.2 PMOS). Xmd is common to up and dn.
 Xmpr1 pry ib prm vss sg13_lv_nmos w=144u l=0.5u ng=48 ; 12 stacked NMOS units, 144 um2
 Xmpr5 prm ib vss vss sg13_lv_nmos w=144u l=0.5u ng=48
 Xmpr2 pb vcasn pry vss sg13_lv_nmos w=45u l=0.2u ng=12 ; cascode density at full code
@@ -96,7 +97,7 @@ Xpf pcc frcs pcd vdd sg13_lv_pmos w=40u l=0.13u ng=8 ; 15 mV at 384 uA
 Xpv vrep frcsb pcc vdd sg13_lv_pmos w=20u l=0.13u ng=4
 
 * steering switches
-Xsn1 vcp dn ncd vss sg13_lv_nmos w=12u l=0.13u ng=6 ; 35 mV at 384 uA
+Xsn1 vcp dn ncd vss sg13_lv_nmos w=12u l=0.13u ng=6 ; 35 mV at 384 uA, sized with the PFD drivers
 Xsn2 vrep dnb ncd vss sg13_lv_nmos w=12u l=0.13u ng=6
 Xsp1 vcp upb pcd vdd sg13_lv_pmos w=20u l=0.13u ng=8
 Xsp2 vrep up pcd vdd sg13_lv_pmos w=20u l=0.13u ng=8
