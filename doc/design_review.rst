@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working
 concrete cases by hand calculation. A second review of the plan added the cases DR-9 to
 DR-11, a review of the first whole transistor loop added DR-12 to DR-17, and a review
-of the typical transistor lock added DR-18 to DR-25. The table keeps each finding with
+of the typical transistor lock added DR-18 to DR-25, and a review of the
+self-calibrating loop (the calibration sequence against the circuit) added DR-26 to
+DR-30. The table keeps each finding with
 its failing case, its severity, the fix (or the reason for none), the test or run that covers it and its status now. A status names
 what was run; "open" means the fix or its covering test is not built yet, and every open
 item stands in signoff/pending.
@@ -297,9 +299,20 @@ item stands in signoff/pending.
        whole run to 40 cycles, the first-edge run and the force runs' probes trimmed.
        The 2 ps step was rejected (edges moved 1.14 ps at tt and 4.38 ps at slow), so
        the loop and osc benches stay at 1 ps.
+       Later the comparisons below were made, each against 1 ps at tt, slow and fast,
+       and kept. The settling runs at 5 ps: lock_early_err_ps 33.693 against 33.639 ps
+       at tt, 41.034 against 40.991 at slow and 27.518 against 27.432 at fast, and
+       lock_err_ps within 0.04 ps, at about 180 to 216 CPU s a run against 1000 to
+       1090 (``signoff sim signoff/tsuqa.toml loop`` at each corner before the pump's
+       repair, pump code from the trim rule). The osc bench at 2 ps: coverage and
+       overlap within 0.053 % (3 ps moved them 0.132 %), 540 to 660 CPU s a corner
+       against 1150 to 1250. The local-gain runs beside the lock run from the preset,
+       and the loop runs without fcnt's counter stages (its clock input stage stays as
+       c2c's load). The transistor runs stay at 1 ps.
      - every bench prints its CPU seconds; the README records CI's time.
-     - open (listed): CI took 90.9 minutes and 375 CPU minutes on 8 cores, both
-       configurations (clean clone of 9eafa21)
+     - open (listed): the loop bench takes 4151, 2476 and 2645 CPU s at tt, slow and
+       fast (``signoff sim signoff/tsuqa.toml loop`` at each corner on bb0105f) against
+       5240, 3875 and 4002 before these changes; CI's time is in the README
    * - DR-24
      - major (lock margin)
      - The settled lock error is the pump's static phase error (+15 to +20 ps at
@@ -310,8 +323,11 @@ item stands in signoff/pending.
        and 52.5 ps at slow.
      - loop bench rows lock_early and lock_early_start at every corner; pfdcp spe and
        spe_mismatch.
-     - open (listed): lock_early 30.31, 32.01 and 25.79 ps at tt, slow and fast; spe
-       16.8, 25.2 and 14.1 ps; spe_mismatch 34.7 ps (CI run of 9eafa21, extracted qdiv)
+     - partly fixed at the trimmed codes (DR-27): spe 12.5, 20.9 and 8.3 ps at tt, slow
+       and fast and spe_mismatch 19.7 ps at tt (met); lock_early 26.2, 32.4 and 20.6 ps
+       at tt, slow and fast at the trimmed pump codes 18, 16 and 20
+       (``signoff sim signoff/tsuqa.toml loop`` at each corner on bb0105f); open at
+       slow (listed)
    * - DR-25
      - minor (model comparison)
      - The lock run's first cycles put 0.19 to 0.99 of the expected charge into the
@@ -329,3 +345,73 @@ item stands in signoff/pending.
        comparison (step_err_pct) is 14.0, 14.2 and 7.8 % at tt, slow and fast.
      - start state fixed; the rows stay missed while the pump's offset stands (open,
        listed)
+   * - DR-26
+     - blocker (power-down to start)
+     - The tail filter's start-up bypass is timed from the supply ramp alone, so after
+       pd falls with vdd up the oscillator's tail current is 3.4 % of DC at 1 us and
+       within 1 % only at 11.8 us (review run, tt), while ctrl starts the band search
+       T_BIAS after pd.
+     - Re-arm the bypass from pd, and let the plant's wake follow the circuit.
+     - powerup bench with pd released under a steady supply at every corner; cocotb
+       power_down case on a plant whose wake comes from that run.
+     - open (listed): not built yet
+   * - DR-27
+     - major (lock margin)
+     - The static phase error was benched at pump code 24, a code that the trim never
+       picks (it picks 17 to 19 at tt, 13 to 15 at slow, 19 to 22 at fast). The slow
+       loop at the trim's code 16 ended its early settling run at 40.4 ps (review run),
+       and the mismatch sigma (7.4 ps at tt) came mostly from the small reference
+       devices.
+     - The pfdcp bench runs spe and its mismatch samples at the lowest and highest code
+       that the trim's rule in ``rtl/ctrl_pkg.sv`` picks at the architecture's gain
+       bounds, codes 11 and 31 (``tools/trim_codes.py`` writes them into the bench). The
+       loop bench takes its code from the trim rule on its own force runs (16 at slow,
+       18 at tt, 20 at fast). The references are 12 stacked units (144 um^2 NMOS,
+       230 um^2 PMOS, 0.59 and 0.26 % sigma by the kit's A_VT), the bank units are
+       series pairs, and the PFD's reset and drivers were rebalanced. The pfdcp bench
+       prints the error's split at the worst point: current mismatch, the rest (switch
+       charge and timing), and the reset width.
+     - pfdcp spe, spe_code_lo_ps, spe_code_hi_ps, spe_current_ps, spe_charge_ps and
+       reset_ps at every corner, spe_mismatch at tt (20 samples); loop bench pump_code
+       with the lock rows (``signoff sim signoff/tsuqa.toml pfdcp`` and ``loop`` at each
+       corner on bb0105f).
+     - fixed at tt and fast: spe 8.7 and 12.5 ps at codes 11 and 31 at tt, 7.8 and
+       8.3 ps at fast, spe_mismatch 19.7 ps at tt (sigma 3.7 ps). At the worst point at
+       tt the current mismatch (-0.76 %) gives 0.9 ps and the rest 11.5 ps with a
+       121.7 ps reset. Open at slow (listed): 14.8 and 20.9 ps at codes 11 and 31, the
+       worst at code 31 and 0.85 V, where the up side is short of headroom (up 14.0 %
+       under dn, 23.4 ps of the error), and 20 slow samples reach 32.6 ps. The reset is
+       121.7, 167.6 and 91.3 ps at tt, slow and fast against 100 to 150 ps (listed).
+   * - DR-28
+     - major (calibration to lock)
+     - The force buffer drove vcp only, so at the logic's release C1's node stood
+       120.7, 126.6 and 111.0 mV above vr_mid (review run of the force bench with the
+       logic's windows) and the released oscillator would start 30 to 50 MHz off.
+     - A switch across R1, closed while forced, lets the buffer hold C1's node too. The
+       buffer was resized for that load (405 uA output, Miller network 2.4 pF and
+       1.1 kohm) and its output reaches vcp through drain switches with a bypass, so the
+       release moves vctrl by a fraction of a millivolt.
+     - force bench at every corner with the logic's windows and release (row
+       force_c1, with force_c1_settle_ns); pfdcp release_shift_mv.
+     - fixed: force_c1_mv 0.092, 0.177 and 0.052 mV at tt, slow and fast against 1 mV;
+       C1's node within 1 mV of a new level in at most 135.7, 183.9 and 96.0 ns, and
+       force_settle 191.8, 252.2 and 159.8 ns; release_shift_mv 0.18, 0.35 and 0.61 mV
+       (``signoff sim signoff/tsuqa.toml force`` and ``pfdcp`` at each corner on
+       bb0105f, schematic). The plant's force is not yet taken from these runs (open,
+       with DR-26)
+   * - DR-29
+     - major (lock, risk)
+     - fcnt's upper bits are dynamic TSPC stages that hold a floating node for up to
+       2.56 us in lock, and retention at 105 C is not bounded from below.
+     - Static or keeper-held flip-flops for the upper bits.
+     - a bench that clocks fcnt's stages at their rates in lock, at slow and hot fast.
+     - open (listed as fcnt retention): not built yet
+   * - DR-30
+     - major (lock detection)
+     - The lock rule judges frequency only, so a dead pump within 977 ppm shows locked
+       (relock_limit).
+     - A phase criterion from the PFD that counts wide up or dn pulses, read through a
+       synchroniser.
+     - cocotb relock_limit and dead-pump cases at every corner fit; the sampling cell in
+       the pfdcp bench.
+     - open (listed as logic_failed): not built yet

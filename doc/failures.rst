@@ -310,7 +310,9 @@ run that showed it is named where it was a bench.
      - At a 2 ps step the ten-cycle run's edges moved by up to 1.14 ps at typical and
        4.38 ps at slow against the same bench at 1 ps, because trap's frequency error
        is only partly absorbed by the bench's own force runs.
-     - Every run of the loop and osc benches keeps 1 ps.
+     - The transistor runs keep 1 ps. The settling runs, whose oscillator and divider
+       are phase-domain sources, later moved to 5 ps, and the osc bench to 2 ps, each
+       after a comparison against 1 ps at every corner (design review, DR-23).
    * - loop bench
      - At the snapshot vcp was 1.095 V while vrep was 0.137 V, because the second
        warm-up's free-running pump swings vcp; holding those nodes while the filter
@@ -448,3 +450,65 @@ run that showed it is named where it was a bench.
      - mc_settle at slow rose from 459.5 ps (schematic qdiv with estimated wire loads)
        to 524.5 ps with the drawn divider (CI run of 9eafa21), against 450 ps.
      - Not studied yet; listed.
+   * - cp, lpf, force bench
+     - The force buffer drove vcp alone, so C1's node followed through R1 C1 (380 ns at
+       tt). Run with the logic's windows (vr_mid, vr_lo, vr_hi, then vr_mid again for
+       22 clk before the release), C1's node stood 120.7, 126.6 and 111.0 mV above
+       vr_mid at the release at tt, slow and fast, and the released oscillator would
+       start 30 to 50 MHz off.
+     - A switch across R1 in lpf, closed by the force lines, lets the buffer hold C1's
+       node too. The entries below are the buffer's repair for that load.
+   * - cp, force bench
+     - The buffer sized for C2 alone (a 135 uA class-A output) needed up to 443 ns to
+       settle within 1 mV with C1 on its output, against 300 ns, and with a 100 ohm
+       switch the zero of the switch and C1 sat above the output pole, so the phase
+       margin fell to 23 degrees at fast on vr_lo. A 10 um NMOS and 20 um PMOS switch
+       still left C1's node 1.31 mV off the level at slow.
+     - A 405 uA output, a 2.4 pF and 1.1 kohm Miller network, and a 205 ohm switch (at
+       mid-rail, tt): at least 66 degrees of phase margin on every level and corner.
+   * - cp, force bench
+     - With the output's switches at the sources, the class-A current ran into vcp for
+       the 0.2 ns between the two switch edges at the release, and the isolated source
+       was pumped above vdd by the rising gate, which moved vctrl 2.6 mV (force bench
+       with a release added, tt). Drain switches alone still kicked 1.6 mV, a bypass
+       left across the drains leaked 1.8 nA into vcp, and drains pulled apart without
+       source switches drew 0.44 uA from the supply at slow while released.
+     - Drain switches of equal size with a bypass that ties the drains until both are
+       open, drains pulled apart while released, and source switches opened with the
+       bypass. force_c1_mv is 0.092, 0.177 and 0.052 mV at tt, slow and fast
+       (``signoff sim signoff/tsuqa.toml force`` at each corner on bb0105f, schematic).
+   * - osc bench
+     - At a 3 ps maximum step the band coverage moved 0.132 % against the 1 ps run,
+       over the 0.1 % that the comparison allows.
+     - The bench runs at 2 ps, within 0.053 % of 1 ps in coverage and overlap at tt,
+       slow and fast, and takes 540 to 660 CPU s a corner against 1150 to 1250.
+   * - cp
+     - Bank units drawn as one device of twice the length, for four times the area at
+       the same current, doubled the mirror ratio against the 0.5 um reference diode,
+       through the kit's short-channel threshold.
+     - Each unit is two devices of the diode's length in series, each twice as wide.
+       The references are 12 such units (144 um^2 NMOS, 230 um^2 PMOS).
+   * - pfd, pfdcp bench
+     - Three sizings of the reset path gave reset pulses of 157, 218 and 117 ps, then
+       121, 169 and 92 ps, then 121.7, 167.6 and 91.3 ps at tt, slow and fast, against
+       100 to 150 ps. A gate delay spreads from 0.74 to 1.39 of typical over the
+       corners, so no gate chain fits the window at both slow and fast.
+     - Not fixed; listed. A delay that tracks the corners (an rppd RC) is not built.
+   * - cp, pfdcp bench, slow
+     - At code 31 and 0.85 V the up side runs short of headroom at 1.14 V: the up
+       current is 14.0 % under dn, which is 23.4 ps of the 20.9 ps nominal error, and
+       20 mismatch samples reach 32.6 ps (``signoff sim signoff/tsuqa.toml pfdcp
+       --corner slow`` on bb0105f). At code 11 the slow error is 14.8 ps.
+     - Not fixed; listed. The slow loop's trim picks code 16, where the loop's lock rows
+       are taken.
+   * - pfdcp bench, fast mismatch samples
+     - Samples 1 and 19 of 20 at fast stop in the transient operating point at code 31
+       and 0.35 V, with the bench's .ic holds.
+     - Not fixed; listed. The row samples at tt, where all 20 run.
+   * - make lock
+     - Run as a new user would run it, on a fresh clone with an empty HOME, the job
+       stopped with an error after 77 minutes and drew no plot, because ``signoff sim``
+       exits 1 when any row of the bench misses (first_charge and icp_seen).
+     - The job ignores that status, draws the plot, and fails only when the run left
+       nothing to plot or lock_tt is not met. On a clean clone of bb0105f with an empty
+       HOME it ended with status 0 after 65.4 minutes, lock_tt 10.36 ps.

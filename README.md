@@ -137,16 +137,23 @@ onto vr_mid through its buffer) brings up the bias, the oscillator and the divid
 second warm-up starts from that state held at its operating point, with the pump
 released, and a moment when the PFD is idle is taken as the snapshot. Three force runs
 from the snapshot measure the oscillator on vr_lo, vr_mid and vr_hi, which gives the
-preset vctrl for 6.4 GHz. The lock run then starts from the snapshot with every filter
-node at that preset and the pump's own nodes solved in the operating point, and its
-first reference edge 130 ps before the feedback edge (found by a short run without
-reference), so the loop starts with the feedback 130 ps late. Two short runs at the
-lock point plus and minus 25 mV give the local Kvco that the printed phase margin,
-peaking, f_c and f_3dB use.
+preset vctrl for 6.4 GHz. From the vr_lo and vr_hi frequencies the bench counts what
+fcnt would count over the gain window and applies the logic's trim rule
+(`rtl/ctrl_pkg.sv`), so the lock runs use the pump code that calibration would set at
+that corner (printed as pump_code). The lock run then starts from the snapshot with
+every filter node at that preset and the pump's own nodes solved in the operating point,
+and its first reference edge 130 ps before the feedback edge (found by a short run
+without reference), so the loop starts with the feedback 130 ps late. Two short runs
+beside it, held at the preset plus and minus 25 mV, give the local Kvco that the printed
+phase margin, peaking, f_c and f_3dB use. No loop run reads fcnt's count, so its counter
+stages are left out of these runs and its clock input stage (`benches/lib/fcnt_in.sp`,
+kept equal to `ip/fcnt.sp` by a unit test) stays on c2c's output as its load.
 
-Every run uses a 1 ps maximum step and prints its CPU seconds. A 2 ps step was tried
-and rejected: against 1 ps, the ten-cycle run's edges moved by up to 1.14 ps at typical
-and 4.38 ps at slow, over the 1 ps that the tsuqa architecture allows (section 6). The
+The transistor runs use a 1 ps maximum step, and every run prints its CPU seconds. A
+2 ps step moved the ten-cycle run's edges by up to 1.14 ps at typical and 4.38 ps at
+slow, over the 1 ps that the tsuqa architecture allows (section 6). The settling runs'
+oscillator and divider are phase-domain sources, so they take a 5 ps step, which moved
+lock_err_ps and lock_early_err_ps by at most 0.09 ps against 1 ps at every corner. The
 osc bench times only the tank's frequency and takes a 2 ps step, which moves its rows by
 at most 0.053 % against 1 ps.
 
