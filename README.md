@@ -37,60 +37,74 @@ Each figure is the worst over the corners (and mismatch samples) that the row ho
 at, from the run named beside it. qdiv is drawn, and every bench that holds it (osc,
 qdiv, div, model and loop) simulates its finger-merged extraction; the other blocks are
 schematics. The table was written by `tools/results.py` from the `signoff run` of both
-configurations that `.ci/run` made on a clean clone of 9eafa21 with an empty HOME. The
-qdiv configuration ended SIGNOFF PASS. The tsuqa configuration ended SIGNOFF FAIL only
-because bw_low and spread_bw_high were met in that run (3.17 and 5.88 MHz) while they
-still stood in signoff/pending; their rows were then removed, and the whole CI was not
-run again after that. CI took 90.9 minutes of wall time on this machine's 8 cores
-(the tsuqa spec group 4918 s, its faults 499 s) and 375 CPU minutes, of which the loop
-bench took 5239 CPU s at tt, 3863 at slow and 3975 at fast. CI is over its aims of 60
-minutes and 150 CPU minutes (listed). The typical 40-cycle transistor run locks from
-130 ps to 3.9 ps, and the settling runs end at 14.5 ps at slow and 3.9 ps at fast. The
-pump's static phase error (pfdcp spe 16.8, 25.2 and 14.1 ps at tt, slow and fast) is
-what the settled lock error comes to, and it is also why the runs started early end
-just over 30 ps at tt and slow. The phase-domain model follows the transistor runs
-within 12.3, 10.9 and 2.9 % (step_err_pct). Power in the typical loop run is 32.0 mW.
+configurations that `.ci/run` made on a clean clone of bea0189 with an empty HOME. The
+qdiv configuration ended SIGNOFF PASS and the tsuqa configuration SIGNOFF OPEN, every
+failed row standing in signoff/pending. CI took 66.3 minutes of wall time on this
+machine's 8 cores (the tsuqa spec group 3379 s, its faults 563 s) and 275 CPU minutes,
+over its aims of 60 minutes and 220 CPU minutes (listed). The critical path is the
+loop bench's typical chain, whose 40-cycle transistor run stays at the 1 ps step.
+
+| bench | CPU s at tt | at slow | at fast | source |
+|---|---|---|---|---|
+| loop | 3754 | 2189 | 2343 | cpu_s, CI run of 9920c2e |
+| osc | 565 | 559 | 587 | cpu_s, CI run of 9920c2e |
+| model | 404 | 397 | 412 | cpu_s, CI run of 9920c2e |
+| pfdcp, with 20 mismatch samples | 2476 | 2561 | 2557 | `signoff sim` at each corner on bb0105f; CI samples at tt only |
+| powerup | 41 | 34 | 42 | `signoff sim` at each corner on bb0105f |
+| force | 11 | 9 | 10 | `signoff sim` at each corner on bb0105f |
+| flow | 381 | | | cpu_s, CI run of 9920c2e (the kit's slow and fast corners in one run) |
+| logic | 23 | | | cpu_s, CI run of 9920c2e |
+
+The div and qdiv benches, the faults and the qdiv configuration print no CPU time of
+their own, so they are not itemised. The loop runs at the pump code that the logic's
+trim rule sets from the bench's own force runs (18, 16 and 20 at tt, slow and fast).
+The typical 40-cycle transistor run locks from 130 ps to 10.4 ps, and the settling runs
+end at 4.1 ps at slow and 11.8 ps at fast. Started with the feedback 130 ps early they
+end at 26.2, 32.4 and 20.6 ps, over 30 ps at slow, because there the pump's static
+phase error (pfdcp spe 20.9 ps at code 31, against 12.5 ps at tt and 8.3 ps at fast)
+adds to the step's slow tail. The phase-domain model follows the transistor runs within
+6.8, 10.1 and 3.9 % (step_err_pct). Power in the typical loop run is 32.0 mW.
 The crossings of the corner ranges are run by `make crossings` and recorded, failures
 too, in `doc/crossings.rst`. Every row that is not met stands in signoff/pending with its reason.
 
 <!-- results: written by tools/results.py -->
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| osc_low | <= 6.24 GHz | 5.974 GHz | osc, tt, extracted qdiv, schematic rest | met |
-| osc_high | >= 6.56 GHz | 6.883 GHz | osc, fast, extracted qdiv, schematic rest | met |
-| osc_overlap | >= 30 % | 40.1 % | osc, slow, extracted qdiv, schematic rest | met |
+| lock_tt | <= 30 ps | 10.36 ps | loop, tt, extracted qdiv, schematic rest | met |
+| lock_corners | <= 30 ps | 11.84 ps | loop, fast, extracted qdiv, schematic rest | met |
+| lock_start | >= 100 ps | 129.9 ps | loop, fast, extracted qdiv, schematic rest | met |
+| lock_early | <= 30 ps | 32.41 ps | loop, slow, extracted qdiv, schematic rest | missed |
+| lock_early_start | >= 100 ps | 130 ps | loop, slow, extracted qdiv, schematic rest | met |
+| power | <= 40 mW | 31.96 mW | loop, tt, extracted qdiv, schematic rest | met |
+| model_agree | <= 20 % | 10.11 % | loop, slow, extracted qdiv, schematic rest | met |
+| loop_count | <= 0 | 0 | loop, tt, extracted qdiv, schematic rest | met |
+| loop_sign | <= 0 | 0 | loop, tt, extracted qdiv, schematic rest | met |
+| osc_low | <= 6.24 GHz | 5.972 GHz | osc, tt, extracted qdiv, schematic rest | met |
+| osc_high | >= 6.56 GHz | 6.88 GHz | osc, fast, extracted qdiv, schematic rest | met |
+| osc_overlap | >= 30 % | 40.09 % | osc, slow, extracted qdiv, schematic rest | met |
 | lock_time | <= 20 us | 13.74 us | model, tt, extracted qdiv, schematic rest | met |
-| bw_low | >= 3 MHz | 3.173 MHz | model, tt, extracted qdiv, schematic rest | met |
-| bw_high | <= 6 MHz | 4.615 MHz | model, slow, extracted qdiv, schematic rest | met |
-| peaking | <= 1.5 dB | 1.341 dB | model, fast, extracted qdiv, schematic rest | met |
-| rj | <= 1.5 ps | 0.6708 ps | model, slow, extracted qdiv, schematic rest | met |
-| rj_stretch | <= 1.2 ps | 0.6708 ps | model, slow, extracted qdiv, schematic rest | met (stretch) |
+| bw_low | >= 3 MHz | 3.058 MHz | model, tt, extracted qdiv, schematic rest | met |
+| bw_high | <= 6 MHz | 4.459 MHz | model, slow, extracted qdiv, schematic rest | met |
+| peaking | <= 1.5 dB | 1.385 dB | model, fast, extracted qdiv, schematic rest | met |
+| rj | <= 1.5 ps | 0.6483 ps | model, slow, extracted qdiv, schematic rest | met |
+| rj_stretch | <= 1.2 ps | 0.6483 ps | model, slow, extracted qdiv, schematic rest | met (stretch) |
 | vctrl_low | >= 0.35 V | 0.5976 V | model, slow, extracted qdiv, schematic rest | met |
 | vctrl_high | <= 0.85 V | 0.715 V | model, fast, extracted qdiv, schematic rest | met |
-| spur | <= -40 dBc | -96.32 dBc | pfdcp, fast, schematic | met |
-| spur_stretch | <= -45 dBc | -96.32 dBc | pfdcp, fast, schematic | met (stretch) |
-| spe | <= 30 ps | 25.18 ps | pfdcp, slow, schematic | met |
-| spe_mismatch | <= 30 ps | 34.69 ps | pfdcp, tt sample 15, schematic | missed |
+| spur | <= -40 dBc | -99.67 dBc | pfdcp, slow, schematic | met |
+| spur_stretch | <= -45 dBc | -99.67 dBc | pfdcp, slow, schematic | met (stretch) |
+| spe | <= 30 ps | 20.89 ps | pfdcp, slow, schematic | met |
+| spe_mismatch | <= 30 ps | 19.75 ps | pfdcp, tt sample 7, schematic | met |
 | quad_spacing | <= 3 deg | 2.024 deg | qdiv, tt sample 25, extracted qdiv, schematic rest | met |
 | quad_duty | 47 to 53 % | 50.62 % | qdiv, tt sample 15, extracted qdiv, schematic rest | met |
 | quad_spacing_corners | <= 3 deg | 0.3415 deg | qdiv, slow, extracted qdiv, schematic rest | met |
 | quad_duty_corners | 47 to 53 % | 49.78 % | qdiv, slow, extracted qdiv, schematic rest | met |
-| lock_tt | <= 30 ps | 3.866 ps | loop, tt, extracted qdiv, schematic rest | met |
-| lock_corners | <= 30 ps | 14.48 ps | loop, slow, extracted qdiv, schematic rest | met |
-| lock_start | >= 100 ps | 130 ps | loop, slow, extracted qdiv, schematic rest | met |
-| lock_early | <= 30 ps | 32.01 ps | loop, slow, extracted qdiv, schematic rest | missed |
-| lock_early_start | >= 100 ps | 129.9 ps | loop, fast, extracted qdiv, schematic rest | met |
-| power | <= 40 mW | 32.05 mW | loop, tt, extracted qdiv, schematic rest | met |
-| model_agree | <= 20 % | 12.33 % | loop, tt, extracted qdiv, schematic rest | met |
-| loop_count | <= 0 | 0 | loop, tt, extracted qdiv, schematic rest | met |
-| loop_sign | <= 0 | 0 | loop, tt, extracted qdiv, schematic rest | met |
 | logic_failed | <= 0 | 1 | logic, tt, configured | missed |
 | logic_cases | >= 8 | 52 | logic, tt, configured | met |
 | logic_calfail | >= 1 | 1 | logic, tt, configured | met |
 | logic_reset | <= 0 | 0 | logic, tt, configured | met |
-| flow_drc | <= 0 | none | flow | not built |
-| flow_setup | >= 0 ns | none | flow | not built |
-| flow_hold | >= 0 ns | none | flow | not built |
+| flow_drc | <= 0 | 0 | flow, tt, configured | met |
+| flow_setup | >= 0 ns | 1.262 ns | flow, tt, configured | met |
+| flow_hold | >= 0 ns | 0.0453 ns | flow, tt, configured | met |
 | quad_spacing | <= 3 deg | 2.024 deg | qdiv sign-off: qdiv, tt sample 25, extracted qdiv | met |
 | qdiv area | | 6662.7 um^2 | qdiv sign-off: lvs, extracted | drawn |
 <!-- end of results -->
@@ -110,7 +124,7 @@ the latch pair are interleaved ABAB over four columns, the 240 um tail is twelve
 of ten fingers with the bias reference between the two tails, and the rsil loads stand
 above in two 50 um segments each. Shields at vss run between the quadrature tracks.
 The clock coupling capacitors and the rppd bias sit at the outer edges. The cell is
-6663 um^2 (lvs figure of the qdiv sign-off, CI run of 9eafa21).
+6663 um^2 (lvs figure of the qdiv sign-off, CI run of 9920c2e).
 
 ![qdiv layout](doc/plots/qdiv_layout.png)
 
@@ -180,7 +194,7 @@ installed on this machine; Python packages come from PyPI into `.venv`.
 
 | command | what it does |
 |---|---|
-| `make lock` | all set-up, then the loop bench at typical (the whole transistor loop for 40 cycles from a 130 ps phase error), and its lock-transient plot `doc/plots/lock_tt.png` |
+| `make lock` | all set-up, then the loop bench at typical (the whole transistor loop for 40 cycles from a 130 ps phase error), its lock-transient plot `doc/plots/lock_tt.png` and every row's figure; it fails only when the run fails or lock_tt is missed. On a fresh clone of bb0105f with an empty HOME it took 65.4 minutes, set-up included, while other benches shared the 8 cores |
 | `make agree` | the phase-domain model against the last typical loop run, edge by edge (step_err_pct) |
 | `make crossings` | the block benches at the four crossings of the corner ranges (about 95 CPU minutes, outside CI), and the tables of `doc/crossings.rst` |
 | `make logic` | all set-up, then the logic bench: the Icarus reset test and the cocotb cases around the plant |
