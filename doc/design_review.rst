@@ -315,8 +315,9 @@ item stands in signoff/pending.
      - open (listed): the loop bench takes 4151, 2476 and 2645 CPU s at tt, slow and
        fast (``signoff sim signoff/tsuqa.toml loop`` at each corner on bb0105f) against
        5240, 3875 and 4002 before these changes. CI took 66.3 minutes and 275 CPU
-       minutes on 8 cores with the flow in it (clean clone of 9920c2e, empty HOME),
-       against 60 minutes and 220 CPU minutes
+       minutes on 8 cores with the flow in it (clean clone of 9920c2e, empty HOME), and
+       76.9 minutes and 327 CPU minutes on a clean clone of bea0189, against 60 minutes
+       and 220 CPU minutes
    * - DR-24
      - major (lock margin)
      - The settled lock error is the pump's static phase error (+15 to +20 ps at

@@ -39,11 +39,12 @@ qdiv, div, model and loop) simulates its finger-merged extraction; the other blo
 schematics. The table was written by `tools/results.py` from the `signoff run` of both
 configurations that `.ci/run` made on a clean clone of bea0189 with an empty HOME. The
 qdiv configuration ended SIGNOFF PASS and the tsuqa configuration SIGNOFF OPEN, every
-failed row standing in signoff/pending. That run took 76.9 minutes of wall time on this
-machine's 8 cores and 327 CPU minutes. The run before it, of 9920c2e (the same circuits
-and benches), took 66.3 minutes (the tsuqa spec group 3379 s, its faults 563 s) and
-275 CPU minutes. Both are over the aims of 60 minutes and 220 CPU minutes (listed). The critical path is the
-loop bench's typical chain, whose 40-cycle transistor run stays at the 1 ps step.
+failed row standing in signoff/pending. CI took 76.9 minutes of wall time on this
+machine's 8 cores and 327 CPU minutes (clean clone of bea0189, empty HOME). The CI run
+before it, of 9920c2e (the same circuits and benches), took 66.3 minutes (the tsuqa
+spec group 3379 s, its faults 563 s) and 275 CPU minutes. Both are over the aims of 60
+minutes and 220 CPU minutes (listed). The critical path is the loop bench's typical
+chain, whose 40-cycle transistor run stays at the 1 ps step.
 
 | bench | CPU s at tt | at slow | at fast | source |
 |---|---|---|---|---|
