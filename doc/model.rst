@@ -93,6 +93,12 @@ time.
      - the PFD and divider runs held at their state when each node on an edge's path
        crosses its mid-level, one node at a time
      - each path node's charging current and short-circuit noise current
+   * - force, powerup, widedet
+     - the decks of the force, powerup and widedet benches as they stand in
+       signoff/tsuqa.toml, on this corner's cells
+     - the force's settling times and C1's node at the release, the tail current's
+       error after pd falls (wake_tail.txt), widedet's trip points; for the plant of
+       the cold starts only
 
 Each figure of the bench names the deck behind it in the bench's log, and each deck
 prints its CPU seconds (cpu_NAME_s, with cpu_s for the sum).
@@ -179,6 +185,14 @@ not know.
        the filter's own C3
    * - t_bias_s
      - bias settling after reset (1 us, the calibration's first step)
+   * - force
+     - tau_s, the time constant of vcp, C1's node and vctrl after each force step
+       (powerup, lo, hi, mid), and c1_release_v, C1's node from vr_mid at the release
+   * - wake
+     - t_s and tail_err_pct, the tail current's error every 50 ns for 3 us after pd
+       falls, and push_hz_per_pct, the pushing per % of tail current
+   * - wide_s, wide_max_s
+     - widedet's trip point and its largest value, s
    * - t_div_s, t_on_s, push_hz, c_varactor_f, isf_rms_rad_per_c, isf_dc_rad_per_c
      - the divider delay, the PFD on-time, pushing, the varactor's capacitance and the
        impulse sensitivity
@@ -275,6 +289,10 @@ Lock time and locked vctrl
 --------------------------
 
 The bench hands its parameter file to model/coldstart.py, which runs the control
-logic around the plant for M = 14, 15 and 16. It prints lock_time_us (the longest of
+logic around the plant for M = 14, 15 and 16. The plant's force, wake and wide flag
+come from the force, powerup and widedet decks run in the bench's own folder, so the
+cold starts follow the circuit at this corner. Without them (a deck that is not in
+the configuration, or no wake table) the other figures are printed and the bench
+fails. It prints lock_time_us (the longest of
 the three) and the least and greatest locked vctrl. Where a mode does not lock, those
 figures are left out and the rows fail.

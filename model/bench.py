@@ -9,6 +9,7 @@ import json
 import os
 import pathlib
 import sys
+import tomllib
 
 import numpy as np
 
@@ -18,9 +19,11 @@ from tsuqa import edges
 from tsuqa.edges import MeasureError
 from tsuqa.rawfile import read_raw
 from tsuqa.loop import BenchError, check_inputs, param_lines, run_ngspice, write_spiceinit
+from tools import fits
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "model"
+CONFIG = ROOT / "signoff" / "tsuqa.toml"
 BOLTZMANN = 1.380649e-23
 
 VR_RATIO = {"lo": 0.31, "mid": 0.50, "hi": 0.675}
@@ -85,6 +88,21 @@ class Bench:
 
     def path(self, name):
         return self.folder / name
+
+    def block_deck(self, name, bench_name, config=CONFIG):
+        """A deck bench of the configuration, run here on this corner's cells as it is."""
+        decks = [b.get("deck") for b in tomllib.loads(config.read_text()).get("bench", [])
+                 if b.get("name") == bench_name]
+        if len(decks) != 1 or not decks[0]:
+            raise BenchError(f"{config.name} has no deck bench {bench_name}")
+        lines = (ROOT / decks[0]).read_text().split("\n")
+        if not lines[0].startswith("*"):
+            raise BenchError(f"{decks[0]} does not begin with a title line")
+        text = [f"* tsuqa model bench: {name} ({decks[0]})", f".include {self.header}",
+                f".include {self.netlist}"] + lines[1:]
+        path = self.folder / f"{name}.sp"
+        path.write_text("\n".join(text) + "\n")
+        return path
 
 
 # ---- decks ---------------------------------------------------------------------------
@@ -535,6 +553,19 @@ def jitter_split(params, case, spectra, freq):
     }
 
 
+def plant_params(bench, vr, push_hz):
+    """The plant's force, wake and wide flag from this folder's force, powerup and
+    widedet runs."""
+    try:
+        force = fits.read_force(bench.path("force.log"), vr)
+        wake = fits.read_wake(bench.path("wake_tail.txt"))
+        wide_s, wide_max_s = fits.read_wide(bench.path("widedet.log"))
+    except (OSError, ValueError) as error:
+        raise BenchError(f"no plant parameters for the cold starts: {error}") from None
+    wake["push_hz_per_pct"] = push_hz / 100
+    return {"force": force, "wake": wake, "wide_s": wide_s, "wide_max_s": wide_max_s}
+
+
 def cold_start(folder):
     """Lock time and locked vctrl over M from the logic's cold start on this corner's
     parameter file."""
@@ -586,7 +617,15 @@ def main():
     halves = [list(range(0, 8)), list(range(8, 16))]
     coarse = [tuning_deck(bench, f"coarse{k}", bands, coarse_levels)
               for k, bands in enumerate(halves)]
-    bench.run([pump_current_deck(bench, vhold), lpf] + [deck for deck, _ in coarse])
+    # force, wake and widedet runs for the plant of the cold starts
+    blocks = []
+    block_error = None
+    for name in ("force", "powerup", "widedet"):
+        try:
+            blocks.append(bench.block_deck(name, name))
+        except BenchError as error:
+            block_error = str(error)
+    bench.run([pump_current_deck(bench, vhold), lpf] + [deck for deck, _ in coarse] + blocks)
     up, dn, vr = pump_currents(bench)
     icp = (up + dn) / 2
     lpf_vals = lpf_values(bench, f_probe)
@@ -724,6 +763,16 @@ def main():
         "isf_rms_rad_per_c": h_rms,
         "isf_dc_rad_per_c": h_dc,
     }
+    try:
+        if block_error:
+            raise BenchError(block_error)
+        params.update(plant_params(bench, vr, push_hz))
+        params["source"] += (", and the force bench, the powerup deck's wake table and "
+                             "widedet's trip points run here")
+    except BenchError as error:
+        missing_plant = str(error)
+    else:
+        missing_plant = None
     (bench.folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
 
     figures = {"cpu_s": sum(bench.cpu.values())}
@@ -742,6 +791,10 @@ def main():
     for f_at in (1e5, 1e6, 1e7):
         figures[f"tail_noise_ppm_{f_at / 1e6:g}mhz"] = 1e6 * float(
             np.sqrt(np.exp(np.interp(np.log(f_at), np.log(freq), np.log(sup))))) / i_vco
+    if not missing_plant:
+        figures.update(force_c1_mv=params["force"]["c1_release_v"] * 1e3,
+                       wake_err_start_pct=params["wake"]["tail_err_pct"][0],
+                       wide_trip_ps=params["wide_s"] * 1e12)
     if missing_constants:
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
@@ -806,6 +859,10 @@ def main():
                header="f_hz " + " ".join(key for key, _ in LINES)
                + "  (one-sided phase PSD at 3.2 GHz, rad^2/Hz, model estimate from .noise "
                  "and the ISF)")
+    if missing_plant:
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        raise BenchError(missing_plant)
     figures.update(cold_start(bench.folder))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

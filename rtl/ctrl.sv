@@ -3,7 +3,8 @@
 // A start runs a binary band search on fcnt counts, measures the gain between vr_lo and
 // vr_hi (stepping one band once if the target lies outside that range), sets
 // the pump code from the gain and releases the loop. Lock and slips are judged from
-// differences of fcnt snapshots taken with the gate kept open, against the vwin window.
+// differences of fcnt snapshots taken with the gate kept open, against the vwin window,
+// and lock also needs windows in which the PFD reported no wide cycle.
 module ctrl
   import ctrl_pkg::*;
 (
@@ -18,7 +19,10 @@ module ctrl
   input  logic        lo,
   input  logic        hi,
   input  logic [13:0] q,
+  input  logic        wide,
 
+  output logic        locked,
+  output logic        cal_fail,
   output logic        pd,
   output logic [3:0]  band,
   output logic [4:0]  icp,
@@ -33,10 +37,12 @@ module ctrl
   logic rst;
   logic lo_sync;
   logic hi_sync;
+  logic wide_sync;
 
   ctrl_reset u_reset (.clk, .rst_n, .rst);
   ctrl_sync u_sync_lo (.clk, .rst, .d(lo), .q(lo_sync));
   ctrl_sync u_sync_hi (.clk, .rst, .d(hi), .q(hi_sync));
+  ctrl_sync u_sync_wide (.clk, .rst, .d(wide), .q(wide_sync));
 
   // registers
   logic        start;
@@ -47,10 +53,8 @@ module ctrl
   logic [3:0]  band_ovr;
   logic [4:0]  pump_ovr;
   logic [2:0]  count_sel;
-  logic        locked;
   logic        lol;
   logic        cal_done;
-  logic        cal_fail;
   logic [1:0]  relocks;
   logic [13:0] count_shown;
   logic [3:0]  search;
@@ -195,7 +199,7 @@ module ctrl
   assign snap_error     = fc_count - expected;
   assign from_candidate = magnitude(snap_error - candidate);
   assign slip_limit     = {11'd0, pulses[3:1]};
-  assign window_good    = fc_settled && !window_bad && !lo_sync && !hi_sync
+  assign window_good    = fc_settled && !window_bad && !lo_sync && !hi_sync && !wide_sync
                           && from_candidate <= 14'd1;
 
   // trim: round(K0 M P / dcount) - 1, clipped to 0..31
@@ -524,7 +528,7 @@ module ctrl
           end
 
           S_DETECT: begin
-            if (lo_sync || hi_sync) window_bad <= 1'b1;
+            if (lo_sync || hi_sync || wide_sync) window_bad <= 1'b1;
             if (fc_done) begin
               window_bad <= 1'b0;
               tries      <= tries + 5'd1;
@@ -554,7 +558,9 @@ module ctrl
             end
           end
 
-          // locked: the count accumulates against the candidate's base
+          // locked: the count accumulates against the candidate's base. A wide cycle
+          // alone does not end the lock, because a reference or supply glitch can give
+          // one; a loop that stops correcting its phase slips or leaves the window.
           S_LOCKED: begin
             if (fc_done) begin
               expected   <= expected + lock_step;

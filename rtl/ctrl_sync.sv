@@ -1,4 +1,4 @@
-// Two-flop synchroniser for vwin's comparator outputs
+// Two-flop synchroniser for vwin's comparator outputs and the PFD's wide flag
 module ctrl_sync (
   input  logic clk,
   input  logic rst,

@@ -1,3 +1,5 @@
+import os
+import pathlib
 import shutil
 
 import pytest
@@ -64,7 +66,8 @@ def test_cold_start_needs_its_parameter_file(tmp_path):
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
 def test_cold_start_locks_on_the_typical_fit(tmp_path):
     from model import coldstart
-    runs = coldstart.coldstart("tests/cases/corner_tt.json", tmp_path)
+    folder = pathlib.Path(os.environ.get("TSUQA_CASES_DIR", "tests/cases"))
+    runs = coldstart.coldstart(folder / "corner_tt.json", tmp_path)
     assert sorted(runs) == [14, 15, 16]
     for m, run in runs.items():
         assert run["locked"] == 1 and run["cal_fail"] == 0
@@ -100,4 +103,4 @@ def test_listed_miss_without_reason_fails(tmp_path):
 
 
 def test_committed_list_reads():
-    assert "relock_limit" in logic.listed_misses()
+    assert "relock_limit" not in logic.listed_misses()

@@ -284,3 +284,51 @@ def test_gate_noise_weights_sections_and_bounds_correlation():
     assert np.allclose(half, (0.4 * 1.0) ** 2)
     with pytest.raises(KeyError):
         gate_noise({"gp": ones, "gn": ones})
+
+
+def bare_bench(folder):
+    from model import bench as model_bench
+    bench = model_bench.Bench.__new__(model_bench.Bench)
+    bench.header = pathlib.Path("header.sp")
+    bench.netlist = pathlib.Path("cells.spice")
+    bench.folder = folder
+    bench.cpu = {}
+    return bench
+
+
+def test_block_deck_runs_the_configured_deck(tmp_path):
+    bench = bare_bench(tmp_path)
+    deck = bench.block_deck("force", "force").read_text().split("\n")
+    body = pathlib.Path("benches/force.sp").read_text().split("\n")
+    assert deck[0].startswith("* tsuqa model bench: force")
+    assert deck[1:3] == [".include header.sp", ".include cells.spice"]
+    assert deck[3:3 + len(body) - 1] == body[1:]
+    config = tmp_path / "two.toml"
+    config.write_text('[[bench]]\nname = "force"\ndeck = "benches/force.sp"\n'
+                      '[[bench]]\nname = "force"\ndeck = "benches/powerup.sp"\n'
+                      '[[bench]]\nname = "model"\ncommand = "python3 -m model.bench"\n')
+    from tsuqa.loop import BenchError
+    for name in ("force", "model", "widedet_missing"):
+        with pytest.raises(BenchError):
+            bench.block_deck(name, name, config)
+
+
+def test_plant_parameters_from_the_block_runs(tmp_path):
+    import shutil
+
+    from model import bench as model_bench
+    from tsuqa.loop import BenchError
+    cases = pathlib.Path("tests/cases")
+    shutil.copy(cases / "force_tt_small.log", tmp_path / "force.log")
+    shutil.copy(cases / "wake_tail_small.txt", tmp_path / "wake_tail.txt")
+    shutil.copy(cases / "widedet_small.log", tmp_path / "widedet.log")
+    vr = {"lo": 0.372, "mid": 0.6, "hi": 0.81}
+    params = model_bench.plant_params(bare_bench(tmp_path), vr, -218e6)
+    # the osc deck's pushing is per unit of tail current, the plant's per %
+    assert params["wake"]["push_hz_per_pct"] == pytest.approx(-2.18e6)
+    assert params["wake"]["tail_err_pct"][0] == pytest.approx(-60.0)
+    assert params["wide_s"] == pytest.approx(41.5e-12)
+    assert params["force"]["c1_release_v"] == pytest.approx(0.0920444e-3)
+    (tmp_path / "wake_tail.txt").unlink()
+    with pytest.raises(BenchError):
+        model_bench.plant_params(bare_bench(tmp_path), vr, -218e6)

@@ -136,7 +136,9 @@ def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     work.mkdir(parents=True, exist_ok=True)
     unknown = reset_test(work)
-    results = cocotb_cases(work)
+    # other corner fits than the committed ones, for trial runs
+    cases_dir = Path(os.environ.get("TSUQA_CASES_DIR", ROOT / "tests" / "cases"))
+    results = cocotb_cases(work, cases_dir=cases_dir)
     for line in report(results, unknown, listed_misses()):
         print(line)
     print(f"cpu_s = {cpu_seconds():.1f}")

@@ -29,7 +29,12 @@ LOCK_TIME_LIMIT_S = 20e-6
 LOCK_ERROR_LIMIT_S = 30e-12
 VCTRL_RANGE_V = (0.35, 0.85)
 
-OUTPUTS = ("pd", "band", "icp", "frc", "fsel", "p", "s", "gate", "clr", "rdata")
+OUTPUTS = ("pd", "band", "icp", "frc", "fsel", "p", "s", "gate", "clr", "rdata", "locked",
+           "cal_fail")
+
+# dead loops released this far from the target (Hz), inside and outside the 977 ppm that
+# the count windows alone would pass
+DEAD_OFFSETS_HZ = (1e6, -3e6, 6e6)
 
 # benches whose clock runs, stopped when a case crashes
 RUNNING = []
@@ -45,6 +50,8 @@ class Bench:
         self.clk_ps = round(2e12 / f_ref)
         self.cycle = 0
         self.unknown = []
+        self.pin_checks = 0
+        self.pin_mismatches = []
         self.writes = []
         self.status = 0
         self.bus_addr = A_STATUS
@@ -59,6 +66,7 @@ class Bench:
         dut.we.value = 0
         dut.lo.value = 0
         dut.hi.value = 0
+        dut.wide.value = 0
         dut.q.value = 0
         self.clock = Clock(dut.clk, self.clk_ps, unit="ps", period_high=self.clk_ps // 2)
         self.clock.start(start_high=False)
@@ -95,6 +103,20 @@ class Bench:
                 values[name] = int(value)
         return values
 
+    def check_pins(self, out):
+        """locked and cal_fail leave ctrl as pins too; they must equal the status bits."""
+        self.pin_checks += 1
+        pins = (out["locked"], out["cal_fail"])
+        if pins != (self.locked, self.cal_fail) and len(self.pin_mismatches) < 3:
+            self.pin_mismatches.append((self.cycle, pins, (self.locked, self.cal_fail)))
+
+    def drive(self, sample):
+        """The plant's outputs of the reference cycle that ends at the clk edge."""
+        self.dut.lo.value = sample["lo"]
+        self.dut.hi.value = sample["hi"]
+        self.dut.wide.value = sample["wide"]
+        self.dut.q.value = sample["q"]
+
     async def step(self):
         """One clk period: outputs read mid-period, the plant run to the next rising edge."""
         await FallingEdge(self.dut.clk)
@@ -103,11 +125,10 @@ class Bench:
         self.outputs = out
         if self.bus_addr == A_STATUS:
             self.status = out["rdata"]
+            self.check_pins(out)
         for _ in range(2):
             sample = self.plant.step(out)
-        self.dut.lo.value = sample["lo"]
-        self.dut.hi.value = sample["hi"]
-        self.dut.q.value = sample["q"]
+        self.drive(sample)
         if self.writes:
             addr, data = self.writes.pop(0)
             self.bus_addr = addr
@@ -152,9 +173,7 @@ class Bench:
         value = int(self.dut.rdata.value)
         for _ in range(2):
             sample = self.plant.step(self.read_outputs())
-        self.dut.lo.value = sample["lo"]
-        self.dut.hi.value = sample["hi"]
-        self.dut.q.value = sample["q"]
+        self.drive(sample)
         self.bus_addr = A_STATUS
         self.dut.addr.value = A_STATUS
         return value
@@ -206,9 +225,17 @@ def result(name, passed, **figures):
 
 
 def common_checks(bench, notes):
+    passed = True
     if bench.unknown:
+        passed = False
         notes.append(f"unknown outputs, first {bench.unknown[0]}")
-    return not bench.unknown
+    if not bench.pin_checks:
+        passed = False
+        notes.append("the locked and cal_fail pins were never compared")
+    if bench.pin_mismatches:
+        passed = False
+        notes.append(f"pins (locked, cal_fail) against status: {bench.pin_mismatches}")
+    return passed
 
 
 async def case_cold(dut, name, params, m):
@@ -363,10 +390,18 @@ async def case_reset(dut, name, params, m):
     return result(name, passed, lock_time_s=lock_time, notes=notes)
 
 
-async def case_relock_limit(dut, name, params, m):
-    """A pump that gives no current: lock never comes, two relocks, then cal_fail."""
+def dead_pump(params):
+    """No pump current, and widedet at its largest trip point, where a loop that can't
+    correct its phase passes for longest."""
     dead = copy.deepcopy(params)
     dead["icp_a"] = [0.0] * 32
+    dead["wide_s"] = params["wide_max_s"]
+    return dead
+
+
+async def case_relock_limit(dut, name, params, m):
+    """A pump that gives no current: lock never comes, two relocks, then cal_fail."""
+    dead = dead_pump(params)
     bench = Bench(dut, dead, reference_for(m))
     await bench.start()
     notes = []
@@ -397,18 +432,21 @@ def between_bands(params, f_vco=F_TARGET_HZ):
     return (lower + upper) / 2
 
 
+def offset_label(offset_hz):
+    return f"{'p' if offset_hz > 0 else 'm'}{abs(offset_hz) / 1e6:g}mhz"
+
+
+def nearest_band_at_mid(params, f_vco=F_TARGET_HZ):
+    mid = params["vr"]["mid"]
+    return min((frequency(band, mid) for band in params["bands"]), key=lambda f: abs(f - f_vco))
+
+
 async def case_dead_pump(dut, name, params, m, f_vco, limit_s=120e-6):
-    """A pump with no current: after two relocks the result must be cal_fail. Half a band
-    step from the target the released loop must never be reported locked. Nearer than
-    twice the lock window it may be, but the slip check must end each lock before the
-    drift has moved the count P / 2 + 2 from its base."""
-    dead = copy.deepcopy(params)
-    dead["icp_a"] = [0.0] * 32
-    bench = Bench(dut, dead, reference_for(m, f_vco))
+    """A pump with no current: locked is never seen, and after two relocks the result is
+    cal_fail, wherever the released loop sits."""
+    bench = Bench(dut, dead_pump(params), reference_for(m, f_vco))
     await bench.start()
     notes = []
-    pulses = ratio(m)[0]
-    window_s = (W_LOCK + 6) / bench.f_ref
     locks = []
 
     def note_lock(b):
@@ -427,27 +465,17 @@ async def case_dead_pump(dut, name, params, m, f_vco, limit_s=120e-6):
     relocks = await bench.read_register(A_RELOCKS) & 3
     band = bench.outputs["band"]
     offset = frequency(params["bands"][band], params["vr"]["mid"]) - f_vco
-    inside = abs(offset) < 2 * lock_window_hz(m, f_vco)
     passed = common_checks(bench, notes) and bench.cal_fail and not bench.locked and relocks == 2
     if not passed:
         notes.append(f"cal_fail {bench.cal_fail} locked {bench.locked} relocks {relocks}")
-
-    if not inside and locks:
+    if locks:
         passed = False
-        notes.append(f"locked {len(locks)} times at {offset / 1e6:+.2f} MHz from the target")
-    longest = 0.0
-    for lock in locks:
-        held = (lock["end"] if lock["end"] is not None else bench.time_s) - lock["start"]
-        drift = W_LOCK * pulses * abs(lock["f_hz"] - f_vco) / f_vco
-        allowed = (math.ceil((pulses / 2 + 2) / drift) + 1) * window_s if drift else math.inf
-        longest = max(longest, held)
-        if lock["end"] is None or held > allowed:
-            passed = False
-            notes.append(f"locked for {held * 1e6:.2f} us at {lock['start'] * 1e6:.2f} us, "
-                         f"allowed {allowed * 1e6:.2f} us")
+        first = locks[0]
+        notes.append(f"locked {len(locks)} times at {offset / 1e6:+.2f} MHz from the target, "
+                     f"first at {first['start'] * 1e6:.2f} us")
     bench.stop()
     return result(name, passed, relocks=relocks, time_s=time_s, band=band, offset_hz=offset,
-                  locks=len(locks), longest_lock_s=longest, notes=notes)
+                  locks=len(locks), notes=notes)
 
 
 async def case_hold(dut, name, params, m, hold_s=40e-6):
@@ -465,8 +493,22 @@ async def case_hold(dut, name, params, m, hold_s=40e-6):
     return result(name, passed, notes=notes)
 
 
+def without_wake(params):
+    settled = copy.deepcopy(params)
+    settled["wake"]["tail_err_pct"] = [0.0] * len(settled["wake"]["t_s"])
+    return settled
+
+
 async def case_power_down(dut, name, params, m):
-    """Power-down after lock opens the loop; a start after power-up locks again."""
+    """Power-down after lock opens the loop. A start written as pd falls calibrates while
+    the oscillator wakes, and must choose the band and code that a calibration of an
+    oscillator at full strength chooses."""
+    reference = Bench(dut, without_wake(params), reference_for(m))
+    await reference.start()
+    await cold_start(reference, m)
+    settled = (reference.outputs["band"], reference.outputs["icp"])
+    reference.stop()
+
     bench = Bench(dut, params, reference_for(m))
     await bench.start()
     notes = []
@@ -477,14 +519,18 @@ async def case_power_down(dut, name, params, m):
     out = bench.outputs
     held = out["pd"] == 1 and out["frc"] == 1 and not bench.locked
     bench.write(A_CONTROL, AUTO_RELOCK)
-    await bench.run(bench.cycles_for(2e-6))
     bench.write(A_CONTROL, START_AUTO_RELOCK)
     await bench.run(bench.cycles_for(30e-6), until=lambda b: b.locked or b.cal_fail)
-    passed = common_checks(bench, notes) and locked_at and held and bench.locked
+    woken = (bench.outputs["band"], bench.outputs["icp"])
+    same = woken[0] == settled[0] and abs(woken[1] - settled[1]) <= 1
+    passed = (common_checks(reference, notes) and common_checks(bench, notes) and locked_at
+              and held and bench.locked and same)
     if not passed:
-        notes.append(f"locked at start {locked_at}, held open {held}, locked {bench.locked}")
+        notes.append(f"locked at start {locked_at}, held open {held}, locked {bench.locked}, "
+                     f"band and code {woken} after pd, {settled} at full strength")
     bench.stop()
-    return result(name, passed, notes=notes)
+    return result(name, passed, band_code_settled=settled, band_code_woken=woken,
+                  notes=notes)
 
 
 def trim_spread(cold):
@@ -588,17 +634,22 @@ async def run_cases(dut, selection):
 
     await record(case_reset(dut, "reset_in_calibration", fits["tt"], 16))
 
-    # DR-5: two relocks at most; DR-10: the accumulated count wraps in lock
-    # At 6.4 GHz the dead loop of the typical fit sits 6.2 MHz low on band 9, inside what
-    # four lock windows pass, so it is reported locked for 2.5 us before each slip. The
-    # dead pump cases run on to cal_fail, half a band step away and at 6.4 GHz.
+    # DR-5: two relocks at most; DR-30: a dead pump never shows locked, half a band step
+    # away, at 6.4 GHz and with the dead loop released near the target
     await record(case_relock_limit(dut, "relock_limit", fits["tt"], 16))
+    for corner in ("slow", "fast"):
+        await record(case_relock_limit(dut, f"relock_limit_{corner}", fits[corner], 16))
     for corner in ("tt", "slow", "fast"):
         await record(case_dead_pump(dut, f"relock_dead_pump_{corner}", fits[corner], 16,
                                     between_bands(fits[corner])))
         await record(case_dead_pump(dut, f"relock_dead_pump_6g4_{corner}", fits[corner], 16,
                                     F_TARGET_HZ))
+        for offset in DEAD_OFFSETS_HZ:
+            await record(case_dead_pump(
+                dut, f"relock_dead_pump_{corner}_{offset_label(offset)}", fits[corner], 16,
+                nearest_band_at_mid(fits[corner]) - offset))
     await record(case_hold(dut, "hold_lock_wrap", fits["fast"], 14))
+    # DR-26: the calibration after pd runs on the plant's wake
     await record(case_power_down(dut, "power_down", fits["tt"], 15))
     return results
 

@@ -10,8 +10,11 @@ module reset_test;
   logic        lo = 1'b0;
   logic        hi = 1'b0;
   logic [13:0] q = 14'h0155;
+  logic        wide = 1'b0;
 
   logic [7:0]  rdata;
+  logic        locked;
+  logic        cal_fail;
   logic        pd;
   logic [3:0]  band;
   logic [4:0]  icp;
@@ -26,15 +29,15 @@ module reset_test;
 
   always #5 clk = ~clk;
 
-  logic [9:0]  unknown;
+  logic [11:0] unknown;
   integer      count;
   integer      cycle;
 
   // one flag an output port, set if it is ever X or Z after the reset is asserted
   task automatic check_outputs();
-    unknown |= {$isunknown(rdata), $isunknown(pd), $isunknown(band), $isunknown(icp),
-                $isunknown(frc), $isunknown(fsel), $isunknown(p), $isunknown(s),
-                $isunknown(gate), $isunknown(clr)};
+    unknown |= {$isunknown(rdata), $isunknown(locked), $isunknown(cal_fail), $isunknown(pd),
+                $isunknown(band), $isunknown(icp), $isunknown(frc), $isunknown(fsel),
+                $isunknown(p), $isunknown(s), $isunknown(gate), $isunknown(clr)};
   endtask
 
   initial begin
@@ -56,7 +59,7 @@ module reset_test;
     end
 
     count = 0;
-    for (int i = 0; i < 10; i++) count += unknown[i];
+    for (int i = 0; i < 12; i++) count += unknown[i];
     $display("reset_unknown_outputs = %0d", count);
     $finish;
   end

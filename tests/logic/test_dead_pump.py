@@ -27,3 +27,12 @@ def test_target_outside_the_bank_fails(target):
 def test_lock_window_follows_p():
     assert ctrl_cases.lock_window_hz(16, 6.4e9) == pytest.approx(6.25e6)
     assert ctrl_cases.lock_window_hz(14, 6.4e9) == pytest.approx(6.4e9 / 896)
+
+
+def test_dead_offsets_reach_inside_the_count_window():
+    window = ctrl_cases.lock_window_hz(16, 6.4e9)
+    inside = [f for f in ctrl_cases.DEAD_OFFSETS_HZ if abs(f) < window]
+    assert len(inside) >= 2
+    assert any(f > 0 for f in inside) and any(f < 0 for f in inside)
+    assert ctrl_cases.offset_label(-3e6) == "m3mhz"
+    assert ctrl_cases.offset_label(6e6) == "p6mhz"

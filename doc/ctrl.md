@@ -15,7 +15,7 @@ The constants that other code reads (K0, W_B, W_K and the count bounds) are in
 | ctrl_div.sv | restoring divider of the trim, one bit a cycle |
 | ctrl_regs.sv | register block |
 | ctrl_reset.sv | reset bridge |
-| ctrl_sync.sv | two-flop synchroniser of vwin's lo and hi |
+| ctrl_sync.sv | two-flop synchroniser of vwin's lo and hi and of the PFD's wide |
 
 ## Ports
 
@@ -27,6 +27,8 @@ The constants that other code reads (K0, W_B, W_K and the count bounds) are in
 | rdata | out | 8 | register read, combinational from addr |
 | lo, hi | in | 1 | vwin: vcp below vr_lo, above vr_hi |
 | q | in | 14 | fcnt count |
+| wide | in | 1 | widedet: up's and dn's rising edges more than its trip point apart in the last reference cycle |
+| locked, cal_fail | out | 1 | the status register's locked and cal_fail bits |
 | pd | out | 1 | power-down of the analog blocks |
 | band | out | 4 | oscillator bank code (a higher code is a lower frequency) |
 | icp | out | 5 | pump code, Icp = I_u (code + 1) |
@@ -35,7 +37,8 @@ The constants that other code reads (K0, W_B, W_K and the count bounds) are in
 | gate, clr | out | 1 | fcnt gate and clear |
 
 The bus ignores writes on the two clk edges after rst_n rises, while the reset bridge
-still holds the logic. All outputs are static levels from flops. The gate is the only one that crosses into a
+still holds the logic. All outputs are static levels from flops. locked and cal_fail are
+the very flops that the status register reads, so a pin never differs from its bit. The gate is the only one that crosses into a
 GHz domain, and fcnt synchronises it on its own clock.
 
 ## Calibration
@@ -84,8 +87,11 @@ counter can catch a carry half way, so we never read it open. Each window then c
 exactly 64 open reference cycles, and the snapshot is compared with the first one plus
 64 P for every window since, in 14-bit arithmetic so that the wrap does no harm.
 
-- locked = 1 after four successive windows whose error stays within 1 count of the
-  error at their start, with lo and hi both low throughout.
+A window is good when its error stays within 1 count of the error at its start, its
+two reads agree, and lo, hi and wide were all low at every clk edge of the window (each
+through its own two-flop synchroniser, `ctrl_sync`).
+
+- locked = 1 after four successive good windows.
 - After lock, a snapshot error that moves more than P / 2 from that base (a slip moves
   it by P), lo or hi going high, or two reads that disagree set lol = 1 and locked = 0.
 - When lock does not come within 24 windows, lol is set too.
@@ -94,16 +100,25 @@ exactly 64 open reference cycles, and the snapshot is compared with the first on
 
 cal_fail leaves the loop open, the force on vr_mid and locked = 0, until the next start.
 
-Note that the lock rule judges frequency, not whether the pump corrects the phase. Each
-snapshot error is quantized to one count, so four windows pass a steady drift of up to
-2 counts in 4 W_LOCK P, which is 977 ppm at P = 8 (6.25 MHz at 6.4 GHz). A loop with a
-dead pump that is released that near the target is reported locked until the drift
-reaches the slip limit, and only the slip check and the relock count bring it to
-cal_fail. With the typical fit at 6.4 GHz and M = 16, for example, the dead loop sits on
-band 9 at vctrl 0.6026 V (2.6 mV above vr_mid, the rest of the vr_hi force
-when the trim releases it), 6.16 MHz low. The error moves about half a count every window,
-lock is declared after 16.2 us, lol follows 2.45 us later, and after two such relocks and
-a third attempt that runs out of windows cal_fail comes at 54.0 us.
+The counts alone judge frequency. Each snapshot error is quantized to one count, so four
+windows pass a steady drift of up to 2 counts in 4 W_LOCK P, which is 977 ppm at P = 8
+(6.25 MHz at 6.4 GHz). A loop whose pump is dead, released that near the target, would
+pass them. wide closes that gap. widedet in the PFD raises it for a reference cycle in
+which the rising edges of up and dn are further apart than its trip point (about 40 ps),
+far wider than the static phase error of a locked loop. A dead loop's phase moves by
+(Δf / f) T_ref every reference cycle, so it crosses the band of ± the trip point within
+the 280 reference cycles of four windows unless Δf / f is under 2 t_trip / (280 T_ref).
+At M = 16 and a 40 ps trip point that is 57 ppm (0.37 MHz at 6.4 GHz), and a dead loop
+released nearer than that can still show locked.
+
+clk samples wide once every two reference cycles, so a lone wide cycle can be missed. A
+loop that cannot correct its phase gives a wide cycle every reference cycle once its
+error has grown, so it is seen.
+
+Once locked, wide does not set lol. A reference or supply glitch can give one wide cycle
+in a working loop, and dropping the lock for it would cost a whole relock. A loop that
+stops correcting its phase after lock drifts until it slips or vcp leaves the window,
+and those set lol as before. No case needs more.
 
 ## Registers
 
@@ -134,10 +149,27 @@ X or Z at any check.
 
 The cocotb cases (`tests/logic/ctrl_cases.py`) close ctrl around `model/plant.py` on
 Icarus, with the corner fits in `tests/cases/corner_*.json` written by `tools/fits.py`
-from osc and pfdcp bench runs. The plant is stepped twice every clk cycle with the
-outputs that the logic holds in that cycle, and its lo, hi and q are set before the next
-rising edge. A read of fcnt while its gate is open returns a carry in flight, as the
-ripple counter would. Every case checks that no output is ever unknown.
+from bench runs at each corner. The plant is stepped twice every clk cycle with the
+outputs that the logic holds in that cycle, and its lo, hi, wide and q of the second
+reference cycle are set before the next rising edge. A read of fcnt while its gate is
+open returns a carry in flight, as the ripple counter would. Every case checks that no
+output is ever unknown and that the locked and cal_fail pins equal the status bits at
+every status read.
+
+The plant follows the circuit in three places that matter to the logic.
+
+- Force. While frc is high, vcp, C1's node and vctrl each settle to the selected level
+  with their own time constant for that step (power-up, vr_lo, vr_hi, back to vr_mid),
+  tau = t_settle / ln(step / 1 mV) from the force bench's settling times. vcp takes
+  vctrl's figure, because the bench does not print it and R3 C3 is only about 3 ns.
+  When the force lets go, C1's node is left force_c1_mv from the level, on the side it
+  came from.
+- Wake. After pd falls, and from the supply start, the oscillator runs off its tuning
+  curve by the osc bench's pushing times the tail current's error in the powerup bench's
+  wake table at that time. After the table's 3 us its last row holds.
+- wide. For each reference cycle the plant takes the widest difference of the up and dn
+  rising edges (a pulse still open at the cycle's end counted by its age) and raises
+  wide when it exceeds widedet's trip point.
 
 | case | expectation |
 |---|---|
@@ -150,47 +182,46 @@ ripple counter would. Every case checks that no output is ever unknown.
 | drift_out_of_window | lock on band 6 at typical, then +90 MHz over 4 us, which moves the lock point below vr_lo with the counts still right: lol is set and the relock locks on another band (DR-5) |
 | slip_after_lock | one cycle slip after lock sets lol and clears locked (DR-5) |
 | reset_in_calibration | reset in the gain step puts the loop back on vr_mid, then a cold start locks |
-| relock_limit | a pump with no current at 6.4 GHz on the typical fit: no lock at all, two relocks, then cal_fail (fails, see below) |
-| relock_dead_pump_{tt,slow,fast} | a pump with no current, the target halfway between the vr_mid frequencies of the two bands around 6.4 GHz: locked never seen, two relocks, cal_fail within 120 us, and the chosen band at vr_mid at least twice the lock window (12.5 MHz at M = 16) from the target |
-| relock_dead_pump_6g4_{tt,slow,fast} | a pump with no current at 6.4 GHz: two relocks and cal_fail within 120 us, and each lock ends before the drift at the released frequency has moved the count P / 2 + 2 from its base, plus one window |
+| relock_limit, relock_limit_slow, relock_limit_fast | a pump with no current at 6.4 GHz: no lock at all, two relocks, then cal_fail (DR-5, DR-30) |
+| relock_dead_pump_{tt,slow,fast} | a pump with no current, the target halfway between the vr_mid frequencies of the two bands around 6.4 GHz: locked never seen, two relocks, cal_fail within 120 us |
+| relock_dead_pump_6g4_{tt,slow,fast} | the same at 6.4 GHz |
+| relock_dead_pump_{tt,slow,fast}_{p1,m3,p6}mhz | the same with the dead loop released 1 MHz above, 3 MHz below and 6 MHz above the target (the nearest band's vr_mid frequency that far from it), inside the 977 ppm that the counts alone pass (DR-30) |
 | hold_lock_wrap | 40 us of lock at M = 14, the accumulated count wrapping three times: no lol (DR-10) |
-| power_down | pd after lock opens the loop, a start after power-up locks again |
+| power_down | pd after lock opens the loop; a start written as pd falls calibrates during the wake and must lock on the band of a calibration with the tail at full strength and within one pump code of it (DR-26) |
 
-`calfail_flagged` is 1 only when every reach case ends flagged.
+`calfail_flagged` is 1 only when every reach case ends flagged. The dead pump cases run
+with widedet at its largest trip point (widedet_trip_max_ps), where a dead loop passes
+for longest.
 
-relock_limit fails with the fits of the two-section varactor. The dead loop is released
-6.16 MHz from the target, inside what the lock rule passes (see Lock detection), so
-locked is set at 16.2 us and the case, which stops at the first lock, sees no relock yet.
-The dead pump cases test what it was written for, a loop that cannot correct its phase
-ends in cal_fail, at every corner fit. The first of them starts half a band step
-away, and the second starts at 6.4 GHz and bounds how long the drifting loop is locked.
-
-| case | band | offset at vr_mid | locks | longest lock | cal_fail at |
-|---|---|---|---|---|---|
-| relock_dead_pump_tt | 8 | +31.0 MHz | 0 | | 58.4 us |
-| relock_dead_pump_slow | 8 | +37.4 MHz | 0 | | 58.3 us |
-| relock_dead_pump_fast | 6 | +27.6 MHz | 0 | | 58.5 us |
-| relock_dead_pump_6g4_tt | 9 | -6.99 MHz | 2 | 2.45 us | 54.0 us |
-| relock_dead_pump_6g4_slow | 9 | -4.50 MHz | 3 | 4.55 us | 53.0 us |
-| relock_dead_pump_6g4_fast | 7 | -18.7 MHz | 0 | | 58.6 us |
-
-These figures are from `python3 -m tsuqa.logic` on the committed corner fits, which are
-schematic figures of the osc and pfdcp benches.
-
-The corner fits are schematic figures. Each was made from one osc bench run and one
-pfdcp bench run at its corner, for example at slow:
+`tools/fits.py` reads the corner fits from one run folder of each of the osc, pfdcp,
+force, powerup and widedet benches at the corner, and the source field names every
+folder. Only the ladder ratios, the kit's sheet resistance and capacitance and the 1 us
+bias wait are written in the script. For example at slow:
 
 ```
 signoff sim signoff/tsuqa.toml osc --corner slow --out build/signoff/osc-slow
 signoff sim signoff/tsuqa.toml pfdcp --corner slow --samples 0 --out build/signoff/pfdcp-slow
-python tools/fits.py slow build/signoff/osc-slow/spec/osc/slow/osc_tuning.txt \
-    --pfdcp build/signoff/pfdcp-slow/spec/pfdcp/slow/run.log --name "signoff sim osc --corner slow"
+signoff sim signoff/tsuqa.toml force --corner slow --out build/signoff/force-slow
+signoff sim signoff/tsuqa.toml powerup --corner slow --out build/signoff/powerup-slow
+signoff sim signoff/tsuqa.toml widedet --corner slow --out build/signoff/widedet-slow
+python tools/fits.py slow --osc build/signoff/osc-slow/spec/osc/slow \
+    --pfdcp build/signoff/pfdcp-slow/spec/pfdcp/slow \
+    --force build/signoff/force-slow/spec/force/slow \
+    --powerup build/signoff/powerup-slow/spec/powerup/slow \
+    --widedet build/signoff/widedet-slow/spec/widedet/slow
 ```
 
-The pump unit is the pfdcp bench's iu_ua, its gain at the highest code that the trim
-picks over that code plus one. The committed fits were made when the bench ran code 24
-alone, and take its icp over 25 (15.2, 12.9 and 18.4 uA at tt, slow and fast). The filter comes from `ip/lpf.sp` at the corner's rppd and cap_cmim,
-with 0.2 pF of varactor on C3.
-`python3 -m tsuqa.logic` runs both and prints the figures of the logic rows.
+| figure | bench | file in the run folder |
+|---|---|---|
+| tuning table | osc | osc_tuning.txt |
+| pushing_mhz_pct | osc | run.log |
+| iu_ua, the pump unit | pfdcp | run.log |
+| force_settle_*_ns, force_c1_settle_*_ns, force_c1_mv | force | run.log |
+| tail current's error after pd | powerup | wake_tail.txt |
+| widedet_trip_ps, widedet_trip_max_ps | widedet | run.log |
+
+The filter comes from `ip/lpf.sp` at the corner's rppd and cap_cmim, with 0.2 pF of
+varactor on C3. `python3 -m tsuqa.logic` runs the reset test and the cases and prints
+the figures of the logic rows (TSUQA_CASES_DIR points it at other fits for a trial).
 `model/coldstart.py` runs the three cold starts on any parameter file for the model
-bench.
+bench, which makes its own force, wake and widedet figures.
