@@ -292,7 +292,7 @@ The bench hands its parameter file to model/coldstart.py, which runs the control
 logic around the plant for M = 14, 15 and 16. The plant's force, wake and wide flag
 come from the force, powerup and widedet decks run in the bench's own folder, so the
 cold starts follow the circuit at this corner. Without them (a deck that is not in
-the configuration, or no wake table) the other figures are printed and the bench
-fails. It prints lock_time_us (the longest of
+the configuration, or no wake table) there is no cold start, a note says why, and the
+lock rows get no figure and fail. It prints lock_time_us (the longest of
 the three) and the least and greatest locked vctrl. Where a mode does not lock, those
 figures are left out and the rows fail.

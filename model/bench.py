@@ -859,13 +859,14 @@ def main():
                header="f_hz " + " ".join(key for key, _ in LINES)
                + "  (one-sided phase PSD at 3.2 GHz, rad^2/Hz, model estimate from .noise "
                  "and the ISF)")
-    if missing_plant:
-        for name, value in figures.items():
-            print(f"{name} = {value:.6g}")
-        raise BenchError(missing_plant)
-    figures.update(cold_start(bench.folder))
+    # Without the plant's force, wake and wide flag there is no cold start, so the lock
+    # rows get no figure and fail while the others are judged.
+    if not missing_plant:
+        figures.update(cold_start(bench.folder))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if missing_plant:
+        print(f"note: no cold start, so no lock_time_us or locked vctrl: {missing_plant}")
     print("note: random jitter is an estimate from .noise and the oscillator's ISF, with "
           "the reference source taken as noiseless")
 
