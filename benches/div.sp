@@ -56,7 +56,7 @@ vb2 b2 0 pwl(0 {vdd*bb2} {t3} {vdd*bb2} {t3+edge} 0 {t8} 0 {t8+edge} {vdd})
 vb3 b3 0 pwl(0 {vdd*bb3} {t3} {vdd*bb3} {t3+edge} 0)
 Xvco vdd 0 vctrl ib_vco b0 b1 b2 b3 tkp tkn vco
 Xcoil tkp tkn 0 coil
-Xqdiv vdd 0 tkp tkn ib_qdiv ip in qp qn qdiv
+Xqdiv vdd 0 tkp tkn ib_qdiv ip in qp qn pd qdiv
 
 * spine and dummy buffer inputs on qdiv, 15 fF a buffer
 Xwip ip 0 cparasitic c=15f

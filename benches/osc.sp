@@ -39,7 +39,7 @@ ipush vdd ib_vco {ipush}
 vmv vdd vddv 0
 Xvco vddv 0 vctrl ib_vco b0 b1 b2 b3 tkp tkn vco
 Xcoil tkp tkn 0 coil
-Xqdiv vdd 0 tkp tkn ib_qdiv ip in qp qn qdiv
+Xqdiv vdd 0 tkp tkn ib_qdiv ip in qp qn pd qdiv
 Xbufi vdd 0 ip in ib_buf1 sip sin cmlbuf
 Xbufq vdd 0 qp qn ib_buf2 sqp sqn cmlbuf
 Xbuffb vdd 0 ip in ib_fb fbp fbn cmlbuf

@@ -33,7 +33,7 @@ fbufq vdd ibbq vrepm 1
 ffb vdd ibfb vrepm 1
 fdum vdd ibdm vrepm 1
 
-Xdiv vddq 0 ckp ckn ibq ip in qp qn qdiv
+Xdiv vddq 0 ckp ckn ibq ip in qp qn 0 qdiv
 
 * loop loads: spine buffers, feedback on I, dummy on Q
 Xbufi vddb 0 ip in ibbi sip sin cmlbuf

@@ -1,5 +1,5 @@
 * tsuqa quadrature divide-by-2, two CML latches in a ring
-.subckt qdiv vdd vss ckp ckn ib ip in qp qn
+.subckt qdiv vdd vss ckp ckn ib ip in qp qn pd
 
 * tail reference
 Xmref ib ib vss vss sg13_lv_nmos w=8u l=0.5u ng=4     $ 50 uA, 6 uA/um like the tails
@@ -7,10 +7,13 @@ Xcref ib vss cap_cmim w=10u l=10u                     $ 150 fF, holds ib against
 
 * clock coupling from the tank
 * The tank sits near vdd/2, which would leave the tails at about 0 V, so the clock gates
-* are AC-coupled and biased at 0.83 vdd instead.
+* are AC-coupled and biased at 0.83 vdd instead. The divider hangs from a pmos switch, so
+* pd = 1 stops its current and rbot pulls the gates to vss. rtop is 0.1 um shorter to take
+* the switch's drop, which leaves vck within 1 mV of the ungated divider at every corner.
 Xcp ckp gckp cap_cmim w=11u l=11u                     $ 180 fF, 0.67 of the tank swing on the gates
 Xcn ckn gckn cap_cmim w=11u l=11u                     $ 180 fF, 0.67 of the tank swing on the gates
-Xrtop vdd vck vss rppd w=0.5u l=10u                   $ 5.2 k, 0.83 vdd at 39 uA
+Xsw vtop pd vdd vdd sg13_lv_pmos w=32u l=0.13u ng=16  $ off in power-down, 62 ohm and 2.4 mV at 39 uA
+Xrtop vtop vck vss rppd w=0.5u l=9.9u                 $ 5.15 k, 0.83 vdd at 39 uA with the switch
 Xrbot vck vss vss rppd w=0.5u l=50u                   $ 25.8 k
 Xcck vck vss cap_cmim w=10u l=10u                     $ 150 fF bias decoupling
 Xrbp vck gckp vss rppd w=0.5u l=40u                   $ 20.6 k, corner 30 MHz with the gate side

@@ -16,7 +16,7 @@ Xvwin vdd vss vcp vr_lo vr_hi lo hi vwin
 * oscillator and quadrature divider
 Xvco vdd vss vctrl ib_vco b0 b1 b2 b3 tkp tkn vco
 Xcoil tkp tkn vss coil
-Xqdiv vdd vss tkp tkn ib_qdiv ip in qp qn qdiv
+Xqdiv vdd vss tkp tkn ib_qdiv ip in qp qn pd qdiv
 
 * spine, feedback and dummy buffers
 Xbufi vdd vss ip in ib_buf1 oip oin cmlbuf

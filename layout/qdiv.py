@@ -12,7 +12,7 @@ top = layout.create_cell("qdiv")
 half = layout.create_cell("qdiv_half")
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
@@ -86,11 +86,11 @@ GATE_Y = 2.38
 
 
 class Unit:
-    def __init__(self, cell, x0, y0, ng, length, mirrored=False, bars=True, gate_reach=()):
+    def __init__(self, cell, x0, y0, ng, length, mirrored=False, bars=True, gate_reach=(), model="nmos"):
         pitch = length + 0.38
         self.width = ng * pitch + 0.30
         self.x0, self.y0, self.x1 = x0, y0, x0 + self.width
-        place(cell, device("nmos", w=f"{ng * FINGER:g}u", l=f"{length:g}u", ng=ng), x0 + self.width if mirrored else x0, y0, mirrored)
+        place(cell, device(model, w=f"{ng * FINGER:g}u", l=f"{length:g}u", ng=ng), x0 + self.width if mirrored else x0, y0, mirrored)
 
         def along(offset):
             return x0 + self.width - offset if mirrored else x0 + offset
@@ -327,8 +327,8 @@ for side, sign in (("master", 1), ("slave", -1)):
         net = NETS[side][role]
         via(top, sign * x, (SIGNAL_TRACKS if kind == "signal" else CLOCK_TRACKS)[net], "Metal3", "Metal4")
 
-# supply rail under the loads
-rect(top, "Metal2", -RING_X + 1.3, VDD_RAIL[0], RING_X - 1.3, VDD_RAIL[1])
+# supply rail under the loads, ending short of rtop's feed on the right
+rect(top, "Metal2", -RING_X + 1.3, VDD_RAIL[0], RING_X - 2.3, VDD_RAIL[1])
 for index, cx in enumerate(COLUMNS):
     if ROLES[index]["load"] == "vdd":
         for x in (cx, -cx):
@@ -360,11 +360,12 @@ label("Metal3", "ib", IB_X, CK_ROW + 1.0, 0.1)
 # bias divider and the gate feeds: rbp and rbn beside the caps, rbot and rtop outermost
 RBP_X = 32.5
 ROUTER_X = 34.0
+RTOP_LENGTH = 9.9
 VCK_Y = TOP_RING - 1.0
 for x in (-RBP_X, RBP_X):
     place(top, device("rppd", w="0.5u", l="40u"), x - 0.25, LOAD_Y)
 place(top, device("rppd", w="0.5u", l="50u"), -ROUTER_X - 0.25, LOAD_Y)
-place(top, device("rppd", w="0.5u", l="10u"), ROUTER_X - 0.25, LOAD_Y)
+place(top, device("rppd", w="0.5u", l=f"{RTOP_LENGTH:g}u"), ROUTER_X - 0.25, LOAD_Y)
 
 # The gate-side heads drop on Metal1 under the vdd rail, whose Metal2 would crowd their vias.
 for x, net in ((-RBP_X, "gckp"), (RBP_X, "gckn")):
@@ -379,14 +380,29 @@ for x, net in ((-RBP_X, "gckp"), (RBP_X, "gckn")):
 # rbot: bottom to the ring, top to vck
 rect(top, "Metal1", -RING_X, LOAD_Y - 0.43, -ROUTER_X + 0.23, LOAD_Y - 0.13)
 via(top, -ROUTER_X, LOAD_TOP + 0.28, "Metal1", "Metal4")
-# rtop: bottom to the vdd rail, top to vck
+# rtop: bottom down to the power-down switch, top to vck
 via(top, ROUTER_X, LOAD_Y - 0.28, "Metal1", "Metal2")
-rect(top, "Metal2", ROUTER_X - 0.19, VDD_RAIL[0], ROUTER_X + 0.19, LOAD_Y - 0.1)
-via(top, ROUTER_X, LOAD_Y + 10.28, "Metal1", "Metal3")
-stub(top, ROUTER_X, LOAD_Y + 10.1, VCK_Y + 0.2)
+via(top, ROUTER_X, LOAD_Y + RTOP_LENGTH + 0.28, "Metal1", "Metal3")
+stub(top, ROUTER_X, LOAD_Y + RTOP_LENGTH + 0.1, VCK_Y + 0.2)
 via(top, ROUTER_X, VCK_Y, "Metal3", "Metal4")
 rect(top, "Metal4", -ROUTER_X - 0.2, VCK_Y - 0.3, ROUTER_X + 0.2, VCK_Y + 0.3)
 rect(top, "Metal4", -ROUTER_X - 0.2, VCK_Y, -ROUTER_X + 0.2, LOAD_TOP + 0.28)
+
+# power-down switch under the rail's right end, its well tap on the left
+# The upper strips go up into the rail as vdd and the lower ones across to rtop's feed
+# (vtop). The gate goes up on the right to the pd pin.
+SWITCH_X, SWITCH_Y, SWITCH_FINGERS = 22.6, 32.6, 16
+gate_x = SWITCH_X + SWITCH_FINGERS * (0.13 + 0.38) + 0.85
+switch = Unit(top, SWITCH_X, SWITCH_Y, SWITCH_FINGERS, 0.13, bars=False, gate_reach=[gate_x], model="pmos")
+tap_x = SWITCH_X - 1.7
+place(top, device("ntap1", w="1u", l=f"{FINGER:g}u"), tap_x, SWITCH_Y)
+rect(top, "NWell", tap_x - 0.24, SWITCH_Y - 0.31, switch.x1 + 0.31, SWITCH_Y + FINGER + 0.31)
+via_block(top, tap_x + 0.15, SWITCH_Y + 1.2, tap_x + 0.85, SWITCH_Y + 1.75, "Metal1", "Metal2")
+rect(top, "Metal2", tap_x, SWITCH_Y + DRAIN_BAR[0], switch.x1, VDD_RAIL[0] + 0.4)
+rect(top, "Metal2", switch.x0, SWITCH_Y + SOURCE_BAR[0], ROUTER_X + 0.19, SWITCH_Y + SOURCE_BAR[1])
+rect(top, "Metal2", ROUTER_X - 0.19, SWITCH_Y + SOURCE_BAR[0], ROUTER_X + 0.19, LOAD_Y - 0.1)
+via(top, gate_x, SWITCH_Y + GATE_Y, "Metal1", "Metal3")
+label("Metal3", "pd", gate_x, SWITCH_Y + GATE_Y, 0.1)
 
 # vck cap top plate up to the vck line, both upper caps' bottom plates to the top ring
 rect(top, "TopMetal1", CAP_X - 0.82, upper_y + 9.0, CAP_X + 0.82, VCK_Y + 0.82)

@@ -48,6 +48,17 @@ def test_fingers_of_other_lengths_stay_apart():
     assert len(devices(fingers.merge(lines))) == 2
 
 
+def test_fingers_merge_pmos_apart_from_nmos():
+    lines = ["X0 vdd pd vtop vdd sg13_lv_pmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u",
+             "X1 vtop pd vdd vdd sg13_lv_pmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u",
+             "X2 vtop pd vdd vdd sg13_lv_nmos w=2u l=0.13u"]
+    merged = devices(fingers.merge(lines))
+    assert sorted(merged) == ["X0", "X2"]
+    assert merged["X0"][5] == "sg13_lv_pmos"
+    assert params(merged["X0"])["ng"] == "2"
+    assert float(params(merged["X0"])["w"]) == pytest.approx(4e-6)
+
+
 @pytest.mark.parametrize("line", ["X0 d g s b sg13_lv_nmos w=2u l=0.13u ad=",
                                   "X0 d g s b sg13_lv_nmos w=2q l=0.13u",
                                   "X0 d g s b sg13_lv_nmos l=0.13u"])

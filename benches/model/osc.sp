@@ -22,7 +22,7 @@ vmv vdd vddv 0
 Xvco vddv 0 vctrl ib_vco b0 b1 b2 b3 tkp tkn vco
 vcoil tkp tkc 0
 Xcoil tkc tkn 0 coil
-Xqdiv vdd 0 tkp tkn ib_qdiv ip in qp qn qdiv
+Xqdiv vdd 0 tkp tkn ib_qdiv ip in qp qn pd qdiv
 Xbufi vdd 0 ip in ib_buf1 sip sin cmlbuf
 Xbufq vdd 0 qp qn ib_buf2 sqp sqn cmlbuf
 Xbuffb vdd 0 ip in ib_fb fbp fbn cmlbuf
