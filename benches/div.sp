@@ -54,7 +54,7 @@ vb1 b1 0 pwl(0 {vdd*bb1} {t3} {vdd*bb1} {t3+edge} 0 {t7} 0 {t7+edge} {vdd} {t8} 
 + {t8+edge} 0)
 vb2 b2 0 pwl(0 {vdd*bb2} {t3} {vdd*bb2} {t3+edge} 0 {t8} 0 {t8+edge} {vdd})
 vb3 b3 0 pwl(0 {vdd*bb3} {t3} {vdd*bb3} {t3+edge} 0)
-Xvco vdd 0 vctrl ib_vco b0 b1 b2 b3 tkp tkn vco
+Xvco vdd 0 vctrl ib_vco b0 b1 b2 b3 tkp tkn pd vco
 Xcoil tkp tkn 0 coil
 Xqdiv vdd 0 tkp tkn ib_qdiv ip in qp qn qdiv
 
@@ -76,8 +76,8 @@ Xwfp fbp 0 cparasitic c=20f
 Xwfn fbn 0 cparasitic c=20f
 
 * divider under test
-Xpre vdd_pre 0 fbp fbn mc prp prn pre23
-Xc2c vdd_c2c 0 prp prn ck c2c
+Xpre vdd_pre 0 fbp fbn mc prp prn pd pre23
+Xc2c vdd_c2c 0 prp prn ck pd c2c
 Xpcnt vdd_pcnt 0 ck p0 p1 p2 p3 tc div pcnt
 Xscnt vdd_scnt 0 ck tc s0 s1 mc scnt
 

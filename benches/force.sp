@@ -55,7 +55,7 @@ Xddnb dnb dnbi vdd vss force_drv
 Xcp vdd vss up upb dn dnb ib vss vss vss vdd vdd frc fsel0 fsel1 vr_lo vr_mid vr_hi vcp frcs frcsb cp
 Xlpf vcp vctrl frcs frcsb vdd vss lpf
 Cvar vctrl vss 0.2p
-Xvwin vdd vss vcp vr_lo vr_hi lo hi vwin
+Xvwin vdd vss vcp vr_lo vr_hi lo hi pd vwin
 Xllo lo vss cparasitic c=5f
 Xlhi hi vss cparasitic c=5f
 

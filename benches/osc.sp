@@ -37,7 +37,7 @@ ipush vdd ib_vco {ipush}
 
 * oscillator and its loads, supplied apart to read the vco current
 vmv vdd vddv 0
-Xvco vddv 0 vctrl ib_vco b0 b1 b2 b3 tkp tkn vco
+Xvco vddv 0 vctrl ib_vco b0 b1 b2 b3 tkp tkn pd vco
 Xcoil tkp tkn 0 coil
 Xqdiv vdd 0 tkp tkn ib_qdiv ip in qp qn qdiv
 Xbufi vdd 0 ip in ib_buf1 sip sin cmlbuf
@@ -60,7 +60,7 @@ cdmn dmn 0 30f
 * mirror is fed a copy of ib_vco, noise included, and its drain is held at the running
 * tail's mean voltage (vtr). The copy and the hold are meters of the bench, not IP.
 fcopy vdd ibr vmi 1
-Xtailr vdd 0 ibr tailr vco_tail
+Xtailr vdd 0 ibr tailr pd vco_tail
 vtl tailh 0 {vtr}
 vmr tailh tailr 0
 hnz nz 0 vmr 1

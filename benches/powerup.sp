@@ -1,8 +1,8 @@
-* powerup: pump up and down current of bias and cp from rest
+* powerup: pump current from rest, and the oscillator's tail through a wake from pd
 * Gear, because the uic start leaves trap ringing of a few % on the held current that
 * never decays.
 .option method=gear
-.param tramp=1n vstart=0 upon=1 dnon=0 pdon=0
+.param tramp=1n vstart=0 upon=1 dnon=0 pdon=0 wakeon=0 twake=20n
 .csparam vdd_final={vdd}
 
 * supply, from 0 V to vdd by tramp
@@ -41,6 +41,25 @@ Xdnbp dnb dnbi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 Bhold vmid 0 v=v(vr_mid)
 Vhold vcp vmid 0
 
+* wake: bias and the oscillator on a supply of their own, pd falling at twake
+* The tank is shorted by 20 ohm with its middle held at 0.625 vdd, so it can't
+* oscillate and the tail sits near its running voltage (0.18 V here, about 0.2 V
+* running). With the coil a 3 us run would take 19000 cycles at 50 steps each.
+Vddw vddw 0 {wakeon*vdd}
+Vpdw pdw 0 pwl(0 {wakeon*vdd} {twake} {wakeon*vdd} {twake+100p} 0)
+Xbiasw vddw vss pdw ibw_cp ibw_vco ibw_qdiv ibw_buf1 ibw_buf2 ibw_fb ibw_dum vrw_lo vrw_mid vrw_hi bias
+Xlwcp ibw_cp ibw_cp vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+Xlwqd ibw_qdiv ibw_qdiv vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+Xlwb1 ibw_buf1 ibw_buf1 vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+Xlwb2 ibw_buf2 ibw_buf2 vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+Xlwfb ibw_fb ibw_fb vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+Xlwdm ibw_dum ibw_dum vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+Xvcow vddw vss vrw_mid ibw_vco vss vss vss vss tkpw tknw pdw vco
+Rhp tkpw tcmw 10
+Rhn tknw tcmw 10
+Ecm tcmw 0 vddw 0 0.625
+
+
 .control
 set num_threads=1
 
@@ -68,6 +87,7 @@ let tw1 = 0
 let ref = 0
 let band = 0
 let k = 0
+let tail_dc = vector(2)
 
 while mode < 3
   alterparam upon = 0
@@ -211,5 +231,59 @@ if failed = 0
 else
   quit 1
 end
+
+* wake, tail's DC with pd = 0 in the same circuit
+alterparam pdon = 0
+alterparam vstart = $&vdd_final
+alterparam wakeon = 1
+alterparam twake = 20n
+reset
+alter vpdw pwl = [ 0 0 1 0 ]
+op
+let tail_dc[0] = @n.xvcow.xtail.xmt.nsg13_lv_nmos[ids]
+if tail_dc[0] < 1e-3
+  echo powerup: no tail current at the operating point
+  quit 1
+end
+
+* The pwl's last point ends 3 us after pd falls.
+alter vpdw pwl = [ 0 $&vdd_final 20n $&vdd_final 20.1n 0 ]
+save @n.xvcow.xtail.xmt.nsg13_lv_nmos[ids] vddw pdw
+tran 5n 3.03u 0 5n
+let tail_err = 100*(@n.xvcow.xtail.xmt.nsg13_lv_nmos[ids]/tail_dc[0] - 1)
+let wake_hi = 1e30
+let wake_lo = 1e30
+let wake_1us = 1e30
+meas tran wake_hi max tail_err from=1.14u to=2.02u
+meas tran wake_lo min tail_err from=1.14u to=2.02u
+meas tran wake_1us find tail_err at=1.02u
+if wake_hi > 1e29 or wake_lo > 1e29 or wake_1us > 1e29
+  echo powerup: wake measurement failed
+  quit 1
+end
+let wake_tail_err_pct = abs(wake_hi)
+if abs(wake_lo) > wake_tail_err_pct
+  let wake_tail_err_pct = abs(wake_lo)
+end
+let wake_tail_1us_pct = abs(wake_1us)
+echo wake_tail_err_pct = $&wake_tail_err_pct
+echo wake_tail_1us_pct = $&wake_tail_1us_pct
+
+* table for the phase-domain plant, time from pd's fall
+echo t_us tail_err_pct > wake_tail.txt
+let k = 0
+while k <= 60
+  let t_row = 20e-9 + k*50e-9
+  let e_row = 1e30
+  meas tran e_row find tail_err at=$&t_row
+  if e_row > 1e29
+    echo powerup: wake table failed at row $&k
+    quit 1
+  end
+  let t_us = k*0.05
+  echo $&t_us $&e_row >> wake_tail.txt
+  let k = k + 1
+end
+
 .endc
 .end

@@ -1,8 +1,8 @@
 * tsuqa CML to CMOS converter for the counter clock
-.subckt c2c vdd vss inp inn out
+.subckt c2c vdd vss inp inn out pd
 
 * tail reference, (vdd - Vgs) / R
-Xrr vdd nr vss rppd w=0.5u l=30u                        $ 15.5 k, 43 uA at typical, 35 at slow, 54 at fast
+Xrr nrt nr vss rppd w=0.5u l=30u                        $ 15.5 k, 43 uA at typical, 35 at slow, 54 at fast
 Xmr nr nr vss vss sg13_lv_nmos w=2u l=0.4u ng=1         $ 1:10 to the tail
 Xcr nr vss cap_cmim w=8u l=8u                           $ 95 fF, holds nr against tail kickback
 
@@ -16,9 +16,16 @@ Xmm x d1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2         $ mirror output
 Xwx x vss cparasitic c=1f
 
 * trip point replica
-Xrp vt vt vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2        $ copy of the first inverter
+Xrp vt vt vtt vdd sg13_lv_pmos w=4u l=0.13u ng=2        $ copy of the first inverter
 Xrn vt vt vss vss sg13_lv_nmos w=1u l=0.13u ng=1        $ copy of the first inverter
 Xct vt vss cap_cmim w=8u l=8u                           $ 95 fF
+
+* power-down
+* nr and vt go to 0 V, so the tail is off and g holds the inverter chain with out at vdd.
+Xrs nrt pd vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12      $ nr 0.4 to 0.7 mV lower for its drop
+Xrd nr pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1      $ minimum
+Xts vtt pd vdd vdd sg13_lv_pmos w=64u l=0.13u ng=16     $ vt 0.5 to 0.8 mV lower for its drop
+Xtd vt pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1      $ minimum
 
 * coupling into the first inverter
 * At slow the low level of x stays above the trip point of an inverter, so x is AC-coupled

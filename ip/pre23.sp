@@ -52,7 +52,7 @@ Xwp qp vss cparasitic c=3f
 Xwn qn vss cparasitic c=3f
 .ends pre23_latch
 
-.subckt pre23 vdd vss ckp ckn mc outp outn
+.subckt pre23 vdd vss ckp ckn mc outp outn pd
 
 * clock coupling and gate bias
 * The gates sit at the Vgs of a replica switch fed from an rppd, so they track Vth over
@@ -61,11 +61,17 @@ Xcp ckp gp cap_cmim w=16u l=16u          $ 0.38 p, 5 x the gate load of gp
 Xcn ckn gn cap_cmim w=16u l=16u          $ 0.38 p, 5 x the gate load of gn
 Xrgp vb gp vss rppd w=0.5u l=20u         $ 10 k, RC 4 ns against 3 GHz
 Xrgn vb gn vss rppd w=0.5u l=20u         $ 10 k, RC 4 ns against 3 GHz
-Xrb vdd vb vss rppd w=0.5u l=44u         $ 23 k, 30 uA into the replica
+Xrb vbt vb vss rppd w=0.5u l=44u         $ 23 k, 30 uA into the replica
 Xmb vb vb vss vss sg13_lv_nmos w=4u l=0.13u ng=2   $ replica switch, Vth + 0.08 at 7.5 uA/um
 Xcb vb vss cap_cmim w=10u l=10u          $ holds vb against clock feedthrough
 Xwgp gp vss cparasitic c=5f
 Xwgn gn vss cparasitic c=5f
+
+* power-down
+* With vb at 0 V every clock switch is off, so the stages draw nothing and both outputs
+* rest at vdd.
+Xbs vbt pd vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8  $ vb 0.3 to 0.4 mV lower for its drop
+Xbd vb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ minimum
 
 * mode inverter
 Xmip mcb mc vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ 2:1, drives one 6 um gate

@@ -11,10 +11,10 @@ Xpfd vdd vss refb div up upb dn dnb pfd
 * pump, filter and window
 Xcp vdd vss up upb dn dnb ib_cp icp0 icp1 icp2 icp3 icp4 frc fsel0 fsel1 vr_lo vr_mid vr_hi vcp frcs frcsb cp
 Xlpf vcp vctrl frcs frcsb vdd vss lpf
-Xvwin vdd vss vcp vr_lo vr_hi lo hi vwin
+Xvwin vdd vss vcp vr_lo vr_hi lo hi pd vwin
 
 * oscillator and quadrature divider
-Xvco vdd vss vctrl ib_vco b0 b1 b2 b3 tkp tkn vco
+Xvco vdd vss vctrl ib_vco b0 b1 b2 b3 tkp tkn pd vco
 Xcoil tkp tkn vss coil
 Xqdiv vdd vss tkp tkn ib_qdiv ip in qp qn qdiv
 
@@ -29,8 +29,8 @@ Xwdmp dmp vss cparasitic c=20f
 Xwdmn dmn vss cparasitic c=20f
 
 * feedback divider and frequency counter
-Xpre vdd vss fbp fbn mc prp prn pre23
-Xc2c vdd vss prp prn ck c2c
+Xpre vdd vss fbp fbn mc prp prn pd pre23
+Xc2c vdd vss prp prn ck pd c2c
 Xpcnt vdd vss ck p0 p1 p2 p3 tc div pcnt
 Xscnt vdd vss ck tc s0 s1 mc scnt
 Xfcnt vdd vss ck gate clr q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 fcnt

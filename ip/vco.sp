@@ -1,8 +1,8 @@
 * 6.4 GHz complementary LC oscillator core, two-section varactor and 4-bit bank
-.subckt vco vdd vss vctrl ib b0 b1 b2 b3 outp outn
+.subckt vco vdd vss vctrl ib b0 b1 b2 b3 outp outn pd
 
 * tail
-Xtail vdd vss ib tail vco_tail
+Xtail vdd vss ib tail pd vco_tail
 
 * cross-coupled pairs
 Xmn1 outp outn tail vss sg13_lv_nmos w=96u l=0.13u ng=48  $ gm/ID 12 at 1.25 mA, low V_GS for the tail
@@ -20,7 +20,10 @@ Xwn outn vss cparasitic c=30f
 * so the b gates relax through 1.5 kohm plus the tap's 1.1 kohm and no slow node is
 * left for a start to pump.
 Xla vdd vgb vss rppd w=1u l=5.5u  $ 1.5 kohm, 0.25 vdd
-Xlb vgb vss vss rppd w=1u l=17.2u  $ 4.5 kohm; 200 uA in the ladder
+Xlb vgb lg vss rppd w=1u l=17.2u  $ 4.5 kohm; 200 uA in the ladder
+Xlsw lg pdb vss vss sg13_lv_nmos w=80u l=0.13u ng=16  $ off while pd = 1; 1.6 mV across it lifts vgb 0.4 mV
+Xpdip pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ static, minimum
+Xpdin pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ static, minimum
 Xrap gap vdd vss rppd w=0.5u l=2.6u  $ 1.5 kohm; the four load the tank with 1.5 kohm differential
 Xran gan vdd vss rppd w=0.5u l=2.6u
 Xrbp gbp vgb vss rppd w=0.5u l=2.6u
@@ -54,7 +57,7 @@ Xbit3 vdd vss b3 outp outn vco_bit side=12.8u wsw=64u nsw=32
 .ends vco
 
 * Tail mirror, 1:50 from ib in three steps, with the reference filtered on the way.
-.subckt vco_tail vdd vss ib tail
+.subckt vco_tail vdd vss ib tail pd
 
 * mirror chain
 Xmb ib ib vss vss sg13_lv_nmos w=8u l=0.5u ng=4  $ 50 uA diode, l = 0.5 um for the mirror's match
@@ -75,10 +78,12 @@ Xcf1 pf vdd cap_cmim w=82u l=82u  $ 10 pF, to vdd like the gate it holds
 Xcf2 pf vdd cap_cmim w=82u l=82u  $ 10 pF
 
 * start-up bypass
-* A weak PMOS charges st for about 1 us after vdd comes up, and until then the
-* transmission gate shorts the filter resistor so that pf follows pg in tens of ns.
-* Once st is high both switch gates sit at a rail, far from any threshold.
-Xpt st vss vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1  $ about 1 uA, sets the bypass time
+* A weak PMOS charges st for 0.3 to 0.7 us after vdd comes up or pd falls, and until
+* then the transmission gate shorts the filter resistor so that pf follows pg in tens
+* of ns. While pd = 1 st is held low, so a wake starts the timer afresh. Once st is
+* high both switch gates sit at a rail, far from any threshold.
+Xpt st pd vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1  $ sets the bypass time, 0.3 to 0.7 us over corners; off while pd = 1
+Xpr st pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ empties st in a few ns
 Xct st vss cap_cmim w=30u l=30u  $ 1.35 pF
 Xi1p en st vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ static, minimum
 Xi1n en st vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ static, minimum

@@ -1,11 +1,22 @@
 * tsuqa window comparator on vcp
-.subckt vwin vdd vss vcp vr_lo vr_hi lo hi
+.subckt vwin vdd vss vcp vr_lo vr_hi lo hi pd
 
 * self bias
-Xr1 vdd nb vss rppd w=0.5u l=150u ; 78 kohm, 9.4 uA at typical
+Xr1 nbt nb vss rppd w=0.5u l=150u ; 78 kohm, 9.4 uA at typical
 Xmn1 nb nb vss vss sg13_lv_nmos w=2u l=2u ng=1 ; long for mirror accuracy
 Xmn2 pb nb vss vss sg13_lv_nmos w=1u l=2u ng=1 ; 1:2, 4.7 uA
 Xmp2 pb pb vdd vdd sg13_lv_pmos w=4u l=2u ng=2 ; long for mirror accuracy
+
+* power-down
+* nb at 0 V and pb at vdd stop every branch. ho and lo_n are pulled up, so hi and lo
+* both rest low.
+Xpdi1 pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum inverter
+Xpdi2 pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; minimum inverter
+Xs1 nbt pd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; nb 0.2 to 0.5 mV lower for its drop
+Xs2 nb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum
+Xs3 pb pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; minimum
+Xs4 ho pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; minimum
+Xs5 lo_n pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; minimum
 
 * high side, nmos pair
 Xmn3 sh nb vss vss sg13_lv_nmos w=1u l=2u ng=1 ; 4.7 uA tail

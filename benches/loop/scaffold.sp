@@ -27,7 +27,7 @@ Xrefbuf vdd vss ref refb clk refbuf
 Xpfd vdd vss refb div up upb dn dnb pfd
 Xcp vdd vss up upb dn dnb ib_cp icp0 icp1 icp2 icp3 icp4 frc fsel0 fsel1 vr_lo vr_mid vr_hi vcp frcs frcsb cp
 Xlpf vcp vctrl frcs frcsb vdd vss lpf
-Xvwin vdd vss vcp vr_lo vr_hi lo hi vwin
+Xvwin vdd vss vcp vr_lo vr_hi lo hi pd vwin
 
 * bias outputs of the oscillator and CML blocks into diode loads
 Xd1 ib_vco ib_vco vss vss sg13_lv_nmos w=2u l=0.5u

@@ -19,7 +19,7 @@ ipush vdd ib_vco {ipush}
 
 * oscillator, supplied apart to read its current
 vmv vdd vddv 0
-Xvco vddv 0 vctrl ib_vco b0 b1 b2 b3 tkp tkn vco
+Xvco vddv 0 vctrl ib_vco b0 b1 b2 b3 tkp tkn pd vco
 vcoil tkp tkc 0
 Xcoil tkc tkn 0 coil
 Xqdiv vdd 0 tkp tkn ib_qdiv ip in qp qn qdiv
