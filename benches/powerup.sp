@@ -233,10 +233,11 @@ else
 end
 
 * wake, tail's DC with pd = 0 in the same circuit
+* The tail is read from its device, which signoff renumbers in a drawn cell, so this
+* part will stop with an error once vco has a layout and must then read a port instead.
 alterparam pdon = 0
 alterparam vstart = $&vdd_final
 alterparam wakeon = 1
-alterparam twake = 20n
 reset
 alter vpdw pwl = [ 0 0 1 0 ]
 op
@@ -246,7 +247,7 @@ if tail_dc[0] < 1e-3
   quit 1
 end
 
-* The pwl's last point ends 3 us after pd falls.
+* pd falls at 20 ns, and every time below counts from there
 alter vpdw pwl = [ 0 $&vdd_final 20n $&vdd_final 20.1n 0 ]
 save @n.xvcow.xtail.xmt.nsg13_lv_nmos[ids] vddw pdw
 tran 5n 3.03u 0 5n
