@@ -41,6 +41,8 @@ Xlclk clk vss cparasitic c=20f
 
 * detector, pump and filter
 Xpfd vdd vss refb div up upb dn dnb pfd
+Xwd vdd vss up dn wide widedet
+Xlwide wide vss cparasitic c=20f
 * Pin both halves reset for the operating point. Left free, it lands with both halves
 * half set, and the pump's replica buffer then takes tens of ns to recover.
 .ic v(xpfd.xsu.b)={vdd} v(xpfd.xsd.b)={vdd}

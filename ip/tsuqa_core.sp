@@ -1,12 +1,13 @@
 * tsuqa core: wiring of the leaf blocks
 .subckt tsuqa_core vdd vss ref pd b0 b1 b2 b3 icp0 icp1 icp2 icp3 icp4 frc fsel0 fsel1
 + p0 p1 p2 p3 s0 s1 gate clr clk lo hi
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 oip oin oqp oqn
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 oip oin oqp oqn wide
 
 * bias and reference path
 Xbias vdd vss pd ib_cp ib_vco ib_qdiv ib_buf1 ib_buf2 ib_fb ib_dum vr_lo vr_mid vr_hi bias
 Xrefbuf vdd vss ref refb clk refbuf
 Xpfd vdd vss refb div up upb dn dnb pfd
+Xwd vdd vss up dn wide widedet
 
 * pump, filter and window
 Xcp vdd vss up upb dn dnb ib_cp icp0 icp1 icp2 icp3 icp4 frc fsel0 fsel1 vr_lo vr_mid vr_hi vcp frcs frcsb cp

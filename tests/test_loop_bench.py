@@ -78,6 +78,17 @@ def test_loop_core_of_the_project_core():
     assert "fcnt_in" in text and "q13" not in text
 
 
+def test_loop_bench_instance_matches_the_core_ports():
+    text = loop.loop_core((loop.ROOT / "ip" / "tsuqa_core.sp").read_text())
+    ports = next(line for line in text.splitlines()
+                 if line.startswith(".subckt tsuqa_core ")).split()[2:]
+    main = (loop.BENCH / "main.sp").read_text().replace("\n+", " ")
+    words = next(line for line in main.splitlines() if line.startswith("Xcore ")).split()
+    assert words[-1] == "tsuqa_core"
+    assert words[1:-1] == ports
+    assert ports[-1] == "wide"
+
+
 def test_unknown_corner_is_refused():
     with pytest.raises(loop.BenchError):
         loop.preset_params("nokit_corner")

@@ -36,12 +36,13 @@ vclr clr 0 0
 
 Xcore vdd vss ref pd b0 b1 b2 b3 icp0 icp1 icp2 icp3 icp4 frc fsel0 fsel1
 + p0 p1 p2 p3 s0 s1 gate clr clk lo hi
-+ oip oin oqp oqn tsuqa_core
++ oip oin oqp oqn wide tsuqa_core
 
-* logic inputs on clk, lo and hi
+* logic inputs on clk, lo, hi and wide
 Xlclk clk vss cparasitic c=20f
 Xllo lo vss cparasitic c=5f
 Xlhi hi vss cparasitic c=5f
+Xlwide wide vss cparasitic c=20f
 
 * lane clock spine, one line a phase
 Xsip oip fip vss spine

@@ -25,6 +25,8 @@ vfs1 fsel1 0 0
 Xbias vdd vss pd ib_cp ib_vco ib_qdiv ib_buf1 ib_buf2 ib_fb ib_dum vr_lo vr_mid vr_hi bias
 Xrefbuf vdd vss ref refb clk refbuf
 Xpfd vdd vss refb div up upb dn dnb pfd
+Xwd vdd vss up dn wide widedet
+Xlwide wide vss cparasitic c=20f
 Xcp vdd vss up upb dn dnb ib_cp icp0 icp1 icp2 icp3 icp4 frc fsel0 fsel1 vr_lo vr_mid vr_hi vcp frcs frcsb cp
 Xlpf vcp vctrl frcs frcsb vdd vss lpf
 Xvwin vdd vss vcp vr_lo vr_hi lo hi vwin

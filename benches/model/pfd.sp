@@ -17,6 +17,8 @@ Xdp div dsrc vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 Xbias vdd vss pd ib_cp ib_vco ib_qdiv ib_buf1 ib_buf2 ib_fb ib_dum vr_lo vr_mid vr_hi bias
 Xrefbuf vdd vss ref refb clk refbuf
 Xpfd vdd vss refb div up upb dn dnb pfd
+Xwd vdd vss up dn wide widedet
+Xlwide wide vss cparasitic c=20f
 vi0 icp0 0 {vdd*code0}
 vi1 icp1 0 {vdd*code1}
 vi2 icp2 0 {vdd*code2}
