@@ -14,10 +14,11 @@ Ehi hi_level 0 vdd 0 1
 * force off, reference low, band 1, pump code 7, P 4, S 0, gate closed, counter cleared
 Xcore vdd vss vss pd hi_level vss vss vss hi_level hi_level hi_level vss vss vss vss vss
 + vss vss hi_level vss vss vss vss hi_level clk lo hi
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 oip oin oqp oqn tsuqa_core
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 oip oin oqp oqn wide tsuqa_core
 
-* logic inputs on clk, lo and hi
+* logic inputs on clk, lo, hi and wide
 Xlclk clk vss cparasitic c=20f
+Xlwide wide vss cparasitic c=20f
 Xllo lo vss cparasitic c=5f
 Xlhi hi vss cparasitic c=5f
 
