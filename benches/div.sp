@@ -78,8 +78,8 @@ Xwfn fbn 0 cparasitic c=20f
 * divider under test
 Xpre vdd_pre 0 fbp fbn mc prp prn pd pre23
 Xc2c vdd_c2c 0 prp prn ck pd c2c
-Xpcnt vdd_pcnt 0 ck p0 p1 p2 p3 tc div pcnt
-Xscnt vdd_scnt 0 ck tc s0 s1 mc scnt
+Xpcnt vdd_pcnt 0 ck p0 p1 p2 p3 tc div pd pcnt
+Xscnt vdd_scnt 0 ck tc s0 s1 mc pd scnt
 
 * fcnt's clock input stage on ck
 * fcnt is held in clear, as it must be for the operating point. Its ripple stages then sit

@@ -11,21 +11,44 @@ Xw2 refb vss cparasitic c=4f
 
 * clock tap for the divider
 Xmn3 ck n1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; keeps the divider off refb
-Xmp3 ck n1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ; 2:1
+Xmp3 ck n1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; 2:1
 
-* TSPC toggle, qb fed back to d
-Xmp4 t1 qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; min stack, 200 MHz is slow for TSPC
-Xmp5 s1 ck t1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; min stack
-Xmn5 s1 qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; min
-Xmp6 s2 ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; precharge
-Xmn6 s2 s1 t2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ; 2 x min stack
-Xmn7 t2 ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; 2 x min stack
-Xmp8 qb s2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; min
-Xmn8 qb ck t3 vss sg13_lv_nmos w=1u l=0.13u ng=1 ; 2 x min stack
-Xmn9 t3 s2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; 2 x min stack
+* The divider is a static master-slave toggle. clk has to keep running while pd = 1, and
+* with ref stopped at either level a dynamic stage would float and conduct through the
+* clock driver, so every node is held by a clocked feedback inverter instead.
+Xmn11 ckb ck vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; min, four gates of load
+Xmp11 ckb ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; 2:1
+
+* master, m = not sb while ck is low
+Xmp12 u1 sb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; min stack, 114 MHz toggle
+Xmp13 m ck u1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; min stack
+Xmn13 m ckb v1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; min stack
+Xmn12 v1 sb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; min stack
+
+* master hold while ck is high
+Xmp14 mb m vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; 2:1
+Xmn14 mb m vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; min
+Xmp15 u2 mb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; min stack, no fight, it is clocked
+Xmp16 m ckb u2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; min stack
+Xmn16 m ck v2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; min stack
+Xmn15 v2 mb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; min stack
+
+* slave, s = not m while ck is high
+Xmp17 u3 m vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; min stack
+Xmp18 s ckb u3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; min stack
+Xmn18 s ck v3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; min stack
+Xmn17 v3 m vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; min stack
+
+* slave hold while ck is low, sb fed back to the master
+Xmp19 sb s vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; drives the clk driver's 6 um of gate
+Xmn19 sb s vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; 2:1
+Xmp20 u4 sb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; min stack, no fight, it is clocked
+Xmp21 s ck u4 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; min stack
+Xmn21 s ckb v4 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; min stack
+Xmn20 v4 sb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; min stack
 
 * clock driver
-Xmn10 clk qb vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ; 20 fF of logic input
-Xmp10 clk qb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 ; 2:1
+Xmn10 clk sb vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ; 20 fF of logic input
+Xmp10 clk sb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 ; 2:1
 Xw3 clk vss cparasitic c=4f
 .ends refbuf

@@ -3,7 +3,9 @@
 * period, so mc is t0 itself and reaches pre23 through one inverter after its flip-flop.
 
 * TSPC flip-flop, q = not d after the rising edge
-.subckt scnt_dff vdd vss ck d q
+* In power-down c2c holds ck high, which leaves y floating and the output stage conducting.
+* Xm10 pulls y low while pd = 1, so q rests high and the logic behind it is static.
+.subckt scnt_dff vdd vss ck d q pd
 Xm1 a d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1      $ 2 x min
 Xm2 x ck a vdd sg13_lv_pmos w=1u l=0.13u ng=1       $ 2 x min
 Xm3 x d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    $ min
@@ -13,10 +15,11 @@ Xm6 b ck vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1   $ evaluates ahead of stage 3
 Xm7 q y vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1      $ 2 x min
 Xm8 q ck c vss sg13_lv_nmos w=1u l=0.13u ng=1       $ 2 in series, fall as fast as rise
 Xm9 c y vss vss sg13_lv_nmos w=1u l=0.13u ng=1      $ 2 in series, fall as fast as rise
+Xm10 y pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ kit minimum, least drain on y, only holds it
 .ends scnt_dff
 
 * the same, sized up for the mc path
-.subckt scnt_dffx vdd vss ck d q
+.subckt scnt_dffx vdd vss ck d q pd
 Xm1 a d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1      $ 2 x min
 Xm2 x ck a vdd sg13_lv_pmos w=1u l=0.13u ng=1       $ 2 x min
 Xm3 x d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    $ min
@@ -26,6 +29,7 @@ Xm6 b ck vss vss sg13_lv_nmos w=3u l=0.13u ng=2     $ mc path, pulls y down for 
 Xm7 q y vdd vdd sg13_lv_pmos w=5u l=0.13u ng=3      $ mc path, drives the 13 um mc driver
 Xm8 q ck c vss sg13_lv_nmos w=3u l=0.13u ng=2       $ mc path, 2 in series
 Xm9 c y vss vss sg13_lv_nmos w=3u l=0.13u ng=2      $ mc path, 2 in series
+Xm10 y pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ kit minimum, under 0.2 fF more on the mc path
 .ends scnt_dffx
 
 * z = not (a b + c)
@@ -38,7 +42,7 @@ Xmn2 n b vss vss sg13_lv_nmos w=1u l=0.13u ng=1     $ 2 in series
 Xmn3 z c vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ min
 .ends scnt_aoi21
 
-.subckt scnt vdd vss ck tc s0 s1 mc
+.subckt scnt vdd vss ck tc s0 s1 mc pd
 
 * t0 next = t1 + tc (s0 + s1), stored inverted as t0b
 Xp1 m t1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1      $ 2 in series
@@ -64,9 +68,9 @@ Xq5 r1 s0 r2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1    $ 3 in series
 Xq6 r2 s1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1   $ 3 in series
 
 * thermometer register
-Xf0 vdd vss ck d0 t0b scnt_dffx
-Xf1 vdd vss ck d1 t1 scnt_dff
-Xf2 vdd vss ck d2 t2 scnt_dff
+Xf0 vdd vss ck d0 t0b pd scnt_dffx
+Xf1 vdd vss ck d1 t1 pd scnt_dff
+Xf2 vdd vss ck d2 t2 pd scnt_dff
 
 * mc driver, keeps the dynamic t0b node away from pre23's switching sources
 Xbp mc t0b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4    $ 30 fF of pre23 gates and wire

@@ -245,7 +245,7 @@ def chain_lines(bench, v_lock, m):
     lines = [f"vct vctrl 0 {v_lock:.6g}", "Xwdmp dmp 0 cparasitic c=30f",
              "Xwdmn dmn 0 cparasitic c=30f", "ikick tkp tkn pulse(0 8m 10p 10p 10p 30p 1)",
              "Xpre vdd 0 fbp fbn mc prp prn 0 pre23", "Xc2c vdd 0 prp prn ck 0 c2c",
-             "Xpcnt vdd 0 ck p0 p1 p2 p3 tc div pcnt", "Xscnt vdd 0 ck tc s0 s1 mc scnt",
+             "Xpcnt vdd 0 ck p0 p1 p2 p3 tc div 0 pcnt", "Xscnt vdd 0 ck tc s0 s1 mc 0 scnt",
              "Xwdiv div 0 cparasitic c=5f"]
     lines += [f"vp{k} p{k} 0 {((p >> k) & 1) * bench.vdd:.6g}" for k in range(4)]
     lines += [f"vs{k} s{k} 0 {((s >> k) & 1) * bench.vdd:.6g}" for k in range(2)]
