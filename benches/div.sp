@@ -163,7 +163,10 @@ let sb[8] = seg9
 let sg[8] = 1.5e-9
 let sm[8] = 15
 
-tran 2p $&tstop 0 2p
+* The run goes on 1 ns past the last segment, so that the crossing searches of a div period
+* that ends near it still find the edge after that period.
+let trun = tstop + 1e-9
+tran 2p $&trun 0 2p
 
 let vh = v(vdd)[0]/2
 let v90 = 0.9*v(vdd)[0]
