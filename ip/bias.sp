@@ -78,6 +78,18 @@ Xob2 ib_buf2 gs vdd vdd sg13_lv_pmos w=56u l=1u ng=8
 Xofb ib_fb gs vdd vdd sg13_lv_pmos w=56u l=1u ng=8
 Xodm ib_dum gs vdd vdd sg13_lv_pmos w=56u l=1u ng=8
 
+* output clamps
+* Every output is pulled to 0 while pd = 1. With gs at vdd nothing else holds them, and
+* after the supply ramp the CML outputs still sat at 0.16 V 300 ns later, with 11 uA
+* in each buffer's tails.
+Xpc1 ib_cp pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; min, empties 20 to 180 fF within ns
+Xpc2 ib_vco pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; min
+Xpc3 ib_qdiv pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; min
+Xpc4 ib_buf1 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; min
+Xpc5 ib_buf2 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; min
+Xpc6 ib_fb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; min
+Xpc7 ib_dum pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; min
+
 * wiring
 Xw1 ib_cp vss cparasitic c=20f
 Xw2 ib_vco vss cparasitic c=30f
