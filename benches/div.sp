@@ -78,8 +78,8 @@ Xwfn fbn 0 cparasitic c=20f
 * divider under test
 Xpre vdd_pre 0 fbp fbn mc prp prn pd pre23
 Xc2c vdd_c2c 0 prp prn ck pd c2c
-Xpcnt vdd_pcnt 0 ck p0 p1 p2 p3 tc div pcnt
-Xscnt vdd_scnt 0 ck tc s0 s1 mc scnt
+Xpcnt vdd_pcnt 0 ck p0 p1 p2 p3 tc div pd pcnt
+Xscnt vdd_scnt 0 ck tc s0 s1 mc pd scnt
 
 * fcnt's clock input stage on ck
 * fcnt is held in clear, as it must be for the operating point. Its ripple stages then sit
@@ -163,7 +163,10 @@ let sb[8] = seg9
 let sg[8] = 1.5e-9
 let sm[8] = 15
 
-tran 2p $&tstop 0 2p
+* The run goes on 1 ns past the last segment, so that the crossing searches of a div period
+* that ends near it still find the edge after that period.
+let trun = tstop + 1e-9
+tran 2p $&trun 0 2p
 
 let vh = v(vdd)[0]/2
 let v90 = 0.9*v(vdd)[0]
