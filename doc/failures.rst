@@ -512,3 +512,62 @@ run that showed it is named where it was a bench.
      - The job ignores that status, draws the plot, and fails only when the run left
        nothing to plot or lock_tt is not met. On a clean clone of bb0105f with an empty
        HOME it ended with status 0 after 65.4 minutes, lock_tt 10.36 ps.
+   * - vco, power-down wake
+     - The tail filter's bypass timer charged once from the supply ramp and nothing
+       emptied it while pd = 1, so after pd fell with vdd up the tail current came back
+       through the 80 kHz filter: 3.4 % of DC at 1 us, within 1 % only at 11.8 us (review
+       run, tt).
+     - st is emptied while pd = 1 and its charging device is off, so the timer starts
+       again when pd falls and opens the bypass 0.26 to 0.67 us later. The tail is within
+       0.058 % of DC from 1.12 to 2 us after pd at every corner (powerup bench).
+   * - powerup bench, whole core in power-down
+     - With the core in the powerup deck each of its nine pump starts carried the core
+       too, and the run passed 300 CPU s unfinished. An operating point of the core with
+       pd = 1 does not converge.
+     - The core's power-down current has a deck of its own (pdcore): a 1 ns supply ramp
+       with pd high, the current averaged 250 to 300 ns later.
+   * - refbuf, pcnt, scnt, bias, power-down current
+     - With pd = 1 the TSPC nodes of refbuf's divider (ref at either level) and of pcnt
+       and scnt (c2c holds ck high) floated mid-rail and their output stages conducted:
+       52.6, 124.8 and 90.3 uA at tt. bias's current outputs were held by nothing and
+       decayed only through their diodes, so the four CML buffers drew 44 uA. A first
+       hold that left div high floated the PFD's precharge node (86 uA).
+     - refbuf divides with a static master-slave toggle, each pcnt and scnt flop has a
+       minimum pd-gated device on its y node with div resting low, and bias clamps its
+       current outputs from pd. pd_core is 15.8 uA at tt (pdcore bench).
+   * - div bench
+     - A div period that ended just before the last segment sent the search for the
+       pre23 output edge past the end of the run, and the failed measure voided every
+       figure of the tt run.
+     - The run goes on 1 ns past the last segment.
+   * - widedet
+     - The first cell clocked one flop from up and dn through gates, and a 0.5 um
+       inverter drove its RC delay: the clock node fell only to 0.23 V within the 100 ps
+       pulse, so the flop never clocked and wide stuck.
+     - Two flops, each clocked by one input's delayed rising edge and sampling the
+       other input.
+   * - widedet bench
+     - At a fixed 5 ps step the bench took 600 CPU s and ran out of its time.
+     - Free steps up to 50 ps with reltol 1e-4 and trtol 1, which put the edges within
+       0.1 ps of a 2 ps fixed-step run.
+   * - fcnt bench
+     - The static stages' 61 us run carried the whole idle counter (about 680 devices)
+       along, and reached the bench's 30 minute limit at slow (1800 CPU s) unfinished. At
+       fast the operating point's gmin stepping failed and the run stopped on a time
+       step too small at 16.2 us.
+     - 1 Tohm shunts on every node (as in the div bench), and the static stages run apart
+       from the whole counter.
+   * - ctrl, lock detection
+     - The lock rule judged frequency only, so a loop with a dead pump released within
+       977 ppm of the target showed locked (relock_limit on the typical fit, locked at
+       16.2 us).
+     - widedet's wide enters the window rule through its own synchroniser, so a window
+       with any wide cycle is bad. The fault logic_lock_without_wide puts the old rule
+       back on a copy, and the dead pump cases catch it.
+   * - plant, force and wake
+     - The plant forced vcp, C1's node and vctrl together with a typed-in 50 ns time
+       constant and brought the oscillator back at full strength at t_bias_s, so every
+       release and wake in the cocotb cases was one that the circuit does not make.
+     - Each node settles with the force bench's own time for that step, C1's node is left
+       force_c1_mv off at the release, and the wake follows the powerup bench's tail
+       table through the osc bench's pushing, all written by tools/fits.py.
