@@ -96,7 +96,25 @@ let failed = 0
 let n_sweep = 23
 let sweep_from = 20e-12
 let sweep_step = 2e-12
+let sweep_top = 67e-12
 let trips = vector(2)
+let releases = vector(2)
+let sweep_sign = vector(4)
+let sweep_down = vector(4)
+let sweep_sign[0] = 1
+let sweep_sign[1] = -1
+let sweep_sign[2] = 1
+let sweep_sign[3] = -1
+let sweep_down[0] = 0
+let sweep_down[1] = 0
+let sweep_down[2] = 1
+let sweep_down[3] = 1
+let lock_from_wide = 0
+let down = 0
+let first_low = 0
+let k_high = 0
+let release_s = 0
+let side = 0
 let skews = vector(64)
 let states = vector(64)
 let state = 0
@@ -231,17 +249,26 @@ while c < ncase and failed = 0
   let c = c + 1
 end
 
-* trip sweeps
-* The offset grows by 2 ps a cycle from 20 ps, for each sign, and every cycle after the
-* first is judged.
-* The trip is the middle of the last low and the first high cycle, or the first cycle
-* itself when wide rises late in it, near the flops' aperture. Any low cycle after a
-* high one voids the sweep.
+* trip and release sweeps
+* Sweeps 0 and 1 grow the offset by 2 ps a cycle from 20 ps, up-led and dn-led, and
+* sweeps 2 and 3 shrink it by 2 ps a cycle from 67 ps, so that they end on 25 and 23 ps.
+* Every cycle after the first is judged.
+* The trip is the middle of the last low and the first high cycle, or that cycle itself
+* when wide rises late in it, near the flops' aperture, and the release is its mirror.
+* A cycle that goes back to the state left voids the sweep. The falling sweeps' cycles
+* at or under the lock level are the lock level reached from a wide error, and must
+* read low.
 let s = 0
-while s < 2 and failed = 0
-  let sign = 1 - 2*s
+while s < 4 and failed = 0
+  let sign = sweep_sign[s]
+  let down = sweep_down[s]
+  let side = s - 2*down
   let drift_s = sign*sweep_step/tref
   let off_src = sign*sweep_from - skew0
+  if down = 1
+    let drift_s = -sign*sweep_step/tref
+    let off_src = sign*sweep_top - skew0
+  end
   let t0_c = 1e-9
   if off_src < 0
     let t0_c = 1e-9 - off_src
@@ -254,6 +281,7 @@ while s < 2 and failed = 0
   tran 1p $&t_end 0 50p
   let k = 2
   let first_high = -1
+  let first_low = -1
   let chatter = 0
   while k <= n_sweep
     let rk = -1
@@ -284,26 +312,52 @@ while s < 2 and failed = 0
     end
     let skews[k] = abs(dk - rk)
     let states[k] = state
-    if first_high < 0 and state ne 0
-      let first_high = k
-    end
-    if first_high > 0 and state = 0
-      let chatter = 1
+    if down = 0
+      if first_high < 0 and state ne 0
+        let first_high = k
+      end
+      if first_high > 0 and state = 0
+        let chatter = 1
+      end
+    else
+      if first_low < 0 and state ne 1
+        let first_low = k
+      end
+      if first_low > 0 and state = 1
+        let chatter = 1
+      end
+      if skews[k] < lock_ps*1e-12 + 0.5e-12 and state ne 0
+        let lock_from_wide = lock_from_wide + 1
+      end
     end
     let k = k + 1
   end
-  if failed = 0
+  if failed = 0 and down = 0
     if first_high < 3 or chatter = 1
       echo widedet: sweep $&s found no single trip (first high cycle $&first_high)
       let failed = 1
     else
       let k_low = first_high - 1
-      let trips[s] = 0.5*(skews[k_low] + skews[first_high])
+      let trips[side] = 0.5*(skews[k_low] + skews[first_high])
       if states[first_high] < 0
-        let trips[s] = skews[first_high]
+        let trips[side] = skews[first_high]
       end
-      let trip_s = trips[s]*1e12
+      let trip_s = trips[side]*1e12
       echo sweep $&s: trip at $&trip_s ps
+    end
+  end
+  if failed = 0 and down = 1
+    if first_low < 3 or chatter = 1
+      echo widedet: sweep $&s found no single release (first low cycle $&first_low)
+      let failed = 1
+    else
+      let k_high = first_low - 1
+      let releases[side] = 0.5*(skews[k_high] + skews[first_low])
+      if states[first_low] < 0
+        let releases[side] = skews[first_low]
+      end
+      let release_s = releases[side]*1e12
+      echo sweep $&s: release at $&release_s ps
     end
   end
   alterparam drift = 0
@@ -334,6 +388,21 @@ if failed = 0
   echo widedet_trip_dn_ps = $&trip_dn_ps
   echo widedet_trip_ps = $&trip_ps
   echo widedet_trip_max_ps = $&trip_max_ps
+  let release_up_ps = releases[0]*1e12
+  let release_dn_ps = releases[1]*1e12
+  let release_ps = release_up_ps
+  if release_dn_ps < release_up_ps
+    let release_ps = release_dn_ps
+  end
+  let hyst_ps = trip_up_ps - release_up_ps
+  if trip_dn_ps - release_dn_ps > hyst_ps
+    let hyst_ps = trip_dn_ps - release_dn_ps
+  end
+  echo widedet_release_up_ps = $&release_up_ps
+  echo widedet_release_dn_ps = $&release_dn_ps
+  echo widedet_release_ps = $&release_ps
+  echo widedet_hyst_ps = $&hyst_ps
+  echo widedet_lock_from_wide = $&lock_from_wide
 end
 .endc
 .end
