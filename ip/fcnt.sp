@@ -1,20 +1,24 @@
-* tsuqa 14-bit frequency counter, TSPC ripple stages with a synchronised gate
+* tsuqa 14-bit frequency counter, ripple stages with a synchronised gate
 * clr is asynchronous on the count bits and synchronous on the gate enable, so release it
 * with gate low. Each stage clocks the next from its internal node y, so q counts up.
-* The stages are dynamic: at 105 C a count held for 10 us is lost, so read it soon after
-* the gate closes.
+* Stages 0 to 2 are dynamic TSPC stages for speed. Stages 3 to 13 are static, so the
+* upper bits hold for any gate time, also at 105 C with the gate open for microseconds.
 
-* toggle stage, y toggles on the rising edge of ck, q = not y
+* dynamic toggle stage for stages 0 to 2, y toggles on the rising edge of ck, q = not y
+* Stage 0 must toggle at up to 1.86 GHz at slow, stage 1 at 930 MHz and stage 2 at 465 MHz.
+* It divides up to 2.8 GHz at slow in a standalone run. Its internal nodes float for half a
+* clock cycle while counting and for as long as the gate is shut, so bits 0 to 2 must be
+* read within a few clk cycles of the gate closing.
 * clr pulls x low, which sets y high as soon as ck is high. Every stage's clock is high
 * while cleared (stage 0 because the gate is shut, the others because y is high), so
 * the clear never fights the precharge for longer than the first ck cycle.
 .subckt fcnt_tff vdd vss ck clr y q
-Xm1 a y vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1      $ 2 in series, toggles at 1.75 GHz at slow
-Xm2 w ck a vdd sg13_lv_pmos w=2u l=0.13u ng=1       $ 2 in series, toggles at 1.75 GHz at slow
+Xm1 a y vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1      $ 2 in series, toggles at 1.86 GHz at slow
+Xm2 w ck a vdd sg13_lv_pmos w=2u l=0.13u ng=1       $ 2 in series, toggles at 1.86 GHz at slow
 Xm3 w y vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    $ min
 Xm4 x ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     $ precharge, 2 x min
-Xm5 x w b vss sg13_lv_nmos w=1u l=0.13u ng=1        $ 2 in series, toggles at 1.75 GHz at slow
-Xm6 b ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1     $ 2 in series, toggles at 1.75 GHz at slow
+Xm5 x w b vss sg13_lv_nmos w=1u l=0.13u ng=1        $ 2 in series, toggles at 1.86 GHz at slow
+Xm6 b ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1     $ 2 in series, toggles at 1.86 GHz at slow
 Xm7 y x vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1      $ drives the next stage clock
 Xm8 y x c vss sg13_lv_nmos w=1u l=0.13u ng=1        $ 2 in series, drives the next stage clock
 Xm9 c ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1     $ 2 in series, drives the next stage clock
@@ -22,6 +26,49 @@ Xm10 x clr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ min, clear
 Xm11 q y vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     $ 2 x min, output to ctrl
 Xm12 q y vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ min, output to ctrl
 .ends fcnt_tff
+
+* static toggle stage for stages 3 to 13, y toggles on the rising edge of ck, q = not y
+* Master-slave with transmission gates on local clock phases. The master takes q while ck
+* is low, and the slave takes the master while ck is high. clr forces both latches (y
+* high, q low) in either clock level. It divides up to 2.3 GHz at slow in a standalone run
+* (2.4 GHz fails). We want 4 times margin after extraction, which slowed the rings to 0.45
+* to 0.8 of their schematic. Stage 2 at 465 MHz would keep 2.2 times, so the static stages
+* start at stage 3. It must toggle at 233 MHz at slow (9.9 times, 4.4 after extraction),
+* and each stage above at half that.
+.subckt fcnt_sff vdd vss ck clr y q
+Xc1p cn ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     $ 2 x min, local clock
+Xc1n cn ck vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ min, local clock
+Xc2p cp cn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     $ 2 x min, local clock
+Xc2n cp cn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ min, local clock
+
+* master, mb = not (a or clr)
+Xt1n q cn a vss sg13_lv_nmos w=0.5u l=0.13u ng=1      $ min, open while ck is low
+Xt1p q cp a vdd sg13_lv_pmos w=1u l=0.13u ng=1        $ 2 x min, open while ck is low
+Xn1p e clr vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1     $ 2 in series
+Xn2p mb a e vdd sg13_lv_pmos w=2u l=0.13u ng=1        $ 2 in series
+Xn1n mb a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    $ min
+Xn2n mb clr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ min, clear
+Xf1p f mb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1      $ feedback while ck is high
+Xf2p a cn f vdd sg13_lv_pmos w=1u l=0.13u ng=1        $ feedback while ck is high
+Xf2n a cp g vss sg13_lv_nmos w=0.5u l=0.13u ng=1      $ feedback while ck is high
+Xf1n g mb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    $ feedback while ck is high
+
+* slave, y = not b, held by b = not (y or clr) while ck is low
+Xt2n mb cp b vss sg13_lv_nmos w=0.5u l=0.13u ng=1     $ min, open while ck is high
+Xt2p mb cn b vdd sg13_lv_pmos w=1u l=0.13u ng=1       $ 2 x min, open while ck is high
+Xyp y b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1        $ 2 x min, drives the next stage clock
+Xyn y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1      $ min, drives the next stage clock
+Xk1p h clr vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     $ holds b only, weak
+Xk2p i y h vdd sg13_lv_pmos w=1u l=0.13u ng=1         $ holds b only, weak
+Xk3p b cp i vdd sg13_lv_pmos w=1u l=0.13u ng=1        $ holds b only, weak
+Xk3n b cn j vss sg13_lv_nmos w=0.5u l=0.13u ng=1      $ min, also clears b while ck is low
+Xk1n j y vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1     $ min
+Xk2n j clr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ min, clear
+
+* output to ctrl, also the master's input
+Xqp q y vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1        $ 2 x min
+Xqn q y vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1      $ min
+.ends fcnt_sff
 
 * synchroniser flop, y = not d after the rising edge
 .subckt fcnt_dff vdd vss ck d y
@@ -70,20 +117,20 @@ Xwck ck vss cparasitic c=3f
 Xwgck gck vss cparasitic c=2f
 
 * ripple stages
-Xt0 vdd vss gck clr y0 q0 fcnt_tff
-Xt1 vdd vss y0 clr y1 q1 fcnt_tff
-Xt2 vdd vss y1 clr y2 q2 fcnt_tff
-Xt3 vdd vss y2 clr y3 q3 fcnt_tff
-Xt4 vdd vss y3 clr y4 q4 fcnt_tff
-Xt5 vdd vss y4 clr y5 q5 fcnt_tff
-Xt6 vdd vss y5 clr y6 q6 fcnt_tff
-Xt7 vdd vss y6 clr y7 q7 fcnt_tff
-Xt8 vdd vss y7 clr y8 q8 fcnt_tff
-Xt9 vdd vss y8 clr y9 q9 fcnt_tff
-Xt10 vdd vss y9 clr y10 q10 fcnt_tff
-Xt11 vdd vss y10 clr y11 q11 fcnt_tff
-Xt12 vdd vss y11 clr y12 q12 fcnt_tff
-Xt13 vdd vss y12 clr y13 q13 fcnt_tff
+Xt0 vdd vss gck clr y0 q0 fcnt_tff      $ TSPC, 1.86 GHz, too fast for a static stage
+Xt1 vdd vss y0 clr y1 q1 fcnt_tff       $ TSPC, 930 MHz, too fast for a static stage
+Xt2 vdd vss y1 clr y2 q2 fcnt_tff       $ TSPC, 465 MHz, see the static stage's margin
+Xt3 vdd vss y2 clr y3 q3 fcnt_sff       $ static, 233 MHz, held for any gate time
+Xt4 vdd vss y3 clr y4 q4 fcnt_sff       $ static, 116 MHz
+Xt5 vdd vss y4 clr y5 q5 fcnt_sff       $ static, 58 MHz
+Xt6 vdd vss y5 clr y6 q6 fcnt_sff       $ static, 29 MHz
+Xt7 vdd vss y6 clr y7 q7 fcnt_sff       $ static, 15 MHz
+Xt8 vdd vss y7 clr y8 q8 fcnt_sff       $ static, 7.3 MHz
+Xt9 vdd vss y8 clr y9 q9 fcnt_sff       $ static, 3.6 MHz
+Xt10 vdd vss y9 clr y10 q10 fcnt_sff    $ static, 1.8 MHz
+Xt11 vdd vss y10 clr y11 q11 fcnt_sff   $ static, 910 kHz
+Xt12 vdd vss y11 clr y12 q12 fcnt_sff   $ static, 450 kHz
+Xt13 vdd vss y12 clr y13 q13 fcnt_sff   $ static, 230 kHz
 
 * stage to stage wiring
 Xwy0 y0 vss cparasitic c=1f
