@@ -145,7 +145,9 @@ Xwq12u uq12 0 cparasitic c=5f
 Xwq13u uq13 0 cparasitic c=5f
 Xwuclr uclr 0 cparasitic c=5f
 
-.options method=trap
+* At fast the operating point's gmin stepping fails and the static run stopped on a time
+* step too small, so every node gets the 1 T shunt that the div bench uses.
+.options method=trap rshunt=1e12
 
 .control
 set wr_singlescale
