@@ -265,6 +265,8 @@ while run < nruns
     * the fast corner is locked at -40 C, so its hot run of the static stages sets 105 C here
     option temp=105
   end
+  * Steps up to 10 ns are enough because every source edge is a breakpoint, and they keep
+  * the 10 us holds cheap.
   tran 1n $&cbend 0 10n
   let vh = v(vdd)[0]/2
   let wrong = 0
