@@ -347,10 +347,15 @@ while s < 4 and failed = 0
     end
   end
   if failed = 0 and down = 1
-    if first_low < 3 or chatter = 1
+    if first_low < 0 and chatter = 0
+      let releases[side] = -1
+      echo sweep $&s: still wide at the end of the sweep, so the release lies under it
+    end
+    if first_low > -1 and (first_low < 3 or chatter = 1)
       echo widedet: sweep $&s found no single release (first low cycle $&first_low)
       let failed = 1
-    else
+    end
+    if first_low > 2 and chatter = 0
       let k_high = first_low - 1
       let releases[side] = 0.5*(skews[k_high] + skews[first_low])
       if states[first_low] < 0
@@ -388,20 +393,24 @@ if failed = 0
   echo widedet_trip_dn_ps = $&trip_dn_ps
   echo widedet_trip_ps = $&trip_ps
   echo widedet_trip_max_ps = $&trip_max_ps
-  let release_up_ps = releases[0]*1e12
-  let release_dn_ps = releases[1]*1e12
-  let release_ps = release_up_ps
-  if release_dn_ps < release_up_ps
-    let release_ps = release_dn_ps
+
+  * A release under the end of the falling sweeps has no figure; lock_from_wide counts it.
+  if releases[0] > 0 and releases[1] > 0
+    let release_up_ps = releases[0]*1e12
+    let release_dn_ps = releases[1]*1e12
+    let release_ps = release_up_ps
+    if release_dn_ps < release_up_ps
+      let release_ps = release_dn_ps
+    end
+    let hyst_ps = trip_up_ps - release_up_ps
+    if trip_dn_ps - release_dn_ps > hyst_ps
+      let hyst_ps = trip_dn_ps - release_dn_ps
+    end
+    echo widedet_release_up_ps = $&release_up_ps
+    echo widedet_release_dn_ps = $&release_dn_ps
+    echo widedet_release_ps = $&release_ps
+    echo widedet_hyst_ps = $&hyst_ps
   end
-  let hyst_ps = trip_up_ps - release_up_ps
-  if trip_dn_ps - release_dn_ps > hyst_ps
-    let hyst_ps = trip_dn_ps - release_dn_ps
-  end
-  echo widedet_release_up_ps = $&release_up_ps
-  echo widedet_release_dn_ps = $&release_dn_ps
-  echo widedet_release_ps = $&release_ps
-  echo widedet_hyst_ps = $&hyst_ps
   echo widedet_lock_from_wide = $&lock_from_wide
 end
 .endc

@@ -263,7 +263,8 @@ item stands in signoff/pending.
        1 MHz), about 1.1 ps at typical and 1.4 ps at fast through the pushing.
      - A 100 kohm rppd and 20 pF RC (about 80 kHz) at the 200 uA PMOS mirror node,
        shorted by a transmission gate until a weak RC timer runs out about 0.5 us after
-       a start; the last mirror stage runs at 500 uA. The pushing was not lowered
+       a start; the timer is armed by the supply ramp and by pd alike (DR-26). The last
+       mirror stage runs at 500 uA. The pushing was not lowered
        (-2.17 MHz/% at tt, -2.72 at fast).
      - osc bench .noise of the tail mirrors at their operating point: 0.060, 0.064 and
        0.055 ppm/rtHz at 1 MHz. Model bench row tail_jitter (tail noise through the
@@ -289,10 +290,15 @@ item stands in signoff/pending.
      - minor
      - Power-down left about 1.5 mA on, and pd with the force on discharged C1 into the
        collapsed ladder.
-     - The force buffer keeps C1 off the ladder. The branches that stay on are not yet
-       gated from pd.
-     - powerup bench prints pd_supply_ua for the bias block and the pump.
-     - open (listed)
+     - The force buffer keeps C1 off the ladder. pre23's gate bias, c2c, vwin, the
+       oscillator's gate ladder and qdiv's gate divider are switched off by pd, bias
+       clamps its current outputs, refbuf divides with a static toggle, and pcnt's and
+       scnt's flops are held from pd.
+     - pdcore bench: the whole core's supply current with pd = 1 (row pd_core, 20 uA at
+       tt, the architecture's budget); powerup bench pd_supply_ua for bias and pump.
+     - fixed at tt: 15.8 uA (``signoff sim pdcore --corner tt`` on 2cbd2da, 1.98 mA in
+       the review run). Open at fast (listed): 26.9 uA in a copy of the deck, 25.5 uA of
+       it in fcnt's gate synchroniser, whose precharge node floats with its clock high
    * - DR-23
      - major (CI)
      - CI took 80 minutes on 8 cores and about 230 CPU minutes, so it would not finish
@@ -359,7 +365,13 @@ item stands in signoff/pending.
      - Re-arm the bypass from pd, and let the plant's wake follow the circuit.
      - powerup bench with pd released under a steady supply at every corner; cocotb
        power_down case on a plant whose wake comes from that run.
-     - open (listed): not built yet
+     - fixed in the circuit: st is emptied while pd = 1 and its charging device is off,
+       so the bypass opens 0.26 to 0.67 us after pd falls. The tail is within 0.054,
+       0.058 and 0.050 % of DC from T_BIAS (1.12 us) to 2 us after pd at tt, slow and
+       fast (row wake_tail, ``signoff sim powerup`` at each corner on e4bee0c; the tank
+       is held from oscillating by 20 ohm across it, so the tail's load is the pair at
+       its balanced point). The plant's wake is that run's table through the osc bench's
+       pushing, and the power_down case calibrates during it.
    * - DR-27
      - major (lock margin)
      - The static phase error was benched at pump code 24, a code that the trim never
@@ -402,21 +414,36 @@ item stands in signoff/pending.
        C1's node within 1 mV of a new level in at most 135.7, 183.9 and 96.0 ns, and
        force_settle 191.8, 252.2 and 159.8 ns; release_shift_mv 0.18, 0.35 and 0.61 mV
        (``signoff sim signoff/tsuqa.toml force`` and ``pfdcp`` at each corner on
-       bb0105f, schematic). The plant's force is not yet taken from these runs (open,
-       with DR-26)
+       bb0105f, schematic). The plant's force now follows these runs: each node settles
+       with the bench's time for its step, and C1's node is left force_c1_mv off at the
+       release (corner fits from ``signoff sim force`` at each corner on e4bee0c)
    * - DR-29
      - major (lock, risk)
      - fcnt's upper bits are dynamic TSPC stages that hold a floating node for up to
        2.56 us in lock, and retention at 105 C is not bounded from below.
      - Static or keeper-held flip-flops for the upper bits.
-     - a bench that clocks fcnt's stages at their rates in lock, at slow and hot fast.
-     - open (listed as fcnt retention): not built yet
+     - fcnt bench: the whole counter's gated windows at 1.86 GHz, and the static stages
+       in two groups at the rates they see (200 MHz and 6.25 MHz, bit 13's clock holding
+       each level 2.56 us) through 10 us holds in both clock levels, at slow and at fast
+       cold and hot (row fcnt_hold).
+     - fixed in the circuit (stages 3 to 13 static, 0 to 2 TSPC for speed, read within
+       three clk cycles of the gate closing). Met at slow (0 wrong reads); missed at
+       fast (listed): 108 wrong reads at -40 C and 27 at 105 C in stages 8 to 13, the
+       runs ending on a time step too small, cause not found (``signoff sim fcnt`` on
+       a715846)
    * - DR-30
      - major (lock detection)
      - The lock rule judges frequency only, so a dead pump within 977 ppm shows locked
        (relock_limit).
      - A phase criterion from the PFD that counts wide up or dn pulses, read through a
        synchroniser.
-     - cocotb relock_limit and dead-pump cases at every corner fit; the sampling cell in
-       the pfdcp bench.
-     - open (listed as logic_failed): not built yet
+     - cocotb relock_limit and dead-pump cases at every corner fit, with dead loops
+       released 1, 3 and 6 MHz from the target; the fault logic_lock_without_wide; the
+       widedet bench (rows widedet_lock, widedet_60ps, widedet_lock_from_wide) and the
+       cell as the PFD's load in the pfdcp, loop and model decks.
+     - fixed in the logic: widedet (transistors, on up and dn in the core) reads wide
+       when the rising edges are more than 37.9 to 40.1 ps apart at tt, 46.0 to 50.1 ps
+       at slow and 29.0 to 31.0 ps at fast, ctrl reads it through a synchroniser, and
+       locked and cal_fail are pins. +-60 ps reads wide in every cycle at every corner.
+       Open at fast (listed): -25 ps reads wide, because the dn-led side holds wide down
+       to about 23 ps once tripped (``signoff sim widedet`` at each corner on 3322de9)
