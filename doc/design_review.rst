@@ -81,11 +81,12 @@ item stands in signoff/pending.
      - cocotb cases reach_* (the reference 2 counts past each end band, every corner fit),
        slip_after_lock, drift_out_of_window, relock_dead_pump_* and
        relock_dead_pump_6g4_* (a dead pump at every corner fit ends in cal_fail within
-       59 us, the longest false lock 4.55 us) all pass. relock_limit, which asks that a
-       dead pump never shows locked, fails on the typical fit: the dead loop sits
-       6.16 MHz low, inside the 977 ppm that four 64-cycle windows pass. It stands in
-       tests/logic/listed_misses.txt, and row logic_unlisted holds every other case.
-     - fixed in logic; relock_limit a listed miss
+       59 us) all pass. relock_limit, which asks that a dead pump never shows locked,
+       failed on the frequency rule alone (the dead loop 6.16 MHz low, inside the
+       977 ppm that four 64-cycle windows pass); with the phase criterion (DR-30) it
+       passes at every corner fit, and no dead loop shows locked
+       (``signoff sim logic --corner tt`` on 62d0e00).
+     - fixed in logic
    * - DR-6
      - major
      - The binary band search keeps the highest fast code, so the loop can lock at

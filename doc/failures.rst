@@ -336,8 +336,8 @@ run that showed it is named where it was a bench.
        low, and the dead loop is released 6.16 MHz low, inside the lock rule's
        6.25 MHz resolution.
      - Dead-pump cases with a known start offset at every corner fit run on to
-       cal_fail with the time in lock bounded; the original case stays as a listed
-       miss.
+       cal_fail with the time in lock bounded, and the case stayed a listed miss until
+       the lock rule gained its phase criterion (see ctrl, lock detection).
    * - loop bench, typical
      - On the two-section varactor, the buffered force and the faster mc path the
        40-cycle lock run falls only from 130 to 64.8 ps (CI run of f8819e8). vctrl

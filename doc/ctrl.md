@@ -193,6 +193,27 @@ The plant follows the circuit in three places that matter to the logic.
 with widedet at its largest trip point (widedet_trip_max_ps), where a dead loop passes
 for longest.
 
+On the new plant a dead loop is released where the force left it, within a fraction of a
+millivolt of vr_mid (relock_limit ends at vctrl 0.6000 V at tt, 0.5700 V at slow and
+0.6300 V at fast, on vr_mid 0.600, 0.570 and 0.630 V). No dead loop showed locked at any
+offset, and each ended in cal_fail after two relocks.
+
+| case | band | offset at release | locks | cal_fail at |
+|---|---|---|---|---|
+| relock_limit | 9 | -13.20 MHz | 0 | 58.6 us |
+| relock_limit_slow | 9 | -11.02 MHz | 0 | 58.6 us |
+| relock_limit_fast | 7 | -23.76 MHz | 0 | 58.6 us |
+| relock_dead_pump_tt | 9 | -30.88 MHz | 0 | 58.4 us |
+| relock_dead_pump_slow | 8 | +37.18 MHz | 0 | 58.4 us |
+| relock_dead_pump_fast | 6 | +27.50 MHz | 0 | 58.6 us |
+| relock_dead_pump_{tt,slow,fast}_p1mhz | 9, 9, 7 | +1 MHz | 0 | 58.7 to 58.8 us |
+| relock_dead_pump_{tt,slow,fast}_m3mhz | 9, 9, 7 | -3 MHz | 0 | 58.7 to 58.8 us |
+| relock_dead_pump_{tt,slow,fast}_p6mhz | 9, 9, 7 | +6 MHz | 0 | 58.7 to 58.9 us |
+
+These figures are from `signoff sim signoff/tsuqa.toml logic --corner tt` on 62d0e00,
+whose corner fits come from schematic runs of the osc (extracted qdiv), pfdcp, force,
+powerup and widedet benches.
+
 `tools/fits.py` reads the corner fits from one run folder of each of the osc, pfdcp,
 force, powerup and widedet benches at the corner, and the source field names every
 folder. Only the ladder ratios, the kit's sheet resistance and capacitance and the 1 us
