@@ -20,13 +20,22 @@ ref (50 ohm) -> [refbuf] -refb-> [pfd] -up/dn-> [cp] -vcp-> [lpf] -vctrl-> [vco]
                              [scnt] -- mc ----------------^                             [qdiv] Q -> [cmlbuf dummy]
                              [fcnt] <- ck                                     [qdiv] I, Q -> [cmlbuf] x2 -> spine, 4 phases
 [bias]: beta multiplier, vdd/R pump reference, swing-regulated CML tails, vdd-ratio ladder
+[widedet]: on up and dn, wide = 1 for a reference cycle whose edges are over about 40 ps apart -> ctrl
 ```
+
+With pd = 1 every block is switched off or held at a rail, and the core draws 15.8 uA at
+tt (pdcore bench on 2cbd2da). refbuf keeps dividing the reference, because its clk runs
+the logic that clears pd. After pd falls the oscillator's tail filter is bypassed again
+for about half a microsecond, so the tail is within 0.06 % of its DC current when the
+band search starts.
 
 The ctrl logic in `rtl/` (SystemVerilog, clocked at f_ref/2) starts the synthesizer and
 calibrates it: after the bias settles it forces vctrl through the pump's buffer, picks
 the band by a binary search on fcnt's counts, measures the oscillator's gain between
-vr_lo and vr_hi, trims the pump code, releases the loop and watches lock through vwin
-and settled fcnt snapshots. `doc/ctrl.md` has its ports, registers and cases. Its
+vr_lo and vr_hi, trims the pump code, releases the loop and watches lock through vwin,
+settled fcnt snapshots and widedet's wide, so a loop that cannot correct its phase never
+shows locked. locked and cal_fail are output pins as well as status bits, for a PHY's
+reset sequencer. `doc/ctrl.md` has its ports, registers and cases. Its
 cocotb bench closes it around the phase-domain plant in `model/`, and the model bench
 feeds that plant and the loop equations with block runs made at each corner
 (`doc/model.rst`). In the loop bench the logic's outputs are preset static codes.
@@ -125,7 +134,9 @@ and Q (qp, qn) see the same wiring. In each latch the clock switches, the data p
 the latch pair are interleaved ABAB over four columns, the 240 um tail is twelve units
 of ten fingers with the bias reference between the two tails, and the rsil loads stand
 above in two 50 um segments each. Shields at vss run between the quadrature tracks.
-The clock coupling capacitors and the rppd bias sit at the outer edges. The cell is
+The clock coupling capacitors and the rppd bias sit at the outer edges, and a 32 um
+PMOS under the right end of the supply rail switches the bias divider off while pd is
+high (its pd pin is a Metal3 label on the gate via). The cell is
 6663 um^2 (lvs figure of the qdiv sign-off, CI run of 9920c2e).
 
 ![qdiv layout](doc/plots/qdiv_layout.png)
@@ -214,7 +225,7 @@ Benches are run one at a time while designing with
 | folder | contents |
 |---|---|
 | ip/ | one subcircuit a block, and tsuqa_core.sp |
-| benches/ | plain ngspice decks: osc, pfdcp, force, powerup, qdiv, div; loop/ holds the loop bench's decks, the settling run's among them; model/ the model bench's; lib/spine.sp is the spine load; crossings.toml adds the crossings as corners for `make crossings` |
+| benches/ | plain ngspice decks: osc, pfdcp, widedet, force, powerup, pdcore, qdiv, div, fcnt; loop/ holds the loop bench's decks, the settling run's among them; model/ the model bench's; lib/spine.sp is the spine load; crossings.toml adds the crossings as corners for `make crossings` |
 | layout/ | qdiv's layout script, and the configuration that `make gds` extracts it with |
 | rtl/ | the ctrl logic, one module a file |
 | flow/ | ctrl's ORFS configuration, constraints and hooks, and the flow bench's script run.py |
