@@ -6,8 +6,9 @@ from short simulations of the blocks at the corner. The model bench
 (``python3 -m model.bench``, bench ``model`` in signoff/tsuqa.toml) runs those
 simulations through the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST, writes the
 corner parameter file ``params.json`` into its run folder and prints the bandwidth,
-peaking and jitter rows. All its figures come from schematics, because no block of
-the loop is drawn yet.
+peaking and jitter rows. qdiv is simulated from its finger-merged extraction in every
+deck that holds it (the oscillator decks and the chain), and the other blocks from their
+schematics.
 
 Loop equations
 --------------
