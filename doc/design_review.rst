@@ -430,8 +430,9 @@ item stands in signoff/pending.
      - fixed in the circuit (stages 3 to 13 static, 0 to 2 TSPC for speed, read within
        three clk cycles of the gate closing). Met at slow (0 wrong reads); missed at
        fast (listed): 108 wrong reads at -40 C and 27 at 105 C in stages 8 to 13, the
-       runs ending on a time step too small, cause not found (``signoff sim fcnt`` on
-       a715846)
+       runs ending on a time step too small (``signoff sim fcnt`` on a715846). The cause
+       is the run's step, not the stage: with trtol 1 and reltol 2e-4 the static run
+       reads right at fast and slow (a branch not yet in CI)
    * - DR-30
      - major (lock detection)
      - The lock rule judges frequency only, so a dead pump within 977 ppm shows locked

@@ -556,7 +556,18 @@ run that showed it is named where it was a bench.
        fast the operating point's gmin stepping failed and the run stopped on a time
        step too small at 16.2 us.
      - 1 Tohm shunts on every node (as in the div bench), and the static stages run apart
-       from the whole counter.
+       from the whole counter, in two groups at their own rates.
+   * - fcnt bench, fast
+     - Stages 8 to 13 misread at ff, 1.26 V, -40 C from their first counts (108 wrong
+       reads) and at 105 C after 52 us (27), and the runs stopped on a time step too
+       small. At 10 ns steps with the default trtol ngspice stepped past each stage's
+       ripple into the next, which is no breakpoint, and idle nodes alternating by about
+       0.2 mV at the default reltol stopped runs at a source edge. The stages alone count
+       right at a 20 ps step and with clock edges up to 1.8 ns, and no race through the
+       pass gates was seen (the master closes about 80 ps before q moves).
+     - trtol 1 and reltol 2e-4 in the static stages' circuit read right at fast and slow
+       (a branch not yet in CI). reltol 1e-4 still stops at 28.2 us, so the margin is
+       narrow, and the two groups are to run as separate circuits.
    * - ctrl, lock detection
      - The lock rule judged frequency only, so a loop with a dead pump released within
        977 ppm of the target showed locked (relock_limit on the typical fit, locked at
