@@ -53,7 +53,11 @@ machine's 8 cores and 327 CPU minutes (clean clone of bea0189, empty HOME). The 
 before it, of 9920c2e (the same circuits and benches), took 66.3 minutes (the tsuqa
 spec group 3379 s, its faults 563 s) and 275 CPU minutes. Both are over the aims of 60
 minutes and 220 CPU minutes (listed). The critical path is the loop bench's typical
-chain, whose 40-cycle transistor run stays at the 1 ps step.
+chain, whose 40-cycle transistor run stays at the 1 ps step. The table below is still
+that run's. The later clean-clone run of 62d0e00, the first with the power-down gating,
+widedet, the static fcnt stages and the plant's own block runs, ended in ERROR: the
+model bench was stopped at its 15 minute limit at every corner (raised since, not yet
+through CI).
 
 | bench | CPU s at tt | at slow | at fast | source |
 |---|---|---|---|---|
