@@ -84,13 +84,19 @@ def test_pump_corrects_a_frequency_error(offset, sign):
     assert sign * (loop.vctrl - start) > 5e-3
 
 
-def test_loop_locks_at_the_target():
+def locked_plant():
+    """The flat plant forced for 100 periods, then released for 3000."""
     params = flat_params(f_mid=6.41e9)
     loop = plant.Plant(params, 200e6)
     for _ in range(100):
         loop.step(outputs())
     for _ in range(3000):
         loop.step(outputs(frc=0))
+    return params, loop
+
+
+def test_loop_locks_at_the_target():
+    params, loop = locked_plant()
     assert loop.last_f_hz == pytest.approx(6.4e9, abs=1e3)
     assert abs(loop.last_error_s) < 1e-12
     assert loop.vctrl == pytest.approx(0.6 - 10e6 / 250e6, abs=2e-3)
@@ -245,12 +251,7 @@ def test_supply_start_wakes_like_pd():
 def test_wide_flags_an_edge_difference_over_the_trip_point(offset_s):
     """A locked loop whose pump then stops, with the feedback edge moved by offset_s:
     wide only past the 40 ps trip point, and the error's sign that of the move."""
-    params = flat_params(f_mid=6.41e9)
-    loop = plant.Plant(params, 200e6)
-    for _ in range(100):
-        loop.step(outputs())
-    for _ in range(3000):
-        loop.step(outputs(frc=0))
+    params, loop = locked_plant()
     assert [loop.step(outputs(frc=0))["wide"] for _ in range(3)] == [0, 0, 0]
     loop.params = dict(params, icp_a=[0.0] * 32)
     loop.phase -= offset_s * loop.last_f_hz
