@@ -65,9 +65,8 @@ Xwq11 q11 0 cparasitic c=5f
 Xwq12 q12 0 cparasitic c=5f
 Xwq13 q13 0 cparasitic c=5f
 
-* At fast the operating point's gmin stepping failed and the static run stopped on a time
-* step too small, so every node gets the 1 T shunt that the div bench uses, here and in
-* the static stages' circuit.
+* At fast the operating point's gmin stepping failed, so every node gets the 1 T shunt that
+* the div bench uses, here and in the static stages' circuit.
 .options method=trap rshunt=1e12
 
 .control
@@ -265,8 +264,8 @@ while run < nruns
     * the fast corner is locked at -40 C, so its hot run of the static stages sets 105 C here
     option temp=105
   end
-  * Steps up to 10 ns are enough because every source edge is a breakpoint, and they keep
-  * the 10 us holds cheap.
+  * Steps up to 10 ns keep the 10 us holds cheap. Every source edge is a breakpoint, and
+  * the static stages' circuit tightens the truncation error for the ripple that follows.
   tran 1n $&cbend 0 10n
   let vh = v(vdd)[0]/2
   let wrong = 0

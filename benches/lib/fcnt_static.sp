@@ -98,7 +98,12 @@ Xwbq12 bq12 0 cparasitic c=5f
 Xwbq13 bq13 0 cparasitic c=5f
 Xwuclr uclr 0 cparasitic c=10f
 
-.options method=trap rshunt=1e12
+* Tight tolerances, because a stage's ripple into the next comes a few hundred ps after a
+* source edge and is no breakpoint. With the default trtol of 7 and 10 ns steps the -40 C run
+* at fast stepped past it, and stages 9 and 10 toggled on wrong edges. At the default reltol
+* the idle nodes also wobble by about 0.2 mV from step to step, and a source edge on top of
+* that stopped the run on a time step too small (at 14.8 us with trtol 1 alone).
+.options method=trap rshunt=1e12 trtol=1 reltol=2e-4
 
 * segment starts, counts before them and pulses in them, then the holds
 .csparam caper={aper}
