@@ -85,7 +85,10 @@ let targets[6] = 0.5*tref
 let targets[7] = -0.5*tref
 let targets[8] = tref - 300e-12
 let targets[9] = -tref + 300e-12
+* The model bench runs only the calibration run and the rising sweeps (ncase 0,
+* nsweeps 2), because its plant reads only the trip points.
 let ncase = 10
+let nsweeps = 4
 let lock_wide = 0
 let missed = 0
 let skew_err = 0
@@ -259,7 +262,7 @@ end
 * at or under the lock level are the lock level reached from a wide error, and must
 * read low.
 let s = 0
-while s < 4 and failed = 0
+while s < nsweeps and failed = 0
   let sign = sweep_sign[s]
   let down = sweep_down[s]
   let side = s - 2*down
@@ -387,15 +390,17 @@ if failed = 0
   echo widedet_skew_err_ps = $&skew_err_ps
   echo widedet_cin_up_ff = $&cin_up_ff
   echo widedet_cin_dn_ff = $&cin_dn_ff
-  echo widedet_lock_wide = $&lock_wide
-  echo widedet_60ps_missed = $&missed
+  if ncase = 10
+    echo widedet_lock_wide = $&lock_wide
+    echo widedet_60ps_missed = $&missed
+  end
   echo widedet_trip_up_ps = $&trip_up_ps
   echo widedet_trip_dn_ps = $&trip_dn_ps
   echo widedet_trip_ps = $&trip_ps
   echo widedet_trip_max_ps = $&trip_max_ps
 
   * A release under the end of the falling sweeps has no figure; lock_from_wide counts it.
-  if releases[0] > 0 and releases[1] > 0
+  if nsweeps = 4 and releases[0] > 0 and releases[1] > 0
     let release_up_ps = releases[0]*1e12
     let release_dn_ps = releases[1]*1e12
     let release_ps = release_up_ps
@@ -411,7 +416,9 @@ if failed = 0
     echo widedet_release_ps = $&release_ps
     echo widedet_hyst_ps = $&hyst_ps
   end
-  echo widedet_lock_from_wide = $&lock_from_wide
+  if nsweeps = 4
+    echo widedet_lock_from_wide = $&lock_from_wide
+  end
 end
 .endc
 .end

@@ -566,8 +566,9 @@ run that showed it is named where it was a bench.
        right at a 20 ps step and with clock edges up to 1.8 ns, and no race through the
        pass gates was seen (the master closes about 80 ps before q moves).
      - trtol 1 and reltol 2e-4 in the static stages' circuit read right at fast and slow
-       (a branch not yet in CI). reltol 1e-4 still stops at 28.2 us, so the margin is
-       narrow, and the two groups are to run as separate circuits.
+       (``signoff sim fcnt`` at fast after the merge: 0 wrong reads). reltol 1e-4 still
+       stops at 28.2 us, so the step control has little margin, and running the two
+       groups as separate circuits would widen it.
    * - ctrl, lock detection
      - The lock rule judged frequency only, so a loop with a dead pump released within
        977 ppm of the target showed locked (relock_limit on the typical fit, locked at

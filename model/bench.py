@@ -44,6 +44,9 @@ NOISE_CODES = (0, 8, 16, 24, 31)
 T_CHAIN = 16e-9
 T_CHAIN_SETTLE = 3e-9
 WORKERS = 2
+# The plant reads only widedet's trip points, so its run here leaves out the fixed offsets
+# and the falling sweeps (a third of the widedet bench's cycles).
+BLOCK_CUTS = {"widedet": {"let ncase = 10": "let ncase = 0", "let nsweeps = 4": "let nsweeps = 2"}}
 
 
 def bits(value, width, prefix):
@@ -89,13 +92,19 @@ class Bench:
     def path(self, name):
         return self.folder / name
 
-    def block_deck(self, name, bench_name, config=CONFIG):
-        """A deck bench of the configuration, run here on this corner's cells as it is."""
+    def block_deck(self, name, bench_name, config=CONFIG, replace=None):
+        """A deck bench of the configuration, run here on this corner's cells, as it is
+        but for whole lines that replace maps to their replacements."""
         decks = [b.get("deck") for b in tomllib.loads(config.read_text()).get("bench", [])
                  if b.get("name") == bench_name]
         if len(decks) != 1 or not decks[0]:
             raise BenchError(f"{config.name} has no deck bench {bench_name}")
         lines = (ROOT / decks[0]).read_text().split("\n")
+        for old, new in (replace or {}).items():
+            found = [k for k, line in enumerate(lines) if line == old]
+            if len(found) != 1:
+                raise BenchError(f"{decks[0]} has {len(found)} lines '{old}', not one")
+            lines[found[0]] = new
         if not lines[0].startswith("*"):
             raise BenchError(f"{decks[0]} does not begin with a title line")
         text = [f"* tsuqa model bench: {name} ({decks[0]})", f".include {self.header}",
@@ -622,7 +631,7 @@ def main():
     block_error = None
     for name in ("force", "powerup", "widedet"):
         try:
-            blocks.append(bench.block_deck(name, name))
+            blocks.append(bench.block_deck(name, name, replace=BLOCK_CUTS.get(name)))
         except BenchError as error:
             block_error = str(error)
     bench.run([pump_current_deck(bench, vhold), lpf] + [deck for deck, _ in coarse] + blocks)

@@ -1,4 +1,6 @@
 import os
+import sys
+
 import numpy as np
 import pytest
 
@@ -266,6 +268,27 @@ def test_run_ngspice_failure_raises(tmp_path, monkeypatch, code, text):
     deck = fake_ngspice(tmp_path, monkeypatch, code, text)
     with pytest.raises(loop.BenchError):
         loop.run_ngspice(tmp_path, deck)
+
+
+def test_chain_runs_first_at_the_whole_run_corner_only():
+    assert loop.priority("lock", "tt") == 0 and loop.priority("warm", "tt") == 0
+    assert loop.priority("kvco_lo", "tt") == loop.LOW_PRIORITY > 0
+    assert loop.priority("settle_early", "tt") == loop.LOW_PRIORITY
+    assert loop.priority("lock", "slow") == loop.LOW_PRIORITY
+    assert loop.priority("lock", "fast") == loop.LOW_PRIORITY
+
+
+@pytest.mark.parametrize("nice", [0, 3])
+def test_run_ngspice_runs_at_the_niceness_given(tmp_path, monkeypatch, nice):
+    base = os.nice(0)
+    script = tmp_path / "ngspice"
+    script.write_text(f"#!{sys.executable}\nimport os\nprint(os.nice(0))\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* deck\n.end\n")
+    loop.run_ngspice(tmp_path, deck, nice)
+    assert int((tmp_path / "deck.log").read_text().split()[0]) == min(base + nice, 19)
 
 
 def test_reference_delay_late_and_early():

@@ -313,6 +313,23 @@ def test_block_deck_runs_the_configured_deck(tmp_path):
             bench.block_deck(name, name, config)
 
 
+def test_block_deck_cuts_whole_lines_only(tmp_path):
+    from model import bench as model_bench
+    from tsuqa.loop import BenchError
+    bench = bare_bench(tmp_path)
+    cuts = model_bench.BLOCK_CUTS["widedet"]
+    deck = bench.block_deck("widedet", "widedet", replace=cuts).read_text().split("\n")
+    body = pathlib.Path("benches/widedet.sp").read_text().split("\n")
+    deck = deck[3:3 + len(body) - 1]
+    assert len(deck) == len(body) - 1
+    changed = [(old, new) for old, new in zip(body[1:], deck) if old != new]
+    assert changed == [("let ncase = 10", "let ncase = 0"), ("let nsweeps = 4", "let nsweeps = 2")]
+    # a line that is missing, or a part of a line, fails
+    for replace in ({"let ncase = 11": "let ncase = 0"}, {"ncase = 10": "ncase = 0"}):
+        with pytest.raises(BenchError):
+            bench.block_deck("widedet", "widedet", replace=replace)
+
+
 def test_plant_parameters_from_the_block_runs(tmp_path):
     import shutil
 

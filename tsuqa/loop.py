@@ -57,6 +57,14 @@ SETTLE_STEP = 5e-12
 # ngspice processes of one bench at a time
 SLOTS = threading.BoundedSemaphore(3)
 
+# CI runs every bench at once on fewer cores than runs, and the chain of the whole
+# transistor run (warm-ups, force runs, first run, lock run) is its longest path. That
+# chain's runs keep the default niceness, and every other run of the loop and model
+# benches runs at LOW_PRIORITY, so the chain has a core whenever it can run. Niceness
+# changes no result, only which run waits.
+LOW_PRIORITY = 5
+CHAIN = ("names", "warm", "rewarm", "force_lo", "force_mid", "force_hi", "first", "lock")
+
 SOURCE_DELAY = 2e-9
 
 # Preset codes a corner: M = 16 as P = 8, S = 0, and the band whose tuning curve in the
@@ -206,12 +214,19 @@ def probe_tail(ic_lines, tstop, output, step, probes=PROBES):
         f"wrdata {output} " + " ".join(probes), ".endc"]
 
 
-def run_ngspice(folder, deck):
-    """Run one deck in batch; return its CPU seconds. Any error is fatal."""
+def priority(name, corner):
+    """Niceness of a loop bench run: the default for the whole run's chain."""
+    return 0 if corner in WHOLE_RUN and name in CHAIN else LOW_PRIORITY
+
+
+def run_ngspice(folder, deck, nice=LOW_PRIORITY):
+    """Run one deck in batch at niceness nice; return its CPU seconds. Any error is
+    fatal."""
     log = deck.with_suffix(".log")
     with SLOTS, open(log, "w") as out:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
-                                   stdout=out, stderr=subprocess.STDOUT)
+                                   stdout=out, stderr=subprocess.STDOUT,
+                                   preexec_fn=(lambda: os.nice(nice)) if nice else None)
         # wait4 gives this process's own CPU time, also while other runs go on beside it
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
@@ -225,10 +240,11 @@ def run_ngspice(folder, deck):
     return usage.ru_utime + usage.ru_stime
 
 
-def run_side_by_side(folder, decks, cpu):
+def run_side_by_side(folder, decks, cpu, corner):
     """Run independent decks at once, as many as SLOTS allows; any failure is fatal."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks)) as pool:
-        runs = {name: pool.submit(run_ngspice, folder, deck) for name, deck in decks.items()}
+        runs = {name: pool.submit(run_ngspice, folder, deck, priority(name, corner))
+                for name, deck in decks.items()}
         for name, run in runs.items():
             cpu[name] = run.result()
 
@@ -358,13 +374,14 @@ def aux_deck(folder, name, params, header, netlist):
     return deck
 
 
-def warm_up(folder, base, vdd, header, netlist, cpu):
+def warm_up(folder, base, vdd, header, netlist, cpu, corner):
     """Two warm-ups from rest; returns the snapshot, the tank's restart levels, the
     reference path's delay and the time from the snapshot to the next feedback edge."""
 
     # node names, from a run of one step
     tail = [".tran 1p 2p 0 1p uic", ".control", "run", "write names.raw", ".endc"]
-    cpu["names"] = run_ngspice(folder, compose(folder, "names", base, tail, header, netlist))
+    cpu["names"] = run_ngspice(folder, compose(folder, "names", base, tail, header, netlist),
+                               priority("names", corner))
     names, kinds, _ = read_raw(folder / "names.raw")
 
     # Warm-up from rest with the force on vr_mid; only its last T_KEEP is stored. Every
@@ -381,11 +398,12 @@ def warm_up(folder, base, vdd, header, netlist, cpu):
     tail = [".ic " + " ".join(entries[k:k + 6]) for k in range(0, len(entries), 6)] + [
         f".tran 5p {T_WARM!r} {T_WARM - T_KEEP!r} 5p uic",
         ".control", "run", "write warm.raw", ".endc"]
-    cpu["warm"] = run_ngspice(folder, compose(folder, "warm", base, tail, header, netlist))
-    return rewarm(folder, base, vdd, header, netlist, cpu)
+    cpu["warm"] = run_ngspice(folder, compose(folder, "warm", base, tail, header, netlist),
+                              priority("warm", corner))
+    return rewarm(folder, base, vdd, header, netlist, cpu, corner)
 
 
-def rewarm(folder, base, vdd, header, netlist, cpu):
+def rewarm(folder, base, vdd, header, netlist, cpu, corner):
     """Second warm-up from the first one's last state, held at its operating point.
 
     At the slow corner the tank's start-up imbalance has died away before the bias is
@@ -404,7 +422,7 @@ def rewarm(folder, base, vdd, header, netlist, cpu):
         f".tran 5p {T_REWARM!r} {T_REWARM - T_KEEP!r} 5p",
         ".control", "run", "write rewarm.raw", ".endc"]
     cpu["rewarm"] = run_ngspice(folder, compose(folder, "rewarm", dict(base, frc_on=0), tail,
-                                                 header, netlist))
+                                                 header, netlist), priority("rewarm", corner))
     return read_snapshot(folder, vdd)
 
 
@@ -606,7 +624,7 @@ def measure(folder, corner, vdd, header, netlist, start, step=STEP, whole=None,
     # force runs and the filter's transimpedance
     decks = force_decks(folder, base, snapshot, tank, vdd, header, netlist, step)
     decks["lpf"] = aux_deck(folder, "lpf", {}, header, netlist)
-    run_side_by_side(folder, decks, cpu)
+    run_side_by_side(folder, decks, cpu, corner)
     points = [settled_point(folder / f"force_{level}.txt") for level in ("lo", "mid", "hi")]
     v_points, f_points = [p[0] for p in points], [p[1] for p in points]
     v_preset = v_for(v_points, f_points, F_TARGET)
@@ -642,7 +660,7 @@ def measure(folder, corner, vdd, header, netlist, start, step=STEP, whole=None,
         decks["settle_first"] = settling_deck(folder, "settle_first", settle_params, settle_ic,
                                               1.0, T_SETTLE_FIRST + 1e-9, settle_step,
                                               header, netlist)
-    run_side_by_side(folder, decks, cpu)
+    run_side_by_side(folder, decks, cpu, corner)
     i_up, i_dn = read_icp((folder / "icp.log").read_text())
     icp = (i_up + i_dn) / 2
     first_wave = edges.read_wrdata(folder / "first.txt")
@@ -672,7 +690,7 @@ def measure(folder, corner, vdd, header, netlist, start, step=STEP, whole=None,
             decks[name] = settling_deck(folder, name, settle_params, settle_ic, delay,
                                         delay + (SETTLE_CYCLES + 0.6) * T_REF, settle_step,
                                         header, netlist)
-    run_side_by_side(folder, decks, cpu)
+    run_side_by_side(folder, decks, cpu, corner)
 
     # transistor run
     wave = edges.read_wrdata(folder / "loop.txt")
@@ -786,7 +804,7 @@ def main():
     _, codes = preset_params(corner)
     base = dict(codes, tref=T_REF, ref_delay=SOURCE_DELAY, frc_on=1, fsel0_on=0, fsel1_on=0)
     cpu = {}
-    start = warm_up(folder, base, vdd, header, netlist, cpu)
+    start = warm_up(folder, base, vdd, header, netlist, cpu, corner)
     figures, more = measure(folder, corner, vdd, header, netlist, start)
     cpu.update(more)
     figures["cpu_s"] = sum(cpu.values())
