@@ -324,7 +324,10 @@ item stands in signoff/pending.
        5240, 3875 and 4002 before these changes. CI took 66.3 minutes and 275 CPU
        minutes on 8 cores with the flow in it (clean clone of 9920c2e, empty HOME), and
        76.9 minutes and 327 CPU minutes on a clean clone of bea0189, against 60 minutes
-       and 220 CPU minutes
+       and 220 CPU minutes. With widedet, the pd devices, the static fcnt stages and the
+       model's own plant runs in it, CI took 95.6 minutes on a clean clone of a892cc7
+       (loop 5498, 3475 and 3622 CPU s), with the typical chain run ahead of the loop's
+       and model's other runs
    * - DR-24
      - major (lock margin)
      - The settled lock error is the pump's static phase error (+15 to +20 ps at
@@ -369,7 +372,8 @@ item stands in signoff/pending.
      - fixed in the circuit: st is emptied while pd = 1 and its charging device is off,
        so the bypass opens 0.26 to 0.67 us after pd falls. The tail is within 0.054,
        0.058 and 0.050 % of DC from T_BIAS (1.12 us) to 2 us after pd at tt, slow and
-       fast (row wake_tail, ``signoff sim powerup`` at each corner on e4bee0c; the tank
+       fast (row wake_tail, ``signoff sim powerup`` at each corner on e4bee0c, the same
+       in the CI run of a892cc7; the tank
        is held from oscillating by 20 ohm across it, so the tail's load is the pair at
        its balanced point). The plant's wake is that run's table through the osc bench's
        pushing, and the power_down case calibrates during it.
@@ -428,11 +432,11 @@ item stands in signoff/pending.
        each level 2.56 us) through 10 us holds in both clock levels, at slow and at fast
        cold and hot (row fcnt_hold).
      - fixed in the circuit (stages 3 to 13 static, 0 to 2 TSPC for speed, read within
-       three clk cycles of the gate closing). Met at slow (0 wrong reads); missed at
-       fast (listed): 108 wrong reads at -40 C and 27 at 105 C in stages 8 to 13, the
-       runs ending on a time step too small (``signoff sim fcnt`` on a715846). The cause
-       is the run's step, not the stage: with trtol 1 and reltol 2e-4 the static run
-       reads right at fast and slow (a branch not yet in CI)
+       three clk cycles of the gate closing). fcnt_hold is 0 at slow and at fast, cold
+       and hot (CI run of a892cc7). The first fast runs misread 108 times at -40 C and
+       27 at 105 C (``signoff sim fcnt`` on a715846), because the 10 ns steps passed over
+       each stage's ripple into the next; the static run now uses trtol 1 and reltol
+       2e-4
    * - DR-30
      - major (lock detection)
      - The lock rule judges frequency only, so a dead pump within 977 ppm shows locked
@@ -448,4 +452,7 @@ item stands in signoff/pending.
        at slow and 29.0 to 31.0 ps at fast, ctrl reads it through a synchroniser, and
        locked and cal_fail are pins. +-60 ps reads wide in every cycle at every corner.
        Open at fast (listed): -25 ps reads wide, because the dn-led side holds wide down
-       to about 23 ps once tripped (``signoff sim widedet`` at each corner on 3322de9)
+       to about 23 ps once tripped (``signoff sim widedet`` at each corner on 3322de9;
+       the same in the CI run of a892cc7, widedet_lock and widedet_lock_from_wide 3 at
+       fast and 0 at tt and slow). The model bench's cold starts run on its own widedet
+       trip points (13.74 us to locked at every corner, CI run of a892cc7)

@@ -583,3 +583,12 @@ run that showed it is named where it was a bench.
      - Each node settles with the force bench's own time for that step, C1's node is left
        force_c1_mv off at the release, and the wake follows the powerup bench's tail
        table through the osc bench's pushing, all written by tools/fits.py.
+   * - model bench, CI
+     - In the clean-clone CI run of 62d0e00 the model bench stopped at its 15 minute
+       limit at every corner, so none of its rows had a figure. Its own force, powerup
+       and widedet runs for the plant had joined it, and the whole widedet deck alone took
+       about 10 minutes of wall time a corner on the shared cores.
+     - The model runs only widedet's calibration run and rising sweeps, which give the
+       trip points that the plant reads (731 CPU s at tt in all, 463 s alone), and its
+       limit is 45 minutes. Its runs and the loop bench's side runs are niced, so the
+       typical lock run's chain, CI's longest path, keeps a core.

@@ -96,7 +96,8 @@ time.
      - each path node's charging current and short-circuit noise current
    * - force, powerup, widedet
      - the decks of the force, powerup and widedet benches as they stand in
-       signoff/tsuqa.toml, on this corner's cells
+       signoff/tsuqa.toml, on this corner's cells; widedet's without its fixed offsets
+       and falling sweeps
      - the force's settling times and C1's node at the release, the tail current's
        error after pd falls (wake_tail.txt), widedet's trip points; for the plant of
        the cold starts only
@@ -201,10 +202,11 @@ not know.
 Results
 -------
 
-These figures come from ``signoff sim signoff/tsuqa.toml model --corner CORNER`` on
-the schematics, with K0 = 12 and W_K = 512. Each corner has one choosable band (band
-6 at typical and slow, band 4 at fast). Bandwidth and peaking are over that band and
-M = 14, 15 and 16, and the jitter lines are for the worst M.
+These figures come from the model bench in the clean-clone CI run of a892cc7 (empty
+HOME), with qdiv's finger-merged extraction and the other blocks' schematics, K0 = 12
+and W_K = 512. Each corner has two choosable bands. Bandwidth and peaking are over
+those bands and M = 14, 15 and 16, the gain spread is on the nominal band, and the
+jitter lines are for the worst M. Random jitter is an estimate from .noise and the ISF.
 
 .. list-table::
    :header-rows: 1
@@ -215,76 +217,96 @@ M = 14, 15 and 16, and the jitter lines are for the worst M.
      - slow
      - fast
    * - bandwidth, MHz
-     - 4.51 to 4.65
-     - 4.83
-     - 4.16 to 4.29
+     - 3.07 to 4.15
+     - 3.32 to 4.46
+     - 3.47 to 4.03
    * - peaking, dB
+     - 1.29
      - 1.08
-     - 0.94
-     - 1.30
+     - 1.39
    * - phase margin, deg
-     - 61.4
-     - 59.0
-     - 62.2
+     - 63.6
+     - 61.8
+     - 64.0
    * - bandwidth at gain x0.8 to x1.25, MHz
-     - 3.50 to 5.94
-     - 3.77 to 6.06
-     - 3.26 to 5.52
-   * - peaking at gain x1.25, dB
-     - 1.24
-     - 1.05
-     - 1.50
+     - 3.16 to 5.36
+     - 3.43 to 5.69
+     - 3.04 to 5.20
+   * - peaking over gain x0.8 to x1.25, dB
+     - 1.270
+     - 1.061
+     - 1.505
+   * - nominal band
+     - 9
+     - 9
+     - 7
    * - trim codes at M = 14, 15, 16
-     - 17, 18, 19
-     - 13, 14, 15
-     - 19, 20, 22
+     - 16, 17, 18
+     - 14, 15, 16
+     - 17, 18, 20
    * - local Kvco at lock, MHz/V
-     - 319
-     - 436
-     - 250
+     - 321
+     - 396
+     - 275
+   * - pushing, MHz per %
+     - -2.07
+     - -0.20
+     - -2.86
    * - oscillator devices, ps
-     - 0.076
-     - 0.121
-     - 0.063
+     - 0.081
+     - 0.126
+     - 0.067
    * - tail current, ps
-     - 1.015
-     - 0.013
-     - 1.305
+     - 0.175
+     - 0.018
+     - 0.228
    * - control node, ps
-     - 0.072
-     - 0.116
-     - 0.048
+     - 0.077
+     - 0.111
+     - 0.055
    * - pump and bias, ps
-     - 0.129
-     - 0.209
-     - 0.086
+     - 0.092
+     - 0.143
+     - 0.064
    * - filter R1, ps
-     - 0.069
-     - 0.110
-     - 0.046
+     - 0.071
+     - 0.101
+     - 0.051
    * - refbuf, PFD and dividers, ps
-     - 0.183
-     - 0.606
-     - 0.103
+     - 0.169
+     - 0.595
+     - 0.096
    * - qdiv and spine buffers, ps
-     - 0.059
-     - 0.100
-     - 0.082
+     - 0.054
+     - 0.116
+     - 0.070
    * - rj_ps (root sum square)
-     - 1.048
-     - 0.679
-     - 1.317
+     - 0.297
+     - 0.653
+     - 0.283
+   * - worst M
+     - 16
+     - 16
+     - 15
+   * - lock time, us
+     - 13.74
+     - 13.74
+     - 13.74
+   * - locked vctrl, V
+     - 0.642
+     - 0.598
+     - 0.716
    * - CPU seconds of the ngspice runs
-     - 277
-     - 273
-     - 287
+     - 796
+     - 791
+     - 825
 
-The tail current's noise dominates at typical and fast. At slow the oscillator is
-limited by its supply, its pushing is near zero (-0.026 MHz per % against -1.97 at
-typical and -2.66 at fast), and the tail adds almost nothing. There the divider's edges
-lead, most of it from c2c's first node (x), which swings slowly on a small current at
-slow. The plot doc/plots/phase_noise_fast.png shows the split at fast, the worst
-corner.
+The divider's edges lead at slow, most of it from c2c's first node (x), which swings
+slowly on a small current there, and slow is the worst corner at 0.65 ps. At typical
+and fast the tail current's noise through the pushing leads. At slow the oscillator is
+limited by its supply and its pushing is near zero, so the tail adds almost nothing.
+The peaking at gain x1.25 is 0.005 dB over its 1.5 dB limit at fast (listed). The plot
+doc/plots/phase_noise_slow.png shows the split at slow.
 
 Lock time and locked vctrl
 --------------------------

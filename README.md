@@ -46,81 +46,78 @@ Each figure is the worst over the corners (and mismatch samples) that the row ho
 at, from the run named beside it. qdiv is drawn, and every bench that holds it (osc,
 qdiv, div, model and loop) simulates its finger-merged extraction; the other blocks are
 schematics. The table was written by `tools/results.py` from the `signoff run` of both
-configurations that `.ci/run` made on a clean clone of bea0189 with an empty HOME. The
+configurations that `.ci/run` made on a clean clone of a892cc7 with an empty HOME. The
 qdiv configuration ended SIGNOFF PASS and the tsuqa configuration SIGNOFF OPEN, every
-failed row standing in signoff/pending. CI took 76.9 minutes of wall time on this
-machine's 8 cores and 327 CPU minutes (clean clone of bea0189, empty HOME). The CI run
-before it, of 9920c2e (the same circuits and benches), took 66.3 minutes (the tsuqa
-spec group 3379 s, its faults 563 s) and 275 CPU minutes. Both are over the aims of 60
-minutes and 220 CPU minutes (listed). The critical path is the loop bench's typical
-chain, whose 40-cycle transistor run stays at the 1 ps step. The table below is still
-that run's. The later clean-clone run of 62d0e00, the first with the power-down gating,
-widedet, the static fcnt stages and the plant's own block runs, ended in ERROR: the
-model bench was stopped at its 15 minute limit at every corner (raised since, not yet
-through CI).
+failed row standing in signoff/pending. CI took 95.6 minutes of wall time on this
+machine's 8 cores (the tsuqa spec group 4738 s, its faults 955 s), over the aim of 60
+minutes (listed). Other simulations shared the machine for much of that run, so it is
+an upper figure. The critical path is the loop bench's typical chain (warm-ups, force
+runs, first run and the 40-cycle transistor run at the 1 ps step, 3472 CPU s alone),
+which runs at the default niceness while the loop and model benches' other runs are
+niced. The CPU time of the whole run was not measured.
 
 | bench | CPU s at tt | at slow | at fast | source |
 |---|---|---|---|---|
-| loop | 3754 | 2189 | 2343 | cpu_s, CI run of 9920c2e |
-| osc | 565 | 559 | 587 | cpu_s, CI run of 9920c2e |
-| model | 404 | 397 | 412 | cpu_s, CI run of 9920c2e |
+| loop | 5498 | 3475 | 3622 | cpu_s, CI run of a892cc7 |
+| osc | 724 | 671 | 689 | osc_cpu_s, CI run of a892cc7 |
+| model | 796 | 791 | 825 | cpu_s, CI run of a892cc7 |
 | pfdcp, with 20 mismatch samples | 2476 | 2561 | 2557 | `signoff sim` at each corner on bb0105f; CI samples at tt only |
 | powerup | 41 | 34 | 42 | `signoff sim` at each corner on bb0105f |
 | force | 11 | 9 | 10 | `signoff sim` at each corner on bb0105f |
-| flow | 381 | | | cpu_s, CI run of 9920c2e (the kit's slow and fast corners in one run) |
-| logic | 23 | | | cpu_s, CI run of 9920c2e |
+| fcnt | | 334 | 605 | `signoff sim` at slow and fast on 8dce226 |
+| flow | 418 | | | cpu_s, CI run of a892cc7 (the kit's slow and fast corners in one run) |
+| logic | 44 | | | cpu_s, CI run of a892cc7 |
 
-The div and qdiv benches, the faults and the qdiv configuration print no CPU time of
-their own, so they are not itemised. The loop runs at the pump code that the logic's
-trim rule sets from the bench's own force runs (18, 16 and 20 at tt, slow and fast).
-The typical 40-cycle transistor run locks from 130 ps to 10.4 ps, and the settling runs
-end at 4.1 ps at slow and 11.8 ps at fast. Started with the feedback 130 ps early they
-end at 26.2, 32.4 and 20.6 ps, over 30 ps at slow, because there the pump's static
-phase error (pfdcp spe 20.9 ps at code 31, against 12.5 ps at tt and 8.3 ps at fast)
-adds to the step's slow tail. The phase-domain model follows the transistor runs within
-6.8, 10.1 and 3.9 % (step_err_pct). Power in the typical loop run is 32.0 mW.
-The crossings of the corner ranges are run by `make crossings` and recorded, failures
-too, in `doc/crossings.rst`. Every row that is not met stands in signoff/pending with its reason.
+The div, qdiv, widedet and pdcore benches, the faults and the qdiv configuration print
+no CPU time of their own, so they are not itemised. The loop runs at the pump code that
+the logic's trim rule sets from the bench's own force runs (19, 16 and 20 at tt, slow
+and fast). The typical 40-cycle transistor run locks from 130 ps to 14.0 ps, and the
+settling runs end at 3.2 ps at slow and 15.0 ps at fast. Started with the feedback
+130 ps early they end at 21.2, 25.7 and 16.6 ps. The phase-domain model follows the
+transistor runs within 7.8, 7.2 and 6.1 % (step_err_pct). Power in the typical loop run
+is 32.0 mW. The crossings of the corner ranges are run by `make crossings` and recorded,
+failures too, in `doc/crossings.rst`. Every row that is not met stands in
+signoff/pending with its reason.
 
 <!-- results: written by tools/results.py -->
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| lock_tt | <= 30 ps | 10.36 ps | loop, tt, extracted qdiv, schematic rest | met |
-| lock_corners | <= 30 ps | 11.84 ps | loop, fast, extracted qdiv, schematic rest | met |
-| lock_start | >= 100 ps | 129.9 ps | loop, fast, extracted qdiv, schematic rest | met |
-| lock_early | <= 30 ps | 32.41 ps | loop, slow, extracted qdiv, schematic rest | missed |
-| lock_early_start | >= 100 ps | 130 ps | loop, slow, extracted qdiv, schematic rest | met |
-| power | <= 40 mW | 31.96 mW | loop, tt, extracted qdiv, schematic rest | met |
-| model_agree | <= 20 % | 10.11 % | loop, slow, extracted qdiv, schematic rest | met |
+| lock_tt | <= 30 ps | 13.96 ps | loop, tt, extracted qdiv, schematic rest | met |
+| lock_corners | <= 30 ps | 14.97 ps | loop, fast, extracted qdiv, schematic rest | met |
+| lock_start | >= 100 ps | 130 ps | loop, slow, extracted qdiv, schematic rest | met |
+| lock_early | <= 30 ps | 25.71 ps | loop, slow, extracted qdiv, schematic rest | met |
+| lock_early_start | >= 100 ps | 130 ps | loop, fast, extracted qdiv, schematic rest | met |
+| power | <= 40 mW | 32 mW | loop, tt, extracted qdiv, schematic rest | met |
+| model_agree | <= 20 % | 7.767 % | loop, tt, extracted qdiv, schematic rest | met |
 | loop_count | <= 0 | 0 | loop, tt, extracted qdiv, schematic rest | met |
 | loop_sign | <= 0 | 0 | loop, tt, extracted qdiv, schematic rest | met |
 | osc_low | <= 6.24 GHz | 5.972 GHz | osc, tt, extracted qdiv, schematic rest | met |
-| osc_high | >= 6.56 GHz | 6.88 GHz | osc, fast, extracted qdiv, schematic rest | met |
-| osc_overlap | >= 30 % | 40.09 % | osc, slow, extracted qdiv, schematic rest | met |
+| osc_high | >= 6.56 GHz | 6.879 GHz | osc, fast, extracted qdiv, schematic rest | met |
+| osc_overlap | >= 30 % | 40.12 % | osc, slow, extracted qdiv, schematic rest | met |
 | lock_time | <= 20 us | 13.74 us | model, tt, extracted qdiv, schematic rest | met |
-| bw_low | >= 3 MHz | 3.058 MHz | model, tt, extracted qdiv, schematic rest | met |
+| bw_low | >= 3 MHz | 3.065 MHz | model, tt, extracted qdiv, schematic rest | met |
 | bw_high | <= 6 MHz | 4.459 MHz | model, slow, extracted qdiv, schematic rest | met |
-| peaking | <= 1.5 dB | 1.385 dB | model, fast, extracted qdiv, schematic rest | met |
-| rj | <= 1.5 ps | 0.6483 ps | model, slow, extracted qdiv, schematic rest | met |
-| rj_stretch | <= 1.2 ps | 0.6483 ps | model, slow, extracted qdiv, schematic rest | met (stretch) |
-| vctrl_low | >= 0.35 V | 0.5976 V | model, slow, extracted qdiv, schematic rest | met |
-| vctrl_high | <= 0.85 V | 0.715 V | model, fast, extracted qdiv, schematic rest | met |
-| spur | <= -40 dBc | -99.67 dBc | pfdcp, slow, schematic | met |
-| spur_stretch | <= -45 dBc | -99.67 dBc | pfdcp, slow, schematic | met (stretch) |
-| spe | <= 30 ps | 20.89 ps | pfdcp, slow, schematic | met |
-| spe_mismatch | <= 30 ps | 19.75 ps | pfdcp, tt sample 7, schematic | met |
-| quad_spacing | <= 3 deg | 2.024 deg | qdiv, tt sample 25, extracted qdiv, schematic rest | met |
-| quad_duty | 47 to 53 % | 50.62 % | qdiv, tt sample 15, extracted qdiv, schematic rest | met |
-| quad_spacing_corners | <= 3 deg | 0.3415 deg | qdiv, slow, extracted qdiv, schematic rest | met |
+| peaking | <= 1.5 dB | 1.391 dB | model, fast, extracted qdiv, schematic rest | met |
+| rj | <= 1.5 ps | 0.653 ps | model, slow, extracted qdiv, schematic rest | met |
+| rj_stretch | <= 1.2 ps | 0.653 ps | model, slow, extracted qdiv, schematic rest | met (stretch) |
+| vctrl_low | >= 0.35 V | 0.5982 V | model, slow, extracted qdiv, schematic rest | met |
+| vctrl_high | <= 0.85 V | 0.7159 V | model, fast, extracted qdiv, schematic rest | met |
+| spur | <= -40 dBc | -91.05 dBc | pfdcp, fast, schematic | met |
+| spur_stretch | <= -45 dBc | -91.05 dBc | pfdcp, fast, schematic | met (stretch) |
+| spe | <= 30 ps | 16.23 ps | pfdcp, slow, schematic | met |
+| spe_mismatch | <= 30 ps | 18.88 ps | pfdcp, tt sample 16, schematic | met |
+| quad_spacing | <= 3 deg | 1.98 deg | qdiv, tt sample 8, extracted qdiv, schematic rest | met |
+| quad_duty | 47 to 53 % | 50.54 % | qdiv, tt sample 15, extracted qdiv, schematic rest | met |
+| quad_spacing_corners | <= 3 deg | 0.3475 deg | qdiv, slow, extracted qdiv, schematic rest | met |
 | quad_duty_corners | 47 to 53 % | 49.78 % | qdiv, slow, extracted qdiv, schematic rest | met |
-| logic_failed | <= 0 | 1 | logic, tt, configured | missed |
-| logic_cases | >= 8 | 52 | logic, tt, configured | met |
+| logic_failed | <= 0 | 0 | logic, tt, configured | met |
+| logic_cases | >= 8 | 63 | logic, tt, configured | met |
 | logic_calfail | >= 1 | 1 | logic, tt, configured | met |
 | logic_reset | <= 0 | 0 | logic, tt, configured | met |
 | flow_drc | <= 0 | 0 | flow, tt, configured | met |
-| flow_setup | >= 0 ns | 1.262 ns | flow, tt, configured | met |
-| flow_hold | >= 0 ns | 0.0453 ns | flow, tt, configured | met |
-| quad_spacing | <= 3 deg | 2.024 deg | qdiv sign-off: qdiv, tt sample 25, extracted qdiv | met |
+| flow_setup | >= 0 ns | 1.282 ns | flow, tt, configured | met |
+| flow_hold | >= 0 ns | 0.0391 ns | flow, tt, configured | met |
+| quad_spacing | <= 3 deg | 1.98 deg | qdiv sign-off: qdiv, tt sample 8, extracted qdiv | met |
 | qdiv area | | 6662.7 um^2 | qdiv sign-off: lvs, extracted | drawn |
 <!-- end of results -->
 
