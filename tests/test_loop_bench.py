@@ -247,9 +247,9 @@ def test_settling_ic_holds_the_shared_blocks_only():
         assert absent not in text
 
 
-def fake_ngspice(folder, monkeypatch, code, text):
+def fake_ngspice(folder, monkeypatch, code, text, body=None):
     script = folder / "ngspice"
-    script.write_text(f"#!/bin/sh\necho '{text}'\nexit {code}\n")
+    script.write_text(body or f"#!/bin/sh\necho '{text}'\nexit {code}\n")
     script.chmod(0o755)
     monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
     deck = folder / "deck.sp"
@@ -281,12 +281,8 @@ def test_chain_runs_first_at_the_whole_run_corner_only():
 @pytest.mark.parametrize("nice", [0, 3])
 def test_run_ngspice_runs_at_the_niceness_given(tmp_path, monkeypatch, nice):
     base = os.nice(0)
-    script = tmp_path / "ngspice"
-    script.write_text(f"#!{sys.executable}\nimport os\nprint(os.nice(0))\n")
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
-    deck = tmp_path / "deck.sp"
-    deck.write_text("* deck\n.end\n")
+    deck = fake_ngspice(tmp_path, monkeypatch, 0, "",
+                        f"#!{sys.executable}\nimport os\nprint(os.nice(0))\n")
     loop.run_ngspice(tmp_path, deck, nice)
     assert int((tmp_path / "deck.log").read_text().split()[0]) == min(base + nice, 19)
 
