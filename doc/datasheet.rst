@@ -486,12 +486,12 @@ then be within 1 % of its DC value from the end of the wait to 2 us after pd fal
 Performance
 -----------
 
-Each row is held at its limit at the corners named, and each figure will be the worst
-over those corners (and mismatch samples) from the run named beside it. Source names
-how the blocks were simulated: model (the phase-domain model fed by block runs at the
+Each row is held at its limit at the corners named, and each figure is the worst over
+those corners (and mismatch samples) from the run named beside it. Source names how
+the blocks were simulated: model (the phase-domain model fed by block runs at the
 corner), schematic, or extracted (qdiv from its drawn layout, the rest schematic).
-Rows marked listed stand in the project's list of open items with their reasons. Rows
-marked stretch gate nothing.
+Rows marked listed stand in the project's list of open items (signoff/pending) with
+their reasons. The two stretch rows (rj_stretch and spur_stretch) gate nothing.
 
 Rows of the specification:
 
