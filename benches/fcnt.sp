@@ -47,7 +47,8 @@ vcs cs 0 pwl(0 {vdd} {td + 12.5*per} {vdd} {td + 12.5*per + 80p} 0 {c3r} 0 {c3r 
 + {c3f} {vdd} {c3f + 80p} 0)
 rcs cs clr 1k
 
-Xf vdd 0 ck gate clr q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 fcnt
+* awake, pd low
+Xf vdd 0 ck gate clr q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 0 fcnt
 
 * ctrl's inputs and wiring on q
 Xwq0 q0 0 cparasitic c=5f

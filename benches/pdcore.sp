@@ -11,9 +11,10 @@ Vss vss 0 0
 Epd pd 0 vdd 0 1
 Ehi hi_level 0 vdd 0 1
 
-* force off, reference low, band 1, pump code 7, P 4, S 0, gate closed, counter cleared
+* force off, reference low, band 1, pump code 7, P 4, S 0
+* gate and clr low, as ctrl holds them in power-down
 Xcore vdd vss vss pd hi_level vss vss vss hi_level hi_level hi_level vss vss vss vss vss
-+ vss vss hi_level vss vss vss vss hi_level clk lo hi
++ vss vss hi_level vss vss vss vss vss clk lo hi
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 oip oin oqp oqn wide tsuqa_core
 
 * logic inputs on clk, lo, hi and wide
@@ -32,6 +33,14 @@ Xsqn oqn fqn vss spine
 set num_threads=1
 save i(vdd)
 tran 1n 300n 0 2n
+
+* An aborted transient still lets the average below return 0 over what it reached.
+let t_end = time[length(time) - 1]
+if t_end < 299n
+  echo pdcore: transient stopped at $&t_end s
+  quit 1
+end
+
 let pd_core = 1e30
 meas tran pd_core avg i(vdd) from=250n to=300n
 if pd_core > 1e29

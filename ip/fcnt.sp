@@ -36,10 +36,10 @@ Xm12 q y vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ min, output to ctrl
 * start at stage 3. It must toggle at 233 MHz at slow (9.9 times, 4.4 after extraction),
 * and each stage above at half that.
 .subckt fcnt_sff vdd vss ck clr y q
-Xc1p cn ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     $ 2 x min, local clock
-Xc1n cn ck vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ min, local clock
-Xc2p cp cn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     $ 2 x min, local clock
-Xc2n cp cn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ min, local clock
+Xc1p cn ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1        $ 2 x min, local clock
+Xc1n cn ck vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1      $ min, local clock
+Xc2p cp cn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1        $ 2 x min, local clock
+Xc2n cp cn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1      $ min, local clock
 
 * master, mb = not (a or clr)
 Xt1n q cn a vss sg13_lv_nmos w=0.5u l=0.13u ng=1      $ min, open while ck is low
@@ -84,6 +84,8 @@ Xm9 c ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1     $ 2 in series
 .ends fcnt_dff
 
 * second synchroniser flop with clr merged into its input, y = not (d or clr)
+* x is held high by a keeper while y is low. In power-down c2c holds ck high, and with d or
+* clr high x was left floating and drifted to mid-rail, so the y inverter drew 25 uA at fast.
 .subckt fcnt_dffc vdd vss ck d clr y
 Xm1 a d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1      $ 3 in series
 Xm2 e clr a vdd sg13_lv_pmos w=2u l=0.13u ng=1      $ 3 in series
@@ -96,13 +98,25 @@ Xm8 b ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1     $ 2 in series
 Xm9 y x vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1      $ 2 x min
 Xm10 y x c vss sg13_lv_nmos w=1u l=0.13u ng=1       $ 2 in series
 Xm11 c ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1    $ 2 in series
+Xm12 x y vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1    $ keeper, long so Xm7 and Xm8 win easily
 .ends fcnt_dffc
 
-.subckt fcnt vdd vss ck gate clr q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13
+.subckt fcnt vdd vss ck gate clr q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 pd
 
 * gate synchroniser, en = gate and not clr two ck edges later
 Xs1 vdd vss ck gate gb fcnt_dff
 Xs2 vdd vss ck gb clr en fcnt_dffc
+
+* stage clear, clear = clr or pd
+* ctrl holds clr low in power-down, and c2c holds ck high. Without the clear, x of stage 0
+* floated to mid-rail and stages 1 and 2 toggled off it. The synchroniser keeps clr alone,
+* because en stays low with gate low.
+Xc1p pullup clr vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1   $ 2 in series
+Xc2p clearb pd pullup vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ 2 in series
+Xc1n clearb clr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ min
+Xc2n clearb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ min
+Xc3p clear clearb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ 46 um of clear gates in 14 stages
+Xc3n clear clearb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ 46 um of clear gates in 14 stages
 
 * clock gate, gck = ck or not en
 * en moves just after a rising ck edge while ckb is low, so gck only ever starts or stops
@@ -117,20 +131,20 @@ Xwck ck vss cparasitic c=3f
 Xwgck gck vss cparasitic c=2f
 
 * ripple stages
-Xt0 vdd vss gck clr y0 q0 fcnt_tff      $ TSPC, 1.86 GHz, too fast for a static stage
-Xt1 vdd vss y0 clr y1 q1 fcnt_tff       $ TSPC, 930 MHz, too fast for a static stage
-Xt2 vdd vss y1 clr y2 q2 fcnt_tff       $ TSPC, 465 MHz, see the static stage's margin
-Xt3 vdd vss y2 clr y3 q3 fcnt_sff       $ static, 233 MHz, held for any gate time
-Xt4 vdd vss y3 clr y4 q4 fcnt_sff       $ static, 116 MHz
-Xt5 vdd vss y4 clr y5 q5 fcnt_sff       $ static, 58 MHz
-Xt6 vdd vss y5 clr y6 q6 fcnt_sff       $ static, 29 MHz
-Xt7 vdd vss y6 clr y7 q7 fcnt_sff       $ static, 15 MHz
-Xt8 vdd vss y7 clr y8 q8 fcnt_sff       $ static, 7.3 MHz
-Xt9 vdd vss y8 clr y9 q9 fcnt_sff       $ static, 3.6 MHz
-Xt10 vdd vss y9 clr y10 q10 fcnt_sff    $ static, 1.8 MHz
-Xt11 vdd vss y10 clr y11 q11 fcnt_sff   $ static, 910 kHz
-Xt12 vdd vss y11 clr y12 q12 fcnt_sff   $ static, 450 kHz
-Xt13 vdd vss y12 clr y13 q13 fcnt_sff   $ static, 230 kHz
+Xt0 vdd vss gck clear y0 q0 fcnt_tff      $ TSPC, 1.86 GHz, too fast for a static stage
+Xt1 vdd vss y0 clear y1 q1 fcnt_tff       $ TSPC, 930 MHz, too fast for a static stage
+Xt2 vdd vss y1 clear y2 q2 fcnt_tff       $ TSPC, 465 MHz, see the static stage's margin
+Xt3 vdd vss y2 clear y3 q3 fcnt_sff       $ static, 233 MHz, held for any gate time
+Xt4 vdd vss y3 clear y4 q4 fcnt_sff       $ static, 116 MHz
+Xt5 vdd vss y4 clear y5 q5 fcnt_sff       $ static, 58 MHz
+Xt6 vdd vss y5 clear y6 q6 fcnt_sff       $ static, 29 MHz
+Xt7 vdd vss y6 clear y7 q7 fcnt_sff       $ static, 15 MHz
+Xt8 vdd vss y7 clear y8 q8 fcnt_sff       $ static, 7.3 MHz
+Xt9 vdd vss y8 clear y9 q9 fcnt_sff       $ static, 3.6 MHz
+Xt10 vdd vss y9 clear y10 q10 fcnt_sff    $ static, 1.8 MHz
+Xt11 vdd vss y10 clear y11 q11 fcnt_sff   $ static, 910 kHz
+Xt12 vdd vss y11 clear y12 q12 fcnt_sff   $ static, 450 kHz
+Xt13 vdd vss y12 clear y13 q13 fcnt_sff   $ static, 230 kHz
 
 * stage to stage wiring
 Xwy0 y0 vss cparasitic c=1f
@@ -146,5 +160,5 @@ Xwy9 y9 vss cparasitic c=1f
 Xwy10 y10 vss cparasitic c=1f
 Xwy11 y11 vss cparasitic c=1f
 Xwy12 y12 vss cparasitic c=1f
-Xwclr clr vss cparasitic c=5f
+Xwclr clear vss cparasitic c=5f
 .ends fcnt

@@ -34,5 +34,5 @@ Xpre vdd vss fbp fbn mc prp prn pd pre23
 Xc2c vdd vss prp prn ck pd c2c
 Xpcnt vdd vss ck p0 p1 p2 p3 tc div pd pcnt
 Xscnt vdd vss ck tc s0 s1 mc pd scnt
-Xfcnt vdd vss ck gate clr q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 fcnt
+Xfcnt vdd vss ck gate clr q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 pd fcnt
 .ends tsuqa_core

@@ -55,7 +55,7 @@ CORE = """* core
 .subckt tsuqa_core vdd vss ck gate clr
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 out
 Xa vdd vss ck out other
-Xfcnt vdd vss ck gate clr q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 fcnt
+Xfcnt vdd vss ck gate clr q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 pd fcnt
 .ends tsuqa_core
 """
 
@@ -68,7 +68,8 @@ def test_loop_core_keeps_fcnt_input_stage_only():
     assert " q7 " not in text
 
 
-@pytest.mark.parametrize("change", [("Xfcnt", "Xcount"), (" q13 fcnt", " fcnt"),
+@pytest.mark.parametrize("change", [("Xfcnt", "Xcount"), (" q13 pd fcnt", " pd fcnt"),
+                                    (" pd fcnt", " fcnt"),
                                     ("gate clr q0", "clr gate q0")])
 def test_loop_core_refuses_an_unexpected_core(change):
     with pytest.raises(loop.BenchError):

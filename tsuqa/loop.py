@@ -172,7 +172,8 @@ FCNT_COUNT = [f"q{k}" for k in range(14)]
 
 def loop_core(text):
     """tsuqa_core with fcnt's counter stages left out. No loop run reads the count, so
-    fcnt's clock input stage stays alone as ck's load, and the count leaves the ports."""
+    fcnt's clock input stage stays alone as ck's load, and the count leaves the ports.
+    fcnt's pd only clears the stages, so the input stage goes without it."""
     lines = text.replace("\n+", " ").splitlines()
     header = [k for k, line in enumerate(lines) if line.lower().startswith(".subckt tsuqa_core ")]
     fcnt = [k for k, line in enumerate(lines) if line.split()[:1] == ["Xfcnt"]]
@@ -181,7 +182,8 @@ def loop_core(text):
     ports = lines[header[0]].split()
     words = lines[fcnt[0]].split()
     if words[-1] != "fcnt" or words[1:6] != ["vdd", "vss", "ck", "gate", "clr"] \
-            or words[6:-1] != FCNT_COUNT or any(q not in ports for q in FCNT_COUNT):
+            or words[6:-2] != FCNT_COUNT or words[-2] != "pd" \
+            or any(q not in ports for q in FCNT_COUNT):
         raise BenchError(f"unexpected fcnt instance: {lines[fcnt[0]]}")
     lines[header[0]] = " ".join(w for w in ports if w not in FCNT_COUNT)
     lines[fcnt[0]] = " ".join(words[:6] + ["fcnt_in"])

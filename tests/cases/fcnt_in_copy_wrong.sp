@@ -23,6 +23,7 @@ Xm8 b ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xm9 y x vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 Xm10 y x c vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xm11 c ck vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+Xm12 x y vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 .ends fcnt_in_dffc
 
 .subckt fcnt_in vdd vss ck gate clr
