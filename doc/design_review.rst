@@ -297,9 +297,13 @@ item stands in signoff/pending.
        scnt's flops are held from pd.
      - pdcore bench: the whole core's supply current with pd = 1 (row pd_core, 20 uA at
        tt, the architecture's budget); powerup bench pd_supply_ua for bias and pump.
-     - fixed at tt: 15.8 uA (``signoff sim pdcore --corner tt`` on 2cbd2da, 1.98 mA in
-       the review run). Open at fast (listed): 26.9 uA in a copy of the deck, 25.5 uA of
-       it in fcnt's gate synchroniser, whose precharge node floats with its clock high
+     - fixed: 1.97, 4.74 and 1.43 uA at tt, slow and fast (``signoff sim pdcore`` at
+       each corner on 199b00e, with fcnt's gate and clr low as ctrl holds them; 1.98 mA
+       in the review run). fcnt's gate synchroniser had drawn 25.5 uA at fast from a
+       floating precharge node, and with clr low its first stages toggled; it now has a
+       keeper and fcnt's stages are cleared by pd. The row holds at every corner. With
+       ff devices at 105 C, not a sign-off corner, it is 50.9 uA, most of it in the CML
+       buffers (listed)
    * - DR-23
      - major (CI)
      - CI took 80 minutes on 8 cores and about 230 CPU minutes, so it would not finish

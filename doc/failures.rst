@@ -592,3 +592,12 @@ run that showed it is named where it was a bench.
        trip points that the plant reads (731 CPU s at tt in all, 463 s alone), and its
        limit is 45 minutes. Its runs and the loop bench's side runs are niced, so the
        typical lock run's chain, CI's longest path, keeps a core.
+   * - fcnt, power-down
+     - With pd = 1 c2c holds ck high, and the second gate-synchroniser flop's precharge
+       node floated to 0.64 V, so its output inverter drew 25.4 uA at fast. The pdcore
+       bench also drove clr high, while ctrl holds it low in power-down. With clr low,
+       stage 0's precharge node floated to mid-rail, stages 1 and 2 toggled, the supply
+       drew 0.1 to 1 mA and the transient stopped, and the deck still printed 0 uA.
+     - A weak keeper on the synchroniser's node, a pd port on fcnt that clears the ripple
+       stages with clr or pd, and a pdcore bench that drives clr low and fails when the
+       transient stops early.

@@ -23,8 +23,8 @@ ref (50 ohm) -> [refbuf] -refb-> [pfd] -up/dn-> [cp] -vcp-> [lpf] -vctrl-> [vco]
 [widedet]: on up and dn, wide = 1 for a reference cycle whose edges are over about 40 ps apart -> ctrl
 ```
 
-With pd = 1 every block is switched off or held at a rail, and the core draws 15.8 uA at
-tt (pdcore bench on 2cbd2da). refbuf keeps dividing the reference, because its clk runs
+With pd = 1 every block is switched off or held at a rail, and the core draws 1.97, 4.74
+and 1.43 uA at tt, slow and fast (pdcore bench on 199b00e). refbuf keeps dividing the reference, because its clk runs
 the logic that clears pd. After pd falls the oscillator's tail filter is bypassed again
 for about half a microsecond, so the tail is within 0.06 % of its DC current when the
 band search starts.
