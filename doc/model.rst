@@ -41,7 +41,7 @@ the trim's own errors (rows spread_bw_low, spread_bw_high and spread_peaking).
 Block runs
 ----------
 
-Every oscillator transient uses trap with a 2 ps maximum step. The runs go two at a
+Every oscillator transient uses trap with a 2 ps maximum step. The runs go four at a
 time.
 
 .. list-table::

@@ -43,7 +43,10 @@ NOISE_CODES = (0, 8, 16, 24, 31)
 # the counters' first div edge after the operating point can come 11 ns in
 T_CHAIN = 16e-9
 T_CHAIN_SETTLE = 3e-9
-WORKERS = 2
+# In CI's fault run two corners of this bench ran at a time with little else beside them
+# (8 minutes each pair at two decks at a time), so four at a time fill the cores. In the
+# main run the decks are niced (tsuqa.loop.run_ngspice), so they don't slow the lock run.
+WORKERS = 4
 # The plant reads only widedet's trip points, so its run here leaves out the fixed offsets
 # and the falling sweeps (a third of the widedet bench's cycles).
 BLOCK_CUTS = {"widedet": {"let ncase = 10": "let ncase = 0", "let nsweeps = 4": "let nsweeps = 2"}}
@@ -83,7 +86,7 @@ class Bench:
         return path
 
     def run(self, decks):
-        """Run decks two at a time; CPU seconds are kept by deck name."""
+        """Run decks WORKERS at a time; CPU seconds are kept by deck name."""
         with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
             runs = {deck.stem: pool.submit(run_ngspice, self.folder, deck) for deck in decks}
             for name, job in runs.items():
