@@ -11,11 +11,12 @@ Xmn2 di dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; fall timed against the other
 Xmp2 di dn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; rise not timed, light load on dn
 
 * threshold delays
-* The PFD's up rises about 11 ps after dn at equal inputs, so up's RC is the shorter, to
-* trip near +-40 ps of ref-to-div skew for both signs at typical.
-Xr1 ui ud vss rppd w=0.5u l=4u ; 2.1 kohm, up-led trip
+* The PFD's up rises about 11 ps after dn at equal inputs, so up's RC is the shorter.
+* The flop below samples earlier than the first cell's, so both are longer. The trip
+* grows faster than the length, because the resistor's own capacitance grows with it.
+Xr1 ui ud vss rppd w=0.5u l=9u ; 4.7 kohm, up-led trip 32 ps fast, 44 ps slow
 Xc1 ud vss cap_cmim w=1u l=1u ; 1.5 fF beside the clock inverter's gate
-Xr2 di dd vss rppd w=0.5u l=8u ; 4.2 kohm, dn-led trip
+Xr2 di dd vss rppd w=0.5u l=13.6u ; 7.1 kohm, dn-led trip 34 ps fast, 48 ps slow
 Xc2 dd vss cap_cmim w=1u l=1u ; 1.5 fF
 
 * delayed edges as clocks
@@ -44,23 +45,32 @@ Xw2 dd vss cparasitic c=0.5f
 .ends widedet
 
 .subckt widedet_ff vdd vss d ck ckb q
+* Near the trip the master settles slowly, and the clock is high only until the PFD's
+* reset returns. Any charge left from the last cycle then decides, so every feedback
+* here is a static inverter through a transmission gate with no floating stack node,
+* and the slave hangs on its own buffer, off the master's loop.
+
 * master, open while ck is low
 Xmn1 d ckb m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; pass gate, light load on d
 Xmp1 d ck m vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; pass gate
-Xmn2 mb m vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; least, drives the slave only
+Xmn2 mb m vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; loop, drives the feedback only
 Xmp2 mb m vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-Xmp3 m1 mb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; holds m while ck is high
-Xmp4 m ckb m1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-Xmn4 m ck m2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-Xmn3 m2 mb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+Xmn3 mf mb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as strong as the forward side, to settle fast
+Xmp3 mf mb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Xmn4 mf ck m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; closes the loop while ck is high
+Xmp4 mf ckb m vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+
+* buffer to the slave
+Xmn5 mx m vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; outdrives the slave's held charge
+Xmp5 mx m vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * slave, open while ck is high
-Xmn5 mb ck s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; pass gate
-Xmp5 mb ckb s vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; pass gate
-Xmn6 q s vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xmp6 q s vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-Xmp7 s1 q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; holds s while ck is low
-Xmp8 s ck s1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-Xmn8 s ckb s2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-Xmn7 s2 q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+Xmn6 mx ck s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; pass gate
+Xmp6 mx ckb s vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; pass gate
+Xmn7 q s vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xmp7 q s vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Xmn8 sf q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; holds s while ck is low
+Xmp8 sf q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+Xmn9 sf ckb s vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+Xmp9 sf ck s vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 .ends widedet_ff
