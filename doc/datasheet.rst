@@ -486,18 +486,28 @@ then be within 1 % of its DC value from the end of the wait to 2 us after pd fal
 Performance
 -----------
 
-Each row is held at its limit at the corners named, and each figure is the worst over
-those corners (and mismatch samples) from the run named beside it. Source names how
-the blocks were simulated: model (the phase-domain model fed by block runs at the
-corner), schematic, or extracted (qdiv from its drawn layout, the rest schematic).
-Rows marked listed stand in the project's list of open items (signoff/pending) with
-their reasons. The two stretch rows (rj_stretch and spur_stretch) gate nothing.
+Each row is held at its limit at the corners named. Its figure is the worst over those
+corners (and mismatch samples) in the run named beside it, and Corner gives the corner
+or sample that it came from (every one of them on a tie, and tt for a bench that runs
+once). Source names how the blocks were simulated: model (the phase-domain model fed by
+block runs at the corner), schematic, extracted qdiv with the rest schematic, or
+configured (a bench that runs no netlist of the core, such as the logic and the flow).
+Status is met or missed against the limit, and it adds listed when the row stands in the
+project's list of open items (signoff/pending) with its reasons. The two stretch rows
+(rj_stretch and spur_stretch) gate nothing.
+
+The tables of this section, the power split and the logic figures are generated from a
+sign-off run's folder by tools/datasheet.py, for example::
+
+    python tools/datasheet.py build/signoff doc/datasheet.rst "CI run of a892cc7"
 
 Rows of the specification:
 
+.. results: specification table, written by tools/datasheet.py, begin
+
 .. list-table::
    :header-rows: 1
-   :widths: 14 30 10 12 9 8 8 9
+   :widths: 14 26 9 10 9 8 9 8 7
 
    * - Row
      - What it is
@@ -507,306 +517,347 @@ Rows of the specification:
      - Corner
      - Source
      - Run
+     - Status
    * - lock_tt
-     - Largest reference-to-feedback edge error over the last 8 reference cycles,
-       whole transistor loop
+     - Largest reference-to-feedback edge error over the last 8 reference cycles, whole
+       transistor loop
      - <= 30 ps
      - tt
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 13.96 ps
+     - tt
+     - extracted qdiv, schematic rest
+     - CI run of a892cc7
+     - met
    * - lock_corners
      - The same error of the loop bench's lock runs
      - <= 30 ps
      - tt, slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 14.97 ps
+     - fast
+     - extracted qdiv, schematic rest
+     - CI run of a892cc7
+     - met
    * - lock_start
      - Phase error at the first reference edge of the lock run
      - >= 100 ps
      - tt, slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 130 ps
+     - slow
+     - extracted qdiv, schematic rest
+     - CI run of a892cc7
+     - met
    * - lock_early
      - Largest edge error over the last 8 of 45 cycles of the settling run started with
        the feedback early
      - <= 30 ps
      - tt, slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 25.71 ps
+     - slow
+     - extracted qdiv, schematic rest
+     - CI run of a892cc7
+     - met
    * - lock_early_start
      - Lead of the feedback edge at the first edge of that run
      - >= 100 ps
      - tt, slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 130 ps
+     - fast
+     - extracted qdiv, schematic rest
+     - CI run of a892cc7
+     - met
    * - power
      - Supply power of every analog block, locked, spine loads driven
      - <= 40 mW
      - tt
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 32 mW
+     - tt
+     - extracted qdiv, schematic rest
+     - CI run of a892cc7
+     - met
    * - model_agree
      - Largest error of the model against the transistor loop on a phase step
      - <= 20 %
      - tt, slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 7.767 %
+     - tt
+     - extracted qdiv, schematic rest
+     - CI run of a892cc7
+     - met
    * - loop_count
      - Feedback periods of the transistor run that are not N oscillator periods
      - <= 0
      - tt, slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 0
+     - tt, slow, fast
+     - extracted qdiv, schematic rest
+     - CI run of a892cc7
+     - met
    * - loop_sign
      - Reference cycles with over 30 ps of error whose net pump charge opposes it
      - <= 0
      - tt, slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 0
+     - tt, slow, fast
+     - extracted qdiv, schematic rest
+     - CI run of a892cc7
+     - met
    * - osc_low
      - Lowest frequency reached, every band, vctrl 0.35 to 0.85 V
      - <= 6.24 GHz
      - tt, slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 5.972 GHz
+     - tt
+     - extracted qdiv, schematic rest
+     - CI run of a892cc7
+     - met
    * - osc_high
      - Highest frequency reached, every band, vctrl 0.35 to 0.85 V
      - >= 6.56 GHz
      - tt, slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 6.879 GHz
+     - fast
+     - extracted qdiv, schematic rest
+     - CI run of a892cc7
+     - met
    * - osc_overlap
      - Least overlap of adjacent bands, as a share of the lower band's span
      - >= 30 %
      - tt, slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 40.12 %
+     - slow
+     - extracted qdiv, schematic rest
+     - CI run of a892cc7
+     - met
    * - lock_time
      - Cold-start lock time, band search and trim included
      - <= 20 us
      - tt, slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 13.74 us
+     - tt, slow, fast
+     - model
+     - CI run of a892cc7
+     - met
    * - bw_low
      - Least closed-loop -3 dB bandwidth after trim, M = 14, 15 and 16
      - >= 3 MHz
      - tt, slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 3.065 MHz
+     - tt
+     - model
+     - CI run of a892cc7
+     - met
    * - bw_high
      - Greatest closed-loop -3 dB bandwidth after trim, M = 14, 15 and 16
      - <= 6 MHz
      - tt, slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 4.459 MHz
+     - slow
+     - model
+     - CI run of a892cc7
+     - met
    * - peaking
      - Greatest closed-loop peaking after trim, M = 14, 15 and 16
      - <= 1.5 dB
      - tt, slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 1.391 dB
+     - fast
+     - model
+     - CI run of a892cc7
+     - met
    * - rj
-     - Integrated random jitter, 10 kHz to 100 MHz at 3.2 GHz, estimated from .noise
-       and the oscillator's ISF
+     - Integrated random jitter, 10 kHz to 100 MHz at 3.2 GHz, estimated from .noise and
+       the oscillator's ISF
      - <= 1.5 ps
      - tt, slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 0.653 ps
+     - slow
+     - model
+     - CI run of a892cc7
+     - met
    * - rj_stretch
      - The same, stretch
      - <= 1.2 ps
      - tt, slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 0.653 ps
+     - slow
+     - model
+     - CI run of a892cc7
+     - met, stretch
    * - vctrl_low
      - Lowest locked vctrl after calibration, M = 14, 15 and 16
      - >= 0.35 V
      - tt, slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 0.5982 V
+     - slow
+     - model
+     - CI run of a892cc7
+     - met
    * - vctrl_high
      - Highest locked vctrl after calibration, M = 14, 15 and 16
      - <= 0.85 V
      - tt, slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 0.7159 V
+     - fast
+     - model
+     - CI run of a892cc7
+     - met
    * - spur
      - Reference spur at the oscillator, from the control ripple and the measured gain
      - <= -40 dBc
      - tt, slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - -91.05 dBc
+     - fast
+     - schematic
+     - CI run of a892cc7
+     - met
    * - spur_stretch
      - The same, stretch
      - <= -45 dBc
      - tt, slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - -91.05 dBc
+     - fast
+     - schematic
+     - CI run of a892cc7
+     - met, stretch
    * - spe
      - Largest static phase error before trim, vctrl 0.35 to 0.85 V
      - <= 30 ps
      - tt, slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 16.23 ps
+     - slow
+     - schematic
+     - CI run of a892cc7
+     - met
    * - spe_mismatch
      - The same under fixed-seed mismatch
      - <= 30 ps
      - 20 mismatch samples at tt
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 18.88 ps
+     - tt sample 16
+     - schematic
+     - CI run of a892cc7
+     - met
    * - quad_spacing
      - Largest error of the four 90 degree spacings at the spine's far end, before trim
      - <= 3 deg
      - 30 mismatch samples at tt
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 1.98 deg
+     - tt sample 8
+     - extracted qdiv, schematic rest
+     - CI run of a892cc7
+     - met
    * - quad_duty
      - Duty cycle of each phase at the spine's far end, before trim
      - 47 to 53 %
      - 30 mismatch samples at tt
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 50.54 %
+     - tt sample 15
+     - extracted qdiv, schematic rest
+     - CI run of a892cc7
+     - met
    * - quad_spacing_corners
      - Spacing error with nominal devices
      - <= 3 deg
      - tt, slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 0.3475 deg
+     - slow
+     - extracted qdiv, schematic rest
+     - CI run of a892cc7
+     - met
    * - quad_duty_corners
      - Duty cycle with nominal devices
      - 47 to 53 %
      - tt, slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 49.78 %
+     - slow
+     - extracted qdiv, schematic rest
+     - CI run of a892cc7
+     - met
    * - logic_failed
      - Failed cases of the cocotb bench that closes the logic around the model
      - <= 0
      - one run
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 0
+     - tt
+     - configured
+     - CI run of a892cc7
+     - met
    * - logic_cases
      - Cases run by the cocotb bench
      - >= 8
      - one run
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 63
+     - tt
+     - configured
+     - CI run of a892cc7
+     - met
    * - logic_calfail
      - A reference beyond the bank's reach ends in a flagged cal_fail (1 = flagged)
      - >= 1
      - one run
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 1
+     - tt
+     - configured
+     - CI run of a892cc7
+     - met
    * - logic_reset
      - Outputs still unknown after reset in the Icarus reset test
      - <= 0
      - one run
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 0
+     - tt
+     - configured
+     - CI run of a892cc7
+     - met
    * - flow_drc
      - Detailed-route violations of the logic in the stock OpenROAD flow
      - <= 0
      - one run
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 0
+     - tt
+     - configured
+     - CI run of a892cc7
+     - met
    * - flow_setup
      - Worst setup slack after routing, 5 % derate
      - >= 0 ns
      - slow and fast Liberty
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 1.282 ns
+     - tt
+     - configured
+     - CI run of a892cc7
+     - met
    * - flow_hold
      - Worst hold slack after routing, 5 % derate
      - >= 0 ns
      - slow and fast Liberty
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 0.0391 ns
+     - tt
+     - configured
+     - CI run of a892cc7
+     - met
    * - quad_spacing (qdiv sign-off)
      - Spacing error of the extracted divider on its own, under mismatch
      - <= 3 deg
      - 30 mismatch samples at tt
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 1.98 deg
+     - tt sample 8
+     - extracted qdiv
+     - CI run of a892cc7
+     - met
+
+.. results: specification table end
 
 The qdiv sign-off also requires zero DRC errors in the PDK's deck and an LVS match of
 the drawn cell.
 
 Rows that the project adds to cover its own design checks:
 
+.. results: project table, written by tools/datasheet.py, begin
+
 .. list-table::
    :header-rows: 1
-   :widths: 14 30 10 12 9 8 8 9
+   :widths: 14 26 9 10 9 8 9 8 7
 
    * - Row
      - What it is
@@ -816,188 +867,213 @@ Rows that the project adds to cover its own design checks:
      - Corner
      - Source
      - Run
-   * - first_charge (listed)
+     - Status
+   * - first_charge
      - First cycle's filter charge over Icp times the net on-time of up and dn
      - 0.85 to 1.15
      - tt, slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
-   * - icp_seen (listed)
+     - 0.6613
+     - tt
+     - extracted qdiv, schematic rest
+     - CI run of a892cc7
+     - missed, listed
+   * - icp_seen
      - Pump current that the first cycle shows, against the pump's DC current
      - <= 15 %
      - tt, slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
-   * - widedet_lock (listed)
+     - 33.87 %
+     - tt
+     - extracted qdiv, schematic rest
+     - CI run of a892cc7
+     - missed, listed
+   * - widedet_lock
      - Cycles read wide at +-25 ps, three a sign
      - <= 0
      - tt, slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 3
+     - fast
+     - schematic
+     - CI run of a892cc7
+     - missed, listed
    * - widedet_60ps
      - Cycles not read wide at +-60 ps, +-2 ns, +-half a period and +-(period - 300 ps)
      - <= 0
      - tt, slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
-   * - widedet_lock_from_wide (listed)
+     - 0
+     - tt, slow, fast
+     - schematic
+     - CI run of a892cc7
+     - met
+   * - widedet_lock_from_wide
      - Cycles read wide at 25 and 23 ps as the error falls 2 ps a cycle from 67 ps
      - <= 0
      - tt, slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 3
+     - fast
+     - schematic
+     - CI run of a892cc7
+     - missed, listed
    * - powerup_err
      - Largest error of the pump's up and dn current 200 to 250 ns after each of three
        starts from rest
      - <= 5 %
      - tt, slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 0.02276 %
+     - slow
+     - schematic
+     - CI run of a892cc7
+     - met
    * - wake_tail
      - Oscillator tail current's worst error from the bias wait to 2 us after pd falls
      - <= 1 %
      - tt, slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 0.05845 %
+     - slow
+     - schematic
+     - CI run of a892cc7
+     - met
    * - pd_core
      - Supply current of the whole core with pd = 1
      - <= 20 uA
      - tt
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 15.81 uA
+     - tt
+     - schematic
+     - CI run of a892cc7
+     - met
    * - force_settle
-     - Time until vctrl stays within 1 mV of the selected level, after power-up and
-       each level change
+     - Time until vctrl stays within 1 mV of the selected level, after power-up and each
+       level change
      - <= 300 ns
      - tt, slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 252.2 ns
+     - slow
+     - schematic
+     - CI run of a892cc7
+     - met
    * - force_iref
      - Largest deviation of the pump's and the oscillator's reference currents while
        forced
      - <= 1 %
      - tt, slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 0.2432 %
+     - fast
+     - schematic
+     - CI run of a892cc7
+     - met
    * - force_c1
      - Distance of C1's node from vr_mid when the logic releases the loop
      - <= 1 mV
      - tt, slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 0.1773 mV
+     - slow
+     - schematic
+     - CI run of a892cc7
+     - met
    * - div_count
      - M values of 14, 15 and 16 whose div period is not M feedback periods
      - <= 0
      - tt, slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 0
+     - tt, slow, fast
+     - extracted qdiv, schematic rest
+     - CI run of a892cc7
+     - met
    * - div_top_count
      - Cases above the preset band that count wrong
      - <= 0
      - slow
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 0
+     - slow
+     - extracted qdiv, schematic rest
+     - CI run of a892cc7
+     - met
    * - c2c_swing
      - Counter clock swing as a share of the supply
      - >= 90 %
      - tt, slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
-   * - mc_settle (listed)
+     - 98.63 %
+     - slow
+     - extracted qdiv, schematic rest
+     - CI run of a892cc7
+     - met
+   * - mc_settle
      - mc settled to 10 or 90 % of the supply after the prescaler edge that moves it
      - <= 450 ps
      - tt, slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 582 ps
+     - slow
+     - extracted qdiv, schematic rest
+     - CI run of a892cc7
+     - missed, listed
    * - fcnt_hold
      - Wrong stage reads of fcnt, counting at 1.86 GHz and holding through 10 us clock
        stops
      - <= 0
      - slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 0
+     - slow, fast
+     - schematic
+     - CI run of a892cc7
+     - met
    * - logic_unlisted
      - Failed cases of the cocotb bench that are not listed misses
      - <= 0
      - one run
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
-   * - kvco_flat (listed)
+     - 0
+     - tt
+     - configured
+     - CI run of a892cc7
+     - met
+   * - kvco_flat
      - Worst local Kvco against the chord from vr_lo to vr_hi, vr_mid +- half a band
        step, every band
      - <= 10 %
      - tt, slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 15.55 %
+     - slow
+     - extracted qdiv, schematic rest
+     - CI run of a892cc7
+     - missed, listed
    * - spread_bw_low
      - Least bandwidth of the nominal band's trimmed loops with the gain x0.8
      - >= 3 MHz
      - tt, slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 3.045 MHz
+     - fast
+     - model
+     - CI run of a892cc7
+     - met
    * - spread_bw_high
      - Greatest bandwidth of the nominal band's trimmed loops with the gain x1.25
      - <= 6 MHz
      - tt, slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
-   * - spread_peaking (listed)
+     - 5.69 MHz
+     - slow
+     - model
+     - CI run of a892cc7
+     - met
+   * - spread_peaking
      - Greatest peaking of those loops over gain x0.8 to x1.25
      - <= 1.5 dB
      - tt, slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 1.505 dB
+     - fast
+     - model
+     - CI run of a892cc7
+     - missed, listed
    * - tail_jitter
-     - Jitter from the tail current's noise through the measured pushing, 10 kHz to
-       100 MHz
+     - Jitter from the tail current's noise through the measured pushing, 10 kHz to 100
+       MHz
      - <= 0.25 ps
      - tt, slow, fast
-     - (final run)
-     - (final run)
-     - (final run)
-     - (final run)
+     - 0.2279 ps
+     - fast
+     - model
+     - CI run of a892cc7
+     - met
+
+.. results: project table end
 
 Random jitter and phase noise are estimates from simulated sensitivities and device
 noise, because ngspice has no periodic noise analysis and its devices are silent in a
@@ -1009,45 +1085,62 @@ Power and area
 
 The power row is the supply power of the whole analog core in the loop bench's typical
 lock run, measured at its one vdd source. The split below lists every block with its
-budget in the tsuqa architecture (section 6).
+budget in the tsuqa architecture (section 6). Its figures come from the blockpower bench
+at tt, which prints the supply power of each group of blocks (p_vco_mw, p_bufs_mw and so
+on) and of the whole core (p_core_mw).
+
+.. results: power table, written by tools/datasheet.py, begin
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 25 35
+   :widths: 34 18 18 30
 
    * - Blocks
      - Budget (mW)
      - Power at tt (mW)
+     - Run
    * - vco
      - 3
+     - (final run)
      - (final run)
    * - qdiv
      - 3.6
      - (final run)
+     - (final run)
    * - cmlbuf, spine (Xbufi, Xbufq)
      - 2 x 5
+     - (final run)
      - (final run)
    * - cmlbuf, feedback and dummy (Xbuffb, Xbufdum)
      - 2.4
      - (final run)
+     - (final run)
    * - pre23
      - 1.8
+     - (final run)
      - (final run)
    * - c2c, pcnt, scnt, fcnt
      - 2
      - (final run)
+     - (final run)
    * - refbuf, pfd, cp, vwin
      - 1.4
+     - (final run)
      - (final run)
    * - widedet
      - not budgeted
      - (final run)
+     - (final run)
    * - bias
      - 0.6
      - (final run)
-   * - Analog core (power row)
+     - (final run)
+   * - Analog core
      - about 25 (limit 40)
      - (final run)
+     - (final run)
+
+.. results: power table end
 
 The area of qdiv is that of its drawn cell. layout/qdiv.py places the PDK's PCells in
 KLayout, and ``make gds`` writes build/gds/qdiv.gds from it. The bounding box of the
@@ -1105,6 +1198,8 @@ report's log, fill cells aside, and the power is report_power's total, vectorles
 the flow's default activity. The tsuqa architecture budgets the logic at 0.5 mW
 (section 6).
 
+.. results: logic table, written by tools/datasheet.py, begin
+
 .. list-table::
    :header-rows: 1
    :widths: 40 25 35
@@ -1113,17 +1208,19 @@ the flow's default activity. The tsuqa architecture budgets the logic at 0.5 mW
      - Value
      - Run
    * - Cell area (logic_area_um2)
-     - (final run)
-     - (final run)
+     - 48524.0 um^2
+     - CI run of a892cc7
    * - Cells, fill aside (cell_count)
-     - (final run)
-     - (final run)
+     - 3651
+     - CI run of a892cc7
    * - Power at the fast Liberty corner (logic_power_mw)
-     - (final run)
-     - (final run)
+     - 8.530 mW
+     - CI run of a892cc7
    * - Power at the slow Liberty corner (logic_power_slow_mw)
-     - (final run)
-     - (final run)
+     - 5.570 mW
+     - CI run of a892cc7
+
+.. results: logic table end
 
 
 Plots
@@ -1133,19 +1230,21 @@ Four plots exist, all in doc/plots/, and each caption names the run behind it.
 
 .. figure:: plots/tuning_tt.png
 
-   Tuning curves of the 16 bands over vctrl 0.35 to 0.85 V at tt, osc bench (schematic),
-   the plot committed in 402e5c6, with the 6.24 to 6.56 GHz range shaded.
+   Tuning curves of the 16 bands over vctrl 0.35 to 0.85 V at tt, from the osc bench of
+   the CI run of a892cc7, with the 6.24 to 6.56 GHz range shaded. The bench loads the
+   oscillator with the extracted qdiv. The plot's title says schematic, which holds for
+   the other blocks.
 
 .. figure:: plots/lock_tt.png
 
    vctrl and the feedback-to-reference edge error of the whole transistor loop locking
-   from a 130 ps error at tt, with the +-30 ps limit shaded, from a clean-clone
-   ``make lock`` committed in 9920c2e.
+   from a 130 ps error at tt, with the +-30 ps limit shaded, from the loop bench of the
+   CI run of a892cc7 (extracted qdiv, schematic rest).
 
-.. figure:: plots/phase_noise_fast.png
+.. figure:: plots/phase_noise_slow.png
 
-   Phase noise at 3.2 GHz by source at fast, the model's estimate from .noise and the
-   ISF, committed in 6519c7d.
+   Phase noise at 3.2 GHz by source at slow, the worst corner for jitter, the model's
+   estimate from .noise and the ISF, from the model bench of the CI run of a892cc7.
 
 .. figure:: plots/qdiv_layout.png
 

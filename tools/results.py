@@ -8,6 +8,7 @@ The table between the two marker lines of README.md is replaced.
 
 import csv
 import json
+import math
 import pathlib
 import re
 import sys
@@ -71,11 +72,8 @@ def netlist_text(netlist, drawn):
     return netlist
 
 
-def table(values_csv, config_path=CONFIGS / f"{MAIN}.toml", title=""):
-    config = tomllib.loads(pathlib.Path(config_path).read_text())
-    limits = tomllib.loads(pathlib.Path(config["include"]).read_text())
-    drawn = drawn_cells(config)
-    benches = {bench["name"]: holds_drawn(bench, drawn) for bench in config.get("bench", [])}
+def read_values(values_csv):
+    """{row: [(value, where, netlist)]} from a run's values.csv."""
     measured = {}
     try:
         handle = open(values_csv)
@@ -85,15 +83,31 @@ def table(values_csv, config_path=CONFIGS / f"{MAIN}.toml", title=""):
         for row in csv.DictReader(handle):
             try:
                 value = float(row["value"])
-            except ValueError:
-                raise SystemExit(f"{values_csv}: unparsed value {row['value']!r}") from None
+            except (TypeError, ValueError):
+                value = math.nan
+            if not math.isfinite(value):
+                raise SystemExit(f"{values_csv}: unparsed value {row['value']!r} "
+                                 f"in row {row['row']}")
             measured.setdefault(row["row"], []).append((value, row["where"], row["netlist"]))
+    return measured
+
+
+def figure_text(value, spec):
+    return f"{value:.4g} {spec.get('unit', '')}".strip()
+
+
+def table(values_csv, config_path=CONFIGS / f"{MAIN}.toml", title=""):
+    config = tomllib.loads(pathlib.Path(config_path).read_text())
+    limits = tomllib.loads(pathlib.Path(config["include"]).read_text())
+    drawn = drawn_cells(config)
+    benches = {bench["name"]: holds_drawn(bench, drawn) for bench in config.get("bench", [])}
+    measured = read_values(values_csv)
     lines = []
     for spec in limits["spec"]:
         bench = spec["figure"].split(".")[0]
         if spec["name"] in measured:
             value, where, netlist = worst(spec, measured[spec["name"]])
-            figure = f"{value:.4g} {spec.get('unit', '')}".strip()
+            figure = figure_text(value, spec)
             run = f"{title}{bench}, {where}, {netlist_text(netlist, benches.get(bench, []))}"
             status = "met" if holds(spec, value) else "missed"
         else:
@@ -115,14 +129,20 @@ def areas(report_json, title):
             for name, value in sorted(figures.items()) if name.endswith(".area_um2")]
 
 
-def tables(build):
-    """Every configuration's rows, the main one first, then the drawn cells' areas."""
-    lines = ["| Row | Limit | Figure | Run | Status |", "|---|---|---|---|---|"]
-    configs = sorted((path for path in CONFIGS.glob("*.toml")
+def configurations(folder=CONFIGS):
+    """The sign-off configurations in a folder, the main one first."""
+    configs = sorted((path for path in pathlib.Path(folder).glob("*.toml")
                       if not path.name.endswith(".limits.toml")),
                      key=lambda path: (path.stem != MAIN, path.stem))
     if not configs:
-        raise SystemExit(f"{CONFIGS}: no configuration")
+        raise SystemExit(f"{folder}: no configuration")
+    return configs
+
+
+def tables(build):
+    """Every configuration's rows, the main one first, then the drawn cells' areas."""
+    lines = ["| Row | Limit | Figure | Run | Status |", "|---|---|---|---|---|"]
+    configs = configurations()
     drawn = []
     for path in configs:
         title = "" if path.stem == MAIN else f"{path.stem} sign-off: "
@@ -134,12 +154,16 @@ def tables(build):
 
 def replace_between(document, begin, end, body):
     """Put body between a document's marker lines, dropping what stood there."""
-    text = document.read_text()
-    if begin not in text or end not in text:
-        raise SystemExit(f"{document}: marker lines not found")
+    document.write_text(put_between(document.read_text(), begin, end, body, document))
+
+
+def put_between(text, begin, end, body, name="document"):
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise SystemExit(f"{name}: marker lines {begin!r} and {end!r} "
+                         "not found once each, in order")
     head, rest = text.split(begin, 1)
     _, tail = rest.split(end, 1)
-    document.write_text(head + begin + body + end + tail)
+    return head + begin + body + end + tail
 
 
 def main():
