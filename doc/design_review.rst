@@ -451,12 +451,11 @@ item stands in signoff/pending.
        released 1, 3 and 6 MHz from the target; the fault logic_lock_without_wide; the
        widedet bench (rows widedet_lock, widedet_60ps, widedet_lock_from_wide) and the
        cell as the PFD's load in the pfdcp, loop and model decks.
-     - fixed in the logic: widedet (transistors, on up and dn in the core) reads wide
-       when the rising edges are more than 37.9 to 40.1 ps apart at tt, 46.0 to 50.1 ps
-       at slow and 29.0 to 31.0 ps at fast, ctrl reads it through a synchroniser, and
-       locked and cal_fail are pins. +-60 ps reads wide in every cycle at every corner.
-       Open at fast (listed): -25 ps reads wide, because the dn-led side holds wide down
-       to about 23 ps once tripped (``signoff sim widedet`` at each corner on 3322de9;
-       the same in the CI run of a892cc7, widedet_lock and widedet_lock_from_wide 3 at
-       fast and 0 at tt and slow). The model bench's cold starts run on its own widedet
-       trip points (13.74 us to locked at every corner, CI run of a892cc7)
+     - fixed: widedet (transistors, on up and dn in the core) reads wide when the rising
+       edges are more than 38.1 to 41.9 ps apart at tt, 43.9 to 47.9 ps at slow and 32.0
+       to 34.0 ps at fast, and drops back under 34.9, 35.0 and 31.0 ps. +-25 ps reads low
+       and +-60 ps wide in every cycle at every corner (``signoff sim widedet`` at each
+       corner on fa7c898). ctrl reads wide through a synchroniser, and locked and
+       cal_fail are pins. The first cell held wide about 11 ps under its trip, so -25 ps
+       read wide at fast (CI run of a892cc7); its flops now have static feedbacks and a
+       buffered slave. Open (listed): up to 12.9 ps of hysteresis at slow

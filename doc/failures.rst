@@ -601,3 +601,15 @@ run that showed it is named where it was a bench.
      - A weak keeper on the synchroniser's node, a pd port on fcnt that clears the ripple
        stages with clr or pd, and a pdcore bench that drives clr low and fails when the
        transient stops early.
+   * - widedet, fast
+     - -25 ps, the lock level, read wide in every cycle at fast, and a cell that had
+       tripped stayed wide about 11 ps under its trip (CI run of a892cc7). Near the trip
+       the master settled within 80 ps at fast and 300 ps at slow, while the clock stays
+       high only until the PFD's reset ends. The slave's charge from the last cycle (s on
+       mb through the pass gate) and the master keeper's floating stack node then decided
+       the sample. A clocked-inverter slave (second attempt) cleared fast but left
+       16.8 ps of hysteresis at slow.
+     - Static transmission-gate feedbacks in both latches, the slave driven from a buffer
+       of its own, and RCs of 4.7 and 7.1 kohm. Every widedet row holds at tt, slow and
+       fast (``signoff sim widedet`` at each corner on fa7c898), with releases above 30 ps
+       at fast.
