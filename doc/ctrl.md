@@ -211,8 +211,9 @@ offset, and each ended in cal_fail after two relocks.
 | relock_dead_pump_{tt,slow,fast}_p6mhz | 9, 9, 7 | +6 MHz | 0 | 58.7 to 58.9 us |
 
 These figures are from `signoff sim signoff/tsuqa.toml logic --corner tt` on 62d0e00,
-whose corner fits come from schematic runs of the osc (extracted qdiv), pfdcp, force,
-powerup and widedet benches.
+and came out the same on the corner fits remade for widedet's third cell (osc, force
+and powerup runs from the clean-clone CI run of a892cc7, pfdcp and widedet runs on
+fa7c898). The fits come from schematic runs, with the extracted qdiv in the osc bench.
 
 `tools/fits.py` reads the corner fits from one run folder of each of the osc, pfdcp,
 force, powerup and widedet benches at the corner, and the source field names every
