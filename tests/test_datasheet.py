@@ -166,3 +166,21 @@ def test_missing_markers_fail(case, tmp_path):
 def test_table_without_a_cell_fails():
     with pytest.raises(SystemExit, match="empty"):
         datasheet.list_table([50, 50], ["Figure", "Value"], [["area", " "]])
+
+
+def test_held_at_follows_the_configuration():
+    limits = {"corner": [{"name": "tt"}, {"name": "slow"}, {"name": "fast"}]}
+    config = {"bench": [{"name": "flow", "no_corners": "own corners"}, {"name": "pdcore"}]}
+    assert datasheet.held_text({"figure": "pdcore.x"}, config, limits) == "tt, slow, fast"
+    assert datasheet.held_text({"figure": "pdcore.x", "corners": ["tt"]}, config,
+                               limits) == "tt"
+    assert datasheet.held_text({"figure": "pdcore.x", "samples": 20}, config,
+                               limits) == "20 mismatch samples at tt"
+    assert datasheet.held_text({"figure": "flow.x"}, config, limits) is None
+
+
+def test_stale_held_at_fails(case, monkeypatch):
+    monkeypatch.setitem(datasheet.ROWS, "lock_corners",
+                        (datasheet.ROWS["lock_corners"][0], "tt"))
+    with pytest.raises(SystemExit, match="held at"):
+        rows_of(case)

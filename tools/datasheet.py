@@ -96,7 +96,7 @@ ROWS = {
                     "three starts from rest", "tt, slow, fast"),
     "wake_tail": ("Oscillator tail current's worst error from the bias wait to 2 us after pd "
                   "falls", "tt, slow, fast"),
-    "pd_core": ("Supply current of the whole core with pd = 1", "tt"),
+    "pd_core": ("Supply current of the whole core with pd = 1", "tt, slow, fast"),
     "force_settle": ("Time until vctrl stays within 1 mV of the selected level, after power-up "
                      "and each level change", "tt, slow, fast"),
     "force_iref": ("Largest deviation of the pump's and the oscillator's reference currents "
@@ -176,6 +176,18 @@ def tied_text(value, points):
     return ", ".join(places)
 
 
+def held_text(spec, config, limits):
+    """Where a row is held, from its configuration: its corners or its samples. None for a
+    bench that no corner bears on, whose wording is the datasheet's own."""
+    bench = spec["figure"].split(".")[0]
+    if any(b.get("name") == bench and "no_corners" in b for b in config.get("bench", [])):
+        return None
+    if "samples" in spec:
+        # signoff runs mismatch samples at the typical corner
+        return f"{spec['samples']} mismatch samples at {', '.join(spec.get('corners', ['tt']))}"
+    return ", ".join(spec.get("corners") or [corner["name"] for corner in limits["corner"]])
+
+
 def performance_rows(build, config_path, run, pending, own):
     """Rows of one configuration: its limits file's rows, or its own with own set."""
     config_path = pathlib.Path(config_path)
@@ -196,6 +208,9 @@ def performance_rows(build, config_path, run, pending, own):
         if spec["name"] not in measured:
             raise SystemExit(f"{values_csv}: no value for row {spec['name']}")
         what, held = ROWS[label]
+        if held_text(spec, config, limits) not in (None, held):
+            raise SystemExit(f"row {label}: held at '{held}' in tools/datasheet.py ROWS, but at "
+                             f"'{held_text(spec, config, limits)}' in {config_path}")
         bench = spec["figure"].split(".")[0]
         value, _, netlist = results.worst(spec, measured[spec["name"]])
         where = tied_text(value, measured[spec["name"]])

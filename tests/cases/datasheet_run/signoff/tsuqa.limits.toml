@@ -1,6 +1,15 @@
 # a few rows of the tsuqa limits, for tests/test_datasheet.py
 kind = "models"
 
+[[corner]]
+name = "tt"
+
+[[corner]]
+name = "slow"
+
+[[corner]]
+name = "fast"
+
 [[spec]]
 name = "lock_corners"
 figure = "loop.lock_err_ps"
@@ -44,6 +53,7 @@ figure = "qdiv.duty_pct"
 min = 47
 max = 53
 unit = "%"
+samples = 30
 
 [[spec]]
 name = "flow_setup"

@@ -26,6 +26,7 @@ command = "true"
 
 [[bench]]
 name = "flow"
+no_corners = "the flow times the logic at the kit's slow and fast Liberty corners"
 command = "true"
 
 [[spec]]
