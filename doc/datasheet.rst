@@ -894,7 +894,7 @@ Rows that the project adds to cover its own design checks:
      - fast
      - schematic
      - CI run of a892cc7
-     - missed, listed
+     - missed
    * - widedet_60ps
      - Cycles not read wide at +-60 ps, +-2 ns, +-half a period and +-(period - 300 ps)
      - <= 0
@@ -912,7 +912,7 @@ Rows that the project adds to cover its own design checks:
      - fast
      - schematic
      - CI run of a892cc7
-     - missed, listed
+     - missed
    * - powerup_err
      - Largest error of the pump's up and dn current 200 to 250 ns after each of three
        starts from rest
@@ -935,7 +935,7 @@ Rows that the project adds to cover its own design checks:
    * - pd_core
      - Supply current of the whole core with pd = 1
      - <= 20 uA
-     - tt
+     - tt, slow, fast
      - 15.81 uA
      - tt
      - schematic
@@ -1086,7 +1086,7 @@ Power and area
 The power row is the supply power of the whole analog core in the loop bench's typical
 lock run, measured at its one vdd source. The split below lists every block with its
 budget in the tsuqa architecture (section 6). Its figures come from the blockpower bench
-at tt, which prints the supply power of each group of blocks (p_vco_mw, p_bufs_mw and so
+at tt, which prints the supply power of each group of blocks (p_vco_mw, p_spine_mw and so
 on) and of the whole core (p_core_mw).
 
 .. results: power table, written by tools/datasheet.py, begin
@@ -1099,6 +1099,26 @@ on) and of the whole core (p_core_mw).
      - Budget (mW)
      - Power at tt (mW)
      - Run
+   * - bias
+     - 0.6
+     - (final run)
+     - (final run)
+   * - refbuf
+     - 1.4 with pfd, cp and vwin
+     - (final run)
+     - (final run)
+   * - pfd and widedet
+     - in refbuf's
+     - (final run)
+     - (final run)
+   * - cp
+     - in refbuf's
+     - (final run)
+     - (final run)
+   * - vwin
+     - in refbuf's
+     - (final run)
+     - (final run)
    * - vco
      - 3
      - (final run)
@@ -1119,23 +1139,19 @@ on) and of the whole core (p_core_mw).
      - 1.8
      - (final run)
      - (final run)
-   * - c2c, pcnt, scnt, fcnt
-     - 2
+   * - c2c
+     - 2 with the counters
      - (final run)
      - (final run)
-   * - refbuf, pfd, cp, vwin
-     - 1.4
+   * - pcnt and scnt
+     - in c2c's
      - (final run)
      - (final run)
-   * - widedet
-     - not budgeted
+   * - fcnt, counting
+     - in c2c's
      - (final run)
      - (final run)
-   * - bias
-     - 0.6
-     - (final run)
-     - (final run)
-   * - Analog core
+   * - Analog core, the sum
      - about 25 (limit 40)
      - (final run)
      - (final run)

@@ -111,12 +111,13 @@ def test_block_power_rows_and_unmapped_groups(case, tmp_path, capsys):
     assert rows["vco"] == "3.912"
     assert rows["cmlbuf, spine (Xbufi, Xbufq)"] == "9.61"
     assert rows["cmlbuf, feedback and dummy (Xbuffb, Xbufdum)"] == "2.25"
-    assert rows["Analog core"] == "24.84"
+    assert rows["Analog core, the sum"] == "23.72"
+    assert rows["cp"] == "1.31"
     assert "p_lpf_mw" in capsys.readouterr().out
     build = copy_run(case, tmp_path)
     log = build / "tsuqa" / "spec" / "blockpower" / "tt" / "run.log"
-    log.write_text(log.read_text().replace("p_ref_mw = 1.31\n", ""))
-    with pytest.raises(SystemExit, match="p_ref_mw"):
+    log.write_text(log.read_text().replace("p_cp_mw = 1.31\n", ""))
+    with pytest.raises(SystemExit, match="p_cp_mw"):
         datasheet.block_rows(build, RUN)
     log.write_text(log.read_text() + "p_vco_mw = 4.1\n")
     with pytest.raises(SystemExit, match="twice"):
@@ -131,7 +132,7 @@ def test_whole_datasheet_and_its_placeholders(case, tmp_path, capsys):
     document.write_text((case / "datasheet.rst").read_text())
     datasheet.main([str(case / "run"), str(document), RUN])
     text = document.read_text()
-    assert "   * - lock_early_start\n" in text and "     - 24.84\n" in text
+    assert "   * - lock_early_start\n" in text and "     - 23.72\n" in text
     assert datasheet.PLACEHOLDER not in text
 
     # without the blockpower run only the power table keeps placeholders
@@ -143,8 +144,8 @@ def test_whole_datasheet_and_its_placeholders(case, tmp_path, capsys):
     assert "left as (final run)" in capsys.readouterr().out
     text = document.read_text()
     power = text.split(datasheet.begin("power"))[1].split(datasheet.end("power"))[0]
-    assert power.count(datasheet.PLACEHOLDER) == 20
-    assert text.count(datasheet.PLACEHOLDER) == 20
+    assert power.count(datasheet.PLACEHOLDER) == 2 * len(datasheet.BLOCKS)
+    assert text.count(datasheet.PLACEHOLDER) == 2 * len(datasheet.BLOCKS)
 
 
 def test_placeholder_outside_the_tables_fails(case, tmp_path):

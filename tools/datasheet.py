@@ -136,18 +136,22 @@ LOGIC = [
     ("logic_power_slow_mw", "Power at the slow Liberty corner", "mW"),
 ]
 
-# blockpower groups: group, blocks, budget (mW)
+# blockpower groups: group, blocks, budget (mW) in the tsuqa architecture, section 6
 BLOCKS = [
+    ("bias", "bias", "0.6"),
+    ("refbuf", "refbuf", "1.4 with pfd, cp and vwin"),
+    ("pfdwd", "pfd and widedet", "in refbuf's"),
+    ("cp", "cp", "in refbuf's"),
+    ("vwin", "vwin", "in refbuf's"),
     ("vco", "vco", "3"),
     ("qdiv", "qdiv", "3.6"),
-    ("bufs", "cmlbuf, spine (Xbufi, Xbufq)", "2 x 5"),
-    ("buffb", "cmlbuf, feedback and dummy (Xbuffb, Xbufdum)", "2.4"),
+    ("spine", "cmlbuf, spine (Xbufi, Xbufq)", "2 x 5"),
+    ("fbdum", "cmlbuf, feedback and dummy (Xbuffb, Xbufdum)", "2.4"),
     ("pre23", "pre23", "1.8"),
-    ("div", "c2c, pcnt, scnt, fcnt", "2"),
-    ("ref", "refbuf, pfd, cp, vwin", "1.4"),
-    ("widedet", "widedet", "not budgeted"),
-    ("bias", "bias", "0.6"),
-    ("core", "Analog core", "about 25 (limit 40)"),
+    ("c2c", "c2c", "2 with the counters"),
+    ("pscnt", "pcnt and scnt", "in c2c's"),
+    ("fcnt", "fcnt, counting", "in c2c's"),
+    ("core", "Analog core, the sum", "about 25 (limit 40)"),
 ]
 
 
