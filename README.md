@@ -8,7 +8,9 @@ feeds the lane clock spine and starts the feedback chain: a tail-less source-cou
 prescaler with its OR gate merged into the first flip-flop, then TSPC pulse and swallow
 counters (M = 2P + S = 14, 15 or 16 for references of 228.6, 213.3 or 200 MHz). Every
 block is a hand-written SPICE subcircuit on the kit's sg13_lv devices, rppd, rsil and
-cap_cmim, in `ip/`; `ip/tsuqa_core.sp` only wires them.
+cap_cmim, in `ip/`; `ip/tsuqa_core.sp` only wires them. The datasheet, with pins,
+registers, modes, every row's figure, power by block and area, is
+[`doc/datasheet.rst`](doc/datasheet.rst).
 
 ## Block diagram
 
@@ -233,6 +235,6 @@ Benches are run one at a time while designing with
 | model/ | the phase-domain model: the model bench, loop equations, noise, the plant that the cocotb bench closes the logic around |
 | tsuqa/ | the loop and logic bench commands and the measurement scripts |
 | tests/ | unit tests, the cocotb cases and the Icarus reset test (tests/logic), planted faults (tests/faults), test inputs (tests/cases) |
-| tools/ | gm/ID and delay tables, the corner fits of the logic bench, the finger merge of the extraction, the results and crossings tables |
+| tools/ | gm/ID and delay tables, the corner fits of the logic bench, the finger merge of the extraction, the results, datasheet and crossings tables, the area estimate |
 | signoff/ | the sign-off configurations (tsuqa and the drawn qdiv), the locked limits and the pending list |
-| doc/ | design review table, design failures, crossings, plots |
+| doc/ | datasheet, design review table, design failures, crossings, plots |
