@@ -221,7 +221,10 @@ installed on this machine; Python packages come from PyPI into `.venv`.
 | `make tables` | gm/ID and delay tables of the kit's sg13_lv devices into build/tables |
 
 Benches are run one at a time while designing with
-`signoff sim signoff/tsuqa.toml BENCH --corner tt`.
+`signoff sim signoff/tsuqa.toml BENCH --corner tt`. After a whole `signoff run`,
+`python tools/results.py build/signoff README.md` writes the results table above, and
+`python tools/datasheet.py build/signoff doc/datasheet.rst "RUN"` the datasheet's result
+tables, each naming the run.
 
 ## Layout of the project
 
