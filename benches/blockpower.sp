@@ -1,6 +1,10 @@
 * blockpower: supply power of the core's blocks, each group on its own 0 V probe, loop forced at vr_mid
 .include benches/lib/spine.sp
-.param tstop=50n twin=25n
+* From 30 ns on, every group's 5 ns average is within 1 % of the one before but fcnt's,
+* which swings by up to 6 % with its count, and refbuf's, which swings with its divided
+* clock. The average is taken over the last six reference cycles (three of that clock),
+* 20 to 50 ns. Runs of this bench at tt to 50 and 80 ns.
+.param tstop=50n twin=30n
 .csparam t_stop={tstop}
 .csparam t_from={tstop - twin}
 .csparam supply={vdd}
@@ -108,6 +112,8 @@ save i(vbias) i(vrefbuf) i(vpfdwd) i(vcp) i(vvwin) i(vvco) i(vqdiv) i(vspine) i(
 tran 1p $&t_stop 0 1p
 rusage time
 
+* An aborted transient leaves t_end at 0.
+let t_end = 0
 let t_end = time[length(time) - 1]
 if t_end < t_stop - 1p
   echo blockpower: transient stopped at $&t_end s
