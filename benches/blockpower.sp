@@ -1,7 +1,7 @@
 * blockpower: supply power of the core's blocks, each group on its own 0 V probe, loop forced at vr_mid
 .include benches/lib/spine.sp
 * From 30 ns on, every group's 5 ns average is within 1 % of the one before but fcnt's,
-* which swings by up to 6 % with its count, and refbuf's, which swings with its divided
+* which swings by up to 9 % with its count, and refbuf's, which swings with its divided
 * clock. The average is taken over the last six reference cycles (three of that clock),
 * 20 to 50 ns. Runs of this bench at tt to 50 and 80 ns.
 .param tstop=50n twin=30n
