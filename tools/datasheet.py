@@ -97,6 +97,8 @@ ROWS = {
     "wake_tail": ("Oscillator tail current's worst error from the bias wait to 2 us after pd "
                   "falls", "tt, slow, fast"),
     "pd_core": ("Supply current of the whole core with pd = 1", "tt, slow, fast"),
+    "power_blocks": ("Supply power of the core's blocks, each group on its own supply, with the "
+                     "loop forced at vr_mid", "tt"),
     "force_settle": ("Time until vctrl stays within 1 mV of the selected level, after power-up "
                      "and each level change", "tt, slow, fast"),
     "force_iref": ("Largest deviation of the pump's and the oscillator's reference currents "
