@@ -1087,7 +1087,10 @@ The power row is the supply power of the whole analog core in the loop bench's t
 lock run, measured at its one vdd source. The split below lists every block with its
 budget in the tsuqa architecture (section 6). Its figures come from the blockpower bench
 at tt, which prints the supply power of each group of blocks (p_vco_mw, p_spine_mw and so
-on) and of the whole core (p_core_mw).
+on) and of the whole core (p_core_mw). That bench holds the loop forced at vr_mid with
+fcnt counting, so its cp figure includes the force buffer, which is off in lock (about
+0.5 mA from the currents in cp's netlist, not simulated apart). lpf's vdd pin only
+biases its force switch and is measured with cp.
 
 .. results: power table, written by tools/datasheet.py, begin
 
