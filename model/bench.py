@@ -637,7 +637,8 @@ def main():
             blocks.append(bench.block_deck(name, name, replace=BLOCK_CUTS.get(name)))
         except BenchError as error:
             block_error = str(error)
-    bench.run([pump_current_deck(bench, vhold), lpf] + [deck for deck, _ in coarse] + blocks)
+    # longest decks first, so that no long one starts last
+    bench.run(blocks[::-1] + [deck for deck, _ in coarse] + [pump_current_deck(bench, vhold), lpf])
     up, dn, vr = pump_currents(bench)
     icp = (up + dn) / 2
     lpf_vals = lpf_values(bench, f_probe)
@@ -660,11 +661,10 @@ def main():
     fine = {k: tuning_deck(bench, f"fine{k}", bands, FINE_LEVELS)
             for k, bands in enumerate(split) if bands}
     t_ref16 = 1 / loop.f_ref(16)
-    decks = [deck for deck, _ in fine.values()]
-    decks += [isf_deck(bench, nominal, v_guess, loop.F_TARGET),
-              push_deck(bench, nominal, v_guess),
-              vco_noise_deck(bench, nominal, v_guess, loop.F_TARGET),
-              chain_deck(bench, nominal, v_guess, 14)]
+    decks = [chain_deck(bench, nominal, v_guess, 14), isf_deck(bench, nominal, v_guess, loop.F_TARGET)]
+    decks += [deck for deck, _ in fine.values()]
+    decks += [push_deck(bench, nominal, v_guess),
+              vco_noise_deck(bench, nominal, v_guess, loop.F_TARGET)]
     decks += [pump_noise_deck(bench, code, v_guess) for code in NOISE_CODES]
     bench.run(decks)
 

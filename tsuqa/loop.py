@@ -28,7 +28,10 @@ F_REF = 200e6
 T_REF = 1 / F_REF
 F_TARGET = 6.4e9
 N_VCO = 32
-WHOLE_CYCLES = 40
+# In the CI run of a877853 the typical 40-cycle run's error stayed between -11.5 and
+# -14.7 ps from its 25th reference edge on (the pump's static error and the zero's
+# slow tail), so 32 cycles leave the last 8 settled.
+WHOLE_CYCLES = 32
 SETTLE_CYCLES = 45
 SHORT_CYCLES = 10
 LAST = 8
@@ -88,7 +91,7 @@ PROBES = ["v(xcore.refb)", "v(xcore.div)", "v(xcore.vctrl)", "v(xcore.vcp)",
           "i(vdd)"]
 FORCE_PROBES = ["v(xcore.vctrl)", "v(xcore.tkp)", "v(xcore.tkn)"]
 
-# The whole 40-cycle transistor run is made at typical. Elsewhere it would take over
+# The whole 32-cycle transistor run is made at typical. Elsewhere it would take over
 # 30 minutes, so there the settling run gives the lock figures and a ten-cycle
 # transistor run from the same start gives the count and sign checks.
 WHOLE_RUN = ("tt",)
