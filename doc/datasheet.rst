@@ -523,19 +523,19 @@ Rows of the specification:
        transistor loop
      - <= 30 ps
      - tt
-     - 13.96 ps
+     - 13.82 ps
      - tt
      - extracted qdiv, schematic rest
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - lock_corners
      - The same error of the loop bench's lock runs
      - <= 30 ps
      - tt, slow, fast
-     - 14.97 ps
+     - 14.87 ps
      - fast
      - extracted qdiv, schematic rest
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - lock_start
      - Phase error at the first reference edge of the lock run
@@ -544,17 +544,17 @@ Rows of the specification:
      - 130 ps
      - slow
      - extracted qdiv, schematic rest
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - lock_early
      - Largest edge error over the last 8 of 45 cycles of the settling run started with
        the feedback early
      - <= 30 ps
      - tt, slow, fast
-     - 25.71 ps
+     - 26.11 ps
      - slow
      - extracted qdiv, schematic rest
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - lock_early_start
      - Lead of the feedback edge at the first edge of that run
@@ -563,25 +563,25 @@ Rows of the specification:
      - 130 ps
      - fast
      - extracted qdiv, schematic rest
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - power
      - Supply power of every analog block, locked, spine loads driven
      - <= 40 mW
      - tt
-     - 32 mW
+     - 32.01 mW
      - tt
      - extracted qdiv, schematic rest
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - model_agree
      - Largest error of the model against the transistor loop on a phase step
      - <= 20 %
      - tt, slow, fast
-     - 7.767 %
+     - 7.666 %
      - tt
      - extracted qdiv, schematic rest
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - loop_count
      - Feedback periods of the transistor run that are not N oscillator periods
@@ -590,7 +590,7 @@ Rows of the specification:
      - 0
      - tt, slow, fast
      - extracted qdiv, schematic rest
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - loop_sign
      - Reference cycles with over 30 ps of error whose net pump charge opposes it
@@ -599,7 +599,7 @@ Rows of the specification:
      - 0
      - tt, slow, fast
      - extracted qdiv, schematic rest
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - osc_low
      - Lowest frequency reached, every band, vctrl 0.35 to 0.85 V
@@ -608,7 +608,7 @@ Rows of the specification:
      - 5.972 GHz
      - tt
      - extracted qdiv, schematic rest
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - osc_high
      - Highest frequency reached, every band, vctrl 0.35 to 0.85 V
@@ -617,7 +617,7 @@ Rows of the specification:
      - 6.879 GHz
      - fast
      - extracted qdiv, schematic rest
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - osc_overlap
      - Least overlap of adjacent bands, as a share of the lower band's span
@@ -626,7 +626,7 @@ Rows of the specification:
      - 40.12 %
      - slow
      - extracted qdiv, schematic rest
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - lock_time
      - Cold-start lock time, band search and trim included
@@ -635,7 +635,7 @@ Rows of the specification:
      - 13.74 us
      - tt, slow, fast
      - model
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - bw_low
      - Least closed-loop -3 dB bandwidth after trim, M = 14, 15 and 16
@@ -644,7 +644,7 @@ Rows of the specification:
      - 3.065 MHz
      - tt
      - model
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - bw_high
      - Greatest closed-loop -3 dB bandwidth after trim, M = 14, 15 and 16
@@ -653,7 +653,7 @@ Rows of the specification:
      - 4.459 MHz
      - slow
      - model
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - peaking
      - Greatest closed-loop peaking after trim, M = 14, 15 and 16
@@ -662,7 +662,7 @@ Rows of the specification:
      - 1.391 dB
      - fast
      - model
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - rj
      - Integrated random jitter, 10 kHz to 100 MHz at 3.2 GHz, estimated from .noise and
@@ -672,7 +672,7 @@ Rows of the specification:
      - 0.653 ps
      - slow
      - model
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - rj_stretch
      - The same, stretch
@@ -681,7 +681,7 @@ Rows of the specification:
      - 0.653 ps
      - slow
      - model
-     - CI run of a892cc7
+     - CI run of a877853
      - met, stretch
    * - vctrl_low
      - Lowest locked vctrl after calibration, M = 14, 15 and 16
@@ -690,7 +690,7 @@ Rows of the specification:
      - 0.5982 V
      - slow
      - model
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - vctrl_high
      - Highest locked vctrl after calibration, M = 14, 15 and 16
@@ -699,7 +699,7 @@ Rows of the specification:
      - 0.7159 V
      - fast
      - model
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - spur
      - Reference spur at the oscillator, from the control ripple and the measured gain
@@ -708,7 +708,7 @@ Rows of the specification:
      - -91.05 dBc
      - fast
      - schematic
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - spur_stretch
      - The same, stretch
@@ -717,25 +717,25 @@ Rows of the specification:
      - -91.05 dBc
      - fast
      - schematic
-     - CI run of a892cc7
+     - CI run of a877853
      - met, stretch
    * - spe
      - Largest static phase error before trim, vctrl 0.35 to 0.85 V
      - <= 30 ps
      - tt, slow, fast
-     - 16.23 ps
+     - 16.55 ps
      - slow
      - schematic
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - spe_mismatch
      - The same under fixed-seed mismatch
      - <= 30 ps
      - 20 mismatch samples at tt
-     - 18.88 ps
-     - tt sample 16
+     - 18.46 ps
+     - tt sample 11
      - schematic
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - quad_spacing
      - Largest error of the four 90 degree spacings at the spine's far end, before trim
@@ -744,7 +744,7 @@ Rows of the specification:
      - 1.98 deg
      - tt sample 8
      - extracted qdiv, schematic rest
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - quad_duty
      - Duty cycle of each phase at the spine's far end, before trim
@@ -753,7 +753,7 @@ Rows of the specification:
      - 50.54 %
      - tt sample 15
      - extracted qdiv, schematic rest
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - quad_spacing_corners
      - Spacing error with nominal devices
@@ -762,7 +762,7 @@ Rows of the specification:
      - 0.3475 deg
      - slow
      - extracted qdiv, schematic rest
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - quad_duty_corners
      - Duty cycle with nominal devices
@@ -771,7 +771,7 @@ Rows of the specification:
      - 49.78 %
      - slow
      - extracted qdiv, schematic rest
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - logic_failed
      - Failed cases of the cocotb bench that closes the logic around the model
@@ -780,7 +780,7 @@ Rows of the specification:
      - 0
      - tt
      - configured
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - logic_cases
      - Cases run by the cocotb bench
@@ -789,7 +789,7 @@ Rows of the specification:
      - 63
      - tt
      - configured
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - logic_calfail
      - A reference beyond the bank's reach ends in a flagged cal_fail (1 = flagged)
@@ -798,7 +798,7 @@ Rows of the specification:
      - 1
      - tt
      - configured
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - logic_reset
      - Outputs still unknown after reset in the Icarus reset test
@@ -807,7 +807,7 @@ Rows of the specification:
      - 0
      - tt
      - configured
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - flow_drc
      - Detailed-route violations of the logic in the stock OpenROAD flow
@@ -816,7 +816,7 @@ Rows of the specification:
      - 0
      - tt
      - configured
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - flow_setup
      - Worst setup slack after routing, 5 % derate
@@ -825,7 +825,7 @@ Rows of the specification:
      - 1.282 ns
      - tt
      - configured
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - flow_hold
      - Worst hold slack after routing, 5 % derate
@@ -834,7 +834,7 @@ Rows of the specification:
      - 0.0391 ns
      - tt
      - configured
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - quad_spacing (qdiv sign-off)
      - Spacing error of the extracted divider on its own, under mismatch
@@ -843,7 +843,7 @@ Rows of the specification:
      - 1.98 deg
      - tt sample 8
      - extracted qdiv
-     - CI run of a892cc7
+     - CI run of a877853
      - met
 
 .. results: specification table end
@@ -872,29 +872,29 @@ Rows that the project adds to cover its own design checks:
      - First cycle's filter charge over Icp times the net on-time of up and dn
      - 0.85 to 1.15
      - tt, slow, fast
-     - 0.6613
+     - 0.6609
      - tt
      - extracted qdiv, schematic rest
-     - CI run of a892cc7
+     - CI run of a877853
      - missed, listed
    * - icp_seen
      - Pump current that the first cycle shows, against the pump's DC current
      - <= 15 %
      - tt, slow, fast
-     - 33.87 %
+     - 33.91 %
      - tt
      - extracted qdiv, schematic rest
-     - CI run of a892cc7
+     - CI run of a877853
      - missed, listed
    * - widedet_lock
      - Cycles read wide at +-25 ps, three a sign
      - <= 0
      - tt, slow, fast
-     - 3
-     - fast
+     - 0
+     - tt, slow, fast
      - schematic
-     - CI run of a892cc7
-     - missed
+     - CI run of a877853
+     - met
    * - widedet_60ps
      - Cycles not read wide at +-60 ps, +-2 ns, +-half a period and +-(period - 300 ps)
      - <= 0
@@ -902,17 +902,17 @@ Rows that the project adds to cover its own design checks:
      - 0
      - tt, slow, fast
      - schematic
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - widedet_lock_from_wide
      - Cycles read wide at 25 and 23 ps as the error falls 2 ps a cycle from 67 ps
      - <= 0
      - tt, slow, fast
-     - 3
-     - fast
+     - 0
+     - tt, slow, fast
      - schematic
-     - CI run of a892cc7
-     - missed
+     - CI run of a877853
+     - met
    * - powerup_err
      - Largest error of the pump's up and dn current 200 to 250 ns after each of three
        starts from rest
@@ -921,7 +921,7 @@ Rows that the project adds to cover its own design checks:
      - 0.02276 %
      - slow
      - schematic
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - wake_tail
      - Oscillator tail current's worst error from the bias wait to 2 us after pd falls
@@ -930,16 +930,26 @@ Rows that the project adds to cover its own design checks:
      - 0.05845 %
      - slow
      - schematic
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - pd_core
      - Supply current of the whole core with pd = 1
      - <= 20 uA
      - tt, slow, fast
-     - 15.81 uA
-     - tt
+     - 4.74 uA
+     - slow
      - schematic
-     - CI run of a892cc7
+     - CI run of a877853
+     - met
+   * - power_blocks
+     - Supply power of the core's blocks, each group on its own supply, with the loop
+       forced at vr_mid
+     - <= 40 mW
+     - tt
+     - 32.76 mW
+     - tt
+     - extracted qdiv, schematic rest
+     - CI run of a877853
      - met
    * - force_settle
      - Time until vctrl stays within 1 mV of the selected level, after power-up and each
@@ -949,7 +959,7 @@ Rows that the project adds to cover its own design checks:
      - 252.2 ns
      - slow
      - schematic
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - force_iref
      - Largest deviation of the pump's and the oscillator's reference currents while
@@ -959,7 +969,7 @@ Rows that the project adds to cover its own design checks:
      - 0.2432 %
      - fast
      - schematic
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - force_c1
      - Distance of C1's node from vr_mid when the logic releases the loop
@@ -968,7 +978,7 @@ Rows that the project adds to cover its own design checks:
      - 0.1773 mV
      - slow
      - schematic
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - div_count
      - M values of 14, 15 and 16 whose div period is not M feedback periods
@@ -977,7 +987,7 @@ Rows that the project adds to cover its own design checks:
      - 0
      - tt, slow, fast
      - extracted qdiv, schematic rest
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - div_top_count
      - Cases above the preset band that count wrong
@@ -986,7 +996,7 @@ Rows that the project adds to cover its own design checks:
      - 0
      - slow
      - extracted qdiv, schematic rest
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - c2c_swing
      - Counter clock swing as a share of the supply
@@ -995,16 +1005,16 @@ Rows that the project adds to cover its own design checks:
      - 98.63 %
      - slow
      - extracted qdiv, schematic rest
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - mc_settle
      - mc settled to 10 or 90 % of the supply after the prescaler edge that moves it
      - <= 450 ps
      - tt, slow, fast
-     - 582 ps
+     - 582.5 ps
      - slow
      - extracted qdiv, schematic rest
-     - CI run of a892cc7
+     - CI run of a877853
      - missed, listed
    * - fcnt_hold
      - Wrong stage reads of fcnt, counting at 1.86 GHz and holding through 10 us clock
@@ -1014,7 +1024,7 @@ Rows that the project adds to cover its own design checks:
      - 0
      - slow, fast
      - schematic
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - logic_unlisted
      - Failed cases of the cocotb bench that are not listed misses
@@ -1023,7 +1033,7 @@ Rows that the project adds to cover its own design checks:
      - 0
      - tt
      - configured
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - kvco_flat
      - Worst local Kvco against the chord from vr_lo to vr_hi, vr_mid +- half a band
@@ -1033,7 +1043,7 @@ Rows that the project adds to cover its own design checks:
      - 15.55 %
      - slow
      - extracted qdiv, schematic rest
-     - CI run of a892cc7
+     - CI run of a877853
      - missed, listed
    * - spread_bw_low
      - Least bandwidth of the nominal band's trimmed loops with the gain x0.8
@@ -1042,7 +1052,7 @@ Rows that the project adds to cover its own design checks:
      - 3.045 MHz
      - fast
      - model
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - spread_bw_high
      - Greatest bandwidth of the nominal band's trimmed loops with the gain x1.25
@@ -1051,7 +1061,7 @@ Rows that the project adds to cover its own design checks:
      - 5.69 MHz
      - slow
      - model
-     - CI run of a892cc7
+     - CI run of a877853
      - met
    * - spread_peaking
      - Greatest peaking of those loops over gain x0.8 to x1.25
@@ -1060,7 +1070,7 @@ Rows that the project adds to cover its own design checks:
      - 1.505 dB
      - fast
      - model
-     - CI run of a892cc7
+     - CI run of a877853
      - missed, listed
    * - tail_jitter
      - Jitter from the tail current's noise through the measured pushing, 10 kHz to 100
@@ -1070,7 +1080,7 @@ Rows that the project adds to cover its own design checks:
      - 0.2279 ps
      - fast
      - model
-     - CI run of a892cc7
+     - CI run of a877853
      - met
 
 .. results: project table end
@@ -1104,60 +1114,60 @@ biases its force switch and is measured with cp.
      - Run
    * - bias
      - 0.6
-     - (final run)
-     - (final run)
+     - 0.5588
+     - CI run of a877853
    * - refbuf
      - 1.4 with pfd, cp and vwin
-     - (final run)
-     - (final run)
+     - 0.02662
+     - CI run of a877853
    * - pfd and widedet
      - in refbuf's
-     - (final run)
-     - (final run)
+     - 0.1259
+     - CI run of a877853
    * - cp
      - in refbuf's
-     - (final run)
-     - (final run)
+     - 1.328
+     - CI run of a877853
    * - vwin
      - in refbuf's
-     - (final run)
-     - (final run)
+     - 0.02816
+     - CI run of a877853
    * - vco
      - 3
-     - (final run)
-     - (final run)
+     - 3.899
+     - CI run of a877853
    * - qdiv
      - 3.6
-     - (final run)
-     - (final run)
+     - 3.454
+     - CI run of a877853
    * - cmlbuf, spine (Xbufi, Xbufq)
      - 2 x 5
-     - (final run)
-     - (final run)
+     - 10.08
+     - CI run of a877853
    * - cmlbuf, feedback and dummy (Xbuffb, Xbufdum)
      - 2.4
-     - (final run)
-     - (final run)
+     - 10.07
+     - CI run of a877853
    * - pre23
      - 1.8
-     - (final run)
-     - (final run)
+     - 1.76
+     - CI run of a877853
    * - c2c
      - 2 with the counters
-     - (final run)
-     - (final run)
+     - 0.9238
+     - CI run of a877853
    * - pcnt and scnt
      - in c2c's
-     - (final run)
-     - (final run)
+     - 0.331
+     - CI run of a877853
    * - fcnt, counting
      - in c2c's
-     - (final run)
-     - (final run)
+     - 0.1735
+     - CI run of a877853
    * - Analog core, the sum
      - about 25 (limit 40)
-     - (final run)
-     - (final run)
+     - 32.76
+     - CI run of a877853
 
 .. results: power table end
 
@@ -1228,16 +1238,16 @@ the flow's default activity. The tsuqa architecture budgets the logic at 0.5 mW
      - Run
    * - Cell area (logic_area_um2)
      - 48524.0 um^2
-     - CI run of a892cc7
+     - CI run of a877853
    * - Cells, fill aside (cell_count)
      - 3651
-     - CI run of a892cc7
+     - CI run of a877853
    * - Power at the fast Liberty corner (logic_power_mw)
      - 8.530 mW
-     - CI run of a892cc7
+     - CI run of a877853
    * - Power at the slow Liberty corner (logic_power_slow_mw)
      - 5.570 mW
-     - CI run of a892cc7
+     - CI run of a877853
 
 .. results: logic table end
 

@@ -84,13 +84,13 @@ signoff/pending with its reason.
 <!-- results: written by tools/results.py -->
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| lock_tt | <= 30 ps | 13.96 ps | loop, tt, extracted qdiv, schematic rest | met |
-| lock_corners | <= 30 ps | 14.97 ps | loop, fast, extracted qdiv, schematic rest | met |
+| lock_tt | <= 30 ps | 13.82 ps | loop, tt, extracted qdiv, schematic rest | met |
+| lock_corners | <= 30 ps | 14.87 ps | loop, fast, extracted qdiv, schematic rest | met |
 | lock_start | >= 100 ps | 130 ps | loop, slow, extracted qdiv, schematic rest | met |
-| lock_early | <= 30 ps | 25.71 ps | loop, slow, extracted qdiv, schematic rest | met |
+| lock_early | <= 30 ps | 26.11 ps | loop, slow, extracted qdiv, schematic rest | met |
 | lock_early_start | >= 100 ps | 130 ps | loop, fast, extracted qdiv, schematic rest | met |
-| power | <= 40 mW | 32 mW | loop, tt, extracted qdiv, schematic rest | met |
-| model_agree | <= 20 % | 7.767 % | loop, tt, extracted qdiv, schematic rest | met |
+| power | <= 40 mW | 32.01 mW | loop, tt, extracted qdiv, schematic rest | met |
+| model_agree | <= 20 % | 7.666 % | loop, tt, extracted qdiv, schematic rest | met |
 | loop_count | <= 0 | 0 | loop, tt, extracted qdiv, schematic rest | met |
 | loop_sign | <= 0 | 0 | loop, tt, extracted qdiv, schematic rest | met |
 | osc_low | <= 6.24 GHz | 5.972 GHz | osc, tt, extracted qdiv, schematic rest | met |
@@ -106,8 +106,8 @@ signoff/pending with its reason.
 | vctrl_high | <= 0.85 V | 0.7159 V | model, fast, extracted qdiv, schematic rest | met |
 | spur | <= -40 dBc | -91.05 dBc | pfdcp, fast, schematic | met |
 | spur_stretch | <= -45 dBc | -91.05 dBc | pfdcp, fast, schematic | met (stretch) |
-| spe | <= 30 ps | 16.23 ps | pfdcp, slow, schematic | met |
-| spe_mismatch | <= 30 ps | 18.88 ps | pfdcp, tt sample 16, schematic | met |
+| spe | <= 30 ps | 16.55 ps | pfdcp, slow, schematic | met |
+| spe_mismatch | <= 30 ps | 18.46 ps | pfdcp, tt sample 11, schematic | met |
 | quad_spacing | <= 3 deg | 1.98 deg | qdiv, tt sample 8, extracted qdiv, schematic rest | met |
 | quad_duty | 47 to 53 % | 50.54 % | qdiv, tt sample 15, extracted qdiv, schematic rest | met |
 | quad_spacing_corners | <= 3 deg | 0.3475 deg | qdiv, slow, extracted qdiv, schematic rest | met |
