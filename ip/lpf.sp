@@ -2,13 +2,15 @@
 .subckt lpf vcp vctrl frc frcb vdd vss
 
 * R1, four rppd units (w=1u l=6.7u) matched to the pump reference in bias
-Xr1a vcp r1a vss rppd w=1u l=6.7u ; R1 7.2 kohm, zero at f_c / 6.4
+Xr1a vcp r1a vss rppd w=1u l=6.7u ; R1 7.2 kohm, zero at f_c / 6.9
 Xr1b r1a r1b vss rppd w=1u l=6.7u
 Xr1c r1b r1c vss rppd w=1u l=6.7u
 Xr1d r1c nz vss rppd w=1u l=6.7u
 
-* C1, twelve 4.5 pF plates
-Xc1a nz vss cap_cmim w=55u l=55u ; C1 55 pF, 40 x C2
+* C1, thirteen 4.5 pF plates
+* The thirteenth plate takes the peaking of the trimmed loop at gain x1.25 under 1.5 dB at
+* fast, for about 1 % of bandwidth. R1 or C2 moved the bandwidth more or helped less.
+Xc1a nz vss cap_cmim w=55u l=55u ; C1 59 pF, 43 x C2
 Xc1b nz vss cap_cmim w=55u l=55u
 Xc1c nz vss cap_cmim w=55u l=55u
 Xc1d nz vss cap_cmim w=55u l=55u
@@ -20,6 +22,7 @@ Xc1i nz vss cap_cmim w=55u l=55u
 Xc1j nz vss cap_cmim w=55u l=55u
 Xc1k nz vss cap_cmim w=55u l=55u
 Xc1l nz vss cap_cmim w=55u l=55u
+Xc1m nz vss cap_cmim w=55u l=55u
 
 * C1 switch
 * While forced, R1 is shorted so that the force buffer holds C1's node at the level too,

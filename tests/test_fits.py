@@ -50,7 +50,7 @@ def test_filter_at_the_corners():
     slow = fits.read_filter("ip/lpf.sp", "slow")
     fast = fits.read_filter("ip/lpf.sp", "fast")
     assert tt["r1"] == pytest.approx(4 * 6.7 * 260)
-    assert tt["c1"] == pytest.approx(12 * 55 * 55 * 1.5e-15 + 30e-15)
+    assert tt["c1"] == pytest.approx(13 * 55 * 55 * 1.5e-15 + 30e-15)
     assert tt["c2"] == pytest.approx(30 * 30 * 1.5e-15 + 20e-15)
     assert tt["r3"] == pytest.approx(2 * 11.3 * 260)
     assert slow["r1"] > tt["r1"] > fast["r1"]
