@@ -8,8 +8,9 @@ Xr1c r1b r1c vss rppd w=1u l=6.7u
 Xr1d r1c nz vss rppd w=1u l=6.7u
 
 * C1, thirteen 4.5 pF plates
-* The thirteenth plate takes the peaking of the trimmed loop at gain x1.25 under 1.5 dB at
-* fast, for about 1 % of bandwidth. R1 or C2 moved the bandwidth more or helped less.
+* The thirteenth plate takes the peaking of the trimmed loop at gain x1.25 at fast from
+* 1.50 to 1.40 dB for about 1 % of bandwidth. R1 or C2 moved the bandwidth more or helped
+* less, and a fourteenth plate takes that loop's bandwidth at gain x0.8 under 3 MHz at fast.
 Xc1a nz vss cap_cmim w=55u l=55u ; C1 59 pF, 43 x C2
 Xc1b nz vss cap_cmim w=55u l=55u
 Xc1c nz vss cap_cmim w=55u l=55u

@@ -25,7 +25,7 @@ def test_shown_capacitances_of_a_real_listing():
     shown = lockcheck.shown_capacitances((CASES / "lpf_caps_shown.txt").read_text())
     assert shown["c.xlpf.xc2.c1"] == pytest.approx(1.3548e-12)
     assert shown["c.xlpf.xwnz.c1"] == pytest.approx(3e-14)
-    assert len(shown) == 17
+    assert len(shown) == 18
 
 
 @pytest.mark.parametrize("text", ["", "device c.a c.b\ncapacitance 1e-12\n",

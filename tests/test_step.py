@@ -134,7 +134,7 @@ def build_folder(folder, step_s=1e-12, z_scale=1.0):
     lines = (ROOT / "ip" / "lpf.sp").read_text().splitlines()
     netlist.write_text("\n".join(line.split(";")[0].rstrip() for line in lines) + "\n")
 
-    lpf = {"r1": 7200.0, "c1": 12 * 4.5463e-12 + 30e-15, "c2": 1.3548e-12 + 20e-15,
+    lpf = {"r1": 7200.0, "c1": 13 * 4.5463e-12 + 30e-15, "c2": 1.3548e-12 + 20e-15,
            "r3": 6000.0, "c3": 2.9624e-13 + 15e-15}
     freq = np.logspace(4, 9, 201)
     z = z_scale * impedance(freq, lpf)
