@@ -26,12 +26,15 @@ item stands in signoff/pending.
      - C1/C2 = 12 with the R3-C3 pole at 4 to 5 f_c gives 42 to 45 deg of phase margin
        and 2.7 to 3.1 dB of peaking at typical.
      - lpf to f_c ~ 2.6 MHz, C1/C2 = 40 (zero at f_c / 6.4), R3-C3 pole near 50 MHz
-       (about 20 f_c), C3 counting the varactor.
+       (about 20 f_c), C3 counting the varactor. A thirteenth C1 plate (C1/C2 = 43)
+       later took the peaking at gain x1.25 under 1.5 dB at fast.
      - loop bench: pm_deg, peaking_db, fc_mhz and f3db_mhz computed from the filter's
        own AC response with the Kvco and Icp measured in the same run. The model bench
        runs the nominal band's trimmed loops at gain x0.8 and x1.25 for M = 14 to 16 at
        every corner (rows spread_bw_low, spread_bw_high, spread_peaking).
-     - circuit fixed; the spread reaches 6.01 MHz at slow (open, listed with DR-19)
+     - fixed. With thirteen plates spread_peaking is 1.401, 1.180 and 0.983 dB at fast,
+       tt and slow, spread_bw_low 3.016 MHz at fast and spread_bw_high 5.688 MHz at
+       slow (``signoff sim model`` at each corner on 4069be7)
    * - DR-2
      - blocker
      - A beta-multiplier pump current makes Icp R1 vary x0.6 to x1.56 over corners, so

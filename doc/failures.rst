@@ -613,3 +613,20 @@ run that showed it is named where it was a bench.
        of its own, and RCs of 4.7 and 7.1 kohm. Every widedet row holds at tt, slow and
        fast (``signoff sim widedet`` at each corner on fa7c898), with releases above 30 ps
        at fast.
+   * - lpf, model bench
+     - spread_peaking was missed at fast, where the nominal band's trimmed loop at gain
+       x1.25 peaked 1.505 dB against 1.5 dB (CI run of a892cc7, 1.270 dB at tt and
+       1.061 dB at slow). It was first seen after the pump's repair raised the fast
+       pump unit from 18.4 to 18.59 uA. The bcs rppd and cap_cmim put R1 C1 at 0.81 of
+       its typical value at fast, so the filter's zero sits nearest the crossover
+       there (with thirteen plates at 0.205, 0.188 and 0.147 of the least crossover at
+       fast, tt and slow), and the peaking follows the same order.
+     - A thirteenth C1 plate (59 pF, 43 x C2). ``signoff sim model`` at each corner on
+       4069be7 gives spread_peaking 1.401, 1.180 and 0.983 dB at fast, tt and slow and
+       peaking 1.294 dB at fast. The bandwidth falls by about 1 % (bw_low 3.044 MHz at
+       tt, spread_bw_low 3.016 MHz at fast). A fourteenth plate gave 1.312 dB at fast
+       but spread_bw_low 2.991 MHz there (``signoff sim model`` at fast on 4069be7 with
+       the plate added, not committed). The force settles within 198.6, 260.9 and
+       165.0 ns at tt, slow and fast against 300 ns, 5 to 9 ns later than with twelve
+       plates (``signoff sim force`` at each corner on 6472969 and with its lpf.sp
+       put back to twelve plates).
