@@ -2,7 +2,7 @@
 .subckt lpf vcp vctrl frc frcb vdd vss
 
 * R1, four rppd units (w=1u l=6.7u) matched to the pump reference in bias
-Xr1a vcp r1a vss rppd w=1u l=6.7u ; R1 7.2 kohm, zero at f_c / 6.9
+Xr1a vcp r1a vss rppd w=1u l=6.7u ; R1 7.2 kohm, zero at 0.15 to 0.21 f_c over the corners
 Xr1b r1a r1b vss rppd w=1u l=6.7u
 Xr1c r1b r1c vss rppd w=1u l=6.7u
 Xr1d r1c nz vss rppd w=1u l=6.7u
