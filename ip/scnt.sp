@@ -1,6 +1,7 @@
 * tsuqa 2-bit swallow counter, TSPC
 * The remaining swallow count is held as a thermometer code t2 t1 t0 that shifts down each
 * period, so mc is t0 itself and reaches pre23 through one inverter after its flip-flop.
+* The load into t0 is closed by t0 itself, so a swallow of one ends without waiting for tc.
 
 * TSPC flip-flop, q = not d after the rising edge
 * In power-down c2c holds ck high, which leaves y floating and the output stage conducting.
@@ -20,8 +21,8 @@ Xm10 y pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ kit minimum, least drain o
 
 * the same, sized up for the mc path
 .subckt scnt_dffx vdd vss ck d q pd
-Xm1 a d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1      $ 2 x min
-Xm2 x ck a vdd sg13_lv_pmos w=1u l=0.13u ng=1       $ 2 x min
+Xm1 a d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1      $ x charges inside ck's 130 ps low phase at slow
+Xm2 x ck a vdd sg13_lv_pmos w=2u l=0.13u ng=1       $ x charges inside ck's 130 ps low phase at slow
 Xm3 x d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    $ min
 Xm4 y ck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1     $ precharges the wider y node in a short low phase
 Xm5 y x b vss sg13_lv_nmos w=3u l=0.13u ng=2        $ mc path, pulls y down for the slow rise of q
@@ -44,15 +45,22 @@ Xmn3 z c vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ min
 
 .subckt scnt vdd vss ck tc s0 s1 mc pd
 
-* t0 next = t1 + tc (s0 + s1), stored inverted as t0b
+* t0 next = t1 + tc (s0 + s1) t0b, stored inverted as t0b
+* tc falls about 250 ps after ck at slow, and d0 then came down with ck's short low phase
+* at the top of the range, so x was still charging when ck rose. t0 closes its own load
+* instead, through a copy of t0b taken from mc to keep the flop's output light.
 Xp1 m t1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1      $ 2 in series
 Xp2 e0 tc m vdd sg13_lv_pmos w=2u l=0.13u ng=1       $ 2 in series
 Xp3 k s0 m vdd sg13_lv_pmos w=3u l=0.13u ng=1        $ 3 in series
 Xp4 e0 s1 k vdd sg13_lv_pmos w=3u l=0.13u ng=1       $ 3 in series
+Xp5 e0 mcx m vdd sg13_lv_pmos w=2u l=0.13u ng=1      $ 2 in series
 Xn1 e0 t1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ min
-Xn2 e0 tc n vss sg13_lv_nmos w=1u l=0.13u ng=1       $ 2 in series
-Xn3 n s0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1      $ 2 in series
-Xn4 n s1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1      $ 2 in series
+Xn2 e0 tc n2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1    $ 3 in series
+Xn5 n2 mcx n vss sg13_lv_nmos w=1.5u l=0.13u ng=1    $ 3 in series
+Xn3 n s0 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1    $ 3 in series
+Xn4 n s1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1    $ 3 in series
+Xx1 mcx mc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1    $ 2:1
+Xx2 mcx mc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ min
 Xe1 d0 e0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     $ 2:1
 Xe2 d0 e0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ min
 
