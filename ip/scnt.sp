@@ -20,7 +20,9 @@ Xm10 y pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ kit minimum, least drain o
 .ends scnt_dff
 
 * the same, sized up for the mc path
-.subckt scnt_dffx vdd vss ck d q pd
+* qc is a light copy of q for the counter's own logic, so that nothing but the mc driver
+* loads q.
+.subckt scnt_dffx vdd vss ck d q qc pd
 Xm1 a d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1      $ x charges inside ck's 130 ps low phase at slow
 Xm2 x ck a vdd sg13_lv_pmos w=2u l=0.13u ng=1       $ x charges inside ck's 130 ps low phase at slow
 Xm3 x d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    $ min
@@ -31,6 +33,9 @@ Xm7 q y vdd vdd sg13_lv_pmos w=5u l=0.13u ng=3      $ mc path, drives the 13 um 
 Xm8 q ck c vss sg13_lv_nmos w=3u l=0.13u ng=2       $ mc path, 2 in series
 Xm9 c y vss vss sg13_lv_nmos w=3u l=0.13u ng=2      $ mc path, 2 in series
 Xm10 y pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ kit minimum, under 0.2 fF more on the mc path
+Xm11 qc y vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1  $ small load on y, qc has a whole count to rise
+Xm12 qc ck e vss sg13_lv_nmos w=1u l=0.13u ng=1     $ 2 in series, qc falls with q
+Xm13 e y vss vss sg13_lv_nmos w=1u l=0.13u ng=1     $ 2 in series, qc falls with q
 .ends scnt_dffx
 
 * z = not (a b + c)
@@ -48,19 +53,17 @@ Xmn3 z c vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ min
 * t0 next = t1 + tc (s0 + s1) t0b, stored inverted as t0b
 * tc falls about 250 ps after ck at slow, and d0 then came down with ck's short low phase
 * at the top of the range, so x was still charging when ck rose. t0 closes its own load
-* instead, through a copy of t0b taken from mc to keep the flop's output light.
+* instead, from the mc flop's copy output t0c.
 Xp1 m t1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1      $ 2 in series
 Xp2 e0 tc m vdd sg13_lv_pmos w=2u l=0.13u ng=1       $ 2 in series
 Xp3 k s0 m vdd sg13_lv_pmos w=3u l=0.13u ng=1        $ 3 in series
 Xp4 e0 s1 k vdd sg13_lv_pmos w=3u l=0.13u ng=1       $ 3 in series
-Xp5 e0 mcx m vdd sg13_lv_pmos w=2u l=0.13u ng=1      $ 2 in series
+Xp5 e0 t0c m vdd sg13_lv_pmos w=2u l=0.13u ng=1      $ 2 in series
 Xn1 e0 t1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ min
 Xn2 e0 tc n2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1    $ 3 in series
-Xn5 n2 mcx n vss sg13_lv_nmos w=1.5u l=0.13u ng=1    $ 3 in series
+Xn5 n2 t0c n vss sg13_lv_nmos w=1.5u l=0.13u ng=1    $ 3 in series
 Xn3 n s0 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1    $ 3 in series
 Xn4 n s1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1    $ 3 in series
-Xx1 mcx mc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1    $ 2:1
-Xx2 mcx mc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ min
 Xe1 d0 e0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     $ 2:1
 Xe2 d0 e0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ min
 
@@ -76,7 +79,7 @@ Xq5 r1 s0 r2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1    $ 3 in series
 Xq6 r2 s1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1   $ 3 in series
 
 * thermometer register
-Xf0 vdd vss ck d0 t0b pd scnt_dffx
+Xf0 vdd vss ck d0 t0b t0c pd scnt_dffx
 Xf1 vdd vss ck d1 t1 pd scnt_dff
 Xf2 vdd vss ck d2 t2 pd scnt_dff
 
@@ -88,4 +91,5 @@ Xbn mc t0b vss vss sg13_lv_nmos w=5u l=0.13u ng=3    $ 30 fF of pre23 gates and 
 Xwck ck vss cparasitic c=5f
 Xwmc mc vss cparasitic c=8f
 Xwt0 t0b vss cparasitic c=1f
+Xwt0c t0c vss cparasitic c=1f
 .ends scnt
