@@ -1,7 +1,6 @@
 * tsuqa 2-bit swallow counter, TSPC
 * The remaining swallow count is held as a thermometer code t2 t1 t0 that shifts down each
 * period, so mc is t0 itself and reaches pre23 through one inverter after its flip-flop.
-* The load into t0 is closed by t0 itself, so a swallow of one ends without waiting for tc.
 
 * TSPC flip-flop, q = not d after the rising edge
 * In power-down c2c holds ck high, which leaves y floating and the output stage conducting.
@@ -20,11 +19,13 @@ Xm10 y pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ kit minimum, least drain o
 .ends scnt_dff
 
 * the same, sized up for the mc path
-* qc is a light copy of q for the counter's own logic, so that nothing but the mc driver
-* loads q.
-.subckt scnt_dffx vdd vss ck d q qc pd
-Xm1 a d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1      $ x charges inside ck's 130 ps low phase at slow
-Xm2 x ck a vdd sg13_lv_pmos w=2u l=0.13u ng=1       $ x charges inside ck's 130 ps low phase at slow
+* At the end of a swallow d falls only after tc, about 390 ps after ck at slow, just as
+* ck's short low phase (about 130 ps at the top of the range) begins. The first stage is
+* doubled so that x still charges in it. Keep y and q light: they carry the rising mc,
+* which at the top of the range reaches mid-rail only about 200 ps before pre23's next edge.
+.subckt scnt_dffx vdd vss ck d q pd
+Xm1 a d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1      $ x charges in ck's short low phase
+Xm2 x ck a vdd sg13_lv_pmos w=2u l=0.13u ng=1       $ x charges in ck's short low phase
 Xm3 x d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    $ min
 Xm4 y ck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1     $ precharges the wider y node in a short low phase
 Xm5 y x b vss sg13_lv_nmos w=3u l=0.13u ng=2        $ mc path, pulls y down for the slow rise of q
@@ -33,9 +34,6 @@ Xm7 q y vdd vdd sg13_lv_pmos w=5u l=0.13u ng=3      $ mc path, drives the 13 um 
 Xm8 q ck c vss sg13_lv_nmos w=3u l=0.13u ng=2       $ mc path, 2 in series
 Xm9 c y vss vss sg13_lv_nmos w=3u l=0.13u ng=2      $ mc path, 2 in series
 Xm10 y pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ kit minimum, under 0.2 fF more on the mc path
-Xm11 qc y vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1  $ small load on y, qc has a whole count to rise
-Xm12 qc ck e vss sg13_lv_nmos w=1u l=0.13u ng=1     $ 2 in series, qc falls with q
-Xm13 e y vss vss sg13_lv_nmos w=1u l=0.13u ng=1     $ 2 in series, qc falls with q
 .ends scnt_dffx
 
 * z = not (a b + c)
@@ -50,20 +48,15 @@ Xmn3 z c vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ min
 
 .subckt scnt vdd vss ck tc s0 s1 mc pd
 
-* t0 next = t1 + tc (s0 + s1) t0b, stored inverted as t0b
-* tc falls about 250 ps after ck at slow, and d0 then came down with ck's short low phase
-* at the top of the range, so x was still charging when ck rose. t0 closes its own load
-* instead, from the mc flop's copy output t0c.
+* t0 next = t1 + tc (s0 + s1), stored inverted as t0b
 Xp1 m t1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1      $ 2 in series
 Xp2 e0 tc m vdd sg13_lv_pmos w=2u l=0.13u ng=1       $ 2 in series
 Xp3 k s0 m vdd sg13_lv_pmos w=3u l=0.13u ng=1        $ 3 in series
 Xp4 e0 s1 k vdd sg13_lv_pmos w=3u l=0.13u ng=1       $ 3 in series
-Xp5 e0 t0c m vdd sg13_lv_pmos w=2u l=0.13u ng=1      $ 2 in series
 Xn1 e0 t1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ min
-Xn2 e0 tc n2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1    $ 3 in series
-Xn5 n2 t0c n vss sg13_lv_nmos w=1.5u l=0.13u ng=1    $ 3 in series
-Xn3 n s0 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1    $ 3 in series
-Xn4 n s1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1    $ 3 in series
+Xn2 e0 tc n vss sg13_lv_nmos w=1u l=0.13u ng=1       $ 2 in series
+Xn3 n s0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1      $ 2 in series
+Xn4 n s1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1      $ 2 in series
 Xe1 d0 e0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     $ 2:1
 Xe2 d0 e0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ min
 
@@ -79,7 +72,7 @@ Xq5 r1 s0 r2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1    $ 3 in series
 Xq6 r2 s1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1   $ 3 in series
 
 * thermometer register
-Xf0 vdd vss ck d0 t0b t0c pd scnt_dffx
+Xf0 vdd vss ck d0 t0b pd scnt_dffx
 Xf1 vdd vss ck d1 t1 pd scnt_dff
 Xf2 vdd vss ck d2 t2 pd scnt_dff
 
@@ -91,5 +84,4 @@ Xbn mc t0b vss vss sg13_lv_nmos w=5u l=0.13u ng=3    $ 30 fF of pre23 gates and 
 Xwck ck vss cparasitic c=5f
 Xwmc mc vss cparasitic c=8f
 Xwt0 t0b vss cparasitic c=1f
-Xwt0c t0c vss cparasitic c=1f
 .ends scnt
