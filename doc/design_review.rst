@@ -278,15 +278,22 @@ item stands in signoff/pending.
        slow was under 100 ps. The div bench found M = 15 counting 14 at 6.98, 6.84 and
        6.56 GHz at slow with the old counters, while 6.43 and 7.19 GHz divided right.
      - A faster mc path: c2c's inverter chain skewed for the rising edge of ck, and
-       scnt's mc flop and driver sized up.
+       scnt's mc flop and driver sized up. The mc flop's first stage is doubled, so that
+       at the end of a swallow x charges within ck's short low phase at the top of the
+       range. mc is already decided a period ahead, as pcnt's tc is: it comes straight
+       from a flop whose input settles in the period before, and a second register on ck
+       would add a period of latency but no time. A load term closed by t0 itself moved
+       that input earlier but slowed the rising mc (doc/failures.rst).
      - div bench at slow above the preset band (row div_top_count): M = 14, 15 and 16
        at band 0 and 0.85 V and M = 15 at three bands between divide right.
-       mc_settle is 315, 460 and 238 ps at tt, slow and fast against 450 ps on the
-       linearised oscillator (439 ps at slow on the old one).
-     - fixed in count at the corners; mc settling at slow 10 ps over its budget, and at
-       the slow_bcs crossing (bcs capacitors put band 0 at 7.43 GHz) M = 15 reads 16.5
-       and mc settles in 464.5 ps (``make crossings``; open, listed). With the drawn
-       qdiv mc settles in 524.5 ps at slow (CI run of 9eafa21, extracted qdiv), cause not studied
+       mc_settle is 291.8, 414.7 and 218.8 ps at tt, slow and fast against 450 ps
+       (``signoff sim div`` at each corner on 5447b06, extracted qdiv; 315.6, 582.6 and
+       238.6 ps on a877853).
+     - fixed at the corners. At 7.32 GHz at slow the rising mc still reaches mid-rail
+       only about 200 ps before pre23's next edge, where pre23 barely takes the swallow
+       (open, listed). At the slow_bcs crossing (bcs capacitors put band 0 at 7.43 GHz)
+       M = 15 read 16.5 and mc settled in 464.5 ps before this repair (``make
+       crossings``, not run again; open, listed)
    * - DR-22
      - minor
      - Power-down left about 1.5 mA on, and pd with the force on discharged C1 into the

@@ -449,7 +449,9 @@ run that showed it is named where it was a bench.
    * - div bench, extracted qdiv, slow
      - mc_settle at slow rose from 459.5 ps (schematic qdiv with estimated wire loads)
        to 524.5 ps with the drawn divider (CI run of 9eafa21), against 450 ps.
-     - Not studied yet; listed.
+     - Studied later at 582.6 ps. The figure is the falling mc's, whose flop input
+       settles just as ck falls, so a few ps anywhere on that path move it by tens of ps
+       (the scnt entries at the end of this table).
    * - cp, lpf, force bench
      - The force buffer drove vcp alone, so C1's node followed through R1 C1 (380 ns at
        tt). Run with the logic's windows (vr_mid, vr_lo, vr_hi, then vr_mid again for
@@ -613,3 +615,41 @@ run that showed it is named where it was a bench.
        of its own, and RCs of 4.7 and 7.1 kohm. Every widedet row holds at tt, slow and
        fast (``signoff sim widedet`` at each corner on fa7c898), with releases above 30 ps
        at fast.
+   * - scnt, div bench, slow
+     - mc_settle was 582.6 ps at slow (``signoff sim div --corner slow`` on a877853).
+       The worst edge was the falling mc after the first swallow at the top of the range
+       (M = 15, band 0 at 0.85 V, 7.32 GHz): 212 ps from the pre23 edge to ck, 264 ps to
+       t0b and 106 ps on to 10 %, against about 137 ps for t0b at the lower bands. d0
+       falls only after tc, about 400 ps after the ck edge of the load, and there ck
+       falls at the same moment and stays below mid-rail for about 110 ps, so x in the
+       mc flop had reached only 0.88 V when ck rose, and sagged from there. Every rising
+       mc settled in 373 to 387 ps. A copy of the deck with waveforms gave the split.
+     - First attempt (bdd4c7d): the load term into t0 also needs t0b, taken from a small
+       inverter on mc, and the flop's first stage is doubled. mc_settle is 418.5, 293.5
+       and 220.2 ps at slow, tt and fast, and every div row is met (``signoff sim div``
+       at each corner on bdd4c7d). The waveforms showed that d0 fell only 30 ps earlier,
+       so the doubled stage made the change, and the inverter's load made the rising mc
+       reach mid-rail 2 ps later.
+   * - scnt, div bench, slow
+     - Second attempt (ba2349f): the load term took t0 from a small second output stage
+       of the mc flop instead, and d0 then fell about 130 ps earlier. The stage put
+       1.5 um of gate on the flop's y node, which no longer precharged fully in ck's
+       short low phase, so the rising mc reached mid-rail 5 ps later at the top of the
+       range, the first swallow there left pre23's q2 at 3 mV and M = 15 read 17
+       (div_top_count 1, mc_settle 423.5 ps; ``signoff sim div --corner slow`` on
+       ba2349f).
+     - Third attempt (5447b06): only the doubled first stage, with the load term as it
+       was. x now reaches 1.14 V, t0b rises in 113 to 120 ps and the rising mc is that of
+       a877853 within 0.5 ps. mc_settle is 414.7, 291.8 and 218.8 ps at slow, tt and
+       fast, every div row is met, and pd_core is 1.97 uA at tt (``signoff sim div`` at
+       each corner and ``signoff sim pdcore --corner tt`` on 5447b06).
+   * - pre23, div bench, slow, top of the range
+     - At 7.32 GHz the rising mc reaches mid-rail only 196 to 204 ps before pre23's next
+       edge, and ff2's q2 then peaks at 27 to 38 mV against 136 to 300 mV at the lower
+       bands (copies of the div deck with waveforms on a877853 and 5447b06). pre23
+       barely takes the swallow: 5 ps more on the rising mc made M = 15 read 17 in the
+       second attempt above, and the first attempt's 2 ps left a shallow ck low
+       (0.37 V) in which pcnt dropped a count, in a period that the bench does not
+       count. mc_settle does not see this, because its 450 ps is set at 6.4 GHz.
+     - Not fixed; listed with DR-21. It needs a shorter mc set-up in pre23 or a faster
+       clock for the mc flop than ck.

@@ -19,13 +19,13 @@ Xm10 y pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ kit minimum, least drain o
 .ends scnt_dff
 
 * the same, sized up for the mc path
-* At the end of a swallow d falls only after tc, about 390 ps after ck at slow, just as
-* ck's short low phase (about 130 ps at the top of the range) begins. The first stage is
-* doubled so that x still charges in it. Keep y and q light: they carry the rising mc,
-* which at the top of the range reaches mid-rail only about 200 ps before pre23's next edge.
+* At the end of a swallow d falls only after tc, about 420 ps after ck at slow. At the top
+* of the range that is when ck falls, and ck then stays below mid-rail for about 110 ps,
+* so the first stage is doubled to charge x within it. Keep y and q light: they carry the
+* rising mc, which there reaches mid-rail only about 200 ps before pre23's next edge.
 .subckt scnt_dffx vdd vss ck d q pd
-Xm1 a d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1      $ x charges in ck's short low phase
-Xm2 x ck a vdd sg13_lv_pmos w=2u l=0.13u ng=1       $ x charges in ck's short low phase
+Xm1 a d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1      $ charges x in ck's short low phase
+Xm2 x ck a vdd sg13_lv_pmos w=2u l=0.13u ng=1       $ charges x in ck's short low phase
 Xm3 x d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    $ min
 Xm4 y ck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1     $ precharges the wider y node in a short low phase
 Xm5 y x b vss sg13_lv_nmos w=3u l=0.13u ng=2        $ mc path, pulls y down for the slow rise of q
