@@ -202,7 +202,7 @@ not know.
 Results
 -------
 
-These figures come from the model bench in the clean-clone CI run of a892cc7 (empty
+These figures come from the model bench in the clean-clone CI run of fe50d49 (empty
 HOME), with qdiv's finger-merged extraction and the other blocks' schematics, K0 = 12
 and W_K = 512. Each corner has two choosable bands. Bandwidth and peaking are over
 those bands and M = 14, 15 and 16, the gain spread is on the nominal band, and the
@@ -217,25 +217,25 @@ jitter lines are for the worst M. Random jitter is an estimate from .noise and t
      - slow
      - fast
    * - bandwidth, MHz
-     - 3.07 to 4.15
-     - 3.32 to 4.46
-     - 3.47 to 4.03
+     - 3.04 to 4.14
+     - 3.30 to 4.45
+     - 3.44 to 4.00
    * - peaking, dB
+     - 1.20
+     - 1.00
      - 1.29
-     - 1.08
-     - 1.39
    * - phase margin, deg
-     - 63.6
-     - 61.8
-     - 64.0
+     - 64.3
+     - 62.3
+     - 64.8
    * - bandwidth at gain x0.8 to x1.25, MHz
-     - 3.16 to 5.36
-     - 3.43 to 5.69
-     - 3.04 to 5.20
+     - 3.14 to 5.35
+     - 3.42 to 5.69
+     - 3.02 to 5.18
    * - peaking over gain x0.8 to x1.25, dB
-     - 1.270
-     - 1.061
-     - 1.505
+     - 1.180
+     - 0.983
+     - 1.401
    * - nominal band
      - 9
      - 9
@@ -253,28 +253,28 @@ jitter lines are for the worst M. Random jitter is an estimate from .noise and t
      - -0.20
      - -2.86
    * - oscillator devices, ps
-     - 0.081
+     - 0.080
      - 0.126
      - 0.067
    * - tail current, ps
-     - 0.175
+     - 0.177
      - 0.018
-     - 0.228
+     - 0.231
    * - control node, ps
      - 0.077
      - 0.111
      - 0.055
    * - pump and bias, ps
-     - 0.092
-     - 0.143
-     - 0.064
+     - 0.091
+     - 0.142
+     - 0.063
    * - filter R1, ps
      - 0.071
      - 0.101
      - 0.051
    * - refbuf, PFD and dividers, ps
-     - 0.169
-     - 0.595
+     - 0.168
+     - 0.592
      - 0.096
    * - qdiv and spine buffers, ps
      - 0.054
@@ -282,8 +282,8 @@ jitter lines are for the worst M. Random jitter is an estimate from .noise and t
      - 0.070
    * - rj_ps (root sum square)
      - 0.297
-     - 0.653
-     - 0.283
+     - 0.650
+     - 0.286
    * - worst M
      - 16
      - 16
@@ -297,15 +297,16 @@ jitter lines are for the worst M. Random jitter is an estimate from .noise and t
      - 0.598
      - 0.716
    * - CPU seconds of the ngspice runs
-     - 796
-     - 791
-     - 825
+     - 686
+     - 672
+     - 710
 
 The divider's edges lead at slow, most of it from c2c's first node (x), which swings
 slowly on a small current there, and slow is the worst corner at 0.65 ps. At typical
 and fast the tail current's noise through the pushing leads. At slow the oscillator is
 limited by its supply and its pushing is near zero, so the tail adds almost nothing.
-The peaking at gain x1.25 is 0.005 dB over its 1.5 dB limit at fast (listed). The plot
+The peaking at gain x1.25 is highest at fast, 1.401 dB against the 1.5 dB limit, because
+the bcs passives put the filter's zero nearest the crossover there. The plot
 doc/plots/phase_noise_slow.png shows the split at slow.
 
 Lock time and locked vctrl
