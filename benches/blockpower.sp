@@ -103,7 +103,10 @@ Xsqn oqn fqn vss spine
 ikick tkp tkn pulse(0 8m 10p 10p 10p 30p 1)
 
 * Gear, because the TSPC counters' floating nodes stop trap in long runs (pdcore bench).
-.option method=gear
+* Without noopiter the operating point of the core with thirteen C1 plates and the wider
+* mc flop failed in every stepping (CI run of fe50d49). With it ngspice starts at gmin
+* stepping, which converges on that netlist, on a877853's and on each change alone.
+.option method=gear noopiter
 
 .control
 set num_threads=1

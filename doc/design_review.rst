@@ -341,7 +341,10 @@ item stands in signoff/pending.
        and 220 CPU minutes. With widedet, the pd devices, the static fcnt stages and the
        model's own plant runs in it, CI took 95.6 minutes on a clean clone of a892cc7
        (loop 5498, 3475 and 3622 CPU s), with the typical chain run ahead of the loop's
-       and model's other runs
+       and model's other runs. With the typical transistor run cut to 32 cycles (its
+       last 8 settled, from 3307 to 2373 CPU s) and the model's longest decks started
+       first, CI took 65.6 minutes and 373 CPU minutes on a clean clone of fe50d49
+       (spec group 3374 s, faults 531 s)
    * - DR-24
      - major (lock margin)
      - The settled lock error is the pump's static phase error (+15 to +20 ps at

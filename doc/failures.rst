@@ -670,3 +670,12 @@ run that showed it is named where it was a bench.
        count. mc_settle does not see this, because its 450 ps is set at 6.4 GHz.
      - Not fixed; listed with DR-21. It needs a shorter mc set-up in pre23 or a faster
        clock for the mc flop than ck.
+   * - blockpower bench, tt
+     - In the clean-clone CI run of fe50d49 the bench stopped in its operating point:
+       dynamic and true gmin stepping, source stepping and the transient operating
+       point all failed, with every node at NaN at the end. The same deck had converged
+       on a877853, and copies of the failing deck with a877853's scnt or lpf alone, with
+       rshunt, with a larger gmin or with more stepping iterations failed the same way.
+     - ``.option noopiter``, so that ngspice starts at gmin stepping. It converges on the
+       netlist of fe50d49, on a877853's and on each of the two changes alone (copies of
+       the CI deck run for 2 ps). The whole CI was not run again after the repair.
