@@ -499,7 +499,7 @@ project's list of open items (signoff/pending) with its reasons. The two stretch
 The tables of this section, the power split and the logic figures are generated from a
 sign-off run's folder by tools/datasheet.py, for example::
 
-    python tools/datasheet.py build/signoff doc/datasheet.rst "CI run of a892cc7"
+    python tools/datasheet.py build/signoff doc/datasheet.rst "CI run of fe50d49"
 
 Rows of the specification:
 
@@ -523,19 +523,19 @@ Rows of the specification:
        transistor loop
      - <= 30 ps
      - tt
-     - 13.82 ps
+     - 13.86 ps
      - tt
      - extracted qdiv, schematic rest
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - lock_corners
      - The same error of the loop bench's lock runs
      - <= 30 ps
      - tt, slow, fast
-     - 14.87 ps
+     - 13.87 ps
      - fast
      - extracted qdiv, schematic rest
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - lock_start
      - Phase error at the first reference edge of the lock run
@@ -544,17 +544,17 @@ Rows of the specification:
      - 130 ps
      - slow
      - extracted qdiv, schematic rest
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - lock_early
      - Largest edge error over the last 8 of 45 cycles of the settling run started with
        the feedback early
      - <= 30 ps
      - tt, slow, fast
-     - 26.11 ps
+     - 25.15 ps
      - slow
      - extracted qdiv, schematic rest
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - lock_early_start
      - Lead of the feedback edge at the first edge of that run
@@ -563,25 +563,25 @@ Rows of the specification:
      - 130 ps
      - fast
      - extracted qdiv, schematic rest
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - power
      - Supply power of every analog block, locked, spine loads driven
      - <= 40 mW
      - tt
-     - 32.01 mW
+     - 32 mW
      - tt
      - extracted qdiv, schematic rest
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - model_agree
      - Largest error of the model against the transistor loop on a phase step
      - <= 20 %
      - tt, slow, fast
-     - 7.666 %
+     - 7.736 %
      - tt
      - extracted qdiv, schematic rest
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - loop_count
      - Feedback periods of the transistor run that are not N oscillator periods
@@ -590,7 +590,7 @@ Rows of the specification:
      - 0
      - tt, slow, fast
      - extracted qdiv, schematic rest
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - loop_sign
      - Reference cycles with over 30 ps of error whose net pump charge opposes it
@@ -599,7 +599,7 @@ Rows of the specification:
      - 0
      - tt, slow, fast
      - extracted qdiv, schematic rest
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - osc_low
      - Lowest frequency reached, every band, vctrl 0.35 to 0.85 V
@@ -608,7 +608,7 @@ Rows of the specification:
      - 5.972 GHz
      - tt
      - extracted qdiv, schematic rest
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - osc_high
      - Highest frequency reached, every band, vctrl 0.35 to 0.85 V
@@ -617,7 +617,7 @@ Rows of the specification:
      - 6.879 GHz
      - fast
      - extracted qdiv, schematic rest
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - osc_overlap
      - Least overlap of adjacent bands, as a share of the lower band's span
@@ -626,7 +626,7 @@ Rows of the specification:
      - 40.12 %
      - slow
      - extracted qdiv, schematic rest
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - lock_time
      - Cold-start lock time, band search and trim included
@@ -635,53 +635,53 @@ Rows of the specification:
      - 13.74 us
      - tt, slow, fast
      - model
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - bw_low
      - Least closed-loop -3 dB bandwidth after trim, M = 14, 15 and 16
      - >= 3 MHz
      - tt, slow, fast
-     - 3.065 MHz
+     - 3.044 MHz
      - tt
      - model
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - bw_high
      - Greatest closed-loop -3 dB bandwidth after trim, M = 14, 15 and 16
      - <= 6 MHz
      - tt, slow, fast
-     - 4.459 MHz
+     - 4.451 MHz
      - slow
      - model
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - peaking
      - Greatest closed-loop peaking after trim, M = 14, 15 and 16
      - <= 1.5 dB
      - tt, slow, fast
-     - 1.391 dB
+     - 1.294 dB
      - fast
      - model
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - rj
      - Integrated random jitter, 10 kHz to 100 MHz at 3.2 GHz, estimated from .noise and
        the oscillator's ISF
      - <= 1.5 ps
      - tt, slow, fast
-     - 0.653 ps
+     - 0.6502 ps
      - slow
      - model
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - rj_stretch
      - The same, stretch
      - <= 1.2 ps
      - tt, slow, fast
-     - 0.653 ps
+     - 0.6502 ps
      - slow
      - model
-     - CI run of a877853
+     - CI run of fe50d49
      - met, stretch
    * - vctrl_low
      - Lowest locked vctrl after calibration, M = 14, 15 and 16
@@ -690,7 +690,7 @@ Rows of the specification:
      - 0.5982 V
      - slow
      - model
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - vctrl_high
      - Highest locked vctrl after calibration, M = 14, 15 and 16
@@ -699,7 +699,7 @@ Rows of the specification:
      - 0.7159 V
      - fast
      - model
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - spur
      - Reference spur at the oscillator, from the control ripple and the measured gain
@@ -708,7 +708,7 @@ Rows of the specification:
      - -91.05 dBc
      - fast
      - schematic
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - spur_stretch
      - The same, stretch
@@ -717,7 +717,7 @@ Rows of the specification:
      - -91.05 dBc
      - fast
      - schematic
-     - CI run of a877853
+     - CI run of fe50d49
      - met, stretch
    * - spe
      - Largest static phase error before trim, vctrl 0.35 to 0.85 V
@@ -726,16 +726,16 @@ Rows of the specification:
      - 16.55 ps
      - slow
      - schematic
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - spe_mismatch
      - The same under fixed-seed mismatch
      - <= 30 ps
      - 20 mismatch samples at tt
-     - 18.46 ps
+     - 17.71 ps
      - tt sample 11
      - schematic
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - quad_spacing
      - Largest error of the four 90 degree spacings at the spine's far end, before trim
@@ -744,7 +744,7 @@ Rows of the specification:
      - 1.98 deg
      - tt sample 8
      - extracted qdiv, schematic rest
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - quad_duty
      - Duty cycle of each phase at the spine's far end, before trim
@@ -753,7 +753,7 @@ Rows of the specification:
      - 50.54 %
      - tt sample 15
      - extracted qdiv, schematic rest
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - quad_spacing_corners
      - Spacing error with nominal devices
@@ -762,7 +762,7 @@ Rows of the specification:
      - 0.3475 deg
      - slow
      - extracted qdiv, schematic rest
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - quad_duty_corners
      - Duty cycle with nominal devices
@@ -771,7 +771,7 @@ Rows of the specification:
      - 49.78 %
      - slow
      - extracted qdiv, schematic rest
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - logic_failed
      - Failed cases of the cocotb bench that closes the logic around the model
@@ -780,7 +780,7 @@ Rows of the specification:
      - 0
      - tt
      - configured
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - logic_cases
      - Cases run by the cocotb bench
@@ -789,7 +789,7 @@ Rows of the specification:
      - 63
      - tt
      - configured
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - logic_calfail
      - A reference beyond the bank's reach ends in a flagged cal_fail (1 = flagged)
@@ -798,7 +798,7 @@ Rows of the specification:
      - 1
      - tt
      - configured
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - logic_reset
      - Outputs still unknown after reset in the Icarus reset test
@@ -807,7 +807,7 @@ Rows of the specification:
      - 0
      - tt
      - configured
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - flow_drc
      - Detailed-route violations of the logic in the stock OpenROAD flow
@@ -816,7 +816,7 @@ Rows of the specification:
      - 0
      - tt
      - configured
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - flow_setup
      - Worst setup slack after routing, 5 % derate
@@ -825,7 +825,7 @@ Rows of the specification:
      - 1.282 ns
      - tt
      - configured
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - flow_hold
      - Worst hold slack after routing, 5 % derate
@@ -834,7 +834,7 @@ Rows of the specification:
      - 0.0391 ns
      - tt
      - configured
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - quad_spacing (qdiv sign-off)
      - Spacing error of the extracted divider on its own, under mismatch
@@ -843,7 +843,7 @@ Rows of the specification:
      - 1.98 deg
      - tt sample 8
      - extracted qdiv
-     - CI run of a877853
+     - CI run of fe50d49
      - met
 
 .. results: specification table end
@@ -872,19 +872,19 @@ Rows that the project adds to cover its own design checks:
      - First cycle's filter charge over Icp times the net on-time of up and dn
      - 0.85 to 1.15
      - tt, slow, fast
-     - 0.6609
+     - 0.6616
      - tt
      - extracted qdiv, schematic rest
-     - CI run of a877853
+     - CI run of fe50d49
      - missed, listed
    * - icp_seen
      - Pump current that the first cycle shows, against the pump's DC current
      - <= 15 %
      - tt, slow, fast
-     - 33.91 %
+     - 33.84 %
      - tt
      - extracted qdiv, schematic rest
-     - CI run of a877853
+     - CI run of fe50d49
      - missed, listed
    * - widedet_lock
      - Cycles read wide at +-25 ps, three a sign
@@ -893,7 +893,7 @@ Rows that the project adds to cover its own design checks:
      - 0
      - tt, slow, fast
      - schematic
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - widedet_60ps
      - Cycles not read wide at +-60 ps, +-2 ns, +-half a period and +-(period - 300 ps)
@@ -902,7 +902,7 @@ Rows that the project adds to cover its own design checks:
      - 0
      - tt, slow, fast
      - schematic
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - widedet_lock_from_wide
      - Cycles read wide at 25 and 23 ps as the error falls 2 ps a cycle from 67 ps
@@ -911,7 +911,7 @@ Rows that the project adds to cover its own design checks:
      - 0
      - tt, slow, fast
      - schematic
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - powerup_err
      - Largest error of the pump's up and dn current 200 to 250 ns after each of three
@@ -921,7 +921,7 @@ Rows that the project adds to cover its own design checks:
      - 0.02276 %
      - slow
      - schematic
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - wake_tail
      - Oscillator tail current's worst error from the bias wait to 2 us after pd falls
@@ -930,7 +930,7 @@ Rows that the project adds to cover its own design checks:
      - 0.05845 %
      - slow
      - schematic
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - pd_core
      - Supply current of the whole core with pd = 1
@@ -939,27 +939,27 @@ Rows that the project adds to cover its own design checks:
      - 4.74 uA
      - slow
      - schematic
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - power_blocks
      - Supply power of the core's blocks, each group on its own supply, with the loop
        forced at vr_mid
      - <= 40 mW
      - tt
-     - 32.76 mW
+     - 32.75 mW
      - tt
      - extracted qdiv, schematic rest
-     - CI run of a877853
+     - signoff sim blockpower at tt on 99fefa2 (its CI run of fe50d49 stopped in the operating point)
      - met
    * - force_settle
      - Time until vctrl stays within 1 mV of the selected level, after power-up and each
        level change
      - <= 300 ns
      - tt, slow, fast
-     - 252.2 ns
+     - 260.9 ns
      - slow
      - schematic
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - force_iref
      - Largest deviation of the pump's and the oscillator's reference currents while
@@ -969,16 +969,16 @@ Rows that the project adds to cover its own design checks:
      - 0.2432 %
      - fast
      - schematic
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - force_c1
      - Distance of C1's node from vr_mid when the logic releases the loop
      - <= 1 mV
      - tt, slow, fast
-     - 0.1773 mV
+     - 0.1805 mV
      - slow
      - schematic
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - div_count
      - M values of 14, 15 and 16 whose div period is not M feedback periods
@@ -987,7 +987,7 @@ Rows that the project adds to cover its own design checks:
      - 0
      - tt, slow, fast
      - extracted qdiv, schematic rest
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - div_top_count
      - Cases above the preset band that count wrong
@@ -996,26 +996,26 @@ Rows that the project adds to cover its own design checks:
      - 0
      - slow
      - extracted qdiv, schematic rest
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - c2c_swing
      - Counter clock swing as a share of the supply
      - >= 90 %
      - tt, slow, fast
-     - 98.63 %
+     - 98.35 %
      - slow
      - extracted qdiv, schematic rest
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - mc_settle
      - mc settled to 10 or 90 % of the supply after the prescaler edge that moves it
      - <= 450 ps
      - tt, slow, fast
-     - 582.5 ps
+     - 414.7 ps
      - slow
      - extracted qdiv, schematic rest
-     - CI run of a877853
-     - missed, listed
+     - CI run of fe50d49
+     - met
    * - fcnt_hold
      - Wrong stage reads of fcnt, counting at 1.86 GHz and holding through 10 us clock
        stops
@@ -1024,7 +1024,7 @@ Rows that the project adds to cover its own design checks:
      - 0
      - slow, fast
      - schematic
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - logic_unlisted
      - Failed cases of the cocotb bench that are not listed misses
@@ -1033,7 +1033,7 @@ Rows that the project adds to cover its own design checks:
      - 0
      - tt
      - configured
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - kvco_flat
      - Worst local Kvco against the chord from vr_lo to vr_hi, vr_mid +- half a band
@@ -1043,44 +1043,44 @@ Rows that the project adds to cover its own design checks:
      - 15.55 %
      - slow
      - extracted qdiv, schematic rest
-     - CI run of a877853
+     - CI run of fe50d49
      - missed, listed
    * - spread_bw_low
      - Least bandwidth of the nominal band's trimmed loops with the gain x0.8
      - >= 3 MHz
      - tt, slow, fast
-     - 3.045 MHz
+     - 3.016 MHz
      - fast
      - model
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - spread_bw_high
      - Greatest bandwidth of the nominal band's trimmed loops with the gain x1.25
      - <= 6 MHz
      - tt, slow, fast
-     - 5.69 MHz
+     - 5.688 MHz
      - slow
      - model
-     - CI run of a877853
+     - CI run of fe50d49
      - met
    * - spread_peaking
      - Greatest peaking of those loops over gain x0.8 to x1.25
      - <= 1.5 dB
      - tt, slow, fast
-     - 1.505 dB
+     - 1.401 dB
      - fast
      - model
-     - CI run of a877853
-     - missed, listed
+     - CI run of fe50d49
+     - met
    * - tail_jitter
      - Jitter from the tail current's noise through the measured pushing, 10 kHz to 100
        MHz
      - <= 0.25 ps
      - tt, slow, fast
-     - 0.2279 ps
+     - 0.2313 ps
      - fast
      - model
-     - CI run of a877853
+     - CI run of fe50d49
      - met
 
 .. results: project table end
@@ -1096,7 +1096,9 @@ Power and area
 The power row is the supply power of the whole analog core in the loop bench's typical
 lock run, measured at its one vdd source. The split below lists every block with its
 budget in the tsuqa architecture (section 6). Its figures come from the blockpower bench
-at tt, which prints the supply power of each group of blocks (p_vco_mw, p_spine_mw and so
+at tt (``signoff sim signoff/tsuqa.toml blockpower --corner tt`` on 99fefa2, because the
+bench stopped in its operating point in the CI run of fe50d49 and was mended after it),
+which prints the supply power of each group of blocks (p_vco_mw, p_spine_mw and so
 on) and of the whole core (p_core_mw). That bench holds the loop forced at vr_mid with
 fcnt counting, so its cp figure includes the force buffer, which is off in lock (about
 0.5 mA from the currents in cp's netlist, not simulated apart). lpf's vdd pin only
@@ -1115,59 +1117,59 @@ biases its force switch and is measured with cp.
    * - bias
      - 0.6
      - 0.5588
-     - CI run of a877853
+     - signoff sim blockpower at tt on 99fefa2
    * - refbuf
      - 1.4 with pfd, cp and vwin
      - 0.02662
-     - CI run of a877853
+     - signoff sim blockpower at tt on 99fefa2
    * - pfd and widedet
      - in refbuf's
      - 0.1259
-     - CI run of a877853
+     - signoff sim blockpower at tt on 99fefa2
    * - cp
      - in refbuf's
      - 1.328
-     - CI run of a877853
+     - signoff sim blockpower at tt on 99fefa2
    * - vwin
      - in refbuf's
      - 0.02816
-     - CI run of a877853
+     - signoff sim blockpower at tt on 99fefa2
    * - vco
      - 3
      - 3.899
-     - CI run of a877853
+     - signoff sim blockpower at tt on 99fefa2
    * - qdiv
      - 3.6
      - 3.454
-     - CI run of a877853
+     - signoff sim blockpower at tt on 99fefa2
    * - cmlbuf, spine (Xbufi, Xbufq)
      - 2 x 5
      - 10.08
-     - CI run of a877853
+     - signoff sim blockpower at tt on 99fefa2
    * - cmlbuf, feedback and dummy (Xbuffb, Xbufdum)
      - 2.4
      - 10.07
-     - CI run of a877853
+     - signoff sim blockpower at tt on 99fefa2
    * - pre23
      - 1.8
      - 1.76
-     - CI run of a877853
+     - signoff sim blockpower at tt on 99fefa2
    * - c2c
      - 2 with the counters
-     - 0.9238
-     - CI run of a877853
+     - 0.9275
+     - signoff sim blockpower at tt on 99fefa2
    * - pcnt and scnt
      - in c2c's
-     - 0.331
-     - CI run of a877853
+     - 0.3263
+     - signoff sim blockpower at tt on 99fefa2
    * - fcnt, counting
      - in c2c's
-     - 0.1735
-     - CI run of a877853
+     - 0.1725
+     - signoff sim blockpower at tt on 99fefa2
    * - Analog core, the sum
      - about 25 (limit 40)
-     - 32.76
-     - CI run of a877853
+     - 32.75
+     - signoff sim blockpower at tt on 99fefa2
 
 .. results: power table end
 
@@ -1238,16 +1240,16 @@ the flow's default activity. The tsuqa architecture budgets the logic at 0.5 mW
      - Run
    * - Cell area (logic_area_um2)
      - 48524.0 um^2
-     - CI run of a877853
+     - CI run of fe50d49
    * - Cells, fill aside (cell_count)
      - 3651
-     - CI run of a877853
+     - CI run of fe50d49
    * - Power at the fast Liberty corner (logic_power_mw)
      - 8.530 mW
-     - CI run of a877853
+     - CI run of fe50d49
    * - Power at the slow Liberty corner (logic_power_slow_mw)
      - 5.570 mW
-     - CI run of a877853
+     - CI run of fe50d49
 
 .. results: logic table end
 
@@ -1260,20 +1262,20 @@ Four plots exist, all in doc/plots/, and each caption names the run behind it.
 .. figure:: plots/tuning_tt.png
 
    Tuning curves of the 16 bands over vctrl 0.35 to 0.85 V at tt, from the osc bench of
-   the CI run of a892cc7, with the 6.24 to 6.56 GHz range shaded. The bench loads the
+   the CI run of fe50d49, with the 6.24 to 6.56 GHz range shaded. The bench loads the
    oscillator with the extracted qdiv. The plot's title says schematic, which holds for
    the other blocks.
 
 .. figure:: plots/lock_tt.png
 
    vctrl and the feedback-to-reference edge error of the whole transistor loop locking
-   from a 130 ps error at tt, with the +-30 ps limit shaded, from the loop bench of the
-   CI run of a892cc7 (extracted qdiv, schematic rest).
+   from a 130 ps error at tt over 32 reference cycles, with the +-30 ps limit shaded,
+   from the loop bench of the CI run of fe50d49 (extracted qdiv, schematic rest).
 
 .. figure:: plots/phase_noise_slow.png
 
    Phase noise at 3.2 GHz by source at slow, the worst corner for jitter, the model's
-   estimate from .noise and the ISF, from the model bench of the CI run of a892cc7.
+   estimate from .noise and the ISF, from the model bench of the CI run of fe50d49.
 
 .. figure:: plots/qdiv_layout.png
 
