@@ -629,16 +629,16 @@ def main():
     halves = [list(range(0, 8)), list(range(8, 16))]
     coarse = [tuning_deck(bench, f"coarse{k}", bands, coarse_levels)
               for k, bands in enumerate(halves)]
-    # force, wake and widedet runs for the plant of the cold starts
+    # widedet, wake and force runs for the plant of the cold starts
     blocks = []
     block_error = None
-    for name in ("force", "powerup", "widedet"):
+    for name in ("widedet", "powerup", "force"):
         try:
             blocks.append(bench.block_deck(name, name, replace=BLOCK_CUTS.get(name)))
         except BenchError as error:
             block_error = str(error)
     # longest decks first, so that no long one starts last
-    bench.run(blocks[::-1] + [deck for deck, _ in coarse] + [pump_current_deck(bench, vhold), lpf])
+    bench.run(blocks + [deck for deck, _ in coarse] + [pump_current_deck(bench, vhold), lpf])
     up, dn, vr = pump_currents(bench)
     icp = (up + dn) / 2
     lpf_vals = lpf_values(bench, f_probe)
