@@ -56,6 +56,8 @@ module ctrl
   logic        lol;
   logic        cal_done;
   logic [1:0]  relocks;
+  logic [7:0]  losses;
+  logic        losses_clear;
   logic [13:0] count_shown;
   logic [3:0]  search;
   logic        margin_short;
@@ -68,7 +70,7 @@ module ctrl
     .clk, .rst, .addr, .wdata, .we, .rdata,
     .start, .auto_cal, .relock_en, .pd_req, .m, .band_ovr, .pump_ovr, .count_sel,
     .band, .icp, .locked, .lol, .cal_done, .cal_fail, .state(state_code), .relocks, .margin_short, .search,
-    .count(count_shown)
+    .count(count_shown), .losses, .losses_clear
   );
 
   // fcnt windows
@@ -144,6 +146,9 @@ module ctrl
   logic        window_bad;
   logic [13:0] lock_error;
   logic [13:0] dcount_shown;
+  localparam int HOLD_BITS = $clog2(HOLD_WINDOWS);
+  logic [HOLD_BITS-1:0] held_windows;
+  logic        lock_lost;
 
   // band search: distance of a count from its target
   logic [15:0] fast_distance;
@@ -266,10 +271,13 @@ module ctrl
       tries         <= '0;
       window_bad    <= 1'b0;
       lock_error    <= '0;
+      held_windows  <= '0;
+      lock_lost     <= 1'b0;
     end else begin
       fc_start  <= 1'b0;
       fc_stop   <= 1'b0;
       div_start <= 1'b0;
+      lock_lost <= 1'b0;
       p         <= pulses;
       s         <= {1'b0, m[0]};
       pd        <= pd_req;
@@ -321,11 +329,18 @@ module ctrl
             end
           end
 
+          // A start written as pd falls comes in S_BIAS and is taken here, so the status
+          // is cleared here too. A part woken from S_FAIL would otherwise lock with
+          // cal_fail still set.
           S_IDLE: begin
             frc  <= 1'b1;
             fsel <= FSEL_MID;
             if (start_pending) begin
               start_pending <= 1'b0;
+              lol           <= 1'b0;
+              cal_done      <= 1'b0;
+              cal_fail      <= 1'b0;
+              relocks       <= '0;
               step          <= '0;
               timer         <= '0;
               if (auto_cal) begin
@@ -546,8 +561,9 @@ module ctrl
                   good_windows <= good_windows + 3'd1;
                 end
                 if (window_good && good_windows == 3'(LOCK_WINDOWS - 1)) begin
-                  locked <= 1'b1;
-                  state  <= S_LOCKED;
+                  locked       <= 1'b1;
+                  held_windows <= '0;
+                  state        <= S_LOCKED;
                 end else if (tries >= 5'(LOCK_TRIES - 1)) begin
                   lol       <= 1'b1;
                   fc_repeat <= 1'b0;
@@ -569,9 +585,17 @@ module ctrl
             if (lo_sync || hi_sync || (fc_done && (!fc_settled || from_candidate > slip_limit))) begin
               locked    <= 1'b0;
               lol       <= 1'b1;
+              lock_lost <= 1'b1;
               fc_repeat <= 1'b0;
               fc_stop   <= 1'b1;
               state     <= S_LOST;
+            end else if (fc_done) begin
+              // relocks given back once the lock has held
+              if (held_windows == HOLD_BITS'(HOLD_WINDOWS - 1)) begin
+                relocks <= '0;
+              end else begin
+                held_windows <= held_windows + 1'b1;
+              end
             end
           end
 
@@ -602,6 +626,17 @@ module ctrl
           default: state <= S_FAIL;
         endcase
       end
+    end
+  end
+
+  // losses of lock, sticky and saturating
+  always_ff @(posedge clk or posedge rst) begin
+    if (rst) begin
+      losses <= '0;
+    end else if (losses_clear) begin
+      losses <= {7'd0, lock_lost};
+    end else if (lock_lost && losses != '1) begin
+      losses <= losses + 8'd1;
     end
   end
 

@@ -47,4 +47,9 @@ package ctrl_pkg;
   parameter logic [1:0] FSEL_LO = 2'b01;
   parameter logic [1:0] FSEL_HI = 2'b10;
 
+  // Lock windows after which the relocks used are given back. 1024 windows are 287 to
+  // 328 us, about 20 relocks of 13 to 14 us each, so a loop that keeps losing its lock
+  // still runs out of relocks, while losses minutes or hours apart each get a full set.
+  parameter int HOLD_WINDOWS = 1024;
+
 endpackage

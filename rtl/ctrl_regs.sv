@@ -26,7 +26,9 @@ module ctrl_regs (
   input  logic [1:0]  relocks,
   input  logic        margin_short,
   input  logic [3:0]  search,
-  input  logic [13:0] count
+  input  logic [13:0] count,
+  input  logic [7:0]  losses,
+  output logic        losses_clear
 );
 
   localparam logic [3:0] A_CONTROL  = 4'd0;
@@ -41,6 +43,10 @@ module ctrl_regs (
   localparam logic [3:0] A_COUNT_HI = 4'd9;
   localparam logic [3:0] A_RELOCKS  = 4'd10;
   localparam logic [3:0] A_SEARCH   = 4'd11;
+  localparam logic [3:0] A_LOSSES   = 4'd12;
+
+  // a write of any value to losses clears it
+  assign losses_clear = we && addr == A_LOSSES;
 
   // M below 8 would give P < 4, which pcnt can't load
   always_ff @(posedge clk or posedge rst) begin
@@ -87,6 +93,7 @@ module ctrl_regs (
       A_COUNT_HI: rdata = {2'd0, count[13:8]};
       A_RELOCKS:  rdata = {5'd0, margin_short, relocks};
       A_SEARCH:   rdata = {4'd0, search};
+      A_LOSSES:   rdata = losses;
       default:    rdata = 8'd0;
     endcase
   end
