@@ -11,6 +11,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, Timer
 
 from model.plant import Plant, frequency, load
+from model.spicedata import ctrl_constants
 
 F_TARGET_HZ = 6.4e9
 RATIOS = {14: (7, 0), 15: (7, 1), 16: (8, 0)}
@@ -19,11 +20,25 @@ W_LOCK = 64
 LOCK_WINDOWS = 4
 
 A_CONTROL, A_M, A_STATUS, A_SELECT, A_COUNT_LO, A_COUNT_HI = 0, 1, 6, 7, 8, 9
-A_RELOCKS, A_SEARCH = 10, 11
+A_RELOCKS, A_SEARCH, A_LOSSES = 10, 11, 12
 W_B = 128
 START_AUTO_RELOCK = 0b0111
 AUTO_RELOCK_PD = 0b1110
 AUTO_RELOCK = 0b0110
+
+CTRL = ctrl_constants(Path(__file__).resolve().parents[2] / "rtl" / "ctrl_pkg.sv",
+                      ("HOLD_WINDOWS", "RELOCKS"))
+
+# a lock window in clk cycles: the gate open for W_LOCK reference cycles, then shut and
+# read twice
+WINDOW_CYCLES = W_LOCK // 2 + 3
+
+# limits of the glitch and wake cases, in clk cycles (a relock takes about 1400)
+LOSS_CYCLES = 3 * WINDOW_CYCLES
+RELOCK_CYCLES = 4000
+WAKE_CYCLES = 5000
+PD_CYCLES = 1000
+CLOSE_WINDOWS = 32
 
 LOCK_TIME_LIMIT_S = 20e-6
 LOCK_ERROR_LIMIT_S = 30e-12
@@ -52,6 +67,7 @@ class Bench:
         self.unknown = []
         self.pin_checks = 0
         self.pin_mismatches = []
+        self.both_high = []
         self.writes = []
         self.status = 0
         self.bus_addr = A_STATUS
@@ -123,6 +139,8 @@ class Bench:
         self.cycle += 1
         out = self.read_outputs()
         self.outputs = out
+        if out["locked"] and out["cal_fail"] and len(self.both_high) < 3:
+            self.both_high.append(self.cycle)
         if self.bus_addr == A_STATUS:
             self.status = out["rdata"]
             self.check_pins(out)
@@ -235,6 +253,9 @@ def common_checks(bench, notes):
     if bench.pin_mismatches:
         passed = False
         notes.append(f"pins (locked, cal_fail) against status: {bench.pin_mismatches}")
+    if bench.both_high:
+        passed = False
+        notes.append(f"locked and cal_fail pins high together at cycles {bench.both_high}")
     return passed
 
 
@@ -533,6 +554,175 @@ async def case_power_down(dut, name, params, m):
                   notes=notes)
 
 
+def slip(bench, m):
+    """A reference glitch that slips the loop by one cycle: fcnt gains P counts."""
+    n_vco = 2 * m
+    bench.plant.phase += n_vco
+    bench.plant.next_feedback += n_vco
+
+
+async def glitch(bench, m):
+    """Slip the locked loop, wait for the loss and the relock. Returns whether locked
+    fell, whether the loop locked again, and the clk cycles from the loss to the lock."""
+    slip(bench, m)
+    lost = await bench.run(LOSS_CYCLES, until=lambda b: not b.locked)
+    lost_at = bench.cycle
+    await bench.run(RELOCK_CYCLES, until=lambda b: b.locked or b.cal_fail)
+    return lost, bool(bench.locked), bench.cycle - lost_at
+
+
+async def hold(bench, windows):
+    """Run for the given number of lock windows; True when the lock held throughout."""
+    dropped = await bench.run(windows * WINDOW_CYCLES, until=lambda b: not b.locked)
+    return not dropped
+
+
+async def case_glitches_spread(dut, name, params, m):
+    """Three glitches, each after the lock has held past HOLD_WINDOWS: every one relocks,
+    the relocks are given back in between, the part ends locked and the loss count is 3.
+    A write to the losses register then clears it."""
+    bench = Bench(dut, params, reference_for(m))
+    await bench.start()
+    notes = []
+    await cold_start(bench, m)
+    passed = bool(bench.locked)
+    relocks_after = []
+    relocks_held = []
+    relock_cycles = []
+    for index in range(3):
+        if index:
+            held = await hold(bench, CTRL["HOLD_WINDOWS"] + 8)
+            relocks_held.append(await bench.read_register(A_RELOCKS) & 3)
+            passed = passed and held and relocks_held[-1] == 0
+        lost, relocked, cycles = await glitch(bench, m)
+        relock_cycles.append(cycles)
+        relocks_after.append(await bench.read_register(A_RELOCKS) & 3)
+        passed = passed and lost and relocked and relocks_after[-1] == 1
+    losses = await bench.read_register(A_LOSSES)
+    bench.write(A_LOSSES, 0)
+    await bench.run(2)
+    cleared = await bench.read_register(A_LOSSES)
+    passed = (common_checks(bench, notes) and passed and bench.locked and not bench.cal_fail
+              and losses == 3 and cleared == 0)
+    if not passed:
+        notes.append(f"locked {bench.locked} cal_fail {bench.cal_fail}, relocks after each "
+                     f"glitch {relocks_after}, after each hold {relocks_held}, losses {losses}, "
+                     f"{cleared} after the clear")
+    bench.stop()
+    return result(name, passed, relock_cycles=relock_cycles, relocks_after=relocks_after,
+                  relocks_held=relocks_held, losses=losses, cleared=cleared, notes=notes)
+
+
+async def case_glitches_close(dut, name, params, m):
+    """Three glitches CLOSE_WINDOWS apart, inside the hold: two relocks, then cal_fail with
+    the loop open. The loss count is preset to 253 and must stop at 255."""
+    bench = Bench(dut, params, reference_for(m))
+    await bench.start()
+    notes = []
+    await cold_start(bench, m)
+    passed = bool(bench.locked)
+    dut.losses.value = 253
+    relocked = []
+    for index in range(3):
+        if index:
+            passed = passed and await hold(bench, CLOSE_WINDOWS)
+        lost, again, _ = await glitch(bench, m)
+        relocked.append(again)
+        passed = passed and lost
+    relocks = await bench.read_register(A_RELOCKS) & 3
+    losses = await bench.read_register(A_LOSSES)
+    await bench.run(WINDOW_CYCLES)
+    out = bench.outputs
+    passed = (common_checks(bench, notes) and passed and relocked == [True, True, False]
+              and bench.cal_fail and not bench.locked and relocks == 2 and losses == 255
+              and out["frc"] == 1 and out["fsel"] == 0)
+    if not passed:
+        notes.append(f"relocked {relocked}, cal_fail {bench.cal_fail} locked {bench.locked} "
+                     f"relocks {relocks} losses {losses}, force {out['frc']} fsel {out['fsel']}")
+    bench.stop()
+    return result(name, passed, relocked=relocked, relocks=relocks, losses=losses,
+                  notes=notes)
+
+
+async def wake(bench):
+    """Power-down, then the wake as a PHY writes it: 0x0E, then 0x07 on the next cycle.
+    Returns whether cal_done was seen low after the wake and before the lock."""
+    bench.write(A_CONTROL, AUTO_RELOCK_PD)
+    await bench.run(PD_CYCLES)
+    bench.write(A_CONTROL, AUTO_RELOCK_PD)
+    bench.write(A_CONTROL, START_AUTO_RELOCK)
+    await bench.run(2)
+    cleared = []
+    await bench.run(WAKE_CYCLES, until=lambda b: cleared.append(not b.cal_done) or b.locked)
+    return any(cleared)
+
+
+async def clean_after_wake(bench, notes):
+    """After the wake's lock: locked, no lol, cal_fail or relocks, cal_done set."""
+    relocks = await bench.read_register(A_RELOCKS) & 3
+    clean = (bench.locked and not bench.lol and not bench.cal_fail and bench.cal_done
+             and relocks == 0)
+    if not clean:
+        notes.append(f"after the wake locked {bench.locked} lol {bench.lol} cal_fail "
+                     f"{bench.cal_fail} cal_done {bench.cal_done} relocks {relocks}")
+    return clean
+
+
+async def case_wake_from_fail(dut, name, params, m):
+    """S_FAIL after three close glitches, then power-down and a wake: the status is clean
+    once the loop locks, and locked and cal_fail are never high together."""
+    bench = Bench(dut, params, reference_for(m))
+    await bench.start()
+    notes = []
+    await cold_start(bench, m)
+    passed = bool(bench.locked)
+    for index in range(3):
+        if index:
+            passed = passed and await hold(bench, CLOSE_WINDOWS)
+        await glitch(bench, m)
+    failed = bench.cal_fail and bench.lol and bench.cal_done and not bench.locked
+    if not failed:
+        notes.append(f"before the wake cal_fail {bench.cal_fail} lol {bench.lol} "
+                     f"cal_done {bench.cal_done} locked {bench.locked}")
+    done_cleared = await wake(bench)
+    await bench.run(64 * WINDOW_CYCLES)
+    clean = await clean_after_wake(bench, notes)
+    passed = common_checks(bench, notes) and passed and failed and done_cleared and clean
+    if not done_cleared:
+        notes.append("cal_done never fell after the wake")
+    bench.stop()
+    return result(name, passed, notes=notes)
+
+
+async def case_wake_from_two_relocks(dut, name, params, m):
+    """Locked with both relocks used, then power-down and a wake: the status is clean,
+    and the first glitch after the wake relocks instead of ending in cal_fail."""
+    bench = Bench(dut, params, reference_for(m))
+    await bench.start()
+    notes = []
+    await cold_start(bench, m)
+    passed = bool(bench.locked)
+    for index in range(2):
+        if index:
+            passed = passed and await hold(bench, CLOSE_WINDOWS)
+        _, again, _ = await glitch(bench, m)
+        passed = passed and again
+    used = await bench.read_register(A_RELOCKS) & 3
+    done_cleared = await wake(bench)
+    await bench.run(CLOSE_WINDOWS * WINDOW_CYCLES)
+    clean = await clean_after_wake(bench, notes)
+    lost, relocked, _ = await glitch(bench, m)
+    relocks = await bench.read_register(A_RELOCKS) & 3
+    passed = (common_checks(bench, notes) and passed and used == 2 and done_cleared and clean
+              and lost and relocked and not bench.cal_fail and relocks == 1)
+    if not passed:
+        notes.append(f"relocks {used} before the wake, cal_done cleared {done_cleared}; "
+                     f"glitch after the wake: lost {lost} relocked {relocked} cal_fail "
+                     f"{bench.cal_fail} relocks {relocks}")
+    bench.stop()
+    return result(name, passed, relocks_before=used, relocks_after=relocks, notes=notes)
+
+
 def trim_spread(cold):
     """Trimmed Icp Kvco / N over M, and the spread that the code and count rounding allow."""
     gains = [r["gain"] for r in cold]
@@ -651,6 +841,13 @@ async def run_cases(dut, selection):
     await record(case_hold(dut, "hold_lock_wrap", fits["fast"], 14))
     # DR-26: the calibration after pd runs on the plant's wake
     await record(case_power_down(dut, "power_down", fits["tt"], 15))
+
+    # DR-32: a wake from S_FAIL and from two relocks used; DR-33: glitches far apart and
+    # close together
+    await record(case_wake_from_fail(dut, "wake_from_fail", fits["tt"], 15))
+    await record(case_wake_from_two_relocks(dut, "wake_from_two_relocks", fits["tt"], 16))
+    await record(case_glitches_spread(dut, "glitches_spread", fits["tt"], 16))
+    await record(case_glitches_close(dut, "glitches_close", fits["tt"], 16))
     return results
 
 
