@@ -47,9 +47,10 @@ package ctrl_pkg;
   parameter logic [1:0] FSEL_LO = 2'b01;
   parameter logic [1:0] FSEL_HI = 2'b10;
 
-  // Lock windows after which the relocks used are given back. 1024 windows are 287 to
-  // 328 us, about 20 relocks of 13 to 14 us each, so a loop that keeps losing its lock
-  // still runs out of relocks, while losses minutes or hours apart each get a full set.
+  // Lock windows after which the relocks used are given back. 1024 windows are 35840 clk
+  // cycles (314 to 358 us), the time of about 29 relocks (1244 cycles each in the logic
+  // bench's glitch cases on 87485dc). A loop that keeps losing lock still runs out of
+  // relocks, while losses minutes or hours apart each start with both relocks.
   parameter int HOLD_WINDOWS = 1024;
 
 endpackage
