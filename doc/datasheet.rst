@@ -281,7 +281,7 @@ that differs from its status bit.
 Registers
 ---------
 
-Addresses 12 to 15 read 0 and ignore writes. Unused bits read 0.
+Addresses 13 to 15 read 0 and ignore writes. Unused bits read 0.
 
 .. list-table::
    :header-rows: 1
@@ -360,13 +360,21 @@ Addresses 12 to 15 read 0 and ignore writes. Unused bits read 0.
      - 2:0
      - r
      - 0
-     - Bits 1:0 relocks used, bit 2 margin_short
+     - Bits 1:0 relocks used since the last start or since the lock last held for 1024
+       lock windows, bit 2 margin_short
    * - 11
      - search
      - 3:0
      - r
      - 0
      - Band search result
+   * - 12
+     - losses
+     - 7:0
+     - r, write clears
+     - 0
+     - Losses of lock since reset or the last clear, stopping at 255. A write of any
+       value clears it, and a start leaves it.
 
 The state field reads 0 bias, 1 idle, 2 band search, 3 gain, 4 trim, 5 settle,
 6 detect, 7 locked, 8 lost and 9 cal_fail.

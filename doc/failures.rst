@@ -679,3 +679,20 @@ run that showed it is named where it was a bench.
      - ``.option noopiter``, so that ngspice starts at gmin stepping. It converges on the
        netlist of fe50d49, on a877853's and on each of the two changes alone (copies of
        the CI deck run for 2 ps). The whole CI was not run again after the repair.
+   * - ctrl, power-down and wake
+     - A wake written as 0x0E, then 0x07, kept the old status. pd falls on the edge on
+       which start pulses, so the start came in the bias wait and was taken in idle,
+       where nothing was cleared. A part woken from cal_fail locked with locked and
+       cal_fail both high on its pins, and a part woken with both relocks used went to
+       cal_fail at its first loss of lock (wake_from_fail and wake_from_two_relocks
+       fail with the bench of 87485dc on the RTL of df27fbf).
+     - Taking a held start in idle clears lol, cal_done, cal_fail and the relocks, as a
+       start in any other state does. Every logic case now fails if the two pins are
+       high together.
+   * - ctrl, relocks
+     - The relocks were cleared only by reset or a start, so three losses of lock hours
+       apart ended in cal_fail with the force on (glitches_spread fails with the bench
+       of 87485dc on the RTL of df27fbf, relocks reading 1, 2 and 2 after its three
+       glitches).
+     - The relocks are given back once a lock has held for 1024 lock windows, and the
+       losses of lock are counted in a sticky register of their own (address 12).

@@ -2,10 +2,10 @@
 
 The ctrl logic starts the loop, calibrates it and watches the lock. It is plain
 synthesisable SystemVerilog in `rtl/`, one module a file, clocked by refbuf's clk at
-f_ref / 2 (100 to 114.3 MHz). Reset is asserted asynchronously and released on the second
-clk edge (`ctrl_reset`), and every flop has a reset value, so no output is ever X or Z.
-The constants that other code reads (K0, W_B, W_K and the count bounds) are in
-`rtl/ctrl_pkg.sv` and nowhere else.
+f_ref / 2 (100 to 114.3 MHz). Reset is asserted asynchronously and released on the
+second clk edge (`ctrl_reset`), and every flop has a reset value, so no output is ever X
+or Z. The constants that other code reads (K0, W_B, W_K, the count bounds and
+HOLD_WINDOWS) are in `rtl/ctrl_pkg.sv` and nowhere else.
 
 | file | module |
 |---|---|
@@ -97,8 +97,24 @@ through its own two-flop synchroniser, `ctrl_sync`).
 - When lock does not come within 24 windows, lol is set too.
 - With relock enabled the sequence restarts at the band search, twice at most. The next
   loss after that is cal_fail.
+- Once a lock has held for HOLD_WINDOWS = 1024 windows, the relocks used are given back
+  (the relocks field reads 0 again).
 
 cal_fail leaves the loop open, the force on vr_mid and locked = 0, until the next start.
+
+The hold rule keeps the relock limit meaningful in the field. Without it the relocks
+were only cleared by a start, so three reference glitches hours apart ended in cal_fail
+with the force on. A window lasts 35 clk cycles (the gate open for 32, then shut and
+read twice), so 1024 windows are 35840 clk cycles, 314 to 358 us over the reference
+range. A relock takes 1244 clk cycles from the loss to the new lock in the glitch cases
+(logic bench at tt on fb73960), so the hold is about 29 relocks long. A loop that locks
+only briefly before it loses lock again still uses up both relocks and ends in cal_fail,
+while losses that are minutes or hours apart each start with both relocks.
+
+Every loss of a held lock (S_LOCKED to S_LOST) also counts in the losses register
+(address 12). The count is sticky and stops at 255. A start does not clear it, only reset
+and a write of any value to address 12, so software can read how often the lock was lost
+since it last looked. A timed-out lock attempt in S_DETECT is not counted.
 
 The counts alone judge frequency. Each snapshot error is quantized to one count, so four
 windows pass a steady drift of up to 2 counts in 4 W_LOCK P, which is 977 ppm at P = 8
@@ -120,6 +136,17 @@ in a working loop, and dropping the lock for it would cost a whole relock. A loo
 stops correcting its phase after lock drifts until it slips or vcp leaves the window,
 and those set lol as before. No case needs more.
 
+## Power-down and wake
+
+The pd bit opens the loop on vr_mid and stops the lock detector from any state, and
+locked falls at once. On the wake the sequencer waits the 128-cycle bias time again. A
+PHY normally writes 0x0E to power down and 0x07 to wake, so pd falls on the same edge on
+which start pulses. That start arrives while the sequencer is still in the bias wait, so
+it is held and taken in idle. Taking a held start clears lol, cal_done, cal_fail and the
+relocks exactly as a start in any other state does. A part woken from cal_fail therefore
+never shows locked and cal_fail together, and a part woken with both relocks used has
+both again. Until the start is taken the old status stays readable, with locked = 0.
+
 ## Registers
 
 | addr | name | access | bits |
@@ -133,8 +160,9 @@ and those set lol as before. No case needs more.
 | 6 | status | r | 0 locked, 1 lol, 2 cal_done, 3 cal_fail, 7:4 state |
 | 7 | count_sel | rw | 0 to 3 band trials, 4 vr_lo count, 5 vr_hi count, 6 dcount, 7 lock error |
 | 8, 9 | count | r | the selected count, low byte and bits 13:8 |
-| 10 | relocks | r | 1:0 relocks used, 2 margin_short |
+| 10 | relocks | r | 1:0 relocks used since the last start or the last lock that held 1024 windows, 2 margin_short |
 | 11 | search | r | band search result |
+| 12 | losses | r, write clears | losses of a held lock, stopping at 255, cleared by a write of any value; reset 0 |
 
 With auto = 0 a start releases the loop directly on band_ovr and pump_ovr and runs the
 lock detector. The state codes are those of `ctrl_pkg.sv` (0 bias, 1 idle, 2 band
@@ -188,6 +216,27 @@ The plant follows the circuit in three places that matter to the logic.
 | relock_dead_pump_{tt,slow,fast}_{p1,m3,p6}mhz | the same with the dead loop released 1 MHz above, 3 MHz below and 6 MHz above the target (the nearest band's vr_mid frequency that far from it), inside the 977 ppm that the counts alone pass (DR-30) |
 | hold_lock_wrap | 40 us of lock at M = 14, the accumulated count wrapping three times: no lol (DR-10) |
 | power_down | pd after lock opens the loop; a start written as pd falls calibrates during the wake and must lock on the band of a calibration with the tail at full strength and within one pump code of it (DR-26) |
+| wake_from_fail | M = 15, three glitches 32 windows apart end in cal_fail with lol and cal_done set; then 0x0E, 1000 cycles of pd, 0x0E and 0x07 on successive cycles: cal_done falls before the lock, and 64 windows after the lock locked = 1 with lol, cal_fail and relocks at 0 (DR-32) |
+| wake_from_two_relocks | M = 16, two glitches 32 windows apart leave the loop locked with relocks = 2; the same wake gives a clean status, and a glitch 32 windows after the lock relocks (relocks = 1) instead of ending in cal_fail (DR-32) |
+| glitches_spread | M = 16, three glitches, the second and third each 1032 windows after the last lock: every glitch sets lol and relocks, relocks reads 1 after each relock and 0 after each hold, the part ends locked without cal_fail, losses reads 3, and a write to address 12 clears it (DR-33) |
+| glitches_close | M = 16, three glitches 32 windows apart: two relocks, then cal_fail with the force on vr_mid and relocks = 2; losses, preset to 253 through the simulator, reads 255 (DR-33) |
+
+All four pass in `signoff sim signoff/tsuqa.toml logic --corner tt` on fb73960, with
+every relock taking 1244 clk cycles from the loss to the lock. Run with the same bench on
+the RTL of df27fbf (with HOLD_WINDOWS added to its package, because the bench reads it;
+`python3 -m tsuqa.logic`), all four fail as below.
+
+| case | on the RTL of df27fbf |
+|---|---|
+| wake_from_fail | locked and cal_fail pins high together after the wake, lol set and relocks = 2 |
+| wake_from_two_relocks | relocks = 2 after the wake, and the next glitch ends in cal_fail |
+| glitches_spread | relocks read 1, 2 and 2 after the glitches, and the part ends in cal_fail |
+| glitches_close | no losses register |
+
+Every case also fails if the locked and cal_fail pins are ever high together at a clk
+cycle. A glitch in the cases above is a one-cycle slip, as in slip_after_lock. Their
+waits are counted in clk cycles: a loss must show within 105 cycles of the slip, a relock
+and a wake within 4000 and 5000 cycles.
 
 `calfail_flagged` is 1 only when every reach case ends flagged. The dead pump cases run
 with widedet at its largest trip point (widedet_trip_max_ps), where a dead loop passes
