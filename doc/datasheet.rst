@@ -452,8 +452,13 @@ reads agree, and lo, hi and wide were low at every clk edge of the window.
   locked = 0. wide alone does not, because one reference or supply glitch can give a
   single wide cycle in a working loop.
 - With relock = 1 the sequence restarts at the band search, twice at most. The next
-  loss after that is cal_fail. With relock = 0 the logic stays lost (lol = 1, the loop
-  still released) until the next start.
+  loss after that is cal_fail. Once a lock has held for 1024 windows (314 to 358 us)
+  the relocks are given back, so losses minutes or hours apart each get both relocks,
+  while a loop that keeps losing lock still runs out of them. With relock = 0 the logic
+  stays lost (lol = 1, the loop still released) until the next start.
+- Every loss of a held lock adds one to the losses register (address 12), which stops
+  at 255 and is cleared only by reset or a write to it, so software can see losses
+  that the relocks have absorbed.
 
 The counts alone pass a frequency error of up to 977 ppm at P = 8 (6.25 MHz at 6.4 GHz)
 over four windows. The phase criterion closes that gap. widedet raises wide for a
@@ -486,7 +491,9 @@ forces vr_mid. The core's supply current in power-down must stay within 20 uA at
 When pd is cleared, the oscillator's tail filter is bypassed again (0.3 to 0.7 us over
 the corners, as its timer is sized) so that the tail current soon returns to its DC
 value, and the logic waits the 128 clk cycles of the bias again before it starts. A
-start written while pd falls is held and runs after that wait. The tail current must
+start written while pd falls is held and runs after that wait. Taking that start
+clears lol, cal_done, cal_fail and the relocks, so a part woken from cal_fail never
+shows locked and cal_fail together. The tail current must
 then be within 1 % of its DC value from the end of the wait to 2 us after pd falls
 (wake_tail), so that the band search sees the frequency that the locked loop will see.
 
