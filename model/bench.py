@@ -839,6 +839,21 @@ def main():
     figures["spread_bw_max_mhz"] = spread_extremes["bw_max"] / 1e6
     figures["spread_peaking_db"] = spread_extremes["peaking"]
     figures["spread_pm_min_deg"] = spread_extremes["pm_min"]
+
+    # The code is never trimmed again, so the curves' drift over temperature moves the
+    # lock point onto another local gain. Every choosable band and M is run with the
+    # curve moved +-40 MHz after the trim, at gain x0.8, x1 and x1.25.
+    drift, relocks = loop.drift_cases(params, full_bands, chosen, constants["K0"],
+                                      constants["W_K"], grid)
+    drift_extremes = loop.summary(drift)
+    figures["drift_bw_min_mhz"] = drift_extremes["bw_min"] / 1e6
+    figures["drift_bw_max_mhz"] = drift_extremes["bw_max"] / 1e6
+    figures["drift_peaking_db"] = drift_extremes["peaking"]
+    figures["drift_pm_min_deg"] = drift_extremes["pm_min"]
+    figures["drift_kvco_min_mhz_v"] = min(c["kvco"] for c in drift) / 1e6
+    figures["drift_kvco_max_mhz_v"] = max(c["kvco"] for c in drift) / 1e6
+    figures["drift_cases"] = len(drift)
+    figures["drift_relock_cases"] = len(relocks)
     for case in cases:
         if case["band"] == nominal:
             figures[f"trim_code_m{case['m']}"] = case["code"]

@@ -12,6 +12,10 @@ F_TARGET = 6.4e9
 MODES = {14: (7, 0), 15: (7, 1), 16: (8, 0)}
 CODES = 32
 
+# drift of a band's curve after the trim, and the trimmed gain's own error budget
+DRIFT_HZ = 40e6
+GAIN_SCALES = (0.8, 1.0, 1.25)
+
 
 def f_ref(m):
     """Reference of mode M: the oscillator runs at 2 M times it."""
@@ -95,14 +99,19 @@ def choosable_bands(bands, vr):
     return chosen
 
 
-def loop_case(params, bands, band, m, k0, w_k, freq):
-    """Trim and loop figures of one band and mode."""
+def loop_case(params, bands, band, m, k0, w_k, freq, shift=0.0, scale=1.0):
+    """Trim and loop figures of one band and mode.
+
+    The code is trimmed on the measured curve. A shift (Hz) then moves the curve, so
+    the loop locks where the measured curve crosses F_TARGET - shift and runs on the
+    local gain there; scale multiplies the trimmed pump current.
+    """
     vr = params["vr"]
     tuning = bands[band]
     dcount = count(tuning(vr["hi"]), m, w_k) - count(tuning(vr["lo"]), m, w_k)
     code = trim_code(k0, m, dcount)
-    icp = params["icp_a"][code]
-    v_lock = tuning.vctrl_for(F_TARGET)
+    icp = params["icp_a"][code] * scale
+    v_lock = tuning.vctrl_for(F_TARGET - shift)
     kvco = tuning.kvco(v_lock)
     n = 2 * m
     z = impedance(freq, params["lpf"])
@@ -112,7 +121,29 @@ def loop_case(params, bands, band, m, k0, w_k, freq):
                                     1 / f_ref(m))
     return {"band": band, "m": m, "dcount": dcount, "code": code, "icp": icp,
             "v_lock": v_lock, "kvco": kvco, "n": n, "fc": fc, "pm": pm, "f3db": f3db,
-            "peaking": peaking}
+            "peaking": peaking, "shift": shift, "scale": scale}
+
+
+def drift_cases(params, bands, chosen, k0, w_k, freq, shifts=(-DRIFT_HZ, DRIFT_HZ),
+                scales=GAIN_SCALES):
+    """Trimmed loops of every chosen band and M with the curve moved by each shift after
+    the trim, at each gain scale.
+
+    A shift that takes the lock point out of the lock window is not run as a loop,
+    because vwin drops lock there and the logic calibrates again. Those (band, M,
+    shift) triples are returned apart.
+    """
+    window = params["vwin"]
+    cases, relocks = [], []
+    for band in chosen:
+        for m in MODES:
+            for shift in shifts:
+                if not bands[band].reaches(F_TARGET - shift, window["lo"], window["hi"]):
+                    relocks.append((band, m, shift))
+                    continue
+                cases += [loop_case(params, bands, band, m, k0, w_k, freq, shift, scale)
+                          for scale in scales]
+    return cases, relocks
 
 
 def loop_gain(params, case, freq):

@@ -96,6 +96,64 @@ def test_summary_both_orders():
         loop.summary([])
 
 
+def drift_params(icp=300e-6):
+    return {"vr": {"lo": 0.372, "hi": 0.81}, "vwin": {"lo": 0.372, "hi": 0.81},
+            "icp_a": [icp * (code + 1) / 25 for code in range(loop.CODES)], "lpf": LPF,
+            "t_div_s": 1e-9}
+
+
+def test_drift_on_a_straight_line_keeps_the_gain():
+    v = np.linspace(0.3, 0.9, 13)
+    bands = [loop.Tuning(v, 6.22e9 + 3e8 * v)]
+    freq = np.geomspace(1e3, 1e9, 600)
+    cases, relocks = loop.drift_cases(drift_params(), bands, [0], 12, 512, freq,
+                                      scales=(1.0,))
+    assert relocks == [] and len(cases) == 6
+    assert {c["shift"] for c in cases} == {-40e6, 40e6}
+    for case in cases:
+        assert case["kvco"] == pytest.approx(3e8, rel=1e-6)
+    # 40 MHz at 300 MHz/V moves the lock point by 0.133 V either way
+    locks = sorted(c["v_lock"] for c in cases if c["m"] == 16)
+    assert locks[0] == pytest.approx(0.6 - 0.4 / 3, abs=1e-4)
+    assert locks[1] == pytest.approx(0.6 + 0.4 / 3, abs=1e-4)
+    down, up = (next(c for c in cases if c["m"] == 16 and c["shift"] == s)
+                for s in (-40e6, 40e6))
+    assert down["f3db"] == pytest.approx(up["f3db"], rel=1e-6)
+    assert down["code"] == up["code"]
+
+
+def test_drift_picks_the_worst_shift_in_both_orders():
+    # the gain falls above 0.6 V, so the curve moved down (lock point up) is the slow one
+    v = np.linspace(0.3, 0.9, 13)
+    bands = [loop.Tuning(v, 6.22e9 + 3e8 * v - 1e8 * np.maximum(v - 0.6, 0) ** 2 / 0.3)]
+    freq = np.geomspace(1e3, 1e9, 600)
+    results = []
+    for shifts in ((-40e6, 25e6), (25e6, -40e6)):
+        cases, relocks = loop.drift_cases(drift_params(), bands, [0], 12, 512, freq,
+                                          shifts=shifts, scales=(0.8, 1.25))
+        assert relocks == [] and len(cases) == 12
+        slowest = min(cases, key=lambda c: c["f3db"])
+        fastest = max(cases, key=lambda c: c["f3db"])
+        assert slowest["shift"] == -40e6 and slowest["icp"] < fastest["icp"]
+        assert fastest["shift"] == 25e6
+        assert slowest["kvco"] < 0.9 * fastest["kvco"]
+        results.append(loop.summary(cases))
+    assert results[0] == results[1]
+    assert results[0]["bw_max"] / results[0]["bw_min"] > 1.25 / 0.8
+
+
+def test_drift_out_of_the_window_is_a_relock():
+    v = np.linspace(0.3, 0.9, 13)
+    # 6.4 GHz at 0.4 V: 40 MHz more puts the lock point under vr_lo
+    bands = [loop.Tuning(v, 6.28e9 + 3e8 * v)]
+    freq = np.geomspace(1e3, 1e9, 600)
+    cases, relocks = loop.drift_cases(drift_params(), bands, [0], 12, 512, freq)
+    assert sorted(relocks) == [(0, 14, 40e6), (0, 15, 40e6), (0, 16, 40e6)]
+    assert {c["shift"] for c in cases} == {-40e6} and len(cases) == 9
+    with pytest.raises(MeasureError):
+        loop.summary([])
+
+
 # noise
 
 def test_jitter_of_a_flat_density():
