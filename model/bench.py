@@ -815,7 +815,7 @@ def main():
     # bandwidth after trim over every choosable band and M
     full_bands = [loop.Tuning(b["v"], b["f_hz"]) for b in bands_json]
     grid = np.geomspace(1e3, 1e9, 1200)
-    cases = [loop.loop_case(params, full_bands, band, m, constants["K0"], constants["W_K"],
+    cases = [loop.loop_case(params, full_bands, band, m, constants["K0_X16"], constants["W_K"],
                             grid)
              for band in chosen for m in loop.MODES]
     extremes = loop.summary(cases)
@@ -832,7 +832,7 @@ def main():
     # The trimmed gain's own errors (count, rounding, chord against local gain, C1 and
     # C2) are budgeted at x0.8 to x1.25, so the nominal cases are also run there.
     spread = [loop.loop_case(dict(params, icp_a=[i * scale for i in params["icp_a"]]),
-                             full_bands, nominal, m, constants["K0"], constants["W_K"], grid)
+                             full_bands, nominal, m, constants["K0_X16"], constants["W_K"], grid)
               for m in loop.MODES for scale in (0.8, 1.25)]
     spread_extremes = loop.summary(spread)
     figures["spread_bw_min_mhz"] = spread_extremes["bw_min"] / 1e6
@@ -843,7 +843,7 @@ def main():
     # The code is never trimmed again, so the curves' drift over temperature moves the
     # lock point onto another local gain. Every choosable band and M is run with the
     # curve moved +-40 MHz after the trim, at gain x0.8, x1 and x1.25.
-    drift, relocks = loop.drift_cases(params, full_bands, chosen, constants["K0"],
+    drift, relocks = loop.drift_cases(params, full_bands, chosen, constants["K0_X16"],
                                       constants["W_K"], grid)
     drift_extremes = loop.summary(drift)
     figures["drift_bw_min_mhz"] = drift_extremes["bw_min"] / 1e6

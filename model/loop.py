@@ -82,12 +82,13 @@ def count(f_vco, m, window):
     return math.floor(window * p * f_vco / (2 * m * f_ref(m)) + 1e-9)
 
 
-def trim_code(k0, m, dcount):
-    """code = round(K0 M P / dcount) - 1, clipped to 0..31."""
+def trim_code(k0_x16, m, dcount):
+    """code = round(K0_X16 M P / (16 dcount)) - 1, clipped to 0..31, in the logic's
+    integer steps: floor((2 K0_X16 M P + 16 dcount) / (32 dcount))."""
     p, _ = MODES[m]
     if dcount <= 0:
         raise MeasureError(f"count difference {dcount}: the gain step reads no gain")
-    code = math.floor(k0 * m * p / dcount + 0.5) - 1
+    code = (2 * k0_x16 * m * p + 16 * dcount) // (32 * dcount) - 1
     return min(max(code, 0), CODES - 1)
 
 
@@ -99,7 +100,7 @@ def choosable_bands(bands, vr):
     return chosen
 
 
-def loop_case(params, bands, band, m, k0, w_k, freq, shift=0.0, scale=1.0):
+def loop_case(params, bands, band, m, k0_x16, w_k, freq, shift=0.0, scale=1.0):
     """Trim and loop figures of one band and mode.
 
     The code is trimmed on the measured curve. A shift (Hz) then moves the curve, so
@@ -109,7 +110,7 @@ def loop_case(params, bands, band, m, k0, w_k, freq, shift=0.0, scale=1.0):
     vr = params["vr"]
     tuning = bands[band]
     dcount = count(tuning(vr["hi"]), m, w_k) - count(tuning(vr["lo"]), m, w_k)
-    code = trim_code(k0, m, dcount)
+    code = trim_code(k0_x16, m, dcount)
     icp = params["icp_a"][code] * scale
     v_lock = tuning.vctrl_for(F_TARGET - shift)
     kvco = tuning.kvco(v_lock)
@@ -124,7 +125,7 @@ def loop_case(params, bands, band, m, k0, w_k, freq, shift=0.0, scale=1.0):
             "peaking": peaking, "shift": shift, "scale": scale}
 
 
-def drift_cases(params, bands, chosen, k0, w_k, freq, shifts=(-DRIFT_HZ, DRIFT_HZ),
+def drift_cases(params, bands, chosen, k0_x16, w_k, freq, shifts=(-DRIFT_HZ, DRIFT_HZ),
                 scales=GAIN_SCALES):
     """Trimmed loops of every chosen band and M with the curve moved by each shift after
     the trim, at each gain scale.
@@ -141,7 +142,7 @@ def drift_cases(params, bands, chosen, k0, w_k, freq, shifts=(-DRIFT_HZ, DRIFT_H
                 if not bands[band].reaches(F_TARGET - shift, window["lo"], window["hi"]):
                     relocks.append((band, m, shift))
                     continue
-                cases += [loop_case(params, bands, band, m, k0, w_k, freq, shift, scale)
+                cases += [loop_case(params, bands, band, m, k0_x16, w_k, freq, shift, scale)
                           for scale in scales]
     return cases, relocks
 

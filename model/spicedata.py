@@ -90,7 +90,7 @@ PARAMETER = re.compile(r"^\s*(?:localparam|parameter)\s+(?:int\s+(?:unsigned\s+)
                        r"(\w+)\s*=\s*(\d+)\s*;", re.MULTILINE)
 
 
-def ctrl_constants(path, wanted=("K0", "W_K")):
+def ctrl_constants(path, wanted=("K0_X16", "W_K")):
     """Integer parameters of rtl/ctrl_pkg.sv; a missing file or name is an error."""
     try:
         text = pathlib.Path(path).read_text()

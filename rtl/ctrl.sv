@@ -202,15 +202,17 @@ module ctrl
   assign window_good    = fc_settled && !window_bad && !lo_sync && !hi_sync && !wide_sync
                           && from_candidate <= 14'd1;
 
-  // trim: round(K0 M P / dcount) - 1, clipped to 0..31
+  // trim: round(K0_X16 M P / (16 dcount)) - 1, clipped to 0..31
   logic [16:0] trim_numerator;
   logic [16:0] trim_dcount;
   logic [4:0]  trim_code;
 
-  assign trim_numerator = 17'(K0) * 17'(m) * 17'(pulses);
-  assign trim_dcount    = {1'b0, dcount[15:0]};
-  assign div_dividend   = (trim_numerator << 1) + trim_dcount;
-  assign div_divisor    = trim_dcount << 1;
+  // The gain check holds dcount at or under DCOUNT_MAX_X16 P / 16 (112) before the
+  // trim starts, so its low 12 bits times 32 fit the divider.
+  assign trim_numerator = 17'(K0_X16) * 17'(m) * 17'(pulses);
+  assign trim_dcount    = {dcount[11:0], 5'b0};
+  assign div_dividend   = (trim_numerator << 1) + (trim_dcount >> 1);
+  assign div_divisor    = trim_dcount;
   assign trim_code      = (div_quotient == '0) ? 5'd0
                         : (div_quotient > 17'd32) ? 5'd31
                         : 5'(div_quotient - 17'd1);

@@ -30,14 +30,34 @@ def test_preset_takes_the_trimmed_code():
     assert [params[f"code{k}"] for k in range(5)] == [1, 0, 1, 1, 0]
 
 
-def test_trimmed_code_follows_the_logic_rule():
+def small_package(folder, k0_x16):
+    path = folder / "ctrl_pkg.sv"
+    path.write_text("package ctrl_pkg;\n"
+                    f"  parameter int K0_X16 = {k0_x16};\n"
+                    "  parameter int W_K = 512;\nendpackage\n")
+    return path
+
+
+def test_trimmed_code_follows_the_logic_rule(tmp_path):
     # M = 16: counts are W_K P f / (2 M f_ref) = 0.64 per MHz over W_K = 512, so a
     # 100 MHz step reads 64, and round(12 * 16 * 8 / 64) - 1 = 23
-    code, dcount = loop.trimmed_code(6.35e9, 6.45e9)
+    code, dcount = loop.trimmed_code(6.35e9, 6.45e9, pkg=small_package(tmp_path, 192))
     assert dcount == 64
     assert code == 23
-    steeper, _ = loop.trimmed_code(6.30e9, 6.50e9)
+    steeper, _ = loop.trimmed_code(6.30e9, 6.50e9, pkg=small_package(tmp_path, 192))
     assert steeper == 11
+
+    # K0 = 201 / 16: 25.125 -> 24, and 12.56 -> 12 on the steeper curve
+    code, _ = loop.trimmed_code(6.35e9, 6.45e9, pkg=small_package(tmp_path, 201))
+    assert code == 24
+    steeper, _ = loop.trimmed_code(6.30e9, 6.50e9, pkg=small_package(tmp_path, 201))
+    assert steeper == 12
+
+
+def test_trimmed_code_reads_the_committed_rule():
+    code, dcount = loop.trimmed_code(6.35e9, 6.45e9)
+    assert dcount == 64
+    assert 0 <= code <= 31
 
 
 def test_trimmed_code_refuses_a_falling_gain():

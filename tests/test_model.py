@@ -44,13 +44,27 @@ def test_count_and_trim():
     assert loop.count(6.4e9, 16, 512) == 4096
     assert loop.count(6.4e9, 15, 512) == 512 * 7
     assert loop.count(6.4e9 * (1 - 1e-6), 16, 512) == 4095
-    # K0 M P / dcount = 100 * 16 * 8 / 400 = 32 -> code 31
-    assert loop.trim_code(100, 16, 400) == 31
-    assert loop.trim_code(100, 16, 800) == 15
-    assert loop.trim_code(100, 16, 10) == 31
-    assert loop.trim_code(1, 14, 4000) == 0
+    # K0 M P / dcount = 100 * 16 * 8 / 400 = 32 -> code 31, with K0 in sixteenths
+    assert loop.trim_code(1600, 16, 400) == 31
+    assert loop.trim_code(1600, 16, 800) == 15
+    assert loop.trim_code(1600, 16, 10) == 31
+    assert loop.trim_code(16, 14, 4000) == 0
     with pytest.raises(MeasureError):
-        loop.trim_code(100, 16, 0)
+        loop.trim_code(1600, 16, 0)
+
+
+def test_trim_in_sixteenths():
+    # 201 / 16 * 16 * 8 / 80 = 20.1 -> 19, where K0 = 12 gives 19.2 -> 18
+    assert loop.trim_code(201, 16, 80) == 19
+    assert loop.trim_code(192, 16, 80) == 18
+    # 200 / 16 * 14 * 7 / 50 = 24.5 rounds up -> 24; one sixteenth less is 24.38 -> 23
+    assert loop.trim_code(200, 14, 50) == 24
+    assert loop.trim_code(199, 14, 50) == 23
+    for k0_x16 in (150, 192, 201, 223):
+        for m, (p, _) in loop.MODES.items():
+            for dcount in range(40, 120):
+                expected = min(max(math.floor(k0_x16 * m * p / (16 * dcount) + 0.5) - 1, 0), 31)
+                assert loop.trim_code(k0_x16, m, dcount) == expected
 
 
 def test_tuning_inverse_and_slope():
@@ -106,7 +120,7 @@ def test_drift_on_a_straight_line_keeps_the_gain():
     v = np.linspace(0.3, 0.9, 13)
     bands = [loop.Tuning(v, 6.22e9 + 3e8 * v)]
     freq = np.geomspace(1e3, 1e9, 600)
-    cases, relocks = loop.drift_cases(drift_params(), bands, [0], 12, 512, freq,
+    cases, relocks = loop.drift_cases(drift_params(), bands, [0], 192, 512, freq,
                                       scales=(1.0,))
     assert relocks == [] and len(cases) == 6
     assert {c["shift"] for c in cases} == {-40e6, 40e6}
@@ -129,7 +143,7 @@ def test_drift_picks_the_worst_shift_in_both_orders():
     freq = np.geomspace(1e3, 1e9, 600)
     results = []
     for shifts in ((-40e6, 25e6), (25e6, -40e6)):
-        cases, relocks = loop.drift_cases(drift_params(), bands, [0], 12, 512, freq,
+        cases, relocks = loop.drift_cases(drift_params(), bands, [0], 192, 512, freq,
                                           shifts=shifts, scales=(0.8, 1.25))
         assert relocks == [] and len(cases) == 12
         slowest = min(cases, key=lambda c: c["f3db"])
@@ -147,7 +161,7 @@ def test_drift_out_of_the_window_is_a_relock():
     # 6.4 GHz at 0.4 V: 40 MHz more puts the lock point under vr_lo
     bands = [loop.Tuning(v, 6.28e9 + 3e8 * v)]
     freq = np.geomspace(1e3, 1e9, 600)
-    cases, relocks = loop.drift_cases(drift_params(), bands, [0], 12, 512, freq)
+    cases, relocks = loop.drift_cases(drift_params(), bands, [0], 192, 512, freq)
     assert sorted(relocks) == [(0, 14, 40e6), (0, 15, 40e6), (0, 16, 40e6)]
     assert {c["shift"] for c in cases} == {-40e6} and len(cases) == 9
     with pytest.raises(MeasureError):
@@ -256,9 +270,9 @@ def test_ascii_raw_garbled():
 
 def test_ctrl_constants():
     values = ctrl_constants(CASES / "ctrl_pkg_small.sv")
-    assert values == {"K0": 1234, "W_K": 512}
+    assert values == {"K0_X16": 1234, "W_K": 512}
     with pytest.raises(MeasureError):
-        ctrl_constants(CASES / "ctrl_pkg_small.sv", ("K0", "W_X"))
+        ctrl_constants(CASES / "ctrl_pkg_small.sv", ("K0_X16", "W_X"))
     with pytest.raises(MeasureError):
         ctrl_constants(CASES / "no_such_pkg.sv")
 

@@ -10,10 +10,10 @@ import trim_codes  # noqa: E402
 from tsuqa.edges import MeasureError  # noqa: E402
 
 
-def package(tmp_path, k0=12, dmin=56, dmax=224):
+def package(tmp_path, k0_x16=192, dmin=56, dmax=224):
     path = tmp_path / "ctrl_pkg.sv"
     path.write_text("package ctrl_pkg;\n"
-                    f"  parameter int K0 = {k0};\n"
+                    f"  parameter int K0_X16 = {k0_x16};\n"
                     f"  parameter int DCOUNT_MIN_X16 = {dmin};\n"
                     f"  parameter int DCOUNT_MAX_X16 = {dmax};\n"
                     "endpackage\n")
@@ -26,7 +26,7 @@ def test_committed_file_is_current():
 
 
 def test_dcount_bounds():
-    constants = {"K0": 12, "DCOUNT_MIN_X16": 56, "DCOUNT_MAX_X16": 224}
+    constants = {"K0_X16": 192, "DCOUNT_MIN_X16": 56, "DCOUNT_MAX_X16": 224}
     assert trim_codes.dcount_bounds(constants, 7) == (25, 98)
     assert trim_codes.dcount_bounds(constants, 8) == (28, 112)
 
@@ -37,8 +37,16 @@ def test_known_codes(tmp_path):
         ".param code_lo=11", ".param code_hi=31"]
 
     # K0 = 4: 392 / 98 = 4 at M = 14 gives 3; 512 / 28 = 18.3 at M = 16 gives 17
-    text = trim_codes.generate(package(tmp_path, k0=4))
+    text = trim_codes.generate(package(tmp_path, k0_x16=64))
     assert text.splitlines()[1:] == [".param code_lo=3", ".param code_hi=17"]
+
+    # K0 = 201 / 16: 1231.1 / 98 = 12.56 at M = 14 gives 12; 1608 / 28 = 57 clips to 31
+    text = trim_codes.generate(package(tmp_path, k0_x16=201))
+    assert text.splitlines()[1:] == [".param code_lo=12", ".param code_hi=31"]
+
+    # K0 = 70 / 16: 428.75 / 98 = 4.375 at M = 14 gives 3; 560 / 28 = 20 at M = 16 gives 19
+    text = trim_codes.generate(package(tmp_path, k0_x16=70))
+    assert text.splitlines()[1:] == [".param code_lo=3", ".param code_hi=19"]
 
 
 def test_first_line_names_the_generator(tmp_path):
@@ -48,7 +56,7 @@ def test_first_line_names_the_generator(tmp_path):
 
 def test_missing_constant(tmp_path):
     path = tmp_path / "ctrl_pkg.sv"
-    path.write_text("package ctrl_pkg;\n  parameter int K0 = 12;\n"
+    path.write_text("package ctrl_pkg;\n  parameter int K0_X16 = 192;\n"
                     "  parameter int DCOUNT_MIN_X16 = 56;\nendpackage\n")
     with pytest.raises(MeasureError):
         trim_codes.generate(path)

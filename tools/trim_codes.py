@@ -14,7 +14,7 @@ from tsuqa.edges import MeasureError  # noqa: E402
 
 PACKAGE = "rtl/ctrl_pkg.sv"
 OUTPUT = "benches/lib/trim_codes.sp"
-WANTED = ("K0", "DCOUNT_MIN_X16", "DCOUNT_MAX_X16")
+WANTED = ("K0_X16", "DCOUNT_MIN_X16", "DCOUNT_MAX_X16")
 
 
 def dcount_bounds(constants, p):
@@ -33,7 +33,7 @@ def code_range(constants):
     for m, (p, _) in sorted(MODES.items()):
         low, high = dcount_bounds(constants, p)
         # the code falls as dcount rises, so the bounds give its extremes
-        codes += [trim_code(constants["K0"], m, high), trim_code(constants["K0"], m, low)]
+        codes += [trim_code(constants["K0_X16"], m, high), trim_code(constants["K0_X16"], m, low)]
     return min(codes), max(codes)
 
 

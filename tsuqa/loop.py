@@ -130,7 +130,7 @@ def trimmed_code(f_lo, f_hi, m=M_LOOP, pkg=CTRL_PKG):
     constants = ctrl_constants(pkg)
     dcount = loopmodel.count(f_hi, m, constants["W_K"]) - loopmodel.count(f_lo, m, constants["W_K"])
     try:
-        return loopmodel.trim_code(constants["K0"], m, dcount), dcount
+        return loopmodel.trim_code(constants["K0_X16"], m, dcount), dcount
     except edges.MeasureError as error:
         raise BenchError(str(error)) from None
 
