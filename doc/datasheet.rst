@@ -410,9 +410,9 @@ the target count W P.
    cal_fail, and so is a zero or negative gain. If 512 P lies outside the two counts,
    the band is stepped once toward the target and measured again, which adds 6 us. At
    an end band, or when the second band misses as well, the result is cal_fail.
-3. Trim. The pump code is round(12 M P / dcount) - 1, clipped to 0 to 31. This makes
-   Icp Kvco / N the same for every M, and vdd cancels between the pump unit and the
-   force step.
+3. Trim. The pump code is round(201 M P / (16 dcount)) - 1, clipped to 0 to 31.
+   This makes Icp Kvco / N the same for every M, and vdd cancels between the pump unit
+   and the force step.
 4. Release. The force is dropped and the pump takes over from vr_mid. The lock
    detector starts 100 clk cycles (0.88 to 1.0 us) later.
 

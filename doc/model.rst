@@ -25,11 +25,12 @@ of the divider chain. Z(s) is built from R1, C1, C2, R3 and C3 as measured at th
 corner, with the varactor's capacitance at vctrl added to C3.
 
 The pump code comes from the trim rule of the control logic,
-code = round(K0 M P / dcount) - 1 clipped to 0..31, where dcount is the difference of
-the two fcnt counts over W_K reference cycles with vctrl forced to vr_lo and vr_hi.
-K0 and W_K are read from rtl/ctrl_pkg.sv (or from the folder named in TSUQA_RTL),
-and the bench fails if that file or either name is missing. The counts are taken from the band's tuning curve at the ladder
-levels that the bias block makes at the corner.
+code = round(K0_X16 M P / (16 dcount)) - 1 clipped to 0..31, where dcount is the
+difference of the two fcnt counts over W_K reference cycles with vctrl forced to vr_lo
+and vr_hi. The model rounds in the logic's integer steps. K0_X16 and W_K are read from
+rtl/ctrl_pkg.sv (or from the folder named in TSUQA_RTL), and the bench fails if that
+file or either name is missing. The counts are taken from the band's tuning curve at
+the ladder levels that the bias block makes at the corner.
 
 A band counts as choosable when 6.4 GHz lies between its frequencies at vr_lo and
 vr_hi, which is the reach test of the calibration. The bandwidth rows are the least
@@ -37,6 +38,89 @@ and greatest closed-loop -3 dB bandwidth and the greatest peaking over every
 choosable band and M = 14, 15 and 16. The nominal band (the choosable band nearest
 6.4 GHz at vr_mid) is also run with the trimmed gain at x0.8 and x1.25, the budget of
 the trim's own errors (rows spread_bw_low, spread_bw_high and spread_peaking).
+
+Drift after the trim
+--------------------
+
+The code is trimmed once, at the temperature of the calibration, and the tuning curves
+then drift by up to 40 MHz at a fixed vctrl and band over -40 to 105 C. The loop
+follows by moving its lock point, so it runs on the local Kvco at the new point with the
+code it was given. The drift rows (drift_bw_low, drift_bw_high and drift_peaking) keep
+each choosable band's trimmed code and move its curve 40 MHz up and 40 MHz down, at
+M = 14, 15 and 16 and at gain x0.8, x1 and x1.25. The nominal band's lock points and
+slopes are listed under Trim target below.
+
+A shift that takes the lock point outside vwin's window (vr_lo to vr_hi) does not leave
+a locked loop, because vwin sets lol there and the logic calibrates again. Such a case
+is counted in drift_relock_cases and not run as a loop. The bench prints drift_cases,
+the loops that were run, and the rows fail if there are none. At fast the nominal
+band (7) has only 35 MHz of room above 6.4 GHz at vr_hi, so its curve moved 40 MHz down
+is such a case, as is the other choosable band moved 40 MHz up at every corner.
+
+Trim target
+-----------
+
+The trim reads the oscillator gain as the chord between vr_lo and vr_hi, while the
+loop runs on the local slope at its lock point. The varactor's C-V step puts the
+steepest slope near the middle of the range, where the nominal band locks, and the
+drift moves the lock point into the flatter parts on either side. We keep the chord,
+because it lies inside the range of local slopes that the drift visits. The nominal
+band's figures below are from the model loop equations on the parameter files of
+``signoff sim signoff/tsuqa.toml model`` at each corner on df27fbf (schematic blocks
+with qdiv's extraction).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 18 18 18 18
+
+   * - Corner
+     - Band
+     - Chord, MHz/V
+     - Local at lock, MHz/V
+     - Curve 40 MHz down, MHz/V
+     - Curve 40 MHz up, MHz/V
+   * - tt
+     - 9
+     - 285
+     - 321 (0.642 V)
+     - 272 (0.775 V)
+     - 290 (0.515 V)
+   * - slow
+     - 9
+     - 348
+     - 396 (0.598 V)
+     - 307 (0.708 V)
+     - 377 (0.496 V)
+   * - fast
+     - 7
+     - 252
+     - 275 (0.716 V)
+     - outside the window
+     - 277 (0.573 V)
+
+A gain measured over half the step (vr_mid to the level on the target's side) follows
+the local slope at the calibration instead, and the drifted loop then ends further from
+its target (Design failures, model bench).
+
+K0 is set in sixteenths (K0_X16), because a whole step of K0 moves the loop gain by
+8 %. The pump's own step is 4.5 to 6.7 % at the trimmed codes (14 to 21), so the
+bandwidth moves in jumps as K0 rises. K0_X16 = 201 (K0 = 12.56) lies in the middle of
+the widest range of K0 over which no code at tt, slow or fast changes (12.51 to 12.65).
+There the existing bandwidth rows keep at least 3.7 % to their limits, against 0.5 %
+with K0 = 12 (the same parameter files).
+
+Note that no trim rule meets drift_bw_low at slow or tt. The nominal band at gain
+x1.25 on its own lock point (spread_bw_high) and at gain x0.8 with its curve moved
+40 MHz down share one code, and their local slopes differ by 1.29 at slow and 1.18 at
+tt. Even with a pump code set freely, the gain that puts spread_bw_high at 6 MHz gives
+2.73 MHz at slow and 2.98 MHz at tt for the drifted case. Meeting the drift rows needs a
+flatter local Kvco (the kvco_flat row).
+
+The rows move every corner's curve both ways, which is stricter than the temperature
+range needs at the two ends. The slow corner is at 105 C, where the ss curves are
+lowest (they fall 42.2 MHz from -40 to 105 C in the drift case that the logic bench
+takes from the osc bench), so its curve moved 40 MHz down stands for a temperature above
+the range. With the upward shift alone, drift_bw_low at slow would be 3.23 MHz.
 
 Block runs
 ----------
@@ -202,11 +286,12 @@ not know.
 Results
 -------
 
-These figures come from the model bench in the clean-clone CI run of fe50d49 (empty
-HOME), with qdiv's finger-merged extraction and the other blocks' schematics, K0 = 12
-and W_K = 512. Each corner has two choosable bands. Bandwidth and peaking are over
-those bands and M = 14, 15 and 16, the gain spread is on the nominal band, and the
-jitter lines are for the worst M. Random jitter is an estimate from .noise and the ISF.
+These figures come from ``signoff sim signoff/tsuqa.toml model --corner CORNER`` at
+tt, slow and fast on ca5dbe7, with qdiv's finger-merged extraction and the other blocks'
+schematics, K0_X16 = 201 and W_K = 512. Each corner has two choosable bands. Bandwidth
+and peaking are over those bands and M = 14, 15 and 16, the gain spread is on the
+nominal band, and the jitter lines are for the worst M. Random jitter is an estimate
+from .noise and the ISF.
 
 .. list-table::
    :header-rows: 1
@@ -217,33 +302,45 @@ jitter lines are for the worst M. Random jitter is an estimate from .noise and t
      - slow
      - fast
    * - bandwidth, MHz
-     - 3.04 to 4.14
-     - 3.30 to 4.45
-     - 3.44 to 4.00
+     - 3.11 to 4.41
+     - 3.54 to 4.45
+     - 3.54 to 4.22
    * - peaking, dB
-     - 1.20
-     - 1.00
-     - 1.29
+     - 1.18
+     - 0.96
+     - 1.26
    * - phase margin, deg
-     - 64.3
+     - 63.8
      - 62.3
-     - 64.8
+     - 64.6
    * - bandwidth at gain x0.8 to x1.25, MHz
-     - 3.14 to 5.35
+     - 3.32 to 5.70
      - 3.42 to 5.69
-     - 3.02 to 5.18
+     - 3.18 to 5.46
    * - peaking over gain x0.8 to x1.25, dB
-     - 1.180
+     - 1.141
      - 0.983
-     - 1.401
+     - 1.354
+   * - bandwidth with the curve moved +-40 MHz, gain x0.8 to x1.25, MHz
+     - 2.76 to 5.75
+     - 2.56 to 5.63
+     - 3.20 to 5.52
+   * - peaking with the curve moved +-40 MHz, dB
+     - 1.276
+     - 1.165
+     - 1.349
+   * - drift loops run, and shifts that leave the window
+     - 27, 3
+     - 27, 3
+     - 18, 6
    * - nominal band
      - 9
      - 9
      - 7
    * - trim codes at M = 14, 15, 16
-     - 16, 17, 18
+     - 17, 18, 19
      - 14, 15, 16
-     - 17, 18, 20
+     - 18, 19, 21
    * - local Kvco at lock, MHz/V
      - 321
      - 396
@@ -253,37 +350,37 @@ jitter lines are for the worst M. Random jitter is an estimate from .noise and t
      - -0.20
      - -2.86
    * - oscillator devices, ps
-     - 0.080
+     - 0.079
      - 0.126
-     - 0.067
+     - 0.066
    * - tail current, ps
-     - 0.177
+     - 0.172
      - 0.018
-     - 0.231
+     - 0.223
    * - control node, ps
-     - 0.077
+     - 0.075
      - 0.111
-     - 0.055
+     - 0.053
    * - pump and bias, ps
      - 0.091
      - 0.142
      - 0.063
    * - filter R1, ps
-     - 0.071
+     - 0.069
      - 0.101
-     - 0.051
+     - 0.050
    * - refbuf, PFD and dividers, ps
-     - 0.168
+     - 0.172
      - 0.592
-     - 0.096
+     - 0.098
    * - qdiv and spine buffers, ps
      - 0.054
      - 0.116
      - 0.070
    * - rj_ps (root sum square)
-     - 0.297
+     - 0.295
      - 0.650
-     - 0.286
+     - 0.279
    * - worst M
      - 16
      - 16
@@ -297,17 +394,23 @@ jitter lines are for the worst M. Random jitter is an estimate from .noise and t
      - 0.598
      - 0.716
    * - CPU seconds of the ngspice runs
-     - 686
-     - 672
-     - 710
+     - 766
+     - 734
+     - 819
 
 The divider's edges lead at slow, most of it from c2c's first node (x), which swings
 slowly on a small current there, and slow is the worst corner at 0.65 ps. At typical
 and fast the tail current's noise through the pushing leads. At slow the oscillator is
 limited by its supply and its pushing is near zero, so the tail adds almost nothing.
-The peaking at gain x1.25 is highest at fast, 1.401 dB against the 1.5 dB limit, because
-the bcs passives put the filter's zero nearest the crossover there. The plot
-doc/plots/phase_noise_slow.png shows the split at slow.
+The peaking over the gain spread is highest at fast, 1.354 dB against the 1.5 dB limit,
+because the bcs passives put the filter's zero nearest the crossover there. The plot
+doc/plots/phase_noise_slow.png shows the split at slow (from the CI run of fe50d49,
+K0 = 12).
+
+drift_bw_low is missed at tt and slow, by the nominal band at gain x0.8 with its curve
+moved 40 MHz down (section Trim target). With K0 = 12 the drift rows were 2.62 to 5.48,
+2.56 to 5.41 and 3.04 to 5.28 MHz with 1.321, 1.165 and 1.396 dB at tt, slow and fast
+(the same loop equations on the parameter files of df27fbf).
 
 Lock time and locked vctrl
 --------------------------

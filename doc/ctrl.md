@@ -4,7 +4,7 @@ The ctrl logic starts the loop, calibrates it and watches the lock. It is plain
 synthesisable SystemVerilog in `rtl/`, one module a file, clocked by refbuf's clk at
 f_ref / 2 (100 to 114.3 MHz). Reset is asserted asynchronously and released on the second
 clk edge (`ctrl_reset`), and every flop has a reset value, so no output is ever X or Z.
-The constants that other code reads (K0, W_B, W_K and the count bounds) are in
+The constants that other code reads (K0_X16, W_B, W_K and the count bounds) are in
 `rtl/ctrl_pkg.sv` and nowhere else.
 
 | file | module |
@@ -61,12 +61,14 @@ window of W reference cycles has the target count W P.
    512 P lies outside the two counts, the band is stepped once toward the target and
    measured again. At an end band, or when the second band misses too, the result is
    cal_fail.
-3. Trim. code = round(K0 M P / dcount) - 1, clipped to 0..31, with K0 = 12. The
-   divider is only started with a dcount inside the bounds, and it returns all ones for
-   a zero divisor, so the code is never X. With this rule Icp Kvco / N after trim is
-   I_u K0 f_vco / (2 ΔV W_K), the same for every M, and vdd cancels between I_u and ΔV.
-   K0 = 12 puts it near 2500 A/Vs at the tt pump unit of 15.2 uA, the middle of the
-   3 to 6 MHz window with the built filter.
+3. Trim. code = round(K0_X16 M P / (16 dcount)) - 1, clipped to 0..31, with
+   K0_X16 = 201 (K0 = 12.56). The divider is only started with a dcount inside the
+   bounds, and it returns all ones for a zero divisor, so the code is never X. With this
+   rule Icp Kvco / N after trim is I_u K0 f_vco / (2 ΔV W_K), the same for every M, and
+   vdd cancels between I_u and ΔV. K0 is set in sixteenths because a whole step moves
+   the gain by 8 %. The value centres the trimmed loops of every corner, over their
+   x0.8 to x1.25 gain budget, in the 3 to 6 MHz window (Phase-domain model, section
+   Trim target).
 4. Release. The force is dropped and the pump takes over from vr_mid. After 100 clk
    cycles the lock detector starts.
 
