@@ -685,31 +685,33 @@ run that showed it is named where it was a bench.
        fast, where that shift leaves the window and the other band sets the figure). The
        trim reads the chord, 285 and 348 MHz/V at tt and slow, and the code is kept
        while the drifted lock point sits at 0.775 and 0.708 V on 272 and 307 MHz/V
-       (model loop equations on the parameter files of ``signoff sim model`` at each
-       corner on df27fbf).
+       (``python3 -m model.trimscan --k0-x16 192`` at b0dfc05 on the parameter files of
+       ``signoff sim model`` at each corner on df27fbf).
      - First attempt (ca5dbe7): K0 in sixteenths, K0_X16 = 201 (K0 = 12.56), in the
        middle of the widest range of K0 over which no corner's code changes. bw_low,
        spread_bw_low and spread_bw_high keep at least 3.7 % to their limits (0.5 %
        before), but drift_bw_low is 2.765, 2.563 and 3.198 MHz at tt, slow and fast,
        because no code moves at slow (``signoff sim model`` at each corner on ca5dbe7).
    * - model bench, trim, drift rows
-     - Second attempt (model loop equations on the same parameter files, not
-       committed): the gain read over half the step, from vr_mid to the force level on
-       the target's side, over 2 W_K so that the count keeps its resolution. The code
-       then follows the local slope at the calibration, which the drift leaves. No K0
-       from 11.5 to 13.5 in eighths held the existing rows. The best, K0 = 12.375, gave
-       spread_bw_low 2.979 MHz at fast and drift_bw_low 2.620, 2.563 and 2.997 MHz at
-       tt, slow and fast.
-     - Third attempt (the same loop equations, not committed): K0 chosen by where the
-       target count lies between the two force counts, one value for the middle half
-       and one for the outer quarters, so that a band locked near an end of the window
-       gets its own gain. At best it equalled K0_X16 = 203 alone (drift_bw_low 2.765,
-       2.563 and 3.201 MHz, existing rows 5.3 % inside their limits).
+     - Second attempt (``model.trimscan --rule half`` on the same parameter files, not
+       put in the logic): the gain read over half the step, from vr_mid to the force
+       level on the target's side, over 2 W_K so that the count keeps its resolution.
+       The code then follows the local slope at the calibration, which the drift leaves.
+       No K0 from 11.5 to 13.5 in eighths held the existing rows. The best, K0 = 12.375,
+       gave spread_bw_low 2.979 MHz at fast and drift_bw_low 2.620, 2.563 and 2.997 MHz
+       at tt, slow and fast.
+     - Third attempt (``model.trimscan --ends-x16`` on the same files, not put in the
+       logic): K0 chosen by where the target count lies between the two force counts,
+       one value for the middle half and one for the outer quarters, so that a band
+       locked near an end of the window gets its own gain. At best it equalled
+       K0_X16 = 203 alone (drift_bw_low 2.765, 2.563 and 3.201 MHz, existing rows 5.3 %
+       inside their limits).
    * - model bench, trim, drift rows
      - At slow the nominal band's loop at gain x1.25 on its lock point (spread_bw_high,
        396 MHz/V) and at x0.8 with its curve 40 MHz down (307 MHz/V) share one code.
        With the pump current set freely, the gain that puts spread_bw_high at 6 MHz
-       gives the drifted loop 2.73 MHz at slow and 2.98 MHz at tt (the loop equations on
-       the parameter files of df27fbf), so no trim rule meets drift_bw_low there.
+       gives the drifted loop 2.73 MHz at slow and 2.98 MHz at tt (``model.trimscan
+       --floor`` on the parameter files of df27fbf), so no trim rule meets drift_bw_low
+       there.
      - Not fixed; listed. It needs a flatter local Kvco (kvco_flat). K0_X16 = 201 is
        kept for its margin on the existing rows.

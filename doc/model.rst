@@ -65,9 +65,8 @@ loop runs on the local slope at its lock point. The varactor's C-V step puts the
 steepest slope near the middle of the range, where the nominal band locks, and the
 drift moves the lock point into the flatter parts on either side. We keep the chord,
 because it lies inside the range of local slopes that the drift visits. The nominal
-band's figures below are from the model loop equations on the parameter files of
-``signoff sim signoff/tsuqa.toml model`` at each corner on df27fbf (schematic blocks
-with qdiv's extraction).
+band's figures below are from the parameter files of ``signoff sim signoff/tsuqa.toml
+model`` at each corner on df27fbf (schematic blocks with qdiv's extraction).
 
 .. list-table::
    :header-rows: 1
@@ -107,7 +106,17 @@ K0 is set in sixteenths (K0_X16), because a whole step of K0 moves the loop gain
 bandwidth moves in jumps as K0 rises. K0_X16 = 201 (K0 = 12.56) lies in the middle of
 the widest range of K0 over which no code at tt, slow or fast changes (12.51 to 12.65).
 There the existing bandwidth rows keep at least 3.7 % to their limits, against 0.5 %
-with K0 = 12 (the same parameter files).
+with K0 = 12.
+
+A trim rule can be tried on saved parameter files without running the decks again.
+``python3 -m model.trimscan`` takes the files and one or more values of K0_X16, applies
+the logic's rule (or ``--rule half``, the gain over half the step, or ``--ends-x16``, a
+K0 of its own for a target in the outer quarters of the span) and prints the bw, spread
+and drift figures of each corner. With ``--floor`` it also prints the drifted loop's
+bandwidth when the pump current is set freely to put spread_bw_high at 6 MHz. The
+figures of this section come from it on the parameter files of df27fbf, at b0dfc05::
+
+    python3 -m model.trimscan build/signoff/tsuqa.sim.model/spec/model/*/params.json --k0-x16 192 201 --floor
 
 Note that no trim rule meets drift_bw_low at slow or tt. The nominal band at gain
 x1.25 on its own lock point (spread_bw_high) and at gain x0.8 with its curve moved
@@ -410,7 +419,7 @@ K0 = 12).
 drift_bw_low is missed at tt and slow, by the nominal band at gain x0.8 with its curve
 moved 40 MHz down (section Trim target). With K0 = 12 the drift rows were 2.62 to 5.48,
 2.56 to 5.41 and 3.04 to 5.28 MHz with 1.321, 1.165 and 1.396 dB at tt, slow and fast
-(the same loop equations on the parameter files of df27fbf).
+(``python3 -m model.trimscan --k0-x16 192`` on the parameter files of df27fbf).
 
 Lock time and locked vctrl
 --------------------------

@@ -4,8 +4,8 @@ package ctrl_pkg;
   // Trim: pump code = round(K0_X16 M P / (16 dcount)) - 1, dcount counted over W_K
   // between vr_lo and vr_hi. K0 is given in sixteenths, because a whole step of K0 moves
   // the loop gain by 8 %. 201 (K0 = 12.56) centres the trimmed loops of tt, slow and fast
-  // in the 3 to 6 MHz window over their x0.8 to x1.25 gain budget (model loop equations
-  // on the parameter files of signoff sim model at each corner on df27fbf).
+  // in the 3 to 6 MHz window over their x0.8 to x1.25 gain budget (python3 -m
+  // model.trimscan at b0dfc05 on the parameter files of signoff sim model on df27fbf).
   parameter int K0_X16 = 201;
 
   // count windows, in reference cycles
