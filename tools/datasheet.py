@@ -122,6 +122,10 @@ ROWS = {
                        "x1.25", "tt, slow, fast"),
     "spread_peaking": ("Greatest peaking of those loops over gain x0.8 to x1.25",
                        "tt, slow, fast"),
+    "drift_bw_low": ("Least bandwidth of every choosable band's trimmed loops with the curve "
+                     "moved +-40 MHz after the trim, gain x0.8 to x1.25", "tt, slow, fast"),
+    "drift_bw_high": ("Greatest bandwidth of those loops", "tt, slow, fast"),
+    "drift_peaking": ("Greatest peaking of those loops", "tt, slow, fast"),
     "tail_jitter": ("Jitter from the tail current's noise through the measured pushing, 10 kHz "
                     "to 100 MHz", "tt, slow, fast"),
 }
