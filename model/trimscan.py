@@ -10,6 +10,7 @@ from scipy.optimize import brentq
 
 from model import loop
 from tsuqa.edges import MeasureError
+from tsuqa.loopgain import margins
 
 GRID = np.geomspace(1e3, 1e9, 1200)
 W_K = 512
@@ -73,7 +74,7 @@ def case(params, tuning, m, code, shift, scale):
     kvco = tuning.kvco(v_lock)
     s = 2j * np.pi * GRID
     z = loop.impedance(GRID, params["lpf"]) * np.exp(-s * params["t_div_s"])
-    fc, pm, f3db, peaking = loop.margins(GRID, z, icp, kvco, 2 * m, 1 / loop.f_ref(m))
+    fc, pm, f3db, peaking = margins(GRID, z, icp, kvco, 2 * m, 1 / loop.f_ref(m))
     return {"f3db": f3db, "peaking": peaking, "pm": pm, "fc": fc}
 
 
