@@ -815,7 +815,7 @@ def main():
     # bandwidth after trim over every choosable band and M
     full_bands = [loop.Tuning(b["v"], b["f_hz"]) for b in bands_json]
     grid = np.geomspace(1e3, 1e9, 1200)
-    cases = [loop.loop_case(params, full_bands, band, m, constants["K0"], constants["W_K"],
+    cases = [loop.loop_case(params, full_bands, band, m, constants["K0_X16"], constants["W_K"],
                             grid)
              for band in chosen for m in loop.MODES]
     extremes = loop.summary(cases)
@@ -832,13 +832,28 @@ def main():
     # The trimmed gain's own errors (count, rounding, chord against local gain, C1 and
     # C2) are budgeted at x0.8 to x1.25, so the nominal cases are also run there.
     spread = [loop.loop_case(dict(params, icp_a=[i * scale for i in params["icp_a"]]),
-                             full_bands, nominal, m, constants["K0"], constants["W_K"], grid)
+                             full_bands, nominal, m, constants["K0_X16"], constants["W_K"], grid)
               for m in loop.MODES for scale in (0.8, 1.25)]
     spread_extremes = loop.summary(spread)
     figures["spread_bw_min_mhz"] = spread_extremes["bw_min"] / 1e6
     figures["spread_bw_max_mhz"] = spread_extremes["bw_max"] / 1e6
     figures["spread_peaking_db"] = spread_extremes["peaking"]
     figures["spread_pm_min_deg"] = spread_extremes["pm_min"]
+
+    # The code is never trimmed again, so the curves' drift over temperature moves the
+    # lock point onto another local gain. Every choosable band and M is run with the
+    # curve moved +-40 MHz after the trim, at gain x0.8, x1 and x1.25.
+    drift, relocks = loop.drift_cases(params, full_bands, chosen, constants["K0_X16"],
+                                      constants["W_K"], grid)
+    drift_extremes = loop.summary(drift)
+    figures["drift_bw_min_mhz"] = drift_extremes["bw_min"] / 1e6
+    figures["drift_bw_max_mhz"] = drift_extremes["bw_max"] / 1e6
+    figures["drift_peaking_db"] = drift_extremes["peaking"]
+    figures["drift_pm_min_deg"] = drift_extremes["pm_min"]
+    figures["drift_kvco_min_mhz_v"] = min(c["kvco"] for c in drift) / 1e6
+    figures["drift_kvco_max_mhz_v"] = max(c["kvco"] for c in drift) / 1e6
+    figures["drift_cases"] = len(drift)
+    figures["drift_relock_cases"] = len(relocks)
     for case in cases:
         if case["band"] == nominal:
             figures[f"trim_code_m{case['m']}"] = case["code"]
