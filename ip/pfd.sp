@@ -4,25 +4,23 @@
 * the top of dn's swing when vcp is high, so dn is driven twice as hard as before to
 * cut the error's slope over vctrl. The PMOS switch turns on late in upb's fall and off
 * early in its rise, so upb's pull-up is made weak (pu) and holds the switch on longer.
-Xsu vdd vss refb rst su up_state up upb pfd_half wd=4 pu=0.4375
-Xsd vdd vss div rst sd down_state dn dnb pfd_half wd=2
+Xsu vdd vss refb rst su up upb pfd_half wd=4 pu=0.4375
+Xsd vdd vss div rst sd dn dnb pfd_half wd=2
 
 * reset and
-* The pulse is set mostly by rppd against the sense inverter's own gate capacitance. The
-* kit thickens the gate oxide at ss and thins it at ff, so that C moves against rppd and
-* the RC spreads far less than a gate delay. A cap_cmim there would add its own +-10 %.
-Xmn1 nr up_state x1 vss sg13_lv_nmos w=10u l=0.13u ng=10 ; 2 x stack, small against Xr1
-Xmn2 x1 down_state vss vss sg13_lv_nmos w=10u l=0.13u ng=10 ; 2 x stack, small against Xr1
-Xmp1 nr up_state vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; release edge only
-Xmp2 nr down_state vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; release edge only
-Xr1 nr nd vss rppd w=0.5u l=2.9u ; 5.8 squares, sets the pulse width
-Xmn3 rst nd vss vss sg13_lv_nmos w=8u l=0.13u ng=8 ; trips below mid-rail, and its gate is part of the C
-Xmp3 rst nd vdd vdd sg13_lv_pmos w=24u l=0.13u ng=24 ; most of the C, drives four reset gates and two x pull-downs
+* The reset path is sized for the shortest pulse, because the pulse sets the time over
+* which up and dn mismatch acts. A gate delay spreads from 0.74 to 1.39 of typical over
+* the corners, so no sizing holds 100 to 150 ps at all three.
+Xmn1 nr su x1 vss sg13_lv_nmos w=4u l=0.13u ng=4 ; 2 x stack, fast fall of nr
+Xmn2 x1 sd vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ; 2 x stack, fast fall of nr
+Xmp1 nr su vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; release edge only
+Xmp2 nr sd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; release edge only
+Xmn3 rst nr vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; release edge only
+Xmp3 rst nr vdd vdd sg13_lv_pmos w=8u l=0.13u ng=8 ; drives four reset gates and Xmn4
 Xw1 rst vss cparasitic c=3f
-Xw2 nd vss cparasitic c=1f
 .ends pfd
 
-.subckt pfd_half vdd vss in rst x state out outb wd=1 pu=1
+.subckt pfd_half vdd vss in rst x out outb wd=1 pu=1
 * input stage
 Xmn1 i1 in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; same on refb and div, 3 fF input
 Xmp1 i1 in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ; 2:1 for equal edges
@@ -38,15 +36,10 @@ Xmn5 b ck b1 vss sg13_lv_nmos w=2u l=0.13u ng=2 ; clk to b 30 ps
 Xmn6 b1 a vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ; clk to b 30 ps
 
 * state and keeper
-Xmn7 x b vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ; drives drivers and keeper
+Xmn7 x b vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ; drives and, drivers, keeper
 Xmp7 x b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 ; 2:1
 Xmn8 b x vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ; weak keeper, b floats while clk is low
 Xmp8 b x vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ; weak keeper, b floats while clk is low
-Xmn13 x rst vss vss sg13_lv_nmos w=8u l=0.13u ng=8 ; ends the pulse at x, outdrives Xmp7 until b rises
-
-* copy of the state for the reset and
-Xmn14 state b vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ; copy of x for the reset and, keeps its load off x
-Xmp14 state b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 ; 2:1
 
 * aligned true and complement drivers
 Xmn9 y x vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; matches the pass gate below
