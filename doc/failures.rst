@@ -679,3 +679,35 @@ run that showed it is named where it was a bench.
      - ``.option noopiter``, so that ngspice starts at gmin stepping. It converges on the
        netlist of fe50d49, on a877853's and on each of the two changes alone (copies of
        the CI deck run for 2 ps). The whole CI was not run again after the repair.
+   * - pfd, pfdcp bench
+     - Fourth attempt at the 100 to 150 ps reset pulse, with an rppd RC in the reset
+       path. With cap_cmim as the C the RC alone spreads from 0.80 to 1.23 of typical
+       at fast and slow (rppd at 234 and 286 ohm/sq with its 170 ppm/K, cap_cmim at 0.9
+       and 1.1), a ratio of 1.53 against the window's 1.5, so it cannot fit even with
+       no gate delay beside it. A copy of the pfdcp deck with one transient a corner
+       gave 168, 218 and 131 ps at tt, slow and fast with a 24 fF cap_cmim (diagnostic,
+       schematic). The kit's gate oxide moves the other way (tox 1.04 at ss, 0.96 at
+       ff), so both builds took the C from the sense inverter's gate. The RC's own delay
+       then spread only 0.98 to 1.05 of typical, but the sense inverter, driven by the
+       slow ramp, spread 0.69 to 1.35, the and gate and flop stages about 0.75 to 1.37,
+       and together they were still over half of the pulse (same diagnostic copies).
+       The first build (8bf6991: a 10 um and gate on x, rppd 0.5 x 2.2 um into a
+       24/8 um inverter, and an 8 um NMOS from rst on each half's x) gave 120.7, 148.7
+       and 99.7 ps at tt, slow and fast, and 136.6 and 92.1 ps at slow_bcs and
+       fast_wcs. The pulse depends on which input comes last (109.8 against 118.2 ps at
+       tt with div 30 ps early or late, diagnostic), and at fast_wcs the worst point
+       moved to code 11 at 0.85 V. The and gate's load on x moved upb's set edge 3.8 ps
+       against up (diagnostic), and spe rose to 13.59, 19.86 and 9.68 ps (10.24 ps at tt on df27fbf). The
+       second build (53f5f99: the and gate fed from a 2/4 um copy of x taken from b,
+       rppd 2.9 um) held spe at 10.98 and 10.37 ps at tt and slow, but the charge gain
+       near zero fell from 507.6 to 408.7 uA (code 31, 0.6 V, tt), so iu_ua read 12.77
+       against 15.86 uA, the pulse read 101.8, 119.0 and 86.9 ps and the spur -92.5,
+       -93.4 and -90.1 dBc. Neither the copy's load on b nor the x pull-down causes the
+       lower gain (diagnostic copies), and its cause is not found. Figures are from
+       ``signoff sim signoff/tsuqa.toml pfdcp --corner C --samples 0`` and
+       ``signoff sim benches/crossings.toml pfdcp --corner C --samples 0`` on those
+       commits (schematic).
+     - Not fixed; the netlist of df27fbf stands. A width that gate delays do not set
+       needs the reset to end up, upb, dn and dnb at their drivers, with the trigger
+       taken as early in the set path as that, so that the two paths' gate delays
+       cancel and the RC is most of the pulse.
