@@ -691,22 +691,28 @@ run that showed it is named where it was a bench.
        then spread only 0.98 to 1.05 of typical, but the sense inverter, driven by the
        slow ramp, spread 0.69 to 1.35, the and gate and flop stages about 0.75 to 1.37,
        and together they were still over half of the pulse (same diagnostic copies).
+       The unchanged netlist (df27fbf) reads 122.2, 167.7 and 75.7 ps at tt, slow and
+       fast, spe 10.24, 16.55 and 11.46 ps, spur -104.6, -102.0 and -91.0 dBc and
+       iu_ua 15.86, 13.37 and 18.84 uA. Its fast pulse is shorter than the 91.3 ps
+       listed before because widedet moved the worst point to code 11 at 0.85 V, and
+       the pulse depends on which input comes last (113.4 against 118.6 ps at tt with
+       div 30 ps early or late, diagnostic).
        The first build (8bf6991: a 10 um and gate on x, rppd 0.5 x 2.2 um into a
        24/8 um inverter, and an 8 um NMOS from rst on each half's x) gave 120.7, 148.7
-       and 99.7 ps at tt, slow and fast, and 136.6 and 92.1 ps at slow_bcs and
-       fast_wcs. The pulse depends on which input comes last (109.8 against 118.2 ps at
-       tt with div 30 ps early or late, diagnostic), and at fast_wcs the worst point
-       moved to code 11 at 0.85 V. The and gate's load on x moved upb's set edge 3.8 ps
-       against up (diagnostic), and spe rose to 13.59, 19.86 and 9.68 ps (10.24 ps at tt on df27fbf). The
-       second build (53f5f99: the and gate fed from a 2/4 um copy of x taken from b,
-       rppd 2.9 um) held spe at 10.98 and 10.37 ps at tt and slow, but the charge gain
-       near zero fell from 507.6 to 408.7 uA (code 31, 0.6 V, tt), so iu_ua read 12.77
-       against 15.86 uA, the pulse read 101.8, 119.0 and 86.9 ps and the spur -92.5,
-       -93.4 and -90.1 dBc. Neither the copy's load on b nor the x pull-down causes the
-       lower gain (diagnostic copies), and its cause is not found. Figures are from
-       ``signoff sim signoff/tsuqa.toml pfdcp --corner C --samples 0`` and
-       ``signoff sim benches/crossings.toml pfdcp --corner C --samples 0`` on those
-       commits (schematic).
+       and 99.7 ps, and 136.6 and 92.1 ps at slow_bcs and fast_wcs, where the worst
+       point also moved to code 11 at 0.85 V (109.8 against 118.2 ps for div early or
+       late, diagnostic). The spur was -102.0, -103.9 and -97.1 dBc and iu_ua within
+       2.5 % of the above, but the and gate's load on x moved upb's set edge 3.8 ps
+       against up (diagnostic), and spe rose to 13.59, 19.86 and 9.68 ps.
+       The second build (53f5f99: the and gate fed from a 2/4 um copy of x taken from b,
+       rppd 2.9 um) gave spe 10.98, 10.37 and 11.94 ps, but the charge gain near zero
+       fell from 507.6 to 408.7 uA (code 31, 0.6 V, tt), so iu_ua read 12.77, 11.98 and
+       14.89 uA, the pulse 101.8, 119.0 and 86.9 ps and the spur -92.5, -93.4 and
+       -90.1 dBc. Neither the copy's load on b nor the x pull-down causes the lower
+       gain (diagnostic copies), and its cause is not found.
+       Figures are from ``signoff sim signoff/tsuqa.toml pfdcp --corner C --samples 0``
+       and ``signoff sim benches/crossings.toml pfdcp --corner C --samples 0`` on the
+       commits named (schematic).
      - Not fixed; the netlist of df27fbf stands. A width that gate delays do not set
        needs the reset to end up, upb, dn and dnb at their drivers, with the trigger
        taken as early in the set path as that, so that the two paths' gate delays
