@@ -150,3 +150,23 @@ def test_worst_ratio_in_both_orders():
 def test_worst_ratio_refuses_missing_values(ratios):
     with pytest.raises(MeasureError):
         lockcheck.worst_ratio(ratios)
+
+
+def test_delivered_charge_adds_the_source_capacitance():
+    time = np.linspace(0, 10e-9, 10001)
+    current = np.where((time >= 2e-9) & (time < 3e-9), 200e-6, 0.0)
+    level = 0.6 + 0.01 * (time >= 5e-9)
+    charge = lockcheck.delivered_charge(time, current, level, 0.5e-12)
+    assert charge[-1] - charge[0] == pytest.approx(200e-6 * 1e-9 + 0.5e-12 * 0.01, rel=1e-3)
+    charge = lockcheck.delivered_charge(time, -current, -level, 0.5e-12)
+    assert charge[-1] - charge[0] == pytest.approx(-(200e-6 * 1e-9 + 0.5e-12 * 0.01), rel=1e-3)
+    later = time >= 4e-9
+    assert np.ptp(lockcheck.delivered_charge(time, current, level, 0.0)[later]) < 1e-20
+
+
+def test_delivered_charge_refuses_bad_columns():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        lockcheck.delivered_charge(time, np.zeros(10), np.zeros(11), 1e-12)
+    with pytest.raises(MeasureError):
+        lockcheck.delivered_charge(time, np.full(11, np.nan), np.zeros(11), 1e-12)

@@ -92,6 +92,36 @@ def test_loop_bench_instance_matches_the_core_ports():
     assert ports[-1] == "wide"
 
 
+def test_pump_probe_sits_between_the_pump_and_vcp():
+    text = loop.pump_probe(loop.loop_core((loop.ROOT / "ip" / "tsuqa_core.sp").read_text()))
+    lines = text.splitlines()
+    pump = next(line for line in lines if line.startswith("Xcp ")).split()
+    assert pump[loop.PUMP_PORT] == "vcp_pump" and pump[-1] == "cp"
+    assert lines.count("vpump vcp_pump vcp 0") == 1
+    assert "Xlpf vcp vctrl" in text
+
+
+@pytest.mark.parametrize("change", [("Xcp ", "Xpump "), (" vcp frcs", " vcpx frcs"),
+                                   (" frcsb cp", " cp")])
+def test_pump_probe_refuses_an_unexpected_pump(change):
+    text = loop.loop_core((loop.ROOT / "ip" / "tsuqa_core.sp").read_text())
+    with pytest.raises(loop.BenchError):
+        loop.pump_probe(text.replace(*change, 1))
+
+
+def test_read_cout_needs_one_plausible_value():
+    assert loop.read_cout("op done\ncout_f = 4.70995E-13\n") == pytest.approx(0.471e-12, rel=1e-3)
+    for text in ("", "cout_f = x\n", "cout_f = -4.7e-13\n", "cout_f = 4.7e-10\n",
+                 "cout_f = 4e-13\ncout_f = 5e-13\n"):
+        with pytest.raises(loop.BenchError):
+            loop.read_cout(text)
+
+
+def test_ic_lines_leave_the_probe_node_free():
+    text = " ".join(loop.ic_lines({"xcore.vcp": 1.0, "xcore.vcp_pump": 1.0}, 0.66))
+    assert "vcp_pump" not in text and "v(xcore.vcp)=0.66" in text
+
+
 def test_unknown_corner_is_refused():
     with pytest.raises(loop.BenchError):
         loop.preset_params("nokit_corner")
@@ -314,53 +344,69 @@ def test_filter_start_lists_every_node_at_the_preset():
                                                  "xlpf.nz": 0.63, "xlpf.r1a": 0.63}
 
 
-def pump_cycles(t_on_up, t_on_dn, icp, caps, scale=1.0):
-    """A settling-run wave whose filter takes icp times each cycle's net on-time."""
+C_OUT = 0.45e-12
+
+
+def pump_cycles(t_on_up, t_on_dn, icp, scale=1.0, held=0.15):
+    """A settling-run wave whose pump delivers scale times icp times each cycle's net
+    on-time. The share `held` of it stays on the pump's own C_OUT at vcp, and the rest
+    passes the probe as current."""
     time = np.arange(0, 16e-9, 1e-12)
     ref = 1.5e-9 + 5e-9 * np.arange(3)
     div = ref + np.array([130e-12, 60e-12, 10e-12])
     up = np.zeros(time.size)
     dn = np.zeros(time.size)
+    carried = np.zeros(time.size)
     level = np.full(time.size, 0.6)
-    total = sum(caps.values())
     for k, (t_up, t_dn) in enumerate(zip(t_on_up, t_on_dn)):
         start = min(ref[k], div[k])
         up[(time >= start) & (time < start + t_up)] = 1.2
         dn[(time >= start) & (time < start + t_dn)] = 1.2
-        level += scale * icp * (t_up - t_dn) / total * (time > start + max(t_up, t_dn))
+        net = np.clip(time - start - min(t_up, t_dn), 0, abs(t_up - t_dn))
+        carried += scale * icp * np.sign(t_up - t_dn) * (1 - held) * net
+        level += held * scale * icp * (t_up - t_dn) / C_OUT * (time > start + max(t_up, t_dn))
     wave = {"time": time, "v(refb)": square(5e-9, ref[0] - 25e-12, time),
             "v(div)": square(5e-9, div[0] - 25e-12, time), "v(up)": up, "v(dn)": dn,
-            "v(vcp)": level, "v(vctrl)": level, "v(xlpf.nz)": level}
+            "v(vcp)": level, "v(vctrl)": level, "v(xlpf.nz)": level,
+            "i(vpump)": np.gradient(carried, time)}
     return wave, ref, div
 
 
 @pytest.mark.parametrize("scale", [1.0, 0.5, 2.0])
 def test_pump_checks_see_the_charge_of_the_first_cycle(scale):
-    caps = {"nz": 55e-12, "vcp": 1.4e-12, "vctrl": 0.3e-12}
-    wave, ref, div = pump_cycles([290e-12, 220e-12], [160e-12, 160e-12], 300e-6, caps, scale)
+    wave, ref, div = pump_cycles([290e-12, 220e-12], [160e-12, 160e-12], 300e-6, scale)
     errors = div - ref
-    checks = loop.pump_checks(wave, ref, div, errors, caps, 300e-6, 1.2, loop.scaffold_column)
+    checks = loop.pump_checks(wave, ref, div, errors, C_OUT, 300e-6, 1.2, loop.scaffold_column)
     assert checks["charge_ratio"] == pytest.approx(scale, rel=0.02)
     assert checks["icp_seen"] == pytest.approx(300e-6 * scale, rel=0.02)
     assert checks["wrong_sign_cycles"] == 0
 
 
+def test_pump_checks_count_the_pump_capacitance():
+    wave, ref, div = pump_cycles([290e-12, 220e-12], [160e-12, 160e-12], 300e-6, held=0.3)
+    checks = loop.pump_checks(wave, ref, div, div - ref, C_OUT, 300e-6, 1.2,
+                              loop.scaffold_column)
+    assert checks["charge_ratio"] == pytest.approx(1.0, rel=0.02)
+    checks = loop.pump_checks(wave, ref, div, div - ref, 0.0, 300e-6, 1.2,
+                              loop.scaffold_column)
+    assert checks["charge_ratio"] == pytest.approx(0.7, rel=0.02)
+
+
 def test_pump_checks_see_an_early_start_and_a_wrong_sign():
-    caps = {"nz": 55e-12, "vcp": 1.4e-12, "vctrl": 0.3e-12}
-    wave, ref, div = pump_cycles([160e-12, 160e-12], [290e-12, 220e-12], 300e-6, caps)
-    checks = loop.pump_checks(wave, ref, div, div - ref, caps, 300e-6, 1.2,
+    wave, ref, div = pump_cycles([160e-12, 160e-12], [290e-12, 220e-12], 300e-6)
+    checks = loop.pump_checks(wave, ref, div, div - ref, C_OUT, 300e-6, 1.2,
                               loop.scaffold_column)
     assert checks["charge_ratio"] == pytest.approx(1.0, rel=0.02)
     assert checks["icp_seen"] == pytest.approx(300e-6, rel=0.02)
     assert checks["wrong_sign_cycles"] == 2
 
 
-def test_pump_checks_need_the_pulses():
-    caps = {"nz": 55e-12, "vcp": 1.4e-12, "vctrl": 0.3e-12}
-    wave, ref, div = pump_cycles([290e-12, 220e-12], [160e-12, 160e-12], 300e-6, caps)
-    del wave["v(dn)"]
+@pytest.mark.parametrize("missing", ["v(dn)", "i(vpump)", "v(vcp)"])
+def test_pump_checks_need_the_pulses_and_the_probe(missing):
+    wave, ref, div = pump_cycles([290e-12, 220e-12], [160e-12, 160e-12], 300e-6)
+    del wave[missing]
     with pytest.raises(loop.BenchError):
-        loop.pump_checks(wave, ref, div, div - ref, caps, 300e-6, 1.2, loop.scaffold_column)
+        loop.pump_checks(wave, ref, div, div - ref, C_OUT, 300e-6, 1.2, loop.scaffold_column)
 
 
 def pulses(time, rising, vdd=1.2, edge=50e-12, width=2.5e-9):
@@ -372,31 +418,35 @@ def pulses(time, rising, vdd=1.2, edge=50e-12, width=2.5e-9):
     return wave
 
 
-def settling_file(path, errors, icp, caps, step=5e-12):
+def settling_file(path, errors, icp, step=5e-12):
     """A settling run's wrdata file: 46 reference edges, feedback edges `errors` away,
-    and a filter that takes icp times each cycle's net on-time."""
+    and a pump that delivers icp times each cycle's net on-time, a tenth of it onto
+    its own C_OUT."""
     ref = 1.5e-9 + 5e-9 * np.arange(errors.size)
     div = ref + errors
     time = np.arange(0, ref[-1] + 3e-9, step)
     up = np.zeros(time.size)
     dn = np.zeros(time.size)
+    carried = np.zeros(time.size)
     level = np.full(time.size, 0.6)
     for r, d in zip(ref, div):
         reset = max(r, d) + 150e-12
         up += pulses(time, [r], width=reset - r)
         dn += pulses(time, [d], width=reset - d)
-        level += icp * (d - r) / sum(caps.values()) * (time > reset)
-    columns = [time, pulses(time, ref), pulses(time, div), level, level, level, up, dn]
-    names = ["time", "v(refb)", "v(div)", "v(vctrl)", "v(vcp)", "v(xlpf.nz)", "v(up)", "v(dn)"]
+        carried += 0.9 * icp * np.sign(d - r) * np.clip(time - min(r, d), 0, abs(d - r))
+        level += 0.1 * icp * (d - r) / C_OUT * (time > reset)
+    columns = [time, pulses(time, ref), pulses(time, div), level, level, level, up, dn,
+               np.gradient(carried, time)]
+    names = ["time", "v(refb)", "v(div)", "v(vctrl)", "v(vcp)", "v(xlpf.nz)", "v(up)", "v(dn)",
+             "i(vpump)"]
     np.savetxt(path, np.column_stack(columns), header=" ".join(names), comments="")
 
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_settling_figures_of_a_known_run(tmp_path, sign):
-    caps = {"nz": 55e-12, "vcp": 1.4e-12, "vctrl": 0.3e-12}
     errors = sign * 130e-12 * 0.9 ** np.arange(46)
-    settling_file(tmp_path / "settle.txt", errors, 300e-6, caps)
-    run = loop.settling_figures(tmp_path, "settle", 1.0e-9, caps, 300e-6, 1.2)
+    settling_file(tmp_path / "settle.txt", errors, 300e-6)
+    run = loop.settling_figures(tmp_path, "settle", 1.0e-9, C_OUT, 300e-6, 1.2)
     assert run["first_error"] == pytest.approx(sign * 130e-12, abs=1e-12)
     assert run["start_err"] == pytest.approx(130e-12, abs=1e-12)
     assert run["lock_err"] == pytest.approx(130e-12 * 0.9 ** 38, abs=0.5e-12)
@@ -406,10 +456,9 @@ def test_settling_figures_of_a_known_run(tmp_path, sign):
 
 
 def test_settling_figures_refuse_a_short_run(tmp_path):
-    caps = {"nz": 55e-12, "vcp": 1.4e-12, "vctrl": 0.3e-12}
-    settling_file(tmp_path / "settle.txt", 130e-12 * 0.9 ** np.arange(30), 300e-6, caps)
+    settling_file(tmp_path / "settle.txt", 130e-12 * 0.9 ** np.arange(30), 300e-6)
     with pytest.raises(loop.BenchError):
-        loop.settling_figures(tmp_path, "settle", 1.0e-9, caps, 300e-6, 1.2)
+        loop.settling_figures(tmp_path, "settle", 1.0e-9, C_OUT, 300e-6, 1.2)
     (tmp_path / "garbled.txt").write_text("time v(refb)\n0 1.2\n1e-12 x\n")
     with pytest.raises(edges.MeasureError):
-        loop.settling_figures(tmp_path, "garbled", 1.0e-9, caps, 300e-6, 1.2)
+        loop.settling_figures(tmp_path, "garbled", 1.0e-9, C_OUT, 300e-6, 1.2)

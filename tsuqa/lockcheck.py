@@ -95,6 +95,20 @@ def filter_charge(wave, caps, node_name):
     return total
 
 
+def delivered_charge(time, current, level, capacitance):
+    """Charge that a current has carried up to each time, plus what a capacitance at
+    the current's source node holds at that node's level."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    level = np.asarray(level, dtype=float)
+    if time.size < 2 or current.shape != time.shape or level.shape != time.shape:
+        raise MeasureError("time, current and level differ in length or are too short")
+    if not (np.all(np.isfinite(current)) and np.all(np.isfinite(level))):
+        raise MeasureError("the current or the level is not finite")
+    carried = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
+    return carried + capacitance * level
+
+
 def paired(ref_rise, div_rise):
     """The feedback edge nearest each reference edge."""
     ref_rise = np.asarray(ref_rise, dtype=float)

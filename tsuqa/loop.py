@@ -88,7 +88,7 @@ FSEL = {"lo": (1, 0), "mid": (0, 0), "hi": (0, 1)}
 VR_RATIO = {"lo": 0.31, "mid": 0.50, "hi": 0.675}
 PROBES = ["v(xcore.refb)", "v(xcore.div)", "v(xcore.vctrl)", "v(xcore.vcp)",
           "v(xcore.xlpf.nz)", "v(xcore.up)", "v(xcore.dn)", "v(xcore.tkp)", "v(xcore.tkn)",
-          "i(vdd)"]
+          "i(vdd)", "i(v.xcore.vpump)"]
 FORCE_PROBES = ["v(xcore.vctrl)", "v(xcore.tkp)", "v(xcore.tkn)"]
 
 # The whole 32-cycle transistor run is made at typical. Elsewhere it would take over
@@ -193,10 +193,32 @@ def loop_core(text):
     return "\n".join(lines) + "\n"
 
 
+# pump output port and the bench's current probe behind it
+PUMP_PORT = 19
+PUMP_NODE = "vcp_pump"
+CURRENT = "ipump"
+
+
+def pump_probe(text):
+    """The core with a 0 V source between the pump's output and vcp, so that a run can
+    read the charge that the pump puts into everything outside it on vcp: the filter,
+    the varactor through R3, the window comparator and the wiring."""
+    lines = text.replace("\n+", " ").splitlines()
+    pump = [k for k, line in enumerate(lines) if line.split()[:1] == ["Xcp"]]
+    if len(pump) != 1:
+        raise BenchError("the core must hold one Xcp")
+    words = lines[pump[0]].split()
+    if words[-1] != "cp" or len(words) != PUMP_PORT + 4 or words[PUMP_PORT] != "vcp":
+        raise BenchError(f"unexpected pump instance: {lines[pump[0]]}")
+    words[PUMP_PORT] = PUMP_NODE
+    lines[pump[0]:pump[0] + 1] = [" ".join(words), f"vpump {PUMP_NODE} vcp 0"]
+    return "\n".join(lines) + "\n"
+
+
 def compose(folder, name, params, tail, header, netlist):
     """Write folder/NAME.sp: kit header, cells, core, the loop circuit and the run's tail."""
     core = folder / "core.sp"
-    core.write_text(loop_core((ROOT / "ip" / "tsuqa_core.sp").read_text()))
+    core.write_text(pump_probe(loop_core((ROOT / "ip" / "tsuqa_core.sp").read_text())))
     lines = [f"* tsuqa loop bench: {name}",
              f".include {header}",
              f".include {netlist}",
@@ -313,7 +335,9 @@ def ic_lines(voltages, filter_level, tank=None):
     """
     entries = []
     for node, value in voltages.items():
-        if not node.startswith("xcore.") or node in TANK or node.startswith(FREE_BLOCKS):
+        # the probe's node is tied to vcp by its 0 V source, so it takes no .ic of its own
+        if not node.startswith("xcore.") or node in TANK or node.startswith(FREE_BLOCKS) \
+                or node == f"xcore.{PUMP_NODE}":
             continue
         if node in ("xcore.vcp", "xcore.vctrl") or (
                 node.startswith("xcore.xlpf.") and not node.endswith(".dt")):
@@ -350,6 +374,21 @@ def v_for(v_points, f_points, f_target):
         raise BenchError(f"{f_target / 1e9:.3f} GHz is not reached once between the force "
                          f"levels ({np.round(np.array(f_points) / 1e9, 4)} GHz)")
     return inside[0]
+
+
+def read_cout(log_text):
+    """The pump's own capacitance at vcp from the cout deck's log."""
+    values = [line.split("=")[1] for line in log_text.splitlines()
+              if line.startswith("cout_f =")]
+    if len(values) != 1:
+        raise BenchError("the pump capacitance deck printed no cout_f")
+    try:
+        c_out = float(values[0])
+    except ValueError:
+        raise BenchError(f"unparsed cout_f {values[0].strip()!r}") from None
+    if not 0 < c_out < 10e-12:
+        raise BenchError(f"the pump's capacitance at vcp is {c_out:.3g} F")
+    return c_out
 
 
 def read_icp(log_text):
@@ -503,14 +542,16 @@ def run_edges(wave, ref_delay, vdd, cycles, column):
     return refb_rise, div_rise, edges.phase_errors(refb_rise, div_rise, T_REF)
 
 
-def pump_checks(wave, refb_rise, div_rise, errors, caps, icp, vdd, column):
-    """Wrong-sign cycles, the pump current that the first cycle's filter charge shows,
-    and that charge over Icp times the net on-time of up and dn."""
+def pump_checks(wave, refb_rise, div_rise, errors, c_out, icp, vdd, column):
+    """Wrong-sign cycles, the pump current that the first cycle's charge shows, and that
+    charge over Icp times the net on-time of up and dn. The charge is what the pump's
+    output current carries past the probe plus what its own capacitance c_out takes at
+    vcp."""
     time = wave["time"]
-    for name in ("up", "dn"):
+    for name in ("up", "dn", CURRENT, "vcp"):
         if column(name) not in wave:
             raise BenchError(f"the run saved no {column(name)}")
-    charge = lockcheck.filter_charge(wave, caps, column)
+    charge = lockcheck.delivered_charge(time, wave[column(CURRENT)], wave[column("vcp")], c_out)
     charges, quiet = lockcheck.cycle_charges(time, charge, refb_rise, div_rise)
     up = lockcheck.high_time(time, wave[column("up")], vdd / 2, quiet[0], quiet[1])
     dn = lockcheck.high_time(time, wave[column("dn")], vdd / 2, quiet[0], quiet[1])
@@ -525,12 +566,16 @@ TOP_NETS = ("vcp", "vctrl", "refb", "div", "up", "dn")
 
 def core_column(node):
     """The lock run's column of a node; the filter's ports keep their names in the core."""
+    if node == CURRENT:
+        return "i(v.xcore.vpump)"
     if node in TOP_NETS:
         return f"v(xcore.{node})"
     return f"v(xcore.xlpf.{node})"
 
 
 def scaffold_column(node):
+    if node == CURRENT:
+        return "i(vpump)"
     if node in TOP_NETS:
         return f"v({node})"
     return f"v(xlpf.{node})"
@@ -539,7 +584,8 @@ def scaffold_column(node):
 SETTLING_BLOCKS = ("xbias.", "xrefbuf.", "xpfd.", "xcp.", "xlpf.", "xvwin.")
 SETTLING_NETS = ("up", "upb", "dn", "dnb", "ib_cp", "vr_lo", "vr_mid", "vr_hi", "refb", "clk",
                  "vcp", "vctrl", "lo", "hi")
-SETTLING_PROBES = ["v(refb)", "v(div)", "v(vctrl)", "v(vcp)", "v(xlpf.nz)", "v(up)", "v(dn)"]
+SETTLING_PROBES = ["v(refb)", "v(div)", "v(vctrl)", "v(vcp)", "v(xlpf.nz)", "v(up)", "v(dn)",
+                   "i(vpump)"]
 
 
 def settling_ic(snapshot, filter_level, phase0):
@@ -570,7 +616,7 @@ def settling_deck(folder, name, params, start, ref_delay, tstop, step, header, n
     return path
 
 
-def settling_figures(folder, name, ref_delay, caps, icp, vdd):
+def settling_figures(folder, name, ref_delay, c_out, icp, vdd):
     """Edge errors of a settling run, its lock figures, end vctrl and first-cycle charge."""
     wave = edges.read_wrdata(folder / f"{name}.txt")
     refb_rise, div_rise, errors = run_edges(wave, ref_delay, vdd, SETTLE_CYCLES,
@@ -579,7 +625,7 @@ def settling_figures(folder, name, ref_delay, caps, icp, vdd):
                header="t_ref_s error_s")
     start_err, lock_err = edges.lock_figures(errors, LAST)
     v_end = mean_over(wave["time"], wave["v(vctrl)"], refb_rise[-LAST - 1], wave["time"][-1])
-    checks = pump_checks(wave, refb_rise, div_rise, errors, caps, icp, vdd, scaffold_column)
+    checks = pump_checks(wave, refb_rise, div_rise, errors, c_out, icp, vdd, scaffold_column)
     return {"first_error": float(errors[0]), "start_err": start_err, "lock_err": lock_err,
             "v_end": v_end, "charge_ratio": checks["charge_ratio"]}
 
@@ -639,13 +685,6 @@ def measure(folder, corner, vdd, header, netlist, start, step=STEP, whole=None,
     code, dcount = trimmed_code(f_points[0], f_points[2])
     preset, codes = preset_params(corner, code)
     base = dict(base, **codes)
-    try:
-        shown = (folder / "lpf_caps.txt").read_text()
-        netlist_text = pathlib.Path(netlist).read_text()
-    except OSError as error:
-        raise BenchError(f"can't read the filter's capacitors: {error}") from None
-    caps, _ = lockcheck.filter_node_caps(netlist_text, lockcheck.shown_capacitances(shown),
-                                         "xlpf")
 
     # First feedback edges. The transistor run starts from the snapshot with the filter
     # at the preset and the pump released; a run without reference, the same as the lock
@@ -656,7 +695,8 @@ def measure(folder, corner, vdd, header, netlist, start, step=STEP, whole=None,
     decks = {"first": compose(folder, "first", params,
                               probe_tail(lock_ic, lead + T_FIRST_MARGIN, "first.txt", step),
                               header, netlist),
-             "icp": aux_deck(folder, "icp", codes, header, netlist)}
+             "icp": aux_deck(folder, "icp", codes, header, netlist),
+             "cout": aux_deck(folder, "cout", dict(codes, vlevel=v_preset), header, netlist)}
     fit = np.polyfit(np.array(v_points) - v_preset, f_points, 2)
     k2, k1, f0 = fit
     settle_params = dict(codes, tref=T_REF, n=N_VCO, f0=f0, k1=k1, k2=k2, v0=v_preset)
@@ -668,6 +708,7 @@ def measure(folder, corner, vdd, header, netlist, start, step=STEP, whole=None,
     run_side_by_side(folder, decks, cpu, corner)
     i_up, i_dn = read_icp((folder / "icp.log").read_text())
     icp = (i_up + i_dn) / 2
+    c_out = read_cout((folder / "cout.log").read_text())
     first_wave = edges.read_wrdata(folder / "first.txt")
     first = first_feedback_edge(first_wave, "v(xcore.div)", vdd / 2)
 
@@ -704,7 +745,7 @@ def measure(folder, corner, vdd, header, netlist, start, step=STEP, whole=None,
                header="t_ref_s error_s")
     counts = lockcheck.feedback_counts(wave["time"],
                                        wave["v(xcore.tkp)"] - wave["v(xcore.tkn)"], div_rise)
-    checks = pump_checks(wave, refb_rise, div_rise, errors, caps, icp, vdd, core_column)
+    checks = pump_checks(wave, refb_rise, div_rise, errors, c_out, icp, vdd, core_column)
     time = wave["time"]
     t_last = refb_rise[-LAST - 1]
     power = vdd * -mean_over(time, wave["i(vdd)"], t_last, time[-1])
@@ -714,7 +755,7 @@ def measure(folder, corner, vdd, header, netlist, start, step=STEP, whole=None,
         raise BenchError("the first run has no point before the first edge")
     vcp_drift = first_wave["v(xcore.vcp)"][before][-1] - v_preset
     tr_start, tr_lock = edges.lock_figures(errors, LAST)
-    settled = {name: settling_figures(folder, name, delay, caps, icp, vdd)
+    settled = {name: settling_figures(folder, name, delay, c_out, icp, vdd)
                for name, delay in settle_delays.items()}
 
     # Where the whole transistor run is made it gives the lock figures, elsewhere the
@@ -753,6 +794,7 @@ def measure(folder, corner, vdd, header, netlist, start, step=STEP, whole=None,
         "kvco_fit_mhz_v": kvco_at(v_points, f_points, v_lock) / 1e6,
         "icp_ua": icp * 1e6,
         "icp_mismatch_pct": 100 * (i_up - i_dn) / icp,
+        "pump_cout_ff": c_out * 1e15,
         "fc_mhz": fc / 1e6,
         "pm_deg": pm,
         "f3db_mhz": f3db / 1e6,

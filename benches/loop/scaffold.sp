@@ -27,7 +27,9 @@ Xrefbuf vdd vss ref refb clk refbuf
 Xpfd vdd vss refb div up upb dn dnb pfd
 Xwd vdd vss up dn wide widedet
 Xlwide wide vss cparasitic c=20f
-Xcp vdd vss up upb dn dnb ib_cp icp0 icp1 icp2 icp3 icp4 frc fsel0 fsel1 vr_lo vr_mid vr_hi vcp frcs frcsb cp
+Xcp vdd vss up upb dn dnb ib_cp icp0 icp1 icp2 icp3 icp4 frc fsel0 fsel1 vr_lo vr_mid vr_hi vcp_pump frcs frcsb cp
+* current probe on the pump's output, as in the transistor run
+vpump vcp_pump vcp 0
 Xlpf vcp vctrl frcs frcsb vdd vss lpf
 Xvwin vdd vss vcp vr_lo vr_hi lo hi pd vwin
 
