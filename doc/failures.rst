@@ -679,3 +679,35 @@ run that showed it is named where it was a bench.
      - ``.option noopiter``, so that ngspice starts at gmin stepping. It converges on the
        netlist of fe50d49, on a877853's and on each of the two changes alone (copies of
        the CI deck run for 2 ps). The whole CI was not run again after the repair.
+   * - loop bench, first cycle's charge
+     - first_charge and icp_seen were missed (0.662, 0.663 and 0.771 of Icp times the
+       net on-time at tt, slow and fast, CI run of fe50d49), and in the typical run the
+       ratio rose over 19 cycles. We suspected the start, so a diagnostic deck of bias,
+       refbuf, PFD, pump and filter was started as the lock run starts and run at a
+       fixed 130 ps lag, with a 0 V probe on the pump's output (schematic, tt, code 18,
+       0.62 V, on df27fbf, not kept). At the same 159.7 ps net on-time the charge past
+       the probe was 28.4 fC in cycle 1 and 33.6 fC from cycle 15, while pb, ib_cp,
+       vcasn, vcasp and the code gates stayed within 0.7 mV of their start at every
+       quiet moment and vrep trailed vcp by at most 5.2 mV. Eight cycles at zero lag
+       before the step changed the first stepped cycle only from 28.4 to 28.7 fC, so the
+       start was not the cause. The missing charge in each cycle was 0.50 to 0.55 pF
+       times the extra rise of vcp. An AC run of the idle pump shows 0.42 pF at vcp
+       inside the pump at 1 MHz and 0.47 pF at 100 MHz. Of that, 0.27 pF is the
+       released force buffer (input gates and output switches) and 0.16 pF the replica
+       buffer's input. At the first cycle's quiet moment vcp still holds most of the
+       charge, because R1 C2 is about 10 ns, so this capacitance, the varactor, vwin's
+       input and the C1 switch took about a quarter of it, and none of them was counted.
+     - The bench reads the charge from a 0 V probe between the pump and vcp, plus the
+       pump's own capacitance at vcp times vcp. That capacitance comes from a small AC
+       deck at the preset level and the trimmed code, read at 100 MHz. In the
+       diagnostic deck the ratio is then flat from cycle 1, with or without the
+       warm-up: 0.907 in cycle 1 (0.908 after the warm-up) and 0.914 in cycle 12 at tt.
+       Started 130 ps early, the same deck gives 1.051, so the two sides centre on 0.98
+       and the rest is the pump's static phase error, about 10 ps of the 140 to 160 ps
+       on-time. The same deck gives 0.871 and 1.095 at slow (code 16, 0.58 V) and
+       0.933 and 0.972 at fast (code 20, 0.70 V), late and early, in cycle 1. The
+       typical loop bench then gives first_charge 0.864 and icp_seen 13.6 % (the
+       transistor run's first cycle, 31.4 fC at 149.1 ps and Icp 243.6 uA, against
+       24.0 fC counted on the filter's capacitors alone) and 1.016 from the early
+       settling run (``signoff sim signoff/tsuqa.toml loop --corner tt`` on aa7fa79).
+       Slow and fast were not run on the bench.
