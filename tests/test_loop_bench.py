@@ -216,8 +216,8 @@ def test_ic_lines_leave_the_pump_to_the_operating_point():
     voltages = {"xcore.vcp": 0.6, "xcore.xcp.vrep": 0.55, "xcore.xcp.xbuf.tn": 0.2,
                 "xcore.xcp.pcd": 0.56, "xcore.up": 0.0, "xcore.ib_cp": 0.7}
     text = " ".join(loop.ic_lines(voltages, 0.66))
-    assert "xcp" not in text
-    assert "v(xcore.up)=0" in text and "v(xcore.ib_cp)=0.7" in text
+    assert "xcp" not in text and "ib_cp" not in text
+    assert "v(xcore.up)=0" in text
     assert "v(xcore.vcp)=0.66" in text
 
 
@@ -269,12 +269,12 @@ def test_inputs_must_hold_models_and_every_block(tmp_path):
 def test_settling_ic_holds_the_shared_blocks_only():
     snapshot = {"xcore.xpfd.xsu.b": 1.2, "xcore.up": 0.0, "xcore.vcp": 0.63,
                 "xcore.xlpf.nz": 0.63, "xcore.xvco.gt": 0.5, "xcore.tkp": 0.7,
-                "xcore.ib_vco": 0.6, "xcore.div": 1.2, "ref": 1.2}
+                "xcore.ib_vco": 0.6, "xcore.ib_cp": 0.34, "xcore.div": 1.2, "ref": 1.2}
     text = " ".join(loop.settling_ic(snapshot, 0.61, 16.0))
     assert "v(xpfd.xsu.b)=1.2" in text and "v(up)=0" in text
     assert "v(vcp)=0.61" in text and "v(xlpf.nz)=0.61" in text
     assert "v(ph)=16" in text
-    for absent in ("xcore", "xvco", "tkp", "ib_vco", "v(div)", "v(ref)"):
+    for absent in ("xcore", "xvco", "tkp", "ib_vco", "ib_cp", "v(div)", "v(ref)"):
         assert absent not in text
 
 

@@ -320,6 +320,12 @@ TANK = ("xcore.tkp", "xcore.tkn")
 # Solved, the bypass is off and the filter sits at its DC level, as it does in lock.
 FREE_BLOCKS = ("xcore.xcoil.", "xcore.xcp.", "xcore.xvco.xtail.")
 
+# The pump's reference line is left to the operating point with the pump. The second
+# warm-up's free-running pump leaves it off its DC level at the snapshot, and held there
+# it started both pump currents off their DC value.
+# The probe's node is tied to vcp by its 0 V source, so it takes no .ic of its own.
+FREE_NETS = ("xcore.ib_cp", f"xcore.{PUMP_NODE}")
+
 
 def ic_lines(voltages, filter_level, tank=None):
     """.ic lines that hold the core's nodes at a snapshot during the operating point.
@@ -329,15 +335,15 @@ def ic_lines(voltages, filter_level, tank=None):
     current near its peak, so the oscillator restarts at its own amplitude. The pump's
     own nodes are left to the operating point too, so that its replica buffer, vrep and
     the switched nodes start at the filter's level; held at the snapshot's vcp they
-    shared charge with the filter for the first eight cycles. So are the oscillator's
-    tail mirror and its reference filter (see FREE_BLOCKS). Nodes outside the core are
+    shared charge with the filter for the first eight cycles. So are the pump's reference
+    line ib_cp, the oscillator's tail mirror and its reference filter (see FREE_BLOCKS
+    and FREE_NETS). Nodes outside the core are
     driven by the bench's sources and are left free.
     """
     entries = []
     for node, value in voltages.items():
-        # the probe's node is tied to vcp by its 0 V source, so it takes no .ic of its own
         if not node.startswith("xcore.") or node in TANK or node.startswith(FREE_BLOCKS) \
-                or node == f"xcore.{PUMP_NODE}":
+                or node in FREE_NETS:
             continue
         if node in ("xcore.vcp", "xcore.vctrl") or (
                 node.startswith("xcore.xlpf.") and not node.endswith(".dt")):
