@@ -718,14 +718,15 @@ run that showed it is named where it was a bench.
        lock runs alone. The snapshot held ib_cp at 341.70 mV during the operating point,
        against 343.96 mV at DC, because the second warm-up's free-running pump had left
        it there, and the pump's gate lines were solved from it (pb 773.47 mV against
-       771.14 mV). Released, ib_cp rose with a time constant of about 8 ns and was still
+       771.14 mV). Released, ib_cp rose with a time constant of about 7 ns and was still
        1.06 mV low at the end of the first cycle (a copy of the typical settling run of
        aa7fa79 with ib_cp, nb0 and pb saved).
      - ib_cp is left to the operating point with the pump's own nodes, in the
        transistor and the settling runs. It then starts at 343.95 mV and stays within
-       0.06 mV. From the same snapshot the transistor run's first cycle gives 0.901
-       (32.71 fC at 149.1 ps, icp_seen 9.9 %) and 0.89 to 0.90 over cycles 2 to 7, and
-       the early settling run gives 1.047 with lock_early 20.54 ps as before. These are
+       0.06 mV of it in the settling run and 0.35 mV in the transistor run. From the
+       same snapshot the transistor run's first cycle gives 0.901 (32.71 fC at
+       149.1 ps, icp_seen 9.9 %) and 0.89 to 0.90 over cycles 2 to 7, and the early
+       settling run gives 1.047 with lock_early 20.54 ps as before. These are
        copies of the typical bench's decks of aa7fa79 with the hold removed and the
        transistor run cut to 10 cycles. The whole bench was not run again after this
        change, and slow and fast were not run.
