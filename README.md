@@ -176,7 +176,8 @@ preset vctrl for 6.4 GHz. From the vr_lo and vr_hi frequencies the bench counts 
 fcnt would count over the gain window and applies the logic's trim rule
 (`rtl/ctrl_pkg.sv`), so the lock runs use the pump code that calibration would set at
 that corner (printed as pump_code). The lock run then starts from the snapshot with
-every filter node at that preset and the pump's own nodes solved in the operating point,
+every filter node at that preset and the pump's own nodes and its reference line ib_cp
+solved in the operating point,
 and its first reference edge 130 ps before the feedback edge (found by a short run
 without reference), so the loop starts with the feedback 130 ps late. Two short runs
 beside it, held at the preset plus and minus 25 mV, give the local Kvco that the printed
@@ -192,7 +193,7 @@ lock_err_ps and lock_early_err_ps by at most 0.09 ps against 1 ps at every corne
 osc bench times only the tank's frequency and takes a 2 ps step, which moves its rows by
 at most 0.053 % against 1 ps.
 
-At typical the lock run is the whole transistor loop for 40 reference cycles, and it
+At typical the lock run is the whole transistor loop for 32 reference cycles, and it
 gives lock_err_ps (the worst error over the last 8 edges), start_err_ps and power_mw. At
 slow and fast a whole run would take well over 30 minutes, so the bench uses the
 specification's two runs there. The settling run keeps the transistor refbuf, PFD,
@@ -203,9 +204,13 @@ is also made from a start with the feedback 130 ps early, at every corner, for
 lock_early_err_ps over the last 8 of 45 cycles, because the pump's static phase error
 and the step's slow tail add from that side. Every transistor run also gives count_err
 (feedback periods against the reference's over the run), wrong_sign_cycles (cycles
-whose net pump charge, read from the filter's capacitors, opposes the phase error),
-icp_seen_ua and first_charge_ratio (the first cycle's filter charge against Icp times
-the net on-time of up and dn). Each run's start state goes into lock_start.json for the
+whose net pump charge opposes the phase error), icp_seen_ua and first_charge_ratio (the
+first cycle's charge against Icp times the net on-time of up and dn). The charge is read
+from a 0 V current probe between the pump's output and vcp, which changes nothing in the
+circuit, plus the pump's own capacitance at vcp times vcp's change (pump_cout_ff, from
+an AC run of the idle pump, `benches/loop/cout.sp`), because about a quarter of the
+first cycle's charge stays on the pump's own devices, the varactor and vwin's input and
+never reaches the filter's capacitors. Each run's start state goes into lock_start.json for the
 model comparison.
 
 ## Running it
