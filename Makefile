@@ -77,12 +77,13 @@ plots: setup gds
 	python -m tsuqa.plots tuning build/signoff/tsuqa.sim.osc/spec/osc/tt doc/plots/tuning_tt.png
 	python -m tsuqa.plots lock build/signoff/tsuqa.sim.loop/spec/loop/tt doc/plots/lock_tt.png
 
-# block benches at the crossings of the corner ranges, three at a time, then the tables of
-# doc/crossings.rst (outside CI)
+# block benches at the crossings of the corner ranges, three at a time, and widedet's
+# mismatch samples at slow, then the tables of doc/crossings.rst (outside CI)
 CROSSINGS := slow_cold fast_hot slow_bcs fast_wcs
-CROSSING_BENCHES := force powerup pfdcp qdiv osc div
+CROSSING_BENCHES := force powerup pfdcp qdiv osc div widedet
 CROSSING_OUT ?= build/crossings
-CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),$(CROSSING_OUT)/$(bench).$(corner).txt))
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),$(CROSSING_OUT)/$(bench).$(corner).txt)) \
+  $(CROSSING_OUT)/widedet.slow_samples.txt
 
 crossings: setup gds
 	rm -rf $(CROSSING_OUT)
@@ -97,6 +98,14 @@ $(CROSSING_OUT)/%.txt:
 	/usr/bin/time -f "cpu seconds %U user %S system" \
 	  signoff sim benches/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
 	  --samples 0 -j 1 --out $(CROSSING_OUT)/$(subst .,/,$*) > $@.part 2>&1; \
+	  echo "exit status $$?" >> $@.part; mv $@.part $@
+
+# widedet's rows carry no samples key, and --samples still runs that many samples
+# beside the nominal run at the given corner
+$(CROSSING_OUT)/widedet.slow_samples.txt:
+	/usr/bin/time -f "cpu seconds %U user %S system" \
+	  signoff sim $(CONFIG) widedet --corner slow --samples 20 -j 1 \
+	  --out $(CROSSING_OUT)/widedet/slow_samples > $@.part 2>&1; \
 	  echo "exit status $$?" >> $@.part; mv $@.part $@
 
 clean:

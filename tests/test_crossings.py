@@ -97,3 +97,23 @@ def test_run_without_a_summary_is_a_failed_run():
     assert "there is no bench qdiv" in runs["qdiv"]["hot"].fault
     text = crossings.bench_table("qdiv", runs["qdiv"], names, crossings.config_rows(CONFIG))
     assert "At hot the run failed" in text and "The run at cold was not made" in text
+
+
+def test_samples_give_ranges_and_verdicts():
+    run = crossings.read_samples_log(CASES / "crossings_small" / "widedet.slow_samples.txt")
+    assert run.figures["widedet_trip_up_ps"] == "47.3..52.5"
+    assert run.more == 3 and run.cpu_seconds == pytest.approx(103.0)
+    lines = crossings.bench_lines("widedet", {"slow": run}, ["slow"], crossings.config_rows(CONFIG))
+    table = {(line[0], line[1]): line[2:] for line in lines}
+    assert table[("widedet_lock_wide", "widedet_lock")] == ["<= 0", "**missed** 0..1"]
+
+
+def test_samples_table_is_written():
+    text = crossings.generate(CASES / "crossings_small", CONFIG)
+    assert "widedet, mismatch samples at slow" in text and "47.3..52.5" in text
+
+
+@pytest.mark.parametrize("folder", ["crossings_samples_garbled", "crossings_samples_unended", "crossings_garbled"])
+def test_bad_or_missing_samples_log_fails(folder):
+    with pytest.raises(SystemExit):
+        crossings.read_samples_log(CASES / folder / "widedet.slow_samples.txt")

@@ -14,7 +14,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).parent))
 from results import limit_text, replace_between  # noqa: E402
 
 CONFIG = pathlib.Path("benches/crossings.toml")
-BENCHES = ["force", "powerup", "pfdcp", "qdiv", "osc", "div"]
+BENCHES = ["force", "powerup", "pfdcp", "qdiv", "osc", "div", "widedet"]
+SAMPLES = ("widedet", "slow_samples")
 BEGIN = ".. crossings: written by tools/crossings.py"
 END = ".. end of crossings"
 
@@ -56,9 +57,9 @@ def number_text(values):
     return f"{min(values):.5g}..{max(values):.5g}"
 
 
-def fill_from_deck_log(run, path, bench, corner):
+def fill_from_deck_log(run, path, bench, corner, log=None):
     """Figures that signoff's summary cut off, from the deck's own lines 'name = number'."""
-    log = path.parent / bench / corner / "spec" / bench / corner / "run.log"
+    log = log or path.parent / bench / corner / "spec" / bench / corner / "run.log"
     if not log.exists():
         raise SystemExit(f"{log}: missing, and signoff's summary left out {run.more} figures")
     found = {}
@@ -171,6 +172,60 @@ def runs_table(all_runs, crossings):
     return simple_table(["CPU seconds", *crossings], lines)
 
 
+def read_samples_log(path):
+    """The mismatch run's log: one summary line for each run (nominal and samples), rows,
+    CPU time and exit status. Each figure becomes its range over the runs."""
+    bench, name = SAMPLES
+    if not path.exists():
+        raise SystemExit(f"{path}: missing, so the mismatch samples were not run")
+    text = path.read_text()
+    run, values, count = Run(), {}, 0
+    for line in text.splitlines():
+        if match := re.fullmatch(rf"{bench} (\S+): (.*)", line):
+            one = Run()
+            words = match[2]
+            if more := re.search(r" and (\d+) more$", words):
+                one.more = int(more[1])
+                words = words[: more.start()]
+            for word in words.split(", "):
+                figure = WORD.fullmatch(word)
+                if not figure:
+                    raise SystemExit(f"{path}: unparsed figure {word!r}")
+                one.figures[figure[1]] = figure[2]
+            if one.more:
+                log = path.parent / bench / name / "spec" / bench / match[1] / "run.log"
+                fill_from_deck_log(one, path, bench, match[1], log)
+            count += 1
+            for figure, value in one.figures.items():
+                values.setdefault(figure, []).extend(
+                    [] if value == "none" else [float(part) for part in value.split("..")])
+        elif match := re.fullmatch(r"row (\w[\w.+-]*), ([^:]+): (.*)", line):
+            run.rows[match[1]] = (match[2], match[3])
+        elif match := re.fullmatch(rf"cpu seconds ({NUMBER}) user ({NUMBER}) system", line):
+            run.cpu_seconds = float(match[1]) + float(match[2])
+        elif match := re.fullmatch(r"exit status (\d+)", line):
+            run.exit_status = int(match[1])
+    if run.exit_status is None or run.cpu_seconds is None:
+        raise SystemExit(f"{path}: no exit status or CPU time, so the run did not end")
+    if not count:
+        raise SystemExit(f"{path}: signoff printed no summary")
+    run.figures = {figure: number_text(found) if found else "none" for figure, found in values.items()}
+    run.more = count
+    return run
+
+
+def samples_table(run, rows):
+    """Each figure's range over the nominal run and the samples, and each row's verdict."""
+    bench = SAMPLES[0]
+    lines = bench_lines(bench, {"slow": run}, ["slow"], rows)
+    title = f"{bench}, mismatch samples at slow"
+    text = [title, "~" * len(title), "",
+            f"One nominal run and its samples in a single log ({run.more} summaries, "
+            f"{run.cpu_seconds:.0f} CPU seconds). A range is the least and largest value over them.",
+            "", simple_table(["Figure", "Row", "Limit", "slow"], lines)]
+    return "\n".join(text)
+
+
 def read_runs(folder, crossings):
     all_runs = {}
     for bench in BENCHES:
@@ -197,6 +252,7 @@ def generate(folder, config=CONFIG):
         runs_table(all_runs, crossings),
     ]
     parts += [bench_table(bench, all_runs[bench], crossings, rows) for bench in BENCHES]
+    parts.append(samples_table(read_samples_log(folder / f"{'.'.join(SAMPLES)}.txt"), rows))
     return "\n\n".join(parts)
 
 

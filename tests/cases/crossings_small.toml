@@ -48,3 +48,8 @@ name = "mc_settle"
 figure = "div.mc_settle_ps"
 max = 450
 unit = "ps"
+
+[[spec]]
+name = "widedet_lock"
+figure = "widedet.widedet_lock_wide"
+max = 0
