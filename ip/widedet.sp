@@ -1,46 +1,54 @@
 * tsuqa wide-pulse detector on the PFD's up and dn
 .subckt widedet vdd vss up dn wide
-* Each side races one input's edge, delayed by an rppd RC, against the other input's
-* edge through the same three inverters without the RC, in a NAND mutex. The mutex
-* starts every cycle from its idle state, because both requests fall after the PFD's
-* reset, and a flop that closes at the reset's end holds the winner for the cycle.
+* Each side races one input's edge, delayed by a long rppd RC, against the other input's
+* edge through a short RC and the same inverters, in a NAND mutex. The mutex starts every
+* cycle from its idle state, because both requests fall after the PFD's reset, and a
+* flop that closes at the reset's end holds the winner for the cycle.
 
 * input inverters
 Xmn1 ui up vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; fall starts the race
-Xmp1 ui up vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; light load on up, slow rise keeps the mutex past the sample
-Xmn2 di dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; fall starts the race
-Xmp2 di dn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; as Xmp1, equal load on dn
+Xmp1 ui up vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; light load on up, rise not timed
+Xmn2 di dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; as up, equal load on dn
+Xmp2 di dn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * threshold delays
-* The receiver's gate is the capacitor, so the RC moves with rppd and the oxide alone
-* and not with cap_cmim. up's is the shorter because the PFD's up rises about 11 ps
-* after dn at equal inputs.
-Xr1 ui ut vss rppd w=0.5u l=22u ; 11.5 kohm, up-led trip
-Xr2 di dt vss rppd w=0.5u l=25u ; 13.0 kohm, dn-led trip, longer for the PFD's skew
+* Each trip is the long RC less the short one, read by the same inverters, so the gate
+* delays cancel and the rest moves with rppd and the receivers' gates, not cap_cmim.
+* The PFD's up rises after dn at equal inputs, and that skew moves with the gates. di's
+* extra load and da2's weak pull-down put back a similar gate share, on up's side by a
+* slower reference and on dn's by a slower request.
+Xr1 ui ut vss rppd w=0.5u l=19u ; 10 kohm, up-led trip
+Xr2 di dt vss rppd w=0.5u l=11.5u ; 6 kohm, dn-led trip, with da2's delay
+Xr3 ui ur vss rppd w=0.5u l=4u ; 2.1 kohm, references, a ramp like the long RCs'
+Xr4 di dr vss rppd w=0.5u l=4u
+Xmn24 vss di vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; load only, slows di's fall
+Xmp24 vdd di vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * delayed requests
-Xmn3 ua1 ut vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; balanced, the ramp is read at mid-rail
-Xmp3 ua1 ut vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* The first inverters read the ramps with a strong pull-down. A balanced pair gave a
+* trip that moved more with temperature.
+Xmn3 ua1 ut vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xmp3 ua1 ut vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 Xmn4 ua2 ua1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; sharpens the edge into the mutex
 Xmp4 ua2 ua1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 Xmn5 ua ua2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xmp5 ua ua2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ; rise is the request
-Xmn6 da1 dt vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; balanced, the ramp is read at mid-rail
-Xmp6 da1 dt vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-Xmn7 da2 da1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xmn6 da1 dt vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xmp6 da1 dt vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+Xmn7 da2 da1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; weak, see above
 Xmp7 da2 da1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 Xmn8 da da2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xmp8 da da2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ; rise is the request
+Xmp8 da da2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 
-* undelayed requests, the same inverters
-Xmn9 ub1 ui vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xmp9 ub1 ui vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* reference requests
+Xmn9 ub1 ur vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xmp9 ub1 ur vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 Xmn10 ub2 ub1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 Xmp10 ub2 ub1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 Xmn11 ub ub2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xmp11 ub ub2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ; drives a mutex and the clock nand
-Xmn12 db1 di vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xmp12 db1 di vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Xmp11 ub ub2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+Xmn12 db1 dr vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xmp12 db1 dr vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 Xmn13 db2 db1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 Xmp13 db2 db1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 Xmn14 db db2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -51,23 +59,22 @@ Xmu vdd vss ua db wu_race dn_first widedet_mutex
 Xmd vdd vss da ub wd_race up_first widedet_mutex
 
 * sample at the PFD's reset end
-* The master follows the mutex while both inputs are high and closes as ub or db falls.
-* A request's fall reaches the mutex's output three stages later too, and the master
-* must close first. The slow rise of ui and di does not help here, because it delays
-* both paths alike.
-Xmn15 ckn ub x1 vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xmn16 x1 db vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xmp15 ckn ub vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-Xmp16 ckn db vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-Xmn17 ckb ckn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xmp17 ckb ckn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-Xmn18 ck ckb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; two flops
-Xmp18 ck ckb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+* The master follows the mutex while both inputs are high and closes one or two stages
+* after ui or di rises. A request's fall needs six stages from there to reach the mutex's
+* output, so the flop never takes the mutex's return to idle.
+Xmp15 x1 ui vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ; nor, rise is not timed
+Xmp16 ckm di x1 vdd sg13_lv_pmos w=2u l=0.13u ng=2
+Xmn15 ckm ui vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; fall closes the masters
+Xmn16 ckm di vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xmn17 cks ckm vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xmp17 cks ckm vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 Xw1 ut vss cparasitic c=0.3f
 Xw2 dt vss cparasitic c=0.3f
+Xw3 ur vss cparasitic c=0.3f
+Xw4 dr vss cparasitic c=0.3f
 
-Xfu vdd vss wu_race ck ckb wu widedet_ff
-Xfd vdd vss wd_race ck ckb wd widedet_ff
+Xfu vdd vss wu_race cks ckm wu widedet_ff
+Xfd vdd vss wd_race cks ckm wd widedet_ff
 
 * either, to the synchroniser
 Xmp19 w1 wu vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; nor, wide is not timed
