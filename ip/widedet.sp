@@ -14,11 +14,11 @@ Xmp2 di dn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 * threshold delays
 * Each trip is the long RC less the short one, read by the same inverters, so the gate
 * delays cancel and the rest moves with rppd and the receivers' gates, not cap_cmim.
-* The PFD's up rises after dn at equal inputs, and that skew moves with the gates. di's
-* extra load and da2's weak pull-down put back a similar gate share, on up's side by a
-* slower reference and on dn's by a slower request.
+* The PFD's up rises after dn at equal inputs, and that skew moves with the gates.
+* di's extra load takes it back out of both trips. A small gate share is left on
+* purpose, because it offsets the RC's spread at the slow_bcs and fast_wcs crossings.
 Xr1 ui ut vss rppd w=0.5u l=19u ; 10 kohm, up-led trip
-Xr2 di dt vss rppd w=0.5u l=11.5u ; 6 kohm, dn-led trip, with da2's delay
+Xr2 di dt vss rppd w=0.5u l=17.5u ; 9.2 kohm, dn-led trip
 Xr3 ui ur vss rppd w=0.5u l=4u ; 2.1 kohm, references, a ramp like the long RCs'
 Xr4 di dr vss rppd w=0.5u l=4u
 Xmn24 vss di vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; load only, slows di's fall
@@ -35,7 +35,7 @@ Xmn5 ua ua2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xmp5 ua ua2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ; rise is the request
 Xmn6 da1 dt vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xmp6 da1 dt vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-Xmn7 da2 da1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; weak, see above
+Xmn7 da2 da1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 Xmp7 da2 da1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 Xmn8 da da2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xmp8 da da2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
@@ -59,22 +59,28 @@ Xmu vdd vss ua db wu_race dn_first widedet_mutex
 Xmd vdd vss da ub wd_race up_first widedet_mutex
 
 * sample at the PFD's reset end
-* The master follows the mutex while both inputs are high and closes one or two stages
-* after ui or di rises. A request's fall needs six stages from there to reach the mutex's
-* output, so the flop never takes the mutex's return to idle.
+* The master follows the mutex while both inputs are high and closes three or four
+* stages after ui or di rises. A request's fall needs a short RC and six stages from
+* there to reach the mutex's output, so the flop never takes the mutex's return to idle.
+* Closing earlier left the mutex unsettled near the trip, and the master's last state
+* then gave up to 9 ps of hysteresis.
 Xmp15 x1 ui vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ; nor, rise is not timed
 Xmp16 ckm di x1 vdd sg13_lv_pmos w=2u l=0.13u ng=2
 Xmn15 ckm ui vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; fall closes the masters
 Xmn16 ckm di vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xmn17 cks ckm vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xmp17 cks ckm vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+Xmn25 ck1 ckm vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; delay, then the two flops' clocks
+Xmp25 ck1 ckm vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Xmn26 ckd ck1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xmp26 ckd ck1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+Xmn17 cks ckd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xmp17 cks ckd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 Xw1 ut vss cparasitic c=0.3f
 Xw2 dt vss cparasitic c=0.3f
 Xw3 ur vss cparasitic c=0.3f
 Xw4 dr vss cparasitic c=0.3f
 
-Xfu vdd vss wu_race cks ckm wu widedet_ff
-Xfd vdd vss wd_race cks ckm wd widedet_ff
+Xfu vdd vss wu_race cks ckd wu widedet_ff
+Xfd vdd vss wd_race cks ckd wd widedet_ff
 
 * either, to the synchroniser
 Xmp19 w1 wu vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; nor, wide is not timed
