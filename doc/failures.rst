@@ -679,3 +679,34 @@ run that showed it is named where it was a bench.
      - ``.option noopiter``, so that ngspice starts at gmin stepping. It converges on the
        netlist of fe50d49, on a877853's and on each of the two changes alone (copies of
        the CI deck run for 2 ps). The whole CI was not run again after the repair.
+   * - widedet, crossings (DR-31)
+     - A first mutex cell fed each NAND straight from the inverter that read the RC, and
+       clocked the flops four gates after both inputs were high. The slow edge left the
+       mutex 50 to 80 ps from deciding a 10 ps lead, and the master needed its input
+       about 60 ps before the clock, so the flops' timing set the trips and not the race
+       (a deck of widedet alone between two inverter drivers, not committed).
+     - Three inverters on every request, and the flops close at the PFD's reset end.
+   * - widedet, crossings (DR-31)
+     - One RC per side against the other input through the same three inverters. A
+       working copy with 14 and 24 um gave trips of 34.04 and 45.95 ps at tt and 33.94
+       and 37.88 ps at slow_bcs (copies of the widedet bench with the calibration run
+       and the rising sweeps only), so up's trip had a gate share from the PFD's skew and
+       dn's a negative one. Its flops also closed three stages after ub or db fell, as
+       soon as a request's fall could reach the mutex's output. With the clock taken
+       from ui and di, the receivers that read a slow ramp added so much gate delay that
+       the up-led trip ran from 58 ps at fast to 86 ps at slow_cold (the deck of widedet
+       alone).
+     - A short RC in each reference path, read by the same inverters, so that only the
+       difference of two RCs is left. The first inverters pull down strongly, which
+       moved the trip less with temperature than a balanced pair in the same deck.
+   * - widedet, hysteresis
+     - On a2fb06a the flops closed one or two stages after ui or di rose. Near the
+       trip the mutex was still settling then, and the master's last state decided:
+       trips and releases of 48.05 and 45.94 ps against 45.03 and 37.05 ps at tt, and
+       58.16 and 57.71 ps against 55.05 and 52.63 ps at slow_cold (``signoff sim
+       widedet`` at tt and ``signoff sim benches/crossings.toml widedet --corner
+       slow_cold`` on a2fb06a). A weak stage in dn's request, meant to add a gate share,
+       also slowed its mutex.
+     - Two more inverters before the flops' clocks (bb42154), which still close at
+       least two stages before a request's fall reaches the mutex. dn's RC is 17.5 um
+       and its request has no weak stage.
