@@ -710,3 +710,18 @@ run that showed it is named where it was a bench.
      - Two more inverters before the flops' clocks (bb42154), which still close at
        least two stages before a request's fall reaches the mutex. dn's RC is 17.5 um
        and its request has no weak stage.
+   * - widedet, trip range and hysteresis
+     - On bb42154 every widedet row holds at the three corners and the four crossings,
+       but the trips do not reach 45 ps everywhere. They run from 36.03 ps (dn-led,
+       fast) to 54.13 ps (up-led, slow_cold), with 41.97 and 38.18 ps at slow_bcs, and
+       the releases still sit 3.0 to 5.2 ps under the trips (``signoff sim widedet``
+       at tt, slow and fast and ``signoff sim benches/crossings.toml widedet`` at each
+       crossing, ``--samples 0``). The difference of two rppd RCs read by gate
+       inverters spread by 0.79 to 1.23 of typical over the corners in the deck of
+       widedet alone, more than the rppd sheet alone, because the receivers' threshold
+       moves with temperature. widedet_60ps holds slow_cold's 54 ps under 60 ps, and
+       that leaves the low corners under 45 ps.
+     - Not fixed. A trip that tracks needs a threshold that does not move with the
+       devices, or a trip taken from the oscillator's own period. The remaining
+       hysteresis comes from the mutex still settling when the flops close at the
+       slower corners.
