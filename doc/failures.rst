@@ -717,11 +717,11 @@ run that showed it is named where it was a bench.
        the releases still sit 3.0 to 5.2 ps under the trips (``signoff sim widedet``
        at tt, slow and fast and ``signoff sim benches/crossings.toml widedet`` at each
        crossing, ``--samples 0``). The difference of two rppd RCs read by gate
-       inverters spread by 0.79 to 1.23 of typical over the corners in the deck of
-       widedet alone, more than the rppd sheet alone, because the receivers' threshold
-       moves with temperature. widedet_60ps holds slow_cold's 54 ps under 60 ps, and
+       inverters spread by 0.79 to 1.23 of typical over the corners (a deck of refbuf,
+       the PFD and widedet with the pump's switches as load, not committed), more than
+       the rppd sheet alone, and it ran longer cold and shorter hot. widedet_60ps holds slow_cold's 54 ps under 60 ps, and
        that leaves the low corners under 45 ps.
      - Not fixed. A trip that tracks needs a threshold that does not move with the
-       devices, or a trip taken from the oscillator's own period. The remaining
-       hysteresis comes from the mutex still settling when the flops close at the
-       slower corners.
+       devices, or a trip taken from the oscillator's own period. The cause of the
+       remaining hysteresis is not found. Closing the flops two stages later cut it
+       from 8 to 2 ps at tt in the deck above, and the bench still shows 3.1 ps there.
