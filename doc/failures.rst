@@ -712,9 +712,9 @@ run that showed it is named where it was a bench.
        and its request has no weak stage.
    * - widedet, trip range and hysteresis
      - On bb42154 every widedet row holds at the three corners and the four crossings,
-       but the trips do not reach 45 ps everywhere. They run from 36.03 ps (dn-led,
-       fast) to 54.13 ps (up-led, slow_cold), with 41.97 and 38.18 ps at slow_bcs, and
-       the releases still sit 3.0 to 5.2 ps under the trips (``signoff sim widedet``
+       but the trips do not reach 45 ps everywhere. They run from 33.84 ps (dn-led,
+       fast_hot) to 54.13 ps (up-led, slow_cold), with 41.97 and 38.18 ps at slow_bcs,
+       and the releases still sit 2.9 to 5.2 ps under the trips (``signoff sim widedet``
        at tt, slow and fast and ``signoff sim benches/crossings.toml widedet`` at each
        crossing, ``--samples 0``). The difference of two rppd RCs read by gate
        inverters spread by 0.79 to 1.23 of typical over the corners (a deck of refbuf,
