@@ -821,3 +821,49 @@ run that showed it is named where it was a bench.
        copies of the typical bench's decks of aa7fa79 with the hold removed and the
        transistor run cut to 10 cycles. The whole bench was not run again after this
        change, and slow and fast were not run.
+   * - widedet, crossings (DR-31)
+     - A first mutex cell fed each NAND straight from the inverter that read the RC, and
+       clocked the flops four gates after both inputs were high. The slow edge left the
+       mutex 50 to 80 ps from deciding a 10 ps lead, and the master needed its input
+       about 60 ps before the clock, so the flops' timing set the trips and not the race
+       (a deck of widedet alone between two inverter drivers, not committed).
+     - Three inverters on every request, and the flops close at the PFD's reset end.
+   * - widedet, crossings (DR-31)
+     - One RC per side against the other input through the same three inverters. A
+       working copy with 14 and 24 um gave trips of 34.04 and 45.95 ps at tt and 33.94
+       and 37.88 ps at slow_bcs (copies of the widedet bench with the calibration run
+       and the rising sweeps only), so up's trip had a gate share from the PFD's skew and
+       dn's a negative one. Its flops also closed three stages after ub or db fell, as
+       soon as a request's fall could reach the mutex's output. With the clock taken
+       from ui and di, the receivers that read a slow ramp added so much gate delay that
+       the up-led trip ran from 58 ps at fast to 86 ps at slow_cold (the deck of widedet
+       alone).
+     - A short RC in each reference path, read by the same inverters, so that only the
+       difference of two RCs is left. The first inverters pull down strongly, which
+       moved the trip less with temperature than a balanced pair in the same deck.
+   * - widedet, hysteresis
+     - On a2fb06a the flops closed one or two stages after ui or di rose. Near the
+       trip the mutex was still settling then, and the master's last state decided:
+       trips and releases of 48.05 and 45.94 ps against 45.03 and 37.05 ps at tt, and
+       58.16 and 57.71 ps against 55.05 and 52.63 ps at slow_cold (``signoff sim
+       widedet`` at tt and ``signoff sim benches/crossings.toml widedet --corner
+       slow_cold`` on a2fb06a). A weak stage in dn's request, meant to add a gate share,
+       also slowed its mutex.
+     - Two more inverters before the flops' clocks (bb42154), which still close at
+       least two stages before a request's fall reaches the mutex. dn's RC is 17.5 um
+       and its request has no weak stage.
+   * - widedet, trip range and hysteresis
+     - On bb42154 every widedet row holds at the three corners and the four crossings,
+       but the trips do not reach 45 ps everywhere. They run from 33.84 ps (dn-led,
+       fast_hot) to 54.13 ps (up-led, slow_cold), with 41.97 and 38.18 ps at slow_bcs,
+       and the releases still sit 2.9 to 5.2 ps under the trips (``signoff sim widedet``
+       at tt, slow and fast and ``signoff sim benches/crossings.toml widedet`` at each
+       crossing, ``--samples 0``). The difference of two rppd RCs read by gate
+       inverters spread by 0.79 to 1.23 of typical over the corners (a deck of refbuf,
+       the PFD and widedet with the pump's switches as load, not committed), more than
+       the rppd sheet alone, and it ran longer cold and shorter hot. widedet_60ps holds slow_cold's 54 ps under 60 ps, and
+       that leaves the low corners under 45 ps.
+     - Not fixed. A trip that tracks needs a threshold that does not move with the
+       devices, or a trip taken from the oscillator's own period. The cause of the
+       remaining hysteresis is not found. Closing the flops two stages later cut it
+       from 8 to 2 ps at tt in the deck above, and the bench still shows 3.1 ps there.
