@@ -2,14 +2,14 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it, working
-concrete cases by hand calculation. A second review of the plan added the cases DR-9 to
-DR-11, a review of the first whole transistor loop added DR-12 to DR-17, and a review
-of the typical transistor lock added DR-18 to DR-25, and a review of the
-self-calibrating loop (the calibration sequence against the circuit) added DR-26 to
-DR-30. The table keeps each finding with
-its failing case, its severity, the fix (or the reason for none), the test or run that covers it and its status now. A status names
-what was run; "open" means the fix or its covering test is not built yet, and every open
-item stands in signoff/pending.
+concrete cases by hand calculation. Later reviews added findings as the design grew: a
+second review of the plan DR-9 to DR-11, the first whole transistor loop DR-12 to
+DR-17, the typical transistor lock DR-18 to DR-25, the self-calibrating loop (the
+calibration sequence against the circuit) DR-26 to DR-30, and the lock detector, the
+wake and the trim against drift DR-31 to DR-34. The table keeps each finding with its
+failing case, its severity, the fix (or the reason for none), the test or run that
+covers it and its status now. A status names what was run. "open" means that the fix
+or its covering test is not built yet, and every open item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -472,3 +472,76 @@ item stands in signoff/pending.
        cal_fail are pins. The first cell held wide about 11 ps under its trip, so -25 ps
        read wide at fast (CI run of a892cc7); its flops now have static feedbacks and a
        buffered slave. Open (listed): up to 12.9 ps of hysteresis at slow
+   * - DR-31
+     - blocker (lock at a crossing)
+     - widedet's trips were RC delays against gate delays. At the slow_bcs crossing the
+       low rppd shortened the RC while the slow gates lengthened the flop's own delay,
+       so the landed bench read 3 wide cycles at -25 ps and widedet_lock_from_wide 2
+       (rising-sweep trips 35.95 ps up-led and 33.96 ps dn-led), while the pump's static
+       error there reaches 24.9 ps nominal. Such a part reads wide in every detect
+       window and ends in cal_fail although its loop works.
+     - The trip is the difference of two rppd RCs: each side races one input's edge
+       through a long RC against the other input's edge through a short RC and the
+       same three inverters, in a cross-coupled NAND mutex that starts idle every
+       cycle, so the gate delays cancel. The flops follow the mutex while up and dn are
+       both high and close three to four stages after the PFD's reset ends.
+     - widedet bench (widedet_lock, widedet_60ps, widedet_lock_from_wide) at the three
+       corners in CI and at the four crossings with 20 mismatch samples at slow in
+       ``make crossings``.
+     - partly fixed: every widedet row holds at tt, slow and fast and at the four
+       crossings, and at slow_bcs widedet_lock and widedet_lock_from_wide are 0
+       (``signoff sim widedet`` on bb42154, schematic). The trips are 33.84 to
+       54.13 ps over the corners and crossings, not 45 to 80 ps, because the RC
+       difference still spreads 0.79 to 1.23 of typical, and 2.9 to 5.2 ps of
+       hysteresis is left (both listed). The 20 slow samples and the crossings are in
+       the crossings run.
+   * - DR-32
+     - major (status after a wake)
+     - A wake written as 0x0E, then 0x07, kept lol, cal_fail, cal_done and relocks,
+       because pd_req fell on the edge on which start pulsed and the clearing branch was
+       skipped. A part woken from cal_fail locked with locked and cal_fail both high on
+       its pins, and with relocks = 2 its first loss of lock after the wake went
+       straight to cal_fail.
+     - A start taken in idle clears lol, cal_done, cal_fail and the relocks, as a start
+       in any other state does.
+     - cocotb wake_from_fail and wake_from_two_relocks (power-down, then 0x0E and 0x07),
+       and in every case a check that the locked and cal_fail pins are never high
+       together.
+     - fixed: both cases pass (``signoff sim signoff/tsuqa.toml logic --corner tt`` on
+       fb73960, 67 cases, none failed) and fail with the same bench on the RTL of
+       df27fbf.
+   * - DR-33
+     - major (lock in the field)
+     - relocks was cleared only by reset or a start, so three losses of lock hours apart
+       ended in cal_fail with the force on.
+     - The relocks are given back once a lock has held for 1024 lock windows (35840 clk
+       cycles, 314 to 358 us, about 29 times a relock's 1244 clk cycles), and every
+       loss of a held lock is counted in a sticky register of its own (losses, address
+       12, stops at 255, cleared by reset or a write to it).
+     - cocotb glitches_spread (three glitches 1032 windows apart) and glitches_close
+       (32 windows apart).
+     - fixed: glitches_spread relocks each time, ends locked and reads losses 3;
+       glitches_close ends in cal_fail (``signoff sim logic`` on fb73960).
+       glitches_spread ends in cal_fail on the RTL of df27fbf. The flow still routes
+       with no violation, setup slack 1.24 ns and hold slack 0.063 ns at slow and fast
+       (``signoff sim flow`` on 6961bab).
+   * - DR-34
+     - major (margin on a binding row)
+     - The trim reads the gain as the chord between vr_lo and vr_hi while the loop runs
+       on the local slope, 15 % steeper, and temperature moves the lock point by about
+       0.1 V after the trim. bw_low had 1.5 % of margin at tt and spread_bw_low 0.5 % at
+       fast, both at the calibration's own temperature.
+     - The trim's target is set in sixteenths (K0_X16 = 201, K0 = 12.56, the middle of
+       the widest K0 range in which no code changes at any corner) in the logic, the
+       model, the loop bench and trim_codes. A gain measured over half the force step
+       and a K0 chosen by the target's place in the span did no better (model.trimscan).
+     - model bench rows drift_bw_low, drift_bw_high and drift_peaking: every choosable
+       band and M with the tuning curve moved 40 MHz either way after the trim, at gain
+       x0.8, x1 and x1.25, at every corner.
+     - partly fixed: the least margin of the existing bandwidth rows rose from 0.5 to
+       3.7 %; drift_bw_high (5.751, 5.633 and 5.522 MHz) and drift_peaking (1.276, 1.165
+       and 1.349 dB at tt, slow and fast) are met; drift_bw_low is 2.765 and 2.563 MHz
+       at tt and slow against 3 MHz (3.198 at fast), ``signoff sim model`` at each
+       corner on ca5dbe7. No trim rule meets it, because the nominal band's local Kvco
+       changes over the drift range; it waits on a flatter local Kvco (listed with
+       kvco_flat).
