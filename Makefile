@@ -101,10 +101,11 @@ $(CROSSING_OUT)/%.txt:
 	  echo "exit status $$?" >> $@.part; mv $@.part $@
 
 # widedet's rows carry no samples key, and --samples still runs that many samples
-# beside the nominal run at the given corner
+# beside the nominal run at the given corner, three at a time (each takes about 700 CPU
+# seconds at slow)
 $(CROSSING_OUT)/widedet.slow_samples.txt:
 	/usr/bin/time -f "cpu seconds %U user %S system" \
-	  signoff sim $(CONFIG) widedet --corner slow --samples 20 -j 1 \
+	  signoff sim $(CONFIG) widedet --corner slow --samples 20 -j 3 \
 	  --out $(CROSSING_OUT)/widedet/slow_samples > $@.part 2>&1; \
 	  echo "exit status $$?" >> $@.part; mv $@.part $@
 
