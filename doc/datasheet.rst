@@ -462,10 +462,12 @@ reads agree, and lo, hi and wide were low at every clk edge of the window.
 
 The counts alone pass a frequency error of up to 977 ppm at P = 8 (6.25 MHz at 6.4 GHz)
 over four windows. The phase criterion closes that gap. widedet raises wide for a
-reference cycle whose up and dn rising edges are more than its trip point (about 40 ps)
-apart, far more than the static phase error of a locked loop. A loop that cannot
-correct its phase drifts through that band within the four windows unless it was
-released within 57 ppm (0.37 MHz at 6.4 GHz, M = 16) of the target. In the logic bench
+reference cycle whose up and dn rising edges are more than its trip point apart: 44.0
+ps up-led and 42.0 ps dn-led at tt, and 33.8 to 54.1 ps over the corners and crossings
+(widedet bench, schematic, on bb42154), more than the static phase error of a locked
+loop. A loop that cannot correct its phase drifts through that band within the four
+windows unless it was released within 60 ppm (0.38 MHz at 6.4 GHz, M = 16, 42 ps trip)
+of the target. In the logic bench
 a loop with a dead pump, released 1 to 37 MHz either side of the target, never showed
 locked and reached cal_fail after two relocks at 58.4 to 58.9 us
 (``signoff sim signoff/tsuqa.toml logic --corner tt`` on 62d0e00).

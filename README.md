@@ -22,7 +22,7 @@ ref (50 ohm) -> [refbuf] -refb-> [pfd] -up/dn-> [cp] -vcp-> [lpf] -vctrl-> [vco]
                              [scnt] -- mc ----------------^                             [qdiv] Q -> [cmlbuf dummy]
                              [fcnt] <- ck                                     [qdiv] I, Q -> [cmlbuf] x2 -> spine, 4 phases
 [bias]: beta multiplier, vdd/R pump reference, swing-regulated CML tails, vdd-ratio ladder
-[widedet]: on up and dn, wide = 1 for a reference cycle whose edges are over about 40 ps apart -> ctrl
+[widedet]: on up and dn, wide = 1 for a reference cycle whose edges are over its trip (34 to 54 ps) apart -> ctrl
 ```
 
 With pd = 1 every block is switched off or held at a rail, and the core draws 1.97, 4.74

@@ -122,11 +122,12 @@ The counts alone judge frequency. Each snapshot error is quantized to one count,
 windows pass a steady drift of up to 2 counts in 4 W_LOCK P, which is 977 ppm at P = 8
 (6.25 MHz at 6.4 GHz). A loop whose pump is dead, released that near the target, would
 pass them. wide closes that gap. widedet in the PFD raises it for a reference cycle in
-which the rising edges of up and dn are further apart than its trip point (about 40 ps),
+which the rising edges of up and dn are further apart than its trip point (42 to 44 ps at
+tt, 34 to 54 ps over the corners and crossings),
 far wider than the static phase error of a locked loop. A dead loop's phase moves by
 (Δf / f) T_ref every reference cycle, so it crosses the band of ± the trip point within
 the 280 reference cycles of four windows unless Δf / f is under 2 t_trip / (280 T_ref).
-At M = 16 and a 40 ps trip point that is 57 ppm (0.37 MHz at 6.4 GHz), and a dead loop
+At M = 16 and the typical 42 ps trip point that is 60 ppm (0.38 MHz at 6.4 GHz), and a dead loop
 released nearer than that can still show locked.
 
 clk samples wide once every two reference cycles, so a lone wide cycle can be missed. A
