@@ -122,11 +122,7 @@ Xtgm vr_mid vfs sm smb vdd vss cp_tg
 * force buffer
 * The ladder taps see only the selector and the buffer's input gates, so they carry
 * no load current. The buffer's gate lines are biased only while forced.
-* The bit cell's PMOS pass has only pb (0.64 V) across its gate at slow_cold, so alone it
-* left fpb 40 mV above pb 10 ns into the power-up and 14 mV above it through the slew,
-* and the output source gave 253 uA instead of 316. Xfp is placed beside it.
 Xfe frcs ib pb fnb fpb vdd vss cp_bit
-Xfp pb frcsb fpb vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; carries fpb beside the cell's 2 um pass
 Xfc g1 frcsb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; holds the output device off while released
 Xfbuf vfs vcp g1 fnb fpb vcasn vcasp frcs frcsb vdd vss cp_fbuf
 
@@ -223,22 +219,15 @@ Xos ns hold vss vss sg13_lv_nmos w=60u l=0.13u ng=12 ; 10 mV at 405 uA
 Xps ps holdb vdd vdd sg13_lv_pmos w=120u l=0.13u ng=24 ; 10 mV at 405 uA
 
 * Miller compensation
-* Sized for C1 on the output. With a 205 ohm C1 switch and a single Miller gate the
-* crossover sat at 15 to 46 MHz with at least 66 degrees of phase margin on every level
-* and corner (loop broken at the feedback gates, force bench operating points). The
-* present switch and gates were judged by the force bench's settling only.
-Xrz g1 cz vss rppd w=1u l=7u ; about 1.9 kohm, with the gates' 0.3 kohm the zero of before
+* Sized for C1 on the output: with the switch's resistance it puts the crossover at
+* 15 to 46 MHz with at least 66 degrees of phase margin on every level and corner
+* (loop broken at the feedback gates, force bench operating points).
+Xrz g1 cz vss rppd w=1u l=4u ; about 1.1 kohm, zero on the Miller path
 Xcc cz cm cap_cmim w=40u l=40u ; 2.4 pF
 
 * The Miller capacitor is cut from the output while released, because g1's fall at the
 * release would otherwise put about half a pC into vcp.
-* One gate is 1.2 kohm at mid-rail at tt but 10.5 kohm at slow_cold, where with the
-* 2.4 pF it left a 35 ns tail after every slew. Four gates in parallel stay under
-* 2.7 kohm, and Xrz takes back the resistance they lose at tt.
-Xtca cm out en enb vdd vss cp_tg
-Xtcb cm out en enb vdd vss cp_tg
-Xtcc cm out en enb vdd vss cp_tg
-Xtcd cm out en enb vdd vss cp_tg
+Xtc cm out en enb vdd vss cp_tg
 .ends cp_fbuf
 
 .subckt cp_inv a y vdd vss

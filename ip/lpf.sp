@@ -32,10 +32,8 @@ Xc1m nz vss cap_cmim w=55u l=55u
 * pole (gm of the output device over C1), or the phase dips between the two. At 100 ohm
 * and the earlier 135 uA output the margin was 23 degrees at fast on vr_lo. Kept small,
 * the switch also brings little channel charge to the release.
-* At slow_cold both devices sit near threshold at mid-rail. A third of this size
-* (1.45 kohm there) left C1's node 13 mV off vr_mid at the release.
-Xsn vcp frc nz vss sg13_lv_nmos w=60u l=0.13u ng=12 ; 68 ohm at mid-rail (119 slow, 40 fast, 484 slow_cold)
-Xsp vcp frcb nz vdd sg13_lv_pmos w=120u l=0.13u ng=24 ; PMOS twice the NMOS for mobility
+Xsn vcp frc nz vss sg13_lv_nmos w=20u l=0.13u ng=4 ; 205 ohm at mid-rail (367 slow, 114 fast)
+Xsp vcp frcb nz vdd sg13_lv_pmos w=40u l=0.13u ng=8 ; PMOS twice the NMOS for mobility
 
 * C2 at the pump output
 Xc2 vcp vss cap_cmim w=30u l=30u ; C2 1.36 pF, pole at 6.4 f_c
