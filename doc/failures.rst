@@ -867,3 +867,51 @@ run that showed it is named where it was a bench.
        devices, or a trip taken from the oscillator's own period. The cause of the
        remaining hysteresis is not found. Closing the flops two stages later cut it
        from 8 to 2 ps at tt in the deck above, and the bench still shows 3.1 ps there.
+
+   * - cp, lpf, force bench, slow_cold
+     - At the slow_cold crossing (ss, 1.14 V, -40 C, wcs passives) force_settle was
+       345.45 ns against 300 ns, with the power-up the worst step, and force_c1 was
+       12.97 mV against 1 mV (``signoff sim benches/crossings.toml force --corner
+       slow_cold --samples 0`` on 0eaf588, schematic). Three transmission gates sit
+       near both thresholds there. The C1 switch was 1.45 kohm at mid-rail (205 ohm
+       at tt), so C1's node followed vcp with a time constant near 80 ns. The Miller
+       gate was 10.5 kohm (1.2 kohm at tt), which left a tail of about 35 ns after every
+       slew. The bit cell's 2 um PMOS pass left the buffer's fpb line 40 mV above pb
+       10 ns into the power-up and 14 mV above it through the slew, so the output
+       source gave 253 uA instead of 316 (copies of that run's deck with the nodes and
+       currents saved, and a DC deck of the gates at vdd / 2).
+     - A 16 um PMOS beside the bit cell's pass, four Miller gates in parallel with Xrz
+       raised to 1.9 kohm to keep the tt zero, and a C1 switch of 60 um NMOS and
+       120 um PMOS (68 ohm at tt, 484 ohm at slow_cold). force_settle is then 210.4,
+       275.2 and 158.0 ns at tt, slow and fast, and 268.3, 171.0, 208.6 and
+       207.4 ns at slow_cold, fast_hot, slow_bcs and fast_wcs, with force_c1 at most
+       0.31 mV (``signoff sim`` of the force bench at each corner with
+       ``--samples 0`` on 4588b3b, schematic). The buffer's current is unchanged.
+       The phase margin was not computed again for these sizes.
+   * - cp, lpf, force bench, slow_cold
+     - Four sizings missed on the way, all on copies of the slow_cold force deck of
+       0eaf588 with sizes edited (schematic). A C1 switch three or five times wider met
+       force_c1 (0.116 and 0.094 mV) but left force_settle at 348.4 and 345.9 ns. An
+       output of twelve units instead of nine with the fivefold switch gave 343.0 ns,
+       because the weak fpb pass held the slew near 4.2 V/us. The fpb pass with a
+       fourfold switch gave 295.9 ns, and the fourfold switch alone moved force_settle
+       from 198.6 to 218.7 ns at tt and from 260.9 to 285.7 ns at slow, since a lower
+       switch resistance brings C1 into the buffer's loop. Four Miller gates with the
+       1.1 kohm Xrz gave 245.9 ns at slow_cold but 227.0 ns at tt and 272.0 ns at slow,
+       with a 97 mV overshoot on the step to vr_hi at slow_cold.
+     - Xrz was raised to 1.9 kohm, so that the zero at tt is where it was, and the
+       switch was kept at three times its earlier size (the entry above).
+   * - cp, lpf, loop and blockpower benches
+     - The force repair of the two entries above (4588b3b, merged as d46aea8) failed
+       the clean-clone CI run of d46aea8 (empty HOME). The loop bench stopped at its
+       model comparison at every corner: R1-C1, C2, R3-C3 followed the filter's
+       impedance table only within 4.4 %. The table's capacitances are the filter's
+       capacitors as ngspice lists them, so the threefold switch's own junction and
+       overlap capacitance on vcp and nz was seen in the impedance and not in the
+       table. The blockpower bench's operating point at tt also failed ("Transient op
+       failed, timestep too small"); that cause was not studied.
+     - Reverted (1accc58): the cp and lpf netlists of 0eaf588 stand, and force_settle
+       and force_c1 at slow_cold stay listed. A repair needs a C1 switch whose own
+       capacitance the filter counts (a smaller switch with a stronger gate drive, or
+       the switch's capacitance in the filter's table and the model), and the Miller
+       loop's phase margin computed again at every corner and crossing.
