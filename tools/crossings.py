@@ -72,6 +72,21 @@ def fill_from_deck_log(run, path, bench, corner, log=None):
     run.figures |= {name: number_text(values) for name, values in extra.items()}
 
 
+def read_end_line(run, line):
+    """A row line, or the CPU time and exit status that the Makefile appends."""
+    if match := re.fullmatch(r"row (\w[\w.+-]*), ([^:]+): (.*)", line):
+        run.rows[match[1]] = (match[2], match[3])
+    elif match := re.fullmatch(rf"cpu seconds ({NUMBER}) user ({NUMBER}) system", line):
+        run.cpu_seconds = float(match[1]) + float(match[2])
+    elif match := re.fullmatch(r"exit status (\d+)", line):
+        run.exit_status = int(match[1])
+
+
+def check_ended(run, path):
+    if run.exit_status is None or run.cpu_seconds is None:
+        raise SystemExit(f"{path}: no exit status or CPU time, so the run did not end")
+
+
 def read_log(path, bench, corner):
     """One run's log: signoff's summary and row lines, then the CPU time and exit status."""
     run = Run()
@@ -92,14 +107,9 @@ def read_log(path, bench, corner):
                 if not figure:
                     raise SystemExit(f"{path}: unparsed figure {word!r}")
                 run.figures[figure[1]] = figure[2]
-        elif match := re.fullmatch(r"row (\w[\w.+-]*), ([^:]+): (.*)", line):
-            run.rows[match[1]] = (match[2], match[3])
-        elif match := re.fullmatch(rf"cpu seconds ({NUMBER}) user ({NUMBER}) system", line):
-            run.cpu_seconds = float(match[1]) + float(match[2])
-        elif match := re.fullmatch(r"exit status (\d+)", line):
-            run.exit_status = int(match[1])
-    if run.exit_status is None or run.cpu_seconds is None:
-        raise SystemExit(f"{path}: no exit status or CPU time, so the run did not end")
+        else:
+            read_end_line(run, line)
+    check_ended(run, path)
     if run.more:
         fill_from_deck_log(run, path, bench, corner)
     if not summary:
@@ -199,14 +209,9 @@ def read_samples_log(path):
             for figure, value in one.figures.items():
                 values.setdefault(figure, []).extend(
                     [] if value == "none" else [float(part) for part in value.split("..")])
-        elif match := re.fullmatch(r"row (\w[\w.+-]*), ([^:]+): (.*)", line):
-            run.rows[match[1]] = (match[2], match[3])
-        elif match := re.fullmatch(rf"cpu seconds ({NUMBER}) user ({NUMBER}) system", line):
-            run.cpu_seconds = float(match[1]) + float(match[2])
-        elif match := re.fullmatch(r"exit status (\d+)", line):
-            run.exit_status = int(match[1])
-    if run.exit_status is None or run.cpu_seconds is None:
-        raise SystemExit(f"{path}: no exit status or CPU time, so the run did not end")
+        else:
+            read_end_line(run, line)
+    check_ended(run, path)
     if not count:
         raise SystemExit(f"{path}: signoff printed no summary")
     run.figures = {figure: number_text(found) if found else "none" for figure, found in values.items()}
