@@ -108,6 +108,11 @@ ikick tkp tkn pulse(0 8m 10p 10p 10p 30p 1)
 * stepping, which converges on that netlist, on a877853's and on each change alone.
 .option method=gear noopiter
 
+* With the RC-race widedet every stepping of the operating point failed at tt (CI run of
+* 1811043). The PFD's two state nodes start high, as the pfdcp bench holds them, and the
+* operating point then converges.
+.nodeset v(xpfd.xsu.b)={vdd} v(xpfd.xsd.b)={vdd}
+
 .control
 set num_threads=1
 save i(vbias) i(vrefbuf) i(vpfdwd) i(vcp) i(vvwin) i(vvco) i(vqdiv) i(vspine) i(vfbdum)

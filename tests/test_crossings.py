@@ -113,6 +113,19 @@ def test_samples_table_is_written():
     assert "widedet, mismatch samples at slow" in text and "47.3..52.5" in text
 
 
+def test_failed_samples_are_said():
+    run = crossings.read_samples_log(CASES / "crossings_samples_failed" / "widedet.slow_samples.txt")
+    assert run.more == 1 and "5 of 20 samples gave no figures" in run.fault
+    text = crossings.samples_table(run, crossings.config_rows(CONFIG))
+    assert "**Not every sample ran**" in text and "1 summaries" in text
+
+
+def test_whole_samples_say_nothing_failed():
+    run = crossings.read_samples_log(CASES / "crossings_small" / "widedet.slow_samples.txt")
+    assert not run.fault
+    assert "Not every sample ran" not in crossings.samples_table(run, crossings.config_rows(CONFIG))
+
+
 @pytest.mark.parametrize("folder", ["crossings_samples_garbled", "crossings_samples_unended", "crossings_garbled"])
 def test_bad_or_missing_samples_log_fails(folder):
     with pytest.raises(SystemExit):

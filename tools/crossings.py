@@ -209,6 +209,8 @@ def read_samples_log(path):
             for figure, value in one.figures.items():
                 values.setdefault(figure, []).extend(
                     [] if value == "none" else [float(part) for part in value.split("..")])
+        elif match := re.fullmatch(rf"{bench} \S+ mismatch: (\d+) of (\d+) runs failed: (.*)", line):
+            run.fault = f"{match[1]} of {match[2]} samples gave no figures ({match[3]})"
         else:
             read_end_line(run, line)
     check_ended(run, path)
@@ -228,6 +230,9 @@ def samples_table(run, rows):
             f"One nominal run and its samples in a single log ({run.more} summaries, "
             f"{run.cpu_seconds:.0f} CPU seconds). A range is the least and largest value over them.",
             "", simple_table(["Figure", "Row", "Limit", "slow"], lines)]
+    if run.fault:
+        text += ["", f"**Not every sample ran**: {run.fault}. The ranges and verdicts cover only "
+                 "the runs whose summaries signoff printed."]
     return "\n".join(text)
 
 
