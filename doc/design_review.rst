@@ -375,8 +375,13 @@ or its covering test is not built yet, and every open item stands in signoff/pen
        offset charge (DR-24) and about 4 fC on the devices at vcp, so the deficit is
        the pump's offset and uncounted device charge, not the start state. The model
        comparison (step_err_pct) is 14.0, 14.2 and 7.8 % at tt, slow and fast.
-     - start state fixed; the rows stay missed while the pump's offset stands (open,
-       listed)
+     - start state fixed, and the bench's charge count mended: the charge is read from
+       a probe on the pump's output plus the pump's own capacitance at vcp, and the
+       pump's reference line ib_cp is solved in the operating point with the pump.
+       first_charge is then 0.888, 0.843 and 0.914 and icp_seen 11.2, 15.6 and 8.6 %
+       at tt, slow and fast (clean-clone CI run of b9ee01e), so both rows hold at tt
+       and fast and miss at slow by 0.007 and 0.6 %, where the pump's static phase
+       error shortens the first up pulse (open, listed with three attempts)
    * - DR-26
      - blocker (power-down to start)
      - The tail filter's start-up bypass is timed from the supply ramp alone, so after
@@ -493,8 +498,10 @@ or its covering test is not built yet, and every open item stands in signoff/pen
        (``signoff sim widedet`` on bb42154, schematic). The trips are 33.84 to
        54.13 ps over the corners and crossings, not 45 to 80 ps, because the RC
        difference still spreads 0.79 to 1.23 of typical, and 2.9 to 5.2 ps of
-       hysteresis is left (both listed). The 20 slow samples and the crossings are in
-       the crossings run.
+       hysteresis is left (both listed). In the crossings run (Crossings, on
+       0945416) every widedet row holds at the four crossings. Of the 20 slow mismatch
+       samples (on d46aea8, the same widedet) five passed signoff's time limit on a
+       loaded machine, so only the nominal slow run's figures are shown (listed).
    * - DR-32
      - major (status after a wake)
      - A wake written as 0x0E, then 0x07, kept lol, cal_fail, cal_done and relocks,

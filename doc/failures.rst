@@ -915,3 +915,16 @@ run that showed it is named where it was a bench.
        capacitance the filter counts (a smaller switch with a stronger gate drive, or
        the switch's capacitance in the filter's table and the model), and the Miller
        loop's phase margin computed again at every corner and crossing.
+   * - blockpower bench, tt
+     - In the clean-clone CI runs of d46aea8 and 1811043 the blockpower bench's
+       operating point failed at tt in every stepping ("Transient op failed, timestep
+       too small", every node NaN), so power_blocks had no figure. The last green run
+       of the bench was before the RC-race widedet (bb42154), which hangs a
+       cross-coupled NAND mutex and four long RCs on up and dn.
+     - The deck sets the PFD's two state nodes high with ``.nodeset``, as the pfdcp
+       bench holds them with ``.ic``. Copies of that run's deck with only the
+       operating point: the nodeset alone converged in dynamic gmin stepping; an
+       ``.ic`` on the same nodes, ngspice's default operating point iterations instead
+       of noopiter, and both together each failed gmin and source stepping, and were
+       stopped in the transient operating point that ngspice tries last, where the CI
+       run's own deck had failed.
