@@ -86,6 +86,15 @@ def test_row_without_a_value_fails(case, tmp_path):
         rows_of(case, build, own=True)
 
 
+def test_listed_row_without_a_value_is_said(case, tmp_path):
+    build = copy_run(case, tmp_path)
+    values = build / "tsuqa" / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(True)
+                              if not line.startswith("first_charge")))
+    row = rows_of(case, build, own=True)["first_charge"]
+    assert row["Figure"] == "none" and row["Status"] == "no figure, listed"
+
+
 def test_logic_figures_from_the_flow_log(case, tmp_path):
     rows = datasheet.logic_rows(case / "run", RUN)
     assert rows == [["Cell area (logic_area_um2)", "48524.0 um^2", RUN],

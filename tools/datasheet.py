@@ -128,6 +128,26 @@ ROWS = {
     "drift_peaking": ("Greatest peaking of those loops", "tt, slow, fast"),
     "tail_jitter": ("Jitter from the tail current's noise through the measured pushing, 10 kHz "
                     "to 100 MHz", "tt, slow, fast"),
+    # the fractional mode's rows; they stand as not built until its benches exist
+    "frac_lock_tt": ("Fractional mode: largest distance of the feedback edge from its expected "
+                     "place over the last 8 reference cycles, whole transistor loop", "tt"),
+    "frac_lock_corners": ("Fractional mode: the same distance in the lock runs",
+                          "tt, slow, fast"),
+    "frac_start": ("Fractional mode: that distance at the first reference edge",
+                   "tt, slow, fast"),
+    "frac_count": ("Fractional mode: feedback periods that differ from the modulator's code",
+                   "tt, slow, fast"),
+    "frac_step": ("Largest deviation of one phase-selector step from a quarter period of "
+                  "3.2 GHz", "20 mismatch samples at tt"),
+    "frac_rj": ("Integrated jitter 10 kHz to 100 MHz in fractional mode, modulator and pump "
+                "offset noise included", "tt, slow, fast"),
+    "frac_rj_stretch": ("The same, stretch", "tt, slow, fast"),
+    "frac_spur": ("Largest fractional spur at the 3.2 GHz output", "tt, slow, fast"),
+    "frac_spur_stretch": ("The same, stretch", "tt, slow, fast"),
+    "frac_ref_spur": ("Reference spur with the fractional-mode pump offset on",
+                      "tt, slow, fast"),
+    "frac_lock_time": ("Cold-start lock time in fractional mode (model)", "tt, slow, fast"),
+    "logic_frac_cases": ("Fractional-mode cases run by the logic's cocotb bench", "tt"),
 }
 
 PERFORMANCE_HEADER = ["Row", "What it is", "Limit", "Held at", "Figure", "Corner", "Source",
@@ -215,9 +235,18 @@ def performance_rows(build, config_path, run, pending, own):
         label = spec["name"] if name == results.MAIN else f"{name}:{spec['name']}"
         if label not in ROWS:
             raise SystemExit(f"row {label}: no datasheet wording in tools/datasheet.py ROWS")
-        if spec["name"] not in measured:
-            raise SystemExit(f"{values_csv}: no value for row {spec['name']}")
         what, held = ROWS[label]
+        if spec["name"] not in measured:
+            # only a row that the project lists as open may lack a figure
+            key = f"{name}:spec:{spec['name']}"
+            if key not in pending and not spec.get("stretch"):
+                raise SystemExit(f"{values_csv}: no value for row {spec['name']}")
+            bench = spec["figure"].split(".")[0]
+            status = "not built" if bench not in benches else "no figure"
+            rows.append([spec["name"] if name == results.MAIN else f"{spec['name']} ({name} sign-off)",
+                         what, results.limit_text(spec), held, "none", "", "", run,
+                         status + (", listed" if key in pending else "")])
+            continue
         if held_text(spec, config, limits) not in (None, held):
             raise SystemExit(f"row {label}: held at '{held}' in tools/datasheet.py ROWS, but at "
                              f"'{held_text(spec, config, limits)}' in {config_path}")
