@@ -516,7 +516,7 @@ project's list of open items (signoff/pending) with its reasons. The two stretch
 The tables of this section, the power split and the logic figures are generated from a
 sign-off run's folder by tools/datasheet.py, for example::
 
-    python tools/datasheet.py build/signoff doc/datasheet.rst "CI run of fe50d49"
+    python tools/datasheet.py build/signoff doc/datasheet.rst "CI run of b9ee01e"
 
 Rows of the specification:
 
@@ -540,19 +540,19 @@ Rows of the specification:
        transistor loop
      - <= 30 ps
      - tt
-     - 13.86 ps
+     - 12.57 ps
      - tt
      - extracted qdiv, schematic rest
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - lock_corners
      - The same error of the loop bench's lock runs
      - <= 30 ps
      - tt, slow, fast
-     - 13.87 ps
-     - fast
+     - 12.57 ps
+     - tt
      - extracted qdiv, schematic rest
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - lock_start
      - Phase error at the first reference edge of the lock run
@@ -561,17 +561,17 @@ Rows of the specification:
      - 130 ps
      - slow
      - extracted qdiv, schematic rest
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - lock_early
      - Largest edge error over the last 8 of 45 cycles of the settling run started with
        the feedback early
      - <= 30 ps
      - tt, slow, fast
-     - 25.15 ps
+     - 26.51 ps
      - slow
      - extracted qdiv, schematic rest
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - lock_early_start
      - Lead of the feedback edge at the first edge of that run
@@ -580,25 +580,25 @@ Rows of the specification:
      - 130 ps
      - fast
      - extracted qdiv, schematic rest
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - power
      - Supply power of every analog block, locked, spine loads driven
      - <= 40 mW
      - tt
-     - 32 mW
+     - 32.05 mW
      - tt
      - extracted qdiv, schematic rest
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - model_agree
      - Largest error of the model against the transistor loop on a phase step
      - <= 20 %
      - tt, slow, fast
-     - 7.736 %
-     - tt
+     - 8.112 %
+     - slow
      - extracted qdiv, schematic rest
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - loop_count
      - Feedback periods of the transistor run that are not N oscillator periods
@@ -607,7 +607,7 @@ Rows of the specification:
      - 0
      - tt, slow, fast
      - extracted qdiv, schematic rest
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - loop_sign
      - Reference cycles with over 30 ps of error whose net pump charge opposes it
@@ -616,8 +616,118 @@ Rows of the specification:
      - 0
      - tt, slow, fast
      - extracted qdiv, schematic rest
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
+   * - frac_lock_tt
+     - Fractional mode: largest distance of the feedback edge from its expected place
+       over the last 8 reference cycles, whole transistor loop
+     - <= 30 ps
+     - tt
+     - none
+     - none
+     - none
+     - CI run of b9ee01e
+     - not built, listed
+   * - frac_lock_corners
+     - Fractional mode: the same distance in the lock runs
+     - <= 30 ps
+     - tt, slow, fast
+     - none
+     - none
+     - none
+     - CI run of b9ee01e
+     - not built, listed
+   * - frac_start
+     - Fractional mode: that distance at the first reference edge
+     - >= 100 ps
+     - tt, slow, fast
+     - none
+     - none
+     - none
+     - CI run of b9ee01e
+     - not built, listed
+   * - frac_count
+     - Fractional mode: feedback periods that differ from the modulator's code
+     - <= 0
+     - tt, slow, fast
+     - none
+     - none
+     - none
+     - CI run of b9ee01e
+     - not built, listed
+   * - frac_step
+     - Largest deviation of one phase-selector step from a quarter period of 3.2 GHz
+     - <= 1 ps
+     - 20 mismatch samples at tt
+     - none
+     - none
+     - none
+     - CI run of b9ee01e
+     - not built, listed
+   * - frac_rj
+     - Integrated jitter 10 kHz to 100 MHz in fractional mode, modulator and pump offset
+       noise included
+     - <= 1.5 ps
+     - tt, slow, fast
+     - none
+     - none
+     - none
+     - CI run of b9ee01e
+     - no figure, listed
+   * - frac_rj_stretch
+     - The same, stretch
+     - <= 1.2 ps
+     - tt, slow, fast
+     - none
+     - none
+     - none
+     - CI run of b9ee01e
+     - no figure
+   * - frac_spur
+     - Largest fractional spur at the 3.2 GHz output
+     - <= -40 dBc
+     - tt, slow, fast
+     - none
+     - none
+     - none
+     - CI run of b9ee01e
+     - no figure, listed
+   * - frac_spur_stretch
+     - The same, stretch
+     - <= -50 dBc
+     - tt, slow, fast
+     - none
+     - none
+     - none
+     - CI run of b9ee01e
+     - no figure
+   * - frac_ref_spur
+     - Reference spur with the fractional-mode pump offset on
+     - <= -40 dBc
+     - tt, slow, fast
+     - none
+     - none
+     - none
+     - CI run of b9ee01e
+     - no figure, listed
+   * - frac_lock_time
+     - Cold-start lock time in fractional mode (model)
+     - <= 20 us
+     - tt, slow, fast
+     - none
+     - none
+     - none
+     - CI run of b9ee01e
+     - no figure, listed
+   * - logic_frac_cases
+     - Fractional-mode cases run by the logic's cocotb bench
+     - >= 4
+     - tt
+     - none
+     - none
+     - none
+     - CI run of b9ee01e
+     - no figure, listed
    * - osc_low
      - Lowest frequency reached, every band, vctrl 0.35 to 0.85 V
      - <= 6.24 GHz
@@ -625,7 +735,7 @@ Rows of the specification:
      - 5.972 GHz
      - tt
      - extracted qdiv, schematic rest
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - osc_high
      - Highest frequency reached, every band, vctrl 0.35 to 0.85 V
@@ -634,7 +744,7 @@ Rows of the specification:
      - 6.879 GHz
      - fast
      - extracted qdiv, schematic rest
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - osc_overlap
      - Least overlap of adjacent bands, as a share of the lower band's span
@@ -643,7 +753,7 @@ Rows of the specification:
      - 40.12 %
      - slow
      - extracted qdiv, schematic rest
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - lock_time
      - Cold-start lock time, band search and trim included
@@ -652,16 +762,16 @@ Rows of the specification:
      - 13.74 us
      - tt, slow, fast
      - model
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - bw_low
      - Least closed-loop -3 dB bandwidth after trim, M = 14, 15 and 16
      - >= 3 MHz
      - tt, slow, fast
-     - 3.044 MHz
+     - 3.112 MHz
      - tt
      - model
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - bw_high
      - Greatest closed-loop -3 dB bandwidth after trim, M = 14, 15 and 16
@@ -670,35 +780,35 @@ Rows of the specification:
      - 4.451 MHz
      - slow
      - model
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - peaking
      - Greatest closed-loop peaking after trim, M = 14, 15 and 16
      - <= 1.5 dB
      - tt, slow, fast
-     - 1.294 dB
+     - 1.263 dB
      - fast
      - model
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - rj
      - Integrated random jitter, 10 kHz to 100 MHz at 3.2 GHz, estimated from .noise and
        the oscillator's ISF
      - <= 1.5 ps
      - tt, slow, fast
-     - 0.6502 ps
+     - 0.6505 ps
      - slow
      - model
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - rj_stretch
      - The same, stretch
      - <= 1.2 ps
      - tt, slow, fast
-     - 0.6502 ps
+     - 0.6505 ps
      - slow
      - model
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met, stretch
    * - vctrl_low
      - Lowest locked vctrl after calibration, M = 14, 15 and 16
@@ -707,7 +817,7 @@ Rows of the specification:
      - 0.5982 V
      - slow
      - model
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - vctrl_high
      - Highest locked vctrl after calibration, M = 14, 15 and 16
@@ -716,43 +826,43 @@ Rows of the specification:
      - 0.7159 V
      - fast
      - model
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - spur
      - Reference spur at the oscillator, from the control ripple and the measured gain
      - <= -40 dBc
      - tt, slow, fast
-     - -91.05 dBc
+     - -90.73 dBc
      - fast
      - schematic
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - spur_stretch
      - The same, stretch
      - <= -45 dBc
      - tt, slow, fast
-     - -91.05 dBc
+     - -90.73 dBc
      - fast
      - schematic
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met, stretch
    * - spe
      - Largest static phase error before trim, vctrl 0.35 to 0.85 V
      - <= 30 ps
      - tt, slow, fast
-     - 16.55 ps
+     - 17.43 ps
      - slow
      - schematic
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - spe_mismatch
      - The same under fixed-seed mismatch
      - <= 30 ps
      - 20 mismatch samples at tt
-     - 17.71 ps
+     - 17.24 ps
      - tt sample 11
      - schematic
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - quad_spacing
      - Largest error of the four 90 degree spacings at the spine's far end, before trim
@@ -761,7 +871,7 @@ Rows of the specification:
      - 1.98 deg
      - tt sample 8
      - extracted qdiv, schematic rest
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - quad_duty
      - Duty cycle of each phase at the spine's far end, before trim
@@ -770,7 +880,7 @@ Rows of the specification:
      - 50.54 %
      - tt sample 15
      - extracted qdiv, schematic rest
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - quad_spacing_corners
      - Spacing error with nominal devices
@@ -779,7 +889,7 @@ Rows of the specification:
      - 0.3475 deg
      - slow
      - extracted qdiv, schematic rest
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - quad_duty_corners
      - Duty cycle with nominal devices
@@ -788,7 +898,7 @@ Rows of the specification:
      - 49.78 %
      - slow
      - extracted qdiv, schematic rest
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - logic_failed
      - Failed cases of the cocotb bench that closes the logic around the model
@@ -797,16 +907,16 @@ Rows of the specification:
      - 0
      - tt
      - configured
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - logic_cases
      - Cases run by the cocotb bench
      - >= 8
      - one run
-     - 63
+     - 67
      - tt
      - configured
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - logic_calfail
      - A reference beyond the bank's reach ends in a flagged cal_fail (1 = flagged)
@@ -815,7 +925,7 @@ Rows of the specification:
      - 1
      - tt
      - configured
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - logic_reset
      - Outputs still unknown after reset in the Icarus reset test
@@ -824,7 +934,7 @@ Rows of the specification:
      - 0
      - tt
      - configured
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - flow_drc
      - Detailed-route violations of the logic in the stock OpenROAD flow
@@ -833,25 +943,25 @@ Rows of the specification:
      - 0
      - tt
      - configured
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - flow_setup
      - Worst setup slack after routing, 5 % derate
      - >= 0 ns
      - slow and fast Liberty
-     - 1.282 ns
+     - 1.086 ns
      - tt
      - configured
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - flow_hold
      - Worst hold slack after routing, 5 % derate
      - >= 0 ns
      - slow and fast Liberty
-     - 0.0391 ns
+     - 0.0509 ns
      - tt
      - configured
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - quad_spacing (qdiv sign-off)
      - Spacing error of the extracted divider on its own, under mismatch
@@ -860,7 +970,7 @@ Rows of the specification:
      - 1.98 deg
      - tt sample 8
      - extracted qdiv
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
 
 .. results: specification table end
@@ -889,19 +999,19 @@ Rows that the project adds to cover its own design checks:
      - First cycle's filter charge over Icp times the net on-time of up and dn
      - 0.85 to 1.15
      - tt, slow, fast
-     - 0.6616
-     - tt
+     - 0.8431
+     - slow
      - extracted qdiv, schematic rest
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - missed, listed
    * - icp_seen
      - Pump current that the first cycle shows, against the pump's DC current
      - <= 15 %
      - tt, slow, fast
-     - 33.84 %
-     - tt
+     - 15.61 %
+     - slow
      - extracted qdiv, schematic rest
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - missed, listed
    * - widedet_lock
      - Cycles read wide at +-25 ps, three a sign
@@ -910,7 +1020,7 @@ Rows that the project adds to cover its own design checks:
      - 0
      - tt, slow, fast
      - schematic
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - widedet_60ps
      - Cycles not read wide at +-60 ps, +-2 ns, +-half a period and +-(period - 300 ps)
@@ -919,7 +1029,7 @@ Rows that the project adds to cover its own design checks:
      - 0
      - tt, slow, fast
      - schematic
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - widedet_lock_from_wide
      - Cycles read wide at 25 and 23 ps as the error falls 2 ps a cycle from 67 ps
@@ -928,7 +1038,7 @@ Rows that the project adds to cover its own design checks:
      - 0
      - tt, slow, fast
      - schematic
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - powerup_err
      - Largest error of the pump's up and dn current 200 to 250 ns after each of three
@@ -938,7 +1048,7 @@ Rows that the project adds to cover its own design checks:
      - 0.02276 %
      - slow
      - schematic
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - wake_tail
      - Oscillator tail current's worst error from the bias wait to 2 us after pd falls
@@ -947,26 +1057,26 @@ Rows that the project adds to cover its own design checks:
      - 0.05845 %
      - slow
      - schematic
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - pd_core
      - Supply current of the whole core with pd = 1
      - <= 20 uA
      - tt, slow, fast
-     - 4.74 uA
+     - 4.744 uA
      - slow
      - schematic
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - power_blocks
      - Supply power of the core's blocks, each group on its own supply, with the loop
        forced at vr_mid
      - <= 40 mW
      - tt
-     - 32.75 mW
+     - 32.79 mW
      - tt
      - extracted qdiv, schematic rest
-     - signoff sim blockpower at tt on 99fefa2 (its CI run of fe50d49 stopped in the operating point)
+     - CI run of b9ee01e
      - met
    * - force_settle
      - Time until vctrl stays within 1 mV of the selected level, after power-up and each
@@ -976,7 +1086,7 @@ Rows that the project adds to cover its own design checks:
      - 260.9 ns
      - slow
      - schematic
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - force_iref
      - Largest deviation of the pump's and the oscillator's reference currents while
@@ -986,7 +1096,7 @@ Rows that the project adds to cover its own design checks:
      - 0.2432 %
      - fast
      - schematic
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - force_c1
      - Distance of C1's node from vr_mid when the logic releases the loop
@@ -995,7 +1105,7 @@ Rows that the project adds to cover its own design checks:
      - 0.1805 mV
      - slow
      - schematic
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - div_count
      - M values of 14, 15 and 16 whose div period is not M feedback periods
@@ -1004,7 +1114,7 @@ Rows that the project adds to cover its own design checks:
      - 0
      - tt, slow, fast
      - extracted qdiv, schematic rest
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - div_top_count
      - Cases above the preset band that count wrong
@@ -1013,7 +1123,7 @@ Rows that the project adds to cover its own design checks:
      - 0
      - slow
      - extracted qdiv, schematic rest
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - c2c_swing
      - Counter clock swing as a share of the supply
@@ -1022,7 +1132,7 @@ Rows that the project adds to cover its own design checks:
      - 98.35 %
      - slow
      - extracted qdiv, schematic rest
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - mc_settle
      - mc settled to 10 or 90 % of the supply after the prescaler edge that moves it
@@ -1031,7 +1141,7 @@ Rows that the project adds to cover its own design checks:
      - 414.7 ps
      - slow
      - extracted qdiv, schematic rest
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - fcnt_hold
      - Wrong stage reads of fcnt, counting at 1.86 GHz and holding through 10 us clock
@@ -1041,7 +1151,7 @@ Rows that the project adds to cover its own design checks:
      - 0
      - slow, fast
      - schematic
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - logic_unlisted
      - Failed cases of the cocotb bench that are not listed misses
@@ -1050,7 +1160,7 @@ Rows that the project adds to cover its own design checks:
      - 0
      - tt
      - configured
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - kvco_flat
      - Worst local Kvco against the chord from vr_lo to vr_hi, vr_mid +- half a band
@@ -1060,44 +1170,72 @@ Rows that the project adds to cover its own design checks:
      - 15.55 %
      - slow
      - extracted qdiv, schematic rest
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - missed, listed
    * - spread_bw_low
      - Least bandwidth of the nominal band's trimmed loops with the gain x0.8
      - >= 3 MHz
      - tt, slow, fast
-     - 3.016 MHz
+     - 3.181 MHz
      - fast
      - model
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - spread_bw_high
      - Greatest bandwidth of the nominal band's trimmed loops with the gain x1.25
      - <= 6 MHz
      - tt, slow, fast
-     - 5.688 MHz
-     - slow
+     - 5.696 MHz
+     - tt
      - model
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
    * - spread_peaking
      - Greatest peaking of those loops over gain x0.8 to x1.25
      - <= 1.5 dB
      - tt, slow, fast
-     - 1.401 dB
+     - 1.354 dB
      - fast
      - model
-     - CI run of fe50d49
+     - CI run of b9ee01e
+     - met
+   * - drift_bw_low
+     - Least bandwidth of every choosable band's trimmed loops with the curve moved +-40
+       MHz after the trim, gain x0.8 to x1.25
+     - >= 3 MHz
+     - tt, slow, fast
+     - 2.563 MHz
+     - slow
+     - model
+     - CI run of b9ee01e
+     - missed, listed
+   * - drift_bw_high
+     - Greatest bandwidth of those loops
+     - <= 6 MHz
+     - tt, slow, fast
+     - 5.751 MHz
+     - tt
+     - model
+     - CI run of b9ee01e
+     - met
+   * - drift_peaking
+     - Greatest peaking of those loops
+     - <= 1.5 dB
+     - tt, slow, fast
+     - 1.349 dB
+     - fast
+     - model
+     - CI run of b9ee01e
      - met
    * - tail_jitter
      - Jitter from the tail current's noise through the measured pushing, 10 kHz to 100
        MHz
      - <= 0.25 ps
      - tt, slow, fast
-     - 0.2313 ps
+     - 0.223 ps
      - fast
      - model
-     - CI run of fe50d49
+     - CI run of b9ee01e
      - met
 
 .. results: project table end
@@ -1113,9 +1251,7 @@ Power and area
 The power row is the supply power of the whole analog core in the loop bench's typical
 lock run, measured at its one vdd source. The split below lists every block with its
 budget in the tsuqa architecture (section 6). Its figures come from the blockpower bench
-at tt (``signoff sim signoff/tsuqa.toml blockpower --corner tt`` on 99fefa2, because the
-bench stopped in its operating point in the CI run of fe50d49 and was mended after it),
-which prints the supply power of each group of blocks (p_vco_mw, p_spine_mw and so
+at tt in the CI run of b9ee01e, which prints the supply power of each group of blocks (p_vco_mw, p_spine_mw and so
 on) and of the whole core (p_core_mw). That bench holds the loop forced at vr_mid with
 fcnt counting, so its cp figure includes the force buffer, which is off in lock (about
 0.5 mA from the currents in cp's netlist, not simulated apart). lpf's vdd pin only
@@ -1134,59 +1270,59 @@ biases its force switch and is measured with cp.
    * - bias
      - 0.6
      - 0.5588
-     - signoff sim blockpower at tt on 99fefa2
+     - CI run of b9ee01e
    * - refbuf
      - 1.4 with pfd, cp and vwin
      - 0.02662
-     - signoff sim blockpower at tt on 99fefa2
+     - CI run of b9ee01e
    * - pfd and widedet
      - in refbuf's
-     - 0.1259
-     - signoff sim blockpower at tt on 99fefa2
+     - 0.1537
+     - CI run of b9ee01e
    * - cp
      - in refbuf's
      - 1.328
-     - signoff sim blockpower at tt on 99fefa2
+     - CI run of b9ee01e
    * - vwin
      - in refbuf's
      - 0.02816
-     - signoff sim blockpower at tt on 99fefa2
+     - CI run of b9ee01e
    * - vco
      - 3
      - 3.899
-     - signoff sim blockpower at tt on 99fefa2
+     - CI run of b9ee01e
    * - qdiv
      - 3.6
      - 3.454
-     - signoff sim blockpower at tt on 99fefa2
+     - CI run of b9ee01e
    * - cmlbuf, spine (Xbufi, Xbufq)
      - 2 x 5
      - 10.08
-     - signoff sim blockpower at tt on 99fefa2
+     - CI run of b9ee01e
    * - cmlbuf, feedback and dummy (Xbuffb, Xbufdum)
      - 2.4
      - 10.07
-     - signoff sim blockpower at tt on 99fefa2
+     - CI run of b9ee01e
    * - pre23
      - 1.8
      - 1.76
-     - signoff sim blockpower at tt on 99fefa2
+     - CI run of b9ee01e
    * - c2c
      - 2 with the counters
      - 0.9275
-     - signoff sim blockpower at tt on 99fefa2
+     - CI run of b9ee01e
    * - pcnt and scnt
      - in c2c's
      - 0.3263
-     - signoff sim blockpower at tt on 99fefa2
+     - CI run of b9ee01e
    * - fcnt, counting
      - in c2c's
-     - 0.1725
-     - signoff sim blockpower at tt on 99fefa2
+     - 0.177
+     - CI run of b9ee01e
    * - Analog core, the sum
      - about 25 (limit 40)
-     - 32.75
-     - signoff sim blockpower at tt on 99fefa2
+     - 32.79
+     - CI run of b9ee01e
 
 .. results: power table end
 
@@ -1256,17 +1392,17 @@ the flow's default activity. The tsuqa architecture budgets the logic at 0.5 mW
      - Value
      - Run
    * - Cell area (logic_area_um2)
-     - 48524.0 um^2
-     - CI run of fe50d49
+     - 50838.0 um^2
+     - CI run of b9ee01e
    * - Cells, fill aside (cell_count)
-     - 3651
-     - CI run of fe50d49
+     - 3796
+     - CI run of b9ee01e
    * - Power at the fast Liberty corner (logic_power_mw)
-     - 8.530 mW
-     - CI run of fe50d49
+     - 9.460 mW
+     - CI run of b9ee01e
    * - Power at the slow Liberty corner (logic_power_slow_mw)
-     - 5.570 mW
-     - CI run of fe50d49
+     - 6.180 mW
+     - CI run of b9ee01e
 
 .. results: logic table end
 

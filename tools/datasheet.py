@@ -244,7 +244,7 @@ def performance_rows(build, config_path, run, pending, own):
             bench = spec["figure"].split(".")[0]
             status = "not built" if bench not in benches else "no figure"
             rows.append([spec["name"] if name == results.MAIN else f"{spec['name']} ({name} sign-off)",
-                         what, results.limit_text(spec), held, "none", "", "", run,
+                         what, results.limit_text(spec), held, "none", "none", "none", run,
                          status + (", listed" if key in pending else "")])
             continue
         if held_text(spec, config, limits) not in (None, held):

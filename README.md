@@ -48,82 +48,89 @@ Each figure is the worst over the corners (and mismatch samples) that the row ho
 at, from the run named beside it. qdiv is drawn, and every bench that holds it (osc,
 qdiv, div, model and loop) simulates its finger-merged extraction; the other blocks are
 schematics. The table was written by `tools/results.py` from the `signoff run` of both
-configurations that `.ci/run` made on a clean clone of fe50d49 with an empty HOME. The
-qdiv configuration ended SIGNOFF PASS. The tsuqa configuration ended SIGNOFF FAIL on one
-row, power_blocks, whose blockpower bench stopped in its operating point; every other
-failed row stands in signoff/pending. The bench was mended after that run (ngspice's
-noopiter, see the deck) and its row is met in a `signoff sim` of its own (see the
-datasheet), but the whole CI was not run again. The earlier clean-clone run of a877853,
-before the thirteenth C1 plate and the wider mc flop, ended SIGNOFF OPEN in 95.0
-minutes with the 40-cycle typical run. CI took 65.6 minutes of wall time and 373 CPU
-minutes (bash's `time` around `.ci/run`) on this machine's 8 cores, with little else
-running beside it: the tsuqa spec group 3374 s and its faults 531 s. That is over the aim
+configurations that `.ci/run` made on a clean clone of b9ee01e with an empty HOME. The
+qdiv configuration ended SIGNOFF PASS, and the tsuqa configuration SIGNOFF OPEN: every
+failed row stands in signoff/pending. CI took 74.3 minutes of wall time and 410.5 CPU
+minutes (bash's `time` around `.ci/run`) on this machine's 8 cores, with one short bench run beside
+it for its first minutes: the tsuqa spec group 3494 s and its faults 942 s. That is over the aim
 of 60 minutes and 220 CPU minutes (listed). The critical path is the loop bench's
 typical chain (warm-ups, force runs, first run and the 32-cycle transistor run at the
-1 ps step, 2373 CPU s alone), which runs at the default niceness while the loop and
-model benches' other runs are niced.
+1 ps step), which runs at the default niceness while the loop and model benches' other
+runs are niced.
 
 | bench | CPU s at tt | at slow | at fast | source |
 |---|---|---|---|---|
-| loop | 4255 | 3012 | 3057 | cpu_s, CI run of fe50d49 |
-| osc | 425 | 432 | 441 | osc_cpu_s, CI run of fe50d49 |
-| model | 686 | 672 | 710 | cpu_s, CI run of fe50d49 |
+| loop | 4464 | 3155 | 3182 | cpu_s, CI run of b9ee01e |
+| osc | 396 | 359 | 381 | osc_cpu_s, CI run of b9ee01e |
+| model | 702 | 681 | 716 | cpu_s, CI run of b9ee01e |
 | pfdcp, with 20 mismatch samples | 2476 | 2561 | 2557 | `signoff sim` at each corner on bb0105f; CI samples at tt only |
 | powerup | 41 | 34 | 42 | `signoff sim` at each corner on bb0105f |
 | force | 11 | 9 | 10 | `signoff sim` at each corner on bb0105f |
 | fcnt | | 334 | 605 | `signoff sim` at slow and fast on 8dce226 |
-| flow | 387 | | | cpu_s, CI run of fe50d49 (the kit's slow and fast corners in one run) |
-| logic | 33 | | | cpu_s, CI run of fe50d49 |
+| flow | 305 | | | cpu_s, CI run of b9ee01e (the kit's slow and fast corners in one run) |
+| logic | 49 | | | cpu_s, CI run of b9ee01e |
 
 The div, qdiv, widedet and pdcore benches, the faults and the qdiv configuration print
-no CPU time of their own, so they are not itemised. The loop runs at the pump code that
-the logic's trim rule sets from the bench's own force runs (19, 16 and 20 at tt, slow
-and fast). The typical 32-cycle transistor run locks from 130 ps to 13.9 ps, and the
-settling runs end at 2.2 ps at slow and 13.9 ps at fast. Started with the feedback
-130 ps early they end at 20.5, 25.2 and 15.8 ps. The phase-domain model follows the
-transistor runs within 7.7, 7.2 and 6.9 % (step_err_pct). Power in the typical loop run
-is 32.0 mW. The crossings of the corner ranges are run by `make crossings` and recorded,
+no CPU time of their own, so they are not itemised. The loop runs at the pump code
+that the logic's trim rule sets from the bench's own force runs (20, 17 and 21 at tt, slow
+and fast). The typical 32-cycle transistor run locks from 130 ps to 12.6 ps, and the
+settling runs end at 1.8 ps at slow and 12.3 ps at fast. Started with the feedback
+130 ps early they end at 21.6, 26.5 and 16.7 ps. The phase-domain model follows the
+transistor runs within 6.5, 8.1 and 5.9 % (step_err_pct). Power in the typical loop run
+is 32.0 mW (CI run of b9ee01e). The crossings of the corner ranges are run by `make crossings` and recorded,
 failures too, in `doc/crossings.rst`. Every row that is not met stands in
 signoff/pending with its reason.
 
 <!-- results: written by tools/results.py -->
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| lock_tt | <= 30 ps | 13.86 ps | loop, tt, extracted qdiv, schematic rest | met |
-| lock_corners | <= 30 ps | 13.87 ps | loop, fast, extracted qdiv, schematic rest | met |
+| lock_tt | <= 30 ps | 12.57 ps | loop, tt, extracted qdiv, schematic rest | met |
+| lock_corners | <= 30 ps | 12.57 ps | loop, tt, extracted qdiv, schematic rest | met |
 | lock_start | >= 100 ps | 130 ps | loop, slow, extracted qdiv, schematic rest | met |
-| lock_early | <= 30 ps | 25.15 ps | loop, slow, extracted qdiv, schematic rest | met |
+| lock_early | <= 30 ps | 26.51 ps | loop, slow, extracted qdiv, schematic rest | met |
 | lock_early_start | >= 100 ps | 130 ps | loop, fast, extracted qdiv, schematic rest | met |
-| power | <= 40 mW | 32 mW | loop, tt, extracted qdiv, schematic rest | met |
-| model_agree | <= 20 % | 7.736 % | loop, tt, extracted qdiv, schematic rest | met |
+| power | <= 40 mW | 32.05 mW | loop, tt, extracted qdiv, schematic rest | met |
+| model_agree | <= 20 % | 8.112 % | loop, slow, extracted qdiv, schematic rest | met |
 | loop_count | <= 0 | 0 | loop, tt, extracted qdiv, schematic rest | met |
 | loop_sign | <= 0 | 0 | loop, tt, extracted qdiv, schematic rest | met |
+| frac_lock_tt | <= 30 ps | none | fracloop | not built |
+| frac_lock_corners | <= 30 ps | none | fracloop | not built |
+| frac_start | >= 100 ps | none | fracloop | not built |
+| frac_count | <= 0 | none | fracloop | not built |
+| frac_step | <= 1 ps | none | phsel | not built |
+| frac_rj | <= 1.5 ps | none | model | no figure |
+| frac_rj_stretch | <= 1.2 ps | none | model | no figure (stretch) |
+| frac_spur | <= -40 dBc | none | model | no figure |
+| frac_spur_stretch | <= -50 dBc | none | model | no figure (stretch) |
+| frac_ref_spur | <= -40 dBc | none | pfdcp | no figure |
+| frac_lock_time | <= 20 us | none | model | no figure |
+| logic_frac_cases | >= 4 | none | logic | no figure |
 | osc_low | <= 6.24 GHz | 5.972 GHz | osc, tt, extracted qdiv, schematic rest | met |
 | osc_high | >= 6.56 GHz | 6.879 GHz | osc, fast, extracted qdiv, schematic rest | met |
 | osc_overlap | >= 30 % | 40.12 % | osc, slow, extracted qdiv, schematic rest | met |
 | lock_time | <= 20 us | 13.74 us | model, tt, extracted qdiv, schematic rest | met |
-| bw_low | >= 3 MHz | 3.044 MHz | model, tt, extracted qdiv, schematic rest | met |
+| bw_low | >= 3 MHz | 3.112 MHz | model, tt, extracted qdiv, schematic rest | met |
 | bw_high | <= 6 MHz | 4.451 MHz | model, slow, extracted qdiv, schematic rest | met |
-| peaking | <= 1.5 dB | 1.294 dB | model, fast, extracted qdiv, schematic rest | met |
-| rj | <= 1.5 ps | 0.6502 ps | model, slow, extracted qdiv, schematic rest | met |
-| rj_stretch | <= 1.2 ps | 0.6502 ps | model, slow, extracted qdiv, schematic rest | met (stretch) |
+| peaking | <= 1.5 dB | 1.263 dB | model, fast, extracted qdiv, schematic rest | met |
+| rj | <= 1.5 ps | 0.6505 ps | model, slow, extracted qdiv, schematic rest | met |
+| rj_stretch | <= 1.2 ps | 0.6505 ps | model, slow, extracted qdiv, schematic rest | met (stretch) |
 | vctrl_low | >= 0.35 V | 0.5982 V | model, slow, extracted qdiv, schematic rest | met |
 | vctrl_high | <= 0.85 V | 0.7159 V | model, fast, extracted qdiv, schematic rest | met |
-| spur | <= -40 dBc | -91.05 dBc | pfdcp, fast, schematic | met |
-| spur_stretch | <= -45 dBc | -91.05 dBc | pfdcp, fast, schematic | met (stretch) |
-| spe | <= 30 ps | 16.55 ps | pfdcp, slow, schematic | met |
-| spe_mismatch | <= 30 ps | 17.71 ps | pfdcp, tt sample 11, schematic | met |
+| spur | <= -40 dBc | -90.73 dBc | pfdcp, fast, schematic | met |
+| spur_stretch | <= -45 dBc | -90.73 dBc | pfdcp, fast, schematic | met (stretch) |
+| spe | <= 30 ps | 17.43 ps | pfdcp, slow, schematic | met |
+| spe_mismatch | <= 30 ps | 17.24 ps | pfdcp, tt sample 11, schematic | met |
 | quad_spacing | <= 3 deg | 1.98 deg | qdiv, tt sample 8, extracted qdiv, schematic rest | met |
 | quad_duty | 47 to 53 % | 50.54 % | qdiv, tt sample 15, extracted qdiv, schematic rest | met |
 | quad_spacing_corners | <= 3 deg | 0.3475 deg | qdiv, slow, extracted qdiv, schematic rest | met |
 | quad_duty_corners | 47 to 53 % | 49.78 % | qdiv, slow, extracted qdiv, schematic rest | met |
 | logic_failed | <= 0 | 0 | logic, tt, configured | met |
-| logic_cases | >= 8 | 63 | logic, tt, configured | met |
+| logic_cases | >= 8 | 67 | logic, tt, configured | met |
 | logic_calfail | >= 1 | 1 | logic, tt, configured | met |
 | logic_reset | <= 0 | 0 | logic, tt, configured | met |
 | flow_drc | <= 0 | 0 | flow, tt, configured | met |
-| flow_setup | >= 0 ns | 1.282 ns | flow, tt, configured | met |
-| flow_hold | >= 0 ns | 0.0391 ns | flow, tt, configured | met |
+| flow_setup | >= 0 ns | 1.086 ns | flow, tt, configured | met |
+| flow_hold | >= 0 ns | 0.0509 ns | flow, tt, configured | met |
 | quad_spacing | <= 3 deg | 1.98 deg | qdiv sign-off: qdiv, tt sample 8, extracted qdiv | met |
 | qdiv area | | 6662.7 um^2 | qdiv sign-off: lvs, extracted | drawn |
 <!-- end of results -->
