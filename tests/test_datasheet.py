@@ -29,6 +29,15 @@ def copy_run(case, tmp_path):
     return tmp_path / "run"
 
 
+def run_without(case, tmp_path, row):
+    """A copy of the run whose values.csv has no lines of the row."""
+    build = copy_run(case, tmp_path)
+    values = build / "tsuqa" / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(True)
+                              if not line.startswith(row)))
+    return build
+
+
 def test_max_and_min_rows_take_the_worst_in_either_order(case):
     rows = rows_of(case)
     for name in ("lock_corners", "lock_early"):
@@ -78,21 +87,21 @@ def test_garbled_value_fails(case, tmp_path):
 
 
 def test_row_without_a_value_fails(case, tmp_path):
-    build = copy_run(case, tmp_path)
-    values = build / "tsuqa" / "spec" / "values.csv"
-    values.write_text("".join(line for line in values.read_text().splitlines(True)
-                              if not line.startswith("icp_seen")))
+    build = run_without(case, tmp_path, "icp_seen")
     with pytest.raises(SystemExit, match="icp_seen"):
         rows_of(case, build, own=True)
 
 
 def test_listed_row_without_a_value_is_said(case, tmp_path):
-    build = copy_run(case, tmp_path)
-    values = build / "tsuqa" / "spec" / "values.csv"
-    values.write_text("".join(line for line in values.read_text().splitlines(True)
-                              if not line.startswith("first_charge")))
+    build = run_without(case, tmp_path, "first_charge")
     row = rows_of(case, build, own=True)["first_charge"]
     assert row["Figure"] == "none" and row["Status"] == "no figure, listed"
+
+
+def test_stretch_row_without_a_value_fails_unless_its_figure_is_listed(case, tmp_path):
+    build = run_without(case, tmp_path, "rj_stretch")
+    with pytest.raises(SystemExit, match="rj_stretch"):
+        rows_of(case, build)
 
 
 def test_logic_figures_from_the_flow_log(case, tmp_path):

@@ -230,35 +230,34 @@ def performance_rows(build, config_path, run, pending, own):
                for bench in config.get("bench", [])}
     values_csv = pathlib.Path(build) / name / "spec" / "values.csv"
     measured = results.read_values(values_csv)
+    # a stretch row reads the figure of its binding row, and may lack it where that is listed
+    listed_figures = {spec["figure"] for spec in specs if f"{name}:spec:{spec['name']}" in pending}
     rows = []
     for spec in specs:
         label = spec["name"] if name == results.MAIN else f"{name}:{spec['name']}"
         if label not in ROWS:
             raise SystemExit(f"row {label}: no datasheet wording in tools/datasheet.py ROWS")
         what, held = ROWS[label]
-        if spec["name"] not in measured:
-            # only a row that the project lists as open may lack a figure
-            key = f"{name}:spec:{spec['name']}"
-            if key not in pending and not spec.get("stretch"):
-                raise SystemExit(f"{values_csv}: no value for row {spec['name']}")
-            bench = spec["figure"].split(".")[0]
-            status = "not built" if bench not in benches else "no figure"
-            rows.append([spec["name"] if name == results.MAIN else f"{spec['name']} ({name} sign-off)",
-                         what, results.limit_text(spec), held, "none", "none", "none", run,
-                         status + (", listed" if key in pending else "")])
-            continue
         if held_text(spec, config, limits) not in (None, held):
             raise SystemExit(f"row {label}: held at '{held}' in tools/datasheet.py ROWS, but at "
                              f"'{held_text(spec, config, limits)}' in {config_path}")
+        key = f"{name}:spec:{spec['name']}"
+        row = spec["name"] if name == results.MAIN else f"{spec['name']} ({name} sign-off)"
         bench = spec["figure"].split(".")[0]
+        if spec["name"] not in measured:
+            # only a row that the project lists as open may lack a figure
+            if key not in pending and spec["figure"] not in listed_figures:
+                raise SystemExit(f"{values_csv}: no value for row {spec['name']}")
+            status = "not built" if bench not in benches else "no figure"
+            rows.append([row, what, results.limit_text(spec), held, "none", "none", "none", run,
+                         status + (", listed" if key in pending else "")])
+            continue
         value, _, netlist = results.worst(spec, measured[spec["name"]])
         where = tied_text(value, measured[spec["name"]])
         source = ("model" if bench == "model" else
                   results.netlist_text(netlist, benches.get(bench, [])))
-        rows.append([spec["name"] if name == results.MAIN else f"{spec['name']} ({name} sign-off)",
-                     what, results.limit_text(spec), held, results.figure_text(value, spec),
-                     where, source, run,
-                     status_text(f"{name}:spec:{spec['name']}", spec, value, pending)])
+        rows.append([row, what, results.limit_text(spec), held, results.figure_text(value, spec),
+                     where, source, run, status_text(key, spec, value, pending)])
     return rows
 
 
