@@ -110,8 +110,9 @@ def test_state_table(tmp_path):
     codes = np.concatenate([mash.codes(15, 3 << 18, 237)[229:],
                             mash.codes(13, 3 << 18, 237)[229:]])
     assert len(set(codes)) > 2
-    for row, code in zip(table, codes):
+    for number, (row, code) in enumerate(zip(table, codes)):
         fields = row.split()
-        bits = [int(f[0]) for f in fields[1:8]]
+        bits = [int(f[0]) for f in fields[1:9]]
+        assert bits[7] == (number >= 8)
         p = bits[0] + 2 * bits[1] + 4 * bits[2] + 8 * bits[3]
         assert 4 * (2 * p + bits[4]) + bits[5] + 2 * bits[6] == code

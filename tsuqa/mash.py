@@ -79,15 +79,17 @@ def split(d):
 def state_table(words, n, skip=0, seed=LFSR_SEED):
     """Lines of an XSPICE d_state file stepping through the codes of each word.
 
-    Outputs are p0 p1 p2 p3 s0 j0 j1, one state per div period. Each word's codes are
-    cycles skip to skip + n - 1 after a modulator reset. The last state holds.
+    Outputs are p0 p1 p2 p3 s0 j0 j1 and the word's index bit, one state per div period.
+    Each word's codes are cycles skip to skip + n - 1 after a modulator reset. The last
+    state holds.
     """
     lines = []
     state = 0
     sequence = np.concatenate([codes(m0, k, skip + n, seed)[skip:] for m0, k in words])
-    for code in sequence:
+    index = np.repeat(np.arange(len(words)), n)
+    for code, word in zip(sequence, index):
         p, s, j = (int(v) for v in split(code))
-        bits = [p & 1, p >> 1 & 1, p >> 2 & 1, p >> 3 & 1, s, j & 1, j >> 1]
+        bits = [p & 1, p >> 1 & 1, p >> 2 & 1, p >> 3 & 1, s, j & 1, j >> 1, word & 1]
         following = min(state + 1, len(sequence) - 1)
         lines.append(f"{state} " + " ".join(f"{b}s" for b in bits) + f" -> {following}")
         state += 1
