@@ -78,6 +78,10 @@ Xpfd vdd 0 refb div up upb dn dnb pfd
 * the modulator's clock insertion and clock-to-output at slow, so the codes move as late as
 * the flow allows them. The bridge's thresholds are equal, because a clock passing through
 * the unknown state would be seen twice. The eighth bit marks the second word.
+* K = 3/4 leaves no fraction in quarter periods, so from reset only the dither moves the
+* code, first at cycle 229. The table (benches/divfrac_codes.txt, written by tsuqa.mash)
+* therefore starts each word at cycle 121212, where the code changes every period and
+* every j occurs.
 adiv [div] [divd] divbridge
 .model divbridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 amash NULL divd NULL [p0d p1d p2d p3d s0d j0d j1d wordd] mash
@@ -98,6 +102,7 @@ set wr_singlescale
 save v(vdd) v(tkp) v(tkn) v(fbp) v(fbn) v(ck) v(tc) v(div) v(xr) v(yr) i(vddsel) i(vddseq)
 save v(p0) v(p1) v(p2) v(p3) v(s0) v(j0) v(j1) v(word)
 tran 2p $&trun 0 2p
+rusage time
 
 let vh = v(vdd)[0]/2
 let vtank = v(tkp) - v(tkn)
