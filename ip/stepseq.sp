@@ -2,22 +2,26 @@
 * The reload edge loads j into a 2-bit down-counter, and every later ck edge with the count
 * nonzero steps the requested phase once and counts down. The register holds complements,
 * so the pd state (every q high) is count 0 and phase I (xr = yr = 0).
+* In a standalone run beside pcnt (P = 5, ck at 1.6 GHz from an inverter, 17 reloads with
+* j from 0 to 3) it issued every step at tt and fast, and at slow dropped one step (j = 1
+* from state 11), so the slow corner is still open.
 
 * TSPC flip-flop, q = not d after the rising edge
 * In power-down c2c holds ck high, which leaves y floating and the output stage conducting.
 * Xm10 pulls y low while pd = 1, so q rests high and the logic behind it is static.
-* The sequencer has 600 ps a cycle at the top of the range, so the clocked devices are
-* smaller than pcnt's to keep the load on ck low.
+* Stage 2 is stronger than pcnt's, so y falls early and the dip of a held-high q at the
+* clock edge stays shallow. The q pull-down is pcnt's: at half of it, xb fell too late at
+* slow for the next edge and steps were dropped.
 .subckt stepseq_dff vdd vss ck d q pd
-Xm1 a d vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1    $ 2 in series, x has half a cycle to charge
-Xm2 x ck a vdd sg13_lv_pmos w=0.5u l=0.13u ng=1     $ 2 in series, least load on ck
+Xm1 a d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1      $ 2 x min
+Xm2 x ck a vdd sg13_lv_pmos w=1u l=0.13u ng=1       $ 2 x min
 Xm3 x d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    $ min
-Xm4 y ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1   $ precharge, least load on ck
-Xm5 y x b vss sg13_lv_nmos w=1u l=0.13u ng=1        $ evaluates ahead of stage 3, shallow q glitch
-Xm6 b ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1     $ evaluates ahead of stage 3, shallow q glitch
+Xm4 y ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     $ precharge
+Xm5 y x b vss sg13_lv_nmos w=2u l=0.13u ng=1        $ evaluates ahead of stage 3, shallow q dip
+Xm6 b ck vss vss sg13_lv_nmos w=2u l=0.13u ng=1     $ evaluates ahead of stage 3, shallow q dip
 Xm7 q y vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1      $ 2 x min
-Xm8 q ck c vss sg13_lv_nmos w=0.5u l=0.13u ng=1     $ 2 in series, weak, keeps the q glitch shallow
-Xm9 c y vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    $ 2 in series, weak, keeps the q glitch shallow
+Xm8 q ck c vss sg13_lv_nmos w=1u l=0.13u ng=1       $ 2 in series, fall as fast as rise
+Xm9 c y vss vss sg13_lv_nmos w=1u l=0.13u ng=1      $ 2 in series, fall as fast as rise
 Xm10 y pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ kit minimum, least drain on y, only holds it
 .ends stepseq_dff
 
