@@ -108,8 +108,11 @@ ikick tkp tkn pulse(0 8m 10p 10p 10p 30p 1)
 * Gear, because the TSPC counters' floating nodes stop trap in long runs (pdcore bench).
 * Without noopiter the operating point of the core with thirteen C1 plates and the wider
 * mc flop failed in every stepping (CI run of fe50d49). With it ngspice starts at gmin
-* stepping, which converges on that netlist, on a877853's and on each change alone.
-.option method=gear noopiter
+* stepping, which converges on that netlist, on a877853's and on each change alone. With
+* the phase selector and the step sequencer in, every stepping failed again; it converges
+* with more iterations a step and vntol and abstol ten and a hundred times the defaults,
+* which still resolve 10 uV and 0.1 nA, far under the bench's figures.
+.option method=gear noopiter itl1=1000 itl6=200 vntol=1e-5 abstol=1e-10
 
 * With the RC-race widedet every stepping of the operating point failed at tt (CI run of
 * 1811043). The PFD's two state nodes start high, as the pfdcp bench holds them, and the

@@ -85,9 +85,14 @@ core and is joined to it by static CMOS levels.
      - Xqdiv
      - Quadrature divide-by-2 of two CML latches with rsil loads. It is the drawn block.
    * - cmlbuf
-     - Xbufi, Xbufq, Xbuffb, Xbufdum
-     - CML buffers: two drive the spine (I and Q), one feeds the prescaler from I, and a
-       dummy on Q matches its load.
+     - Xbufi, Xbufq, Xbuffb
+     - CML buffers: two drive the spine (I and Q), and one feeds the prescaler from the
+       phase selector.
+   * - phsel
+     - Xsel
+     - CML 4:1 selector of qdiv's I, Q, Ib and Qb for the feedback, with its select
+       retimed on the phases. Its inputs load I and Q equally. It stays on I in integer
+       mode.
    * - pre23
      - Xpre
      - Tail-less source-coupled 2/3 prescaler, its OR gate merged into the first
@@ -98,7 +103,11 @@ core and is joined to it by static CMOS levels.
    * - pcnt, scnt
      - Xpcnt, Xscnt
      - TSPC pulse counter (P) and swallow counter (S), which drives the prescaler's
-       modulus control mc.
+       modulus control mc. pcnt also drives divck, the modulator's clock.
+   * - stepseq
+     - Xseq
+     - TSPC step sequencer. It loads j at each reload of the counters and moves the
+       phase selector one phase later on each of the next j counter clocks.
    * - fcnt
      - Xfcnt
      - 14-bit ripple counter of the counter clock with a gate synchronised on its own
@@ -204,6 +213,18 @@ internal, and the loop is observed through the status and count registers.
      - asynchronous
      - High for a reference cycle whose up and dn edges were over widedet's trip point
        apart
+   * - j0, j1
+     - in
+     - 2
+     - div clock
+     - Quarter-period steps of the next reference cycle (0 to 3), loaded with P and S.
+       Held at 0 in integer mode.
+   * - divck
+     - out
+     - 1
+     - div clock
+     - The divided feedback clock, a copy of the PFD's div from its own driver, for the
+       modulator. It rises on the counter clock edge that loads P, S and j.
 
 Each output phase is specified into one spine line: 1.5 mm of 6 RC sections, 90 ohm and
 300 fF in all, with 8 lane taps of 15 fF (tsuqa architecture, section 6). The rising

@@ -5,8 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
 concrete cases by hand calculation. Later reviews added findings as the design grew: a
 second review of the plan DR-9 to DR-11, the first whole transistor loop DR-12 to
 DR-17, the typical transistor lock DR-18 to DR-25, the self-calibrating loop (the
-calibration sequence against the circuit) DR-26 to DR-30, and the lock detector, the
-wake and the trim against drift DR-31 to DR-34. The table keeps each finding with its
+calibration sequence against the circuit) DR-26 to DR-30, the lock detector, the wake
+and the trim against drift DR-31 to DR-34, and the plan of the fractional mode (tsuqa
+architecture, section 10) DR-35 to DR-39. The table keeps each finding with its
 failing case, its severity, the fix (or the reason for none), the test or run that
 covers it and its status now. A status names what was run. "open" means that the fix
 or its covering test is not built yet, and every open item stands in signoff/pending.
@@ -552,3 +553,62 @@ or its covering test is not built yet, and every open item stands in signoff/pen
        corner on ca5dbe7. No trim rule meets it, because the nominal band's local Kvco
        changes over the drift range; it waits on a flatter local Kvco (listed with
        kvco_flat).
+   * - DR-35
+     - blocker (lock detection)
+     - In fractional mode fcnt counts P(n) = (M(n) - S(n)) / 2 pre23 cycles a reference
+       cycle, and S(n) random-walks. At M0 = 15, K = 3/4 a 1024-cycle window counts 7815
+       on average against the planned 8064, with swings of +-20, so every fractional lock
+       would end in lol and cal_fail. A tolerance wide enough for the wander passes a
+       dead pump released within 16 MHz of the target.
+     - The modulator sums the P codes it issued, and fcnt's snapshot is compared with
+       that sum at the same div edge. The phase criterion stays in fractional mode (any
+       dn-led cycle, or an up lead beyond the offset plus the modulator's span).
+     - cocotb: a fractional lock at K = 1/1024 and 3/4 of 2^20 that holds for 1 ms of
+       plant time, and a dead pump that never shows locked (row logic_frac_cases).
+     - open: the modulator's RTL and the fractional lock rule are not built
+       (tsuqa:spec:logic_frac_cases, listed as not built).
+   * - DR-36
+     - blocker (jitter row)
+     - A MASH 1-1-1 on M moves the feedback in steps of 2 T_vco, because the /2 is inside
+       the loop. With the trimmed loop its shaped quantization noise alone is 1.47 to
+       2.07 ps at nominal gain and up to 2.61 ps at x1.25, against 1.5 ps in all.
+     - Steps of T_vco / 2 through a selector of qdiv's four phases (phsel), driven by a
+       TSPC step sequencer (stepseq) beside the counters, which cuts the noise to about
+       0.4 to 0.65 ps.
+     - phsel bench (row frac_step, each step's deviation from a quarter period under 20
+       mismatch samples at tt); divfrac bench (counts and edges under the modulator's
+       codes at every corner); model bench rj_frac_ps.
+     - STATUS36
+   * - DR-37
+     - major (reference spur row)
+     - A DC offset current balanced by up pulses of t_off puts its ripple at f_ref into the
+       filter: -38.4 dBc at fast for t_off = 0.6 ns and -33.6 dBc at 1.1 ns.
+     - A fixed dn pulse from the reference edge that overlaps up, so the net charge of a
+       cycle is only the modulated part.
+     - pfdcp bench spur_frac_dbc at every corner with the offset on, and under mismatch at
+       slow (row frac_ref_spur).
+     - open: the pump offset is not built (tsuqa:spec:frac_ref_spur, listed as not
+       built).
+   * - DR-38
+     - major (lock at a mode change)
+     - Switching the offset moves the loop's phase by t_off, and vcp steps by 162 to
+       247 mV before the loop follows, so leaving fractional mode puts vcp above vr_hi at
+       tt and fast and drops lock.
+     - Step the offset in or out in steps of at most 20 mV on vcp, or mask lo and hi
+       while it changes.
+     - cocotb: integer to fractional and back, and a new K, while locked, at every corner
+       fit, with no lol (row logic_frac_cases).
+     - open: the offset and the mode change are not built (listed with
+       tsuqa:spec:logic_frac_cases).
+   * - DR-39
+     - major (timing, latent miscount)
+     - At 228.57 MHz and 6.24 GHz the modulator's shortest div periods are 3.13 to
+       3.53 ns, and div rises on the ck edge that reloads P, so the modulator's output
+       must settle within about 3.1 ns less its clock insertion. Constrained at the mean
+       period, an unpipelined MASH could load a stale P or S unseen by the flow.
+     - Constrain div at its shortest period with pcnt's ck-to-div delay as source
+       latency, and drive P, S and j straight from flops after one pipeline stage. divck
+       has its own driver in pcnt, so ctrl's clock load does not slow the PFD's div.
+     - divfrac bench: the set-up margin of P, S and j at the ck edge that loads them, at
+       every corner (row divfrac_setup); the flow's setup slack on the div clock.
+     - STATUS39

@@ -18,11 +18,13 @@ registers, modes, every row's figure, power by block and area, is
 ref (50 ohm) -> [refbuf] -refb-> [pfd] -up/dn-> [cp] -vcp-> [lpf] -vctrl-> [vco] + [coil]
                    | clk = f_ref/2   ^ div        ^ code, frc     | [vwin]        | 6.4 GHz
                    v                 |            |               v               v
-               (ctrl logic)  [pcnt] <- ck - [c2c] <- [pre23 /2,/3] <= ac = [cmlbuf fb] <- [qdiv] I
-                             [scnt] -- mc ----------------^                             [qdiv] Q -> [cmlbuf dummy]
-                             [fcnt] <- ck                                     [qdiv] I, Q -> [cmlbuf] x2 -> spine, 4 phases
+               (ctrl logic)  [pcnt] <- ck - [c2c] <- [pre23 /2,/3] <= [cmlbuf fb] <= [phsel 4:1] <= I, Q, Ib, Qb [qdiv]
+                   ^ divck --'  |    [scnt] -- mc ------^                             ^ xr, yr
+                   |            tc -> [stepseq] <- ck, j0, j1 -------------------------'
+                   |                 [fcnt] <- ck                 [qdiv] I, Q -> [cmlbuf] x2 -> spine, 4 phases
 [bias]: beta multiplier, vdd/R pump reference, swing-regulated CML tails, vdd-ratio ladder
 [widedet]: on up and dn, wide = 1 for a reference cycle whose edges are over its trip (34 to 54 ps) apart -> ctrl
+[phsel], [stepseq]: fractional mode's quarter-period steps; in integer mode j = 0 and phsel stays on I
 ```
 
 With pd = 1 every block is switched off or held at a rail, and the core draws 1.97, 4.74
