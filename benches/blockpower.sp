@@ -19,8 +19,7 @@ vvwin vdd vdd_vwin 0
 vvco vdd vdd_vco 0
 vqdiv vdd vdd_qdiv 0
 vspine vdd vdd_spine 0
-vphsel vdd vdd_phsel 0
-vfbbuf vdd vdd_fbbuf 0
+vfbdum vdd vdd_fbdum 0
 vpre23 vdd vdd_pre23 0
 vc2c vdd vdd_c2c 0
 vpscnt vdd vdd_pscnt 0
@@ -56,7 +55,7 @@ vgate gate 0 {vdd}
 vclr clr 0 0
 
 * bias and reference path
-Xbias vdd_bias vss pd ib_cp ib_vco ib_qdiv ib_buf1 ib_buf2 ib_fb ib_sel vr_lo vr_mid vr_hi bias
+Xbias vdd_bias vss pd ib_cp ib_vco ib_qdiv ib_buf1 ib_buf2 ib_fb ib_dum vr_lo vr_mid vr_hi bias
 Xrefbuf vdd_refbuf vss ref refb clk refbuf
 Xpfd vdd_pfdwd vss refb div up upb dn dnb pfd
 Xwd vdd_pfdwd vss up dn wide widedet
@@ -72,20 +71,19 @@ Xvco vdd_vco vss vctrl ib_vco b0 b1 b2 b3 tkp tkn pd vco
 Xcoil tkp tkn vss coil
 Xqdiv vdd_qdiv vss tkp tkn ib_qdiv ip in qp qn pd qdiv
 
-* spine buffers, phase selector held on I, feedback buffer and its route
+* spine, feedback and dummy buffers
 Xbufi vdd_spine vss ip in ib_buf1 oip oin cmlbuf
 Xbufq vdd_spine vss qp qn ib_buf2 oqp oqn cmlbuf
-Xsel vdd_phsel vss ip in qp qn ib_sel xr yr selp seln pd phsel
-Xbuffb vdd_fbbuf vss selp seln ib_fb fbp fbn cmlbuf
-Xwfbp fbp vss cparasitic c=20f
-Xwfbn fbn vss cparasitic c=20f
+Xbuffb vdd_fbdum vss ip in ib_fb fbp fbn cmlbuf
+Xbufdum vdd_fbdum vss qp qn ib_dum dmp dmn cmlbuf
+Xwdmp dmp vss cparasitic c=20f
+Xwdmn dmn vss cparasitic c=20f
 
 * feedback divider and frequency counter
 Xpre vdd_pre23 vss fbp fbn mc prp prn pd pre23
 Xc2c vdd_c2c vss prp prn ck pd c2c
-Xpcnt vdd_pscnt vss ck p0 p1 p2 p3 tc div divck pd pcnt
+Xpcnt vdd_pscnt vss ck p0 p1 p2 p3 tc div pd pcnt
 Xscnt vdd_pscnt vss ck tc s0 s1 mc pd scnt
-Xseq vdd_pscnt vss ck tc vss vss xr yr pd stepseq
 Xfcnt vdd_fcnt vss ck gate clr q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 pd fcnt
 
 * logic outputs to ctrl
@@ -93,7 +91,6 @@ Xlclk clk vss cparasitic c=20f
 Xlwide wide vss cparasitic c=20f
 Xllo lo vss cparasitic c=5f
 Xlhi hi vss cparasitic c=5f
-Xldivck divck vss cparasitic c=20f
 
 * lane clock spine, one line a phase
 Xsip oip fip vss spine
@@ -108,11 +105,8 @@ ikick tkp tkn pulse(0 8m 10p 10p 10p 30p 1)
 * Gear, because the TSPC counters' floating nodes stop trap in long runs (pdcore bench).
 * Without noopiter the operating point of the core with thirteen C1 plates and the wider
 * mc flop failed in every stepping (CI run of fe50d49). With it ngspice starts at gmin
-* stepping, which converges on that netlist, on a877853's and on each change alone. With
-* the phase selector and the step sequencer in, every stepping failed again; it converges
-* with more iterations a step and vntol and abstol ten and a hundred times the defaults,
-* which still resolve 10 uV and 0.1 nA, far under the bench's figures.
-.option method=gear noopiter itl1=1000 itl6=200 vntol=1e-5 abstol=1e-10
+* stepping, which converges on that netlist, on a877853's and on each change alone.
+.option method=gear noopiter
 
 * With the RC-race widedet every stepping of the operating point failed at tt (CI run of
 * 1811043). The PFD's two state nodes start high, as the pfdcp bench holds them, and the
@@ -121,7 +115,7 @@ ikick tkp tkn pulse(0 8m 10p 10p 10p 30p 1)
 
 .control
 set num_threads=1
-save i(vbias) i(vrefbuf) i(vpfdwd) i(vcp) i(vvwin) i(vvco) i(vqdiv) i(vspine) i(vphsel) i(vfbbuf)
+save i(vbias) i(vrefbuf) i(vpfdwd) i(vcp) i(vvwin) i(vvco) i(vqdiv) i(vspine) i(vfbdum)
 + i(vpre23) i(vc2c) i(vpscnt) i(vfcnt) v(vctrl) v(div)
 tran 1p $&t_stop 0 1p
 rusage time
@@ -134,11 +128,11 @@ if t_end < t_stop - 1p
   quit 1
 end
 wrdata blockpower_i.txt i(vbias) i(vrefbuf) i(vpfdwd) i(vcp) i(vvwin) i(vvco) i(vqdiv)
-+ i(vspine) i(vphsel) i(vfbbuf) i(vpre23) i(vc2c) i(vpscnt) i(vfcnt)
++ i(vspine) i(vfbdum) i(vpre23) i(vc2c) i(vpscnt) i(vfcnt)
 
 * average current of each group over the last reference cycles
 let p_core_mw = 0
-foreach block bias refbuf pfdwd cp vwin vco qdiv spine phsel fbbuf pre23 c2c pscnt fcnt
+foreach block bias refbuf pfdwd cp vwin vco qdiv spine fbdum pre23 c2c pscnt fcnt
   let i_$block = 1e30
   meas tran i_$block avg i(v$block) from=$&t_from to=$&t_stop
   let i_block = i_$block

@@ -40,10 +40,11 @@ vddsc vdd_scnt 0 {vdd}
 
 * bias, unused outputs into diode loads
 vpd pd 0 0
-Xbias vdd 0 pd ib_cp ib_vco ib_qdiv ib_buf1 ib_buf2 ib_fb ib_sel vr_lo vr_mid vr_hi bias
+Xbias vdd 0 pd ib_cp ib_vco ib_qdiv ib_buf1 ib_buf2 ib_fb ib_dum vr_lo vr_mid vr_hi bias
 Xlcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 Xlb1 ib_buf1 ib_buf1 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 Xlb2 ib_buf2 ib_buf2 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+Xldm ib_dum ib_dum 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 
 * oscillator and quadrature divider: preset band, then band 0, 0, 2 and 4
 vct vctrl 0 pwl(0 0.6 {t3} 0.6 {t3+edge} 0.85 {t6} 0.85 {t6+edge} {0.31*vdd}
@@ -57,11 +58,11 @@ Xvco vdd 0 vctrl ib_vco b0 b1 b2 b3 tkp tkn pd vco
 Xcoil tkp tkn 0 coil
 Xqdiv vdd 0 tkp tkn ib_qdiv ip in qp qn pd qdiv
 
-* spine buffer inputs on qdiv, 15 fF a buffer
+* spine and dummy buffer inputs on qdiv, 15 fF a buffer
 Xwip ip 0 cparasitic c=15f
 Xwin in 0 cparasitic c=15f
-Xwqp qp 0 cparasitic c=15f
-Xwqn qn 0 cparasitic c=15f
+Xwqp qp 0 cparasitic c=30f
+Xwqn qn 0 cparasitic c=30f
 
 * start-up kicks
 * The tank is kicked from its operating point. qdiv's ring sits balanced there, and .ic on
@@ -69,19 +70,16 @@ Xwqn qn 0 cparasitic c=15f
 ikick tkp tkn pulse(0 2m 10p 10p 10p 30p 1)
 ikq ip in pulse(0 200u 20p 10p 10p 50p 1)
 
-* phase selector held on I, feedback buffer and its route to pre23
-Xsel vdd_buf 0 ip in qp qn ib_sel 0 0 selp seln pd phsel
-Xbuf vdd_buf 0 selp seln ib_fb fbp fbn cmlbuf
+* feedback buffer and its route to pre23
+Xbuf vdd_buf 0 ip in ib_fb fbp fbn cmlbuf
 Xwfp fbp 0 cparasitic c=20f
 Xwfn fbn 0 cparasitic c=20f
 
 * divider under test
 Xpre vdd_pre 0 fbp fbn mc prp prn pd pre23
 Xc2c vdd_c2c 0 prp prn ck pd c2c
-Xpcnt vdd_pcnt 0 ck p0 p1 p2 p3 tc div divck pd pcnt
+Xpcnt vdd_pcnt 0 ck p0 p1 p2 p3 tc div pd pcnt
 Xscnt vdd_scnt 0 ck tc s0 s1 mc pd scnt
-Xseq vdd_scnt 0 ck tc 0 0 xrq yrq pd stepseq
-Xwdivck divck 0 cparasitic c=20f
 
 * fcnt's clock input stage on ck
 * fcnt is held in clear, as it must be for the operating point. Its ripple stages then sit

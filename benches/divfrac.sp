@@ -24,7 +24,7 @@ vddseq vdd_seq 0 {vdd}
 
 * bias, unused outputs into diode loads
 vpd pd 0 0
-Xbias vdd 0 pd ib_cp ib_vco ib_qdiv ib_buf1 ib_buf2 ib_fb ib_sel vr_lo vr_mid vr_hi bias
+Xbias vdd 0 pd ib_cp ib_vco ib_qdiv ib_buf1 ib_buf2 ib_fb ib_dum vr_lo vr_mid vr_hi bias
 Xlcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 Xlb1 ib_buf1 ib_buf1 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 Xlb2 ib_buf2 ib_buf2 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
@@ -52,7 +52,7 @@ ikick tkp tkn pulse(0 2m 10p 10p 10p 30p 1)
 ikq ip in pulse(0 200u 20p 10p 10p 50p 1)
 
 * phase selector on the dummy buffer's bias, feedback buffer and its route to pre23
-Xsel vdd_sel 0 ip in qp qn ib_sel xr yr sip sin pd phsel
+Xsel vdd_sel 0 ip in qp qn ib_dum xr yr sip sin pd phsel
 Xbuf vdd_buf 0 sip sin ib_fb fbp fbn cmlbuf
 Xwfp fbp 0 cparasitic c=20f
 Xwfn fbn 0 cparasitic c=20f
@@ -60,8 +60,7 @@ Xwfn fbn 0 cparasitic c=20f
 * divider and step sequencer under test
 Xpre vdd_pre 0 fbp fbn mc prp prn pd pre23
 Xc2c vdd_c2c 0 prp prn ck pd c2c
-Xpcnt vdd_pcnt 0 ck p0 p1 p2 p3 tc div divck pd pcnt
-Xwdivck divck 0 cparasitic c=20f
+Xpcnt vdd_pcnt 0 ck p0 p1 p2 p3 tc div pd pcnt
 Xscnt vdd_scnt 0 ck tc s0 s1 mc pd scnt
 Xseq vdd_seq 0 ck tc j0 j1 xr yr pd stepseq
 

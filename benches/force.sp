@@ -21,7 +21,7 @@ Vss vss 0 0
 Vpd pd 0 0
 
 * bias, ib_cp and ib_vco through ammeters
-Xbias vdd vss pd ib_cp ib_vco ib_qdiv ib_buf1 ib_buf2 ib_fb ib_sel vr_lo vr_mid vr_hi bias
+Xbias vdd vss pd ib_cp ib_vco ib_qdiv ib_buf1 ib_buf2 ib_fb ib_dum vr_lo vr_mid vr_hi bias
 Vmcp ib_cp ib 0
 Vmvco ib_vco ibv 0
 Xlvco ibv ibv vss vss sg13_lv_nmos w=8u l=0.5u ng=4
@@ -29,7 +29,7 @@ Xlqd ib_qdiv ib_qdiv vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 Xlb1 ib_buf1 ib_buf1 vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 Xlb2 ib_buf2 ib_buf2 vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 Xlfb ib_fb ib_fb vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-Xldm ib_sel ib_sel vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+Xldm ib_dum ib_dum vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 
 * force sequence: mid, lo at tlo, hi at thi, mid at tmid
 Vs0 s0 0 pwl(0 0 {tlo} 0 {tlo+100p} 1 {thi} 1 {thi+100p} 0)

@@ -28,7 +28,7 @@ vb3 b3 0 {bit3*vdd}
 
 * bias block, with the pump's input as the load of ib_cp
 vpd pd 0 0
-Xbias vdd 0 pd ib_cp ib_vco_b ib_qdiv ib_buf1 ib_buf2 ib_fb ib_sel vr_lo vr_mid vr_hi bias
+Xbias vdd 0 pd ib_cp ib_vco_b ib_qdiv ib_buf1 ib_buf2 ib_fb ib_dum vr_lo vr_mid vr_hi bias
 Xlcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 
 * tail reference meter, and the pushing runs' extra current
@@ -42,16 +42,18 @@ Xcoil tkp tkn 0 coil
 Xqdiv vdd 0 tkp tkn ib_qdiv ip in qp qn pd qdiv
 Xbufi vdd 0 ip in ib_buf1 sip sin cmlbuf
 Xbufq vdd 0 qp qn ib_buf2 sqp sqn cmlbuf
-Xsel vdd 0 ip in qp qn ib_sel 0 0 selp seln pd phsel
-Xbuffb vdd 0 selp seln ib_fb fbp fbn cmlbuf
+Xbuffb vdd 0 ip in ib_fb fbp fbn cmlbuf
+Xbufdum vdd 0 qp qn ib_dum dmp dmn cmlbuf
 Xs1 sip far_ip 0 spine
 Xs2 sin far_in 0 spine
 Xs3 sqp far_qp 0 spine
 Xs4 sqn far_qn 0 spine
 
-* pre23 clock input and its route on fb
+* pre23 clock input on fb, the same on the dummy
 cfbp fbp 0 30f
 cfbn fbn 0 30f
+cdmp dmp 0 30f
+cdmn dmn 0 30f
 
 * tail noise meter
 * The tail current can't be reached inside the oscillator, so a replica of the tail

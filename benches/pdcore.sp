@@ -15,10 +15,9 @@ Ehi hi_level 0 vdd 0 1
 * gate and clr low, as ctrl holds them in power-down
 Xcore vdd vss vss pd hi_level vss vss vss hi_level hi_level hi_level vss vss vss vss vss
 + vss vss hi_level vss vss vss vss vss clk lo hi
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 oip oin oqp oqn wide vss vss divck tsuqa_core
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 oip oin oqp oqn wide tsuqa_core
 
-* logic inputs on clk, lo, hi, wide and the modulator's clock divck
-Xldivck divck vss cparasitic c=20f
+* logic inputs on clk, lo, hi and wide
 Xlclk clk vss cparasitic c=20f
 Xlwide wide vss cparasitic c=20f
 Xllo lo vss cparasitic c=5f

@@ -14,13 +14,13 @@
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vpd pd 0 0
-Xbias vdd vss pd ib_cp ib_vco ib_qdiv ib_buf1 ib_buf2 ib_fb ib_sel vr_lo vr_mid vr_hi bias
+Xbias vdd vss pd ib_cp ib_vco ib_qdiv ib_buf1 ib_buf2 ib_fb ib_dum vr_lo vr_mid vr_hi bias
 Xlvco ib_vco ib_vco vss vss sg13_lv_nmos w=8u l=0.5u ng=4
 Xlqd ib_qdiv ib_qdiv vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 Xlb1 ib_buf1 ib_buf1 vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 Xlb2 ib_buf2 ib_buf2 vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 Xlfb ib_fb ib_fb vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-Xldm ib_sel ib_sel vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+Xldm ib_dum ib_dum vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 
 * pump code from the code parameter, no force
 Vc0 icp0 0 {vdd*(code - 2*floor(code/2))}

@@ -11,13 +11,13 @@ Vss vss 0 0
 Vpd pd 0 {pdon*vdd}
 
 * bias, its other outputs into their blocks' diode loads
-Xbias vdd vss pd ib_cp ib_vco ib_qdiv ib_buf1 ib_buf2 ib_fb ib_sel vr_lo vr_mid vr_hi bias
+Xbias vdd vss pd ib_cp ib_vco ib_qdiv ib_buf1 ib_buf2 ib_fb ib_dum vr_lo vr_mid vr_hi bias
 Xlvco ib_vco ib_vco vss vss sg13_lv_nmos w=8u l=0.5u ng=4
 Xlqd ib_qdiv ib_qdiv vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 Xlb1 ib_buf1 ib_buf1 vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 Xlb2 ib_buf2 ib_buf2 vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 Xlfb ib_fb ib_fb vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-Xldm ib_sel ib_sel vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+Xldm ib_dum ib_dum vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 
 * pump at code 24, force off
 Xcp vdd vss up upb dn dnb ib_cp vss vss vss vdd vdd vss vss vss vr_lo vr_mid vr_hi vcp frcs frcsb cp

@@ -31,20 +31,21 @@ fqdiv vdd ibq vrepm 1
 fbufi vdd ibbi vrepm 1
 fbufq vdd ibbq vrepm 1
 ffb vdd ibfb vrepm 1
-fsel vdd ibsel vrepm 1
+fdum vdd ibdm vrepm 1
 
 Xdiv vddq 0 ckp ckn ibq ip in qp qn 0 qdiv
 
-* loop loads: spine buffers, and the phase selector on I and Q, held on I, with the
-* feedback buffer behind it
+* loop loads: spine buffers, feedback on I, dummy on Q
 Xbufi vddb 0 ip in ibbi sip sin cmlbuf
 Xbufq vdd 0 qp qn ibbq sqp sqn cmlbuf
-Xsel vdd 0 ip in qp qn ibsel 0 0 selp seln 0 phsel
-Xfb vdd 0 selp seln ibfb fbp fbn cmlbuf
+Xfb vdd 0 ip in ibfb fbp fbn cmlbuf
+Xdum vdd 0 qp qn ibdm dmp dmn cmlbuf
 
-* pre23 clock input and its route on fb
+* pre23 clock input on fb, the same on the dummy
 cfbp fbp 0 30f
 cfbn fbn 0 30f
+cdmp dmp 0 30f
+cdmn dmn 0 30f
 
 Xs1 sip far_ip 0 spine
 Xs2 sin far_in 0 spine

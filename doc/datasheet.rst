@@ -85,14 +85,9 @@ core and is joined to it by static CMOS levels.
      - Xqdiv
      - Quadrature divide-by-2 of two CML latches with rsil loads. It is the drawn block.
    * - cmlbuf
-     - Xbufi, Xbufq, Xbuffb
-     - CML buffers: two drive the spine (I and Q), and one feeds the prescaler from the
-       phase selector.
-   * - phsel
-     - Xsel
-     - CML 4:1 selector of qdiv's I, Q, Ib and Qb for the feedback, with its select
-       retimed on the phases. Its inputs load I and Q equally. It stays on I in integer
-       mode.
+     - Xbufi, Xbufq, Xbuffb, Xbufdum
+     - CML buffers: two drive the spine (I and Q), one feeds the prescaler from I, and a
+       dummy on Q matches its load.
    * - pre23
      - Xpre
      - Tail-less source-coupled 2/3 prescaler, its OR gate merged into the first
@@ -103,11 +98,7 @@ core and is joined to it by static CMOS levels.
    * - pcnt, scnt
      - Xpcnt, Xscnt
      - TSPC pulse counter (P) and swallow counter (S), which drives the prescaler's
-       modulus control mc. pcnt also drives divck, the modulator's clock.
-   * - stepseq
-     - Xseq
-     - TSPC step sequencer. It loads j at each reload of the counters and moves the
-       phase selector one phase later on each of the next j counter clocks.
+       modulus control mc.
    * - fcnt
      - Xfcnt
      - 14-bit ripple counter of the counter clock with a gate synchronised on its own
@@ -213,18 +204,6 @@ internal, and the loop is observed through the status and count registers.
      - asynchronous
      - High for a reference cycle whose up and dn edges were over widedet's trip point
        apart
-   * - j0, j1
-     - in
-     - 2
-     - div clock
-     - Quarter-period steps of the next reference cycle (0 to 3), loaded with P and S.
-       Held at 0 in integer mode.
-   * - divck
-     - out
-     - 1
-     - div clock
-     - The divided feedback clock, a copy of the PFD's div from its own driver, for the
-       modulator. It rises on the counter clock edge that loads P, S and j.
 
 Each output phase is specified into one spine line: 1.5 mm of 6 RC sections, 90 ohm and
 300 fF in all, with 8 lane taps of 15 fF (tsuqa architecture, section 6). The rising
@@ -297,6 +276,63 @@ static level from a flop. In the flow each input and output may take up to 30 % 
 
 A PHY's reset sequencer can use locked and cal_fail directly, and it never sees a pin
 that differs from its status bit.
+
+Fractional mode will add two blocks to the feedback path (tsuqa architecture, section
+10): the phase selector phsel between qdiv and the feedback buffer, in place of the dummy
+buffer, and the step sequencer stepseq beside the counters, which drives its select from
+the modulator's j. Both are built and simulated in benches of their own, and are not yet
+in the core (see the results for frac_step and the divfrac rows). Their pins will be
+internal to the core:
+
+.. list-table:: phsel
+   :header-rows: 1
+   :widths: 14 6 6 20 54
+
+   * - Pin
+     - Dir
+     - Width
+     - Domain
+     - Level and use
+   * - vdd, vss
+     - in
+     - 1, 1
+     - analog supply
+     - Shared with the core
+   * - ip, in, qp, qn
+     - in
+     - 4
+     - 3.2 GHz
+     - qdiv's I and Q, differential CML. One small CML buffer on I and one on Q, so
+       both phases see the same load.
+   * - ib
+     - in
+     - 1
+     - bias
+     - 50 uA reference from bias (ib_sel)
+   * - xr, yr
+     - in
+     - 1, 1
+     - counter clock
+     - Requested phase from stepseq, a Johnson code: 00 I, 10 Q, 11 Ib, 01 Qb. One step
+       changes one bit and selects the next lagging phase. phsel retimes the request on
+       the phases.
+   * - outp, outn
+     - out
+     - 2
+     - 3.2 GHz
+     - Selected phase, differential CML, into the feedback buffer
+   * - pd
+     - in
+     - 1
+     - ctrl clock
+     - Power-down. High takes every tail off and forces the request to I.
+
+stepseq's pins are vdd, vss, ck and tc (the counters' clock and pcnt's terminal count),
+j0 and j1 (the modulator's steps for the next reference cycle, loaded with P and S), xr
+and yr out to phsel, and pd. phsel draws 6.47, 4.04 and 10.60 mW at tt, slow and fast,
+and the feedback buffer behind it 4.93, 3.09 and 8.05 mW (phsel bench, ``signoff sim`` at
+each corner on b970db5, schematic with qdiv extracted). The feedback and dummy buffers
+that phsel replaces draw 10.07 mW together at tt (power table below).
 
 
 Registers

@@ -6,8 +6,8 @@ concrete cases by hand calculation. Later reviews added findings as the design g
 second review of the plan DR-9 to DR-11, the first whole transistor loop DR-12 to
 DR-17, the typical transistor lock DR-18 to DR-25, the self-calibrating loop (the
 calibration sequence against the circuit) DR-26 to DR-30, the lock detector, the wake
-and the trim against drift DR-31 to DR-34, and the plan of the fractional mode (tsuqa
-architecture, section 10) DR-35 to DR-39. The table keeps each finding with its
+and the trim against drift DR-31 to DR-34, the plan of the fractional mode (tsuqa
+architecture, section 10) DR-35 to DR-39, and its first build DR-40. The table keeps each finding with its
 failing case, its severity, the fix (or the reason for none), the test or run that
 covers it and its status now. A status names what was run. "open" means that the fix
 or its covering test is not built yet, and every open item stands in signoff/pending.
@@ -578,7 +578,12 @@ or its covering test is not built yet, and every open item stands in signoff/pen
      - phsel bench (row frac_step, each step's deviation from a quarter period under 20
        mismatch samples at tt); divfrac bench (counts and edges under the modulator's
        codes at every corner); model bench rj_frac_ps.
-     - STATUS36
+     - open: phsel and stepseq are built and simulated in the phsel and divfrac benches,
+       not yet in the core. frac_step is 9.14 ps at fast against 1 ps, and at tt and
+       slow a step is lost or a runt made (``signoff sim phsel`` at each corner on
+       b970db5); a second selector that steps through the OR of two phases did no
+       better. In the core, the selector's load cost the divider its count at slow
+       (design:phsel:core). rj_frac_ps is not built. All listed.
    * - DR-37
      - major (reference spur row)
      - A DC offset current balanced by up pulses of t_off puts its ripple at f_ref into the
@@ -607,8 +612,23 @@ or its covering test is not built yet, and every open item stands in signoff/pen
        must settle within about 3.1 ns less its clock insertion. Constrained at the mean
        period, an unpipelined MASH could load a stale P or S unseen by the flow.
      - Constrain div at its shortest period with pcnt's ck-to-div delay as source
-       latency, and drive P, S and j straight from flops after one pipeline stage. divck
-       has its own driver in pcnt, so ctrl's clock load does not slow the PFD's div.
+       latency, and drive P, S and j straight from flops after one pipeline stage.
      - divfrac bench: the set-up margin of P, S and j at the ck edge that loads them, at
        every corner (row divfrac_setup); the flow's setup slack on the div clock.
-     - STATUS39
+     - partly: P, S and j, moved 0.8 ns after div rises, are set up 2980, 2598 and
+       3069 ps ahead of the ck edge that loads them at tt, slow and fast (divfrac bench,
+       ``signoff sim`` at each corner on b970db5). divck and the flow's constraint on the
+       div clock come with the modulator's RTL and are not built (listed with
+       tsuqa:spec:logic_frac_cases).
+   * - DR-40
+     - minor (test coverage)
+     - Found while building the divfrac bench: at K = 3/4 of 2^20 the modulator's word
+       4 (M0 + K / 2^20) is a whole number of quarter periods, so from reset the code
+       stays at 4 M0 + 3 for the first 229 reference cycles and only the dither moves it.
+       The planned fracloop run (32 cycles at M0 = 15, K = 3/4) would see j = 3 in every
+       cycle and never exercise the modulator.
+     - The divfrac bench takes its codes from cycle 121212 of the twin's sequence, where
+       the code changes every period and every j occurs. The fracloop run needs a word
+       with a fraction in quarter periods, or a start from a later modulator state.
+     - divfrac bench's code table (benches/divfrac_codes.txt, written by tsuqa/mash.py).
+     - open for the fractional loop bench, which is not built.

@@ -928,3 +928,54 @@ run that showed it is named where it was a bench.
        of noopiter, and both together each failed gmin and source stepping, and were
        stopped in the transient operating point that ngspice tries last, where the CI
        run's own deck had failed.
+   * - phsel (first design), phsel bench
+     - Three CML latches a path, clocked by Q for x and by I for y, retime the select of
+       a two-stage cascode mux (a = y ? Qb : I, b = y ? Ib : Q, out = x ? b : a), so each
+       switch should fall in the 78 ps during which the old and new phase are equal. The
+       select moves in 60 to 80 ps because the last latch's clock is qdiv's small swing
+       and its load is eight cascode gates, so the edge next to a switch moves. A request
+       that lands on a latch's clock edge resolves late (-36 ps and a runt at tt). The
+       feedback buffer's RC degeneration, whose DC gain is a third of its gain at 3.2 GHz,
+       also moves the edges after a 1.25 T cycle by several ps, decaying over about
+       0.7 ns. step_err_ps is 9.14 ps at fast; tt and slow lose a step or make a runt
+       (signoff sim phsel at each corner on b970db5). Hung directly on qdiv, the pairs
+       and latch clocks stopped qdiv dividing at slow.
+     - Input buffers, one on I and one on Q, give qdiv the dummy buffer's load, and
+       quad_spacing holds (1.93 deg worst of 30 tt samples). The step error is not
+       mended; frac_step stays listed.
+   * - phsel (second design), phsel bench
+     - The step goes through the OR of the old and new phase (two CML branches with
+       CMOS-steered tails and an offset current, so the output is one phase or the OR of
+       two), which allows each enable 3T/4 instead of T/4. Four AC-coupled self-biased
+       inverter converters give CMOS phase clocks, and twelve flops put "old off" half a
+       period after "new on". At fast every step came but the rise steps were about
+       +6 ps and the fall steps -6.5 ps (9.16 ps); at tt a fall step split over two
+       periods (-38 then +34 ps), and at slow the converters stalled for nanoseconds.
+       The OR of two high branches is +0.46 V against +-0.18 V, which the feedback
+       buffer's boost turns into edge shifts.
+     - Not landed. Its next steps: a CML gain stage ahead of the converters, a limited
+       OR level, and a step measured as the shift of the edges after the buffer's
+       transient, which is what the PFD sees.
+   * - tsuqa_core with phsel and stepseq, div bench at slow
+     - With phsel in the feedback path in place of the dummy buffer and stepseq on ck
+       (5b29ee9), the div bench at slow miscounted (div_count 1, div_top_count 6) and
+       c2c_swing fell to 89.2 %. The feedback buffer's swing was 0.12 V against about
+       0.2 V before, with phsel's three CML stages now before it, and stepseq adds about
+       24 fF to ck (signoff sim div --corner slow on b970db5); which of the two costs
+       the count was not studied. tt and fast held
+       every div row, and the blockpower bench's operating point failed until vntol and
+       abstol were loosened.
+     - Reverted from the core: tsuqa_core keeps the integer feedback path, and phsel and
+       stepseq are simulated in the phsel and divfrac benches. Listed as
+       design:phsel:core.
+   * - stepseq, standalone deck at slow
+     - The sequencer dropped the second of two steps in a row at slow: yb fell about
+       250 ps after the ck edge, yr rose behind its 22 fF of route and phsel input, and
+       dx, built from yr, fell only after ck had gone low, so the xb flop's first stage
+       did not charge in the low phase. With ck below mid-rail for 130 ps it dropped 7 of
+       48 steps (a deck of stepseq beside pcnt, scnt and fcnt's input stage on one ck,
+       every j from every Johnson state).
+     - Found but not landed: dx takes y from its own minimum inverter on yb, which took
+       slow to 48 of 48 at 1.6 GHz and at 130 ps low. It was not rerun at tt, fast or
+       the divide-by-3 period, nor in the divfrac bench, so the landed sequencer is the
+       one the divfrac rows name.

@@ -1,5 +1,5 @@
 * bias: beta multiplier, vdd/R pump reference, swing-regulated CML currents, vdd-ratio ladder
-.subckt bias vdd vss pd ib_cp ib_vco ib_qdiv ib_buf1 ib_buf2 ib_fb ib_sel vr_lo vr_mid vr_hi
+.subckt bias vdd vss pd ib_cp ib_vco ib_qdiv ib_buf1 ib_buf2 ib_fb ib_dum vr_lo vr_mid vr_hi
 
 * power-down control
 Xpdi1 pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; min inverter, static
@@ -76,7 +76,7 @@ Xoqd ib_qdiv gs vdd vdd sg13_lv_pmos w=56u l=1u ng=8 ; 2 x replica, 50 uA
 Xob1 ib_buf1 gs vdd vdd sg13_lv_pmos w=56u l=1u ng=8
 Xob2 ib_buf2 gs vdd vdd sg13_lv_pmos w=56u l=1u ng=8
 Xofb ib_fb gs vdd vdd sg13_lv_pmos w=56u l=1u ng=8
-Xosel ib_sel gs vdd vdd sg13_lv_pmos w=56u l=1u ng=8
+Xodm ib_dum gs vdd vdd sg13_lv_pmos w=56u l=1u ng=8
 
 * output clamps
 * Every output is pulled to 0 while pd = 1. With gs at vdd nothing else holds them, and
@@ -88,7 +88,7 @@ Xpc3 ib_qdiv pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; min
 Xpc4 ib_buf1 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; min
 Xpc5 ib_buf2 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; min
 Xpc6 ib_fb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; min
-Xpc7 ib_sel pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; min
+Xpc7 ib_dum pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; min
 
 * wiring
 Xw1 ib_cp vss cparasitic c=20f
@@ -97,7 +97,7 @@ Xw3 ib_qdiv vss cparasitic c=30f
 Xw4 ib_buf1 vss cparasitic c=30f
 Xw5 ib_buf2 vss cparasitic c=30f
 Xw6 ib_fb vss cparasitic c=30f
-Xw7 ib_sel vss cparasitic c=30f
+Xw7 ib_dum vss cparasitic c=30f
 Xw8 vr_lo vss cparasitic c=20f
 Xw9 vr_mid vss cparasitic c=20f
 Xw10 vr_hi vss cparasitic c=20f

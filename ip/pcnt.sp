@@ -84,7 +84,7 @@ Xmn5 z e n3 vss sg13_lv_nmos w=1u l=0.13u ng=1      $ 2 in series
 Xmn6 n3 f vss vss sg13_lv_nmos w=1u l=0.13u ng=1    $ 2 in series
 .ends pcnt_aoi222
 
-.subckt pcnt vdd vss ck p0 p1 p2 p3 tc div divck pd
+.subckt pcnt vdd vss ck p0 p1 p2 p3 tc div pd
 
 * power-down
 Xpdi vdd vss pd pdb pcnt_inv
@@ -128,11 +128,6 @@ Xb1n db dq vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ min
 Xb2p div db vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ drives the PFD input and its wire
 Xb2n div db vss vss sg13_lv_nmos w=1u l=0.13u ng=1  $ drives the PFD input and its wire
 
-* The modulator's clock has a driver of its own, so that ctrl's clock pin and its route
-* don't slow the PFD's div edge.
-Xb3p divck db vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ 25 fF of route and clock pin
-Xb3n divck db vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ 25 fF of route and clock pin
-
 * wire loads
 Xwck ck vss cparasitic c=8f
 Xwtc tc vss cparasitic c=5f
@@ -141,5 +136,4 @@ Xwq1 q1 vss cparasitic c=2f
 Xwq2 q2 vss cparasitic c=2f
 Xwq3 q3 vss cparasitic c=2f
 Xwdiv div vss cparasitic c=5f
-Xwdivck divck vss cparasitic c=5f
 .ends pcnt

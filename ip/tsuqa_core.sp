@@ -1,10 +1,10 @@
 * tsuqa core: wiring of the leaf blocks
 .subckt tsuqa_core vdd vss ref pd b0 b1 b2 b3 icp0 icp1 icp2 icp3 icp4 frc fsel0 fsel1
 + p0 p1 p2 p3 s0 s1 gate clr clk lo hi
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 oip oin oqp oqn wide j0 j1 divck
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 oip oin oqp oqn wide
 
 * bias and reference path
-Xbias vdd vss pd ib_cp ib_vco ib_qdiv ib_buf1 ib_buf2 ib_fb ib_sel vr_lo vr_mid vr_hi bias
+Xbias vdd vss pd ib_cp ib_vco ib_qdiv ib_buf1 ib_buf2 ib_fb ib_dum vr_lo vr_mid vr_hi bias
 Xrefbuf vdd vss ref refb clk refbuf
 Xpfd vdd vss refb div up upb dn dnb pfd
 Xwd vdd vss up dn wide widedet
@@ -19,19 +19,20 @@ Xvco vdd vss vctrl ib_vco b0 b1 b2 b3 tkp tkn pd vco
 Xcoil tkp tkn vss coil
 Xqdiv vdd vss tkp tkn ib_qdiv ip in qp qn pd qdiv
 
-* spine buffers, phase selector and feedback buffer
+* spine, feedback and dummy buffers
 Xbufi vdd vss ip in ib_buf1 oip oin cmlbuf
 Xbufq vdd vss qp qn ib_buf2 oqp oqn cmlbuf
-Xsel vdd vss ip in qp qn ib_sel xr yr selp seln pd phsel
-Xbuffb vdd vss selp seln ib_fb fbp fbn cmlbuf
-Xwfbp fbp vss cparasitic c=20f
-Xwfbn fbn vss cparasitic c=20f
+Xbuffb vdd vss ip in ib_fb fbp fbn cmlbuf
+Xbufdum vdd vss qp qn ib_dum dmp dmn cmlbuf
+
+* The dummy's outputs carry the routing that the feedback buffer has to pre23.
+Xwdmp dmp vss cparasitic c=20f
+Xwdmn dmn vss cparasitic c=20f
 
 * feedback divider and frequency counter
 Xpre vdd vss fbp fbn mc prp prn pd pre23
 Xc2c vdd vss prp prn ck pd c2c
-Xpcnt vdd vss ck p0 p1 p2 p3 tc div divck pd pcnt
+Xpcnt vdd vss ck p0 p1 p2 p3 tc div pd pcnt
 Xscnt vdd vss ck tc s0 s1 mc pd scnt
-Xseq vdd vss ck tc j0 j1 xr yr pd stepseq
 Xfcnt vdd vss ck gate clr q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 pd fcnt
 .ends tsuqa_core

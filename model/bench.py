@@ -126,6 +126,7 @@ def pwl(name, plus, minus, points):
 
 def osc_loads():
     return ["Xwfbp fbp 0 cparasitic c=30f", "Xwfbn fbn 0 cparasitic c=30f",
+            "Xwdmp dmp 0 cparasitic c=30f", "Xwdmn dmn 0 cparasitic c=30f",
             "ikick tkp tkn pulse(0 8m 10p 10p 10p 30p 1)"]
 
 
@@ -198,7 +199,7 @@ def gate_noise(gates):
 def vco_noise_deck(bench, band, v_lock, f0):
     span = f"lin 3 {0.99 * f0:.6g} {1.01 * f0:.6g}"
     grid = "dec 5 1k 1g"
-    lines = osc_loads()[:2] + [f"vct vctrl 0 dc {v_lock:.6g} ac 0",
+    lines = osc_loads()[:4] + [f"vct vctrl 0 dc {v_lock:.6g} ac 0",
                                "izk tkp tkn dc 0 ac 1", "hsup nsup 0 vmv 1",
                                "hcoil ncoil 0 vcoil 1"]
     control = ["op", "let i_vco = i(vmv)", "wrdata vco_op.txt i_vco", "destroy all",
@@ -271,10 +272,10 @@ def pfd_deck(bench, name, code, ref_delay, div_delay, t_ref, cycles):
 
 def chain_lines(bench, v_lock, m):
     p, s = loop.MODES[m]
-    lines = [f"vct vctrl 0 {v_lock:.6g}", "ikick tkp tkn pulse(0 8m 10p 10p 10p 30p 1)",
+    lines = [f"vct vctrl 0 {v_lock:.6g}", "Xwdmp dmp 0 cparasitic c=30f",
+             "Xwdmn dmn 0 cparasitic c=30f", "ikick tkp tkn pulse(0 8m 10p 10p 10p 30p 1)",
              "Xpre vdd 0 fbp fbn mc prp prn 0 pre23", "Xc2c vdd 0 prp prn ck 0 c2c",
-             "Xpcnt vdd 0 ck p0 p1 p2 p3 tc div divck 0 pcnt", "Xscnt vdd 0 ck tc s0 s1 mc 0 scnt",
-             "Xseq vdd 0 ck tc 0 0 xrq yrq 0 stepseq", "Xwdivck divck 0 cparasitic c=20f",
+             "Xpcnt vdd 0 ck p0 p1 p2 p3 tc div 0 pcnt", "Xscnt vdd 0 ck tc s0 s1 mc 0 scnt",
              "Xwdiv div 0 cparasitic c=5f"]
     lines += [f"vp{k} p{k} 0 {((p >> k) & 1) * bench.vdd:.6g}" for k in range(4)]
     lines += [f"vs{k} s{k} 0 {((s >> k) & 1) * bench.vdd:.6g}" for k in range(2)]
@@ -607,7 +608,7 @@ LINES = [("osc_devices", "rj_osc_devices_ps"), ("tail", "rj_tail_ps"),
          ("out_edges", "rj_qdiv_spine_ps")]
 F_OUT = 3.2e9
 OUT_BLOCKS = ("xqdiv", "xbufi", "xs1", "xs2")
-FB_BLOCKS = ("xsel", "xbuffb")
+FB_BLOCKS = ("xbuffb",)
 
 
 def main():

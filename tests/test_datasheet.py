@@ -128,8 +128,7 @@ def test_block_power_rows_and_unmapped_groups(case, tmp_path, capsys):
     rows = {row[0]: row[2] for row in datasheet.block_rows(case / "run", RUN)}
     assert rows["vco"] == "3.912"
     assert rows["cmlbuf, spine (Xbufi, Xbufq)"] == "9.61"
-    assert rows["phsel, phase selector (Xsel)"] == "1.05"
-    assert rows["cmlbuf, feedback (Xbuffb)"] == "1.2"
+    assert rows["cmlbuf, feedback and dummy (Xbuffb, Xbufdum)"] == "2.25"
     assert rows["Analog core, the sum"] == "23.72"
     assert rows["cp"] == "1.31"
     assert "p_lpf_mw" in capsys.readouterr().out

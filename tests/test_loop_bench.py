@@ -109,7 +109,7 @@ def test_loop_bench_instance_matches_the_core_ports():
     words = next(line for line in main.splitlines() if line.startswith("Xcore ")).split()
     assert words[-1] == "tsuqa_core"
     assert words[1:-1] == ports
-    assert ports[-1] == "divck"
+    assert ports[-1] == "wide"
 
 
 def test_pump_probe_sits_between_the_pump_and_vcp():

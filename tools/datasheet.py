@@ -172,11 +172,10 @@ BLOCKS = [
     ("vco", "vco", "3"),
     ("qdiv", "qdiv", "3.6"),
     ("spine", "cmlbuf, spine (Xbufi, Xbufq)", "2 x 5"),
-    ("phsel", "phsel, phase selector (Xsel)", "2.4 with the feedback buffer"),
-    ("fbbuf", "cmlbuf, feedback (Xbuffb)", "in phsel's"),
+    ("fbdum", "cmlbuf, feedback and dummy (Xbuffb, Xbufdum)", "2.4"),
     ("pre23", "pre23", "1.8"),
     ("c2c", "c2c", "2 with the counters"),
-    ("pscnt", "pcnt, scnt and stepseq", "in c2c's"),
+    ("pscnt", "pcnt and scnt", "in c2c's"),
     ("fcnt", "fcnt, counting", "in c2c's"),
     ("core", "Analog core, the sum", "about 25 (limit 40)"),
 ]

@@ -136,7 +136,7 @@ def trimmed_code(f_lo, f_hi, m=M_LOOP, pkg=CTRL_PKG):
 
 
 CELLS = ("bias", "refbuf", "pfd", "cp", "lpf", "vwin", "vco", "coil", "qdiv", "cmlbuf",
-         "pre23", "c2c", "pcnt", "scnt", "fcnt", "widedet", "phsel", "stepseq")
+         "pre23", "c2c", "pcnt", "scnt", "fcnt", "widedet")
 
 
 def check_inputs(header, netlist):

@@ -19,7 +19,7 @@ vupb upb 0 {vdd}
 vdn dn 0 0
 vdnb dnb 0 {vdd}
 
-Xbias vdd vss pd ib_cp ib_vco ib_qdiv ib_buf1 ib_buf2 ib_fb ib_sel vr_lo vr_mid vr_hi bias
+Xbias vdd vss pd ib_cp ib_vco ib_qdiv ib_buf1 ib_buf2 ib_fb ib_dum vr_lo vr_mid vr_hi bias
 Xcp vdd vss up upb dn dnb ib_cp icp0 icp1 icp2 icp3 icp4 frc fsel0 fsel1 vr_lo vr_mid vr_hi vcp frcs frcsb cp
 
 * the other bias outputs into diode loads like their blocks'
@@ -28,7 +28,7 @@ Xd2 ib_qdiv ib_qdiv vss vss sg13_lv_nmos w=2u l=0.5u
 Xd3 ib_buf1 ib_buf1 vss vss sg13_lv_nmos w=2u l=0.5u
 Xd4 ib_buf2 ib_buf2 vss vss sg13_lv_nmos w=2u l=0.5u
 Xd5 ib_fb ib_fb vss vss sg13_lv_nmos w=2u l=0.5u
-Xd6 ib_sel ib_sel vss vss sg13_lv_nmos w=2u l=0.5u
+Xd6 ib_dum ib_dum vss vss sg13_lv_nmos w=2u l=0.5u
 
 * vcp held at vr_mid; current into the holding source is positive while up is on
 bhold vmid 0 v=v(vr_mid)

@@ -31,17 +31,14 @@ vp2 p2 0 {vdd*pbit2}
 vp3 p3 0 {vdd*pbit3}
 vs0 s0 0 {vdd*sbit0}
 vs1 s1 0 {vdd*sbit1}
-vj0 j0 0 0
-vj1 j1 0 0
 vgate gate 0 {vdd}
 vclr clr 0 0
 
 Xcore vdd vss ref pd b0 b1 b2 b3 icp0 icp1 icp2 icp3 icp4 frc fsel0 fsel1
 + p0 p1 p2 p3 s0 s1 gate clr clk lo hi
-+ oip oin oqp oqn wide j0 j1 divck tsuqa_core
++ oip oin oqp oqn wide tsuqa_core
 
-* logic inputs on clk, lo, hi, wide and the modulator's clock divck
-Xldivck divck vss cparasitic c=20f
+* logic inputs on clk, lo, hi and wide
 Xlclk clk vss cparasitic c=20f
 Xllo lo vss cparasitic c=5f
 Xlhi hi vss cparasitic c=5f

@@ -1,7 +1,6 @@
-* oscillator on the bias block's currents, loaded like the core: qdiv, spine buffers,
-* phase selector on I, feedback buffer, spine
-* model.bench sets bit0..bit3 and ipush and adds vctrl's source, the feedback buffer's
-* load and the tank's kicks.
+* oscillator on the bias block's currents, loaded like the core: qdiv, four buffers, spine
+* model.bench sets bit0..bit3 and ipush and adds vctrl's source, the loads on the feedback
+* and dummy buffers and the tank's kicks.
 
 vsup vdd 0 {vdd}
 vb0 b0 0 {vdd*bit0}
@@ -11,7 +10,7 @@ vb3 b3 0 {vdd*bit3}
 
 * bias block, the pump's input diode on ib_cp
 vpd pd 0 0
-Xbias vdd 0 pd ib_cp ib_vco_b ib_qdiv ib_buf1 ib_buf2 ib_fb ib_sel vr_lo vr_mid vr_hi bias
+Xbias vdd 0 pd ib_cp ib_vco_b ib_qdiv ib_buf1 ib_buf2 ib_fb ib_dum vr_lo vr_mid vr_hi bias
 Xlcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 
 * tail reference meter and the pushing run's extra current
@@ -26,8 +25,8 @@ Xcoil tkc tkn 0 coil
 Xqdiv vdd 0 tkp tkn ib_qdiv ip in qp qn pd qdiv
 Xbufi vdd 0 ip in ib_buf1 sip sin cmlbuf
 Xbufq vdd 0 qp qn ib_buf2 sqp sqn cmlbuf
-Xsel vdd 0 ip in qp qn ib_sel 0 0 selp seln pd phsel
-Xbuffb vdd 0 selp seln ib_fb fbp fbn cmlbuf
+Xbuffb vdd 0 ip in ib_fb fbp fbn cmlbuf
+Xbufdum vdd 0 qp qn ib_dum dmp dmn cmlbuf
 Xs1 sip far_ip 0 spine
 Xs2 sin far_in 0 spine
 Xs3 sqp far_qp 0 spine

@@ -14,7 +14,7 @@ vdsrc dsrc 0 pulse({vdd} 0 {div_delay} 50p 50p {tref/2-50p} {tref})
 Xdn div dsrc vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xdp div dsrc vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 
-Xbias vdd vss pd ib_cp ib_vco ib_qdiv ib_buf1 ib_buf2 ib_fb ib_sel vr_lo vr_mid vr_hi bias
+Xbias vdd vss pd ib_cp ib_vco ib_qdiv ib_buf1 ib_buf2 ib_fb ib_dum vr_lo vr_mid vr_hi bias
 Xrefbuf vdd vss ref refb clk refbuf
 Xpfd vdd vss refb div up upb dn dnb pfd
 Xwd vdd vss up dn wide widedet
@@ -38,4 +38,4 @@ Xd2 ib_qdiv ib_qdiv vss vss sg13_lv_nmos w=2u l=0.5u
 Xd3 ib_buf1 ib_buf1 vss vss sg13_lv_nmos w=2u l=0.5u
 Xd4 ib_buf2 ib_buf2 vss vss sg13_lv_nmos w=2u l=0.5u
 Xd5 ib_fb ib_fb vss vss sg13_lv_nmos w=2u l=0.5u
-Xd6 ib_sel ib_sel vss vss sg13_lv_nmos w=2u l=0.5u
+Xd6 ib_dum ib_dum vss vss sg13_lv_nmos w=2u l=0.5u

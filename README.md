@@ -18,13 +18,12 @@ registers, modes, every row's figure, power by block and area, is
 ref (50 ohm) -> [refbuf] -refb-> [pfd] -up/dn-> [cp] -vcp-> [lpf] -vctrl-> [vco] + [coil]
                    | clk = f_ref/2   ^ div        ^ code, frc     | [vwin]        | 6.4 GHz
                    v                 |            |               v               v
-               (ctrl logic)  [pcnt] <- ck - [c2c] <- [pre23 /2,/3] <= [cmlbuf fb] <= [phsel 4:1] <= I, Q, Ib, Qb [qdiv]
-                   ^ divck --'  |    [scnt] -- mc ------^                             ^ xr, yr
-                   |            tc -> [stepseq] <- ck, j0, j1 -------------------------'
-                   |                 [fcnt] <- ck                 [qdiv] I, Q -> [cmlbuf] x2 -> spine, 4 phases
+               (ctrl logic)  [pcnt] <- ck - [c2c] <- [pre23 /2,/3] <= ac = [cmlbuf fb] <- [qdiv] I
+                             [scnt] -- mc ----------------^                             [qdiv] Q -> [cmlbuf dummy]
+                             [fcnt] <- ck                                     [qdiv] I, Q -> [cmlbuf] x2 -> spine, 4 phases
 [bias]: beta multiplier, vdd/R pump reference, swing-regulated CML tails, vdd-ratio ladder
 [widedet]: on up and dn, wide = 1 for a reference cycle whose edges are over its trip (34 to 54 ps) apart -> ctrl
-[phsel], [stepseq]: fractional mode's quarter-period steps; in integer mode j = 0 and phsel stays on I
+[phsel] (4:1 of qdiv's I, Q, Ib, Qb for the feedback) and [stepseq] (its TSPC step sequencer): fractional mode, benched apart, not yet in the core
 ```
 
 With pd = 1 every block is switched off or held at a rail, and the core draws 1.97, 4.74
@@ -43,6 +42,19 @@ reset sequencer. `doc/ctrl.md` has its ports, registers and cases. Its
 cocotb bench closes it around the phase-domain plant in `model/`, and the model bench
 feeds that plant and the loop equations with block runs made at each corner
 (`doc/model.rst`). In the loop bench the logic's outputs are preset static codes.
+
+A fractional mode, f_vco = 2 f_ref (M0 + K / 2^20) from a MASH 1-1-1 in quarter periods
+of 3.2 GHz (tsuqa architecture, section 10), is being built. Two of its transistor blocks
+exist and are simulated in benches of their own, but are not yet in the core: phsel, a
+CML 4:1 selector of qdiv's four phases meant to sit between qdiv and the feedback buffer
+in place of the dummy buffer, and stepseq, a TSPC sequencer beside the counters that
+moves phsel one phase later j(n) times in a reference cycle, so that each step lengthens
+one 3.2 GHz cycle by T_vco / 2. The divfrac bench drives the divider chain through both
+with the codes of the modulator's Python twin, `tsuqa/mash.py`. With phsel in the core
+the feedback buffer's swing fell to 0.12 V at slow and the divider miscounted there, and
+phsel's steps do not meet frac_step yet, so the core keeps its integer feedback path (see
+the design failures). The modulator's RTL, the pump's offset, the fractional model and the
+fractional loop are not built. signoff/pending lists each of these rows.
 
 ## Results
 
@@ -250,12 +262,12 @@ tables, each naming the run.
 | folder | contents |
 |---|---|
 | ip/ | one subcircuit a block, and tsuqa_core.sp |
-| benches/ | plain ngspice decks: osc, pfdcp, widedet, force, powerup, pdcore, qdiv, div, fcnt; loop/ holds the loop bench's decks, the settling run's among them; model/ the model bench's; lib/spine.sp is the spine load; crossings.toml adds the crossings as corners for `make crossings` |
+| benches/ | plain ngspice decks: osc, pfdcp, widedet, force, powerup, pdcore, qdiv, div, divfrac (with its code table from `tsuqa/mash.py`), phsel, fcnt; loop/ holds the loop bench's decks, the settling run's among them; model/ the model bench's; lib/spine.sp is the spine load; crossings.toml adds the crossings as corners for `make crossings` |
 | layout/ | qdiv's layout script, and the configuration that `make gds` extracts it with |
 | rtl/ | the ctrl logic, one module a file |
 | flow/ | ctrl's ORFS configuration, constraints and hooks, and the flow bench's script run.py |
 | model/ | the phase-domain model: the model bench, loop equations, noise, the plant that the cocotb bench closes the logic around |
-| tsuqa/ | the loop and logic bench commands and the measurement scripts |
+| tsuqa/ | the loop and logic bench commands, the measurement scripts and the fractional modulator's twin (mash.py) |
 | tests/ | unit tests, the cocotb cases and the Icarus reset test (tests/logic), planted faults (tests/faults), test inputs (tests/cases) |
 | tools/ | gm/ID and delay tables, the corner fits of the logic bench, the finger merge of the extraction, the results, datasheet and crossings tables, the area estimate |
 | signoff/ | the sign-off configurations (tsuqa and the drawn qdiv), the locked limits and the pending list |
