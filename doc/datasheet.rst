@@ -573,7 +573,7 @@ project's list of open items (signoff/pending) with its reasons. The two stretch
 The tables of this section, the power split and the logic figures are generated from a
 sign-off run's folder by tools/datasheet.py, for example::
 
-    python tools/datasheet.py build/signoff doc/datasheet.rst "CI run of b9ee01e"
+    python tools/datasheet.py build/signoff doc/datasheet.rst "CI run of 9ef08dd"
 
 Rows of the specification:
 
@@ -600,7 +600,7 @@ Rows of the specification:
      - 12.57 ps
      - tt
      - extracted qdiv, schematic rest
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - lock_corners
      - The same error of the loop bench's lock runs
@@ -609,7 +609,7 @@ Rows of the specification:
      - 12.57 ps
      - tt
      - extracted qdiv, schematic rest
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - lock_start
      - Phase error at the first reference edge of the lock run
@@ -618,7 +618,7 @@ Rows of the specification:
      - 130 ps
      - slow
      - extracted qdiv, schematic rest
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - lock_early
      - Largest edge error over the last 8 of 45 cycles of the settling run started with
@@ -628,7 +628,7 @@ Rows of the specification:
      - 26.51 ps
      - slow
      - extracted qdiv, schematic rest
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - lock_early_start
      - Lead of the feedback edge at the first edge of that run
@@ -637,7 +637,7 @@ Rows of the specification:
      - 130 ps
      - fast
      - extracted qdiv, schematic rest
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - power
      - Supply power of every analog block, locked, spine loads driven
@@ -646,7 +646,7 @@ Rows of the specification:
      - 32.05 mW
      - tt
      - extracted qdiv, schematic rest
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - model_agree
      - Largest error of the model against the transistor loop on a phase step
@@ -655,7 +655,7 @@ Rows of the specification:
      - 8.112 %
      - slow
      - extracted qdiv, schematic rest
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - loop_count
      - Feedback periods of the transistor run that are not N oscillator periods
@@ -664,7 +664,7 @@ Rows of the specification:
      - 0
      - tt, slow, fast
      - extracted qdiv, schematic rest
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - loop_sign
      - Reference cycles with over 30 ps of error whose net pump charge opposes it
@@ -673,7 +673,7 @@ Rows of the specification:
      - 0
      - tt, slow, fast
      - extracted qdiv, schematic rest
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - frac_lock_tt
      - Fractional mode: largest distance of the feedback edge from its expected place
@@ -683,7 +683,7 @@ Rows of the specification:
      - none
      - none
      - none
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - not built, listed
    * - frac_lock_corners
      - Fractional mode: the same distance in the lock runs
@@ -692,7 +692,7 @@ Rows of the specification:
      - none
      - none
      - none
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - not built, listed
    * - frac_start
      - Fractional mode: that distance at the first reference edge
@@ -701,7 +701,7 @@ Rows of the specification:
      - none
      - none
      - none
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - not built, listed
    * - frac_count
      - Fractional mode: feedback periods that differ from the modulator's code
@@ -710,7 +710,7 @@ Rows of the specification:
      - none
      - none
      - none
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - not built, listed
    * - frac_step
      - Largest deviation of one phase-selector step from a quarter period of 3.2 GHz
@@ -719,8 +719,8 @@ Rows of the specification:
      - none
      - none
      - none
-     - CI run of b9ee01e
-     - not built, listed
+     - CI run of 9ef08dd
+     - no figure, listed
    * - frac_rj
      - Integrated jitter 10 kHz to 100 MHz in fractional mode, modulator and pump offset
        noise included
@@ -729,7 +729,7 @@ Rows of the specification:
      - none
      - none
      - none
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - no figure, listed
    * - frac_rj_stretch
      - The same, stretch
@@ -738,7 +738,7 @@ Rows of the specification:
      - none
      - none
      - none
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - no figure
    * - frac_spur
      - Largest fractional spur at the 3.2 GHz output
@@ -747,7 +747,7 @@ Rows of the specification:
      - none
      - none
      - none
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - no figure, listed
    * - frac_spur_stretch
      - The same, stretch
@@ -756,7 +756,7 @@ Rows of the specification:
      - none
      - none
      - none
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - no figure
    * - frac_ref_spur
      - Reference spur with the fractional-mode pump offset on
@@ -765,7 +765,7 @@ Rows of the specification:
      - none
      - none
      - none
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - no figure, listed
    * - frac_lock_time
      - Cold-start lock time in fractional mode (model)
@@ -774,7 +774,7 @@ Rows of the specification:
      - none
      - none
      - none
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - no figure, listed
    * - logic_frac_cases
      - Fractional-mode cases run by the logic's cocotb bench
@@ -783,7 +783,7 @@ Rows of the specification:
      - none
      - none
      - none
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - no figure, listed
    * - osc_low
      - Lowest frequency reached, every band, vctrl 0.35 to 0.85 V
@@ -792,7 +792,7 @@ Rows of the specification:
      - 5.972 GHz
      - tt
      - extracted qdiv, schematic rest
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - osc_high
      - Highest frequency reached, every band, vctrl 0.35 to 0.85 V
@@ -801,7 +801,7 @@ Rows of the specification:
      - 6.879 GHz
      - fast
      - extracted qdiv, schematic rest
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - osc_overlap
      - Least overlap of adjacent bands, as a share of the lower band's span
@@ -810,7 +810,7 @@ Rows of the specification:
      - 40.12 %
      - slow
      - extracted qdiv, schematic rest
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - lock_time
      - Cold-start lock time, band search and trim included
@@ -819,7 +819,7 @@ Rows of the specification:
      - 13.74 us
      - tt, slow, fast
      - model
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - bw_low
      - Least closed-loop -3 dB bandwidth after trim, M = 14, 15 and 16
@@ -828,7 +828,7 @@ Rows of the specification:
      - 3.112 MHz
      - tt
      - model
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - bw_high
      - Greatest closed-loop -3 dB bandwidth after trim, M = 14, 15 and 16
@@ -837,7 +837,7 @@ Rows of the specification:
      - 4.451 MHz
      - slow
      - model
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - peaking
      - Greatest closed-loop peaking after trim, M = 14, 15 and 16
@@ -846,7 +846,7 @@ Rows of the specification:
      - 1.263 dB
      - fast
      - model
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - rj
      - Integrated random jitter, 10 kHz to 100 MHz at 3.2 GHz, estimated from .noise and
@@ -856,7 +856,7 @@ Rows of the specification:
      - 0.6505 ps
      - slow
      - model
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - rj_stretch
      - The same, stretch
@@ -865,7 +865,7 @@ Rows of the specification:
      - 0.6505 ps
      - slow
      - model
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met, stretch
    * - vctrl_low
      - Lowest locked vctrl after calibration, M = 14, 15 and 16
@@ -874,7 +874,7 @@ Rows of the specification:
      - 0.5982 V
      - slow
      - model
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - vctrl_high
      - Highest locked vctrl after calibration, M = 14, 15 and 16
@@ -883,7 +883,7 @@ Rows of the specification:
      - 0.7159 V
      - fast
      - model
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - spur
      - Reference spur at the oscillator, from the control ripple and the measured gain
@@ -892,7 +892,7 @@ Rows of the specification:
      - -90.73 dBc
      - fast
      - schematic
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - spur_stretch
      - The same, stretch
@@ -901,7 +901,7 @@ Rows of the specification:
      - -90.73 dBc
      - fast
      - schematic
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met, stretch
    * - spe
      - Largest static phase error before trim, vctrl 0.35 to 0.85 V
@@ -910,7 +910,7 @@ Rows of the specification:
      - 17.43 ps
      - slow
      - schematic
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - spe_mismatch
      - The same under fixed-seed mismatch
@@ -919,7 +919,7 @@ Rows of the specification:
      - 17.24 ps
      - tt sample 11
      - schematic
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - quad_spacing
      - Largest error of the four 90 degree spacings at the spine's far end, before trim
@@ -928,7 +928,7 @@ Rows of the specification:
      - 1.98 deg
      - tt sample 8
      - extracted qdiv, schematic rest
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - quad_duty
      - Duty cycle of each phase at the spine's far end, before trim
@@ -937,7 +937,7 @@ Rows of the specification:
      - 50.54 %
      - tt sample 15
      - extracted qdiv, schematic rest
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - quad_spacing_corners
      - Spacing error with nominal devices
@@ -946,7 +946,7 @@ Rows of the specification:
      - 0.3475 deg
      - slow
      - extracted qdiv, schematic rest
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - quad_duty_corners
      - Duty cycle with nominal devices
@@ -955,7 +955,7 @@ Rows of the specification:
      - 49.78 %
      - slow
      - extracted qdiv, schematic rest
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - logic_failed
      - Failed cases of the cocotb bench that closes the logic around the model
@@ -964,7 +964,7 @@ Rows of the specification:
      - 0
      - tt
      - configured
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - logic_cases
      - Cases run by the cocotb bench
@@ -973,7 +973,7 @@ Rows of the specification:
      - 67
      - tt
      - configured
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - logic_calfail
      - A reference beyond the bank's reach ends in a flagged cal_fail (1 = flagged)
@@ -982,7 +982,7 @@ Rows of the specification:
      - 1
      - tt
      - configured
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - logic_reset
      - Outputs still unknown after reset in the Icarus reset test
@@ -991,7 +991,7 @@ Rows of the specification:
      - 0
      - tt
      - configured
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - flow_drc
      - Detailed-route violations of the logic in the stock OpenROAD flow
@@ -1000,7 +1000,7 @@ Rows of the specification:
      - 0
      - tt
      - configured
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - flow_setup
      - Worst setup slack after routing, 5 % derate
@@ -1009,7 +1009,7 @@ Rows of the specification:
      - 1.086 ns
      - tt
      - configured
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - flow_hold
      - Worst hold slack after routing, 5 % derate
@@ -1018,7 +1018,7 @@ Rows of the specification:
      - 0.0509 ns
      - tt
      - configured
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - quad_spacing (qdiv sign-off)
      - Spacing error of the extracted divider on its own, under mismatch
@@ -1027,7 +1027,7 @@ Rows of the specification:
      - 1.98 deg
      - tt sample 8
      - extracted qdiv
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
 
 .. results: specification table end
@@ -1059,7 +1059,7 @@ Rows that the project adds to cover its own design checks:
      - 0.8431
      - slow
      - extracted qdiv, schematic rest
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - missed, listed
    * - icp_seen
      - Pump current that the first cycle shows, against the pump's DC current
@@ -1068,7 +1068,7 @@ Rows that the project adds to cover its own design checks:
      - 15.61 %
      - slow
      - extracted qdiv, schematic rest
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - missed, listed
    * - widedet_lock
      - Cycles read wide at +-25 ps, three a sign
@@ -1077,7 +1077,7 @@ Rows that the project adds to cover its own design checks:
      - 0
      - tt, slow, fast
      - schematic
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - widedet_60ps
      - Cycles not read wide at +-60 ps, +-2 ns, +-half a period and +-(period - 300 ps)
@@ -1086,7 +1086,7 @@ Rows that the project adds to cover its own design checks:
      - 0
      - tt, slow, fast
      - schematic
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - widedet_lock_from_wide
      - Cycles read wide at 25 and 23 ps as the error falls 2 ps a cycle from 67 ps
@@ -1095,7 +1095,7 @@ Rows that the project adds to cover its own design checks:
      - 0
      - tt, slow, fast
      - schematic
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - powerup_err
      - Largest error of the pump's up and dn current 200 to 250 ns after each of three
@@ -1105,7 +1105,7 @@ Rows that the project adds to cover its own design checks:
      - 0.02276 %
      - slow
      - schematic
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - wake_tail
      - Oscillator tail current's worst error from the bias wait to 2 us after pd falls
@@ -1114,7 +1114,7 @@ Rows that the project adds to cover its own design checks:
      - 0.05845 %
      - slow
      - schematic
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - pd_core
      - Supply current of the whole core with pd = 1
@@ -1123,7 +1123,7 @@ Rows that the project adds to cover its own design checks:
      - 4.744 uA
      - slow
      - schematic
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - power_blocks
      - Supply power of the core's blocks, each group on its own supply, with the loop
@@ -1133,7 +1133,7 @@ Rows that the project adds to cover its own design checks:
      - 32.79 mW
      - tt
      - extracted qdiv, schematic rest
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - force_settle
      - Time until vctrl stays within 1 mV of the selected level, after power-up and each
@@ -1143,7 +1143,7 @@ Rows that the project adds to cover its own design checks:
      - 260.9 ns
      - slow
      - schematic
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - force_iref
      - Largest deviation of the pump's and the oscillator's reference currents while
@@ -1153,7 +1153,7 @@ Rows that the project adds to cover its own design checks:
      - 0.2432 %
      - fast
      - schematic
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - force_c1
      - Distance of C1's node from vr_mid when the logic releases the loop
@@ -1162,7 +1162,7 @@ Rows that the project adds to cover its own design checks:
      - 0.1805 mV
      - slow
      - schematic
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - div_count
      - M values of 14, 15 and 16 whose div period is not M feedback periods
@@ -1171,7 +1171,7 @@ Rows that the project adds to cover its own design checks:
      - 0
      - tt, slow, fast
      - extracted qdiv, schematic rest
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - div_top_count
      - Cases above the preset band that count wrong
@@ -1180,7 +1180,7 @@ Rows that the project adds to cover its own design checks:
      - 0
      - slow
      - extracted qdiv, schematic rest
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - c2c_swing
      - Counter clock swing as a share of the supply
@@ -1189,7 +1189,7 @@ Rows that the project adds to cover its own design checks:
      - 98.35 %
      - slow
      - extracted qdiv, schematic rest
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - mc_settle
      - mc settled to 10 or 90 % of the supply after the prescaler edge that moves it
@@ -1198,7 +1198,35 @@ Rows that the project adds to cover its own design checks:
      - 414.7 ps
      - slow
      - extracted qdiv, schematic rest
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
+     - met
+   * - divfrac_count
+     - Div periods through the phase selector on the modulator's codes whose length is
+       not their code
+     - <= 0
+     - tt, slow, fast
+     - none
+     - none
+     - none
+     - CI run of 9ef08dd
+     - no figure, listed
+   * - divfrac_edges
+     - Runt or double edges at the prescaler's input on the modulator's codes
+     - <= 0
+     - tt, slow, fast
+     - 8
+     - tt
+     - extracted qdiv, schematic rest
+     - CI run of 9ef08dd
+     - missed, listed
+   * - divfrac_setup
+     - Set-up of P, S and j at the counter clock edge that loads them
+     - >= 0 ps
+     - tt, slow, fast
+     - 2664 ps
+     - slow
+     - extracted qdiv, schematic rest
+     - CI run of 9ef08dd
      - met
    * - fcnt_hold
      - Wrong stage reads of fcnt, counting at 1.86 GHz and holding through 10 us clock
@@ -1208,7 +1236,7 @@ Rows that the project adds to cover its own design checks:
      - 0
      - slow, fast
      - schematic
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - logic_unlisted
      - Failed cases of the cocotb bench that are not listed misses
@@ -1217,7 +1245,7 @@ Rows that the project adds to cover its own design checks:
      - 0
      - tt
      - configured
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - kvco_flat
      - Worst local Kvco against the chord from vr_lo to vr_hi, vr_mid +- half a band
@@ -1227,7 +1255,7 @@ Rows that the project adds to cover its own design checks:
      - 15.55 %
      - slow
      - extracted qdiv, schematic rest
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - missed, listed
    * - spread_bw_low
      - Least bandwidth of the nominal band's trimmed loops with the gain x0.8
@@ -1236,7 +1264,7 @@ Rows that the project adds to cover its own design checks:
      - 3.181 MHz
      - fast
      - model
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - spread_bw_high
      - Greatest bandwidth of the nominal band's trimmed loops with the gain x1.25
@@ -1245,7 +1273,7 @@ Rows that the project adds to cover its own design checks:
      - 5.696 MHz
      - tt
      - model
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - spread_peaking
      - Greatest peaking of those loops over gain x0.8 to x1.25
@@ -1254,7 +1282,7 @@ Rows that the project adds to cover its own design checks:
      - 1.354 dB
      - fast
      - model
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - drift_bw_low
      - Least bandwidth of every choosable band's trimmed loops with the curve moved +-40
@@ -1264,7 +1292,7 @@ Rows that the project adds to cover its own design checks:
      - 2.563 MHz
      - slow
      - model
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - missed, listed
    * - drift_bw_high
      - Greatest bandwidth of those loops
@@ -1273,7 +1301,7 @@ Rows that the project adds to cover its own design checks:
      - 5.751 MHz
      - tt
      - model
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - drift_peaking
      - Greatest peaking of those loops
@@ -1282,7 +1310,7 @@ Rows that the project adds to cover its own design checks:
      - 1.349 dB
      - fast
      - model
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
    * - tail_jitter
      - Jitter from the tail current's noise through the measured pushing, 10 kHz to 100
@@ -1292,7 +1320,7 @@ Rows that the project adds to cover its own design checks:
      - 0.223 ps
      - fast
      - model
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
      - met
 
 .. results: project table end
@@ -1308,7 +1336,7 @@ Power and area
 The power row is the supply power of the whole analog core in the loop bench's typical
 lock run, measured at its one vdd source. The split below lists every block with its
 budget in the tsuqa architecture (section 6). Its figures come from the blockpower bench
-at tt in the CI run of b9ee01e, which prints the supply power of each group of blocks (p_vco_mw, p_spine_mw and so
+at tt in the CI run of 9ef08dd, which prints the supply power of each group of blocks (p_vco_mw, p_spine_mw and so
 on) and of the whole core (p_core_mw). That bench holds the loop forced at vr_mid with
 fcnt counting, so its cp figure includes the force buffer, which is off in lock (about
 0.5 mA from the currents in cp's netlist, not simulated apart). lpf's vdd pin only
@@ -1327,59 +1355,59 @@ biases its force switch and is measured with cp.
    * - bias
      - 0.6
      - 0.5588
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
    * - refbuf
      - 1.4 with pfd, cp and vwin
      - 0.02662
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
    * - pfd and widedet
      - in refbuf's
      - 0.1537
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
    * - cp
      - in refbuf's
      - 1.328
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
    * - vwin
      - in refbuf's
      - 0.02816
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
    * - vco
      - 3
      - 3.899
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
    * - qdiv
      - 3.6
      - 3.454
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
    * - cmlbuf, spine (Xbufi, Xbufq)
      - 2 x 5
      - 10.08
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
    * - cmlbuf, feedback and dummy (Xbuffb, Xbufdum)
      - 2.4
      - 10.07
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
    * - pre23
      - 1.8
      - 1.76
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
    * - c2c
      - 2 with the counters
      - 0.9275
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
    * - pcnt and scnt
      - in c2c's
      - 0.3263
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
    * - fcnt, counting
      - in c2c's
      - 0.177
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
    * - Analog core, the sum
      - about 25 (limit 40)
      - 32.79
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
 
 .. results: power table end
 
@@ -1450,16 +1478,16 @@ the flow's default activity. The tsuqa architecture budgets the logic at 0.5 mW
      - Run
    * - Cell area (logic_area_um2)
      - 50838.0 um^2
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
    * - Cells, fill aside (cell_count)
      - 3796
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
    * - Power at the fast Liberty corner (logic_power_mw)
      - 9.460 mW
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
    * - Power at the slow Liberty corner (logic_power_slow_mw)
      - 6.180 mW
-     - CI run of b9ee01e
+     - CI run of 9ef08dd
 
 .. results: logic table end
 

@@ -62,27 +62,30 @@ Each figure is the worst over the corners (and mismatch samples) that the row ho
 at, from the run named beside it. qdiv is drawn, and every bench that holds it (osc,
 qdiv, div, model and loop) simulates its finger-merged extraction; the other blocks are
 schematics. The table was written by `tools/results.py` from the `signoff run` of both
-configurations that `.ci/run` made on a clean clone of b9ee01e with an empty HOME. The
+configurations that `.ci/run` made on a clean clone of 9ef08dd with an empty HOME. The
 qdiv configuration ended SIGNOFF PASS, and the tsuqa configuration SIGNOFF OPEN: every
-failed row stands in signoff/pending. CI took 74.3 minutes of wall time and 410.5 CPU
-minutes (bash's `time` around `.ci/run`) on this machine's 8 cores, with one short bench run beside
-it for its first minutes: the tsuqa spec group 3494 s and its faults 942 s. That is over the aim
-of 60 minutes and 220 CPU minutes (listed). The critical path is the loop bench's
-typical chain (warm-ups, force runs, first run and the 32-cycle transistor run at the
-1 ps step), which runs at the default niceness while the loop and model benches' other
-runs are niced.
+failed row stands in signoff/pending. The integer benches simulate the same netlists as
+in the CI run of b9ee01e, and every integer row's figure in the table below came out the
+same. CI took 86.2 minutes of wall time and 519.2 CPU minutes (bash's `time` around
+`.ci/run`) on this machine's 8 cores, with only light work beside it: the tsuqa spec group 4550 s and its faults
+587 s. That is over the aim of 60 minutes and 220 CPU minutes (listed). The divfrac
+bench, a project row that signoff starts after the locked rows' benches, now ends the
+spec group; the loop bench's typical chain (warm-ups, force runs, first run and the
+32-cycle transistor run at the 1 ps step) is the longest locked chain.
 
 | bench | CPU s at tt | at slow | at fast | source |
 |---|---|---|---|---|
-| loop | 4464 | 3155 | 3182 | cpu_s, CI run of b9ee01e |
-| osc | 396 | 359 | 381 | osc_cpu_s, CI run of b9ee01e |
-| model | 702 | 681 | 716 | cpu_s, CI run of b9ee01e |
+| loop | 4138 | 3118 | 3213 | cpu_s, CI run of 9ef08dd |
+| osc | 452 | 458 | 478 | osc_cpu_s, CI run of 9ef08dd |
+| model | 699 | 690 | 725 | cpu_s, CI run of 9ef08dd |
+| divfrac | 1779 | 1452 | 2214 | ngspice's total analysis time, CI run of 9ef08dd |
 | pfdcp, with 20 mismatch samples | 2476 | 2561 | 2557 | `signoff sim` at each corner on bb0105f; CI samples at tt only |
 | powerup | 41 | 34 | 42 | `signoff sim` at each corner on bb0105f |
 | force | 11 | 9 | 10 | `signoff sim` at each corner on bb0105f |
 | fcnt | | 334 | 605 | `signoff sim` at slow and fast on 8dce226 |
-| flow | 305 | | | cpu_s, CI run of b9ee01e (the kit's slow and fast corners in one run) |
-| logic | 49 | | | cpu_s, CI run of b9ee01e |
+| phsel, with 20 mismatch samples at tt | 1139 | 56 | 55 | user time of `signoff sim` at each corner on b970db5 (slow and fast nominal alone) |
+| flow | 345 | | | cpu_s, CI run of 9ef08dd (the kit's slow and fast corners in one run) |
+| logic | 66 | | | cpu_s, CI run of 9ef08dd |
 
 The div, qdiv, widedet and pdcore benches, the faults and the qdiv configuration print
 no CPU time of their own, so they are not itemised. The loop runs at the pump code
@@ -111,7 +114,7 @@ signoff/pending with its reason.
 | frac_lock_corners | <= 30 ps | none | fracloop | not built |
 | frac_start | >= 100 ps | none | fracloop | not built |
 | frac_count | <= 0 | none | fracloop | not built |
-| frac_step | <= 1 ps | none | phsel | not built |
+| frac_step | <= 1 ps | none | phsel | no figure |
 | frac_rj | <= 1.5 ps | none | model | no figure |
 | frac_rj_stretch | <= 1.2 ps | none | model | no figure (stretch) |
 | frac_spur | <= -40 dBc | none | model | no figure |
