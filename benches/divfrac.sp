@@ -193,6 +193,7 @@ while (e > 0) & (ftank > 0)
     end
     let tc_high = 0
     if tload > 0
+      let tc_at = -1
       meas tran tc_at find v(tc) at=$&tload
       if tc_at > vh
         let tc_high = 1

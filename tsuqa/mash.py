@@ -1,4 +1,4 @@
-"""MASH 1-1-1 modulator of the fractional mode, bit-exact twin of the RTL."""
+"""MASH 1-1-1 modulator of the fractional mode, in quarter periods, and the divfrac bench's code table."""
 
 import argparse
 import sys
@@ -84,15 +84,13 @@ def state_table(words, n, skip=0, seed=LFSR_SEED):
     state holds.
     """
     lines = []
-    state = 0
     sequence = np.concatenate([codes(m0, k, skip + n, seed)[skip:] for m0, k in words])
     index = np.repeat(np.arange(len(words)), n)
-    for code, word in zip(sequence, index):
+    for state, (code, word) in enumerate(zip(sequence, index)):
         p, s, j = (int(v) for v in split(code))
         bits = [p & 1, p >> 1 & 1, p >> 2 & 1, p >> 3 & 1, s, j & 1, j >> 1, word & 1]
         following = min(state + 1, len(sequence) - 1)
         lines.append(f"{state} " + " ".join(f"{b}s" for b in bits) + f" -> {following}")
-        state += 1
     return lines
 
 
