@@ -51,8 +51,9 @@ in place of the dummy buffer, and stepseq, a TSPC sequencer beside the counters 
 moves phsel one phase later j(n) times in a reference cycle, so that each step lengthens
 one 3.2 GHz cycle by T_vco / 2. The divfrac bench drives the divider chain through both
 with the codes of the modulator's Python twin, `tsuqa/mash.py`. With phsel in the core
-the feedback buffer's swing fell to 0.12 V at slow and the divider miscounted there, and
-phsel's steps do not meet frac_step yet, so the core keeps its integer feedback path (see
+the feedback buffer's swing fell to 0.12 V at slow and the divider miscounted there
+(`signoff sim div --corner slow` on b970db5), and phsel's steps do not meet frac_step
+yet (9.14 ps at fast, runts at tt and slow; phsel bench, `signoff sim` on b970db5), so the core keeps its integer feedback path (see
 the design failures). The modulator's RTL, the pump's offset, the fractional model and the
 fractional loop are not built. signoff/pending lists each of these rows.
 
