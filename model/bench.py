@@ -13,7 +13,7 @@ import tomllib
 
 import numpy as np
 
-from model import loop, noise, tuning
+from model import loop, noise, pumpgain, tuning
 from model.spicedata import ctrl_constants, device_spectra, read_ascii_raw
 from tsuqa import edges
 from tsuqa.edges import MeasureError
@@ -27,6 +27,14 @@ CONFIG = ROOT / "signoff" / "tsuqa.toml"
 BOLTZMANN = 1.380649e-23
 
 VR_RATIO = {"lo": 0.31, "mid": 0.50, "hi": 0.675}
+# The pump's gain in lock: charge against the feedback offset at these codes, with vcp
+# held at the ladder's ratios. The offsets span the static phase error of every corner.
+GAIN_CODES = (4, 16, 31)
+GAIN_RATIOS = (VR_RATIO["lo"], VR_RATIO["mid"], VR_RATIO["hi"])
+GAIN_OFFSETS = (0.0, 15e-12, 30e-12)
+# bands either side of the corner's choosable ones that are run at the other
+# temperatures; a curve drifts under one band step over the range
+HOLD_NEIGHBOURS = 1
 FINE_LEVELS = [round(0.30 + 0.05 * k, 3) for k in range(13)]
 T_FIRST = 5.0e-9
 T_HOLD = 1.7e-9
@@ -56,6 +64,11 @@ def bits(value, width, prefix):
     return {f"{prefix}{k}": (value >> k) & 1 for k in range(width)}
 
 
+def temp_tag(temp):
+    """-40 -> m40, 105 -> 105: a temperature in a file name."""
+    return f"{temp:g}".replace("-", "m")
+
+
 class Bench:
     """The corner's inputs and run folder; each deck is written and run here."""
 
@@ -74,8 +87,8 @@ class Bench:
         write_spiceinit(self.folder)
         self.cpu = {}
 
-    def deck(self, name, body, params, lines, control):
-        text = [f"* tsuqa model bench: {name}", f".include {self.header}",
+    def deck(self, name, body, params, lines, control, header=None):
+        text = [f"* tsuqa model bench: {name}", f".include {header or self.header}",
                 f".include {self.netlist}", f".include {ROOT / 'benches' / 'lib' / 'spine.sp'}"]
         text += param_lines(params)
         text += [(BENCH / body).read_text()] + lines
@@ -94,6 +107,17 @@ class Bench:
 
     def path(self, name):
         return self.folder / name
+
+    def header_at(self, temp):
+        """The corner's header at another temperature: its one .temp line replaced."""
+        lines = self.header.read_text().split("\n")
+        found = [k for k, line in enumerate(lines) if line.lower().startswith(".temp ")]
+        if len(found) != 1:
+            raise BenchError(f"{self.header.name} has {len(found)} .temp lines, not one")
+        lines[found[0]] = f".temp {temp:g}"
+        path = self.folder / f"header_{temp_tag(temp)}.spice"
+        path.write_text("\n".join(lines))
+        return path
 
     def block_deck(self, name, bench_name, config=CONFIG, replace=None):
         """A deck bench of the configuration, run here on this corner's cells, as it is
@@ -130,7 +154,7 @@ def osc_loads():
             "ikick tkp tkn pulse(0 8m 10p 10p 10p 30p 1)"]
 
 
-def tuning_deck(bench, name, bands, levels):
+def tuning_deck(bench, name, bands, levels, header=None):
     """One run a band, vctrl stepped through the levels; the tank is written per band."""
     points, ends = tuning.staircase(levels, T_FIRST, T_HOLD)
     control = []
@@ -141,7 +165,7 @@ def tuning_deck(bench, name, bands, levels):
                     f"wrdata {name}_band{band}.txt v(tkp) v(tkn)", "destroy all"]
     params = dict(bits(0, 4, "bit"), ipush=0)
     deck = bench.deck(name, "osc.sp", params, osc_loads() + pwl("vct", "vctrl", "0", points),
-                      control)
+                      control, header)
     return deck, ends
 
 
@@ -250,16 +274,30 @@ def pump_noise_deck(bench, code, vhold):
     return bench.deck(f"pump_noise_{code}", "pump.sp", {"vhold": vhold}, lines, control)
 
 
-def lpf_deck(bench, f_probe=1e6):
+def lpf_deck(bench, name="lpf", header=None, f_probe=1e6):
     control = [f"ac lin 1 {f_probe:g} {f_probe:g}",
                "let i_tot = -i(vsrc)", "let i_r3 = v(vctrl)/1m", "let v_nz = v(xlpf.nz)",
-               "wrdata lpf_short.txt real(i_tot) imag(i_tot) real(i_r3) imag(i_r3) "
+               f"wrdata {name}_short.txt real(i_tot) imag(i_tot) real(i_r3) imag(i_r3) "
                "real(v_nz) imag(v_nz)",
                "destroy all", "alter rg = 1e12", f"ac lin 1 {f_probe:g} {f_probe:g}",
-               "wrdata lpf_open.txt real(v(vctrl)) imag(v(vctrl))", "destroy all",
+               f"wrdata {name}_open.txt real(v(vctrl)) imag(v(vctrl))", "destroy all",
                "noise v(vctrln) iin dec 5 1k 1g 1", "setplot noise1", "set filetype=ascii",
-               "write lpf_noise.raw"]
-    return bench.deck("lpf", "lpf.sp", {}, [], control), f_probe
+               f"write {name}_noise.raw"]
+    return bench.deck(name, "lpf.sp", {}, [], control, header), f_probe
+
+
+def cvar_deck(bench, name, band, vctrl, header=None):
+    """The varactor's capacitance at vctrl, as the filter's C3 sees it."""
+    lines = osc_loads()[:4] + [f"vct vctrl 0 dc {vctrl:.6g} ac 1"]
+    control = ["ac lin 1 1meg 1meg", "let c_var = -imag(i(vct))/(2*pi*1e6)",
+               f"wrdata {name}.txt c_var"]
+    return bench.deck(name, "osc.sp", dict(bits(band, 4, "bit"), ipush=0), lines, control,
+                      header)
+
+
+# feedback at div_delay each period, the filter held near vr_mid over many cycles
+PFD_LINES = ["vdsrc dsrc 0 pulse({vdd} 0 {div_delay} 50p 50p {tref/2-50p} {tref})",
+             "Xlpf vcp vctrl frcs frcsb vdd vss lpf", "rhold vcp vr_mid 10meg"]
 
 
 def pfd_deck(bench, name, code, ref_delay, div_delay, t_ref, cycles):
@@ -267,7 +305,38 @@ def pfd_deck(bench, name, code, ref_delay, div_delay, t_ref, cycles):
     t_stop = ref_delay + cycles * t_ref
     control = [f"tran 5p {t_stop:.6g} 0 5p", "wrdata "
                f"{name}.txt v(refsrc) v(dsrc) v(refb) v(div) v(up) v(dn)", f"write {name}.raw"]
-    return bench.deck(name, "pfd.sp", params, [], control)
+    return bench.deck(name, "pfd.sp", params, PFD_LINES, control)
+
+
+def gain_offsets():
+    """Feedback offsets at the source, a cycle each: a first cycle at zero, then
+    GAIN_OFFSETS."""
+    return (0.0,) + GAIN_OFFSETS
+
+
+def pump_gain_deck(bench, name, code, ref_delay, div_delay, t_ref, header=None):
+    """The pump's charge against the feedback edge's offset at one code, vcp held at
+    each of GAIN_RATIOS of vdd in turn through 1 ohm, and the ladder's levels."""
+    vdd = bench.vdd
+    points = [(0.0, vdd)]
+    for k, offset in enumerate(gain_offsets()):
+        t = div_delay + k * t_ref + offset
+        points += [(t, vdd), (t + 50e-12, 0.0), (t + t_ref / 2, 0.0),
+                   (t + t_ref / 2 + 50e-12, vdd)]
+    lines = pwl("vdsrc", "dsrc", "0", points)
+    lines += ["vhold vcp nhold 0", "rhold nhold nset 1",
+              f"vset nset 0 dc {GAIN_RATIOS[0] * vdd:.6g}"]
+    # Both halves of the PFD start reset. Left free, the operating point lands with both
+    # half set, and the pump's replica buffer then takes tens of ns to recover.
+    lines += [".ic v(xpfd.xsu.b)={vdd} v(xpfd.xsd.b)={vdd}"]
+    t_stop = ref_delay + (len(gain_offsets()) - 0.4) * t_ref
+    control = ["op", f"wrdata {name}_ladder.txt v(vr_lo) v(vr_mid) v(vr_hi)", "destroy all"]
+    # A 10 ps step gives the slope of a 5 ps step within 0.7 %, in 60 % of the time.
+    for k, ratio in enumerate(GAIN_RATIOS):
+        control += [f"alter vset dc = {ratio * vdd:.6g}", f"tran 10p {t_stop:.6g} 0 10p",
+                    f"wrdata {name}_v{k}.txt v(refb) v(div) i(vhold)", "destroy all"]
+    params = dict(bits(code, 5, "code"), tref=t_ref, ref_delay=ref_delay)
+    return bench.deck(name, "pfd.sp", params, lines, control, header)
 
 
 def chain_lines(bench, v_lock, m):
@@ -323,20 +392,46 @@ def pump_currents(bench):
     return up, dn, vr
 
 
-def lpf_values(bench, f_probe):
+def lpf_values(bench, f_probe, name="lpf"):
     omega = 2 * np.pi * f_probe
-    short = edges.read_wrdata(bench.path("lpf_short.txt"))
+    short = edges.read_wrdata(bench.path(f"{name}_short.txt"))
     columns = [k for k in short if k != "time"]
     if len(columns) != 6:
-        raise MeasureError("lpf_short.txt: expected six columns")
+        raise MeasureError(f"{name}_short.txt: expected six columns")
     i_tot, i_r3, v_nz = (short[columns[2 * k]][0] + 1j * short[columns[2 * k + 1]][0]
                          for k in range(3))
-    opened = edges.read_wrdata(bench.path("lpf_open.txt"))
+    opened = edges.read_wrdata(bench.path(f"{name}_open.txt"))
     columns = [k for k in opened if k != "time"]
     if len(columns) != 2:
-        raise MeasureError("lpf_open.txt: expected two columns")
+        raise MeasureError(f"{name}_open.txt: expected two columns")
     v_ctrl = opened[columns[0]][0] + 1j * opened[columns[1]][0]
     return loop.filter_values(omega, i_tot, i_r3, v_nz, v_ctrl)
+
+
+def pump_gain(bench, names, ref_delay, t_ref):
+    """The charge slope table of the gain runs (one name a code, by code) and the ladder
+    levels of the first."""
+    slopes = []
+    centres = [ref_delay + k * t_ref for k in range(1, len(gain_offsets()))]
+    for name in names.values():
+        row = []
+        for k in range(len(GAIN_RATIOS)):
+            wave = edges.read_wrdata(bench.path(f"{name}_v{k}.txt"))
+            for column in ("v(refb)", "v(div)", "i(vhold)"):
+                if column not in wave:
+                    raise MeasureError(f"{name}_v{k}.txt has no {column}")
+            offsets, charges = pumpgain.cycle_charges(
+                wave["time"], wave["i(vhold)"], wave["v(refb)"], wave["v(div)"],
+                bench.vdd / 2, centres, t_ref)
+            row.append(pumpgain.charge_slope(offsets, charges))
+        slopes.append(row)
+    gain = pumpgain.PumpGain(list(names), [r * bench.vdd for r in GAIN_RATIOS], slopes)
+    ladder = edges.read_wrdata(bench.path(f"{next(iter(names.values()))}_ladder.txt"))
+    try:
+        vr = {level: float(ladder[f"v(vr_{level})"][0]) for level in ("lo", "mid", "hi")}
+    except KeyError as error:
+        raise MeasureError(f"the ladder file has no {error}") from None
+    return gain, vr
 
 
 def lpf_noise(bench):
@@ -353,9 +448,9 @@ def lpf_noise(bench):
     return freq, groups
 
 
-def pfd_on_time(bench, code, t_ref):
-    """On-time of up and dn in lock: a first run finds the delays of both inputs, and a
-    second puts the feedback edge on the reference edge at the PFD."""
+def pfd_alignment(bench, code, t_ref):
+    """Source delays that put the feedback edge on the reference edge at the PFD, from a
+    first run that finds the delays of both inputs."""
     vdd = bench.vdd
     ref_delay = 2e-9
     first = pfd_deck(bench, "pfd_first", code, ref_delay, ref_delay + t_ref / 2, t_ref, 2)
@@ -367,10 +462,12 @@ def pfd_on_time(bench, code, t_ref):
         raise MeasureError("the PFD run shows too few reference or feedback edges")
     div_path = div[0] - (ref_delay + t_ref / 2 + 25e-12)
     div_delay = refb[1] - t_ref - div_path - 25e-12
-    lock_params = dict(bits(code, 5, "code"), tref=t_ref, ref_delay=ref_delay,
-                       div_delay=div_delay)
-    second = pfd_deck(bench, "pfd_lock", code, ref_delay, div_delay, t_ref, 5)
-    bench.run([second])
+    return dict(bits(code, 5, "code"), tref=t_ref, ref_delay=ref_delay, div_delay=div_delay)
+
+
+def pfd_on_time(bench, lock_params):
+    """On-time of up and dn in lock, from the pfd_lock run."""
+    vdd, ref_delay, t_ref = bench.vdd, lock_params["ref_delay"], lock_params["tref"]
     wave = edges.read_wrdata(bench.path("pfd_lock.txt"))
     widths = []
     for column in ("v(up)", "v(dn)"):
@@ -381,7 +478,7 @@ def pfd_on_time(bench, code, t_ref):
         if len(pulses) < 2:
             raise MeasureError(f"{column} shows no pulses in lock")
         widths.append(float(np.median(pulses)))
-    return float(np.mean(widths)), widths, lock_params
+    return float(np.mean(widths)), widths
 
 
 def chain_delay(bench):
@@ -611,6 +708,14 @@ OUT_BLOCKS = ("xqdiv", "xbufi", "xs1", "xs2")
 FB_BLOCKS = ("xbuffb",)
 
 
+def write_hold_table(path, cases):
+    rows = [f"{c['cal_temp']:g} {c['run_temp']:g} {c['band']} {c['m']} {c['code']} "
+            f"{c['v_lock']:.4f} {c['kvco'] / 1e6:.1f} {c['icp'] * 1e6:.1f} "
+            f"{c['f3db'] / 1e6:.4f} {c['peaking']:.3f}" for c in cases]
+    path.write_text("cal_c run_c band m code v_lock_v kvco_mhz_v icp_ua f3db_mhz peaking_db\n"
+                    + "".join(row + "\n" for row in rows))
+
+
 def main():
     bench = Bench()
     vdd = bench.vdd
@@ -637,8 +742,14 @@ def main():
             blocks.append(bench.block_deck(name, name, replace=BLOCK_CUTS.get(name)))
         except BenchError as error:
             block_error = str(error)
+    # the filter at the ends of the temperature range that the corner does not sit at
+    others = [temp for temp in loop.TEMP_RANGE if temp != bench.temp]
+    headers = {temp: bench.header_at(temp) for temp in others}
+    lpf_others = [lpf_deck(bench, f"lpf_{temp_tag(temp)}", headers[temp])[0]
+                  for temp in others]
     # longest decks first, so that no long one starts last
-    bench.run(blocks + [deck for deck, _ in coarse] + [pump_current_deck(bench, vhold), lpf])
+    bench.run(blocks + [deck for deck, _ in coarse] + [pump_current_deck(bench, vhold), lpf]
+              + lpf_others)
     up, dn, vr = pump_currents(bench)
     icp = (up + dn) / 2
     lpf_vals = lpf_values(bench, f_probe)
@@ -666,6 +777,17 @@ def main():
     decks += [push_deck(bench, nominal, v_guess),
               vco_noise_deck(bench, nominal, v_guess, loop.F_TARGET)]
     decks += [pump_noise_deck(bench, code, v_guess) for code in NOISE_CODES]
+    # At the other ends of the temperature range, the bands about the choosable ones and
+    # the varactor at vr_mid
+    candidates = list(range(max(0, min(chosen) - HOLD_NEIGHBOURS),
+                            min(15, max(chosen) + HOLD_NEIGHBOURS) + 1))
+    candidate_split = [candidates[0::2], candidates[1::2]]
+    held = {temp: [tuning_deck(bench, f"held_{temp_tag(temp)}_{k}", bands, FINE_LEVELS,
+                               headers[temp]) for k, bands in enumerate(candidate_split)]
+            for temp in others}
+    decks += [deck for temp in others for deck, _ in held[temp]]
+    decks += [cvar_deck(bench, f"cvar_{temp_tag(temp)}", nominal, VR_RATIO["mid"] * vdd,
+                        headers[temp]) for temp in others]
     bench.run(decks)
 
     bands_json = []
@@ -681,8 +803,43 @@ def main():
         else:
             bands_json.append({"v": [round(v, 6) for v in coarse_levels],
                                "f_hz": [float(f) for f in coarse_f[band]]})
-    t_on, widths, pfd_params = pfd_on_time(bench, 24, t_ref16)
+    # on-time in lock, and the pump's charge slope in lock at every temperature run
+    pfd_params = pfd_alignment(bench, 24, t_ref16)
+    gain_names = {temp: {code: f"gain_{temp_tag(temp)}_c{code}" for code in GAIN_CODES}
+                  for temp in [bench.temp] + others}
+    gain_decks = [pump_gain_deck(bench, name, code, pfd_params["ref_delay"],
+                                 pfd_params["div_delay"], t_ref16, headers.get(temp))
+                  for temp, names in gain_names.items() for code, name in names.items()]
+    bench.run([pfd_deck(bench, "pfd_lock", 24, pfd_params["ref_delay"],
+                        pfd_params["div_delay"], t_ref16, 5)] + gain_decks)
+    t_on, widths = pfd_on_time(bench, pfd_params)
     t_div = chain_delay(bench)
+    gain, _ = pump_gain(bench, gain_names[bench.temp], pfd_params["ref_delay"], t_ref16)
+    held_runs = []
+    for temp in others:
+        gain_there, vr_there = pump_gain(bench, gain_names[temp], pfd_params["ref_delay"],
+                                         t_ref16)
+        curves = {}
+        for k, (_, ends) in enumerate(held[temp]):
+            for band in candidate_split[k]:
+                name = f"held_{temp_tag(temp)}_{k}_band{band}.txt"
+                wave = edges.read_wrdata(bench.path(name))
+                curves[band] = [float(f) for f in tuning.level_frequencies(
+                    wave["time"], wave["v(tkp)"] - wave["v(tkn)"], ends, T_WINDOW)]
+        reach = [band for band, f in curves.items()
+                 if loop.Tuning(FINE_LEVELS, f).reaches(loop.F_TARGET, vr_there["lo"],
+                                                        vr_there["hi"])]
+        if any(band in reach for band in (candidates[0], candidates[-1]) if 0 < band < 15):
+            raise MeasureError(f"at {temp:g} C a band at the edge of those run ({candidates}) "
+                               "reaches 6.4 GHz")
+        lpf_there = lpf_values(bench, f_probe, f"lpf_{temp_tag(temp)}")
+        c_var_there = float(edges.read_wrdata(bench.path(f"cvar_{temp_tag(temp)}.txt"))
+                            ["c_var"][0])
+        held_runs.append({"temp": temp, "vr": vr_there, "t_div_s": t_div,
+                          "bands": {str(band): {"v": FINE_LEVELS, "f_hz": f}
+                                    for band, f in curves.items()},
+                          "lpf": dict(lpf_there, c3=lpf_there["c3"] + c_var_there),
+                          "c_varactor_f": c_var_there, "pump_gain": gain_there.table()})
 
     # In-loop edges: each node on the path of the reference and feedback edges through
     # refbuf and the PFD, and of the div edge through pre23, c2c and pcnt, held at its
@@ -698,8 +855,8 @@ def main():
         if rise.size == 0:
             raise MeasureError(f"no {output} edge in the last cycle of the PFD run")
         pfd_nodes += path_crossings(time, data, columns, path, t_from, rise[0] + 20e-12)
-    snapshots = [snapshot_deck(bench, "snap_pfd", "pfd.sp", pfd_params, [], columns, time,
-                               data, PFD_DRIVEN, pfd_nodes)]
+    snapshots = [snapshot_deck(bench, "snap_pfd", "pfd.sp", pfd_params, PFD_LINES, columns,
+                               time, data, PFD_DRIVEN, pfd_nodes)]
     names, kinds, chain_data = read_raw(bench.path("chain.raw"))
     chain_time, chain_columns = chain_data[:, 0], node_columns(names, kinds)
     div_rise = edges.crossings(chain_time, chain_data[:, chain_columns["div"]], vdd / 2)
@@ -757,6 +914,7 @@ def main():
     params = {
         "corner": bench.corner,
         "vdd": vdd,
+        "temp": bench.temp,
         "source": f"model bench at {bench.corner}: schematic block runs of the osc, pump, "
                   f"filter, PFD and divider decks in this folder",
         "vr": vr,
@@ -774,6 +932,8 @@ def main():
         "push_hz": push_hz,
         "isf_rms_rad_per_c": h_rms,
         "isf_dc_rad_per_c": h_dc,
+        "pump_gain": gain.table(),
+        "ends": held_runs,
     }
     try:
         if block_error:
@@ -854,6 +1014,23 @@ def main():
     figures["drift_kvco_max_mhz_v"] = max(c["kvco"] for c in drift) / 1e6
     figures["drift_cases"] = len(drift)
     figures["drift_relock_cases"] = len(relocks)
+
+    # Codes held over temperature: trimmed at one end of -40 to 105 C and run at the
+    # other, on the pump's charge slope in lock there.
+    hold, hold_relocks = loop.hold_cases(loop.temperature_ends(params), constants["K0_X16"],
+                                         constants["W_K"], grid)
+    write_hold_table(bench.folder / "hold_cases.txt", hold)
+    figures["hold_cases"] = len(hold)
+    figures["hold_relock_cases"] = len(hold_relocks)
+    if hold:
+        hold_extremes = loop.summary(hold)
+        figures["hold_bw_min_mhz"] = hold_extremes["bw_min"] / 1e6
+        figures["hold_bw_max_mhz"] = hold_extremes["bw_max"] / 1e6
+        figures["hold_peaking_db"] = hold_extremes["peaking"]
+        figures["hold_pm_min_deg"] = hold_extremes["pm_min"]
+    mid = params["vr"]["mid"]
+    figures["icp_lock_code20_ua"] = gain(20, mid) * 1e6
+    figures["icp_lock_ratio_code20"] = gain(20, mid) / icp[20]
     for case in cases:
         if case["band"] == nominal:
             figures[f"trim_code_m{case['m']}"] = case["code"]

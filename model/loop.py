@@ -5,6 +5,7 @@ import math
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
+from model.pumpgain import PumpGain
 from tsuqa.edges import MeasureError
 from tsuqa.loopgain import margins
 
@@ -15,6 +16,9 @@ CODES = 32
 # drift of a band's curve after the trim, and the trimmed gain's own error budget
 DRIFT_HZ = 40e6
 GAIN_SCALES = (0.8, 1.0, 1.25)
+
+# the ends of the temperature range, over which a trimmed code is held
+TEMP_RANGE = (-40.0, 105.0)
 
 
 def f_ref(m):
@@ -100,6 +104,35 @@ def choosable_bands(bands, vr):
     return chosen
 
 
+def trimmed(tuning, vr, m, k0_x16, w_k):
+    """dcount and the pump code that the trim sets on a band's curve."""
+    dcount = count(tuning(vr["hi"]), m, w_k) - count(tuning(vr["lo"]), m, w_k)
+    return dcount, trim_code(k0_x16, m, dcount)
+
+
+def static_pump(params):
+    """Icp of a code as the pump's DC current at vr_mid."""
+    return lambda code, vctrl: params["icp_a"][code]
+
+
+def run_case(blocks, tuning, m, code, freq, shift=0.0, scale=1.0):
+    """Loop figures of a code on a band's curve, locked where the curve crosses
+    F_TARGET - shift. blocks holds lpf, t_div_s and pump, Icp as a function of code and
+    vctrl; scale multiplies Icp."""
+    v_lock = tuning.vctrl_for(F_TARGET - shift)
+    kvco = tuning.kvco(v_lock)
+    icp = blocks["pump"](code, v_lock) * scale
+    n = 2 * m
+    z = impedance(freq, blocks["lpf"])
+    # The divider's delay goes into Z, so that loopgain's half-period delay stays as is.
+    s = 2j * np.pi * freq
+    fc, pm, f3db, peaking = margins(freq, z * np.exp(-s * blocks["t_div_s"]), icp, kvco, n,
+                                    1 / f_ref(m))
+    return {"m": m, "code": code, "icp": icp, "v_lock": v_lock, "kvco": kvco, "n": n,
+            "fc": fc, "pm": pm, "f3db": f3db, "peaking": peaking, "shift": shift,
+            "scale": scale}
+
+
 def loop_case(params, bands, band, m, k0_x16, w_k, freq, shift=0.0, scale=1.0):
     """Trim and loop figures of one band and mode.
 
@@ -107,22 +140,10 @@ def loop_case(params, bands, band, m, k0_x16, w_k, freq, shift=0.0, scale=1.0):
     the loop locks where the measured curve crosses F_TARGET - shift and runs on the
     local gain there; scale multiplies the trimmed pump current.
     """
-    vr = params["vr"]
-    tuning = bands[band]
-    dcount = count(tuning(vr["hi"]), m, w_k) - count(tuning(vr["lo"]), m, w_k)
-    code = trim_code(k0_x16, m, dcount)
-    icp = params["icp_a"][code] * scale
-    v_lock = tuning.vctrl_for(F_TARGET - shift)
-    kvco = tuning.kvco(v_lock)
-    n = 2 * m
-    z = impedance(freq, params["lpf"])
-    # The divider's delay goes into Z, so that loopgain's half-period delay stays as is.
-    s = 2j * np.pi * freq
-    fc, pm, f3db, peaking = margins(freq, z * np.exp(-s * params["t_div_s"]), icp, kvco, n,
-                                    1 / f_ref(m))
-    return {"band": band, "m": m, "dcount": dcount, "code": code, "icp": icp,
-            "v_lock": v_lock, "kvco": kvco, "n": n, "fc": fc, "pm": pm, "f3db": f3db,
-            "peaking": peaking, "shift": shift, "scale": scale}
+    dcount, code = trimmed(bands[band], params["vr"], m, k0_x16, w_k)
+    blocks = {"lpf": params["lpf"], "t_div_s": params["t_div_s"], "pump": static_pump(params)}
+    case = run_case(blocks, bands[band], m, code, freq, shift, scale)
+    return dict(case, band=band, dcount=dcount)
 
 
 def drift_cases(params, bands, chosen, k0_x16, w_k, freq, shifts=(-DRIFT_HZ, DRIFT_HZ),
@@ -144,6 +165,63 @@ def drift_cases(params, bands, chosen, k0_x16, w_k, freq, shifts=(-DRIFT_HZ, DRI
                     continue
                 cases += [loop_case(params, bands, band, m, k0_x16, w_k, freq, shift, scale)
                           for scale in scales]
+    return cases, relocks
+
+
+def end_blocks(end):
+    """One temperature's runs as the loop sees them: the bands by code, the ladder, the
+    filter with the varactor, the divider's delay and the pump's gain in lock."""
+    try:
+        bands = end["bands"]
+        if isinstance(bands, list):
+            bands = dict(enumerate(bands))
+        # A band left at the three force levels was found not to reach 6.4 GHz there.
+        return {"temp": float(end["temp"]), "vr": end["vr"],
+                "bands": {int(k): Tuning(b["v"], b["f_hz"]) for k, b in bands.items()
+                          if len(b["v"]) > 3},
+                "lpf": end["lpf"], "t_div_s": end["t_div_s"],
+                "pump": PumpGain.from_table(end["pump_gain"])}
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise MeasureError(f"the runs at one temperature lack {error!r}") from None
+
+
+def temperature_ends(params):
+    """The blocks at each end of the temperature range: the corner's own runs where the
+    corner sits at an end, and the runs that the bench made at that temperature
+    otherwise."""
+    ends = [end_blocks(end) for end in params.get("ends", [])]
+    if float(params["temp"]) in TEMP_RANGE:
+        ends.append(end_blocks(params))
+    found = {end["temp"]: end for end in ends}
+    if len(found) != len(ends) or sorted(found) != sorted(TEMP_RANGE):
+        raise MeasureError(f"runs at {sorted(e['temp'] for e in ends)} C, not once at each "
+                           f"of {TEMP_RANGE} C")
+    return found
+
+
+def hold_cases(ends, k0_x16, w_k, freq):
+    """Loops trimmed at one end of the temperature range and run at the other on the
+    same band and code, over every band that reaches 6.4 GHz at the trim and every M.
+
+    A band whose lock point at the other end lies outside the window (vr_lo to vr_hi),
+    or that was not run there because it does not reach 6.4 GHz, drops lock and is
+    calibrated again, so it is returned apart and not run.
+    """
+    cases, relocks = [], []
+    for cal_temp, run_temp in (TEMP_RANGE, TEMP_RANGE[::-1]):
+        cal, run = ends[cal_temp], ends[run_temp]
+        for band, tuning in sorted(cal["bands"].items()):
+            if not tuning.reaches(F_TARGET, cal["vr"]["lo"], cal["vr"]["hi"]):
+                continue
+            held = run["bands"].get(band)
+            for m in MODES:
+                if held is None or not held.reaches(F_TARGET, run["vr"]["lo"], run["vr"]["hi"]):
+                    relocks.append((band, m, cal_temp, run_temp))
+                    continue
+                dcount, code = trimmed(tuning, cal["vr"], m, k0_x16, w_k)
+                case = run_case(run, held, m, code, freq)
+                cases.append(dict(case, band=band, dcount=dcount, cal_temp=cal_temp,
+                                  run_temp=run_temp))
     return cases, relocks
 
 

@@ -168,6 +168,73 @@ def test_drift_out_of_the_window_is_a_relock():
         loop.summary([])
 
 
+def end_runs(temp, offset, slope, unit):
+    """One temperature's runs: band 3 on a straight line, a flat pump gain per unit."""
+    v = np.linspace(0.3, 0.9, 13)
+    return {"temp": temp, "vr": {"lo": 0.372, "mid": 0.6, "hi": 0.81}, "t_div_s": 1e-9,
+            "lpf": LPF, "bands": {"3": {"v": list(v), "f_hz": list(offset + slope * v)}},
+            "pump_gain": {"codes": [4, 31], "v": [0.372, 0.81],
+                          "a": [[unit * 5] * 2, [unit * 32] * 2]}}
+
+
+def test_hold_runs_the_code_of_one_end_at_the_other():
+    cold = end_runs(-40, 6.22e9, 3.0e8, 14e-6)
+    hot = end_runs(105, 6.184e9, 3.6e8, 18e-6)
+    ends = loop.temperature_ends({"temp": 27, "ends": [hot, cold]})
+    freq = np.geomspace(1e3, 1e9, 600)
+    cases, relocks = loop.hold_cases(ends, 192, 512, freq)
+    assert relocks == [] and len(cases) == 6
+    cold_hot = {c["m"]: c for c in cases if (c["cal_temp"], c["run_temp"]) == (-40, 105)}
+    hot_cold = {c["m"]: c for c in cases if (c["cal_temp"], c["run_temp"]) == (105, -40)}
+    vr = hot["vr"]
+    for m in loop.MODES:
+        # trimmed on the cold chord, run on the hot curve and pump, and the other way
+        dcount, code = loop.trimmed(ends[-40.0]["bands"][3], vr, m, 192, 512)
+        assert cold_hot[m]["code"] == code and cold_hot[m]["dcount"] == dcount
+        assert cold_hot[m]["kvco"] == pytest.approx(3.6e8, rel=1e-6)
+        assert cold_hot[m]["icp"] == pytest.approx(18e-6 * (code + 1), rel=1e-9)
+        assert cold_hot[m]["v_lock"] == pytest.approx((6.4e9 - 6.184e9) / 3.6e8, abs=1e-4)
+        _, code = loop.trimmed(ends[105.0]["bands"][3], vr, m, 192, 512)
+        assert hot_cold[m]["code"] == code
+        assert hot_cold[m]["icp"] == pytest.approx(14e-6 * (code + 1), rel=1e-9)
+        assert cold_hot[m]["f3db"] > 1.3 * hot_cold[m]["f3db"]
+    assert cold_hot[16]["code"] > hot_cold[16]["code"]
+
+
+def test_hold_at_an_end_corner_uses_its_own_runs():
+    corner = end_runs(105, 6.184e9, 3.6e8, 18e-6)
+    corner["bands"] = [{"v": [0.372, 0.6, 0.81], "f_hz": [6.0e9, 6.1e9, 6.2e9]}] * 3 \
+        + [corner["bands"]["3"]]
+    cold = end_runs(-40, 6.22e9, 3.0e8, 14e-6)
+    ends = loop.temperature_ends(dict(corner, ends=[cold]))
+    assert sorted(ends[105.0]["bands"]) == [3]
+    cases, relocks = loop.hold_cases(ends, 192, 512, np.geomspace(1e3, 1e9, 600))
+    assert len(cases) == 6 and relocks == []
+
+
+def test_hold_out_of_the_window_or_not_run_is_a_relock():
+    cold = end_runs(-40, 6.22e9, 3.0e8, 14e-6)
+    # 6.4 GHz at 0.85 V when hot, above vr_hi
+    hot = end_runs(105, 6.4e9 - 0.85 * 3.0e8, 3.0e8, 18e-6)
+    cases, relocks = loop.hold_cases(loop.temperature_ends({"temp": 27, "ends": [cold, hot]}),
+                                     192, 512, np.geomspace(1e3, 1e9, 600))
+    assert cases == [] and sorted(relocks) == [(3, m, -40.0, 105.0) for m in loop.MODES]
+    hot["bands"] = {"5": hot["bands"]["3"]}
+    cases, relocks = loop.hold_cases(loop.temperature_ends({"temp": 27, "ends": [cold, hot]}),
+                                     192, 512, np.geomspace(1e3, 1e9, 600))
+    assert cases == [] and len(relocks) == 3
+
+
+def test_hold_needs_each_end_once():
+    cold = end_runs(-40, 6.22e9, 3.0e8, 14e-6)
+    with pytest.raises(MeasureError):
+        loop.temperature_ends({"temp": 27, "ends": [cold]})
+    with pytest.raises(MeasureError):
+        loop.temperature_ends(dict(cold, temp=-40, ends=[cold]))
+    with pytest.raises(MeasureError):
+        loop.temperature_ends({"temp": 27, "ends": [cold, dict(cold, pump_gain={})]})
+
+
 # noise
 
 def test_jitter_of_a_flat_density():

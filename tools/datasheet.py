@@ -132,6 +132,10 @@ ROWS = {
                      "moved +-40 MHz after the trim, gain x0.8 to x1.25", "tt, slow, fast"),
     "drift_bw_high": ("Greatest bandwidth of those loops", "tt, slow, fast"),
     "drift_peaking": ("Greatest peaking of those loops", "tt, slow, fast"),
+    "hold_bw_low": ("Least bandwidth of the loops trimmed at one end of -40 to 105 C and run "
+                    "at the other with band and code held", "tt, slow, fast"),
+    "hold_bw_high": ("Greatest bandwidth of those loops", "tt, slow, fast"),
+    "hold_peaking": ("Greatest peaking of those loops", "tt, slow, fast"),
     "tail_jitter": ("Jitter from the tail current's noise through the measured pushing, 10 kHz "
                     "to 100 MHz", "tt, slow, fast"),
     # the fractional mode's rows; they stand as not built until its benches exist

@@ -1,5 +1,6 @@
-* refbuf and PFD into the pump and filter; the reset sets both outputs' on-time in lock
-* model.bench sets tref, ref_delay, div_delay and the code bits.
+* refbuf and PFD into the pump; the reset sets both outputs' on-time in lock
+* model.bench sets tref, ref_delay and the code bits, and adds the feedback source and
+* what vcp sees.
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -9,8 +10,7 @@ vpd pd 0 0
 vref refsrc 0 pulse(0 {vdd} {ref_delay} 50p 50p {tref/2-50p} {tref})
 rref refsrc ref 50
 
-* feedback from a CMOS gate like pcnt's output stage, its input falling at div_delay
-vdsrc dsrc 0 pulse({vdd} 0 {div_delay} 50p 50p {tref/2-50p} {tref})
+* feedback from a CMOS gate like pcnt's output stage, its input dsrc falling at each edge
 Xdn div dsrc vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xdp div dsrc vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 
@@ -28,10 +28,8 @@ vfrc frc 0 0
 vfs0 fsel0 0 0
 vfs1 fsel1 0 0
 Xcp vdd vss up upb dn dnb ib_cp icp0 icp1 icp2 icp3 icp4 frc fsel0 fsel1 vr_lo vr_mid vr_hi vcp frcs frcsb cp
-Xlpf vcp vctrl frcs frcsb vdd vss lpf
 
-* the filter held near vr_mid over many cycles, and the logic clock's load
-rhold vcp vr_mid 10meg
+* the logic clock's load
 Xlclk clk vss cparasitic c=20f
 Xd1 ib_vco ib_vco vss vss sg13_lv_nmos w=8u l=0.5u ng=4
 Xd2 ib_qdiv ib_qdiv vss vss sg13_lv_nmos w=2u l=0.5u
