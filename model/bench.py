@@ -33,8 +33,8 @@ GAIN_CODES = (4, 16, 31)
 GAIN_RATIOS = (VR_RATIO["lo"], VR_RATIO["mid"], VR_RATIO["hi"])
 GAIN_OFFSETS = (0.0, 15e-12, 30e-12)
 # bands either side of the corner's choosable ones that are run at the other
-# temperatures; a curve drifts under one band step over the range
-HOLD_NEIGHBOURS = 1
+# temperatures; at slow the curves move about one band step between 105 and -40 C
+HOLD_NEIGHBOURS = 2
 FINE_LEVELS = [round(0.30 + 0.05 * k, 3) for k in range(13)]
 T_FIRST = 5.0e-9
 T_HOLD = 1.7e-9
@@ -991,8 +991,8 @@ def main():
 
     # The trimmed gain's own errors (count, rounding, chord against local gain, C1 and
     # C2) are budgeted at x0.8 to x1.25, so the nominal cases are also run there.
-    spread = [loop.loop_case(dict(params, icp_a=[i * scale for i in params["icp_a"]]),
-                             full_bands, nominal, m, constants["K0_X16"], constants["W_K"], grid)
+    spread = [loop.loop_case(params, full_bands, nominal, m, constants["K0_X16"],
+                             constants["W_K"], grid, scale=scale)
               for m in loop.MODES for scale in (0.8, 1.25)]
     spread_extremes = loop.summary(spread)
     figures["spread_bw_min_mhz"] = spread_extremes["bw_min"] / 1e6

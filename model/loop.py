@@ -110,11 +110,6 @@ def trimmed(tuning, vr, m, k0_x16, w_k):
     return dcount, trim_code(k0_x16, m, dcount)
 
 
-def static_pump(params):
-    """Icp of a code as the pump's DC current at vr_mid."""
-    return lambda code, vctrl: params["icp_a"][code]
-
-
 def run_case(blocks, tuning, m, code, freq, shift=0.0, scale=1.0):
     """Loop figures of a code on a band's curve, locked where the curve crosses
     F_TARGET - shift. blocks holds lpf, t_div_s and pump, Icp as a function of code and
@@ -138,10 +133,11 @@ def loop_case(params, bands, band, m, k0_x16, w_k, freq, shift=0.0, scale=1.0):
 
     The code is trimmed on the measured curve. A shift (Hz) then moves the curve, so
     the loop locks where the measured curve crosses F_TARGET - shift and runs on the
-    local gain there; scale multiplies the trimmed pump current.
+    local gain and the pump's gain in lock there; scale multiplies that pump gain.
     """
     dcount, code = trimmed(bands[band], params["vr"], m, k0_x16, w_k)
-    blocks = {"lpf": params["lpf"], "t_div_s": params["t_div_s"], "pump": static_pump(params)}
+    blocks = {"lpf": params["lpf"], "t_div_s": params["t_div_s"],
+              "pump": PumpGain.from_table(params["pump_gain"])}
     case = run_case(blocks, bands[band], m, code, freq, shift, scale)
     return dict(case, band=band, dcount=dcount)
 
@@ -189,6 +185,8 @@ def temperature_ends(params):
     """The blocks at each end of the temperature range: the corner's own runs where the
     corner sits at an end, and the runs that the bench made at that temperature
     otherwise."""
+    if "temp" not in params:
+        raise MeasureError("the runs name no temperature")
     ends = [end_blocks(end) for end in params.get("ends", [])]
     if float(params["temp"]) in TEMP_RANGE:
         ends.append(end_blocks(params))

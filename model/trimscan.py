@@ -9,12 +9,12 @@ import numpy as np
 from scipy.optimize import brentq
 
 from model import loop
+from model.pumpgain import PumpGain
 from tsuqa.edges import MeasureError
-from tsuqa.loopgain import margins
 
 GRID = np.geomspace(1e3, 1e9, 1200)
 W_K = 512
-KEYS = ("vr", "vwin", "bands", "icp_a", "lpf", "t_div_s")
+KEYS = ("vr", "vwin", "bands", "pump_gain", "lpf", "t_div_s")
 
 
 def load(path):
@@ -69,17 +69,14 @@ def half_rule(k0_x16):
 
 
 def case(params, tuning, m, code, shift, scale):
-    icp = params["icp_a"][code] * scale
-    v_lock = tuning.vctrl_for(loop.F_TARGET - shift)
-    kvco = tuning.kvco(v_lock)
-    s = 2j * np.pi * GRID
-    z = loop.impedance(GRID, params["lpf"]) * np.exp(-s * params["t_div_s"])
-    fc, pm, f3db, peaking = margins(GRID, z, icp, kvco, 2 * m, 1 / loop.f_ref(m))
-    return {"f3db": f3db, "peaking": peaking, "pm": pm, "fc": fc}
+    blocks = {"lpf": params["lpf"], "t_div_s": params["t_div_s"],
+              "pump": PumpGain.from_table(params["pump_gain"])}
+    return loop.run_case(blocks, tuning, m, code, GRID, shift, scale)
 
 
-def rows(path, rule):
-    """bw, spread and drift rows of one corner's parameter file under a trim rule."""
+def rows(path, rule, hold_k0_x16=None):
+    """bw, spread and drift rows of one corner's parameter file under a trim rule, and
+    with hold_k0_x16 the hold rows of the logic's rule at that K0."""
     params, bands, chosen = load(path)
     vr, window = params["vr"], params["vwin"]
     nominal = min(chosen, key=lambda b: abs(bands[b](vr["mid"]) - loop.F_TARGET))
@@ -96,6 +93,9 @@ def rows(path, rule):
                 if tuning.reaches(loop.F_TARGET - shift, window["lo"], window["hi"]):
                     groups["drift_"] += [case(params, tuning, m, code, shift, scale)
                                          for scale in loop.GAIN_SCALES]
+    if hold_k0_x16 is not None:
+        groups["hold_"], _ = loop.hold_cases(loop.temperature_ends(params), hold_k0_x16, W_K,
+                                             GRID)
     figures = {}
     for prefix, cases in groups.items():
         extremes = loop.summary(cases)
@@ -137,13 +137,17 @@ def main(argv=None):
     parser.add_argument("--ends-x16", type=int, help="K0_X16 for a target in the outer quarters")
     parser.add_argument("--floor", action="store_true",
                         help="also print drift_bw_low with the pump current set freely")
+    parser.add_argument("--hold", action="store_true",
+                        help="also print the hold rows, the logic's rule at each K0")
     args = parser.parse_args(argv)
+    if args.hold and (args.rule != "chord" or args.ends_x16 is not None):
+        parser.error("--hold takes the logic's rule alone")
     try:
         for k0_x16 in args.k0_x16:
             rule = (half_rule(k0_x16) if args.rule == "half"
                     else chord_rule(k0_x16, args.ends_x16))
             for path in args.params:
-                figures = rows(path, rule)
+                figures = rows(path, rule, k0_x16 if args.hold else None)
                 if args.floor:
                     figures["drift_floor_mhz"] = drift_floor(path)
                 text = " ".join(f"{name} = {value:.4g}" for name, value in figures.items())

@@ -111,9 +111,12 @@ def test_summary_both_orders():
 
 
 def drift_params(icp=300e-6):
+    """A pump whose gain in lock is icp at code 24, at every vctrl."""
+    unit = icp / 25
     return {"vr": {"lo": 0.372, "hi": 0.81}, "vwin": {"lo": 0.372, "hi": 0.81},
-            "icp_a": [icp * (code + 1) / 25 for code in range(loop.CODES)], "lpf": LPF,
-            "t_div_s": 1e-9}
+            "pump_gain": {"codes": [0, 31], "v": [0.372, 0.81],
+                          "a": [[unit, unit], [32 * unit, 32 * unit]]},
+            "lpf": LPF, "t_div_s": 1e-9}
 
 
 def test_drift_on_a_straight_line_keeps_the_gain():

@@ -8,6 +8,7 @@ from tsuqa.edges import MeasureError
 LPF = {"r1": 7.0e3, "c1": 55e-12, "c2": 1.35e-12, "r3": 5.9e3, "c3": 0.3e-12}
 V_FINE = [round(0.30 + 0.05 * k, 3) for k in range(13)]
 VR = {"lo": 0.372, "mid": 0.6, "hi": 0.81}
+GAIN = {"codes": [0, 31], "v": [0.372, 0.81], "a": [[16e-6, 16e-6], [512e-6, 512e-6]]}
 
 
 def write_params(folder, curve, name="params.json"):
@@ -16,8 +17,7 @@ def write_params(folder, curve, name="params.json"):
         "vr": VR, "vwin": {"lo": VR["lo"], "hi": VR["hi"]},
         "bands": [{"v": V_FINE, "f_hz": [float(curve(v)) for v in V_FINE]},
                   {"v": [0.372, 0.6, 0.81], "f_hz": [6.0e9, 6.05e9, 6.1e9]}],
-        "icp_a": [12e-6 * (code + 1) for code in range(loop.CODES)],
-        "lpf": LPF, "t_div_s": 1e-9,
+        "pump_gain": GAIN, "lpf": LPF, "t_div_s": 1e-9,
     }
     path = folder / name
     path.write_text(json.dumps(params))
@@ -55,6 +55,24 @@ def test_rows_agree_with_the_bench_cases(tmp_path):
     figures = trimscan.rows(path, trimscan.chord_rule(201))
     assert figures["drift_bw_min_mhz"] == pytest.approx(expected["bw_min"] / 1e6, rel=1e-9)
     assert figures["drift_peaking_db"] == pytest.approx(expected["peaking"], rel=1e-9)
+
+
+def test_hold_rows_agree_with_the_bench_cases(tmp_path):
+    path = write_params(tmp_path, straight)
+    params = json.loads(path.read_text())
+    cold = {"temp": -40, "vr": VR, "t_div_s": 1e-9, "lpf": LPF, "pump_gain": GAIN,
+            "bands": {"0": {"v": V_FINE, "f_hz": [straight(v) + 30e6 for v in V_FINE]}}}
+    path.write_text(json.dumps(dict(params, temp=105, ends=[cold])))
+    cases, _ = loop.hold_cases(loop.temperature_ends(json.loads(path.read_text())), 201, 512,
+                               trimscan.GRID)
+    figures = trimscan.rows(path, trimscan.chord_rule(201), 201)
+    assert len(cases) == 6
+    assert figures["hold_bw_max_mhz"] == pytest.approx(loop.summary(cases)["bw_max"] / 1e6,
+                                                       rel=1e-9)
+    assert "hold_bw_max_mhz" not in trimscan.rows(path, trimscan.chord_rule(201))
+    with pytest.raises(MeasureError):
+        trimscan.rows(write_params(tmp_path, straight, "alone.json"), trimscan.chord_rule(201),
+                      201)
 
 
 def test_end_quarters_take_their_own_k0(tmp_path):
