@@ -475,7 +475,7 @@ the target count W P.
    cal_fail, and so is a zero or negative gain. If 512 P lies outside the two counts,
    the band is stepped once toward the target and measured again, which adds 6 us. At
    an end band, or when the second band misses as well, the result is cal_fail.
-3. Trim. The pump code is round(201 M P / (16 dcount)) - 1, clipped to 0 to 31.
+3. Trim. The pump code is round(150 M P / (16 dcount)) - 1, clipped to 0 to 31.
    This makes Icp Kvco / N the same for every M, and vdd cancels between the pump unit
    and the force step.
 4. Release. The force is dropped and the pump takes over from vr_mid. The lock
@@ -1033,7 +1033,10 @@ Rows of the specification:
 .. results: specification table end
 
 The qdiv sign-off also requires zero DRC errors in the PDK's deck and an LVS match of
-the drawn cell.
+the drawn cell. The bandwidth and peaking rows take the pump's gain in lock, the charge
+per unit of edge offset at the PFD inputs, which is about 1.3 times its DC current. The
+pump code is trimmed once, at the temperature at which the part starts, and the hold
+rows below run each corner's loops trimmed at one end of -40 to 105 C at the other end.
 
 Rows that the project adds to cover its own design checks:
 

@@ -732,6 +732,40 @@ run that showed it is named where it was a bench.
        there.
      - Not fixed; listed. It needs a flatter local Kvco (kvco_flat). K0_X16 = 201 is
        kept for its margin on the existing rows.
+   * - model bench, bandwidth rows, trim
+     - The model took Icp from operating points with up or dn held on, while in lock the
+       PFD and pump deliver 1.35 times that charge per unit of edge offset at the PFD
+       inputs at tt (1.30 at slow, 1.34 at fast; icp_lock_ratio_code20 of ``signoff sim
+       model`` on 6be0e7e). The difference of up's and dn's widths grows 1.42 ps per ps
+       of offset over +-30 ps, because the reset ends later after a late dn than after a
+       late up, and the pump gives about 0.95 of its DC current over 120 ps pulses (a
+       deck of the model bench's refbuf, PFD and pump at tt, code 19, vcp held at
+       0.6 V). K0_X16 = 201 had been set on the DC current, so the trimmed loops ran at
+       4.28 to 6.28 MHz at tt, not 3.11 to 4.41 MHz, and a part trimmed at -40 C and run
+       at 105 C reached 6.98 MHz (hold_bw_high, ``signoff sim model --corner tt`` on
+       97c02f9). No row showed it, because every bandwidth row took the DC current and
+       the drift rows moved a curve 40 MHz at the calibration corner's pump current.
+     - The loop equations take the charge slope in lock at each case's code and lock
+       point, and the hold rows run every band trimmed at one end of -40 to 105 C at the
+       other. K0_X16 = 150, the middle of 148 to 152, over which no trimmed code moves
+       and every bandwidth, spread, hold and peaking row holds (``model.trimscan --hold``
+       on the parameter files of ``signoff sim model`` at each corner on 6be0e7e). The
+       PFD's reset was left as it is. With the loop gain 25 % lower the loop bench at
+       codes 14, 12 and 15 locks to 13.9, 4.1 and 18.3 ps at tt, slow and fast (early
+       start 20.1, 24.3 and 15.0 ps), and first_charge and icp_seen now hold at slow.
+       The trim's lowest code falls from 12 to 8, which takes spe_mismatch over 20 tt
+       samples from 17.2 to 23.9 ps (``signoff sim`` of loop and pfdcp at each corner).
+   * - model bench, gain runs
+     - The first gain runs solved their operating point with both PFD halves free, which
+       leaves them half set, and the pump's replica buffer then recovered over tens of
+       ns. The three offsets' charges drifted with time, so the slope at vr_hi read
+       408 uA against 346 uA at tt, code 20, and hold_bw_high read 7.57 MHz.
+     - Both halves start reset through an .ic, as in the pfdcp deck.
+   * - model bench, hold rows at slow
+     - With one band either side of the choosable ones run at the other end of the
+       range, the slow corner's run stopped on its own check: band 10 reaches 6.4 GHz at
+       -40 C, while 8 and 9 are the choosable bands at 105 C.
+     - Two bands either side.
    * - pfd, pfdcp bench
      - Fourth attempt at the 100 to 150 ps reset pulse, with an rppd RC in the reset
        path. With cap_cmim as the C the RC alone spreads from 0.80 to 1.23 of typical

@@ -24,6 +24,22 @@ slope (Hz/V) of the band's tuning curve where it crosses 6.4 GHz, and t_div the 
 of the divider chain. Z(s) is built from R1, C1, C2, R3 and C3 as measured at the
 corner, with the varactor's capacitance at vctrl added to C3.
 
+Icp is the pump's gain in lock: the charge that the PFD and pump deliver per unit of
+edge offset at the PFD inputs, at the trimmed code and at the lock point's vctrl. It is
+about 1.3 times the pump's DC current (icp_lock_ratio_code20 at code 20 and vr_mid,
+1.35, 1.30 and 1.34 at tt, slow and fast in ``signoff sim model`` on 6be0e7e). The
+difference of up's and dn's widths grows about 1.4 ps per ps of offset (over +-30 ps at
+tt, code 19, vcp at 0.6 V), because the reset ends later after a late dn than after a
+late up, and the pump delivers about 0.95 of its DC current over pulses of about
+120 ps. The gain runs measure the product directly. vcp is held through 1 ohm at vr_lo,
+vr_mid and vr_hi, the pump is set to codes 4, 16 and 31, and the feedback edge comes 0,
+15 and 30 ps after the reference edge at the source, one reference cycle each after a
+first cycle at zero. A parabola
+through each run's three charges gives the slope where the charge crosses zero, which
+is where the loop sits. Between codes the slope per unit of (code + 1) is interpolated
+linearly, and so is the slope between the levels. The DC current of each code is kept
+for the cold-start plant, whose charge is the on-time times that current.
+
 The pump code comes from the trim rule of the control logic,
 code = round(K0_X16 M P / (16 dcount)) - 1 clipped to 0..31, where dcount is the
 difference of the two fcnt counts over W_K reference cycles with vctrl forced to vr_lo
@@ -56,6 +72,29 @@ is counted in drift_relock_cases and not run as a loop. The bench prints drift_c
 the loops that were run, and the rows fail if there are none. At fast the nominal
 band (7) has only 35 MHz of room above 6.4 GHz at vr_hi, so its curve moved 40 MHz down
 is such a case, as is the other choosable band moved 40 MHz up at every corner.
+
+Codes held over temperature
+---------------------------
+
+A part is calibrated once, at whatever temperature it starts at, and then runs anywhere
+in -40 to 105 C on that band and code. The hold rows (hold_bw_low, hold_bw_high and
+hold_peaking) run the two extreme cases at each corner's process, supply and passives.
+At each end of the temperature range the bench has the tuning curves of the bands
+about the choosable ones (two either side), the ladder, the filter, the varactor's
+capacitance at vr_mid and the pump's gain table. Where the corner itself sits at an end
+(slow at 105 C, fast at -40 C), its own runs serve for that end. Every band that reaches
+6.4 GHz at one end is trimmed there for M = 14, 15 and 16 and run at the other end on
+that end's curve, filter and pump gain, at gain x1. The divider's delay is the corner's
+own at both ends. A band whose lock point at the other end lies outside vwin's window
+drops lock and calibrates again, so it is counted in hold_relock_cases and not run. The
+bench stops if a band at the edge of those run reaches 6.4 GHz, because a band beyond
+it might too. Each run case is written to ``hold_cases.txt`` in the run folder.
+
+The loop runs fastest when it is trimmed cold and runs hot on a band whose lock point
+climbs the varactor's curve. At tt band 9 locks at 0.642 V at 27 C and at 0.683 V at
+105 C, where the local Kvco is 328 MHz/V against 295 MHz/V at -40 C, and the pump's gain
+at a given code is about 14 % above its gain at -40 C (``signoff sim model --corner tt``
+on 6be0e7e).
 
 Trim target
 -----------
@@ -102,34 +141,38 @@ the local slope at the calibration instead, and the drifted loop then ends furth
 its target (Design failures, model bench).
 
 K0 is set in sixteenths (K0_X16), because a whole step of K0 moves the loop gain by
-8 %. The pump's own step is 4.5 to 6.7 % at the trimmed codes (14 to 21), so the
-bandwidth moves in jumps as K0 rises. K0_X16 = 201 (K0 = 12.56) lies in the middle of
-the widest range of K0 over which no code at tt, slow or fast changes (12.51 to 12.65).
-There the existing bandwidth rows keep at least 3.7 % to their limits, against 0.5 %
-with K0 = 12.
+11 %. The pump's own step is 5.9 to 9.1 % at the trimmed codes (10 to 16), so the
+bandwidth moves in jumps as K0 rises. K0_X16 = 150 (K0 = 9.375) lies in the middle of
+148 to 152, the widest range over which no trimmed code at tt, slow or fast changes and
+every bandwidth, spread, hold and peaking row holds. There the highest loops keep 1.9 %
+to 6 MHz (drift_bw_high at tt, 5.89 MHz) and the lowest 6.4 % to 3 MHz (bw_low at tt,
+3.19 MHz). At 147 a code at fast steps down, and at 153 one at slow steps up and takes
+spread_bw_high there to 6.22 MHz.
 
 A trim rule can be tried on saved parameter files without running the decks again.
 ``python3 -m model.trimscan`` takes the files and one or more values of K0_X16, applies
 the logic's rule (or ``--rule half``, the gain over half the step, or ``--ends-x16``, a
 K0 of its own for a target in the outer quarters of the span) and prints the bw, spread
-and drift figures of each corner. With ``--floor`` it also prints the drifted loop's
-bandwidth when the pump current is set freely to put spread_bw_high at 6 MHz. The
-figures of this section come from it on the parameter files of df27fbf, at b0dfc05::
+and drift figures of each corner. With ``--hold`` it adds the hold rows of the logic's
+rule, and with ``--floor`` the drifted loop's bandwidth when the pump gain is set
+freely to put spread_bw_high at 6 MHz. The figures of this section come from it on the
+parameter files of ``signoff sim signoff/tsuqa.toml model`` at each corner on 6be0e7e
+(at tt and fast with one band either side of the choosable ones at the other end)::
 
-    python3 -m model.trimscan build/signoff/tsuqa.sim.model/spec/model/*/params.json --k0-x16 192 201 --floor
+    python3 -m model.trimscan build/signoff/tsuqa.sim.model/spec/model/*/params.json --k0-x16 148 150 152 --hold --floor
 
-Note that no trim rule meets drift_bw_low at slow or tt. The nominal band at gain
-x1.25 on its own lock point (spread_bw_high) and at gain x0.8 with its curve moved
-40 MHz down share one code, and their local slopes differ by 1.29 at slow and 1.18 at
-tt. Even with a pump code set freely, the gain that puts spread_bw_high at 6 MHz gives
-2.73 MHz at slow and 2.98 MHz at tt for the drifted case. Meeting the drift rows needs a
-flatter local Kvco (the kvco_flat row).
+Note that no trim rule meets drift_bw_low at slow. The nominal band at gain x1.25 on
+its own lock point (spread_bw_high) and at gain x0.8 with its curve moved 40 MHz down
+share one code, and their local slopes differ by 1.29 at slow and 1.18 at tt. Even with
+a pump gain set freely, the gain that puts spread_bw_high at 6 MHz gives 2.73 MHz at
+slow for the drifted case (3.03 MHz at tt and 3.57 MHz at fast). Meeting the drift
+rows at slow needs a flatter local Kvco (the kvco_flat row).
 
-The rows move every corner's curve both ways, which is stricter than the temperature
-range needs at the two ends. The slow corner is at 105 C, where the ss curves are
-lowest (they fall 42.2 MHz from -40 to 105 C in the drift case that the logic bench
-takes from the osc bench), so its curve moved 40 MHz down stands for a temperature above
-the range. With the upward shift alone, drift_bw_low at slow would be 3.23 MHz.
+The drift rows move every corner's curve both ways, which is stricter than the
+temperature range needs at the two ends. The slow corner is at 105 C, where the ss
+curves are lowest, so its curve moved 40 MHz down stands for a temperature above the
+range. With the upward shift alone, drift_bw_low at slow would be 3.19 MHz. The hold
+rows run the two ends of the range on their own curves instead.
 
 Block runs
 ----------
@@ -147,7 +190,14 @@ time.
    * - pump_current
      - bias and pump, vcp held at vr_mid, an operating point for every code with up
        alone and with dn alone
-     - Icp per code (mean of up and dn), the ladder levels
+     - the DC current per code (mean of up and dn), which the cold-start plant takes,
+       and the ladder levels
+   * - gain_T_cN
+     - refbuf, PFD and pump at code N (4, 16, 31) and temperature T, vcp held through
+       1 ohm at vr_lo, vr_mid and vr_hi in turn, the feedback 0, 15 and 30 ps after the
+       reference at the source, at a 10 ps step
+     - Icp of the loop equations, the charge slope in lock by code and vcp at each
+       temperature run; the ladder levels at the other ends of the range
    * - lpf
      - two AC runs of the filter at 1 MHz (vctrl shorted, then open), and .noise at
        vctrl with the filter fed from a current
@@ -176,6 +226,11 @@ time.
    * - pump_noise_N
      - the pump with up and dn on, codes 0, 8, 16, 24 and 31
      - the pump's output current noise, interpolated between codes
+   * - held_T_0, held_T_1, lpf_T, cvar_T
+     - at each end of -40 to 105 C where the corner does not sit: the bands two either
+       side of the choosable ones from 0.30 to 0.90 V, the filter's AC runs, and the
+       varactor's capacitance at vr_mid on the nominal band
+     - the curves, filter and C3 of the hold rows at that temperature
    * - pfd_first, pfd_lock
      - refbuf, PFD, pump and filter with the feedback edge placed on the reference
        edge at the PFD
@@ -266,15 +321,21 @@ not know.
 
    * - Key
      - Contents
-   * - corner, vdd, source
-     - the corner, its supply and the runs that made the file
+   * - corner, vdd, temp, source
+     - the corner, its supply and temperature (C) and the runs that made the file
    * - vr, vwin
      - the ladder levels vr_lo, vr_mid and vr_hi at the pump deck's operating point, V
    * - bands
      - 16 entries by band code, each with vctrl points (V) and settled frequencies (Hz):
        three points at the force levels, or 13 for a choosable band
    * - icp_a, icp_up_a, icp_dn_a
-     - the pump's current per code 0..31, A
+     - the pump's DC current per code 0..31, A
+   * - pump_gain
+     - the charge slope in lock: codes, v (the vcp levels, V) and a (A, a row a code)
+   * - ends
+     - one entry for each end of -40 to 105 C that the corner does not sit at: temp, vr,
+       bands (by band code, the bands run there), lpf (with the varactor in c3),
+       c_varactor_f, t_div_s and pump_gain
    * - lpf
      - r1, c1, c2, r3 and c3, with the varactor's capacitance in c3; c3_filter_f holds
        the filter's own C3

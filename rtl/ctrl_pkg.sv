@@ -3,10 +3,10 @@ package ctrl_pkg;
 
   // Trim: pump code = round(K0_X16 M P / (16 dcount)) - 1, dcount counted over W_K
   // between vr_lo and vr_hi. K0 is given in sixteenths, because a whole step of K0 moves
-  // the loop gain by 8 %. 201 (K0 = 12.56) centres the trimmed loops of tt, slow and fast
-  // in the 3 to 6 MHz window over their x0.8 to x1.25 gain budget (python3 -m
-  // model.trimscan at b0dfc05 on the parameter files of signoff sim model on df27fbf).
-  parameter int K0_X16 = 201;
+  // the loop gain by 11 %. 150 (K0 = 9.375) is the middle of 148 to 152, over which no
+  // trimmed code of tt, slow or fast moves and every bandwidth row but drift_bw_low holds,
+  // with the pump's gain in lock (Phase-domain model, section Trim target).
+  parameter int K0_X16 = 150;
 
   // count windows, in reference cycles
   parameter int W_B = 128;

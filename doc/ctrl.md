@@ -62,13 +62,13 @@ window of W reference cycles has the target count W P.
    measured again. At an end band, or when the second band misses too, the result is
    cal_fail.
 3. Trim. code = round(K0_X16 M P / (16 dcount)) - 1, clipped to 0..31, with
-   K0_X16 = 201 (K0 = 12.56). The divider is only started with a dcount inside the
+   K0_X16 = 150 (K0 = 9.375). The divider is only started with a dcount inside the
    bounds, and it returns all ones for a zero divisor, so the code is never X. With this
    rule Icp Kvco / N after trim is I_u K0 f_vco / (2 ΔV W_K), the same for every M, and
    vdd cancels between I_u and ΔV. K0 is set in sixteenths because a whole step moves
-   the gain by 8 %. The value centres the trimmed loops of every corner, over their
-   x0.8 to x1.25 gain budget, in the 3 to 6 MHz window (Phase-domain model, section
-   Trim target).
+   the gain by 11 %. The value puts every corner's trimmed loops, over their x0.8 to
+   x1.25 gain budget and with the code held from -40 to 105 C, in the 3 to 6 MHz window
+   on the pump's gain in lock (Phase-domain model, section Trim target).
 4. Release. The force is dropped and the pump takes over from vr_mid. After 100 clk
    cycles the lock detector starts.
 
