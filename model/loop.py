@@ -110,6 +110,13 @@ def trimmed(tuning, vr, m, k0_x16, w_k):
     return dcount, trim_code(k0_x16, m, dcount)
 
 
+def loop_blocks(params):
+    """What a loop case takes from a parameter file besides the curves: the filter, the
+    divider's delay and the pump's gain in lock as a function of code and vctrl."""
+    return {"lpf": params["lpf"], "t_div_s": params["t_div_s"],
+            "pump": PumpGain.from_table(params["pump_gain"])}
+
+
 def run_case(blocks, tuning, m, code, freq, shift=0.0, scale=1.0):
     """Loop figures of a code on a band's curve, locked where the curve crosses
     F_TARGET - shift. blocks holds lpf, t_div_s and pump, Icp as a function of code and
@@ -136,9 +143,7 @@ def loop_case(params, bands, band, m, k0_x16, w_k, freq, shift=0.0, scale=1.0):
     local gain and the pump's gain in lock there; scale multiplies that pump gain.
     """
     dcount, code = trimmed(bands[band], params["vr"], m, k0_x16, w_k)
-    blocks = {"lpf": params["lpf"], "t_div_s": params["t_div_s"],
-              "pump": PumpGain.from_table(params["pump_gain"])}
-    case = run_case(blocks, bands[band], m, code, freq, shift, scale)
+    case = run_case(loop_blocks(params), bands[band], m, code, freq, shift, scale)
     return dict(case, band=band, dcount=dcount)
 
 
@@ -172,11 +177,9 @@ def end_blocks(end):
         if isinstance(bands, list):
             bands = dict(enumerate(bands))
         # A band left at the three force levels was found not to reach 6.4 GHz there.
-        return {"temp": float(end["temp"]), "vr": end["vr"],
-                "bands": {int(k): Tuning(b["v"], b["f_hz"]) for k, b in bands.items()
-                          if len(b["v"]) > 3},
-                "lpf": end["lpf"], "t_div_s": end["t_div_s"],
-                "pump": PumpGain.from_table(end["pump_gain"])}
+        return dict(loop_blocks(end), temp=float(end["temp"]), vr=end["vr"],
+                    bands={int(k): Tuning(b["v"], b["f_hz"]) for k, b in bands.items()
+                           if len(b["v"]) > 3})
     except (KeyError, TypeError, ValueError, AttributeError) as error:
         raise MeasureError(f"the runs at one temperature lack {error!r}") from None
 
@@ -213,7 +216,8 @@ def hold_cases(ends, k0_x16, w_k, freq):
                 continue
             held = run["bands"].get(band)
             for m in MODES:
-                if held is None or not held.reaches(F_TARGET, run["vr"]["lo"], run["vr"]["hi"]):
+                window = (run["vr"]["lo"], run["vr"]["hi"])
+                if held is None or not held.reaches(F_TARGET, *window):
                     relocks.append((band, m, cal_temp, run_temp))
                     continue
                 dcount, code = trimmed(tuning, cal["vr"], m, k0_x16, w_k)

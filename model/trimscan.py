@@ -9,7 +9,6 @@ import numpy as np
 from scipy.optimize import brentq
 
 from model import loop
-from model.pumpgain import PumpGain
 from tsuqa.edges import MeasureError
 
 GRID = np.geomspace(1e3, 1e9, 1200)
@@ -69,9 +68,7 @@ def half_rule(k0_x16):
 
 
 def case(params, tuning, m, code, shift, scale):
-    blocks = {"lpf": params["lpf"], "t_div_s": params["t_div_s"],
-              "pump": PumpGain.from_table(params["pump_gain"])}
-    return loop.run_case(blocks, tuning, m, code, GRID, shift, scale)
+    return loop.run_case(loop.loop_blocks(params), tuning, m, code, GRID, shift, scale)
 
 
 def rows(path, rule, hold_k0_x16=None):
@@ -136,7 +133,7 @@ def main(argv=None):
     parser.add_argument("--rule", choices=("chord", "half"), default="chord")
     parser.add_argument("--ends-x16", type=int, help="K0_X16 for a target in the outer quarters")
     parser.add_argument("--floor", action="store_true",
-                        help="also print drift_bw_low with the pump current set freely")
+                        help="also print drift_bw_low with the pump gain set freely")
     parser.add_argument("--hold", action="store_true",
                         help="also print the hold rows, the logic's rule at each K0")
     args = parser.parse_args(argv)
