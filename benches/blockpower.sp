@@ -113,11 +113,14 @@ ikick tkp tkn pulse(0 8m 10p 10p 10p 30p 1)
 * operating point then converges.
 .nodeset v(xpfd.xsu.b)={vdd} v(xpfd.xsd.b)={vdd}
 
+* A 2 ps step gave every group's power within 0.5 % of the 1 ps run, and p_core_mw
+* within 0.001 %, in 62 % of its CPU time (its tt deck from a clean-clone run of 9113abd,
+* rerun at 2 ps).
 .control
 set num_threads=1
 save i(vbias) i(vrefbuf) i(vpfdwd) i(vcp) i(vvwin) i(vvco) i(vqdiv) i(vspine) i(vfbdum)
 + i(vpre23) i(vc2c) i(vpscnt) i(vfcnt) v(vctrl) v(div)
-tran 1p $&t_stop 0 1p
+tran 2p $&t_stop 0 2p
 rusage time
 
 * An aborted transient leaves t_end at 0.

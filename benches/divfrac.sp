@@ -6,9 +6,12 @@
 .param bb0={band-2*floor(band/2)} bb1={floor(band/2)-2*floor(band/4)}
 .param bb2={floor(band/4)-2*floor(band/8)} bb3={floor(band/8)}
 
-* The run holds 28 codes of each word, about 4.9 and 4.3 ns a period, and the counted
-* periods start after a start-up guard of 10 ns.
-.param tstop=256n guard=10n
+* Each run holds one word, m0 = 15 or 13 from the rows' at, so that the two go side by
+* side: 28 codes at about 4.9 ns a period and the first three of M0 = 13, which keeps the
+* change of word, or 26 codes of M0 = 13 at about 4.3 ns, counted after a start-up guard
+* of 10 ns.
+.param tstop={m0 < 14 ? 125e-9 : 165e-9} guard=10n
+.csparam word_m0={m0}
 .csparam trun={tstop}
 .csparam tguard={guard}
 
@@ -77,7 +80,8 @@ Xpfd vdd 0 refb div up upb dn dnb pfd
 * The table steps one state on every rising edge of div. Its clk_delay of 0.8 ns stands for
 * the modulator's clock insertion and clock-to-output at slow, so the codes move as late as
 * the flow allows them. The bridge's thresholds are equal, because a clock passing through
-* the unknown state would be seen twice. The eighth bit marks the second word.
+* the unknown state would be seen twice. The eighth bit marks the second word, whose
+* first state is number 28 of the table, where a run of m0 = 13 starts.
 * K = 3/4 leaves no fraction in quarter periods, so from reset only the dither moves the
 * code, first at cycle 229. The table (benches/divfrac_codes.txt, written by tsuqa.mash)
 * therefore starts each word at cycle 121212, where the code changes every period and
@@ -86,7 +90,7 @@ adiv [div] [divd] divbridge
 .model divbridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 amash NULL divd NULL [p0d p1d p2d p3d s0d j0d j1d wordd] mash
 .model mash d_state(clk_delay=0.8n reset_delay=0.8n state_file="$ROOT/benches/divfrac_codes.txt"
-+ reset_state=0 input_load=1f clk_load=1f reset_load=1f)
++ reset_state={m0 < 14 ? 28 : 0} input_load=1f clk_load=1f reset_load=1f)
 apins [p0d p1d p2d p3d s0d j0d j1d wordd] [p0 p1 p2 p3 s0 j0 j1 word] pins
 .model pins dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p
 + t_fall=50p)
@@ -108,14 +112,14 @@ let vh = v(vdd)[0]/2
 let vtank = v(tkp) - v(tkn)
 let dfb = v(fbp) - v(fbn)
 
-* tank frequency over 1000 of its own cycles
+* tank frequency over 500 of its own cycles
 let ftank = -1
 let tk_first = -1
 let tk_last = -1
 meas tran tk_first when vtank=0 rise=1 td=$&tguard
-meas tran tk_last when vtank=0 rise=1001 td=$&tguard
+meas tran tk_last when vtank=0 rise=501 td=$&tguard
 if (tk_first > tguard) & (tk_last > tk_first)
-  let ftank = 1000/(tk_last - tk_first)
+  let ftank = 500/(tk_last - tk_first)
 end
 
 * div periods: code read just after the edge that starts them, length in quarter periods
@@ -297,7 +301,11 @@ let ftank_ghz = ftank/1e9
 echo "f_tank_ghz = $&ftank_ghz"
 echo "divfrac_periods_m15 = $&periods_a"
 echo "divfrac_periods_m13 = $&periods_b"
-if (ftank > 0) & (periods_a >= 24) & (periods_b >= 24)
+let periods_word = periods_a
+if word_m0 < 14
+  let periods_word = periods_b
+end
+if (ftank > 0) & (periods_word >= 24)
   echo "divfrac_count_err = $&count_err"
 end
 if bad_edges >= 0

@@ -217,7 +217,8 @@ or its covering test is not built yet, and every open item stands in signoff/pen
        cycles on transistors from the same start give count_err and wrong_sign_cycles.
        KLU can't be used, because it refuses the node holds of the runs' .ic lines.
        A 2 ps step moved the ten-cycle run's edges by up to 1.14 ps at typical and
-       4.38 ps at slow against 1 ps, so every run keeps 1 ps.
+       4.38 ps at slow against 1 ps, and a 1.5 ps step by 0.72, 1.03 and 0.19 ps at tt,
+       slow and fast, so tt and fast take 1.5 ps and slow keeps 1 ps.
      - loop bench: cpu_s and each run's CPU seconds, count_err, wrong_sign_cycles.
      - fixed; the loop bench prints step_err_pct, the model against the transistor run
        from the same start: 14.0 % at tt (40 cycles), 14.2 % at slow and 7.8 % at fast
@@ -333,7 +334,8 @@ or its covering test is not built yet, and every open item stands in signoff/pen
        overlap within 0.053 % (3 ps moved them 0.132 %), 540 to 660 CPU s a corner
        against 1150 to 1250. The local-gain runs beside the lock run from the preset,
        and the loop runs without fcnt's counter stages (its clock input stage stays as
-       c2c's load). The transistor runs stay at 1 ps.
+       c2c's load). The transistor runs stay at 1 ps at slow and take 1.5 ps at tt and
+       fast (DR-16).
      - every bench prints its CPU seconds; the README records CI's time.
      - open (listed): the loop bench takes 4151, 2476 and 2645 CPU s at tt, slow and
        fast (``signoff sim signoff/tsuqa.toml loop`` at each corner on bb0105f) against

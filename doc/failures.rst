@@ -310,9 +310,10 @@ run that showed it is named where it was a bench.
      - At a 2 ps step the ten-cycle run's edges moved by up to 1.14 ps at typical and
        4.38 ps at slow against the same bench at 1 ps, because trap's frequency error
        is only partly absorbed by the bench's own force runs.
-     - The transistor runs keep 1 ps. The settling runs, whose oscillator and divider
+     - The transistor runs kept 1 ps. The settling runs, whose oscillator and divider
        are phase-domain sources, later moved to 5 ps, and the osc bench to 2 ps, each
-       after a comparison against 1 ps at every corner (design review, DR-23).
+       after a comparison against 1 ps at every corner (design review, DR-23). When CI
+       outgrew its time, tt and fast moved to 1.5 ps (loop bench, CI time).
    * - loop bench
      - At the snapshot vcp was 1.095 V while vrep was 0.137 V, because the second
        warm-up's free-running pump swings vcp; holding those nodes while the filter
@@ -761,6 +762,16 @@ run that showed it is named where it was a bench.
        ns. The three offsets' charges drifted with time, so the slope at vr_hi read
        408 uA against 346 uA at tt, code 20, and hold_bw_high read 7.57 MHz.
      - Both halves start reset through an .ic, as in the pfdcp deck.
+   * - model bench, gain runs
+     - The first gain runs were at codes 4, 16 and 31, with the slope per unit of
+       (code + 1) interpolated between them. The per-unit slope is not linear in the code:
+       at code 8 it is 17.62 uA against 17.51 uA interpolated at vr_mid, and 19.36 against
+       19.11 uA at vr_hi (``signoff sim model --corner tt`` on 9113abd and with the codes
+       below), and over codes 8 to 16 the two tables differ by up to 2.5 %.
+       spread_bw_high was 5.84 MHz at tt.
+     - The gain runs are at codes 8, 20 and 31, which span the codes that the trim
+       picks, and each runs its three offsets from the start without a warm cycle.
+       spread_bw_high is 5.93 MHz and drift_bw_high 5.95 MHz at tt (same run).
    * - model bench, hold rows at slow
      - With one band either side of the choosable ones run at the other end of the
        range, the slow corner's run stopped on its own check: band 10 reaches 6.4 GHz at

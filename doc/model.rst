@@ -32,13 +32,13 @@ difference of up's and dn's widths grows about 1.4 ps per ps of offset (over +-3
 tt, code 19, vcp at 0.6 V), because the reset ends later after a late dn than after a
 late up, and the pump delivers about 0.95 of its DC current over pulses of about
 120 ps. The gain runs measure the product directly. vcp is held through 1 ohm at vr_lo,
-vr_mid and vr_hi, the pump is set to codes 4, 16 and 31, and the feedback edge comes 0,
-15 and 30 ps after the reference edge at the source, one reference cycle each after a
-first cycle at zero. A parabola
+vr_mid and vr_hi, the pump is set to codes 8, 20 and 31, which span the codes that the
+trim picks, and the feedback edge comes 0, 15 and 30 ps after the reference edge at the
+source, one reference cycle each. A parabola
 through each run's three charges gives the slope where the charge crosses zero, which
-is where the loop sits. Between codes the slope per unit of (code + 1) is interpolated
-linearly, and so is the slope between the levels. The DC current of each code is kept
-for the cold-start plant, whose charge is the on-time times that current.
+is where the loop sits. The slope per unit of (code + 1) is linear between the codes
+and held beyond them, and linear between the levels. The DC current of each code
+is kept for the cold-start plant, whose charge is the on-time times that current.
 
 The pump code comes from the trim rule of the control logic,
 code = round(K0_X16 M P / (16 dcount)) - 1 clipped to 0..31, where dcount is the
@@ -193,7 +193,7 @@ time.
      - the DC current per code (mean of up and dn), which the cold-start plant takes,
        and the ladder levels
    * - gain_T_cN
-     - refbuf, PFD and pump at code N (4, 16, 31) and temperature T, vcp held through
+     - refbuf, PFD and pump at code N (8, 20, 31) and temperature T, vcp held through
        1 ohm at vr_lo, vr_mid and vr_hi in turn, the feedback 0, 15 and 30 ps after the
        reference at the source, at a 10 ps step
      - Icp of the loop equations, the charge slope in lock by code and vcp at each

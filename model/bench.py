@@ -29,13 +29,14 @@ BOLTZMANN = 1.380649e-23
 VR_RATIO = {"lo": 0.31, "mid": 0.50, "hi": 0.675}
 # The pump's gain in lock: charge against the feedback offset at these codes, with vcp
 # held at the ladder's ratios. The offsets span the static phase error of every corner.
-GAIN_CODES = (4, 16, 31)
+GAIN_CODES = (8, 20, 31)
 GAIN_RATIOS = (VR_RATIO["lo"], VR_RATIO["mid"], VR_RATIO["hi"])
 GAIN_OFFSETS = (0.0, 15e-12, 30e-12)
 # bands either side of the corner's choosable ones that are run at the other
 # temperatures; at slow the curves move about one band step between 105 and -40 C
 HOLD_NEIGHBOURS = 2
 FINE_LEVELS = [round(0.30 + 0.05 * k, 3) for k in range(13)]
+PFD_REF_DELAY = 2e-9
 T_FIRST = 5.0e-9
 T_HOLD = 1.7e-9
 T_WINDOW = 0.7e-9
@@ -51,10 +52,10 @@ NOISE_CODES = (0, 8, 16, 24, 31)
 # the counters' first div edge after the operating point can come 11 ns in
 T_CHAIN = 16e-9
 T_CHAIN_SETTLE = 3e-9
-# In CI's fault run two corners of this bench ran at a time with little else beside them
-# (8 minutes each pair at two decks at a time), so four at a time fill the cores. In the
-# main run the decks are niced (tsuqa.loop.run_ngspice), so they don't slow the lock run.
-WORKERS = 4
+# CI's fault run takes this bench two corners at a time and then the third alone, so six
+# decks at a time keep the cores busy in both. In the main run the decks are niced
+# (tsuqa.loop.run_ngspice), so they don't slow the lock run.
+WORKERS = 6
 # The plant reads only widedet's trip points, so its run here leaves out the fixed offsets
 # and the falling sweeps (a third of the widedet bench's cycles).
 BLOCK_CUTS = {"widedet": {"let ncase = 10": "let ncase = 0", "let nsweeps = 4": "let nsweeps = 2"}}
@@ -308,18 +309,21 @@ def pfd_deck(bench, name, code, ref_delay, div_delay, t_ref, cycles):
     return bench.deck(name, "pfd.sp", params, PFD_LINES, control)
 
 
-def gain_offsets():
-    """Feedback offsets at the source, a cycle each: a first cycle at zero, then
-    GAIN_OFFSETS."""
-    return (0.0,) + GAIN_OFFSETS
+def gain_delays(alignment):
+    """Source delays of the gain runs: the PFD run's alignment, moved so that the
+    first reference edge comes half a period and 0.1 ns after the start."""
+    shift = alignment["tref"] / 2 + 0.1e-9 - alignment["ref_delay"]
+    return alignment["ref_delay"] + shift, alignment["div_delay"] + shift
 
 
-def pump_gain_deck(bench, name, code, ref_delay, div_delay, t_ref, header=None):
-    """The pump's charge against the feedback edge's offset at one code, vcp held at
-    each of GAIN_RATIOS of vdd in turn through 1 ohm, and the ladder's levels."""
-    vdd = bench.vdd
+def pump_gain_deck(bench, name, code, alignment, header=None):
+    """The pump's charge against the feedback edge's offset at one code, a reference
+    cycle an offset, with vcp held at each of GAIN_RATIOS of vdd in turn through 1 ohm,
+    and the ladder's levels."""
+    vdd, t_ref = bench.vdd, alignment["tref"]
+    ref_delay, div_delay = gain_delays(alignment)
     points = [(0.0, vdd)]
-    for k, offset in enumerate(gain_offsets()):
+    for k, offset in enumerate(GAIN_OFFSETS):
         t = div_delay + k * t_ref + offset
         points += [(t, vdd), (t + 50e-12, 0.0), (t + t_ref / 2, 0.0),
                    (t + t_ref / 2 + 50e-12, vdd)]
@@ -329,7 +333,7 @@ def pump_gain_deck(bench, name, code, ref_delay, div_delay, t_ref, header=None):
     # Both halves of the PFD start reset. Left free, the operating point lands with both
     # half set, and the pump's replica buffer then takes tens of ns to recover.
     lines += [".ic v(xpfd.xsu.b)={vdd} v(xpfd.xsd.b)={vdd}"]
-    t_stop = ref_delay + (len(gain_offsets()) - 0.4) * t_ref
+    t_stop = ref_delay + (len(GAIN_OFFSETS) - 0.4) * t_ref
     control = ["op", f"wrdata {name}_ladder.txt v(vr_lo) v(vr_mid) v(vr_hi)", "destroy all"]
     # A 10 ps step gives the slope of a 5 ps step within 0.7 %, in 60 % of the time.
     for k, ratio in enumerate(GAIN_RATIOS):
@@ -408,11 +412,13 @@ def lpf_values(bench, f_probe, name="lpf"):
     return loop.filter_values(omega, i_tot, i_r3, v_nz, v_ctrl)
 
 
-def pump_gain(bench, names, ref_delay, t_ref):
+def pump_gain(bench, names, alignment):
     """The charge slope table of the gain runs (one name a code, by code) and the ladder
     levels of the first."""
     slopes = []
-    centres = [ref_delay + k * t_ref for k in range(1, len(gain_offsets()))]
+    t_ref = alignment["tref"]
+    ref_delay, _ = gain_delays(alignment)
+    centres = [ref_delay + k * t_ref for k in range(len(GAIN_OFFSETS))]
     for name in names.values():
         row = []
         for k in range(len(GAIN_RATIOS)):
@@ -448,13 +454,15 @@ def lpf_noise(bench):
     return freq, groups
 
 
+def pfd_first_deck(bench, code, t_ref):
+    return pfd_deck(bench, "pfd_first", code, PFD_REF_DELAY, PFD_REF_DELAY + t_ref / 2,
+                    t_ref, 2)
+
+
 def pfd_alignment(bench, code, t_ref):
-    """Source delays that put the feedback edge on the reference edge at the PFD, from a
-    first run that finds the delays of both inputs."""
-    vdd = bench.vdd
-    ref_delay = 2e-9
-    first = pfd_deck(bench, "pfd_first", code, ref_delay, ref_delay + t_ref / 2, t_ref, 2)
-    bench.run([first])
+    """Source delays that put the feedback edge on the reference edge at the PFD, from
+    the pfd_first run, which finds the delays of both inputs."""
+    vdd, ref_delay = bench.vdd, PFD_REF_DELAY
     wave = edges.read_wrdata(bench.path("pfd_first.txt"))
     refb = edges.crossings(wave["time"], wave["v(refb)"], vdd / 2)
     div = edges.crossings(wave["time"], wave["v(div)"], vdd / 2)
@@ -747,9 +755,11 @@ def main():
     headers = {temp: bench.header_at(temp) for temp in others}
     lpf_others = [lpf_deck(bench, f"lpf_{temp_tag(temp)}", headers[temp])[0]
                   for temp in others]
-    # longest decks first, so that no long one starts last
-    bench.run(blocks + [deck for deck, _ in coarse] + [pump_current_deck(bench, vhold), lpf]
-              + lpf_others)
+    t_ref16 = 1 / loop.f_ref(16)
+    # The block runs are read only at the end, so they wait for the second stage.
+    bench.run([deck for deck, _ in coarse] + [pump_current_deck(bench, vhold), lpf]
+              + lpf_others + [pfd_first_deck(bench, 24, t_ref16)])
+    pfd_params = pfd_alignment(bench, 24, t_ref16)
     up, dn, vr = pump_currents(bench)
     icp = (up + dn) / 2
     lpf_vals = lpf_values(bench, f_probe)
@@ -771,12 +781,6 @@ def main():
     split = [chosen[0::2], chosen[1::2]]
     fine = {k: tuning_deck(bench, f"fine{k}", bands, FINE_LEVELS)
             for k, bands in enumerate(split) if bands}
-    t_ref16 = 1 / loop.f_ref(16)
-    decks = [chain_deck(bench, nominal, v_guess, 14), isf_deck(bench, nominal, v_guess, loop.F_TARGET)]
-    decks += [deck for deck, _ in fine.values()]
-    decks += [push_deck(bench, nominal, v_guess),
-              vco_noise_deck(bench, nominal, v_guess, loop.F_TARGET)]
-    decks += [pump_noise_deck(bench, code, v_guess) for code in NOISE_CODES]
     # At the other ends of the temperature range, the bands about the choosable ones and
     # the varactor at vr_mid
     candidates = list(range(max(0, min(chosen) - HOLD_NEIGHBOURS),
@@ -785,7 +789,21 @@ def main():
     held = {temp: [tuning_deck(bench, f"held_{temp_tag(temp)}_{k}", bands, FINE_LEVELS,
                                headers[temp]) for k, bands in enumerate(candidate_split)]
             for temp in others}
-    decks += [deck for temp in others for deck, _ in held[temp]]
+    # the longest decks first
+    decks = blocks + [deck for temp in others for deck, _ in held[temp]]
+    decks += [chain_deck(bench, nominal, v_guess, 14),
+              isf_deck(bench, nominal, v_guess, loop.F_TARGET)]
+    decks += [deck for deck, _ in fine.values()]
+    # on-time in lock, and the pump's charge slope in lock at every temperature run
+    decks.append(pfd_deck(bench, "pfd_lock", 24, pfd_params["ref_delay"],
+                          pfd_params["div_delay"], t_ref16, 5))
+    gain_names = {temp: {code: f"gain_{temp_tag(temp)}_c{code}" for code in GAIN_CODES}
+                  for temp in [bench.temp] + others}
+    decks += [pump_gain_deck(bench, name, code, pfd_params, headers.get(temp))
+              for temp, names in gain_names.items() for code, name in names.items()]
+    decks += [push_deck(bench, nominal, v_guess),
+              vco_noise_deck(bench, nominal, v_guess, loop.F_TARGET)]
+    decks += [pump_noise_deck(bench, code, v_guess) for code in NOISE_CODES]
     decks += [cvar_deck(bench, f"cvar_{temp_tag(temp)}", nominal, VR_RATIO["mid"] * vdd,
                         headers[temp]) for temp in others]
     bench.run(decks)
@@ -803,22 +821,12 @@ def main():
         else:
             bands_json.append({"v": [round(v, 6) for v in coarse_levels],
                                "f_hz": [float(f) for f in coarse_f[band]]})
-    # on-time in lock, and the pump's charge slope in lock at every temperature run
-    pfd_params = pfd_alignment(bench, 24, t_ref16)
-    gain_names = {temp: {code: f"gain_{temp_tag(temp)}_c{code}" for code in GAIN_CODES}
-                  for temp in [bench.temp] + others}
-    gain_decks = [pump_gain_deck(bench, name, code, pfd_params["ref_delay"],
-                                 pfd_params["div_delay"], t_ref16, headers.get(temp))
-                  for temp, names in gain_names.items() for code, name in names.items()]
-    bench.run([pfd_deck(bench, "pfd_lock", 24, pfd_params["ref_delay"],
-                        pfd_params["div_delay"], t_ref16, 5)] + gain_decks)
     t_on, widths = pfd_on_time(bench, pfd_params)
     t_div = chain_delay(bench)
-    gain, _ = pump_gain(bench, gain_names[bench.temp], pfd_params["ref_delay"], t_ref16)
+    gain, _ = pump_gain(bench, gain_names[bench.temp], pfd_params)
     held_runs = []
     for temp in others:
-        gain_there, vr_there = pump_gain(bench, gain_names[temp], pfd_params["ref_delay"],
-                                         t_ref16)
+        gain_there, vr_there = pump_gain(bench, gain_names[temp], pfd_params)
         curves = {}
         for k, (_, ends) in enumerate(held[temp]):
             for band in candidate_split[k]:

@@ -47,10 +47,12 @@ T_SETTLE_FIRST = 2.5e-9
 T_REWARM = 30e-9
 KICK = 0.04
 
-# Maximum time step of every transistor run after the warm-ups, which use 5 ps. At 2 ps
-# the ten-cycle run's edges drift from those at 1 ps by up to 1.14 ps at typical and
-# 4.4 ps at slow, over the 1 ps that the step may cost.
-STEP = 1e-12
+# Maximum time step of every transistor run after the warm-ups, which use 5 ps, by corner.
+# The step may move the ten-cycle run's edges by 1 ps at most against 1 ps. At 1.5 ps,
+# force runs included, they moved by up to 0.72 ps at tt, 1.03 ps at slow and 0.19 ps at
+# fast, each with the same pump code (the snapshots of a clean-clone run of 9113abd), so
+# slow keeps 1 ps. At 2 ps they had moved 1.14 ps at tt and 4.4 ps at slow.
+STEPS = {"tt": 1.5e-12, "slow": 1e-12, "fast": 1.5e-12}
 
 # The settling runs' oscillator and dividers are phase-domain sources, so their step is
 # set by the pump's pulses alone. At 5 ps both settling runs' lock errors came within
@@ -668,9 +670,14 @@ def filter_start(snapshot, v_preset):
     return {node[len("xcore."):]: v_preset for node in sorted(nodes)}
 
 
-def measure(folder, corner, vdd, header, netlist, start, step=STEP, whole=None,
+def measure(folder, corner, vdd, header, netlist, start, step=None, whole=None,
             settling=True, settle_step=SETTLE_STEP):
     """Every run after the warm-ups; returns the bench's figures and CPU seconds."""
+    if step is None:
+        try:
+            step = STEPS[corner]
+        except KeyError:
+            raise BenchError(f"no time step for corner {corner}") from None
     snapshot, tank, ref_path, lead = start
     _, codes = preset_params(corner)
     base = dict(codes, tref=T_REF, ref_delay=SOURCE_DELAY, frc_on=1, fsel0_on=0, fsel1_on=0)

@@ -210,9 +210,11 @@ phase margin, peaking, f_c and f_3dB use. No loop run reads fcnt's count, so its
 stages are left out of these runs and its clock input stage (`benches/lib/fcnt_in.sp`,
 kept equal to `ip/fcnt.sp` by a unit test) stays on c2c's output as its load.
 
-The transistor runs use a 1 ps maximum step, and every run prints its CPU seconds. A
-2 ps step moved the ten-cycle run's edges by up to 1.14 ps at typical and 4.38 ps at
-slow, over the 1 ps that the tsuqa architecture allows (section 6). The settling runs'
+The transistor runs use a maximum step of 1.5 ps at typical and fast and 1 ps at slow,
+and every run prints its CPU seconds. The tsuqa architecture (section 6) lets the step
+move the ten-cycle run's edges by 1 ps against 1 ps. A 1.5 ps step, force runs included,
+moved them by up to 0.72 ps at typical, 1.03 ps at slow and 0.19 ps at fast with the
+same pump codes, and a 2 ps step by 1.14 ps at typical and 4.38 ps at slow. The settling runs'
 oscillator and divider are phase-domain sources, so they take a 5 ps step, which moved
 lock_err_ps and lock_early_err_ps by at most 0.09 ps against 1 ps at every corner. The
 osc bench times only the tank's frequency and takes a 2 ps step, which moves its rows by
