@@ -543,20 +543,20 @@ or its covering test is not built yet, and every open item stands in signoff/pen
        on the local slope, 15 % steeper, and temperature moves the lock point by about
        0.1 V after the trim. bw_low had 1.5 % of margin at tt and spread_bw_low 0.5 % at
        fast, both at the calibration's own temperature.
-     - The trim's target is set in sixteenths (K0_X16 = 201, K0 = 12.56, the middle of
-       the widest K0 range in which no code changes at any corner) in the logic, the
-       model, the loop bench and trim_codes. A gain measured over half the force step
-       and a K0 chosen by the target's place in the span did no better (model.trimscan).
+     - The trim's target is set in sixteenths (K0_X16 = 150, K0 = 9.375, inside 147 to
+       152, over which every bandwidth row holds on the pump's gain in lock, DR-41) in
+       the logic, the model, the loop bench and trim_codes. A gain measured over half the
+       force step and a K0 chosen by the target's place in the span did no better
+       (model.trimscan).
      - model bench rows drift_bw_low, drift_bw_high and drift_peaking: every choosable
        band and M with the tuning curve moved 40 MHz either way after the trim, at gain
        x0.8, x1 and x1.25, at every corner.
-     - partly fixed: the least margin of the existing bandwidth rows rose from 0.5 to
-       3.7 %; drift_bw_high (5.751, 5.633 and 5.522 MHz) and drift_peaking (1.276, 1.165
-       and 1.349 dB at tt, slow and fast) are met; drift_bw_low is 2.765 and 2.563 MHz
-       at tt and slow against 3 MHz (3.198 at fast), ``signoff sim model`` at each
-       corner on ca5dbe7. No trim rule meets it, because the nominal band's local Kvco
-       changes over the drift range; it waits on a flatter local Kvco (listed with
-       kvco_flat).
+     - partly fixed: drift_bw_high (5.945, 5.679 and 5.731 MHz) and drift_peaking
+       (1.201, 1.118 and 1.350 dB at tt, slow and fast) are met, and drift_bw_low is
+       3.029 and 3.208 MHz at tt and fast but 2.715 MHz at slow against 3 MHz (model
+       bench in the clean-clone ``.ci/run`` of da406ba). No trim rule meets it at slow,
+       because the nominal band's local Kvco changes over the drift range; it waits on a
+       flatter local Kvco (listed with kvco_flat).
    * - DR-35
      - blocker (lock detection)
      - In fractional mode fcnt counts P(n) = (M(n) - S(n)) / 2 pre23 cycles a reference
@@ -638,8 +638,8 @@ or its covering test is not built yet, and every open item stands in signoff/pen
      - open for the fractional loop bench, which is not built.
    * - DR-41
      - major (bandwidth)
-     - The model took the pump's DC current, 25 % under its gain in lock. Trimmed at
-       -40 C and run at 105 C, tt reached 6.98 MHz.
-     - Model on the charge slope in lock, K0_X16 = 150.
-     - hold_bw_low, hold_bw_high, hold_peaking
-     - fixed (CI run pending)
+     - The model took the pump's DC current, 25 % under its gain in lock. Trimmed cold
+       and run hot, tt reached 6.98 MHz.
+     - Charge slope in lock, K0_X16 = 150.
+     - hold rows
+     - fixed, 3.49 to 5.23 MHz (CI run of da406ba)

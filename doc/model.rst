@@ -27,7 +27,7 @@ corner, with the varactor's capacitance at vctrl added to C3.
 Icp is the pump's gain in lock: the charge that the PFD and pump deliver per unit of
 edge offset at the PFD inputs, at the trimmed code and at the lock point's vctrl. It is
 about 1.3 times the pump's DC current (icp_lock_ratio_code20 at code 20 and vr_mid,
-1.35, 1.30 and 1.34 at tt, slow and fast in ``signoff sim model`` on 6be0e7e). The
+1.35, 1.28 and 1.35 at tt, slow and fast in the model bench of the clean-clone ``.ci/run`` of da406ba). The
 difference of up's and dn's widths grows about 1.4 ps per ps of offset (over +-30 ps at
 tt, code 19, vcp at 0.6 V), because the reset ends later after a late dn than after a
 late up, and the pump delivers about 0.95 of its DC current over pulses of about
@@ -93,8 +93,7 @@ it might too. Each run case is written to ``hold_cases.txt`` in the run folder.
 The loop runs fastest when it is trimmed cold and runs hot on a band whose lock point
 climbs the varactor's curve. At tt band 9 locks at 0.642 V at 27 C and at 0.683 V at
 105 C, where the local Kvco is 328 MHz/V against 295 MHz/V at -40 C, and the pump's gain
-at a given code is about 14 % above its gain at -40 C (``signoff sim model --corner tt``
-on 6be0e7e).
+at a given code is about 14 % above its gain at -40 C (the model bench of the clean-clone ``.ci/run`` of da406ba).
 
 Trim target
 -----------
@@ -104,8 +103,8 @@ loop runs on the local slope at its lock point. The varactor's C-V step puts the
 steepest slope near the middle of the range, where the nominal band locks, and the
 drift moves the lock point into the flatter parts on either side. We keep the chord,
 because it lies inside the range of local slopes that the drift visits. The nominal
-band's figures below are from the parameter files of ``signoff sim signoff/tsuqa.toml
-model`` at each corner on df27fbf (schematic blocks with qdiv's extraction).
+band's figures below are from the parameter files of the model bench of the clean-clone ``.ci/run`` of da406ba (schematic
+blocks with qdiv's extraction).
 
 .. list-table::
    :header-rows: 1
@@ -142,12 +141,14 @@ its target (Design failures, model bench).
 
 K0 is set in sixteenths (K0_X16), because a whole step of K0 moves the loop gain by
 11 %. The pump's own step is 5.9 to 9.1 % at the trimmed codes (10 to 16), so the
-bandwidth moves in jumps as K0 rises. K0_X16 = 150 (K0 = 9.375) lies in the middle of
-148 to 152, the widest range over which no trimmed code at tt, slow or fast changes and
-every bandwidth, spread, hold and peaking row holds. There the highest loops keep 1.9 %
-to 6 MHz (drift_bw_high at tt, 5.89 MHz) and the lowest 6.4 % to 3 MHz (bw_low at tt,
-3.19 MHz). At 147 a code at fast steps down, and at 153 one at slow steps up and takes
-spread_bw_high there to 6.22 MHz.
+bandwidth moves in jumps as K0 rises. K0_X16 = 150 (K0 = 9.375) lies in 147 to 152,
+the range over which every bandwidth, spread, hold and peaking row holds at tt, slow and
+fast. The trimmed codes are the same at 150 and 151, while at 149 a hold case's code at
+fast moves and at 148 a nominal code at fast. At 150 the highest loops keep 0.9 % to
+6 MHz (drift_bw_high at tt, 5.95 MHz) and the lowest 6.4 % to 3 MHz (bw_low at tt,
+3.19 MHz). tt's codes do not move from 147 to 154, so K0 can't buy tt more room at the
+top: at 146 bw_low at tt falls to 2.97 MHz, and at 153 a code at slow steps up and takes
+spread_bw_high there to 6.20 MHz.
 
 A trim rule can be tried on saved parameter files without running the decks again.
 ``python3 -m model.trimscan`` takes the files and one or more values of K0_X16, applies
@@ -156,22 +157,21 @@ K0 of its own for a target in the outer quarters of the span) and prints the bw,
 and drift figures of each corner. With ``--hold`` it adds the hold rows of the logic's
 rule, and with ``--floor`` the drifted loop's bandwidth when the pump gain is set
 freely to put spread_bw_high at 6 MHz. The figures of this section come from it on the
-parameter files of ``signoff sim signoff/tsuqa.toml model`` at each corner on 6be0e7e
-(at tt and fast with one band either side of the choosable ones at the other end)::
+parameter files of the model bench of the clean-clone ``.ci/run`` of da406ba::
 
-    python3 -m model.trimscan build/signoff/tsuqa.sim.model/spec/model/*/params.json --k0-x16 148 150 152 --hold --floor
+    python3 -m model.trimscan build/signoff/tsuqa/spec/model/*/params.json --k0-x16 146 147 148 149 150 151 152 153 154 --hold --floor
 
 Note that no trim rule meets drift_bw_low at slow. The nominal band at gain x1.25 on
 its own lock point (spread_bw_high) and at gain x0.8 with its curve moved 40 MHz down
 share one code, and their local slopes differ by 1.29 at slow and 1.18 at tt. Even with
-a pump gain set freely, the gain that puts spread_bw_high at 6 MHz gives 2.73 MHz at
-slow for the drifted case (3.03 MHz at tt and 3.57 MHz at fast). Meeting the drift
+a pump gain set freely, the gain that puts spread_bw_high at 6 MHz gives 2.79 MHz at
+slow for the drifted case (3.06 MHz at tt and 3.53 MHz at fast). Meeting the drift
 rows at slow needs a flatter local Kvco (the kvco_flat row).
 
 The drift rows move every corner's curve both ways, which is stricter than the
 temperature range needs at the two ends. The slow corner is at 105 C, where the ss
 curves are lowest, so its curve moved 40 MHz down stands for a temperature above the
-range. With the upward shift alone, drift_bw_low at slow would be 3.19 MHz. The hold
+range. With the upward shift alone, drift_bw_low at slow would be 3.17 MHz. The hold
 rows run the two ends of the range on their own curves instead.
 
 Block runs
@@ -356,12 +356,12 @@ not know.
 Results
 -------
 
-These figures come from ``signoff sim signoff/tsuqa.toml model --corner CORNER`` at
-tt, slow and fast on ca5dbe7, with qdiv's finger-merged extraction and the other blocks'
-schematics, K0_X16 = 201 and W_K = 512. Each corner has two choosable bands. Bandwidth
-and peaking are over those bands and M = 14, 15 and 16, the gain spread is on the
-nominal band, and the jitter lines are for the worst M. Random jitter is an estimate
-from .noise and the ISF.
+These figures come from the model bench in the clean-clone ``.ci/run`` of da406ba (empty
+HOME), with qdiv's finger-merged extraction and the other blocks' schematics,
+K0_X16 = 150 and W_K = 512. Each corner has two choosable bands. Bandwidth and peaking
+are over those bands and M = 14, 15 and 16 on the pump's gain in lock, the gain spread
+is on the nominal band, and the jitter lines are for the worst M. Random jitter is an
+estimate from .noise and the ISF.
 
 .. list-table::
    :header-rows: 1
@@ -372,45 +372,61 @@ from .noise and the ISF.
      - slow
      - fast
    * - bandwidth, MHz
-     - 3.11 to 4.41
-     - 3.54 to 4.45
-     - 3.54 to 4.22
+     - 3.19 to 4.60
+     - 3.36 to 4.60
+     - 3.59 to 4.25
    * - peaking, dB
-     - 1.18
-     - 0.96
-     - 1.26
+     - 1.160
+     - 0.985
+     - 1.257
    * - phase margin, deg
-     - 63.8
-     - 62.3
-     - 64.6
+     - 63.2
+     - 61.8
+     - 64.5
    * - bandwidth at gain x0.8 to x1.25, MHz
-     - 3.32 to 5.70
-     - 3.42 to 5.69
-     - 3.18 to 5.46
+     - 3.55 to 5.93
+     - 3.46 to 5.86
+     - 3.31 to 5.49
    * - peaking over gain x0.8 to x1.25, dB
-     - 1.141
-     - 0.983
-     - 1.354
+     - 1.096
+     - 0.969
+     - 1.327
    * - bandwidth with the curve moved +-40 MHz, gain x0.8 to x1.25, MHz
-     - 2.76 to 5.75
-     - 2.56 to 5.63
-     - 3.20 to 5.52
+     - 3.03 to 5.95
+     - 2.72 to 5.68
+     - 3.21 to 5.73
    * - peaking with the curve moved +-40 MHz, dB
-     - 1.276
-     - 1.165
-     - 1.349
+     - 1.201
+     - 1.118
+     - 1.350
    * - drift loops run, and shifts that leave the window
      - 27, 3
      - 27, 3
      - 18, 6
+   * - bandwidth trimmed at one end of -40 to 105 C and run at the other, MHz
+     - 3.73 to 5.23
+     - 3.49 to 4.95
+     - 4.42 to 4.57
+   * - peaking of those loops, dB
+     - 1.067
+     - 0.977
+     - 1.148
+   * - hold loops run, and those that relock on another band
+     - 12, 0
+     - 6, 6
+     - 6, 3
+   * - pump gain in lock over its DC current, code 20
+     - 1.35
+     - 1.28
+     - 1.35
    * - nominal band
      - 9
      - 9
      - 7
    * - trim codes at M = 14, 15, 16
-     - 17, 18, 19
-     - 14, 15, 16
-     - 18, 19, 21
+     - 12, 13, 14
+     - 10, 11, 12
+     - 13, 14, 15
    * - local Kvco at lock, MHz/V
      - 321
      - 396
@@ -420,41 +436,41 @@ from .noise and the ISF.
      - -0.20
      - -2.86
    * - oscillator devices, ps
-     - 0.079
-     - 0.126
-     - 0.066
+     - 0.077
+     - 0.124
+     - 0.065
    * - tail current, ps
-     - 0.172
-     - 0.018
-     - 0.223
+     - 0.165
+     - 0.017
+     - 0.218
    * - control node, ps
-     - 0.075
-     - 0.111
+     - 0.073
+     - 0.110
      - 0.053
    * - pump and bias, ps
-     - 0.091
-     - 0.142
-     - 0.063
+     - 0.078
+     - 0.122
+     - 0.054
    * - filter R1, ps
-     - 0.069
-     - 0.101
-     - 0.050
+     - 0.067
+     - 0.099
+     - 0.049
    * - refbuf, PFD and dividers, ps
-     - 0.172
-     - 0.592
-     - 0.098
+     - 0.177
+     - 0.603
+     - 0.103
    * - qdiv and spine buffers, ps
      - 0.054
      - 0.116
      - 0.070
    * - rj_ps (root sum square)
-     - 0.295
-     - 0.650
-     - 0.279
+     - 0.289
+     - 0.655
+     - 0.274
    * - worst M
      - 16
      - 16
-     - 15
+     - 16
    * - lock time, us
      - 13.74
      - 13.74
@@ -464,23 +480,21 @@ from .noise and the ISF.
      - 0.598
      - 0.716
    * - CPU seconds of the ngspice runs
-     - 766
-     - 734
-     - 819
+     - 2199
+     - 1674
+     - 1734
 
 The divider's edges lead at slow, most of it from c2c's first node (x), which swings
-slowly on a small current there, and slow is the worst corner at 0.65 ps. At typical
-and fast the tail current's noise through the pushing leads. At slow the oscillator is
-limited by its supply and its pushing is near zero, so the tail adds almost nothing.
-The peaking over the gain spread is highest at fast, 1.354 dB against the 1.5 dB limit,
-because the bcs passives put the filter's zero nearest the crossover there. The plot
-doc/plots/phase_noise_slow.png shows the split at slow (from the CI run of fe50d49,
-K0 = 12).
+slowly on a small current there, and slow is the worst corner at 0.65 ps. At fast the
+tail current's noise through the pushing leads, and at typical it comes second to the
+divider's edges. At slow the oscillator is limited by its supply and its pushing is
+near zero, so the tail adds almost nothing. The peaking over the gain spread and the
+drift is highest at fast, 1.327 and 1.350 dB against the 1.5 dB limit, because the bcs
+passives put the filter's zero nearest the crossover there. The plot
+doc/plots/phase_noise_slow.png shows the split at slow (same run).
 
-drift_bw_low is missed at tt and slow, by the nominal band at gain x0.8 with its curve
-moved 40 MHz down (section Trim target). With K0 = 12 the drift rows were 2.62 to 5.48,
-2.56 to 5.41 and 3.04 to 5.28 MHz with 1.321, 1.165 and 1.396 dB at tt, slow and fast
-(``python3 -m model.trimscan --k0-x16 192`` on the parameter files of df27fbf).
+drift_bw_low is missed at slow, 2.72 MHz, by the nominal band at gain x0.8 with its
+curve moved 40 MHz down (section Trim target). At tt the same loop gives 3.03 MHz.
 
 Lock time and locked vctrl
 --------------------------

@@ -54,7 +54,7 @@ T_CHAIN = 16e-9
 T_CHAIN_SETTLE = 3e-9
 # CI's fault run takes this bench two corners at a time and then the third alone, so six
 # decks at a time keep the cores busy in both. In the main run the decks are niced
-# (tsuqa.loop.run_ngspice), so they don't slow the lock run.
+# (tsuqa.loop.run_ngspice), so they don't slow the loop bench's runs.
 WORKERS = 6
 # The plant reads only widedet's trip points, so its run here leaves out the fixed offsets
 # and the falling sweeps (a third of the widedet bench's cycles).

@@ -321,12 +321,18 @@ def test_run_ngspice_failure_raises(tmp_path, monkeypatch, code, text):
         loop.run_ngspice(tmp_path, deck)
 
 
-def test_chain_runs_first_at_the_whole_run_corner_only():
-    assert loop.priority("lock", "tt") == 0 and loop.priority("warm", "tt") == 0
-    assert loop.priority("kvco_lo", "tt") == loop.LOW_PRIORITY > 0
-    assert loop.priority("settle_early", "tt") == loop.LOW_PRIORITY
-    assert loop.priority("lock", "slow") == loop.LOW_PRIORITY
-    assert loop.priority("lock", "fast") == loop.LOW_PRIORITY
+def test_loop_runs_keep_the_default_niceness_and_model_runs_not(tmp_path, monkeypatch):
+    base = os.nice(0)
+    deck = fake_ngspice(tmp_path, monkeypatch, 0, "",
+                        f"#!{sys.executable}\nimport os\nprint(os.nice(0))\n")
+    cpu = {}
+    loop.run_side_by_side(tmp_path, {"deck": deck}, cpu)
+    assert int((tmp_path / "deck.log").read_text().split()[0]) == base
+    assert set(cpu) == {"deck"}
+    loop.run_ngspice(tmp_path, deck)
+    assert int((tmp_path / "deck.log").read_text().split()[0]) == min(base + loop.LOW_PRIORITY,
+                                                                        19)
+    assert loop.LOW_PRIORITY > 0
 
 
 @pytest.mark.parametrize("nice", [0, 3])

@@ -62,13 +62,12 @@ SETTLE_STEP = 5e-12
 # ngspice processes of one bench at a time
 SLOTS = threading.BoundedSemaphore(3)
 
-# CI runs every bench at once on fewer cores than runs, and the chain of the whole
-# transistor run (warm-ups, force runs, first run, lock run) is its longest path. That
-# chain's runs keep the default niceness, and every other run of the loop and model
-# benches runs at LOW_PRIORITY, so the chain has a core whenever it can run. Niceness
-# changes no result, only which run waits.
+# CI runs every bench at once on fewer cores than runs. The loop bench's runs keep the
+# default niceness and the model bench's run at LOW_PRIORITY, because the loop bench
+# holds the longest chains at every corner: with only the typical chain at the default,
+# the slow and fast runs got a third of a core each beside the divfrac runs and would
+# have ended the spec group. Niceness changes no result, only which run waits.
 LOW_PRIORITY = 5
-CHAIN = ("names", "warm", "rewarm", "force_lo", "force_mid", "force_hi", "first", "lock")
 
 SOURCE_DELAY = 2e-9
 
@@ -243,11 +242,6 @@ def probe_tail(ic_lines, tstop, output, step, probes=PROBES):
         f"wrdata {output} " + " ".join(probes), ".endc"]
 
 
-def priority(name, corner):
-    """Niceness of a loop bench run: the default for the whole run's chain."""
-    return 0 if corner in WHOLE_RUN and name in CHAIN else LOW_PRIORITY
-
-
 def run_ngspice(folder, deck, nice=LOW_PRIORITY):
     """Run one deck in batch at niceness nice; return its CPU seconds. Any error is
     fatal."""
@@ -269,10 +263,10 @@ def run_ngspice(folder, deck, nice=LOW_PRIORITY):
     return usage.ru_utime + usage.ru_stime
 
 
-def run_side_by_side(folder, decks, cpu, corner):
+def run_side_by_side(folder, decks, cpu):
     """Run independent decks at once, as many as SLOTS allows; any failure is fatal."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks)) as pool:
-        runs = {name: pool.submit(run_ngspice, folder, deck, priority(name, corner))
+        runs = {name: pool.submit(run_ngspice, folder, deck, nice=0)
                 for name, deck in decks.items()}
         for name, run in runs.items():
             cpu[name] = run.result()
@@ -433,7 +427,7 @@ def warm_up(folder, base, vdd, header, netlist, cpu, corner):
     # node names, from a run of one step
     tail = [".tran 1p 2p 0 1p uic", ".control", "run", "write names.raw", ".endc"]
     cpu["names"] = run_ngspice(folder, compose(folder, "names", base, tail, header, netlist),
-                               priority("names", corner))
+                               nice=0)
     names, kinds, _ = read_raw(folder / "names.raw")
 
     # Warm-up from rest with the force on vr_mid; only its last T_KEEP is stored. Every
@@ -451,7 +445,7 @@ def warm_up(folder, base, vdd, header, netlist, cpu, corner):
         f".tran 5p {T_WARM!r} {T_WARM - T_KEEP!r} 5p uic",
         ".control", "run", "write warm.raw", ".endc"]
     cpu["warm"] = run_ngspice(folder, compose(folder, "warm", base, tail, header, netlist),
-                              priority("warm", corner))
+                              nice=0)
     return rewarm(folder, base, vdd, header, netlist, cpu, corner)
 
 
@@ -474,7 +468,7 @@ def rewarm(folder, base, vdd, header, netlist, cpu, corner):
         f".tran 5p {T_REWARM!r} {T_REWARM - T_KEEP!r} 5p",
         ".control", "run", "write rewarm.raw", ".endc"]
     cpu["rewarm"] = run_ngspice(folder, compose(folder, "rewarm", dict(base, frc_on=0), tail,
-                                                 header, netlist), priority("rewarm", corner))
+                                                 header, netlist), nice=0)
     return read_snapshot(folder, vdd)
 
 
@@ -688,7 +682,7 @@ def measure(folder, corner, vdd, header, netlist, start, step=None, whole=None,
     # force runs and the filter's transimpedance
     decks = force_decks(folder, base, snapshot, tank, vdd, header, netlist, step)
     decks["lpf"] = aux_deck(folder, "lpf", {}, header, netlist)
-    run_side_by_side(folder, decks, cpu, corner)
+    run_side_by_side(folder, decks, cpu)
     points = [settled_point(folder / f"force_{level}.txt") for level in ("lo", "mid", "hi")]
     v_points, f_points = [p[0] for p in points], [p[1] for p in points]
     v_preset = v_for(v_points, f_points, F_TARGET)
@@ -718,7 +712,7 @@ def measure(folder, corner, vdd, header, netlist, start, step=None, whole=None,
         decks["settle_first"] = settling_deck(folder, "settle_first", settle_params, settle_ic,
                                               1.0, T_SETTLE_FIRST + 1e-9, settle_step,
                                               header, netlist)
-    run_side_by_side(folder, decks, cpu, corner)
+    run_side_by_side(folder, decks, cpu)
     i_up, i_dn = read_icp((folder / "icp.log").read_text())
     icp = (i_up + i_dn) / 2
     c_out = read_cout((folder / "cout.log").read_text())
@@ -749,7 +743,7 @@ def measure(folder, corner, vdd, header, netlist, start, step=None, whole=None,
             decks[name] = settling_deck(folder, name, settle_params, settle_ic, delay,
                                         delay + (SETTLE_CYCLES + 0.6) * T_REF, settle_step,
                                         header, netlist)
-    run_side_by_side(folder, decks, cpu, corner)
+    run_side_by_side(folder, decks, cpu)
 
     # transistor run
     wave = edges.read_wrdata(folder / "loop.txt")
