@@ -597,19 +597,19 @@ Rows of the specification:
        transistor loop
      - <= 30 ps
      - tt
-     - 12.57 ps
+     - 14.92 ps
      - tt
      - extracted qdiv, schematic rest
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - lock_corners
      - The same error of the loop bench's lock runs
      - <= 30 ps
      - tt, slow, fast
-     - 12.57 ps
-     - tt
+     - 18.51 ps
+     - fast
      - extracted qdiv, schematic rest
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - lock_start
      - Phase error at the first reference edge of the lock run
@@ -618,17 +618,17 @@ Rows of the specification:
      - 130 ps
      - slow
      - extracted qdiv, schematic rest
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - lock_early
      - Largest edge error over the last 8 of 45 cycles of the settling run started with
        the feedback early
      - <= 30 ps
      - tt, slow, fast
-     - 26.51 ps
+     - 24.28 ps
      - slow
      - extracted qdiv, schematic rest
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - lock_early_start
      - Lead of the feedback edge at the first edge of that run
@@ -637,25 +637,25 @@ Rows of the specification:
      - 130 ps
      - fast
      - extracted qdiv, schematic rest
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - power
      - Supply power of every analog block, locked, spine loads driven
      - <= 40 mW
      - tt
-     - 32.05 mW
+     - 31.96 mW
      - tt
      - extracted qdiv, schematic rest
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - model_agree
      - Largest error of the model against the transistor loop on a phase step
      - <= 20 %
      - tt, slow, fast
-     - 8.112 %
-     - slow
+     - 11.12 %
+     - tt
      - extracted qdiv, schematic rest
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - loop_count
      - Feedback periods of the transistor run that are not N oscillator periods
@@ -664,7 +664,7 @@ Rows of the specification:
      - 0
      - tt, slow, fast
      - extracted qdiv, schematic rest
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - loop_sign
      - Reference cycles with over 30 ps of error whose net pump charge opposes it
@@ -673,7 +673,7 @@ Rows of the specification:
      - 0
      - tt, slow, fast
      - extracted qdiv, schematic rest
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - frac_lock_tt
      - Fractional mode: largest distance of the feedback edge from its expected place
@@ -683,7 +683,7 @@ Rows of the specification:
      - none
      - none
      - none
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - not built, listed
    * - frac_lock_corners
      - Fractional mode: the same distance in the lock runs
@@ -692,7 +692,7 @@ Rows of the specification:
      - none
      - none
      - none
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - not built, listed
    * - frac_start
      - Fractional mode: that distance at the first reference edge
@@ -701,7 +701,7 @@ Rows of the specification:
      - none
      - none
      - none
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - not built, listed
    * - frac_count
      - Fractional mode: feedback periods that differ from the modulator's code
@@ -710,7 +710,7 @@ Rows of the specification:
      - none
      - none
      - none
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - not built, listed
    * - frac_step
      - Largest deviation of one phase-selector step from a quarter period of 3.2 GHz
@@ -719,7 +719,7 @@ Rows of the specification:
      - none
      - none
      - none
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - no figure, listed
    * - frac_rj
      - Integrated jitter 10 kHz to 100 MHz in fractional mode, modulator and pump offset
@@ -729,7 +729,7 @@ Rows of the specification:
      - none
      - none
      - none
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - no figure, listed
    * - frac_rj_stretch
      - The same, stretch
@@ -738,7 +738,7 @@ Rows of the specification:
      - none
      - none
      - none
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - no figure
    * - frac_spur
      - Largest fractional spur at the 3.2 GHz output
@@ -747,7 +747,7 @@ Rows of the specification:
      - none
      - none
      - none
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - no figure, listed
    * - frac_spur_stretch
      - The same, stretch
@@ -756,7 +756,7 @@ Rows of the specification:
      - none
      - none
      - none
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - no figure
    * - frac_ref_spur
      - Reference spur with the fractional-mode pump offset on
@@ -765,7 +765,7 @@ Rows of the specification:
      - none
      - none
      - none
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - no figure, listed
    * - frac_lock_time
      - Cold-start lock time in fractional mode (model)
@@ -774,7 +774,7 @@ Rows of the specification:
      - none
      - none
      - none
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - no figure, listed
    * - logic_frac_cases
      - Fractional-mode cases run by the logic's cocotb bench
@@ -783,7 +783,7 @@ Rows of the specification:
      - none
      - none
      - none
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - no figure, listed
    * - osc_low
      - Lowest frequency reached, every band, vctrl 0.35 to 0.85 V
@@ -792,7 +792,7 @@ Rows of the specification:
      - 5.972 GHz
      - tt
      - extracted qdiv, schematic rest
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - osc_high
      - Highest frequency reached, every band, vctrl 0.35 to 0.85 V
@@ -801,7 +801,7 @@ Rows of the specification:
      - 6.879 GHz
      - fast
      - extracted qdiv, schematic rest
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - osc_overlap
      - Least overlap of adjacent bands, as a share of the lower band's span
@@ -810,7 +810,7 @@ Rows of the specification:
      - 40.12 %
      - slow
      - extracted qdiv, schematic rest
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - lock_time
      - Cold-start lock time, band search and trim included
@@ -819,53 +819,53 @@ Rows of the specification:
      - 13.74 us
      - tt, slow, fast
      - model
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - bw_low
      - Least closed-loop -3 dB bandwidth after trim, M = 14, 15 and 16
      - >= 3 MHz
      - tt, slow, fast
-     - 3.112 MHz
+     - 3.193 MHz
      - tt
      - model
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - bw_high
      - Greatest closed-loop -3 dB bandwidth after trim, M = 14, 15 and 16
      - <= 6 MHz
      - tt, slow, fast
-     - 4.451 MHz
+     - 4.598 MHz
      - slow
      - model
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - peaking
      - Greatest closed-loop peaking after trim, M = 14, 15 and 16
      - <= 1.5 dB
      - tt, slow, fast
-     - 1.263 dB
+     - 1.256 dB
      - fast
      - model
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - rj
      - Integrated random jitter, 10 kHz to 100 MHz at 3.2 GHz, estimated from .noise and
        the oscillator's ISF
      - <= 1.5 ps
      - tt, slow, fast
-     - 0.6505 ps
+     - 0.6549 ps
      - slow
      - model
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - rj_stretch
      - The same, stretch
      - <= 1.2 ps
      - tt, slow, fast
-     - 0.6505 ps
+     - 0.6549 ps
      - slow
      - model
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met, stretch
    * - vctrl_low
      - Lowest locked vctrl after calibration, M = 14, 15 and 16
@@ -874,7 +874,7 @@ Rows of the specification:
      - 0.5982 V
      - slow
      - model
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - vctrl_high
      - Highest locked vctrl after calibration, M = 14, 15 and 16
@@ -883,25 +883,25 @@ Rows of the specification:
      - 0.7159 V
      - fast
      - model
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - spur
      - Reference spur at the oscillator, from the control ripple and the measured gain
      - <= -40 dBc
      - tt, slow, fast
-     - -90.73 dBc
+     - -90.96 dBc
      - fast
      - schematic
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - spur_stretch
      - The same, stretch
      - <= -45 dBc
      - tt, slow, fast
-     - -90.73 dBc
+     - -90.96 dBc
      - fast
      - schematic
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met, stretch
    * - spe
      - Largest static phase error before trim, vctrl 0.35 to 0.85 V
@@ -910,16 +910,16 @@ Rows of the specification:
      - 17.43 ps
      - slow
      - schematic
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - spe_mismatch
      - The same under fixed-seed mismatch
      - <= 30 ps
      - 20 mismatch samples at tt
-     - 17.24 ps
-     - tt sample 11
+     - 23.9 ps
+     - tt sample 18
      - schematic
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - quad_spacing
      - Largest error of the four 90 degree spacings at the spine's far end, before trim
@@ -928,7 +928,7 @@ Rows of the specification:
      - 1.98 deg
      - tt sample 8
      - extracted qdiv, schematic rest
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - quad_duty
      - Duty cycle of each phase at the spine's far end, before trim
@@ -937,7 +937,7 @@ Rows of the specification:
      - 50.54 %
      - tt sample 15
      - extracted qdiv, schematic rest
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - quad_spacing_corners
      - Spacing error with nominal devices
@@ -946,7 +946,7 @@ Rows of the specification:
      - 0.3475 deg
      - slow
      - extracted qdiv, schematic rest
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - quad_duty_corners
      - Duty cycle with nominal devices
@@ -955,7 +955,7 @@ Rows of the specification:
      - 49.78 %
      - slow
      - extracted qdiv, schematic rest
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - logic_failed
      - Failed cases of the cocotb bench that closes the logic around the model
@@ -964,7 +964,7 @@ Rows of the specification:
      - 0
      - tt
      - configured
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - logic_cases
      - Cases run by the cocotb bench
@@ -973,7 +973,7 @@ Rows of the specification:
      - 67
      - tt
      - configured
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - logic_calfail
      - A reference beyond the bank's reach ends in a flagged cal_fail (1 = flagged)
@@ -982,7 +982,7 @@ Rows of the specification:
      - 1
      - tt
      - configured
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - logic_reset
      - Outputs still unknown after reset in the Icarus reset test
@@ -991,7 +991,7 @@ Rows of the specification:
      - 0
      - tt
      - configured
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - flow_drc
      - Detailed-route violations of the logic in the stock OpenROAD flow
@@ -1000,25 +1000,25 @@ Rows of the specification:
      - 0
      - tt
      - configured
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - flow_setup
      - Worst setup slack after routing, 5 % derate
      - >= 0 ns
      - slow and fast Liberty
-     - 1.086 ns
+     - 1.143 ns
      - tt
      - configured
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - flow_hold
      - Worst hold slack after routing, 5 % derate
      - >= 0 ns
      - slow and fast Liberty
-     - 0.0509 ns
+     - 0.0561 ns
      - tt
      - configured
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - quad_spacing (qdiv sign-off)
      - Spacing error of the extracted divider on its own, under mismatch
@@ -1027,7 +1027,7 @@ Rows of the specification:
      - 1.98 deg
      - tt sample 8
      - extracted qdiv
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
 
 .. results: specification table end
@@ -1059,149 +1059,19 @@ Rows that the project adds to cover its own design checks:
      - First cycle's filter charge over Icp times the net on-time of up and dn
      - 0.85 to 1.15
      - tt, slow, fast
-     - 0.8431
+     - 0.8749
      - slow
      - extracted qdiv, schematic rest
-     - CI run of 9ef08dd
-     - missed, listed
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - met
    * - icp_seen
      - Pump current that the first cycle shows, against the pump's DC current
      - <= 15 %
      - tt, slow, fast
-     - 15.61 %
+     - 12.23 %
      - slow
      - extracted qdiv, schematic rest
-     - CI run of 9ef08dd
-     - missed, listed
-   * - widedet_lock
-     - Cycles read wide at +-25 ps, three a sign
-     - <= 0
-     - tt, slow, fast
-     - 0
-     - tt, slow, fast
-     - schematic
-     - CI run of 9ef08dd
-     - met
-   * - widedet_60ps
-     - Cycles not read wide at +-60 ps, +-2 ns, +-half a period and +-(period - 300 ps)
-     - <= 0
-     - tt, slow, fast
-     - 0
-     - tt, slow, fast
-     - schematic
-     - CI run of 9ef08dd
-     - met
-   * - widedet_lock_from_wide
-     - Cycles read wide at 25 and 23 ps as the error falls 2 ps a cycle from 67 ps
-     - <= 0
-     - tt, slow, fast
-     - 0
-     - tt, slow, fast
-     - schematic
-     - CI run of 9ef08dd
-     - met
-   * - powerup_err
-     - Largest error of the pump's up and dn current 200 to 250 ns after each of three
-       starts from rest
-     - <= 5 %
-     - tt, slow, fast
-     - 0.02276 %
-     - slow
-     - schematic
-     - CI run of 9ef08dd
-     - met
-   * - wake_tail
-     - Oscillator tail current's worst error from the bias wait to 2 us after pd falls
-     - <= 1 %
-     - tt, slow, fast
-     - 0.05845 %
-     - slow
-     - schematic
-     - CI run of 9ef08dd
-     - met
-   * - pd_core
-     - Supply current of the whole core with pd = 1
-     - <= 20 uA
-     - tt, slow, fast
-     - 4.744 uA
-     - slow
-     - schematic
-     - CI run of 9ef08dd
-     - met
-   * - power_blocks
-     - Supply power of the core's blocks, each group on its own supply, with the loop
-       forced at vr_mid
-     - <= 40 mW
-     - tt
-     - 32.79 mW
-     - tt
-     - extracted qdiv, schematic rest
-     - CI run of 9ef08dd
-     - met
-   * - force_settle
-     - Time until vctrl stays within 1 mV of the selected level, after power-up and each
-       level change
-     - <= 300 ns
-     - tt, slow, fast
-     - 260.9 ns
-     - slow
-     - schematic
-     - CI run of 9ef08dd
-     - met
-   * - force_iref
-     - Largest deviation of the pump's and the oscillator's reference currents while
-       forced
-     - <= 1 %
-     - tt, slow, fast
-     - 0.2432 %
-     - fast
-     - schematic
-     - CI run of 9ef08dd
-     - met
-   * - force_c1
-     - Distance of C1's node from vr_mid when the logic releases the loop
-     - <= 1 mV
-     - tt, slow, fast
-     - 0.1805 mV
-     - slow
-     - schematic
-     - CI run of 9ef08dd
-     - met
-   * - div_count
-     - M values of 14, 15 and 16 whose div period is not M feedback periods
-     - <= 0
-     - tt, slow, fast
-     - 0
-     - tt, slow, fast
-     - extracted qdiv, schematic rest
-     - CI run of 9ef08dd
-     - met
-   * - div_top_count
-     - Cases above the preset band that count wrong
-     - <= 0
-     - slow
-     - 0
-     - slow
-     - extracted qdiv, schematic rest
-     - CI run of 9ef08dd
-     - met
-   * - c2c_swing
-     - Counter clock swing as a share of the supply
-     - >= 90 %
-     - tt, slow, fast
-     - 98.35 %
-     - slow
-     - extracted qdiv, schematic rest
-     - CI run of 9ef08dd
-     - met
-   * - mc_settle
-     - mc settled to 10 or 90 % of the supply after the prescaler edge that moves it
-     - <= 450 ps
-     - tt, slow, fast
-     - 414.7 ps
-     - slow
-     - extracted qdiv, schematic rest
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - divfrac_count
      - Div periods through the phase selector on the modulator's codes whose length is
@@ -1211,25 +1081,155 @@ Rows that the project adds to cover its own design checks:
      - none
      - none
      - none
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - no figure, listed
    * - divfrac_edges
      - Runt or double edges at the prescaler's input on the modulator's codes
      - <= 0
      - tt, slow, fast
-     - 8
-     - tt
+     - 4
+     - tt m0=15, tt m0=13
      - extracted qdiv, schematic rest
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - missed, listed
    * - divfrac_setup
      - Set-up of P, S and j at the counter clock edge that loads them
      - >= 0 ps
      - tt, slow, fast
-     - 2664 ps
+     - 3027 ps
+     - tt m0=13
+     - extracted qdiv, schematic rest
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - met
+   * - power_blocks
+     - Supply power of the core's blocks, each group on its own supply, with the loop
+       forced at vr_mid
+     - <= 40 mW
+     - tt
+     - 32.79 mW
+     - tt
+     - extracted qdiv, schematic rest
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - met
+   * - widedet_lock
+     - Cycles read wide at +-25 ps, three a sign
+     - <= 0
+     - tt, slow, fast
+     - 0
+     - tt, slow, fast
+     - schematic
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - met
+   * - widedet_60ps
+     - Cycles not read wide at +-60 ps, +-2 ns, +-half a period and +-(period - 300 ps)
+     - <= 0
+     - tt, slow, fast
+     - 0
+     - tt, slow, fast
+     - schematic
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - met
+   * - widedet_lock_from_wide
+     - Cycles read wide at 25 and 23 ps as the error falls 2 ps a cycle from 67 ps
+     - <= 0
+     - tt, slow, fast
+     - 0
+     - tt, slow, fast
+     - schematic
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - met
+   * - powerup_err
+     - Largest error of the pump's up and dn current 200 to 250 ns after each of three
+       starts from rest
+     - <= 5 %
+     - tt, slow, fast
+     - 0.02276 %
+     - slow
+     - schematic
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - met
+   * - wake_tail
+     - Oscillator tail current's worst error from the bias wait to 2 us after pd falls
+     - <= 1 %
+     - tt, slow, fast
+     - 0.05845 %
+     - slow
+     - schematic
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - met
+   * - pd_core
+     - Supply current of the whole core with pd = 1
+     - <= 20 uA
+     - tt, slow, fast
+     - 4.744 uA
+     - slow
+     - schematic
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - met
+   * - force_settle
+     - Time until vctrl stays within 1 mV of the selected level, after power-up and each
+       level change
+     - <= 300 ns
+     - tt, slow, fast
+     - 260.9 ns
+     - slow
+     - schematic
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - met
+   * - force_iref
+     - Largest deviation of the pump's and the oscillator's reference currents while
+       forced
+     - <= 1 %
+     - tt, slow, fast
+     - 0.2432 %
+     - fast
+     - schematic
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - met
+   * - force_c1
+     - Distance of C1's node from vr_mid when the logic releases the loop
+     - <= 1 mV
+     - tt, slow, fast
+     - 0.1805 mV
+     - slow
+     - schematic
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - met
+   * - div_count
+     - M values of 14, 15 and 16 whose div period is not M feedback periods
+     - <= 0
+     - tt, slow, fast
+     - 0
+     - tt, slow, fast
+     - extracted qdiv, schematic rest
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - met
+   * - div_top_count
+     - Cases above the preset band that count wrong
+     - <= 0
+     - slow
+     - 0
      - slow
      - extracted qdiv, schematic rest
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - met
+   * - c2c_swing
+     - Counter clock swing as a share of the supply
+     - >= 90 %
+     - tt, slow, fast
+     - 98.35 %
+     - slow
+     - extracted qdiv, schematic rest
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - met
+   * - mc_settle
+     - mc settled to 10 or 90 % of the supply after the prescaler edge that moves it
+     - <= 450 ps
+     - tt, slow, fast
+     - 414.7 ps
+     - slow
+     - extracted qdiv, schematic rest
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - fcnt_hold
      - Wrong stage reads of fcnt, counting at 1.86 GHz and holding through 10 us clock
@@ -1239,7 +1239,7 @@ Rows that the project adds to cover its own design checks:
      - 0
      - slow, fast
      - schematic
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - logic_unlisted
      - Failed cases of the cocotb bench that are not listed misses
@@ -1248,7 +1248,7 @@ Rows that the project adds to cover its own design checks:
      - 0
      - tt
      - configured
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - kvco_flat
      - Worst local Kvco against the chord from vr_lo to vr_hi, vr_mid +- half a band
@@ -1258,72 +1258,100 @@ Rows that the project adds to cover its own design checks:
      - 15.55 %
      - slow
      - extracted qdiv, schematic rest
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - missed, listed
    * - spread_bw_low
      - Least bandwidth of the nominal band's trimmed loops with the gain x0.8
      - >= 3 MHz
      - tt, slow, fast
-     - 3.181 MHz
+     - 3.306 MHz
      - fast
      - model
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - spread_bw_high
      - Greatest bandwidth of the nominal band's trimmed loops with the gain x1.25
      - <= 6 MHz
      - tt, slow, fast
-     - 5.696 MHz
+     - 5.933 MHz
      - tt
      - model
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - spread_peaking
      - Greatest peaking of those loops over gain x0.8 to x1.25
      - <= 1.5 dB
      - tt, slow, fast
-     - 1.354 dB
+     - 1.327 dB
      - fast
      - model
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - drift_bw_low
      - Least bandwidth of every choosable band's trimmed loops with the curve moved +-40
        MHz after the trim, gain x0.8 to x1.25
      - >= 3 MHz
      - tt, slow, fast
-     - 2.563 MHz
+     - 2.715 MHz
      - slow
      - model
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - missed, listed
    * - drift_bw_high
      - Greatest bandwidth of those loops
      - <= 6 MHz
      - tt, slow, fast
-     - 5.751 MHz
+     - 5.945 MHz
      - tt
      - model
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - drift_peaking
      - Greatest peaking of those loops
      - <= 1.5 dB
      - tt, slow, fast
-     - 1.349 dB
+     - 1.35 dB
      - fast
      - model
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - met
+   * - hold_bw_low
+     - Least bandwidth of the loops trimmed at one end of -40 to 105 C and run at the
+       other with band and code held
+     - >= 3 MHz
+     - tt, slow, fast
+     - 3.487 MHz
+     - slow
+     - model
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - met
+   * - hold_bw_high
+     - Greatest bandwidth of those loops
+     - <= 6 MHz
+     - tt, slow, fast
+     - 5.234 MHz
+     - tt
+     - model
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - met
+   * - hold_peaking
+     - Greatest peaking of those loops
+     - <= 1.5 dB
+     - tt, slow, fast
+     - 1.148 dB
+     - fast
+     - model
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
    * - tail_jitter
      - Jitter from the tail current's noise through the measured pushing, 10 kHz to 100
        MHz
      - <= 0.25 ps
      - tt, slow, fast
-     - 0.223 ps
+     - 0.2179 ps
      - fast
      - model
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
      - met
 
 .. results: project table end
@@ -1339,8 +1367,8 @@ Power and area
 The power row is the supply power of the whole analog core in the loop bench's typical
 lock run, measured at its one vdd source. The split below lists every block with its
 budget in the tsuqa architecture (section 6). Its figures come from the blockpower bench
-at tt in the CI run of 9ef08dd, which prints the supply power of each group of blocks (p_vco_mw, p_spine_mw and so
-on) and of the whole core (p_core_mw). That bench holds the loop forced at vr_mid with
+at tt (2 ps step) in the clean-clone ``.ci/run`` of da406ba, which prints the supply power
+of each group of blocks (p_vco_mw, p_spine_mw and so on) and of the whole core (p_core_mw). That bench holds the loop forced at vr_mid with
 fcnt counting, so its cp figure includes the force buffer, which is off in lock (about
 0.5 mA from the currents in cp's netlist, not simulated apart). lpf's vdd pin only
 biases its force switch and is measured with cp.
@@ -1358,59 +1386,59 @@ biases its force switch and is measured with cp.
    * - bias
      - 0.6
      - 0.5588
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
    * - refbuf
      - 1.4 with pfd, cp and vwin
      - 0.02662
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
    * - pfd and widedet
      - in refbuf's
-     - 0.1537
-     - CI run of 9ef08dd
+     - 0.154
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
    * - cp
      - in refbuf's
      - 1.328
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
    * - vwin
      - in refbuf's
      - 0.02816
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
    * - vco
      - 3
-     - 3.899
-     - CI run of 9ef08dd
+     - 3.9
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
    * - qdiv
      - 3.6
      - 3.454
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
    * - cmlbuf, spine (Xbufi, Xbufq)
      - 2 x 5
      - 10.08
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
    * - cmlbuf, feedback and dummy (Xbuffb, Xbufdum)
      - 2.4
      - 10.07
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
    * - pre23
      - 1.8
-     - 1.76
-     - CI run of 9ef08dd
+     - 1.761
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
    * - c2c
      - 2 with the counters
-     - 0.9275
-     - CI run of 9ef08dd
+     - 0.9273
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
    * - pcnt and scnt
      - in c2c's
-     - 0.3263
-     - CI run of 9ef08dd
+     - 0.3256
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
    * - fcnt, counting
      - in c2c's
-     - 0.177
-     - CI run of 9ef08dd
+     - 0.1761
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
    * - Analog core, the sum
      - about 25 (limit 40)
      - 32.79
-     - CI run of 9ef08dd
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
 
 .. results: power table end
 
@@ -1480,17 +1508,17 @@ the flow's default activity. The tsuqa architecture budgets the logic at 0.5 mW
      - Value
      - Run
    * - Cell area (logic_area_um2)
-     - 50838.0 um^2
-     - CI run of 9ef08dd
+     - 52122.0 um^2
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
    * - Cells, fill aside (cell_count)
-     - 3796
-     - CI run of 9ef08dd
+     - 3792
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
    * - Power at the fast Liberty corner (logic_power_mw)
-     - 9.460 mW
-     - CI run of 9ef08dd
+     - 10.500 mW
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
    * - Power at the slow Liberty corner (logic_power_slow_mw)
-     - 6.180 mW
-     - CI run of 9ef08dd
+     - 6.860 mW
+     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
 
 .. results: logic table end
 
@@ -1511,12 +1539,14 @@ Four plots exist, all in doc/plots/, and each caption names the run behind it.
 
    vctrl and the feedback-to-reference edge error of the whole transistor loop locking
    from a 130 ps error at tt over 32 reference cycles, with the +-30 ps limit shaded,
-   from the loop bench of the CI run of fe50d49 (extracted qdiv, schematic rest).
+   from the loop bench of the clean-clone ``.ci/run`` of da406ba (extracted qdiv,
+   schematic rest, 1.5 ps step).
 
 .. figure:: plots/phase_noise_slow.png
 
    Phase noise at 3.2 GHz by source at slow, the worst corner for jitter, the model's
-   estimate from .noise and the ISF, from the model bench of the CI run of fe50d49.
+   estimate from .noise and the ISF, from the model bench of the clean-clone ``.ci/run``
+   of da406ba.
 
 .. figure:: plots/qdiv_layout.png
 

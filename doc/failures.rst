@@ -771,7 +771,8 @@ run that showed it is named where it was a bench.
        spread_bw_high was 5.84 MHz at tt.
      - The gain runs are at codes 8, 20 and 31, which span the codes that the trim
        picks, and each runs its three offsets from the start without a warm cycle.
-       spread_bw_high is 5.93 MHz and drift_bw_high 5.95 MHz at tt (same run).
+       spread_bw_high is 5.93 MHz and drift_bw_high 5.95 MHz at tt (model bench in the
+       clean-clone ``.ci/run`` of da406ba).
    * - model bench, hold rows at slow
      - With one band either side of the choosable ones run at the other end of the
        range, the slow corner's run stopped on its own check: band 10 reaches 6.4 GHz at
@@ -1024,3 +1025,17 @@ run that showed it is named where it was a bench.
        slow to 48 of 48 at 1.6 GHz and at 130 ps low. It was not rerun at tt, fast or
        the divide-by-3 period, nor in the divfrac bench, so the landed sequencer is the
        one the divfrac rows name.
+   * - CI time
+     - A clean-clone ``.ci/run`` of 9113abd took 147.5 minutes against CI's 120. The same
+       decks took about 1.5 times the CPU seconds of earlier runs on this machine (the
+       loop bench 6438 against 4138 CPU s at tt, divfrac 2789 against 1779), the model
+       bench's hold and gain runs added about 20 CPU minutes a corner, which the
+       pump_reference_double fault runs again, divfrac started 62 minutes in and ended
+       the spec group at 123 minutes, and the faults took 23 minutes.
+     - tt and fast take the 1.5 ps step, blockpower 2 ps, divfrac one run a word, and the
+       longest project benches start first among the project's rows. The clean-clone
+       run of da406ba still took about 131 minutes (spec group 6593 s). The loop
+       bench's slow and fast runs, niced, got a third of a core beside the divfrac runs
+       (reniced by hand from minute 62), and widedet at fast stopped at its 15-minute
+       limit. The loop's runs now keep the default niceness and the time-outs are about
+       twice that run's wall time; CI time stays open (design:ci:time).

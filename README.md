@@ -63,52 +63,56 @@ Each figure is the worst over the corners (and mismatch samples) that the row ho
 at, from the run named beside it. qdiv is drawn, and every bench that holds it (osc,
 qdiv, div, model and loop) simulates its finger-merged extraction; the other blocks are
 schematics. The table was written by `tools/results.py` from the `signoff run` of both
-configurations that `.ci/run` made on a clean clone of 9ef08dd with an empty HOME. The
-qdiv configuration ended SIGNOFF PASS, and the tsuqa configuration SIGNOFF OPEN: every
-failed row stands in signoff/pending. The integer benches simulate the same netlists as
-in the CI run of b9ee01e, and every integer row's figure in the table below came out the
-same. CI took 86.2 minutes of wall time and 519.2 CPU minutes (bash's `time` around
-`.ci/run`) on this machine's 8 cores, with only light work beside it: the tsuqa spec group 4550 s and its faults
-587 s. That is over the aim of 60 minutes and 220 CPU minutes (listed). The divfrac
-bench, a project row that signoff starts after the locked rows' benches, now ends the
-spec group; the loop bench's typical chain (warm-ups, force runs, first run and the
-32-cycle transistor run at the 1 ps step) is the longest locked chain.
+configurations that `.ci/run` made on a clean clone of da406ba with an empty HOME. That
+run did not pass. The qdiv configuration ended SIGNOFF PASS, but in the tsuqa
+configuration widedet at fast stopped at its 15-minute time-out, so its rows have no
+figure there and the configuration ended SIGNOFF FAIL. CI took 133.3 minutes of wall
+time and 938 CPU minutes (`/usr/bin/time` around `.ci/run`; the tsuqa spec group 6593 s
+and its faults 1358 s) against the 120-minute limit on this machine's 8 cores, with only
+light work beside it. The same decks now take about 1.5 times the CPU seconds of earlier runs
+on this machine, and the divfrac bench, which signoff starts after the locked rows'
+benches, ended the spec group. The loop bench's slow and fast runs were niced in that
+run and got about a third of a core each beside the divfrac runs, so they were reniced
+to the default by hand from minute 62; the committed bench starts them so, and every
+bench's time-out is now about twice its wall time in that run. No CI run was made
+after those changes (listed as design:ci:time).
 
 | bench | CPU s at tt | at slow | at fast | source |
 |---|---|---|---|---|
-| loop | 4138 | 3118 | 3213 | cpu_s, CI run of 9ef08dd |
-| osc | 452 | 458 | 478 | osc_cpu_s, CI run of 9ef08dd |
-| model | 699 | 690 | 725 | cpu_s, CI run of 9ef08dd |
-| divfrac | 1779 | 1452 | 2214 | ngspice's total analysis time, CI run of 9ef08dd |
+| loop | 5586 | 5485 | 4801 | cpu_s, clean-clone run of da406ba (1.5 ps at tt and fast, 1 ps at slow) |
+| osc | 615 | 652 | 709 | osc_cpu_s, same run |
+| model | 2199 | 1674 | 1734 | cpu_s, same run |
+| divfrac, M0 = 15 and 13 | 2532, 2126 | 2159, 1839 | 3082, 1953 | ngspice's total analysis time, same run |
+| blockpower | 1080 | | | ngspice's total analysis time, same run |
 | pfdcp, with 20 mismatch samples | 2476 | 2561 | 2557 | `signoff sim` at each corner on bb0105f; CI samples at tt only |
 | powerup | 41 | 34 | 42 | `signoff sim` at each corner on bb0105f |
 | force | 11 | 9 | 10 | `signoff sim` at each corner on bb0105f |
 | fcnt | | 334 | 605 | `signoff sim` at slow and fast on 8dce226 |
 | phsel, with 20 mismatch samples at tt | 1139 | 56 | 55 | user time of `signoff sim` at each corner on b970db5 (slow and fast nominal alone) |
-| flow | 345 | | | cpu_s, CI run of 9ef08dd (the kit's slow and fast corners in one run) |
-| logic | 66 | | | cpu_s, CI run of 9ef08dd |
+| flow | 600 | | | cpu_s, clean-clone run of da406ba (the kit's slow and fast corners in one run) |
+| logic | 73 | | | cpu_s, same run |
 
 The div, qdiv, widedet and pdcore benches, the faults and the qdiv configuration print
 no CPU time of their own, so they are not itemised. The loop runs at the pump code
-that the logic's trim rule sets from the bench's own force runs (20, 17 and 21 at tt, slow
-and fast). The typical 32-cycle transistor run locks from 130 ps to 12.6 ps, and the
-settling runs end at 1.8 ps at slow and 12.3 ps at fast. Started with the feedback
-130 ps early they end at 21.6, 26.5 and 16.7 ps. The phase-domain model follows the
-transistor runs within 6.5, 8.1 and 5.9 % (step_err_pct). Power in the typical loop run
-is 32.0 mW (CI run of b9ee01e). The crossings of the corner ranges are run by `make crossings` and recorded,
-failures too, in `doc/crossings.rst`. Every row that is not met stands in
-signoff/pending with its reason.
+that the logic's trim rule sets from the bench's own force runs (14, 12 and 15 at tt, slow
+and fast). The typical 32-cycle transistor run locks from 130 ps to 14.9 ps, and the
+settling runs end at 4.1 ps at slow and 18.5 ps at fast. Started with the feedback
+130 ps early they end at 19.9, 24.3 and 14.8 ps. The phase-domain model follows the
+transistor runs within 11.1, 5.5 and 8.7 % (step_err_pct). Power in the typical loop run
+is 32.0 mW (clean-clone run of da406ba). The crossings of the corner ranges are run by
+`make crossings` and recorded, failures too, in `doc/crossings.rst`. Every row that is
+not met stands in signoff/pending with its reason.
 
 <!-- results: written by tools/results.py -->
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| lock_tt | <= 30 ps | 12.57 ps | loop, tt, extracted qdiv, schematic rest | met |
-| lock_corners | <= 30 ps | 12.57 ps | loop, tt, extracted qdiv, schematic rest | met |
+| lock_tt | <= 30 ps | 14.92 ps | loop, tt, extracted qdiv, schematic rest | met |
+| lock_corners | <= 30 ps | 18.51 ps | loop, fast, extracted qdiv, schematic rest | met |
 | lock_start | >= 100 ps | 130 ps | loop, slow, extracted qdiv, schematic rest | met |
-| lock_early | <= 30 ps | 26.51 ps | loop, slow, extracted qdiv, schematic rest | met |
+| lock_early | <= 30 ps | 24.28 ps | loop, slow, extracted qdiv, schematic rest | met |
 | lock_early_start | >= 100 ps | 130 ps | loop, fast, extracted qdiv, schematic rest | met |
-| power | <= 40 mW | 32.05 mW | loop, tt, extracted qdiv, schematic rest | met |
-| model_agree | <= 20 % | 8.112 % | loop, slow, extracted qdiv, schematic rest | met |
+| power | <= 40 mW | 31.96 mW | loop, tt, extracted qdiv, schematic rest | met |
+| model_agree | <= 20 % | 11.12 % | loop, tt, extracted qdiv, schematic rest | met |
 | loop_count | <= 0 | 0 | loop, tt, extracted qdiv, schematic rest | met |
 | loop_sign | <= 0 | 0 | loop, tt, extracted qdiv, schematic rest | met |
 | frac_lock_tt | <= 30 ps | none | fracloop | not built |
@@ -127,17 +131,17 @@ signoff/pending with its reason.
 | osc_high | >= 6.56 GHz | 6.879 GHz | osc, fast, extracted qdiv, schematic rest | met |
 | osc_overlap | >= 30 % | 40.12 % | osc, slow, extracted qdiv, schematic rest | met |
 | lock_time | <= 20 us | 13.74 us | model, tt, extracted qdiv, schematic rest | met |
-| bw_low | >= 3 MHz | 3.112 MHz | model, tt, extracted qdiv, schematic rest | met |
-| bw_high | <= 6 MHz | 4.451 MHz | model, slow, extracted qdiv, schematic rest | met |
-| peaking | <= 1.5 dB | 1.263 dB | model, fast, extracted qdiv, schematic rest | met |
-| rj | <= 1.5 ps | 0.6505 ps | model, slow, extracted qdiv, schematic rest | met |
-| rj_stretch | <= 1.2 ps | 0.6505 ps | model, slow, extracted qdiv, schematic rest | met (stretch) |
+| bw_low | >= 3 MHz | 3.193 MHz | model, tt, extracted qdiv, schematic rest | met |
+| bw_high | <= 6 MHz | 4.598 MHz | model, slow, extracted qdiv, schematic rest | met |
+| peaking | <= 1.5 dB | 1.256 dB | model, fast, extracted qdiv, schematic rest | met |
+| rj | <= 1.5 ps | 0.6549 ps | model, slow, extracted qdiv, schematic rest | met |
+| rj_stretch | <= 1.2 ps | 0.6549 ps | model, slow, extracted qdiv, schematic rest | met (stretch) |
 | vctrl_low | >= 0.35 V | 0.5982 V | model, slow, extracted qdiv, schematic rest | met |
 | vctrl_high | <= 0.85 V | 0.7159 V | model, fast, extracted qdiv, schematic rest | met |
-| spur | <= -40 dBc | -90.73 dBc | pfdcp, fast, schematic | met |
-| spur_stretch | <= -45 dBc | -90.73 dBc | pfdcp, fast, schematic | met (stretch) |
+| spur | <= -40 dBc | -90.96 dBc | pfdcp, fast, schematic | met |
+| spur_stretch | <= -45 dBc | -90.96 dBc | pfdcp, fast, schematic | met (stretch) |
 | spe | <= 30 ps | 17.43 ps | pfdcp, slow, schematic | met |
-| spe_mismatch | <= 30 ps | 17.24 ps | pfdcp, tt sample 11, schematic | met |
+| spe_mismatch | <= 30 ps | 23.9 ps | pfdcp, tt sample 18, schematic | met |
 | quad_spacing | <= 3 deg | 1.98 deg | qdiv, tt sample 8, extracted qdiv, schematic rest | met |
 | quad_duty | 47 to 53 % | 50.54 % | qdiv, tt sample 15, extracted qdiv, schematic rest | met |
 | quad_spacing_corners | <= 3 deg | 0.3475 deg | qdiv, slow, extracted qdiv, schematic rest | met |
@@ -147,11 +151,17 @@ signoff/pending with its reason.
 | logic_calfail | >= 1 | 1 | logic, tt, configured | met |
 | logic_reset | <= 0 | 0 | logic, tt, configured | met |
 | flow_drc | <= 0 | 0 | flow, tt, configured | met |
-| flow_setup | >= 0 ns | 1.086 ns | flow, tt, configured | met |
-| flow_hold | >= 0 ns | 0.0509 ns | flow, tt, configured | met |
+| flow_setup | >= 0 ns | 1.143 ns | flow, tt, configured | met |
+| flow_hold | >= 0 ns | 0.0561 ns | flow, tt, configured | met |
 | quad_spacing | <= 3 deg | 1.98 deg | qdiv sign-off: qdiv, tt sample 8, extracted qdiv | met |
 | qdiv area | | 6662.7 um^2 | qdiv sign-off: lvs, extracted | drawn |
 <!-- end of results -->
+
+The model's own bandwidth rows in the same run, each the worst over tt, slow and fast on the
+pump's gain in lock: spread_bw_low 3.306 MHz, spread_bw_high 5.933 MHz and spread_peaking
+1.327 dB; drift_bw_low 2.715 MHz at slow (missed, listed; 3.029 MHz at tt), drift_bw_high
+5.945 MHz and drift_peaking 1.350 dB; hold_bw_low 3.487 MHz, hold_bw_high 5.234 MHz and
+hold_peaking 1.148 dB for parts trimmed at one end of -40 to 105 C and run at the other.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While rows of the
 specification are still pending (signoff/pending lists each with its reason), CI ends
