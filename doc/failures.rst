@@ -1037,5 +1037,9 @@ run that showed it is named where it was a bench.
        run of da406ba still took about 131 minutes (spec group 6593 s). The loop
        bench's slow and fast runs, niced, got a third of a core beside the divfrac runs
        (reniced by hand from minute 62), and widedet at fast stopped at its 15-minute
-       limit. The loop's runs now keep the default niceness and the time-outs are about
-       twice that run's wall time; CI time stays open (design:ci:time).
+       limit. The model bench's decks shared the loop module's three ngspice slots, so its
+       six workers ran three decks at a time, and the fault's rerun at fast alone took
+       11 minutes. The loop's runs now keep the default niceness, the model's decks take
+       slots of their own (``signoff sim model --corner tt`` then took 411 s with nothing
+       beside it, with the CI run's figures), and the time-outs are about twice that run's
+       wall time; CI time stays open (design:ci:time).

@@ -335,6 +335,27 @@ def test_loop_runs_keep_the_default_niceness_and_model_runs_not(tmp_path, monkey
     assert loop.LOW_PRIORITY > 0
 
 
+def test_run_ngspice_holds_the_slots_given(tmp_path, monkeypatch):
+    class Counting:
+        entered = exited = 0
+
+        def __enter__(self):
+            Counting.entered += 1
+
+        def __exit__(self, *args):
+            Counting.exited += 1
+
+    deck = fake_ngspice(tmp_path, monkeypatch, 0, "done")
+    loop.run_ngspice(tmp_path, deck, slots=Counting())
+    assert (Counting.entered, Counting.exited) == (1, 1)
+
+
+def test_model_bench_decks_take_slots_of_their_own():
+    from model import bench
+    assert bench.SLOTS is not loop.SLOTS
+    assert bench.SLOTS._initial_value == bench.WORKERS > 3
+
+
 @pytest.mark.parametrize("nice", [0, 3])
 def test_run_ngspice_runs_at_the_niceness_given(tmp_path, monkeypatch, nice):
     base = os.nice(0)

@@ -242,11 +242,11 @@ def probe_tail(ic_lines, tstop, output, step, probes=PROBES):
         f"wrdata {output} " + " ".join(probes), ".endc"]
 
 
-def run_ngspice(folder, deck, nice=LOW_PRIORITY):
-    """Run one deck in batch at niceness nice; return its CPU seconds. Any error is
-    fatal."""
+def run_ngspice(folder, deck, nice=LOW_PRIORITY, slots=SLOTS):
+    """Run one deck in batch at niceness nice, holding one of slots while it runs; return
+    its CPU seconds. Any error is fatal."""
     log = deck.with_suffix(".log")
-    with SLOTS, open(log, "w") as out:
+    with slots, open(log, "w") as out:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
                                    stdout=out, stderr=subprocess.STDOUT,
                                    preexec_fn=(lambda: os.nice(nice)) if nice else None)
