@@ -1039,7 +1039,7 @@ run that showed it is named where it was a bench.
        (reniced by hand from minute 62), and widedet at fast stopped at its 15-minute
        limit. The model bench's decks shared the loop module's three ngspice slots, so its
        six workers ran three decks at a time, and the fault's rerun at fast alone took
-       11 minutes. The loop's runs now keep the default niceness, the model's decks take
-       slots of their own (``signoff sim model --corner tt`` then took 411 s with nothing
+       11 minutes. The loop's runs now keep the default niceness, the model's decks are
+       bounded by its own six workers (``signoff sim model --corner tt`` then took 411 s with nothing
        beside it, with the CI run's figures), and the time-outs are about twice that run's
        wall time; CI time stays open (design:ci:time).

@@ -5,11 +5,11 @@ SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_TEMP and SIGNOFF_VDD set.
 """
 
 import concurrent.futures
+import contextlib
 import json
 import os
 import pathlib
 import sys
-import threading
 import tomllib
 
 import numpy as np
@@ -55,10 +55,9 @@ T_CHAIN = 16e-9
 T_CHAIN_SETTLE = 3e-9
 # CI's fault run takes this bench two corners at a time and then the third alone, so six
 # decks at a time keep the cores busy in both. In the main run the decks are niced
-# (tsuqa.loop.run_ngspice), so they don't slow the loop bench's runs. The decks take
-# slots of their own, not the loop bench's three.
+# (tsuqa.loop.run_ngspice), so they don't slow the loop bench's runs. The pool alone
+# bounds the decks, which hold none of the loop bench's three slots.
 WORKERS = 6
-SLOTS = threading.BoundedSemaphore(WORKERS)
 # The plant reads only widedet's trip points, so its run here leaves out the fixed offsets
 # and the falling sweeps (a third of the widedet bench's cycles).
 BLOCK_CUTS = {"widedet": {"let ncase = 10": "let ncase = 0", "let nsweeps = 4": "let nsweeps = 2"}}
@@ -105,7 +104,8 @@ class Bench:
     def run(self, decks):
         """Run decks WORKERS at a time; CPU seconds are kept by deck name."""
         with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            runs = {deck.stem: pool.submit(run_ngspice, self.folder, deck, slots=SLOTS)
+            runs = {deck.stem: pool.submit(run_ngspice, self.folder, deck,
+                                           slots=contextlib.nullcontext())
                     for deck in decks}
             for name, job in runs.items():
                 self.cpu[name] = job.result()

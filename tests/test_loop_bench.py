@@ -350,10 +350,18 @@ def test_run_ngspice_holds_the_slots_given(tmp_path, monkeypatch):
     assert (Counting.entered, Counting.exited) == (1, 1)
 
 
-def test_model_bench_decks_take_slots_of_their_own():
+def test_model_bench_decks_hold_none_of_the_loop_slots(tmp_path, monkeypatch):
     from model import bench
-    assert bench.SLOTS is not loop.SLOTS
-    assert bench.SLOTS._initial_value == bench.WORKERS > 3
+    held = []
+    monkeypatch.setattr(bench, "run_ngspice",
+                        lambda folder, deck, slots: held.append(slots) or 1.0)
+    model = bench.Bench.__new__(bench.Bench)
+    model.folder, model.cpu = tmp_path, {}
+    decks = [tmp_path / f"d{k}.sp" for k in range(bench.WORKERS)]
+    model.run(decks)
+    assert model.cpu == {f"d{k}": 1.0 for k in range(bench.WORKERS)}
+    assert held and all(slots is not loop.SLOTS for slots in held)
+    assert bench.WORKERS > 3
 
 
 @pytest.mark.parametrize("nice", [0, 3])

@@ -420,7 +420,7 @@ def aux_deck(folder, name, params, header, netlist):
     return deck
 
 
-def warm_up(folder, base, vdd, header, netlist, cpu, corner):
+def warm_up(folder, base, vdd, header, netlist, cpu):
     """Two warm-ups from rest; returns the snapshot, the tank's restart levels, the
     reference path's delay and the time from the snapshot to the next feedback edge."""
 
@@ -446,10 +446,10 @@ def warm_up(folder, base, vdd, header, netlist, cpu, corner):
         ".control", "run", "write warm.raw", ".endc"]
     cpu["warm"] = run_ngspice(folder, compose(folder, "warm", base, tail, header, netlist),
                               nice=0)
-    return rewarm(folder, base, vdd, header, netlist, cpu, corner)
+    return rewarm(folder, base, vdd, header, netlist, cpu)
 
 
-def rewarm(folder, base, vdd, header, netlist, cpu, corner):
+def rewarm(folder, base, vdd, header, netlist, cpu):
     """Second warm-up from the first one's last state, held at its operating point.
 
     At the slow corner the tank's start-up imbalance has died away before the bias is
@@ -858,7 +858,7 @@ def main():
     _, codes = preset_params(corner)
     base = dict(codes, tref=T_REF, ref_delay=SOURCE_DELAY, frc_on=1, fsel0_on=0, fsel1_on=0)
     cpu = {}
-    start = warm_up(folder, base, vdd, header, netlist, cpu, corner)
+    start = warm_up(folder, base, vdd, header, netlist, cpu)
     figures, more = measure(folder, corner, vdd, header, netlist, start)
     cpu.update(more)
     figures["cpu_s"] = sum(cpu.values())

@@ -74,7 +74,7 @@ on this machine, and the divfrac bench, which signoff starts after the locked ro
 benches, ended the spec group. The loop bench's slow and fast runs were niced in that
 run and got about a third of a core each beside the divfrac runs, so they were reniced
 to the default by hand from minute 62; the committed bench starts them so. The model
-bench's decks now take ngspice slots of their own instead of the loop bench's three, and
+bench's decks are now bounded by its own six workers, not the loop bench's three slots, and
 every bench's time-out is about twice its wall time in that run. No CI run was made
 after those changes (listed as design:ci:time).
 
