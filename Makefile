@@ -5,7 +5,7 @@ VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/tsuqa.toml
 
-.PHONY: setup tables unit gds signoff test lock agree logic flow plots crossings clean
+.PHONY: setup tables unit gds signoff test lock agree logic flow plots crossings divfrac clean
 
 setup: $(VENV)/.ready
 
@@ -51,12 +51,13 @@ signoff: setup gds
 
 test: unit signoff
 
-# The typical lock run on transistors and its plot. signoff sim exits 1 when any row of the
+# The whole transistor loop at typical for 32 reference cycles, which CI leaves to the
+# settling and ten-cycle runs, and its plot. signoff sim exits 1 when any row of the
 # bench misses, so its status is not this job's: the job fails only when the run left
 # nothing to plot or lock_tt is not met.
 lock: setup gds
 	@mkdir -p build/logs
-	-signoff sim $(CONFIG) loop --corner tt 2>&1 | tee build/logs/lock.log
+	-TSUQA_LOOP_WHOLE=1 signoff sim $(CONFIG) loop --corner tt 2>&1 | tee build/logs/lock.log
 	python -m tsuqa.plots lock build/signoff/tsuqa.sim.loop/spec/loop/tt doc/plots/lock_tt.png
 	@grep -q "^row lock_tt, met" build/logs/lock.log || { echo "lock_tt is not met"; exit 1; }
 
@@ -108,6 +109,22 @@ $(CROSSING_OUT)/widedet.slow_samples.txt:
 	  signoff sim $(CONFIG) widedet --corner slow --samples 20 -j 3 \
 	  --out $(CROSSING_OUT)/widedet/slow_samples > $@.part 2>&1; \
 	  echo "exit status $$?" >> $@.part; mv $@.part $@
+
+# The divfrac bench (benches/divfrac.toml) at tt, slow and fast, the two words of each
+# side by side, outside CI: about 75 CPU minutes a corner. Each corner's rows and figures
+# go to build/divfrac/CORNER.txt, whose last line is the run's exit status.
+DIVFRAC_OUT ?= build/divfrac
+
+divfrac: setup gds
+	rm -rf $(DIVFRAC_OUT)
+	mkdir -p $(DIVFRAC_OUT)
+	git describe --always --dirty > $(DIVFRAC_OUT)/commit.txt
+	$(MAKE) -j3 $(foreach corner,tt slow fast,$(DIVFRAC_OUT)/$(corner).txt)
+
+$(DIVFRAC_OUT)/%.txt:
+	/usr/bin/time -f "cpu seconds %U user %S system" \
+	  signoff sim benches/divfrac.toml divfrac --corner $* -j 2 --out $(DIVFRAC_OUT)/$* \
+	  > $@.part 2>&1; echo "exit status $$?" >> $@.part; mv $@.part $@
 
 clean:
 	rm -rf build

@@ -147,6 +147,18 @@ def test_unknown_corner_is_refused():
         loop.preset_params("nokit_corner")
 
 
+def test_whole_run_only_when_asked():
+    assert loop.whole_run({}) is False
+    assert loop.whole_run({loop.WHOLE_ENV: "0"}) is False
+    assert loop.whole_run({loop.WHOLE_ENV: "1"}) is True
+
+
+@pytest.mark.parametrize("value", ["", "yes", "tt", "2"])
+def test_whole_run_refuses_an_unread_value(value):
+    with pytest.raises(loop.BenchError):
+        loop.whole_run({loop.WHOLE_ENV: value})
+
+
 def test_kvco_at_a_quadratic():
     v = np.array([0.372, 0.6, 0.81])
     f = 6.4e9 + 250e6 * (v - 0.6) - 100e6 * (v - 0.6) ** 2

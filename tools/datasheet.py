@@ -111,12 +111,6 @@ ROWS = {
     "c2c_swing": ("Counter clock swing as a share of the supply", "tt, slow, fast"),
     "mc_settle": ("mc settled to 10 or 90 % of the supply after the prescaler edge that moves "
                   "it", "tt, slow, fast"),
-    "divfrac_count": ("Div periods through the phase selector on the modulator's codes whose "
-                      "length is not their code", "tt, slow, fast"),
-    "divfrac_edges": ("Runt or double edges at the prescaler's input on the modulator's codes",
-                      "tt, slow, fast"),
-    "divfrac_setup": ("Set-up of P, S and j at the counter clock edge that loads them",
-                      "tt, slow, fast"),
     "fcnt_hold": ("Wrong stage reads of fcnt, counting at 1.86 GHz and holding through 10 us "
                   "clock stops", "slow, fast"),
     "logic_unlisted": ("Failed cases of the cocotb bench that are not listed misses", "one run"),

@@ -64,9 +64,9 @@ SLOTS = threading.BoundedSemaphore(3)
 
 # CI runs every bench at once on fewer cores than runs. The loop bench's runs keep the
 # default niceness and the model bench's run at LOW_PRIORITY, because the loop bench
-# holds the longest chains at every corner: with only the typical chain at the default,
-# the slow and fast runs got a third of a core each beside the divfrac runs and would
-# have ended the spec group. Niceness changes no result, only which run waits.
+# holds the longest chains at every corner: in the clean-clone run of da406ba, with only
+# the typical chain at the default, the slow and fast runs got a third of a core each and
+# would have ended the spec group. Niceness changes no result, only which run waits.
 LOW_PRIORITY = 5
 
 SOURCE_DELAY = 2e-9
@@ -92,10 +92,20 @@ PROBES = ["v(xcore.refb)", "v(xcore.div)", "v(xcore.vctrl)", "v(xcore.vcp)",
           "i(vdd)", "i(v.xcore.vpump)"]
 FORCE_PROBES = ["v(xcore.vctrl)", "v(xcore.tkp)", "v(xcore.tkn)"]
 
-# The whole 32-cycle transistor run is made at typical. Elsewhere it would take over
-# 30 minutes, so there the settling run gives the lock figures and a ten-cycle
-# transistor run from the same start gives the count and sign checks.
-WHOLE_RUN = ("tt",)
+# The whole 32-cycle transistor run takes over 30 minutes at every corner (its lock run
+# alone took 3122 CPU seconds at typical in the clean-clone run of da406ba), so at every
+# corner the settling run gives the lock figures and a ten-cycle transistor run from the
+# same start gives the count and sign checks. With TSUQA_LOOP_WHOLE=1 in the environment
+# (make lock) the bench makes the whole run instead, at the corner it is run at.
+WHOLE_ENV = "TSUQA_LOOP_WHOLE"
+
+
+def whole_run(environ=os.environ):
+    """Whether the environment asks for the whole transistor run."""
+    value = environ.get(WHOLE_ENV, "0")
+    if value not in ("0", "1"):
+        raise BenchError(f"{WHOLE_ENV} is {value!r}, not 0 or 1")
+    return value == "1"
 
 
 def unbalanced(vdd):
@@ -675,7 +685,7 @@ def measure(folder, corner, vdd, header, netlist, start, step=None, whole=None,
     snapshot, tank, ref_path, lead = start
     _, codes = preset_params(corner)
     base = dict(codes, tref=T_REF, ref_delay=SOURCE_DELAY, frc_on=1, fsel0_on=0, fsel1_on=0)
-    whole = corner in WHOLE_RUN if whole is None else whole
+    whole = whole_run() if whole is None else whole
     cycles = WHOLE_CYCLES if whole else SHORT_CYCLES
     cpu = {}
 
@@ -853,13 +863,14 @@ def main():
     except KeyError as missing:
         raise BenchError(f"{missing} is not set: run this bench through signoff") from None
     check_inputs(pathlib.Path(header), pathlib.Path(netlist))
+    whole = whole_run()
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     _, codes = preset_params(corner)
     base = dict(codes, tref=T_REF, ref_delay=SOURCE_DELAY, frc_on=1, fsel0_on=0, fsel1_on=0)
     cpu = {}
     start = warm_up(folder, base, vdd, header, netlist, cpu)
-    figures, more = measure(folder, corner, vdd, header, netlist, start)
+    figures, more = measure(folder, corner, vdd, header, netlist, start, whole=whole)
     cpu.update(more)
     figures["cpu_s"] = sum(cpu.values())
     for run, seconds in cpu.items():
