@@ -53,11 +53,14 @@ NOISE_CODES = (0, 8, 16, 24, 31)
 # the counters' first div edge after the operating point can come 11 ns in
 T_CHAIN = 16e-9
 T_CHAIN_SETTLE = 3e-9
-# CI's fault run takes this bench two corners at a time and then the third alone, so six
-# decks at a time keep the cores busy in both. In the main run the decks are niced
-# (tsuqa.loop.run_ngspice), so they don't slow the loop bench's runs. The pool alone
-# bounds the decks, which hold none of the loop bench's three slots.
-WORKERS = 6
+# Decks at a time at each corner. CI's fault run takes this bench two corners at a time
+# and then the third alone, so four keep the 8 cores busy in the pair. In the main run
+# the decks are niced (tsuqa.loop.run_ngspice), but with six at a time at each corner
+# (18 threads) a clean-clone run of d537355, beside which a loop bench ran for its first
+# 40 minutes, gave the loop bench's force runs half a core each, and their stage took 13
+# to 15 minutes against 4 in the run of da406ba, where each corner ran three at a time. The pool alone bounds the decks, which
+# hold none of the loop bench's three slots.
+WORKERS = 4
 # The plant reads only widedet's trip points, so its run here leaves out the fixed offsets
 # and the falling sweeps (a third of the widedet bench's cycles).
 BLOCK_CUTS = {"widedet": {"let ncase = 10": "let ncase = 0", "let nsweeps = 4": "let nsweeps = 2"}}

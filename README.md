@@ -50,7 +50,8 @@ CML 4:1 selector of qdiv's four phases meant to sit between qdiv and the feedbac
 in place of the dummy buffer, and stepseq, a TSPC sequencer beside the counters that
 moves phsel one phase later j(n) times in a reference cycle, so that each step lengthens
 one 3.2 GHz cycle by T_vco / 2. The divfrac bench drives the divider chain through both
-with the codes of the modulator's Python twin, `tsuqa/mash.py`. With phsel in the core
+with the codes of the modulator's Python twin, `tsuqa/mash.py`; it runs by `make
+divfrac`, outside CI, because that chain is not the core's. With phsel in the core
 the feedback buffer's swing fell to 0.12 V at slow and the divider miscounted there
 (`signoff sim div --corner slow` on b970db5), and phsel's steps do not meet frac_step
 yet (9.14 ps at fast, runts at tt and slow; phsel bench, `signoff sim` on b970db5), so the core keeps its integer feedback path (see
@@ -231,13 +232,15 @@ lock_err_ps and lock_early_err_ps by at most 0.09 ps against 1 ps at every corne
 osc bench times only the tank's frequency and takes a 2 ps step, which moves its rows by
 at most 0.053 % against 1 ps.
 
-At typical the lock run is the whole transistor loop for 32 reference cycles, and it
-gives lock_err_ps (the worst error over the last 8 edges), start_err_ps and power_mw. At
-slow and fast a whole run would take well over 30 minutes, so the bench uses the
-specification's two runs there. The settling run keeps the transistor refbuf, PFD,
-pump, filter and vwin, started from the same snapshot, and replaces the oscillator and
-divider by a behavioural pair fitted to that corner's three force runs; it gives the
-lock rows, and the transistor lock run is cut to 10 reference cycles. The settling run
+A whole transistor run would take well over 30 minutes at every corner (at typical
+its 32-cycle lock run alone took 3122 CPU s in the clean-clone run of da406ba), so the
+bench uses the specification's two runs at every corner. The settling run keeps the
+transistor refbuf, PFD, pump, filter and vwin, started from the same snapshot, and
+replaces the oscillator and divider by a behavioural pair fitted to that corner's three
+force runs; it gives lock_err_ps (the worst error over the last 8 of 45 edges) and
+start_err_ps, and the transistor lock run is cut to 10 reference cycles, which give
+power_mw over their last 8. `make lock` sets TSUQA_LOOP_WHOLE=1, and the bench then
+makes the whole transistor loop for 32 reference cycles in place of the two runs. The settling run
 is also made from a start with the feedback 130 ps early, at every corner, for
 lock_early_err_ps over the last 8 of 45 cycles, because the pump's static phase error
 and the step's slow tail add from that side. Every transistor run also gives count_err
@@ -258,7 +261,8 @@ installed on this machine; Python packages come from PyPI into `.venv`.
 
 | command | what it does |
 |---|---|
-| `make lock` | all set-up, then the loop bench at typical (the whole transistor loop for 32 cycles from a 130 ps phase error), its lock-transient plot `doc/plots/lock_tt.png` and every row's figure; it fails only when the run fails or lock_tt is missed. On a fresh clone of bb0105f with an empty HOME it took 65.4 minutes, set-up included, while other benches shared the 8 cores |
+| `make lock` | all set-up, then the loop bench at typical with the whole transistor loop for 32 cycles from a 130 ps phase error in place of CI's two runs (outside CI), its lock-transient plot `doc/plots/lock_tt.png` and every row's figure; it fails only when the run fails or lock_tt is missed. On a fresh clone of bb0105f with an empty HOME it took 65.4 minutes, set-up included, while other benches shared the 8 cores |
+| `make divfrac` | all set-up, then the divfrac bench and its rows (`benches/divfrac.toml`) at tt, slow and fast, three corners at a time with the two words of each side by side (outside CI); each corner's figures go to build/divfrac/CORNER.txt |
 | `make agree` | the phase-domain model against the last typical loop run, edge by edge (step_err_pct) |
 | `make crossings` | the block benches at the four crossings of the corner ranges (about 95 CPU minutes, outside CI), and the tables of `doc/crossings.rst` |
 | `make logic` | all set-up, then the logic bench: the Icarus reset test and the cocotb cases around the plant |
@@ -279,7 +283,7 @@ tables, each naming the run.
 | folder | contents |
 |---|---|
 | ip/ | one subcircuit a block, and tsuqa_core.sp |
-| benches/ | plain ngspice decks: osc, pfdcp, widedet, force, powerup, pdcore, qdiv, div, divfrac (with its code table from `tsuqa/mash.py`), phsel, fcnt; loop/ holds the loop bench's decks, the settling run's among them; model/ the model bench's; lib/spine.sp is the spine load; crossings.toml adds the crossings as corners for `make crossings` |
+| benches/ | plain ngspice decks: osc, pfdcp, widedet, force, powerup, pdcore, qdiv, div, divfrac (with its code table from `tsuqa/mash.py`), phsel, fcnt; loop/ holds the loop bench's decks, the settling run's among them; model/ the model bench's; lib/spine.sp is the spine load; crossings.toml adds the crossings as corners for `make crossings`, and divfrac.toml the divfrac bench and its rows for `make divfrac` |
 | layout/ | qdiv's layout script, and the configuration that `make gds` extracts it with |
 | rtl/ | the ctrl logic, one module a file |
 | flow/ | ctrl's ORFS configuration, constraints and hooks, and the flow bench's script run.py |
