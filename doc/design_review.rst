@@ -211,10 +211,11 @@ or its covering test is not built yet, and every open item stands in signoff/pen
      - major
      - The 45-cycle lock run takes about an hour of CPU at typical, so three whole runs
        put CI near its limit.
-     - The whole transistor run at typical; at slow and fast the settling run (the
-       transistor refbuf, PFD, pump, filter and vwin with an oscillator and divider
-       fitted to the same bench's force runs) gives the lock rows, and ten reference
-       cycles on transistors from the same start give count_err and wrong_sign_cycles.
+     - At every corner the settling run (the transistor refbuf, PFD, pump, filter and
+       vwin with an oscillator and divider fitted to the same bench's force runs) gives
+       the lock rows, and ten reference cycles on transistors from the same start give
+       count_err and wrong_sign_cycles; ``make lock`` makes the whole 32-cycle
+       transistor run at typical, outside CI.
        KLU can't be used, because it refuses the node holds of the runs' .ic lines.
        A 2 ps step moved the ten-cycle run's edges by up to 1.14 ps at typical and
        4.38 ps at slow against 1 ps, and a 1.5 ps step by 0.72, 1.03 and 0.19 ps at tt,

@@ -31,9 +31,9 @@ def end(name):
 # What each row holds and where it is held, in the datasheet's words. A row of another
 # configuration is named CONFIG:ROW.
 ROWS = {
-    "lock_tt": ("Largest reference-to-feedback edge error over the last 8 reference cycles, "
-                "whole transistor loop", "tt"),
-    "lock_corners": ("The same error of the loop bench's lock runs", "tt, slow, fast"),
+    "lock_tt": ("Largest reference-to-feedback edge error over the last 8 of 45 reference "
+                "cycles of the settling run", "tt"),
+    "lock_corners": ("The same error at every corner", "tt, slow, fast"),
     "lock_start": ("Phase error at the first reference edge of the lock run", "tt, slow, fast"),
     "lock_early": ("Largest edge error over the last 8 of 45 cycles of the settling run started "
                    "with the feedback early", "tt, slow, fast"),
