@@ -281,8 +281,9 @@ Fractional mode will add two blocks to the feedback path (tsuqa architecture, se
 10): the phase selector phsel between qdiv and the feedback buffer, in place of the dummy
 buffer, and the step sequencer stepseq beside the counters, which drives its select from
 the modulator's j. Both are built and simulated in benches of their own, and are not yet
-in the core (see the results for frac_step and the divfrac rows). Their pins will be
-internal to the core:
+in the core (see the results for frac_step; the divfrac bench, which drives the divider
+chain through both on the modulator's codes, runs by ``make divfrac`` outside CI, and its
+misses stand in signoff/pending). Their pins will be internal to the core:
 
 .. list-table:: phsel
    :header-rows: 1
@@ -593,32 +594,32 @@ Rows of the specification:
      - Run
      - Status
    * - lock_tt
-     - Largest reference-to-feedback edge error over the last 8 reference cycles, whole
-       transistor loop
+     - Largest reference-to-feedback edge error over the last 8 of 45 reference cycles
+       of the settling run
      - <= 30 ps
      - tt
-     - 14.92 ps
+     - 10.47 ps
      - tt
      - extracted qdiv, schematic rest
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - lock_corners
-     - The same error of the loop bench's lock runs
+     - The same error at every corner
      - <= 30 ps
      - tt, slow, fast
      - 18.51 ps
      - fast
      - extracted qdiv, schematic rest
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - lock_start
      - Phase error at the first reference edge of the lock run
      - >= 100 ps
      - tt, slow, fast
-     - 130 ps
-     - slow
+     - 129.9 ps
+     - tt
      - extracted qdiv, schematic rest
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - lock_early
      - Largest edge error over the last 8 of 45 cycles of the settling run started with
@@ -628,7 +629,7 @@ Rows of the specification:
      - 24.28 ps
      - slow
      - extracted qdiv, schematic rest
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - lock_early_start
      - Lead of the feedback edge at the first edge of that run
@@ -637,7 +638,7 @@ Rows of the specification:
      - 130 ps
      - fast
      - extracted qdiv, schematic rest
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - power
      - Supply power of every analog block, locked, spine loads driven
@@ -646,16 +647,16 @@ Rows of the specification:
      - 31.96 mW
      - tt
      - extracted qdiv, schematic rest
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - model_agree
      - Largest error of the model against the transistor loop on a phase step
      - <= 20 %
      - tt, slow, fast
-     - 11.12 %
-     - tt
+     - 8.727 %
+     - fast
      - extracted qdiv, schematic rest
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - loop_count
      - Feedback periods of the transistor run that are not N oscillator periods
@@ -664,7 +665,7 @@ Rows of the specification:
      - 0
      - tt, slow, fast
      - extracted qdiv, schematic rest
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - loop_sign
      - Reference cycles with over 30 ps of error whose net pump charge opposes it
@@ -673,7 +674,7 @@ Rows of the specification:
      - 0
      - tt, slow, fast
      - extracted qdiv, schematic rest
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - frac_lock_tt
      - Fractional mode: largest distance of the feedback edge from its expected place
@@ -683,7 +684,7 @@ Rows of the specification:
      - none
      - none
      - none
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - not built, listed
    * - frac_lock_corners
      - Fractional mode: the same distance in the lock runs
@@ -692,7 +693,7 @@ Rows of the specification:
      - none
      - none
      - none
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - not built, listed
    * - frac_start
      - Fractional mode: that distance at the first reference edge
@@ -701,7 +702,7 @@ Rows of the specification:
      - none
      - none
      - none
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - not built, listed
    * - frac_count
      - Fractional mode: feedback periods that differ from the modulator's code
@@ -710,7 +711,7 @@ Rows of the specification:
      - none
      - none
      - none
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - not built, listed
    * - frac_step
      - Largest deviation of one phase-selector step from a quarter period of 3.2 GHz
@@ -719,7 +720,7 @@ Rows of the specification:
      - none
      - none
      - none
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - no figure, listed
    * - frac_rj
      - Integrated jitter 10 kHz to 100 MHz in fractional mode, modulator and pump offset
@@ -729,7 +730,7 @@ Rows of the specification:
      - none
      - none
      - none
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - no figure, listed
    * - frac_rj_stretch
      - The same, stretch
@@ -738,7 +739,7 @@ Rows of the specification:
      - none
      - none
      - none
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - no figure
    * - frac_spur
      - Largest fractional spur at the 3.2 GHz output
@@ -747,7 +748,7 @@ Rows of the specification:
      - none
      - none
      - none
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - no figure, listed
    * - frac_spur_stretch
      - The same, stretch
@@ -756,7 +757,7 @@ Rows of the specification:
      - none
      - none
      - none
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - no figure
    * - frac_ref_spur
      - Reference spur with the fractional-mode pump offset on
@@ -765,7 +766,7 @@ Rows of the specification:
      - none
      - none
      - none
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - no figure, listed
    * - frac_lock_time
      - Cold-start lock time in fractional mode (model)
@@ -774,7 +775,7 @@ Rows of the specification:
      - none
      - none
      - none
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - no figure, listed
    * - logic_frac_cases
      - Fractional-mode cases run by the logic's cocotb bench
@@ -783,7 +784,7 @@ Rows of the specification:
      - none
      - none
      - none
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - no figure, listed
    * - osc_low
      - Lowest frequency reached, every band, vctrl 0.35 to 0.85 V
@@ -792,7 +793,7 @@ Rows of the specification:
      - 5.972 GHz
      - tt
      - extracted qdiv, schematic rest
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - osc_high
      - Highest frequency reached, every band, vctrl 0.35 to 0.85 V
@@ -801,7 +802,7 @@ Rows of the specification:
      - 6.879 GHz
      - fast
      - extracted qdiv, schematic rest
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - osc_overlap
      - Least overlap of adjacent bands, as a share of the lower band's span
@@ -810,7 +811,7 @@ Rows of the specification:
      - 40.12 %
      - slow
      - extracted qdiv, schematic rest
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - lock_time
      - Cold-start lock time, band search and trim included
@@ -819,7 +820,7 @@ Rows of the specification:
      - 13.74 us
      - tt, slow, fast
      - model
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - bw_low
      - Least closed-loop -3 dB bandwidth after trim, M = 14, 15 and 16
@@ -828,7 +829,7 @@ Rows of the specification:
      - 3.193 MHz
      - tt
      - model
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - bw_high
      - Greatest closed-loop -3 dB bandwidth after trim, M = 14, 15 and 16
@@ -837,7 +838,7 @@ Rows of the specification:
      - 4.598 MHz
      - slow
      - model
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - peaking
      - Greatest closed-loop peaking after trim, M = 14, 15 and 16
@@ -846,7 +847,7 @@ Rows of the specification:
      - 1.256 dB
      - fast
      - model
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - rj
      - Integrated random jitter, 10 kHz to 100 MHz at 3.2 GHz, estimated from .noise and
@@ -856,7 +857,7 @@ Rows of the specification:
      - 0.6549 ps
      - slow
      - model
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - rj_stretch
      - The same, stretch
@@ -865,7 +866,7 @@ Rows of the specification:
      - 0.6549 ps
      - slow
      - model
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met, stretch
    * - vctrl_low
      - Lowest locked vctrl after calibration, M = 14, 15 and 16
@@ -874,7 +875,7 @@ Rows of the specification:
      - 0.5982 V
      - slow
      - model
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - vctrl_high
      - Highest locked vctrl after calibration, M = 14, 15 and 16
@@ -883,7 +884,7 @@ Rows of the specification:
      - 0.7159 V
      - fast
      - model
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - spur
      - Reference spur at the oscillator, from the control ripple and the measured gain
@@ -892,7 +893,7 @@ Rows of the specification:
      - -90.96 dBc
      - fast
      - schematic
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - spur_stretch
      - The same, stretch
@@ -901,7 +902,7 @@ Rows of the specification:
      - -90.96 dBc
      - fast
      - schematic
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met, stretch
    * - spe
      - Largest static phase error before trim, vctrl 0.35 to 0.85 V
@@ -910,7 +911,7 @@ Rows of the specification:
      - 17.43 ps
      - slow
      - schematic
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - spe_mismatch
      - The same under fixed-seed mismatch
@@ -919,7 +920,7 @@ Rows of the specification:
      - 23.9 ps
      - tt sample 18
      - schematic
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - quad_spacing
      - Largest error of the four 90 degree spacings at the spine's far end, before trim
@@ -928,7 +929,7 @@ Rows of the specification:
      - 1.98 deg
      - tt sample 8
      - extracted qdiv, schematic rest
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - quad_duty
      - Duty cycle of each phase at the spine's far end, before trim
@@ -937,7 +938,7 @@ Rows of the specification:
      - 50.54 %
      - tt sample 15
      - extracted qdiv, schematic rest
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - quad_spacing_corners
      - Spacing error with nominal devices
@@ -946,7 +947,7 @@ Rows of the specification:
      - 0.3475 deg
      - slow
      - extracted qdiv, schematic rest
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - quad_duty_corners
      - Duty cycle with nominal devices
@@ -955,7 +956,7 @@ Rows of the specification:
      - 49.78 %
      - slow
      - extracted qdiv, schematic rest
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - logic_failed
      - Failed cases of the cocotb bench that closes the logic around the model
@@ -964,7 +965,7 @@ Rows of the specification:
      - 0
      - tt
      - configured
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - logic_cases
      - Cases run by the cocotb bench
@@ -973,7 +974,7 @@ Rows of the specification:
      - 67
      - tt
      - configured
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - logic_calfail
      - A reference beyond the bank's reach ends in a flagged cal_fail (1 = flagged)
@@ -982,7 +983,7 @@ Rows of the specification:
      - 1
      - tt
      - configured
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - logic_reset
      - Outputs still unknown after reset in the Icarus reset test
@@ -991,7 +992,7 @@ Rows of the specification:
      - 0
      - tt
      - configured
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - flow_drc
      - Detailed-route violations of the logic in the stock OpenROAD flow
@@ -1000,7 +1001,7 @@ Rows of the specification:
      - 0
      - tt
      - configured
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - flow_setup
      - Worst setup slack after routing, 5 % derate
@@ -1009,7 +1010,7 @@ Rows of the specification:
      - 1.143 ns
      - tt
      - configured
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - flow_hold
      - Worst hold slack after routing, 5 % derate
@@ -1018,7 +1019,7 @@ Rows of the specification:
      - 0.0561 ns
      - tt
      - configured
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - quad_spacing (qdiv sign-off)
      - Spacing error of the extracted divider on its own, under mismatch
@@ -1027,7 +1028,7 @@ Rows of the specification:
      - 1.98 deg
      - tt sample 8
      - extracted qdiv
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
 
 .. results: specification table end
@@ -1062,7 +1063,7 @@ Rows that the project adds to cover its own design checks:
      - 0.8749
      - slow
      - extracted qdiv, schematic rest
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - icp_seen
      - Pump current that the first cycle shows, against the pump's DC current
@@ -1071,35 +1072,7 @@ Rows that the project adds to cover its own design checks:
      - 12.23 %
      - slow
      - extracted qdiv, schematic rest
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
-     - met
-   * - divfrac_count
-     - Div periods through the phase selector on the modulator's codes whose length is
-       not their code
-     - <= 0
-     - tt, slow, fast
-     - none
-     - none
-     - none
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
-     - no figure, listed
-   * - divfrac_edges
-     - Runt or double edges at the prescaler's input on the modulator's codes
-     - <= 0
-     - tt, slow, fast
-     - 4
-     - tt m0=15, tt m0=13
-     - extracted qdiv, schematic rest
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
-     - missed, listed
-   * - divfrac_setup
-     - Set-up of P, S and j at the counter clock edge that loads them
-     - >= 0 ps
-     - tt, slow, fast
-     - 3027 ps
-     - tt m0=13
-     - extracted qdiv, schematic rest
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - power_blocks
      - Supply power of the core's blocks, each group on its own supply, with the loop
@@ -1109,7 +1082,7 @@ Rows that the project adds to cover its own design checks:
      - 32.79 mW
      - tt
      - extracted qdiv, schematic rest
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - widedet_lock
      - Cycles read wide at +-25 ps, three a sign
@@ -1118,7 +1091,7 @@ Rows that the project adds to cover its own design checks:
      - 0
      - tt, slow, fast
      - schematic
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - widedet_60ps
      - Cycles not read wide at +-60 ps, +-2 ns, +-half a period and +-(period - 300 ps)
@@ -1127,7 +1100,7 @@ Rows that the project adds to cover its own design checks:
      - 0
      - tt, slow, fast
      - schematic
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - widedet_lock_from_wide
      - Cycles read wide at 25 and 23 ps as the error falls 2 ps a cycle from 67 ps
@@ -1136,64 +1109,7 @@ Rows that the project adds to cover its own design checks:
      - 0
      - tt, slow, fast
      - schematic
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
-     - met
-   * - powerup_err
-     - Largest error of the pump's up and dn current 200 to 250 ns after each of three
-       starts from rest
-     - <= 5 %
-     - tt, slow, fast
-     - 0.02276 %
-     - slow
-     - schematic
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
-     - met
-   * - wake_tail
-     - Oscillator tail current's worst error from the bias wait to 2 us after pd falls
-     - <= 1 %
-     - tt, slow, fast
-     - 0.05845 %
-     - slow
-     - schematic
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
-     - met
-   * - pd_core
-     - Supply current of the whole core with pd = 1
-     - <= 20 uA
-     - tt, slow, fast
-     - 4.744 uA
-     - slow
-     - schematic
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
-     - met
-   * - force_settle
-     - Time until vctrl stays within 1 mV of the selected level, after power-up and each
-       level change
-     - <= 300 ns
-     - tt, slow, fast
-     - 260.9 ns
-     - slow
-     - schematic
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
-     - met
-   * - force_iref
-     - Largest deviation of the pump's and the oscillator's reference currents while
-       forced
-     - <= 1 %
-     - tt, slow, fast
-     - 0.2432 %
-     - fast
-     - schematic
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
-     - met
-   * - force_c1
-     - Distance of C1's node from vr_mid when the logic releases the loop
-     - <= 1 mV
-     - tt, slow, fast
-     - 0.1805 mV
-     - slow
-     - schematic
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - div_count
      - M values of 14, 15 and 16 whose div period is not M feedback periods
@@ -1202,7 +1118,7 @@ Rows that the project adds to cover its own design checks:
      - 0
      - tt, slow, fast
      - extracted qdiv, schematic rest
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - div_top_count
      - Cases above the preset band that count wrong
@@ -1211,7 +1127,7 @@ Rows that the project adds to cover its own design checks:
      - 0
      - slow
      - extracted qdiv, schematic rest
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - c2c_swing
      - Counter clock swing as a share of the supply
@@ -1220,7 +1136,7 @@ Rows that the project adds to cover its own design checks:
      - 98.35 %
      - slow
      - extracted qdiv, schematic rest
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - mc_settle
      - mc settled to 10 or 90 % of the supply after the prescaler edge that moves it
@@ -1229,7 +1145,7 @@ Rows that the project adds to cover its own design checks:
      - 414.7 ps
      - slow
      - extracted qdiv, schematic rest
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - fcnt_hold
      - Wrong stage reads of fcnt, counting at 1.86 GHz and holding through 10 us clock
@@ -1239,7 +1155,64 @@ Rows that the project adds to cover its own design checks:
      - 0
      - slow, fast
      - schematic
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
+     - met
+   * - powerup_err
+     - Largest error of the pump's up and dn current 200 to 250 ns after each of three
+       starts from rest
+     - <= 5 %
+     - tt, slow, fast
+     - 0.02276 %
+     - slow
+     - schematic
+     - clean-clone .ci/run of 5fcec45
+     - met
+   * - wake_tail
+     - Oscillator tail current's worst error from the bias wait to 2 us after pd falls
+     - <= 1 %
+     - tt, slow, fast
+     - 0.05845 %
+     - slow
+     - schematic
+     - clean-clone .ci/run of 5fcec45
+     - met
+   * - pd_core
+     - Supply current of the whole core with pd = 1
+     - <= 20 uA
+     - tt, slow, fast
+     - 4.744 uA
+     - slow
+     - schematic
+     - clean-clone .ci/run of 5fcec45
+     - met
+   * - force_settle
+     - Time until vctrl stays within 1 mV of the selected level, after power-up and each
+       level change
+     - <= 300 ns
+     - tt, slow, fast
+     - 260.9 ns
+     - slow
+     - schematic
+     - clean-clone .ci/run of 5fcec45
+     - met
+   * - force_iref
+     - Largest deviation of the pump's and the oscillator's reference currents while
+       forced
+     - <= 1 %
+     - tt, slow, fast
+     - 0.2432 %
+     - fast
+     - schematic
+     - clean-clone .ci/run of 5fcec45
+     - met
+   * - force_c1
+     - Distance of C1's node from vr_mid when the logic releases the loop
+     - <= 1 mV
+     - tt, slow, fast
+     - 0.1805 mV
+     - slow
+     - schematic
+     - clean-clone .ci/run of 5fcec45
      - met
    * - logic_unlisted
      - Failed cases of the cocotb bench that are not listed misses
@@ -1248,7 +1221,7 @@ Rows that the project adds to cover its own design checks:
      - 0
      - tt
      - configured
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - kvco_flat
      - Worst local Kvco against the chord from vr_lo to vr_hi, vr_mid +- half a band
@@ -1258,7 +1231,7 @@ Rows that the project adds to cover its own design checks:
      - 15.55 %
      - slow
      - extracted qdiv, schematic rest
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - missed, listed
    * - spread_bw_low
      - Least bandwidth of the nominal band's trimmed loops with the gain x0.8
@@ -1267,7 +1240,7 @@ Rows that the project adds to cover its own design checks:
      - 3.306 MHz
      - fast
      - model
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - spread_bw_high
      - Greatest bandwidth of the nominal band's trimmed loops with the gain x1.25
@@ -1276,7 +1249,7 @@ Rows that the project adds to cover its own design checks:
      - 5.933 MHz
      - tt
      - model
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - spread_peaking
      - Greatest peaking of those loops over gain x0.8 to x1.25
@@ -1285,7 +1258,7 @@ Rows that the project adds to cover its own design checks:
      - 1.327 dB
      - fast
      - model
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - drift_bw_low
      - Least bandwidth of every choosable band's trimmed loops with the curve moved +-40
@@ -1295,7 +1268,7 @@ Rows that the project adds to cover its own design checks:
      - 2.715 MHz
      - slow
      - model
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - missed, listed
    * - drift_bw_high
      - Greatest bandwidth of those loops
@@ -1304,7 +1277,7 @@ Rows that the project adds to cover its own design checks:
      - 5.945 MHz
      - tt
      - model
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - drift_peaking
      - Greatest peaking of those loops
@@ -1313,7 +1286,7 @@ Rows that the project adds to cover its own design checks:
      - 1.35 dB
      - fast
      - model
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - hold_bw_low
      - Least bandwidth of the loops trimmed at one end of -40 to 105 C and run at the
@@ -1323,7 +1296,7 @@ Rows that the project adds to cover its own design checks:
      - 3.487 MHz
      - slow
      - model
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - hold_bw_high
      - Greatest bandwidth of those loops
@@ -1332,7 +1305,7 @@ Rows that the project adds to cover its own design checks:
      - 5.234 MHz
      - tt
      - model
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - hold_peaking
      - Greatest peaking of those loops
@@ -1341,7 +1314,7 @@ Rows that the project adds to cover its own design checks:
      - 1.148 dB
      - fast
      - model
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
    * - tail_jitter
      - Jitter from the tail current's noise through the measured pushing, 10 kHz to 100
@@ -1351,7 +1324,7 @@ Rows that the project adds to cover its own design checks:
      - 0.2179 ps
      - fast
      - model
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
      - met
 
 .. results: project table end
@@ -1367,7 +1340,7 @@ Power and area
 The power row is the supply power of the whole analog core in the loop bench's typical
 lock run, measured at its one vdd source. The split below lists every block with its
 budget in the tsuqa architecture (section 6). Its figures come from the blockpower bench
-at tt (2 ps step) in the clean-clone ``.ci/run`` of da406ba, which prints the supply power
+at tt (2 ps step) in the clean-clone ``.ci/run`` of 5fcec45, which prints the supply power
 of each group of blocks (p_vco_mw, p_spine_mw and so on) and of the whole core (p_core_mw). That bench holds the loop forced at vr_mid with
 fcnt counting, so its cp figure includes the force buffer, which is off in lock (about
 0.5 mA from the currents in cp's netlist, not simulated apart). lpf's vdd pin only
@@ -1386,59 +1359,59 @@ biases its force switch and is measured with cp.
    * - bias
      - 0.6
      - 0.5588
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
    * - refbuf
      - 1.4 with pfd, cp and vwin
      - 0.02662
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
    * - pfd and widedet
      - in refbuf's
      - 0.154
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
    * - cp
      - in refbuf's
      - 1.328
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
    * - vwin
      - in refbuf's
      - 0.02816
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
    * - vco
      - 3
      - 3.9
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
    * - qdiv
      - 3.6
      - 3.454
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
    * - cmlbuf, spine (Xbufi, Xbufq)
      - 2 x 5
      - 10.08
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
    * - cmlbuf, feedback and dummy (Xbuffb, Xbufdum)
      - 2.4
      - 10.07
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
    * - pre23
      - 1.8
      - 1.761
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
    * - c2c
      - 2 with the counters
      - 0.9273
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
    * - pcnt and scnt
      - in c2c's
      - 0.3256
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
    * - fcnt, counting
      - in c2c's
      - 0.1761
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
    * - Analog core, the sum
      - about 25 (limit 40)
      - 32.79
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
 
 .. results: power table end
 
@@ -1509,16 +1482,16 @@ the flow's default activity. The tsuqa architecture budgets the logic at 0.5 mW
      - Run
    * - Cell area (logic_area_um2)
      - 52122.0 um^2
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
    * - Cells, fill aside (cell_count)
      - 3792
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
    * - Power at the fast Liberty corner (logic_power_mw)
      - 10.500 mW
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
    * - Power at the slow Liberty corner (logic_power_slow_mw)
      - 6.860 mW
-     - clean-clone .ci/run of da406ba (widedet at fast: signoff sim on 436f9ef)
+     - clean-clone .ci/run of 5fcec45
 
 .. results: logic table end
 
@@ -1540,7 +1513,8 @@ Four plots exist, all in doc/plots/, and each caption names the run behind it.
    vctrl and the feedback-to-reference edge error of the whole transistor loop locking
    from a 130 ps error at tt over 32 reference cycles, with the +-30 ps limit shaded,
    from the loop bench of the clean-clone ``.ci/run`` of da406ba (extracted qdiv,
-   schematic rest, 1.5 ps step).
+   schematic rest, 1.5 ps step), which then made the whole run at tt; CI now makes the
+   settling and ten-cycle runs there, and ``make lock`` the whole run.
 
 .. figure:: plots/phase_noise_slow.png
 

@@ -221,9 +221,9 @@ or its covering test is not built yet, and every open item stands in signoff/pen
        4.38 ps at slow against 1 ps, and a 1.5 ps step by 0.72, 1.03 and 0.19 ps at tt,
        slow and fast, so tt and fast take 1.5 ps and slow keeps 1 ps.
      - loop bench: cpu_s and each run's CPU seconds, count_err, wrong_sign_cycles.
-     - fixed; the loop bench prints step_err_pct, the model against the transistor run
-       from the same start: 14.0 % at tt (40 cycles), 14.2 % at slow and 7.8 % at fast
-       (ten cycles; CI run of 7660c55 for slow and fast)
+     - fixed; the loop bench prints step_err_pct, the model against the ten-cycle
+       transistor run from the same start: 3.0, 5.5 and 8.7 % at tt, slow and fast
+       (clean-clone CI run of 5fcec45)
    * - DR-17
      - blocker
      - The pump's self-biased loop (pb set vcasn's current, vcasn set pb's cascode)

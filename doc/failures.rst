@@ -1036,10 +1036,21 @@ run that showed it is named where it was a bench.
        longest project benches start first among the project's rows. The clean-clone
        run of da406ba still took about 131 minutes (spec group 6593 s). The loop
        bench's slow and fast runs, niced, got a third of a core beside the divfrac runs
-       (reniced by hand from minute 62), and widedet at fast stopped at its 15-minute
+       (reniced to the default from minute 62, outside the bench), and widedet at fast stopped at its 15-minute
        limit. The model bench's decks shared the loop module's three ngspice slots, so its
        six workers ran three decks at a time, and the fault's rerun at fast alone took
        11 minutes. The loop's runs now keep the default niceness, the model's decks are
        bounded by its own six workers (``signoff sim model --corner tt`` then took 411 s with nothing
        beside it, with the CI run's figures), and the time-outs are about twice that run's
-       wall time; CI time stays open (design:ci:time).
+       wall time. CI of cc7a186 was then cut at 7200 s. The loop bench now
+       makes the specification's two runs at every corner (tt's 32-cycle lock run alone
+       had taken 3122 CPU s; ``make lock`` makes it), and the divfrac bench, whose chain
+       with phsel in the feedback path is not the core's, runs by ``make divfrac``
+       outside CI. A clean-clone run of d537355 with six model decks at a time at each
+       corner (18 niced threads, and a separate loop bench run beside it for its first 40
+       minutes) gave the loop's force runs half a core each; it was stopped at minute
+       57. With four, the clean-clone run of 5fcec45 passed in 114.5 minutes and 829 CPU
+       minutes (spec group 5727 s, faults 1086 s), 5.5 minutes under the limit, with the
+       benches' CPU seconds inflated by the load (osc up to 2.4 times its time in the run
+       of da406ba). div and fcnt now start before the short project benches (not run in a
+       whole CI); CI time stays open (design:ci:time).

@@ -27,7 +27,7 @@ corner, with the varactor's capacitance at vctrl added to C3.
 Icp is the pump's gain in lock: the charge that the PFD and pump deliver per unit of
 edge offset at the PFD inputs, at the trimmed code and at the lock point's vctrl. It is
 about 1.3 times the pump's DC current (icp_lock_ratio_code20 at code 20 and vr_mid,
-1.35, 1.28 and 1.35 at tt, slow and fast in the model bench of the clean-clone ``.ci/run`` of da406ba). The
+1.35, 1.28 and 1.35 at tt, slow and fast in the model bench of the clean-clone ``.ci/run`` of 5fcec45). The
 difference of up's and dn's widths grows about 1.4 ps per ps of offset (over +-30 ps at
 tt, code 19, vcp at 0.6 V), because the reset ends later after a late dn than after a
 late up, and the pump delivers about 0.95 of its DC current over pulses of about
@@ -103,7 +103,7 @@ loop runs on the local slope at its lock point. The varactor's C-V step puts the
 steepest slope near the middle of the range, where the nominal band locks, and the
 drift moves the lock point into the flatter parts on either side. We keep the chord,
 because it lies inside the range of local slopes that the drift visits. The nominal
-band's figures below are from the parameter files of the model bench of the clean-clone ``.ci/run`` of da406ba (schematic
+band's figures below are from the parameter files of the model bench of the clean-clone ``.ci/run`` of 5fcec45 (schematic
 blocks with qdiv's extraction).
 
 .. list-table::
@@ -157,7 +157,7 @@ K0 of its own for a target in the outer quarters of the span) and prints the bw,
 and drift figures of each corner. With ``--hold`` it adds the hold rows of the logic's
 rule, and with ``--floor`` the drifted loop's bandwidth when the pump gain is set
 freely to put spread_bw_high at 6 MHz. The figures of this section come from it on the
-parameter files of the model bench of the clean-clone ``.ci/run`` of da406ba::
+parameter files of the model bench of the clean-clone ``.ci/run`` of 5fcec45::
 
     python3 -m model.trimscan build/signoff/tsuqa/spec/model/*/params.json --k0-x16 146 147 148 149 150 151 152 153 154 --hold --floor
 
@@ -356,7 +356,7 @@ not know.
 Results
 -------
 
-These figures come from the model bench in the clean-clone ``.ci/run`` of da406ba (empty
+These figures come from the model bench in the clean-clone ``.ci/run`` of 5fcec45 (empty
 HOME), with qdiv's finger-merged extraction and the other blocks' schematics,
 K0_X16 = 150 and W_K = 512. Each corner has two choosable bands. Bandwidth and peaking
 are over those bands and M = 14, 15 and 16 on the pump's gain in lock, the gain spread

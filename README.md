@@ -64,57 +64,56 @@ Each figure is the worst over the corners (and mismatch samples) that the row ho
 at, from the run named beside it. qdiv is drawn, and every bench that holds it (osc,
 qdiv, div, model and loop) simulates its finger-merged extraction; the other blocks are
 schematics. The table was written by `tools/results.py` from the `signoff run` of both
-configurations that `.ci/run` made on a clean clone of da406ba with an empty HOME. That
-run did not pass. The qdiv configuration ended SIGNOFF PASS, but in the tsuqa
-configuration widedet at fast stopped at its 15-minute time-out, so its rows have no
-figure there and the configuration ended SIGNOFF FAIL. CI took 133.3 minutes of wall
-time and 938 CPU minutes (`/usr/bin/time` around `.ci/run`; the tsuqa spec group 6593 s
-and its faults 1358 s) against the 120-minute limit on this machine's 8 cores, with only
-light work beside it. The same decks now take about 1.5 times the CPU seconds of earlier runs
-on this machine, and the divfrac bench, which signoff starts after the locked rows'
-benches, ended the spec group. The loop bench's slow and fast runs were niced in that
-run and got about a third of a core each beside the divfrac runs, so they were reniced
-to the default by hand from minute 62; the committed bench starts them so. The model
-bench's decks are now bounded by its own six workers, not the loop bench's three slots, and
-every bench's time-out is about twice its wall time in that run. No CI run was made
-after those changes (listed as design:ci:time).
+configurations that `.ci/run` made on a clean clone of 5fcec45 with an empty HOME. That
+run passed: the qdiv configuration ended SIGNOFF PASS and the tsuqa configuration SIGNOFF
+OPEN, every miss listed. It took 114.5 minutes of wall time and 829 CPU minutes
+(`/usr/bin/time` around `.ci/run`; the tsuqa spec group 5727 s and its faults 1086 s)
+against the 120-minute limit on this machine's 8 cores, with only a 20-second unit test
+run beside it, so it had 5.5 minutes to spare. The benches' CPU seconds in the table below are inflated
+by the load: the osc bench took up to 2.4 times, and the model bench about 1.3 times,
+what they took in the run of da406ba. After that run the div and fcnt benches were moved
+ahead of the short project benches, because fcnt at fast started 9 minutes after the
+others and ended the spec group 3 minutes after them; no CI run was made on that
+change. CI time stays listed (design:ci:time).
 
 | bench | CPU s at tt | at slow | at fast | source |
 |---|---|---|---|---|
-| loop | 5586 | 5485 | 4801 | cpu_s, clean-clone run of da406ba (1.5 ps at tt and fast, 1 ps at slow) |
-| osc | 615 | 652 | 709 | osc_cpu_s, same run |
-| model | 2199 | 1674 | 1734 | cpu_s, same run |
-| divfrac, M0 = 15 and 13 | 2532, 2126 | 2159, 1839 | 3082, 1953 | ngspice's total analysis time, same run |
-| blockpower | 1080 | | | ngspice's total analysis time, same run |
+| loop | 4822 | 5744 | 5072 | cpu_s, clean-clone run of 5fcec45 (1.5 ps at tt and fast, 1 ps at slow) |
+| osc | 1494 | 1377 | 973 | osc_cpu_s, same run |
+| model | 2737 | 2196 | 2244 | cpu_s, same run |
+| blockpower | 1134 | | | ngspice's total analysis time, same run |
 | pfdcp, with 20 mismatch samples | 2476 | 2561 | 2557 | `signoff sim` at each corner on bb0105f; CI samples at tt only |
 | powerup | 41 | 34 | 42 | `signoff sim` at each corner on bb0105f |
 | force | 11 | 9 | 10 | `signoff sim` at each corner on bb0105f |
 | fcnt | | 334 | 605 | `signoff sim` at slow and fast on 8dce226 |
 | phsel, with 20 mismatch samples at tt | 1139 | 56 | 55 | user time of `signoff sim` at each corner on b970db5 (slow and fast nominal alone) |
-| flow | 600 | | | cpu_s, clean-clone run of da406ba (the kit's slow and fast corners in one run) |
-| logic | 73 | | | cpu_s, same run |
+| flow | 677 | | | cpu_s, clean-clone run of 5fcec45 (the kit's slow and fast corners in one run) |
+| logic | 103 | | | cpu_s, same run |
+| divfrac, M0 = 15 and 13 (`make divfrac`, outside CI) | 2532, 2126 | 2159, 1839 | 3082, 1953 | ngspice's total analysis time, clean-clone CI run of da406ba |
 
 The div, qdiv, widedet and pdcore benches, the faults and the qdiv configuration print
 no CPU time of their own, so they are not itemised. The loop runs at the pump code
 that the logic's trim rule sets from the bench's own force runs (14, 12 and 15 at tt, slow
-and fast). The typical 32-cycle transistor run locks from 130 ps to 14.9 ps, and the
-settling runs end at 4.1 ps at slow and 18.5 ps at fast. Started with the feedback
-130 ps early they end at 19.9, 24.3 and 14.8 ps. The phase-domain model follows the
-transistor runs within 11.1, 5.5 and 8.7 % (step_err_pct). Power in the typical loop run
-is 32.0 mW (clean-clone run of da406ba). The crossings of the corner ranges are run by
+and fast). The settling runs lock from 130 ps to 10.5, 4.1 and 18.5 ps at tt, slow and
+fast, and started with the feedback 130 ps early they end at 19.9, 24.3 and 14.8 ps.
+The phase-domain model follows the ten-cycle transistor runs within 3.0, 5.5 and 8.7 %
+(step_err_pct). Power over the last 8 cycles of the typical ten-cycle transistor run is
+32.0 mW (clean-clone run of 5fcec45). The whole 32-cycle transistor run at typical
+(`make lock`) locked from 130 ps to 14.9 ps in the clean-clone run of da406ba, when CI
+still made it. The crossings of the corner ranges are run by
 `make crossings` and recorded, failures too, in `doc/crossings.rst`. Every row that is
 not met stands in signoff/pending with its reason.
 
 <!-- results: written by tools/results.py -->
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| lock_tt | <= 30 ps | 14.92 ps | loop, tt, extracted qdiv, schematic rest | met |
+| lock_tt | <= 30 ps | 10.47 ps | loop, tt, extracted qdiv, schematic rest | met |
 | lock_corners | <= 30 ps | 18.51 ps | loop, fast, extracted qdiv, schematic rest | met |
-| lock_start | >= 100 ps | 130 ps | loop, slow, extracted qdiv, schematic rest | met |
+| lock_start | >= 100 ps | 129.9 ps | loop, tt, extracted qdiv, schematic rest | met |
 | lock_early | <= 30 ps | 24.28 ps | loop, slow, extracted qdiv, schematic rest | met |
 | lock_early_start | >= 100 ps | 130 ps | loop, fast, extracted qdiv, schematic rest | met |
 | power | <= 40 mW | 31.96 mW | loop, tt, extracted qdiv, schematic rest | met |
-| model_agree | <= 20 % | 11.12 % | loop, tt, extracted qdiv, schematic rest | met |
+| model_agree | <= 20 % | 8.727 % | loop, fast, extracted qdiv, schematic rest | met |
 | loop_count | <= 0 | 0 | loop, tt, extracted qdiv, schematic rest | met |
 | loop_sign | <= 0 | 0 | loop, tt, extracted qdiv, schematic rest | met |
 | frac_lock_tt | <= 30 ps | none | fracloop | not built |
