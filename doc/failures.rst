@@ -1052,5 +1052,6 @@ run that showed it is named where it was a bench.
        57. With four, the clean-clone run of 5fcec45 passed in 114.5 minutes and 829 CPU
        minutes (spec group 5727 s, faults 1086 s), 5.5 minutes under the limit, with the
        benches' CPU seconds inflated by the load (osc up to 2.4 times its time in the run
-       of da406ba). div and fcnt now start before the short project benches (not run in a
-       whole CI); CI time stays open (design:ci:time).
+       of da406ba). div and fcnt now start before the short project benches, and the
+       model bench's block runs during its first stage (neither run in a whole CI); CI
+       time stays open (design:ci:time).

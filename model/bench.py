@@ -58,8 +58,8 @@ T_CHAIN_SETTLE = 3e-9
 # the decks are niced (tsuqa.loop.run_ngspice), but with six at a time at each corner
 # (18 threads) a clean-clone run of d537355, beside which a loop bench ran for its first
 # 40 minutes, gave the loop bench's force runs half a core each, and their stage took 13
-# to 15 minutes against 4 in the run of da406ba, where each corner ran three at a time. The pool alone bounds the decks, which
-# hold none of the loop bench's three slots.
+# to 15 minutes against 4 in the run of da406ba, where each corner ran three at a time.
+# The pool alone bounds the decks, which hold none of the loop bench's three slots.
 WORKERS = 4
 # The plant reads only widedet's trip points, so its run here leaves out the fixed offsets
 # and the falling sweeps (a third of the widedet bench's cycles).
@@ -104,14 +104,23 @@ class Bench:
         path.write_text("\n".join(text) + "\n")
         return path
 
+    def start(self, decks):
+        """Queue decks on the bench's one pool, which runs WORKERS at a time in the order
+        queued; returns their jobs by deck name."""
+        if getattr(self, "pool", None) is None:
+            self.pool = concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS)
+        return {deck.stem: self.pool.submit(run_ngspice, self.folder, deck,
+                                            slots=contextlib.nullcontext())
+                for deck in decks}
+
+    def wait(self, jobs):
+        """Wait for jobs; CPU seconds are kept by deck name."""
+        for name, job in jobs.items():
+            self.cpu[name] = job.result()
+
     def run(self, decks):
-        """Run decks WORKERS at a time; CPU seconds are kept by deck name."""
-        with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            runs = {deck.stem: pool.submit(run_ngspice, self.folder, deck,
-                                           slots=contextlib.nullcontext())
-                    for deck in decks}
-            for name, job in runs.items():
-                self.cpu[name] = job.result()
+        """Run decks and wait for them."""
+        self.wait(self.start(decks))
 
     def path(self, name):
         return self.folder / name
@@ -763,9 +772,12 @@ def main():
     lpf_others = [lpf_deck(bench, f"lpf_{temp_tag(temp)}", headers[temp])[0]
                   for temp in others]
     t_ref16 = 1 / loop.f_ref(16)
-    # The block runs are read only at the end, so they wait for the second stage.
-    bench.run([deck for deck, _ in coarse] + [pump_current_deck(bench, vhold), lpf]
-              + lpf_others + [pfd_first_deck(bench, 24, t_ref16)])
+    # The block runs are read only at the end. Queued after the first stage's decks, they
+    # take the workers that its shorter decks leave while the coarse sweeps run.
+    first = bench.start([deck for deck, _ in coarse] + [pump_current_deck(bench, vhold), lpf]
+                        + lpf_others + [pfd_first_deck(bench, 24, t_ref16)])
+    block_jobs = bench.start(blocks)
+    bench.wait(first)
     pfd_params = pfd_alignment(bench, 24, t_ref16)
     up, dn, vr = pump_currents(bench)
     icp = (up + dn) / 2
@@ -797,7 +809,7 @@ def main():
                                headers[temp]) for k, bands in enumerate(candidate_split)]
             for temp in others}
     # the longest decks first
-    decks = blocks + [deck for temp in others for deck, _ in held[temp]]
+    decks = [deck for temp in others for deck, _ in held[temp]]
     decks += [chain_deck(bench, nominal, v_guess, 14),
               isf_deck(bench, nominal, v_guess, loop.F_TARGET)]
     decks += [deck for deck, _ in fine.values()]
@@ -814,6 +826,7 @@ def main():
     decks += [cvar_deck(bench, f"cvar_{temp_tag(temp)}", nominal, VR_RATIO["mid"] * vdd,
                         headers[temp]) for temp in others]
     bench.run(decks)
+    bench.wait(block_jobs)
 
     bands_json = []
     fine_f = {}

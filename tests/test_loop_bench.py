@@ -376,6 +376,37 @@ def test_model_bench_decks_hold_none_of_the_loop_slots(tmp_path, monkeypatch):
     assert bench.WORKERS > 3
 
 
+def test_model_bench_runs_decks_in_the_order_queued(tmp_path, monkeypatch):
+    from model import bench
+    order = []
+    monkeypatch.setattr(bench, "WORKERS", 1)
+    monkeypatch.setattr(bench, "run_ngspice",
+                        lambda folder, deck, slots: order.append(deck.stem) or 2.0)
+    model = bench.Bench.__new__(bench.Bench)
+    model.folder, model.cpu = tmp_path, {}
+    first = model.start([tmp_path / "a.sp", tmp_path / "b.sp"])
+    later = model.start([tmp_path / "c.sp"])
+    model.wait(first)
+    assert model.cpu == {"a": 2.0, "b": 2.0}
+    model.run([tmp_path / "d.sp"])
+    model.wait(later)
+    assert order == ["a", "b", "c", "d"]
+    assert model.cpu == {"a": 2.0, "b": 2.0, "c": 2.0, "d": 2.0}
+
+
+def test_model_bench_wait_raises_a_failed_deck(tmp_path, monkeypatch):
+    from model import bench
+
+    def fail(folder, deck, slots):
+        raise loop.BenchError(f"{deck.name}: ngspice exit 1")
+    monkeypatch.setattr(bench, "run_ngspice", fail)
+    model = bench.Bench.__new__(bench.Bench)
+    model.folder, model.cpu = tmp_path, {}
+    with pytest.raises(loop.BenchError):
+        model.run([tmp_path / "a.sp"])
+    assert model.cpu == {}
+
+
 @pytest.mark.parametrize("nice", [0, 3])
 def test_run_ngspice_runs_at_the_niceness_given(tmp_path, monkeypatch, nice):
     base = os.nice(0)

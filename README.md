@@ -65,16 +65,18 @@ at, from the run named beside it. qdiv is drawn, and every bench that holds it (
 qdiv, div, model and loop) simulates its finger-merged extraction; the other blocks are
 schematics. The table was written by `tools/results.py` from the `signoff run` of both
 configurations that `.ci/run` made on a clean clone of 5fcec45 with an empty HOME. That
-run passed: the qdiv configuration ended SIGNOFF PASS and the tsuqa configuration SIGNOFF
-OPEN, every miss listed. It took 114.5 minutes of wall time and 829 CPU minutes
+run passed: the qdiv configuration ended SIGNOFF PASS and the tsuqa configuration
+SIGNOFF OPEN, every miss listed. It took 114.5 minutes of wall time and 829 CPU minutes
 (`/usr/bin/time` around `.ci/run`; the tsuqa spec group 5727 s and its faults 1086 s)
 against the 120-minute limit on this machine's 8 cores, with only a 20-second unit test
-run beside it, so it had 5.5 minutes to spare. The benches' CPU seconds in the table below are inflated
-by the load: the osc bench took up to 2.4 times, and the model bench about 1.3 times,
-what they took in the run of da406ba. After that run the div and fcnt benches were moved
-ahead of the short project benches, because fcnt at fast started 9 minutes after the
-others and ended the spec group 3 minutes after them; no CI run was made on that
-change. CI time stays listed (design:ci:time).
+run beside it, so it had 5.5 minutes to spare. The benches' CPU seconds in the table
+below are inflated by the load: the osc bench took up to 2.4 times, and the model bench
+about 1.3 times, what they took in the run of da406ba. After that run the div and fcnt
+benches were moved ahead of the short project benches, because fcnt at fast started 9
+minutes after the others and ended the spec group 3 minutes after them, and the model
+bench's widedet, powerup and force runs now start during its first stage, on workers
+that its shorter decks leave idle; no whole CI run was made on these changes. CI time
+stays listed (design:ci:time).
 
 | bench | CPU s at tt | at slow | at fast | source |
 |---|---|---|---|---|
