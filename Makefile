@@ -111,8 +111,9 @@ $(CROSSING_OUT)/widedet.slow_samples.txt:
 	  echo "exit status $$?" >> $@.part; mv $@.part $@
 
 # The divfrac bench (benches/divfrac.toml) at tt, slow and fast, the two words of each
-# side by side, outside CI: about 75 CPU minutes a corner. Each corner's rows and figures
-# go to build/divfrac/CORNER.txt, whose last line is the run's exit status.
+# side by side, outside CI: 57 to 85 CPU minutes a corner (make divfrac on e4e7e65). Each
+# corner's rows and figures go to build/divfrac/CORNER.txt, whose last line is the run's
+# exit status.
 DIVFRAC_OUT ?= build/divfrac
 
 divfrac: setup gds

@@ -91,7 +91,7 @@ stays listed (design:ci:time).
 | phsel, with 20 mismatch samples at tt | 1139 | 56 | 55 | user time of `signoff sim` at each corner on b970db5 (slow and fast nominal alone) |
 | flow | 677 | | | cpu_s, clean-clone run of 5fcec45 (the kit's slow and fast corners in one run) |
 | logic | 103 | | | cpu_s, same run |
-| divfrac, M0 = 15 and 13 (`make divfrac`, outside CI) | 2532, 2126 | 2159, 1839 | 3082, 1953 | ngspice's total analysis time, clean-clone CI run of da406ba |
+| divfrac, M0 = 15 and 13 (`make divfrac`, outside CI) | 2367, 1820 | 1912, 1513 | 2792, 2322 | ngspice's total analysis time, `make divfrac` on e4e7e65 (the six runs side by side, 47 minutes, with a model bench run beside them for 24) |
 
 The div, qdiv, widedet and pdcore benches, the faults and the qdiv configuration print
 no CPU time of their own, so they are not itemised. The loop runs at the pump code
