@@ -1036,13 +1036,13 @@ run that showed it is named where it was a bench.
        longest project benches start first among the project's rows. The clean-clone
        run of da406ba still took about 131 minutes (spec group 6593 s). The loop
        bench's slow and fast runs, niced, got a third of a core beside the divfrac runs
-       (reniced to the default from minute 62, outside the bench), and widedet at fast stopped at its 15-minute
-       limit. The model bench's decks shared the loop module's three ngspice slots, so its
+       (reniced to the default from minute 62, outside the bench), and widedet at fast
+       stopped at its 15-minute limit. The model bench's decks shared the loop module's three ngspice slots, so its
        six workers ran three decks at a time, and the fault's rerun at fast alone took
-       11 minutes. The loop's runs now keep the default niceness, the model's decks are
+       11 minutes. The loop's runs then kept the default niceness, the model's decks were
        bounded by its own six workers (``signoff sim model --corner tt`` then took 411 s with nothing
        beside it, with the CI run's figures), and the time-outs are about twice that run's
-       wall time. CI of cc7a186 was then cut at 7200 s. The loop bench now
+       wall time, but CI of cc7a186 was cut at 7200 s. The loop bench now
        makes the specification's two runs at every corner (tt's 32-cycle lock run alone
        had taken 3122 CPU s; ``make lock`` makes it), and the divfrac bench, whose chain
        with phsel in the feedback path is not the core's, runs by ``make divfrac``
