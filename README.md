@@ -66,7 +66,7 @@ qdiv, div, model and loop) simulates its finger-merged extraction; the other blo
 schematics. The table was written by `tools/results.py` from the `signoff run` of both
 configurations that `.ci/run` made on a clean clone of 5fcec45 with an empty HOME. That
 run passed: the qdiv configuration ended SIGNOFF PASS and the tsuqa configuration
-SIGNOFF OPEN, every miss listed. It took 114.5 minutes of wall time and 829 CPU minutes
+SIGNOFF OPEN, every miss listed. CI took 114.5 minutes of wall time and 829 CPU minutes
 (`/usr/bin/time` around `.ci/run`; the tsuqa spec group 5727 s and its faults 1086 s)
 against the 120-minute limit on this machine's 8 cores, with only a 20-second unit test
 run beside it, so it had 5.5 minutes to spare. The benches' CPU seconds in the table
